@@ -1,0 +1,5 @@
+* nt_dcv__inv_1: static inverter, hand-written from the circuit (not extracted)
+.subckt nt_dcv__inv_1 A Y VPWR VGND VPB VNB
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends

@@ -1,0 +1,164 @@
+"""Behavioural Verilog model of a cell, in the style of sky130_fd_sc_hd.
+
+One module per cell, named after the cell.  The plain model has only the
+logic ports; with `USE_POWER_PINS` defined the four power pins (VPWR VGND VPB
+VNB) are added as inout ports, otherwise they are declared as supply nets.
+Every output rail is an `assign` of the registry function; a `specify` block
+carries one path per input per output.
+
+DCVSL rails are positive-unate in every pin (A and A_N are separate pins), so
+plain parallel paths `(A => Y) = (rise, fall);` are exact; for a static cell
+such as the inverter the same form is used (the polarity is not needed for
+(rise, fall) selection, which is by the output transition).
+
+    python -m nesttile.views.verilog CELL OUT.v
+"""
+import re
+import sys
+
+from nesttile import library
+
+DEFAULT_RISE = 0.1    # ns, placeholder until characterisation supplies numbers
+DEFAULT_FALL = 0.05   # ns
+
+_FUNC_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([~&|()]))")
+
+
+class VerilogViewError(ValueError):
+    """Bad input for the Verilog view (unknown pin, bad delay, bad function)."""
+
+
+def _check_function(cname, out, func, inputs):
+    """The registry function must use only the cell's inputs and ~ & | ( )."""
+    pos = 0
+    text = func.rstrip()
+    if not text.strip():
+        raise VerilogViewError(f"{cname}: output {out} has an empty function")
+    while pos < len(text):
+        m = _FUNC_TOKEN.match(text, pos)
+        if not m or m.end() == pos:
+            raise VerilogViewError(
+                f"{cname}: function of {out} '{func}' has an unsupported character at "
+                f"position {pos}: {text[pos:pos + 10]!r} (only pin names and ~ & | ( ) are allowed)")
+        if m.group(1) and m.group(1) not in inputs:
+            raise VerilogViewError(
+                f"{cname}: function of {out} '{func}' uses '{m.group(1)}', which is not an "
+                f"input of the cell (inputs: {', '.join(inputs) or 'none'})")
+        pos = m.end()
+
+
+def _delays(cname, inputs, outputs, delays):
+    paths = [(i, o) for o in outputs for i in inputs]
+    if delays is None:
+        return {p: (DEFAULT_RISE, DEFAULT_FALL) for p in paths}
+    if not isinstance(delays, dict):
+        raise VerilogViewError(f"{cname}: delays must be a dict {{(input, output): (rise_ns, fall_ns)}}, "
+                               f"got {type(delays).__name__}")
+    unknown = [k for k in delays if k not in paths]
+    if unknown:
+        raise VerilogViewError(f"{cname}: delays given for paths the cell does not have: "
+                               f"{', '.join(map(str, unknown))} (paths: {', '.join(map(str, paths))})")
+    missing = [p for p in paths if p not in delays]
+    if missing:
+        raise VerilogViewError(f"{cname}: delays missing for paths {', '.join(map(str, missing))}")
+    out = {}
+    for p in paths:
+        v = delays[p]
+        try:
+            rise, fall = (float(x) for x in v)
+        except (TypeError, ValueError):
+            raise VerilogViewError(f"{cname}: delay of path {p} must be (rise_ns, fall_ns), got {v!r}") from None
+        for what, x in (("rise", rise), ("fall", fall)):
+            if not (x >= 0.0) or x == float("inf"):
+                raise VerilogViewError(f"{cname}: {what} delay of path {p} must be a finite number >= 0 ns, got {x!r}")
+        out[p] = (rise, fall)
+    return out
+
+
+def _fmt(x):
+    s = f"{x:.4f}".rstrip("0")
+    return s + "0" if s.endswith(".") else s
+
+
+def write_verilog(name, delays=None):
+    """Return the Verilog text of cell `name` (full or short name).
+
+    delays: {(input, output): (rise_ns, fall_ns)} covering every path, or None
+    for placeholders (0.1 ns rise, 0.05 ns fall).
+    """
+    c = library.cell(name)
+    cname, inputs, outputs = c["name"], c["inputs"], c["outputs"]
+    power = library.POWER_PINS
+    for o in outputs:
+        if o not in c["functions"]:
+            raise VerilogViewError(f"{cname}: output {o} has no function in the registry")
+        _check_function(cname, o, c["functions"][o], inputs)
+    d = _delays(cname, inputs, outputs, delays) if outputs else {}
+
+    logic = inputs + outputs
+    L = ["`timescale 1ns / 1ps",
+         "`default_nettype none",
+         "",
+         f"// {cname}: {c['cls']} cell of the {library.LIB} library (behavioural model, generated)",
+         "`celldefine"]
+    L.append(f"module {cname} (")
+    if logic:
+        L.append("    " + ", ".join(logic))
+    L.append("`ifdef USE_POWER_PINS")
+    L.append("    " + (", " if logic else "") + ", ".join(power))
+    L.append("`endif")
+    L.append(");")
+    for i in inputs:
+        L.append(f"    input  wire {i};")
+    for o in outputs:
+        L.append(f"    output wire {o};")
+    L.append("    /* verilator lint_off UNUSEDSIGNAL */   // power pins carry no logic here")
+    L.append("`ifdef USE_POWER_PINS")
+    for p in power:
+        L.append(f"    inout  wire {p};")
+    L.append("`else")
+    for p in power:
+        kind = "supply0" if p in ("VGND", "VNB") else "supply1"
+        L.append(f"    {kind} {p};")
+    L.append("`endif")
+    L.append("    /* verilator lint_on UNUSEDSIGNAL */")
+    if outputs:
+        L.append("")
+        for o in outputs:
+            L.append(f"    assign {o} = {c['functions'][o]};")
+        L.append("")
+        L.append("    /* verilator lint_off SPECIFYIGN */   // timing paths: for event simulators only")
+        L.append("    specify")
+        for o in outputs:
+            for i in inputs:
+                r, f = d[(i, o)]
+                L.append(f"        ({i} => {o}) = ({_fmt(r)}, {_fmt(f)});")
+        L.append("    endspecify")
+        L.append("    /* verilator lint_on SPECIFYIGN */")
+    L.append("endmodule")
+    L.append("`endcelldefine")
+    L.append("`default_nettype wire")
+    return "\n".join(L) + "\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python -m nesttile.views.verilog CELL OUT.v", file=sys.stderr)
+        return 2
+    try:
+        text = write_verilog(argv[0])
+    except (library.UnknownCell, VerilogViewError) as e:
+        print(f"error: {e.args[0] if e.args else e}", file=sys.stderr)
+        return 1
+    try:
+        with open(argv[1], "w") as f:
+            f.write(text)
+    except OSError as e:
+        print(f"error: cannot write {argv[1]}: {e.strerror}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
