@@ -38,6 +38,7 @@ KIT = {
     ("licon", "poly_enc_dir"):    (80,  "licon.8a"),
     ("licon", "gate_space"):      (55,  "licon.11"),
     ("licon", "pc_diff_space"):   (190, "licon.14"),
+    ("licon", "pc_pdiff_space"):  (235, "licon.9 + psdm.5a"),
     ("licon", "npc_enc"):         (45,  "licon.6"),      # npc enclosure of poly licon (deck); Magic grows 100
     # li1
     ("li", "width"):              (170, "li.1"),

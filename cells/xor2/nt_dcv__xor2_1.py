@@ -1,0 +1,136 @@
+"""DCVSL xor2/xnor2: Y = A^B, Y_N = ~(A^B), inputs A/A_N, B/B_N.
+
+Pull-down trees (8 nfet_01v8, every branch a stack of two) in one diffusion:
+   Y | B m1 A | VSS | A m3 B_N | Y_N | B m4 A_N | VSS | A_N m2 B_N | Y
+The two A gates and the two A_N gates sit either side of a VSS contact and
+share one poly bar each. Loads: two cross-coupled pfet_01v8_hvt, each in its
+own p diffusion beside its drain column, their gates tied by li1 in the row-2
+band to the opposite output column, so the cross-couple needs no metal.
+Spanning nets use met1 channels: B on M0, B_N on M1, Y on M4.
+Every x below is derived from rule-table distances; pins snap to hd tracks.
+"""
+from nesttile.geom import Cell, half, H, SITE, contact_gate, diff_end
+from nesttile.rules import R
+
+WN = 420          # nfet width (stack of two)
+WP = 420          # pfet_01v8_hvt load width (below 0.42 Magic extracts special_pfet_01v8_hvt)
+
+
+def on_track(x):
+    """Smallest hd x-track >= x."""
+    t0 = R("track", "x0")
+    k = -(-(x - t0) // SITE)
+    return t0 + k * SITE
+
+
+def build(name="nt_dcv__xor2_1"):
+    cg = contact_gate()
+    hl = half(R("li", "width"))
+    li_clear = 2 * hl + R("li", "space")                      # li column to gate li pad
+    pad_h = half(R("licon", "size")) + R("licon", "poly_enc")  # row-1 poly pad half width
+    hp = half(R("poly", "width"))
+    ppad_li = half(R("licon", "size")) + R("li", "licon_enc_dir")   # row-2 li pad half width
+    p_clear = hl + R("li", "space") + ppad_li                # li column to pmos pad li
+
+    c0 = R("cell", "diff_margin") + diff_end()
+    g0 = on_track(c0 + li_clear)                               # B
+    g1 = g0 + 2 * pad_h + R("poly", "space")                   # A (pad on the bar)
+    c2 = g1 + cg                                               # VSS
+    g2 = c2 + cg                                               # A
+    g3 = on_track(g2 + hp + R("poly", "space") + pad_h)        # B_N
+    c4 = on_track(g3 + li_clear)                               # Y_N
+    g4 = c4 + li_clear                                         # B
+    g5 = on_track(g4 + 2 * pad_h + R("poly", "space"))         # A_N (pad on the bar)
+    c6 = g5 + cg                                               # VSS
+    g6 = c6 + cg                                               # A_N
+    g7 = g6 + hp + R("poly", "space") + pad_h                  # B_N
+    c8 = g7 + li_clear                                         # Y
+    right = c8 + diff_end() + R("cell", "diff_margin")
+    sites = -(-right // SITE)
+
+    c = Cell(name, sites)
+    c.frame()
+    ny0 = R("ndiff", "y0")
+    # ---------------------------------------------------------------- nmos
+    c.diff("n", c0 - diff_end(), c8 + diff_end(), WN)
+    top1 = Cell.pad_top(1)
+    for g in (g0, g1, g2, g3, g4, g5, g6, g7):
+        c.gate("n", g, WN, to=top1)
+    for x in (c2, c6):
+        c.dcon("n", x, WN, rail=True)
+    # poly bars joining the two A gates and the two A_N gates
+    bot1 = Cell.pad_bottom(1)
+    c.rect("poly.drawing", g1 - pad_h, bot1, g2 + hp, top1)
+    c.rect("poly.drawing", g5 - pad_h, bot1, g6 + hp, top1)
+    pads = {g: c.pad(g, 1) for g in (g0, g1, g3, g4, g5, g7)}
+    # ---------------------------------------------------------------- pmos
+    p1 = c0 + p_clear                     # load on Y, gate Y_N
+    v1 = p1 + cg
+    p2 = c4 + p_clear                     # load on Y_N, gate Y
+    v2 = p2 + cg
+    c.diff("p", c0 - diff_end(), v1 + diff_end(), WP)
+    c.diff("p", c4 - diff_end(), v2 + diff_end(), WP)
+    if (c4 - diff_end()) - (v1 + diff_end()) < R("diff", "space"):
+        raise ValueError("pdiff islands closer than difftap.3")
+    bot2, top2 = Cell.pad_bottom(2), Cell.pad_top(2)
+    for p in (p1, p2):
+        c.gate("p", p, WP, to=bot2)
+    for v in (v1, v2):
+        c.dcon("p", v, WP, rail=True)
+    # the gate contacts sit beside their diffusion island (licon.9 + psdm.5a),
+    # reached by a poly run in the row-2 band under the island
+    hc = half(R("licon", "size"))
+    off1 = v1 + diff_end() + R("licon", "pc_pdiff_space") + hc
+    off2 = v2 + diff_end() + R("licon", "pc_pdiff_space") + hc
+    c.rect("poly.drawing", p1 - hp, bot2, off1, top2)
+    c.rect("poly.drawing", p2 - hp, bot2, off2, top2)
+    pp1 = c.pad(off1, 2)
+    pp2 = c.pad(off2, 2)
+    # ---------------------------------------------------------------- li1
+    e = R("li", "licon_enc_dir")
+    nli0 = R("ncon", "y0") - e
+    pli1 = R("pcon", "y0") + R("licon", "size") + e
+    # output columns: n contact -> p contact (c0, c4) or up to channel M4 (c8)
+    for x in (c0, c4):
+        c.dcon("n", x, WN)
+        c.dcon("p", x, WP)
+    c.dcon("n", c8, WN)
+    t0 = R("track", "x0")
+    colY = c.li(min(c0 - hl, t0 - hl), nli0, c0 + hl, pli1)     # widened to reach track 0
+    colYN = c.li(c4 - hl, nli0, c4 + hl, pli1)
+    colY8 = c.li(c8 - hl, nli0, c8 + hl, pli1)
+    # cross-couple in the row-2 band: P1 gate -> Y_N column, P2 gate -> Y column at c8
+    c.li(pp1[0], pp1[1], c4 + hl, pp1[3])
+    c.li(pp2[0], pp2[1], c8 + hl, pp2[3])
+    # A pin pad widened to cover its track
+    ta = on_track(pads[g1][0])
+    a_li = (min(pads[g1][0], ta - hl), pads[g1][1], max(pads[g1][2], ta + hl), pads[g1][3])
+    c.li(*a_li)
+    # ---------------------------------------------------------------- met1
+    m0 = R("m1ch", "M0")
+    m1 = R("m1ch", "M1")
+    m4 = R("m1ch", "M4")
+    msz = R("mcon", "size")
+    # B on M0: pull the B pad li down over the M0 mcon
+    for g in (g0, g4):
+        c.li(g - hl, m0, g + hl, pads[g][3])
+        c.mcon(g, m0)
+    c.m1_h(m0 + half(msz), g0, g4)
+    # B_N on M1
+    for g in (g3, g7):
+        c.mcon(g, m1)
+    c.m1_h(m1 + half(msz), g3, g7)
+    # Y on M4 between the two Y columns
+    for x in (c0, c8):
+        c.mcon(x, m4)
+    c.m1_h(m4 + half(msz), c0, c8)
+    # ---------------------------------------------------------------- pins
+    ty = R("track", "y0") + 2 * R("track", "pitch_y")            # y-track 0.85 inside row-1 pads
+    c.track_pin("A", a_li, ta, ty)
+    c.track_pin("B", pads[g0], g0, ty)
+    c.track_pin("B_N", pads[g3], g3, ty)
+    c.track_pin("A_N", pads[g5], g5, ty)
+    c.track_pin("Y", (colY.left, colY.bottom, colY.right, colY.top), t0, ty)
+    c.track_pin("Y_N", (colYN.left, colYN.bottom, colYN.right, colYN.top), c4, ty)
+    return c
+

@@ -1,0 +1,1 @@
+"""Place-and-route checks of the library (OpenROAD)."""
