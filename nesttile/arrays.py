@@ -33,7 +33,7 @@ class Assembly:
         if row % 2 == 0:
             t = db.Trans(0, False, x, row * H)
         else:
-            t = db.Trans(2, True, x, (row + 1) * H)     # MX: mirror about x axis then shift
+            t = db.Trans(0, True, x, (row + 1) * H)     # MX: mirror about the x axis, then shift up
         self.top.insert(db.CellInstArray(ci.cell_index(), t))
         return w
 

@@ -115,6 +115,11 @@ TEMPLATE = {
     ("m1ch", "M4"):               (1800, "tmpl.m1: channel 4 mcon bottom (p contacts); pad <= VPWR rail - met1.2"),
     # tap cell
     ("tapcell", "tap_w"):         (170,  "tmpl.tapcell: tap width in x = licon.1 (licon.7 in y)"),
+    # the tap cell keeps nsdm at its bottom edge and psdm at its top edge, like every
+    # other cell, so implants are continuous across row edges whatever the tap placement
+    ("tapcell", "nsdm_y1"):       (380,  "tmpl.tapcell: bottom nsdm strip = nsdm.2 width"),
+    ("tapcell", "psdm_y0"):       (1925, "tmpl.tapcell: top psdm strip, >= psdm.2 wide up to the row edge"),
+    ("tapcell", "ntap_y0"):       (1380, "tmpl.tapcell: nwell y0 + difftap.10"),
 }
 
 TABLE = {}

@@ -65,16 +65,8 @@ foreach inst [$block getInsts] {
     set area [expr {$area + double([$m getWidth]) * [$m getHeight] / $dbu / $dbu}]
   }
 }
-set wl 0
-foreach net [$block getNets] {
-  set w [$net getWire]
-  if {$w ne "NULL" && [$net getSigType] eq "SIGNAL"} {
-    set wl [expr {$wl + [$w getLength]}]
-  }
-}
 write_def [env NT_OUT_DEF]
 puts "INSTANCES: $n"
 puts "LOGIC_INSTANCES: $nlogic"
 puts [format "AREA_UM2: %.4f" $area]
-puts [format "WIRELENGTH_UM: %.3f" [expr {double($wl) / $dbu}]]
 puts "DRVS: [detailed_route_num_drvs]"

@@ -1,0 +1,565 @@
+"""NLDM characterisation of one cell at one corner with ngspice.
+
+    characterize(name, netlist, corner, workdir, slews=SLEWS, loads=LOADS) -> dict
+
+Method
+------
+* Input groups: a dual-rail pair (A, A_N) is ONE stimulus: A and A_N ramp
+  complementarily at the same time (A_N is never driven on its own).  A
+  single-rail input is a group of one pin.
+* Side states: for a switching group, every legal state of the other groups
+  (pairs complementary) in which toggling the group changes an output
+  ("sensitising" states, found from the registry function) is simulated.
+* Every (group, side state, input slew, output load) point is an independent
+  copy of the cell with its own supply source, input sources and loads (the
+  same load on both rails of an output pair), all in ONE ngspice deck with
+  the trimmed model include: ONE process per cell and corner.  Each copy sees
+  the true pin rise at T1 and fall at T1 + H (ramp 0-100 % = slew / 0.6, so the
+  20-80 % input transition equals the index value).  Extra static copies, one
+  per legal input vector, give the leakage.
+* Measured (thresholds as in the kit: delay 50 %-50 %, transition 20-80 %):
+  delay from the switching pair's 50 % crossing (both rails cross 50 % at the
+  same instant) to each output rail's 50 % crossing, the output transition,
+  the supply energy of the event, the charge into each input rail, and the
+  output levels before each edge and at the end (an output that did not settle
+  to the level of the registry function is an error; H is doubled and the run
+  repeated up to H_MAX).
+* Arcs: each rail is a function of independent pins, so the unateness of
+  output o in pin p is read from the function over ALL assignments (DCVSL
+  rails: positive_unate in every pin; a static inverter: negative_unate).  An
+  event "A rises, A_N falls, Y rises" is a sample of arc A->Y (rise) when Y is
+  positive-unate in A, and of A_N->Y (rise) when negative-unate in A_N.  For
+  each arc and output transition the side state with the largest mean delay
+  over the grid is kept (recorded in the arc's 'comment' and 'side_state').
+* Power: switching_power_split_model convention of the kit: the internal
+  energy of an output transition is the supply energy minus 1/2 C V^2 for each
+  rail that switched (the tool adds 1/2 C V^2 per net toggle).  For an output
+  pair (both rails switch in one event) the event's internal energy is split
+  half to each rail's table.
+* Resolve time: per event, from the input pair's 50 % crossing until all
+  output rails have crossed 50 % (max of the rail delays).  The cell value
+  'resolve_time' is the worst over groups, edges and side states at the
+  reference point RESOLVE_REF (middle slew, middle load); full tables are in
+  result['resolve'].
+
+Units in the result: ns, pF, pJ (energy), nW (leakage power), V, C.
+Bad input raises CharError naming the problem.
+"""
+import itertools
+import math
+import os
+import re
+import subprocess
+import time
+
+from nesttile import library
+from nesttile.char.models import CORNERS, ModelError, model_include
+from nesttile.sim import func as _func
+from nesttile.views import verilog as _verilog
+
+SLEWS = (0.01, 0.04, 0.15, 0.5, 1.5)           # ns, 20-80 % input transition
+LOADS = (0.0005, 0.002, 0.005, 0.012, 0.03)    # pF on each output rail
+T1 = 0.1            # ns, start of the first input ramp
+H0 = 5.0            # ns, first try for the half period (time between edges)
+H_MAX = 80.0        # ns, give up beyond this
+TSTEP = 0.01        # ns, .tran step (also bounds the time step)
+SETTLE = 0.1        # fraction of VDD an output may be off its rail at the end of a half period
+SPICE_TIMEOUT = 900
+RAMP = 0.6          # 20-80 % of a linear ramp is 0.6 of its 0-100 % time
+POWER_NODE = {"VPWR": "vp{k}", "VPB": "vp{k}", "VGND": "0", "VNB": "0"}
+
+
+class CharError(RuntimeError):
+    """Characterisation cannot run or produced no valid result."""
+
+
+# ---------------------------------------------------------------- logic
+
+def _eval(fn, env):
+    py = fn.replace("~", " not ").replace("&", " and ").replace("|", " or ")
+    return int(eval(py, {"__builtins__": {}}, {k: bool(v) for k, v in env.items()}))
+
+
+def unateness(c, out, pin):
+    """'positive_unate' | 'negative_unate' | 'non_unate' | None (no dependence),
+    over all assignments of the cell's pins taken as independent."""
+    fn = c["functions"][out]
+    others = [p for p in c["inputs"] if p != pin]
+    up = down = False
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        env = dict(zip(others, bits))
+        f0 = _eval(fn, dict(env, **{pin: 0}))
+        f1 = _eval(fn, dict(env, **{pin: 1}))
+        up |= f1 > f0
+        down |= f1 < f0
+    if up and down:
+        return "non_unate"
+    if up:
+        return "positive_unate"
+    if down:
+        return "negative_unate"
+    return None
+
+
+def input_groups(c):
+    """[(true pin, complement pin or None)] in registry input order."""
+    comp = {a: b for a, b in c["pairs"] if a in c["inputs"]}
+    comps = set(comp.values())
+    for a, b in comp.items():
+        if b not in c["inputs"]:
+            raise CharError(f"{c['name']}: pair ({a}, {b}) mixes an input with a non-input")
+    return [(p, comp.get(p)) for p in c["inputs"] if p not in comps]
+
+
+def side_states(c, group):
+    """Sensitising side states of a group: [(state dict of the OTHER inputs,
+    outputs with p=0, outputs with p=1)]."""
+    p, pn = group
+    seen, out = set(), []
+    for v in library.legal_vectors(c["name"]):
+        side = {k: x for k, x in v.items() if k not in (p, pn)}
+        key = tuple(sorted(side.items()))
+        if key in seen:
+            continue
+        seen.add(key)
+        lo = dict(side, **{p: 0})
+        hi = dict(side, **{p: 1})
+        if pn:
+            lo[pn], hi[pn] = 1, 0
+        o0 = {o: _eval(c["functions"][o], lo) for o in c["outputs"]}
+        o1 = {o: _eval(c["functions"][o], hi) for o in c["outputs"]}
+        if o0 != o1:
+            out.append((side, o0, o1))
+    return out
+
+
+def when_string(vec, pins):
+    return "&".join(p if vec[p] else f"!{p}" for p in pins)
+
+
+# ---------------------------------------------------------------- deck
+
+def _f(x):
+    return f"{x:.6g}"
+
+
+def _pwl(t0, ramp, v0, v1, t2=None):
+    pts = [(0.0, v0), (t0, v0), (t0 + ramp, v1)]
+    if t2 is not None:
+        pts += [(t2, v1), (t2 + ramp, v0)]
+    return " ".join(f"{_f(t)}n {_f(v)}" for t, v in pts)
+
+
+class _Plan:
+    """Instances of one deck and the measurement names."""
+
+    def __init__(self, c, slews, loads):
+        self.c = c
+        self.slews, self.loads = slews, loads
+        self.groups = input_groups(c)
+        self.inst = []     # dict(k, group, side, o0, o1, i, j)
+        for g in self.groups:
+            states = side_states(c, g)
+            if not states:
+                raise CharError(f"{c['name']}: no side state makes the outputs depend on input {g[0]}"
+                                " (function does not use it?)")
+            for si, (side, o0, o1) in enumerate(states):
+                for i in range(len(slews)):
+                    for j in range(len(loads)):
+                        self.inst.append(dict(k=len(self.inst), group=g, si=si, side=side,
+                                              o0=o0, o1=o1, i=i, j=j))
+        self.leak = list(library.legal_vectors(c["name"]))
+        self.meas = []     # (name, line)
+        self.keys = {}     # name -> key tuple
+
+    def m(self, key, text):
+        name = f"m{len(self.meas)}"
+        self.meas.append((name, f".meas tran {name} {text}"))
+        self.keys[name] = key
+
+
+def build_deck(c, sub, ports, netlist, corner, slews, loads, H, include):
+    _, vdd, temp, _ = CORNERS[corner]
+    P = _Plan(c, slews, loads)
+    vh = vdd / 2
+    T2 = T1 + H
+    tstop = T1 + 2 * H
+    L = [f"* nest-tile characterisation: {c['name']} corner {corner} (VDD {vdd} V, {temp} C), "
+         f"{len(P.inst)} switching + {len(P.leak)} static copies",
+         f'.include "{include}"',
+         f'.include "{os.path.abspath(netlist)}"',
+         f".temp {temp:g}",
+         ".option num_threads=1 method=gear reltol=1e-3",
+         f"Vhi vhi 0 {vdd:g}"]
+
+    def inst_line(tag, k, pin_node):
+        conn = []
+        for p in ports:
+            up = p.upper()
+            if up in POWER_NODE:
+                conn.append(POWER_NODE[up].format(k=tag))
+            else:
+                conn.append(pin_node(up))
+        return f"X{tag} {' '.join(conn)} {sub}"
+
+    upmap = {p.upper(): p for p in c["inputs"] + c["outputs"]}
+    for d in P.inst:
+        k, (p, pn) = d["k"], d["group"]
+        ramp = slews[d["i"]] / RAMP
+        load = loads[d["j"]]
+        L.append(f"Vp{k} vp{k} 0 {vdd:g}")
+        L.append(f"Vi{k}_{p.lower()} n{k}_{p.lower()} 0 PWL({_pwl(T1, ramp, 0, vdd, T2)})")
+        if pn:
+            L.append(f"Vi{k}_{pn.lower()} n{k}_{pn.lower()} 0 PWL({_pwl(T1, ramp, vdd, 0, T2)})")
+
+        def node(up, d=d, k=k, p=p, pn=pn):
+            name = upmap[up]
+            if name in (p, pn) or name in c["outputs"]:
+                return f"n{k}_{name.lower()}"
+            return "vhi" if d["side"][name] else "0"
+        L.append(inst_line(k, k, node))
+        for o in c["outputs"]:
+            L.append(f"C{k}_{o.lower()} n{k}_{o.lower()} 0 {_f(load)}p")
+    for v, vec in enumerate(P.leak):
+        tag = f"l{v}"
+        L.append(f"Vp{tag} vp{tag} 0 {vdd:g}")
+
+        def node(up, vec=vec, tag=tag):
+            name = upmap[up]
+            if name in c["outputs"]:
+                return f"n{tag}_{name.lower()}"
+            return "vhi" if vec[name] else "0"
+        L.append(inst_line(tag, tag, node))
+        for o in c["outputs"]:
+            L.append(f"C{tag}_{o.lower()} n{tag}_{o.lower()} 0 {_f(loads[0])}p")
+
+    # measurements
+    for d in P.inst:
+        k, (p, pn) = d["k"], d["group"]
+        vin = f"v(n{k}_{p.lower()})"
+        for e, (t0, before, after, trig) in (("r", (T1, d["o0"], d["o1"], "RISE")),
+                                             ("f", (T2, d["o1"], d["o0"], "FALL"))):
+            w0, w1 = t0, t0 + H
+            P.m((k, "en", e), f"INTEG i(Vp{k}) FROM={_f(w0)}n TO={_f(w1)}n")
+            for q in (p, pn):
+                if q:
+                    P.m((k, "q", e, q), f"INTEG i(Vi{k}_{q.lower()}) FROM={_f(w0)}n TO={_f(w1)}n")
+            for o in c["outputs"]:
+                vo = f"v(n{k}_{o.lower()})"
+                P.m((k, "lv", e, o), f"FIND {vo} AT={_f(w1 - 0.001)}n")
+                if before[o] == after[o]:
+                    continue
+                oe = "RISE" if after[o] else "FALL"
+                P.m((k, "d", e, o), f"TRIG {vin} VAL={_f(vh)} {trig}=1 TD={_f(w0)}n "
+                                    f"TARG {vo} VAL={_f(vh)} {oe}=1 TD={_f(w0)}n")
+                lo, hi = 0.2 * vdd, 0.8 * vdd
+                a, b = (lo, hi) if after[o] else (hi, lo)
+                P.m((k, "t", e, o), f"TRIG {vo} VAL={_f(a)} {oe}=1 TD={_f(w0)}n "
+                                    f"TARG {vo} VAL={_f(b)} {oe}=1 TD={_f(w0)}n")
+        for o in c["outputs"]:
+            P.m((k, "lv", "0", o), f"FIND v(n{k}_{o.lower()}) AT={_f(T1 - 0.001)}n")
+    for v in range(len(P.leak)):
+        P.m((f"l{v}", "leak"), f"AVG i(Vpl{v}) FROM={_f(T1)}n TO={_f(tstop)}n")
+    L += [line for _, line in P.meas]
+    L.append(f".tran {_f(TSTEP)}n {_f(tstop)}n")
+    L.append(".end")
+    return "\n".join(L) + "\n", P
+
+
+# ---------------------------------------------------------------- run
+
+_MEAS = re.compile(r"^\s*(m\d+)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def run_deck(deck, workdir, tag):
+    path = os.path.join(workdir, f"{tag}.spice")
+    with open(path, "w") as f:
+        f.write(deck)
+    with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    env = dict(os.environ, OMP_WAIT_POLICY="PASSIVE")
+    try:
+        r = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=workdir, capture_output=True,
+                           text=True, timeout=SPICE_TIMEOUT, env=env)
+    except FileNotFoundError:
+        raise CharError("ngspice not found on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise CharError(f"ngspice timed out after {SPICE_TIMEOUT} s on {path}") from None
+    log = os.path.join(workdir, f"{tag}.log")
+    with open(log, "w") as f:
+        f.write(r.stdout + "\n--- stderr ---\n" + r.stderr)
+    vals = {m.group(1): float(m.group(2)) for m in _MEAS.finditer(r.stdout)}
+    return r.returncode, vals, log
+
+
+def _tail(text, n=6):
+    return " | ".join([l for l in text.splitlines() if l.strip()][-n:])
+
+
+def _check_levels(c, P, vals, vdd):
+    """Output levels before each edge and at each half-period end.
+    Returns the list of problems (settling or wrong logic)."""
+    bad = []
+    for d in P.inst:
+        k = d["k"]
+        for e, exp in (("0", d["o0"]), ("r", d["o1"]), ("f", d["o0"])):
+            for o in c["outputs"]:
+                name = _name(P, (k, "lv", e, o))
+                v = vals.get(name)
+                want = exp[o] * vdd
+                if v is None or abs(v - want) > SETTLE * vdd:
+                    bad.append((k, e, o, v, exp[o]))
+    return bad
+
+
+def _name(P, key):
+    if not hasattr(P, "_rev"):
+        P._rev = {v: n for n, v in P.keys.items()}
+    return P._rev.get(key)
+
+
+# ---------------------------------------------------------------- assemble
+
+def _grid(P, fn):
+    """5x5 list [i][j] from fn(i, j)."""
+    return [[fn(i, j) for j in range(len(P.loads))] for i in range(len(P.slews))]
+
+
+def characterize(name, netlist, corner, workdir, slews=SLEWS, loads=LOADS):
+    """Characterise cell `name` from `netlist` (a SPICE file with `.subckt <cell> ...`;
+    the port order is read from that line) at `corner` ('tt' or 'ss').
+    Scratch files go to `workdir`.  Returns the result dict (see module doc)."""
+    try:
+        c = library.cell(name)
+    except library.UnknownCell as e:
+        raise CharError(e.args[0]) from None
+    if corner not in CORNERS:
+        raise CharError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
+    slews, loads = _axis("slews", slews), _axis("loads", loads)
+    _, vdd, temp, lib_corner = CORNERS[corner]
+    res = dict(cell=c["name"], corner=corner, lib_corner=lib_corner, vdd=vdd, temp=temp,
+               slews=list(slews), loads=list(loads), pins={}, outputs={}, leakage=[],
+               cell_leakage_power=0.0, resolve={}, resolve_time=None, comment="")
+    if not c["outputs"]:
+        res["comment"] = f"{c['cls']} cell without outputs: nothing to simulate"
+        return res
+    for o in c["outputs"]:
+        if o not in c["functions"]:
+            raise CharError(f"{c['name']}: output {o} has no function in the registry")
+        try:
+            _verilog._check_function(c["name"], o, c["functions"][o], c["inputs"])
+        except _verilog.VerilogViewError as e:
+            raise CharError(str(e)) from None
+    try:
+        sub, ports = _func._resolve_ports(c, netlist, None)
+    except _func.FuncCheckError as e:
+        raise CharError(str(e)) from None
+    try:
+        include = model_include(corner)
+    except ModelError as e:
+        raise CharError(str(e)) from None
+    try:
+        os.makedirs(workdir, exist_ok=True)
+    except OSError as e:
+        raise CharError(f"cannot create workdir {workdir}: {e.strerror}") from None
+
+    t0 = time.monotonic()
+    H = H0
+    while True:
+        deck, P = build_deck(c, sub, ports, netlist, corner, slews, loads, H, include)
+        rc, vals, log = run_deck(deck, workdir, f"char_{corner}")
+        if rc != 0 or not vals:
+            with open(log) as f:
+                raise CharError(f"ngspice failed on {c['name']} ({corner}), exit {rc}; log {log}: "
+                                f"{_tail(f.read())}")
+        bad = _check_levels(c, P, vals, vdd)
+        unsettled = [b for b in bad if b[1] != "0"]
+        wrong0 = [b for b in bad if b[1] == "0"]
+        if wrong0:
+            k, _, o, v, want = wrong0[0]
+            d = P.inst[k]
+            raise CharError(f"{c['name']} ({corner}): output {o} is {v} V before the first edge, expected "
+                            f"logic {want} (inputs {d['group'][0]}=0, side {d['side']}); "
+                            f"{len(wrong0)} such failures; netlist {netlist} does not implement the function?")
+        if not unsettled:
+            break
+        if 2 * H > H_MAX:
+            k, e, o, v, want = unsettled[0]
+            d = P.inst[k]
+            raise CharError(f"{c['name']} ({corner}): output {o} did not settle to logic {want} within "
+                            f"{H} ns after the {'rising' if e == 'r' else 'falling'} edge of {d['group'][0]} "
+                            f"(side {d['side']}, slew {slews[d['i']]} ns, load {loads[d['j']]} pF): {v} V; "
+                            f"{len(unsettled)} such failures")
+        H *= 2
+    res["sim_seconds"] = round(time.monotonic() - t0, 2)
+    res["half_period"] = H
+    res["instances"] = len(P.inst) + len(P.leak)
+
+    def get(key):
+        n = _name(P, key)
+        if n is None or n not in vals:
+            raise CharError(f"{c['name']} ({corner}): measurement {key} missing from ngspice output ({log})")
+        v = vals[n]
+        if not math.isfinite(v):
+            raise CharError(f"{c['name']} ({corner}): measurement {key} is not finite: {v}")
+        return v
+
+    # per instance: delays, transitions, energies, charges
+    ns, pj = 1e9, 1e12
+    meas = {}
+    for d in P.inst:
+        k = d["k"]
+        for e, before, after in (("r", d["o0"], d["o1"]), ("f", d["o1"], d["o0"])):
+            sw = [o for o in c["outputs"] if before[o] != after[o]]
+            load = loads[d["j"]]
+            energy = -vdd * get((k, "en", e)) * pj - 0.5 * load * vdd * vdd * len(sw)
+            delays = {o: get((k, "d", e, o)) * ns for o in sw}
+            trans = {o: get((k, "t", e, o)) * ns for o in sw}
+            for o in sw:
+                if trans[o] <= 0:
+                    raise CharError(f"{c['name']} ({corner}): non-positive transition on {o} (instance {k})")
+            charge = {q: get((k, "q", e, q)) for q in d["group"] if q}
+            meas[(k, e)] = dict(delays=delays, trans=trans, energy=energy, charge=charge,
+                                after=after, sw=sw)
+
+    # input capacitance per rail: mean |Q| / VDD over all switching copies
+    for g in P.groups:
+        for q in g:
+            if not q:
+                continue
+            rise, fall = [], []
+            for d in P.inst:
+                if d["group"] != g:
+                    continue
+                for e in ("r", "f"):
+                    q_rises = (e == "r") == (q == g[0])
+                    cap = abs(meas[(d["k"], e)]["charge"][q]) / vdd * 1e12
+                    (rise if q_rises else fall).append(cap)
+            rc_, fc_ = sum(rise) / len(rise), sum(fall) / len(fall)
+            res["pins"][q] = dict(direction="input", rise_capacitance=rc_, fall_capacitance=fc_,
+                                  capacitance=(rc_ + fc_) / 2,
+                                  complement=(g[1] if q == g[0] else g[0]) if g[1] else None)
+
+    # arcs
+    ocomp = {}
+    for a, b in c["pairs"]:
+        if a in c["outputs"]:
+            ocomp[a], ocomp[b] = b, a
+    for o in c["outputs"]:
+        arcs = {}
+        for g in P.groups:
+            for q in g:
+                if not q:
+                    continue
+                sense = unateness(c, o, q)
+                if sense is None:
+                    continue
+                arc = dict(timing_sense=sense)
+                for od in ("rise", "fall"):
+                    # candidate (state, edge) whose event makes o go od through q
+                    cands = {}
+                    for d in P.inst:
+                        if d["group"] != g:
+                            continue
+                        for e in ("r", "f"):
+                            mm = meas[(d["k"], e)]
+                            if o not in mm["sw"]:
+                                continue
+                            o_dir = "rise" if mm["after"][o] else "fall"
+                            q_dir = "rise" if (e == "r") == (q == g[0]) else "fall"
+                            if o_dir != od:
+                                continue
+                            ok = (sense == "non_unate" or (sense == "positive_unate") == (q_dir == o_dir))
+                            if ok:
+                                cands.setdefault((d["si"], e), []).append(d)
+                    if not cands:
+                        raise CharError(f"{c['name']}: arc {q}->{o} ({od}) has no sensitising event "
+                                        f"although {o} depends on {q} ({sense})")
+                    means = {}
+                    for key, ds in cands.items():
+                        means[key] = sum(meas[(d['k'], key[1])]["delays"][o] for d in ds) / len(ds)
+                    worst = max(sorted(means), key=lambda kk: means[kk])
+                    ds = {(d["i"], d["j"]): d for d in cands[worst]}
+                    e = worst[1]
+                    side = ds[(0, 0)]["side"]
+                    share = 0.5 if len(meas[(ds[(0, 0)]["k"], e)]["sw"]) > 1 else 1.0
+                    arc[f"cell_{od}"] = _grid(P, lambda i, j: meas[(ds[(i, j)]["k"], e)]["delays"][o])
+                    arc[f"{od}_transition"] = _grid(P, lambda i, j: meas[(ds[(i, j)]["k"], e)]["trans"][o])
+                    arc[f"{od}_power"] = _grid(P, lambda i, j: share * meas[(ds[(i, j)]["k"], e)]["energy"])
+                    arc[f"{od}_side_state"] = dict(side)
+                    others = sorted(k2 for k2 in means if k2 != worst)
+                    arc[f"{od}_comment"] = (
+                        f"{od}: side inputs {when_string(side, sorted(side)) or '(none)'} "
+                        f"(worst of {len(means)} sensitising states, mean delay {means[worst]:.4f} ns"
+                        + (f"; others {', '.join(f'{means[k2]:.4f}' for k2 in others)} ns" if others else "")
+                        + ")")
+                arcs[q] = arc
+        res["outputs"][o] = dict(function=c["functions"][o], complement=ocomp.get(o), arcs=arcs)
+
+    # resolve time per group/edge (worst side state), and the cell value at RESOLVE_REF
+    ri, rj = len(slews) // 2, len(loads) // 2
+    worst_ref = 0.0
+    for g in P.groups:
+        for e, ename in (("r", "rise"), ("f", "fall")):
+            per_state = {}
+            for d in P.inst:
+                if d["group"] == g:
+                    mm = meas[(d["k"], e)]
+                    per_state.setdefault(d["si"], {})[(d["i"], d["j"])] = max(mm["delays"].values())
+            wsi = max(sorted(per_state), key=lambda s: per_state[s][(ri, rj)])
+            tab = per_state[wsi]
+            res["resolve"].setdefault(g[0], {})[ename] = _grid(P, lambda i, j: tab[(i, j)])
+            worst_ref = max(worst_ref, tab[(ri, rj)])
+    res["resolve_time"] = worst_ref
+    res["resolve_ref"] = dict(slew=slews[ri], load=loads[rj])
+
+    # leakage
+    tot = 0.0
+    for v, vec in enumerate(P.leak):
+        p_nw = -vdd * get((f"l{v}", "leak")) * 1e9
+        res["leakage"].append(dict(when=when_string(vec, c["inputs"]), state=dict(vec), power=p_nw))
+        tot += p_nw
+    res["cell_leakage_power"] = tot / len(P.leak)
+    res["comment"] = (f"{len(P.inst)} switching copies + {len(P.leak)} static in one ngspice run, "
+                      f"half period {H} ns; resolve_time at slew {slews[ri]} ns, load {loads[rj]} pF")
+    return res
+
+
+def _axis(what, vals):
+    try:
+        v = [float(x) for x in vals]
+    except (TypeError, ValueError):
+        raise CharError(f"{what} must be a sequence of numbers, got {vals!r}") from None
+    if len(v) < 2:
+        raise CharError(f"{what} needs at least 2 values, got {v}")
+    if any(not math.isfinite(x) or x <= 0 for x in v):
+        raise CharError(f"{what} must be finite and > 0, got {v}")
+    if any(b <= a for a, b in zip(v, v[1:])):
+        raise CharError(f"{what} must be strictly increasing, got {v}")
+    return tuple(v)
+
+
+def main(argv=None):
+    """python -m nesttile.char.char CELL NETLIST CORNER WORKDIR [OUT.json]"""
+    import json
+    import sys
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) not in (4, 5):
+        print(main.__doc__, file=sys.stderr)
+        return 2
+    try:
+        t = time.monotonic()
+        r = characterize(argv[0], argv[1], argv[2], argv[3])
+    except CharError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    print(f"{r['cell']} {r['corner']}: {time.monotonic() - t:.1f} s")
+    if len(argv) == 5:
+        with open(argv[4], "w") as f:
+            json.dump(r, f, indent=1, sort_keys=True)
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())
