@@ -174,6 +174,13 @@ class Cell:
             return self.rect("met1.drawing", x - hc - ed, y0 - e, x + hc + ed, y0 + c + e)
         return self.rect("met1.drawing", x - hc - e, y0 - ed, x + hc + e, y0 + c + ed)
 
+    def m1_pin(self, net, boxes):
+        """Internal met1 of a signal net, published as part of its pin so the
+        router may land on it (otherwise it would be an obstruction over the
+        net's own li1 pin)."""
+        for i, b in enumerate(boxes):
+            self.pin(net, (b.left, b.bottom, b.right, b.top), layer="met1", label=(i == 0))
+
     def m1(self, x0, y0, x1, y1):
         return self.rect("met1.drawing", x0, y0, x1, y1)
 
@@ -189,11 +196,12 @@ class Cell:
         return self.rect("li1.drawing", x0, y0, x1, y1)
 
     # ------------------------------------------------------------ pins
-    def pin(self, name, box, layer="li1"):
+    def pin(self, name, box, layer="li1", label=True):
         """Pin shape (drawing must already be there) with its label at the
         centre of the box."""
         b = self.rect(f"{layer}.pin", *box)
-        self.text(f"{layer}.label", name, (b.left + b.right) // 2, (b.bottom + b.top) // 2)
+        if label:
+            self.text(f"{layer}.label", name, (b.left + b.right) // 2, (b.bottom + b.top) // 2)
         self.pins.append((name, layer, b))
         return b
 

@@ -174,3 +174,23 @@ def test_smoke_pnr(tmp_path):
     assert res["logic_instances"] >= 2 * len(library.names("CORE"))
     assert os.path.isfile(res["def_path"])
     assert res["drvs"] == 0, f"{res['drvs']} DRVs, see {tmp_path}/pnr/drc.rpt"
+
+
+@needs_or
+def test_smoke_pnr_single_cell(tmp_path):
+    """The flow itself on the simplest CORE cell (isolates flow problems from cell ones)."""
+    from nesttile.pnr import smoke
+    res = smoke.run_smoke(str(tmp_path / "pnr"), cells=[library.names("CORE")[0]])
+    assert res["drvs"] == 0 and res["wirelength_um"] > 0
+
+
+def test_smoke_rejects_non_core_cell(tmp_path):
+    from nesttile.pnr import smoke
+    with pytest.raises(smoke.SmokeError, match="not CORE"):
+        smoke.block_netlist(cells=["fill_1"])
+
+
+def test_smoke_log_without_drvs_line():
+    from nesttile.pnr import smoke
+    with pytest.raises(smoke.SmokeError, match="drvs"):
+        smoke.parse_log("INSTANCES: 3\nLOGIC_INSTANCES: 2\nAREA_UM2: 1.0\nTotal wire length = 5 um.\n")

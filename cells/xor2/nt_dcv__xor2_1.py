@@ -40,10 +40,10 @@ def build(name="nt_dcv__xor2_1"):
     g3 = on_track(g2 + hp + R("poly", "space") + pad_h)        # B_N
     c4 = on_track(g3 + li_clear)                               # Y_N
     g4 = c4 + li_clear                                         # B
-    g5 = on_track(g4 + 2 * pad_h + R("poly", "space"))         # A_N (pad on the bar)
+    g5 = on_track(g4 + 2 * pad_h + R("poly", "space"))         # A_N
     c6 = g5 + cg                                               # VSS
-    g6 = c6 + cg                                               # A_N
-    g7 = g6 + hp + R("poly", "space") + pad_h                  # B_N
+    g6 = c6 + cg                                               # A_N (pad on the bar)
+    g7 = g6 + 2 * pad_h + R("poly", "space")                   # B_N
     c8 = g7 + li_clear                                         # Y
     right = c8 + diff_end() + R("cell", "diff_margin")
     sites = -(-right // SITE)
@@ -61,8 +61,8 @@ def build(name="nt_dcv__xor2_1"):
     # poly bars joining the two A gates and the two A_N gates
     bot1 = Cell.pad_bottom(1)
     c.rect("poly.drawing", g1 - pad_h, bot1, g2 + hp, top1)
-    c.rect("poly.drawing", g5 - pad_h, bot1, g6 + hp, top1)
-    pads = {g: c.pad(g, 1) for g in (g0, g1, g3, g4, g5, g7)}
+    c.rect("poly.drawing", g5 - hp, bot1, g6 + pad_h, top1)
+    pads = {g: c.pad(g, 1) for g in (g0, g1, g3, g4, g6, g7)}
     # ---------------------------------------------------------------- pmos
     p1 = c0 + p_clear                     # load on Y, gate Y_N
     v1 = p1 + cg
@@ -111,26 +111,36 @@ def build(name="nt_dcv__xor2_1"):
     m1 = R("m1ch", "M1")
     m4 = R("m1ch", "M4")
     msz = R("mcon", "size")
+    hw = half(R("m1", "width"))
+    mp = half(msz) + R("m1", "mcon_enc_dir")                  # half width of an mcon pad along x
     # B on M0: pull the B pad li down over the M0 mcon
+    B = []
     for g in (g0, g4):
         c.li(g - hl, m0, g + hl, pads[g][3])
-        c.mcon(g, m0)
-    c.m1_h(m0 + half(msz), g0, g4)
-    # B_N on M1
-    for g in (g3, g7):
-        c.mcon(g, m1)
-    c.m1_h(m1 + half(msz), g3, g7)
+        B.append(c.mcon(g, m0))
+    B.append(c.m1_h(m0 + half(msz), g0, g4))
+    # B_N: M1 from g3 over B's g4 pad, down to M0 beyond it, M0 to g7
+    xj = g4 + mp + R("m1", "space") + hw
+    BN = [c.mcon(g3, m1), c.m1_h(m1 + half(msz), g3, xj + hw),
+          c.m1_v(xj, m0 + half(msz) - hw, m1 + half(msz) + hw)]
+    c.li(g7 - hl, m0, g7 + hl, pads[g7][3])
+    BN += [c.mcon(g7, m0), c.m1_h(m0 + half(msz), xj - hw, g7)]
     # Y on M4 between the two Y columns
-    for x in (c0, c8):
-        c.mcon(x, m4)
-    c.m1_h(m4 + half(msz), c0, c8)
+    Y = [c.mcon(x, m4) for x in (c0, c8)]
+    Y.append(c.m1_h(m4 + half(msz), c0, c8))
     # ---------------------------------------------------------------- pins
     ty = R("track", "y0") + 2 * R("track", "pitch_y")            # y-track 0.85 inside row-1 pads
     c.track_pin("A", a_li, ta, ty)
     c.track_pin("B", pads[g0], g0, ty)
     c.track_pin("B_N", pads[g3], g3, ty)
-    c.track_pin("A_N", pads[g5], g5, ty)
+    tn = on_track(pads[g6][0])
+    an_li = (min(pads[g6][0], tn - hl), pads[g6][1], max(pads[g6][2], tn + hl), pads[g6][3])
+    c.li(*an_li)
+    c.track_pin("A_N", an_li, tn, ty)
     c.track_pin("Y", (colY.left, colY.bottom, colY.right, colY.top), t0, ty)
     c.track_pin("Y_N", (colYN.left, colYN.bottom, colYN.right, colYN.top), c4, ty)
+    c.m1_pin("B", B)
+    c.m1_pin("B_N", BN)
+    c.m1_pin("Y", Y)
     return c
 

@@ -66,6 +66,7 @@ TSTEP = 0.01        # ns, .tran step (also bounds the time step)
 SETTLE = 0.1        # fraction of VDD an output may be off its rail at the end of a half period
 SPICE_TIMEOUT = 900
 RAMP = 0.6          # 20-80 % of a linear ramp is 0.6 of its 0-100 % time
+SPICE_OPTIONS = "method=gear reltol=1e-3"
 POWER_NODE = {"VPWR": "vp{k}", "VPB": "vp{k}", "VGND": "0", "VNB": "0"}
 
 
@@ -189,7 +190,7 @@ def build_deck(c, sub, ports, netlist, corner, slews, loads, H, include):
          f'.include "{include}"',
          f'.include "{os.path.abspath(netlist)}"',
          f".temp {temp:g}",
-         ".option num_threads=1 method=gear reltol=1e-3",
+         f".option num_threads=1 {SPICE_OPTIONS}",
          f"Vhi vhi 0 {vdd:g}"]
 
     def inst_line(tag, k, pin_node):

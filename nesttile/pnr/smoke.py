@@ -212,8 +212,6 @@ def run_smoke(workdir, cells=None, timeout=900):
         first = re.search(r"^\[ERROR .*$", log, re.M).group(0)
         raise SmokeError(f"OpenROAD reported an error: {first}")
     res = parse_log(log)
-    if re.search(r"check_placement|DPL-", log) and re.search(r"^\[ERROR DPL", log, re.M):
-        raise SmokeError("check_placement failed")
     if res["logic_instances"] == 0:
         raise SmokeError("no logic instance was placed")
     if not os.path.isfile(env["NT_OUT_DEF"]):
