@@ -178,8 +178,8 @@ class Cell:
         """Internal met1 of a signal net, published as part of its pin so the
         router may land on it (otherwise it would be an obstruction over the
         net's own li1 pin)."""
-        for i, b in enumerate(boxes):
-            self.pin(net, (b.left, b.bottom, b.right, b.top), layer="met1", label=(i == 0))
+        for b in boxes:
+            self.pin(net, (b.left, b.bottom, b.right, b.top), layer="met1")
 
     def m1(self, x0, y0, x1, y1):
         return self.rect("met1.drawing", x0, y0, x1, y1)

@@ -1,0 +1,71 @@
+# nest-tile: build every cell from source, all views, all checks.
+#   make          set up .venv, build and sign off the whole library, print the summary
+#   make test     the above, then the pytest suite (what CI runs)
+# Parallel-safe: make -j2 runs cells side by side.
+
+PY      ?= .venv/bin/python
+SHELL   := /bin/bash
+export OMP_WAIT_POLICY := PASSIVE
+R       := build/res
+SRC     := $(wildcard nesttile/*.py nesttile/*/*.py nesttile/*/tcl/*.tcl cells/*/*.py)
+
+CELLS   = $(shell $(PY) -c "from nesttile import library; print(' '.join(library.names()))")
+
+.PHONY: all setup cells views check-views update-views summary test clean
+.DELETE_ON_ERROR:
+
+all: setup
+	@$(MAKE) --no-print-directory summary
+
+setup: .venv/.stamp
+.venv/.stamp: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+# ---------------------------------------------------------------- per cell steps
+$(R)/gds/%.json: $(SRC)
+	$(PY) -m nesttile.flow gds $*
+$(R)/drc/%.json: $(R)/gds/%.json
+	$(PY) -m nesttile.flow drc $*
+$(R)/pins/%.json: $(R)/gds/%.json
+	$(PY) -m nesttile.flow pins $*
+$(R)/lvs/%.json: $(R)/gds/%.json cells/*/*.cdl
+	$(PY) -m nesttile.flow lvs $*
+$(R)/pex/%.json: $(R)/gds/%.json
+	$(PY) -m nesttile.flow pex $*
+$(R)/func/%.json: $(R)/pex/%.json
+	$(PY) -m nesttile.flow func $*
+$(R)/array/abutment_array.json: $(SRC)
+	$(PY) -m nesttile.flow array
+build/views/%.lef: $(SRC)
+	$(PY) -m nesttile.views.write $* build/views >/dev/null
+build/pnr_smoke/result.txt: $(SRC)
+	$(PY) -m nesttile.pnr.smoke build/pnr_smoke > $@.tmp && mv $@.tmp $@
+
+STEPS   = gds drc pins lvs pex func
+RESULTS = $(foreach s,$(STEPS),$(foreach c,$(CELLS),$(R)/$(s)/$(c).json)) $(R)/array/abutment_array.json
+
+cells: setup
+	@$(MAKE) --no-print-directory $(RESULTS)
+
+views: setup
+	@$(MAKE) --no-print-directory $(foreach c,$(CELLS),build/views/$(c).lef)
+
+check-views: views
+	$(PY) -m nesttile.views.write --check build/views
+
+update-views: views
+	$(PY) -m nesttile.views.write --update build/views
+
+summary: cells views
+	@$(MAKE) --no-print-directory build/pnr_smoke/result.txt
+	$(PY) -m nesttile.views.write --check build/views
+	@grep -E "^(drvs|instances|seconds):" build/pnr_smoke/result.txt
+	$(PY) -m nesttile.flow summary
+
+test: all
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,54 @@
+# nest-tile
+
+DCVSL (differential cascode voltage switch logic) standard cells for SkyWater
+SKY130 (`sky130A`), in our own row template **2.38 um tall** (7 x 0.34 um
+tracks, site `nt_dcv_site` 0.46 um) instead of sky130_fd_sc_hd's 2.72 um.
+Library prefix: `nt_dcv` (cells `nt_dcv__<function>_<drive>`).
+
+## Two commands
+
+```
+make          # set up .venv, build every cell from source, all views, all checks, summary table
+make test     # the same, then the pytest suite (this is what .ci/run calls)
+```
+
+Needs the open EDA stack on PATH (magic, netgen, klayout, ngspice, iverilog,
+openroad, sta) and the kit at `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`).
+`make` creates `.venv` and installs `requirements.txt` (klayout from PyPI for
+`klayout.db`, pytest). `make -j2` is safe. Everything generated lands in
+`build/` (never committed).
+
+## What is in the repository
+
+| path | what |
+|---|---|
+| `nesttile/rules.py` | the rule table: every width, spacing, enclosure and template number, tagged with its kit rule (`poly.2`, `licon.14`, ...) or `tmpl.*` with its derivation; consistency checks run on import |
+| `nesttile/layers.py` | kit layer names -> GDS numbers, once |
+| `nesttile/geom.py` | drawing primitives on `klayout.db` (no PCells) |
+| `nesttile/library.py` | the one list of cells, their pins, functions and dual-rail pairs |
+| `cells/<function>/` | per cell: layout script `.py`, hand-written `.cdl`, generated `.lef` and `.v` (committed, CI proves they equal the regenerated ones) |
+| `nesttile/arrays.py` | sign-off contexts: tap\|cell\|tap, and the two-row abutment array (second row flipped) |
+| `nesttile/signoff/` | Magic drc(full) + extraction, the kit KLayout deck (all flags), netgen LVS from its JSON, our pin check |
+| `nesttile/sim/func.py` | ngspice on the Magic R+C netlist at tt and ss against the Verilog model in Icarus |
+| `nesttile/views/` | LEF, Verilog (with specify) writers |
+| `nesttile/pnr/` | OpenROAD smoke: kit tech LEF + ours, our SITE, taps, met1 follow-pins, route, DRVs |
+| `nesttile/flow.py` | one sign-off step for one cell (called by the Makefile), and the summary |
+| `docs/template.md` | the row template: every band and edge, from the rule table |
+| `reports/` | short committed results |
+
+## Sign-off chain (per cell, `make` runs all of it)
+
+1. `gds`: the cell's layout script draws it from the rule table.
+2. `drc`: Magic `drc(full)` with the kit magicrc, counted on a flattened copy, and the kit's `sky130A_mr.drc` with `feol beol offgrid floating_met` on, both on tap|cell|tap; both also on the abutment array of every cell with itself and every other cell over two rows (second flipped). Zero errors required.
+3. `pins`: every pin shape lies on its drawing layer, every label on a pin shape.
+4. `lvs`: Magic extraction, netgen with the kit setup against the hand-written `.cdl`; pass decided from the JSON. Cells with no devices (tap, fill) get the stated structural test of `nesttile/signoff/ties.py` instead (netgen has nothing to compare).
+5. `pex`: Magic extraction with R and C (extresist).
+6. `func`: every legal (complementary) input vector on the R+C netlist in ngspice at tt (1.80 V, 25 C) and ss (1.60 V, 100 C); both rails sampled; same vectors on the Verilog model in Icarus (`-gspecify`); all three must agree and every output pair be complementary.
+7. views: LEF and Verilog regenerated and compared with the committed ones; OpenROAD places and routes a block of the cells (0 DRVs required).
+
+## Using the library in a flow
+
+`build/pnr_smoke/` shows the minimal OpenROAD script (`nesttile/pnr/smoke.tcl`):
+read the kit's `sky130_fd_sc_hd__nom.tlef`, our site LEF and cell LEFs,
+`initialize_floorplan -site nt_dcv_site`, `make_tracks` as in sky130hd,
+`tapcell` with `nt_dcv__tapvpwrvgnd_1`, met1 follow-pins 0.48 wide.
