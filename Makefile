@@ -41,6 +41,7 @@ $(R)/array/abutment_array.json: $(SRC)
 build/views/%.lef: $(SRC)
 	$(PY) -m nesttile.views.write $* build/views >/dev/null
 build/pnr_smoke/result.txt: $(SRC)
+	mkdir -p build/pnr_smoke
 	$(PY) -m nesttile.pnr.smoke build/pnr_smoke > $@.tmp && mv $@.tmp $@
 
 STEPS   = gds drc pins lvs pex func

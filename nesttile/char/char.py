@@ -60,10 +60,11 @@ from nesttile.views import verilog as _verilog
 SLEWS = (0.01, 0.04, 0.15, 0.5, 1.5)           # ns, 20-80 % input transition
 LOADS = (0.0005, 0.002, 0.005, 0.012, 0.03)    # pF on each output rail
 T1 = 0.1            # ns, start of the first input ramp
-H0 = 5.0            # ns, first try for the half period (time between edges)
-H_MAX = 80.0        # ns, give up beyond this
-TSTEP = 0.01        # ns, .tran step (also bounds the time step)
-SETTLE = 0.1        # fraction of VDD an output may be off its rail at the end of a half period
+HP_PROBE = 40.0     # ns, half period of the probe run (longest settle time accepted)
+TSTEP_PROBE = 0.05  # ns, .tran step of the probe
+MARGIN = 1.3        # half period = ramp/2 + MARGIN * probe settle time (after the ramp midpoint)
+TSTEP = 0.01        # ns, .tran step (also bounds the time step): 1-3 ps delay error vs 2 ps steps
+SETTLE = 0.05       # fraction of VDD an output may be off its rail at the end of a half period
 SPICE_TIMEOUT = 900
 RAMP = 0.6          # 20-80 % of a linear ramp is 0.6 of its 0-100 % time
 SPICE_OPTIONS = "method=gear reltol=1e-3"
@@ -152,13 +153,14 @@ def _pwl(t0, ramp, v0, v1, t2=None):
 
 
 class _Plan:
-    """Instances of one deck and the measurement names."""
+    """Copies of the cell in the run and the measurement names."""
 
     def __init__(self, c, slews, loads):
         self.c = c
         self.slews, self.loads = slews, loads
         self.groups = input_groups(c)
-        self.inst = []     # dict(k, group, side, o0, o1, i, j)
+        self.inst = []     # dict(k, group, si, side, o0, o1, i, j)
+        self.probe = []    # the same for the probe (largest slew and load)
         for g in self.groups:
             states = side_states(c, g)
             if not states:
@@ -169,113 +171,193 @@ class _Plan:
                     for j in range(len(loads)):
                         self.inst.append(dict(k=len(self.inst), group=g, si=si, side=side,
                                               o0=o0, o1=o1, i=i, j=j))
+                self.probe.append(dict(k=f"p{len(self.probe)}", group=g, si=si, side=side,
+                                       o0=o0, o1=o1, i=len(slews) - 1, j=len(loads) - 1))
         self.leak = list(library.legal_vectors(c["name"]))
-        self.meas = []     # (name, line)
+        self.lines = {}    # section -> [control lines]
         self.keys = {}     # name -> key tuple
+        self.rev = {}      # key tuple -> name
 
     def m(self, key, text):
-        name = f"m{len(self.meas)}"
-        self.meas.append((name, f".meas tran {name} {text}"))
+        name = f"m{len(self.keys)}"
         self.keys[name] = key
+        self.rev[key] = name
+        return f"meas tran {name} {text}"
 
 
-def build_deck(c, sub, ports, netlist, corner, slews, loads, H, include):
+def _sec(t_ns):
+    return f"{t_ns:.6g}e-9"
+
+
+def _circuit(P, title, sub, ports, netlist, include, corner, copies, leak, hp):
+    """Netlist text of one circuit: `copies` switching copies (PWL edges at T1
+    and T1 + hp, hp a .param so that alterparam can move the second edge)
+    and, if `leak`, one static copy per legal input vector."""
+    c = P.c
     _, vdd, temp, _ = CORNERS[corner]
-    P = _Plan(c, slews, loads)
-    vh = vdd / 2
-    T2 = T1 + H
-    tstop = T1 + 2 * H
-    L = [f"* nest-tile characterisation: {c['name']} corner {corner} (VDD {vdd} V, {temp} C), "
-         f"{len(P.inst)} switching + {len(P.leak)} static copies",
+    L = [f"* {title}",
+         f".param hp={_f(hp)}",
          f'.include "{include}"',
          f'.include "{os.path.abspath(netlist)}"',
          f".temp {temp:g}",
          f".option num_threads=1 {SPICE_OPTIONS}",
          f"Vhi vhi 0 {vdd:g}"]
+    upmap = {p.upper(): p for p in c["inputs"] + c["outputs"]}
 
-    def inst_line(tag, k, pin_node):
-        conn = []
-        for p in ports:
-            up = p.upper()
-            if up in POWER_NODE:
-                conn.append(POWER_NODE[up].format(k=tag))
-            else:
-                conn.append(pin_node(up))
+    def inst_line(tag, node):
+        conn = [POWER_NODE[p.upper()].format(k=tag) if p.upper() in POWER_NODE else node(upmap[p.upper()])
+                for p in ports]
         return f"X{tag} {' '.join(conn)} {sub}"
 
-    upmap = {p.upper(): p for p in c["inputs"] + c["outputs"]}
-    for d in P.inst:
-        k, (p, pn) = d["k"], d["group"]
-        ramp = slews[d["i"]] / RAMP
-        load = loads[d["j"]]
-        L.append(f"Vp{k} vp{k} 0 {vdd:g}")
-        L.append(f"Vi{k}_{p.lower()} n{k}_{p.lower()} 0 PWL({_pwl(T1, ramp, 0, vdd, T2)})")
-        if pn:
-            L.append(f"Vi{k}_{pn.lower()} n{k}_{pn.lower()} 0 PWL({_pwl(T1, ramp, vdd, 0, T2)})")
+    def pwl(ramp, v0, v1):
+        pts = [("0", v0), (_sec(T1), v0), (_sec(T1 + ramp), v1),
+               (f"{{({_f(T1)}+hp)*1e-9}}", v1), (f"{{({_f(T1 + ramp)}+hp)*1e-9}}", v0)]
+        return " ".join(f"{t} {v:g}" for t, v in pts)
 
-        def node(up, d=d, k=k, p=p, pn=pn):
-            name = upmap[up]
+    for d in copies:
+        k, (p, pn) = d["k"], d["group"]
+        ramp = P.slews[d["i"]] / RAMP
+        L.append(f"Vp{k} vp{k} 0 {vdd:g}")
+        L.append(f"Vi{k}_{p.lower()} n{k}_{p.lower()} 0 PWL({pwl(ramp, 0, vdd)})")
+        if pn:
+            L.append(f"Vi{k}_{pn.lower()} n{k}_{pn.lower()} 0 PWL({pwl(ramp, vdd, 0)})")
+
+        def node(name, d=d, k=k, p=p, pn=pn):
             if name in (p, pn) or name in c["outputs"]:
                 return f"n{k}_{name.lower()}"
             return "vhi" if d["side"][name] else "0"
-        L.append(inst_line(k, k, node))
+        L.append(inst_line(k, node))
         for o in c["outputs"]:
-            L.append(f"C{k}_{o.lower()} n{k}_{o.lower()} 0 {_f(load)}p")
-    for v, vec in enumerate(P.leak):
-        tag = f"l{v}"
-        L.append(f"Vp{tag} vp{tag} 0 {vdd:g}")
+            L.append(f"C{k}_{o.lower()} n{k}_{o.lower()} 0 {_f(P.loads[d['j']])}p")
+    if leak:
+        for v, vec in enumerate(P.leak):
+            tag = f"l{v}"
+            L.append(f"Vp{tag} vp{tag} 0 {vdd:g}")
 
-        def node(up, vec=vec, tag=tag):
-            name = upmap[up]
-            if name in c["outputs"]:
-                return f"n{tag}_{name.lower()}"
-            return "vhi" if vec[name] else "0"
-        L.append(inst_line(tag, tag, node))
-        for o in c["outputs"]:
-            L.append(f"C{tag}_{o.lower()} n{tag}_{o.lower()} 0 {_f(loads[0])}p")
-
-    # measurements
-    for d in P.inst:
-        k, (p, pn) = d["k"], d["group"]
-        vin = f"v(n{k}_{p.lower()})"
-        for e, (t0, before, after, trig) in (("r", (T1, d["o0"], d["o1"], "RISE")),
-                                             ("f", (T2, d["o1"], d["o0"], "FALL"))):
-            w0, w1 = t0, t0 + H
-            P.m((k, "en", e), f"INTEG i(Vp{k}) FROM={_f(w0)}n TO={_f(w1)}n")
-            for q in (p, pn):
-                if q:
-                    P.m((k, "q", e, q), f"INTEG i(Vi{k}_{q.lower()}) FROM={_f(w0)}n TO={_f(w1)}n")
+            def node(name, vec=vec, tag=tag):
+                if name in c["outputs"]:
+                    return f"n{tag}_{name.lower()}"
+                return "vhi" if vec[name] else "0"
+            L.append(inst_line(tag, node))
             for o in c["outputs"]:
-                vo = f"v(n{k}_{o.lower()})"
-                P.m((k, "lv", e, o), f"FIND {vo} AT={_f(w1 - 0.001)}n")
+                L.append(f"C{tag}_{o.lower()} n{tag}_{o.lower()} 0 {_f(P.loads[0])}p")
+    L.append(".end")
+    return "\n".join(L) + "\n"
+
+
+def _switching(c, d):
+    """[(edge, t0 variable, before, after, input trigger)] of a copy."""
+    return [("r", d["o0"], d["o1"], "RISE"), ("f", d["o1"], d["o0"], "FALL")]
+
+
+def build_run(c, sub, ports, netlist, corner, slews, loads, include, workdir, margin):
+    """Write the probe and per-slew circuits and the control deck that runs
+    them all in one ngspice process.  Returns (deck path, plan).
+
+    1. probe: every (group, side state) copy at the largest slew and load,
+       half period HP_PROBE, coarse step; measures when each switching output
+       gets within 5 % of its final rail after each edge.
+    2. half period per slew i, computed inside ngspice:
+       H_i = ramp_i / 2 + margin * (worst probe settle time - ramp_max / 2) + 0.05 ns,
+       at least ramp_i + 0.1 ns.
+    3. per slew: source the circuit, alterparam hp = H_i, reset, tran with
+       step TSTEP, measure, free the circuit."""
+    _, vdd, temp, _ = CORNERS[corner]
+    P = _Plan(c, slews, loads)
+    vh = vdd / 2
+    tag = f"char_{corner}"
+    files = {}
+    files[f"{tag}_probe.cir"] = _circuit(P, f"{c['name']} {corner} probe", sub, ports, netlist, include,
+                                         corner, P.probe, False, HP_PROBE)
+    for i in range(len(slews)):
+        copies = [d for d in P.inst if d["i"] == i]
+        files[f"{tag}_s{i}.cir"] = _circuit(P, f"{c['name']} {corner} slew {slews[i]} ns", sub, ports,
+                                            netlist, include, corner, copies, i == 0, HP_PROBE)
+    C = [f"* nest-tile characterisation: {c['name']} corner {corner} (VDD {vdd} V, {temp} C): "
+         f"{len(P.inst)} switching copies over {len(slews)} slew runs + {len(P.leak)} static copies",
+         ".control",
+         "set noaskquit",
+         f"source {tag}_probe.cir",
+         f"tran {_f(TSTEP_PROBE)}n {_f(T1 + 2 * HP_PROBE)}n"]
+    settle = []
+    for d in P.probe:
+        k = d["k"]
+        for e, before, after, _ in _switching(c, d):
+            t0 = T1 if e == "r" else T1 + HP_PROBE
+            for o in c["outputs"]:
                 if before[o] == after[o]:
                     continue
-                oe = "RISE" if after[o] else "FALL"
-                P.m((k, "d", e, o), f"TRIG {vin} VAL={_f(vh)} {trig}=1 TD={_f(w0)}n "
-                                    f"TARG {vo} VAL={_f(vh)} {oe}=1 TD={_f(w0)}n")
-                lo, hi = 0.2 * vdd, 0.8 * vdd
-                a, b = (lo, hi) if after[o] else (hi, lo)
-                P.m((k, "t", e, o), f"TRIG {vo} VAL={_f(a)} {oe}=1 TD={_f(w0)}n "
-                                    f"TARG {vo} VAL={_f(b)} {oe}=1 TD={_f(w0)}n")
-        for o in c["outputs"]:
-            P.m((k, "lv", "0", o), f"FIND v(n{k}_{o.lower()}) AT={_f(T1 - 0.001)}n")
-    for v in range(len(P.leak)):
-        P.m((f"l{v}", "leak"), f"AVG i(Vpl{v}) FROM={_f(T1)}n TO={_f(tstop)}n")
-    L += [line for _, line in P.meas]
-    L.append(f".tran {_f(TSTEP)}n {_f(tstop)}n")
-    L.append(".end")
-    return "\n".join(L) + "\n", P
+                n = f"s{len(settle)}"
+                lvl = (0.95 if after[o] else 0.05) * vdd
+                C.append(f"let {n} = {_sec(HP_PROBE)}")
+                C.append(f"meas tran {n} WHEN v(n{k}_{o.lower()})={_f(lvl)} "
+                         f"{'RISE' if after[o] else 'FALL'}=1 TD={_sec(t0)}")
+                C.append(f"let {n} = {n} - {_sec(t0)}")
+                settle.append(n)
+    C.append(f"let tail = {settle[0]}")
+    for n in settle[1:]:
+        C += [f"if {n} > tail", f"let tail = {n}", "end"]
+    C.append(f"let tail = tail * 1e9 - {_f(slews[-1] / RAMP / 2)}")
+    C.append(f"echo NT_PROBE_SETTLE $&tail")
+    for i in range(len(slews)):
+        ramp = slews[i] / RAMP
+        C += [f"let h{i} = {_f(ramp / 2)} + {_f(margin)} * tail + 0.05",
+              f"if h{i} < {_f(ramp + 0.1)}", f"let h{i} = {_f(ramp + 0.1)}", "end",
+              f"let t2_{i} = ({_f(T1)} + h{i}) * 1e-9",
+              f"let t2m_{i} = ({_f(T1 - 0.001)} + h{i}) * 1e-9",
+              f"let t3_{i} = ({_f(T1)} + 2 * h{i}) * 1e-9",
+              f"let t3m_{i} = ({_f(T1 - 0.001)} + 2 * h{i}) * 1e-9",
+              f"set h{i}v = $&h{i}", f"set t2_{i}v = $&t2_{i}", f"set t2m_{i}v = $&t2m_{i}",
+              f"set t3_{i}v = $&t3_{i}", f"set t3m_{i}v = $&t3m_{i}",
+              f"echo NT_HALF {i} $h{i}v"]
+    C += ["remcirc", "destroy all"]
+    for i in range(len(slews)):
+        C += [f"source {tag}_s{i}.cir", f"alterparam hp = $h{i}v", "reset",
+              f"tran {_f(TSTEP)}n $t3_{i}v"]
+        t2, t2m, t3, t3m = f"$t2_{i}v", f"$t2m_{i}v", f"$t3_{i}v", f"$t3m_{i}v"
+        for d in (d for d in P.inst if d["i"] == i):
+            k, (p, pn) = d["k"], d["group"]
+            vin = f"v(n{k}_{p.lower()})"
+            for e, before, after, trig in _switching(c, d):
+                w0, w1, w1m = (_sec(T1), t2, t2m) if e == "r" else (t2, t3, t3m)
+                C.append(P.m((k, "en", e), f"INTEG i(Vp{k}) FROM={w0} TO={w1}"))
+                for q in (p, pn):
+                    if q:
+                        C.append(P.m((k, "q", e, q), f"INTEG i(Vi{k}_{q.lower()}) FROM={w0} TO={w1}"))
+                for o in c["outputs"]:
+                    vo = f"v(n{k}_{o.lower()})"
+                    C.append(P.m((k, "lv", e, o), f"FIND {vo} AT={w1m}"))
+                    if before[o] == after[o]:
+                        continue
+                    oe = "RISE" if after[o] else "FALL"
+                    C.append(P.m((k, "d", e, o), f"TRIG {vin} VAL={_f(vh)} {trig}=1 TD={w0} "
+                                                 f"TARG {vo} VAL={_f(vh)} {oe}=1 TD={w0}"))
+                    lo, hi = 0.2 * vdd, 0.8 * vdd
+                    a, b = (lo, hi) if after[o] else (hi, lo)
+                    C.append(P.m((k, "t", e, o), f"TRIG {vo} VAL={_f(a)} {oe}=1 TD={w0} "
+                                                 f"TARG {vo} VAL={_f(b)} {oe}=1 TD={w0}"))
+            for o in c["outputs"]:
+                C.append(P.m((k, "lv", "0", o), f"FIND v(n{k}_{o.lower()}) AT={_sec(T1 - 0.001)}"))
+        if i == 0:
+            for v in range(len(P.leak)):
+                C.append(P.m((f"l{v}", "leak"), f"AVG i(Vpl{v}) FROM={_sec(T1)} TO={t3}"))
+        C += ["remcirc", "destroy all"]
+    C += ["echo NT_DONE", "quit", ".endc", ".end"]
+    files[f"{tag}.sp"] = "\n".join(C) + "\n"
+    for name, text in files.items():
+        with open(os.path.join(workdir, name), "w") as f:
+            f.write(text)
+    return os.path.join(workdir, f"{tag}.sp"), P
 
 
 # ---------------------------------------------------------------- run
 
 _MEAS = re.compile(r"^\s*(m\d+)\s*=\s*([-+0-9.eE]+)", re.M)
+_HALF = re.compile(r"^NT_HALF (\d+) ([-+0-9.eE]+)\s*$", re.M)
 
 
-def run_deck(deck, workdir, tag):
-    path = os.path.join(workdir, f"{tag}.spice")
-    with open(path, "w") as f:
-        f.write(deck)
+def run_deck(path, workdir):
+    """Run the control deck; return (exit code, {meas name: value}, {slew index: H ns}, stdout, log path)."""
     with open(os.path.join(workdir, ".spiceinit"), "w") as f:
         f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     env = dict(os.environ, OMP_WAIT_POLICY="PASSIVE")
@@ -286,11 +368,12 @@ def run_deck(deck, workdir, tag):
         raise CharError("ngspice not found on PATH") from None
     except subprocess.TimeoutExpired:
         raise CharError(f"ngspice timed out after {SPICE_TIMEOUT} s on {path}") from None
-    log = os.path.join(workdir, f"{tag}.log")
+    log = os.path.splitext(path)[0] + ".log"
     with open(log, "w") as f:
         f.write(r.stdout + "\n--- stderr ---\n" + r.stderr)
     vals = {m.group(1): float(m.group(2)) for m in _MEAS.finditer(r.stdout)}
-    return r.returncode, vals, log
+    halves = {int(m.group(1)): float(m.group(2)) for m in _HALF.finditer(r.stdout)}
+    return r.returncode, vals, halves, r.stdout + r.stderr, log
 
 
 def _tail(text, n=6):
@@ -298,25 +381,17 @@ def _tail(text, n=6):
 
 
 def _check_levels(c, P, vals, vdd):
-    """Output levels before each edge and at each half-period end.
-    Returns the list of problems (settling or wrong logic)."""
+    """Output levels before the first edge ('0') and at the end of each half
+    period ('r', 'f').  Returns [(copy, edge, output, volts, expected logic)]."""
     bad = []
     for d in P.inst:
         k = d["k"]
         for e, exp in (("0", d["o0"]), ("r", d["o1"]), ("f", d["o0"])):
             for o in c["outputs"]:
-                name = _name(P, (k, "lv", e, o))
-                v = vals.get(name)
-                want = exp[o] * vdd
-                if v is None or abs(v - want) > SETTLE * vdd:
+                v = vals.get(P.rev.get((k, "lv", e, o)))
+                if v is None or abs(v - exp[o] * vdd) > SETTLE * vdd:
                     bad.append((k, e, o, v, exp[o]))
     return bad
-
-
-def _name(P, key):
-    if not hasattr(P, "_rev"):
-        P._rev = {v: n for n, v in P.keys.items()}
-    return P._rev.get(key)
 
 
 # ---------------------------------------------------------------- assemble
@@ -365,39 +440,37 @@ def characterize(name, netlist, corner, workdir, slews=SLEWS, loads=LOADS):
         raise CharError(f"cannot create workdir {workdir}: {e.strerror}") from None
 
     t0 = time.monotonic()
-    H = H0
-    while True:
-        deck, P = build_deck(c, sub, ports, netlist, corner, slews, loads, H, include)
-        rc, vals, log = run_deck(deck, workdir, f"char_{corner}")
-        if rc != 0 or not vals:
-            with open(log) as f:
-                raise CharError(f"ngspice failed on {c['name']} ({corner}), exit {rc}; log {log}: "
-                                f"{_tail(f.read())}")
+    margin = MARGIN
+    for attempt in (1, 2):
+        deck, P = build_run(c, sub, ports, netlist, corner, slews, loads, include, workdir, margin)
+        rc, vals, halves, out, log = run_deck(deck, workdir)
+        if rc != 0 or "NT_DONE" not in out or not vals or len(halves) != len(slews):
+            raise CharError(f"ngspice failed on {c['name']} ({corner}), exit {rc}; log {log}: {_tail(out)}")
         bad = _check_levels(c, P, vals, vdd)
-        unsettled = [b for b in bad if b[1] != "0"]
         wrong0 = [b for b in bad if b[1] == "0"]
+        unsettled = [b for b in bad if b[1] != "0"]
         if wrong0:
             k, _, o, v, want = wrong0[0]
             d = P.inst[k]
             raise CharError(f"{c['name']} ({corner}): output {o} is {v} V before the first edge, expected "
-                            f"logic {want} (inputs {d['group'][0]}=0, side {d['side']}); "
-                            f"{len(wrong0)} such failures; netlist {netlist} does not implement the function?")
+                            f"logic {want} (input {d['group'][0]}=0, side {d['side']}); {len(wrong0)} such "
+                            f"failures: the netlist {netlist} does not implement the registry function?")
         if not unsettled:
             break
-        if 2 * H > H_MAX:
+        if attempt == 2 or max(halves.values()) >= HP_PROBE:
             k, e, o, v, want = unsettled[0]
             d = P.inst[k]
             raise CharError(f"{c['name']} ({corner}): output {o} did not settle to logic {want} within "
-                            f"{H} ns after the {'rising' if e == 'r' else 'falling'} edge of {d['group'][0]} "
-                            f"(side {d['side']}, slew {slews[d['i']]} ns, load {loads[d['j']]} pF): {v} V; "
-                            f"{len(unsettled)} such failures")
-        H *= 2
+                            f"{halves[d['i']]:.3g} ns after the {'rising' if e == 'r' else 'falling'} edge of "
+                            f"{d['group'][0]} (side {d['side']}, slew {slews[d['i']]} ns, load "
+                            f"{loads[d['j']]} pF): {v} V; {len(unsettled)} such failures; log {log}")
+        margin *= 3
     res["sim_seconds"] = round(time.monotonic() - t0, 2)
-    res["half_period"] = H
+    res["half_periods"] = [halves[i] for i in range(len(slews))]
     res["instances"] = len(P.inst) + len(P.leak)
 
     def get(key):
-        n = _name(P, key)
+        n = P.rev.get(key)
         if n is None or n not in vals:
             raise CharError(f"{c['name']} ({corner}): measurement {key} missing from ngspice output ({log})")
         v = vals[n]
@@ -522,7 +595,7 @@ def characterize(name, netlist, corner, workdir, slews=SLEWS, loads=LOADS):
         tot += p_nw
     res["cell_leakage_power"] = tot / len(P.leak)
     res["comment"] = (f"{len(P.inst)} switching copies + {len(P.leak)} static in one ngspice run, "
-                      f"half period {H} ns; resolve_time at slew {slews[ri]} ns, load {loads[rj]} pF")
+                      f"half periods {', '.join(f'{h:.3g}' for h in res['half_periods'])} ns; resolve_time at slew {slews[ri]} ns, load {loads[rj]} pF")
     return res
 
 
