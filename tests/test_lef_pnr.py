@@ -76,11 +76,16 @@ def test_lef_roundtrip(name, tmp_path, gdsdir):
     gds, _ = build_gds(name, str(gdsdir))
     real = gds_pins(gds, name)
     kl = klayout_lef_pins(str(path), name)
+    real_m1 = gds_pins(gds, name, ln=68)
     for p in reg["inputs"] + reg["outputs"]:
         got = m["pins"][p]["layers"]
-        assert list(got) == ["li1"], f"{name}.{p}: pin layers {list(got)}"
+        # every signal pin is on li1; a net with internal met1 also publishes
+        # that met1 (so the router may land on it instead of seeing an OBS)
+        assert "li1" in got and set(got) <= {"li1", "met1"}, f"{name}.{p}: pin layers {list(got)}"
         for r in got["li1"]:
             assert db.Box(*r) in real.get(p, []), f"{name}.{p}: LEF rect {r} is not a li1 pin shape"
+        for r in got.get("met1", []):
+            assert db.Box(*r) in real_m1.get(p, []), f"{name}.{p}: LEF rect {r} is not a met1 pin shape"
         assert sorted(map(str, kl.get(p, []))) == sorted(str(db.Box(*r)) for r in got["li1"])
     # rails: met1, abutment, exactly the met1 pin shapes
     rails = gds_pins(gds, name, ln=68)

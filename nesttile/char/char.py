@@ -63,7 +63,10 @@ T1 = 0.1            # ns, start of the first input ramp
 HP_PROBE = 40.0     # ns, half period of the probe run (longest settle time accepted)
 TSTEP_PROBE = 0.05  # ns, .tran step of the probe
 MARGIN = 1.3        # half period = ramp/2 + MARGIN * probe settle time (after the ramp midpoint)
-TSTEP = 0.01        # ns, .tran step (also bounds the time step): 1-3 ps delay error vs 2 ps steps
+TSTEP = 0.05        # ns, .tran step = largest time step (quiet tails)
+BP_FINE = 0.01      # ns, breakpoint spacing during the input ramps and just after them
+BP_RAMP_POINTS = 80 # at most this many breakpoints along a slow ramp
+BP_GROW = 1.08      # after the ramp the spacing grows by this factor per point up to TSTEP
 SETTLE = 0.05       # fraction of VDD an output may be off its rail at the end of a half period
 SPICE_TIMEOUT = 900
 RAMP = 0.6          # 20-80 % of a linear ramp is 0.6 of its 0-100 % time
@@ -189,7 +192,23 @@ def _sec(t_ns):
     return f"{t_ns:.6g}e-9"
 
 
-def _circuit(P, title, sub, ports, netlist, include, corner, copies, leak, hp):
+def _bp_offsets(ramp):
+    """Breakpoint times (ns after an edge starts) for an input ramp of `ramp` ns."""
+    offs, t = [], 0.0
+    fine = max(BP_FINE, ramp / BP_RAMP_POINTS)
+    while t < ramp:
+        offs.append(t)
+        t += fine
+    step = BP_FINE
+    while step < TSTEP:
+        offs.append(t)
+        t += step
+        step *= BP_GROW
+    offs.append(t)
+    return offs
+
+
+def _circuit(P, title, sub, ports, netlist, include, corner, copies, leak, hp, bp_ramp=None):
     """Netlist text of one circuit: `copies` switching copies (PWL edges at T1
     and T1 + hp, hp a .param so that alterparam can move the second edge)
     and, if `leak`, one static copy per legal input vector."""
@@ -214,6 +233,17 @@ def _circuit(P, title, sub, ports, netlist, include, corner, copies, leak, hp):
                (f"{{({_f(T1)}+hp)*1e-9}}", v1), (f"{{({_f(T1 + ramp)}+hp)*1e-9}}", v0)]
         return " ".join(f"{t} {v:g}" for t, v in pts)
 
+    if bp_ramp is not None:
+        # a free-standing PWL source whose corners are breakpoints: they force
+        # steps <= BP_FINE while inputs and fast outputs move, and let the step
+        # grow to TSTEP in the slow tails (accuracy of a 0.01 ns max step at
+        # a fraction of the time points)
+        offs = _bp_offsets(bp_ramp)
+        pts = ["0 0"]
+        for w in ("0", "hp"):
+            for n, t in enumerate(offs):
+                pts.append(f"{{({_f(T1 + t)}+{w})*1e-9}} {n % 2}")
+        L.append(f"Vbp ntbp 0 PWL({' '.join(pts)})")
     for d in copies:
         k, (p, pn) = d["k"], d["group"]
         ramp = P.slews[d["i"]] / RAMP
@@ -272,7 +302,8 @@ def build_run(c, sub, ports, netlist, corner, slews, loads, include, workdir, ma
     for i in range(len(slews)):
         copies = [d for d in P.inst if d["i"] == i]
         files[f"{tag}_s{i}.cir"] = _circuit(P, f"{c['name']} {corner} slew {slews[i]} ns", sub, ports,
-                                            netlist, include, corner, copies, i == 0, HP_PROBE)
+                                            netlist, include, corner, copies, i == 0, HP_PROBE,
+                                            bp_ramp=slews[i] / RAMP)
     C = [f"* nest-tile characterisation: {c['name']} corner {corner} (VDD {vdd} V, {temp} C): "
          f"{len(P.inst)} switching copies over {len(slews)} slew runs + {len(P.leak)} static copies",
          ".control",
