@@ -62,6 +62,7 @@ update-views: views
 summary: cells views
 	@$(MAKE) --no-print-directory build/pnr_smoke/result.txt
 	$(PY) -m nesttile.views.write --check build/views
+	$(PY) -m nesttile.template_doc build/template.md && diff -u docs/template.md build/template.md
 	@grep -E "^(drvs|instances|seconds):" build/pnr_smoke/result.txt
 	$(PY) -m nesttile.flow summary
 

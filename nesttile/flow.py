@@ -53,7 +53,7 @@ def gds_path(name):
 
 
 def has_devices(name):
-    return library.cell(name)["cls"] in ("CORE",)
+    return library.cell(name)["cls"] in ("CORE", "TIE", "DECAP")
 
 
 # ------------------------------------------------------------------ steps
@@ -123,11 +123,19 @@ def step_func(name):
         pex = load("pex", name)
         probs = ties.check(name, pex["spice"])
         return dict(ok=not probs, kind="no logic: extracted R+C netlist ports/ties", problems=probs)
-    from .sim import func
     pex = load("pex", name)
     if not pex:
         raise StepFailed(f"{name}: run the pex step first")
     out = dict(ok=True)
+    if library.cell(name)["cls"] in ("TIE", "DECAP"):
+        # no logic to toggle: stated DC / small-signal test (nesttile/sim/dc.py)
+        from .sim import dc
+        for corner in ("tt", "ss"):
+            r = dc.check(name, pex["spice"], corner, work("func", name) + "/" + corner)
+            out[corner] = dict(ok=r["ok"], problems=r["problems"], figures=r.get("figures", {}))
+            out["ok"] = out["ok"] and r["ok"]
+        return out
+    from .sim import func
     for corner in ("tt", "ss"):
         r = func.check_function(name, pex["spice"], None, corner, work("func", name) + "/" + corner)
         out[corner] = dict(ok=r["ok"], problems=r["problems"], vectors=len(r["rows"]),

@@ -26,13 +26,50 @@ def _c(function, drive, cls, inputs=(), outputs=(), functions=None, pairs=(), si
 # cls: CORE (logic), WELLTAP, SPACER (fill), TIE, DECAP
 # pairs: complementary pin pairs (true rail, complement rail)
 CELLS = dict([
+    # physical-only cells
     _c("tapvpwrvgnd", 1, "WELLTAP"),
     _c("fill", 1, "SPACER"),
+    _c("fill", 2, "SPACER"),
+    _c("fill", 4, "SPACER"),
+    _c("decap", 3, "DECAP"),
+    _c("decap", 6, "DECAP"),
+    _c("tiehi", 1, "TIE", [], ["HI"], {"HI": "1"}),
+    _c("tielo", 1, "TIE", [], ["LO"], {"LO": "0"}),
+    # static single-rail cells
     _c("inv", 1, "CORE", ["A"], ["Y"], {"Y": "~A"}),
+    _c("inv", 2, "CORE", ["A"], ["Y"], {"Y": "~A"}),
+    _c("inv", 4, "CORE", ["A"], ["Y"], {"Y": "~A"}),
+    _c("buf", 1, "CORE", ["A"], ["X"], {"X": "A"}),
+    _c("buf", 2, "CORE", ["A"], ["X"], {"X": "A"}),
+    _c("buf", 4, "CORE", ["A"], ["X"], {"X": "A"}),
+    # rail converters
+    _c("s2d", 1, "CORE", ["A"], ["Y", "Y_N"], {"Y": "A", "Y_N": "~A"}, pairs=[("Y", "Y_N")]),
+    _c("d2s", 1, "CORE", ["A", "A_N"], ["X"], {"X": "A"}, pairs=[("A", "A_N")]),
+    # DCVSL cells: complementary inputs, both output rails
     _c("xor2", 1, "CORE", ["A", "A_N", "B", "B_N"], ["Y", "Y_N"],
        {"Y": "(A & B_N) | (A_N & B)", "Y_N": "(A & B) | (A_N & B_N)"},
        pairs=[("A", "A_N"), ("B", "B_N"), ("Y", "Y_N")]),
+    _c("xor3", 1, "CORE", ["A", "A_N", "B", "B_N", "C", "C_N"], ["Y", "Y_N"],
+       {"Y": "(A & B_N & C_N) | (A_N & B & C_N) | (A_N & B_N & C) | (A & B & C)",
+        "Y_N": "(A_N & B_N & C_N) | (A & B & C_N) | (A & B_N & C) | (A_N & B & C)"},
+       pairs=[("A", "A_N"), ("B", "B_N"), ("C", "C_N"), ("Y", "Y_N")]),
+    _c("maj3", 1, "CORE", ["A", "A_N", "B", "B_N", "C", "C_N"], ["Y", "Y_N"],
+       {"Y": "(A & B) | (A & C) | (B & C)", "Y_N": "(A_N & B_N) | (A_N & C_N) | (B_N & C_N)"},
+       pairs=[("A", "A_N"), ("B", "B_N"), ("C", "C_N"), ("Y", "Y_N")]),
+    _c("and2", 1, "CORE", ["A", "A_N", "B", "B_N"], ["Y", "Y_N"],
+       {"Y": "A & B", "Y_N": "A_N | B_N"},
+       pairs=[("A", "A_N"), ("B", "B_N"), ("Y", "Y_N")]),
+    _c("ao21", 1, "CORE", ["A1", "A1_N", "A2", "A2_N", "B1", "B1_N"], ["Y", "Y_N"],
+       {"Y": "(A1 & A2) | B1", "Y_N": "(A1_N & B1_N) | (A2_N & B1_N)"},
+       pairs=[("A1", "A1_N"), ("A2", "A2_N"), ("B1", "B1_N"), ("Y", "Y_N")]),
+    _c("mux2", 1, "CORE", ["S", "S_N", "D0", "D0_N", "D1", "D1_N"], ["Y", "Y_N"],
+       {"Y": "(S & D1) | (S_N & D0)", "Y_N": "(S & D1_N) | (S_N & D0_N)"},
+       pairs=[("S", "S_N"), ("D0", "D0_N"), ("D1", "D1_N"), ("Y", "Y_N")]),
 ])
+
+# cells whose layout exists; the rest of the list is being drawn (issue 3).
+# Everything downstream iterates names(), which returns only these.
+BUILT = {"tapvpwrvgnd_1", "fill_1", "inv_1", "xor2_1"}
 
 POWER_PINS = ["VPWR", "VGND", "VPB", "VNB"]
 
@@ -52,8 +89,11 @@ def cell_dir(name):
     return os.path.join(CELLDIR, c["function"])
 
 
-def names(cls=None):
-    return [n for n, c in CELLS.items() if cls is None or c["cls"] == cls]
+def names(cls=None, planned=False):
+    """Cell names in registry order; only built cells unless planned=True."""
+    return [n for n, c in CELLS.items()
+            if (cls is None or c["cls"] == cls)
+            and (planned or n.split("__", 1)[1] in BUILT)]
 
 
 def legal_vectors(name):
@@ -76,6 +116,9 @@ def evaluate(name, vec):
     env = {k: bool(v) for k, v in vec.items()}
     out = {}
     for o, f in c["functions"].items():
+        if f in ("0", "1"):
+            out[o] = int(f)
+            continue
         py = f.replace("~", " not ").replace("&", " and ").replace("|", " or ")
         out[o] = int(eval(py, {"__builtins__": {}}, env))
     return out

@@ -24,6 +24,9 @@ DEFAULT_FALL = 0.05   # ns
 _FUNC_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([~&|()]))")
 
 
+CONST = {"0": "1'b0", "1": "1'b1"}     # tie cells
+
+
 class VerilogViewError(ValueError):
     """Bad input for the Verilog view (unknown pin, bad delay, bad function)."""
 
@@ -32,6 +35,8 @@ def _check_function(cname, out, func, inputs):
     """The registry function must use only the cell's inputs and ~ & | ( )."""
     pos = 0
     text = func.rstrip()
+    if text in ("0", "1") and not inputs:      # tie cells: a constant
+        return
     if not text.strip():
         raise VerilogViewError(f"{cname}: output {out} has an empty function")
     while pos < len(text):
@@ -93,7 +98,7 @@ def write_verilog(name, delays=None):
         if o not in c["functions"]:
             raise VerilogViewError(f"{cname}: output {o} has no function in the registry")
         _check_function(cname, o, c["functions"][o], inputs)
-    d = _delays(cname, inputs, outputs, delays) if outputs else {}
+    d = _delays(cname, inputs, outputs, delays) if (outputs and inputs) else {}
 
     logic = inputs + outputs
     L = ["`timescale 1ns / 1ps",
@@ -125,8 +130,10 @@ def write_verilog(name, delays=None):
     if outputs:
         L.append("")
         for o in outputs:
-            L.append(f"    assign {o} = {c['functions'][o]};")
+            f = CONST.get(c["functions"][o], c["functions"][o])
+            L.append(f"    assign {o} = {f};")
         L.append("")
+    if outputs and inputs:
         L.append("    /* verilator lint_off SPECIFYIGN */   // timing paths: for event simulators only")
         L.append("    specify")
         for o in outputs:
