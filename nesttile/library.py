@@ -69,7 +69,7 @@ CELLS = dict([
 
 # cells whose layout exists; the rest of the list is being drawn (issue 3).
 # Everything downstream iterates names(), which returns only these.
-BUILT = {"tapvpwrvgnd_1", "fill_1", "inv_1", "xor2_1"}
+BUILT = {"tapvpwrvgnd_1", "fill_1", "inv_1", "xor2_1", "mux2_1"}
 
 POWER_PINS = ["VPWR", "VGND", "VPB", "VNB"]
 
