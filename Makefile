@@ -11,7 +11,7 @@ SRC     := $(wildcard nesttile/*.py nesttile/*/*.py nesttile/*/tcl/*.tcl cells/*
 
 CELLS   = $(shell $(PY) -c "from nesttile import library; print(' '.join(library.names()))")
 
-.PHONY: all setup cells views check-views update-views summary test clean
+.PHONY: all setup cells views liberty check-views update-views summary test clean
 .DELETE_ON_ERROR:
 
 all: setup
@@ -36,6 +36,8 @@ $(R)/pex/%.json: $(R)/gds/%.json
 	$(PY) -m nesttile.flow pex $*
 $(R)/func/%.json: $(R)/pex/%.json
 	$(PY) -m nesttile.flow func $*
+$(R)/char/%.json: $(R)/pex/%.json $(R)/func/%.json
+	$(PY) -m nesttile.flow char $*
 $(R)/array/abutment_array.json: $(SRC)
 	$(PY) -m nesttile.flow array
 build/views/%.lef: $(SRC)
@@ -44,7 +46,7 @@ build/pnr_smoke/result.txt: $(SRC)
 	mkdir -p build/pnr_smoke
 	$(PY) -m nesttile.pnr.smoke build/pnr_smoke > $@.tmp && mv $@.tmp $@
 
-STEPS   = gds drc pins lvs pex func
+STEPS   = gds drc pins lvs pex func char
 RESULTS = $(foreach s,$(STEPS),$(foreach c,$(CELLS),$(R)/$(s)/$(c).json)) $(R)/array/abutment_array.json
 
 cells: setup
@@ -53,15 +55,29 @@ cells: setup
 views: setup
 	@$(MAKE) --no-print-directory $(foreach c,$(CELLS),build/views/$(c).lef)
 
-check-views: views
-	$(PY) -m nesttile.views.write --check build/views
+build/lib/.stamp: $(foreach c,$(CELLS),$(R)/char/$(c).json)
+	$(PY) -m nesttile.views.libgen build/lib >/dev/null && touch $@
 
-update-views: views
+liberty: cells
+	@$(MAKE) --no-print-directory build/lib/.stamp
+
+check-views: views liberty
+	$(PY) -m nesttile.views.write --check build/views
+	$(PY) -m nesttile.views.libgen --check build/lib
+
+update-views: views liberty
+	$(PY) -m nesttile.views.libgen --update build/lib
+	@$(MAKE) --no-print-directory views
 	$(PY) -m nesttile.views.write --update build/views
 
-summary: cells views
+summary: cells views liberty
 	@$(MAKE) --no-print-directory build/pnr_smoke/result.txt
 	$(PY) -m nesttile.views.write --check build/views
+	$(PY) -m nesttile.views.libgen --check build/lib
+	LIBDIR=lib sta -no_init -exit scripts/sta_read.tcl > build/sta_read.log 2>&1; \
+	  if grep -qiE "warning|error" build/sta_read.log || ! grep -q STA_READ_OK build/sta_read.log; then \
+	    cat build/sta_read.log; echo "OpenSTA did not read the Liberty files cleanly"; exit 1; fi; \
+	  grep STA_READ_OK build/sta_read.log
 	$(PY) -m nesttile.template_doc build/template.md && diff -u docs/template.md build/template.md
 	@grep -E "^(drvs|instances|seconds):" build/pnr_smoke/result.txt
 	$(PY) -m nesttile.flow summary

@@ -144,7 +144,23 @@ def step_func(name):
     return out
 
 
-STEPS = dict(gds=step_gds, drc=step_drc, pins=step_pins, lvs=step_lvs, pex=step_pex, func=step_func)
+def step_char(name):
+    """NLDM characterisation of the extracted R+C netlist at tt and ss (dual-rail
+    aware, nesttile/char); cells without arcs only carry their width."""
+    g = load("gds", name)
+    c = library.cell(name)
+    out = dict(ok=True, width=g["width_um"])
+    if not (c["inputs"] and c["outputs"]):
+        return out
+    from .char.char import characterize
+    pex = load("pex", name)
+    for corner in ("tt", "ss"):
+        out[corner] = characterize(name, pex["spice"], corner, work("char", name) + "/" + corner)
+    return out
+
+
+STEPS = dict(gds=step_gds, drc=step_drc, pins=step_pins, lvs=step_lvs, pex=step_pex, func=step_func,
+             char=step_char)
 
 
 def run_step(step, name):

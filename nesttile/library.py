@@ -67,9 +67,11 @@ CELLS = dict([
        pairs=[("S", "S_N"), ("D0", "D0_N"), ("D1", "D1_N"), ("Y", "Y_N")]),
 ])
 
-# cells whose layout exists; the rest of the list is being drawn (issue 3).
-# Everything downstream iterates names(), which returns only these.
-BUILT = {"tapvpwrvgnd_1", "fill_1", "inv_1", "xor2_1", "mux2_1"}
+# cells whose layout exists (all of them now); names() lists only these, so a
+# cell can be registered before it is drawn.
+BUILT = {"tapvpwrvgnd_1", "fill_1", "fill_2", "fill_4", "decap_3", "decap_6", "tiehi_1", "tielo_1",
+         "inv_1", "inv_2", "inv_4", "buf_1", "buf_2", "buf_4", "s2d_1", "d2s_1",
+         "xor2_1", "xor3_1", "maj3_1", "and2_1", "ao21_1", "mux2_1"}
 
 POWER_PINS = ["VPWR", "VGND", "VPB", "VNB"]
 

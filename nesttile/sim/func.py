@@ -27,7 +27,7 @@ CORNERS = {
     "tt": ("tt", 1.8, 25.0),
     "ss": ("ss", 1.6, 100.0),
 }
-PERIOD = 2.0      # ns per vector
+PERIOD = 4.0      # ns per vector: > 2x the slowest settle measured (xor3 rising rail at ss, 1.8 ns)
 EDGE = 0.05       # ns input rise/fall time
 EDGE_AT = 0.1     # ns into the period when inputs start to switch
 LOAD_FF = 2.0     # fF on every output
