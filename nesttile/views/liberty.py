@@ -127,6 +127,21 @@ def _cell(out, c, r, corner, axes):
     area = _area(cname, r)
     out.append(f'    cell ("{cname}") {{')
     outputs = c["outputs"]
+    if outputs and not c["inputs"]:
+        # tie cell: a constant output, no arcs (its DC test is nesttile/sim/dc.py)
+        out.append(f"        area : {_num(area, cname + ' area')};")
+        out.append(f'        cell_footprint : "{library.LIB}__{c["function"]}";')
+        out.append("        dont_touch : true;")
+        _pg_pins(out)
+        for o in outputs:
+            out.append(f'        pin ("{o}") {{')
+            out.append("            direction : output;")
+            out.append(f'            function : "{c["functions"][o]}";')
+            out.append('            related_power_pin : "VPWR";')
+            out.append('            related_ground_pin : "VGND";')
+            out.append("        }")
+        out.append("    }")
+        return
     if outputs:
         if r.get("corner") != corner:
             raise LibertyError(f"{cname}: results are for corner {r.get('corner')!r}, the library is {corner!r}")

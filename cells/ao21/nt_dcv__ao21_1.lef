@@ -1,0 +1,133 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO nt_dcv__ao21_1
+  CLASS CORE ;
+  FOREIGN nt_dcv__ao21_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 4.140 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.765 1.000 1.095 ;
+    END
+  END A1
+  PIN A1_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 0.765 2.175 1.095 ;
+    END
+  END A1_N
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 0.765 0.325 1.095 ;
+    END
+  END A2
+  PIN A2_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.365 0.765 3.630 1.095 ;
+    END
+  END A2_N
+  PIN B1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.525 0.765 1.695 1.095 ;
+    END
+  END B1
+  PIN B1_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.445 0.765 2.655 1.095 ;
+    END
+  END B1_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.825 0.255 3.075 1.525 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 1.355 1.235 1.615 ;
+      LAYER met1 ;
+        RECT 1.110 1.770 1.400 2.000 ;
+        RECT 1.255 1.815 2.580 1.955 ;
+        RECT 2.435 1.770 2.725 2.000 ;
+    END
+  END Y_N
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 4.140 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 4.140 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 4.140 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 4.140 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 4.140 0.085 ;
+        RECT 0.000 2.295 4.140 2.465 ;
+        RECT 0.195 0.085 0.365 0.585 ;
+        RECT 1.170 0.255 1.340 1.355 ;
+        RECT 1.170 1.615 1.235 2.050 ;
+        RECT 1.235 1.355 1.340 2.050 ;
+        RECT 1.340 1.355 1.420 1.525 ;
+        RECT 1.635 1.355 1.805 2.050 ;
+        RECT 1.765 0.085 1.935 0.585 ;
+        RECT 1.805 1.355 2.825 1.525 ;
+        RECT 2.065 1.720 2.235 2.295 ;
+        RECT 2.495 1.720 2.665 2.050 ;
+        RECT 3.075 1.355 3.210 1.525 ;
+        RECT 3.675 0.085 3.845 0.585 ;
+  END
+END nt_dcv__ao21_1
+
+END LIBRARY

@@ -1,0 +1,37 @@
+`timescale 1ns / 1ps
+`default_nettype none
+
+// nt_dcv__inv_2: CORE cell of the nt_dcv library (behavioural model, generated)
+`celldefine
+module nt_dcv__inv_2 (
+    A, Y
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  wire A;
+    output wire Y;
+    /* verilator lint_off UNUSEDSIGNAL */   // power pins carry no logic here
+`ifdef USE_POWER_PINS
+    inout  wire VPWR;
+    inout  wire VGND;
+    inout  wire VPB;
+    inout  wire VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    assign Y = ~A;
+
+    /* verilator lint_off SPECIFYIGN */   // timing paths: for event simulators only
+    specify
+        (A => Y) = (0.1, 0.05);
+    endspecify
+    /* verilator lint_on SPECIFYIGN */
+endmodule
+`endcelldefine
+`default_nettype wire
