@@ -29,7 +29,7 @@ module nt_dcv__buf_1 (
 
     /* verilator lint_off SPECIFYIGN */   // timing paths: for event simulators only
     specify
-        (A => X) = (0.1, 0.05);
+        (A => X) = (0.192, 0.183);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -10,7 +10,7 @@ module nt_dcv__d2s_1 (
 `endif
 );
     input  wire A;
-    input  wire A_N;
+    /* verilator lint_off UNUSEDSIGNAL */ input  wire A_N; /* verilator lint_on UNUSEDSIGNAL */  // complementary rail, not in the function
     output wire X;
     /* verilator lint_off UNUSEDSIGNAL */   // power pins carry no logic here
 `ifdef USE_POWER_PINS

@@ -29,7 +29,7 @@ module nt_dcv__inv_2 (
 
     /* verilator lint_off SPECIFYIGN */   // timing paths: for event simulators only
     specify
-        (A => Y) = (0.1, 0.05);
+        (A => Y) = (0.141, 0.064);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -31,8 +31,8 @@ module nt_dcv__s2d_1 (
 
     /* verilator lint_off SPECIFYIGN */   // timing paths: for event simulators only
     specify
-        (A => Y) = (0.1, 0.05);
-        (A => Y_N) = (0.1, 0.05);
+        (A => Y) = (0.267, 0.336);
+        (A => Y_N) = (0.231, 0.103);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

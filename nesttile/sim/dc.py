@@ -161,6 +161,14 @@ def _ports(c, path):
 
 # ---------------------------------------------------------------- decks
 
+def _models(corner):
+    from nesttile.char.models import ModelError, model_include
+    try:
+        return model_include(corner)
+    except ModelError as e:
+        raise DCCheckError(str(e)) from None
+
+
 def _header(c, corner, netlist):
     section, vdd, temp = CORNERS[corner]
     pdk_root, pdk = os.environ.get("PDK_ROOT"), os.environ.get("PDK")
@@ -170,7 +178,7 @@ def _header(c, corner, netlist):
     if not os.path.isfile(lib):
         raise DCCheckError(f"SKY130 model library not found: {lib}")
     return [f"* nest-tile DC check: {c['name']} corner {corner} (VDD {vdd} V, {temp} C)",
-            f'.lib "{lib}" {section}',
+            f'.include "{_models(corner)}"',   # trimmed kit models (nesttile.char.models)
             f'.include "{os.path.abspath(netlist)}"',
             f".temp {temp:g}"]
 

@@ -144,6 +144,16 @@ def _node(pin):
     return "p_" + pin.lower()
 
 
+def _models(corner):
+    """The kit's nfet_01v8 / pfet_01v8(_hvt) models for `corner`, trimmed at run
+    time from $PDK_ROOT (nesttile.char.models); raises FuncCheckError if absent."""
+    from nesttile.char.models import ModelError, model_include
+    try:
+        return model_include(corner)
+    except ModelError as e:
+        raise FuncCheckError(str(e)) from None
+
+
 def spice_deck(c, sub, ports, netlist, corner, vecs):
     section, vdd, temp = CORNERS[corner]
     pdk_root, pdk = os.environ.get("PDK_ROOT"), os.environ.get("PDK")
@@ -157,7 +167,7 @@ def spice_deck(c, sub, ports, netlist, corner, vecs):
         P = p.upper()
         conn.append(POWER_NODE[P] if P in POWER_NODE else _node(P))
     L = [f"* nest-tile function check: {c['name']} corner {corner} (VDD {vdd} V, {temp} C)",
-         f'.lib "{lib}" {section}',
+         f'.include "{_models(corner)}"',      # trimmed kit models (same devices, 40x faster load)
          f'.include "{os.path.abspath(netlist)}"',
          f".temp {temp:g}",
          ".option num_threads=1",

@@ -113,8 +113,17 @@ def write_verilog(name, delays=None):
     L.append("    " + (", " if logic else "") + ", ".join(power))
     L.append("`endif")
     L.append(");")
+    used = set()
+    for o in outputs:
+        used |= set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", c["functions"][o]))
     for i in inputs:
-        L.append(f"    input  wire {i};")
+        if i in used:
+            L.append(f"    input  wire {i};")
+        else:
+            # e.g. d2s A_N: the complementary rail drives the restoring stage
+            # electrically but adds nothing to the function of legal inputs
+            L.append(f"    /* verilator lint_off UNUSEDSIGNAL */ input  wire {i}; "
+                     f"/* verilator lint_on UNUSEDSIGNAL */  // complementary rail, not in the function")
     for o in outputs:
         L.append(f"    output wire {o};")
     L.append("    /* verilator lint_off UNUSEDSIGNAL */   // power pins carry no logic here")
