@@ -11,7 +11,7 @@ SRC     := $(wildcard nesttile/*.py nesttile/*/*.py nesttile/*/tcl/*.tcl cells/*
 
 CELLS   = $(shell $(PY) -c "from nesttile import library; print(' '.join(library.names()))")
 
-.PHONY: all setup cells views liberty check-views update-views summary test clean
+.PHONY: all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean
 .DELETE_ON_ERROR:
 
 all: setup
@@ -70,10 +70,30 @@ update-views: views liberty
 	@$(MAKE) --no-print-directory views
 	$(PY) -m nesttile.views.write --update build/views
 
+# library table + datasheets (generated from committed lib/ + our layouts + the kit, at run time)
+build/reports/.stamp: lib/*.lib $(SRC)
+	mkdir -p build/reports
+	$(PY) -m nesttile.reports.libtable build/reports/library.md build/reports/datasheets
+	$(PY) -m nesttile.signoff.kitxor build/reports/kit_xor.md > /dev/null
+	touch $@
+
+reports: setup
+	@$(MAKE) --no-print-directory build/reports/.stamp
+
+check-reports: reports
+	diff -u reports/library.md build/reports/library.md
+	diff -ru docs/datasheets build/reports/datasheets
+	diff -u reports/kit_xor.md build/reports/kit_xor.md
+
+update-reports: reports
+	cp build/reports/library.md build/reports/kit_xor.md reports/
+	mkdir -p docs/datasheets && cp build/reports/datasheets/*.md docs/datasheets/
+
 summary: cells views liberty
 	@$(MAKE) --no-print-directory build/pnr_smoke/result.txt
 	$(PY) -m nesttile.views.write --check build/views
 	$(PY) -m nesttile.views.libgen --check build/lib
+	@$(MAKE) --no-print-directory check-reports
 	LIBDIR=lib sta -no_init -exit scripts/sta_read.tcl > build/sta_read.log 2>&1; \
 	  if grep -qiE "warning|error" build/sta_read.log || ! grep -q STA_READ_OK build/sta_read.log; then \
 	    cat build/sta_read.log; echo "OpenSTA did not read the Liberty files cleanly"; exit 1; fi; \

@@ -1,0 +1,228 @@
+"""The library summary table and one datasheet per cell, beside the nearest
+sky130_fd_sc_hd cell. Our figures come from our generated layouts (width,
+pins) and our Liberty files (lib/); the kit's from its LEF and Liberty read at
+run time from $PDK_ROOT. Delays are interpolated in the NLDM tables at the
+reference point the kit cross-check uses (0.1 ns input slew, 5 fF load).
+
+    python -m nesttile.reports.libtable reports/library.md docs/datasheets
+"""
+import os
+import sys
+
+from nesttile import library
+from nesttile.signoff.tools import kit_file
+from nesttile.views.liberty import lib_name, parse_liberty
+
+SLEW, LOAD = 0.1, 0.005            # ns, pF
+H = 2.38
+KIT = "sky130_fd_sc_hd__"
+KIT_LIB = {"tt": "sky130_fd_sc_hd__tt_025C_1v80.lib", "ss": "sky130_fd_sc_hd__ss_100C_1v60.lib"}
+NEAREST = {
+    "tapvpwrvgnd": "tapvpwrvgnd_1", "fill": "fill_{d}", "decap": "decap_{d}", "tiehi": "conb_1",
+    "tielo": "conb_1", "inv": "inv_{d}", "buf": "buf_{d}", "s2d": "buf_1", "d2s": "buf_1",
+    "xor2": "xor2_1", "xor3": "xor3_1", "maj3": "maj3_1", "and2": "and2_1", "ao21": "a21o_1",
+    "mux2": "mux2_1",
+}
+
+
+def nearest(name):
+    c = library.cell(name)
+    return KIT + NEAREST[c["function"]].format(d=c["drive"])
+
+
+def _floats(s):
+    return [float(x) for x in s.replace('"', "").split(",")]
+
+
+def _templates(lib):
+    t = {}
+    for g in lib.groups:
+        if g.name in ("lu_table_template", "power_lut_template"):
+            t[g.args[0]] = {k: _floats(v[0][0]) for k, v in g.complex.items() if k.startswith("index_")}
+    return t
+
+
+def _interp(tab, tmpl, var):
+    """Bilinear interpolation (clamped) of a table at (slew, load)."""
+    idx = {k: _floats(v[0][0]) for k, v in tab.complex.items() if k.startswith("index_")}
+    base = tmpl.get(tab.args[0] if tab.args else "", {})
+    i1 = idx.get("index_1", base.get("index_1"))
+    i2 = idx.get("index_2", base.get("index_2"))
+    vals = [[float(x) for x in row.split(",")] for row in tab.complex["values"][0]]
+    x, y = var
+    if len(vals) == 1 and i2 is None:      # scalar or 1-D
+        return vals[0][0]
+
+    def seg(ax, v):
+        if len(ax) == 1:
+            return 0, 0, 0.0
+        k = 0
+        while k < len(ax) - 2 and v > ax[k + 1]:
+            k += 1
+        t = (v - ax[k]) / (ax[k + 1] - ax[k])
+        return k, k + 1, min(max(t, 0.0), 1.0)
+    a0, a1, ta = seg(i1, x)
+    b0, b1, tb = seg(i2, y)
+    v00, v01, v10, v11 = vals[a0][b0], vals[a0][b1], vals[a1][b0], vals[a1][b1]
+    return (v00 * (1 - ta) * (1 - tb) + v01 * (1 - ta) * tb + v10 * ta * (1 - tb) + v11 * ta * tb)
+
+
+def cell_figures(lib, tmpl, cname):
+    cells = lib.find("cell", cname)
+    if not cells:
+        return None
+    cg = cells[0]
+    worst, energy = None, []
+    for p in cg.groups:
+        if p.name != "pin":
+            continue
+        for t in p.groups:
+            if t.name == "timing":
+                for tn in ("cell_rise", "cell_fall"):
+                    for tab in t.find(tn):
+                        v = _interp(tab, tmpl, (SLEW, LOAD))
+                        worst = v if worst is None else max(worst, v)
+            if t.name == "internal_power":
+                for tn in ("rise_power", "fall_power"):
+                    for tab in t.find(tn):
+                        energy.append(_interp(tab, tmpl, (SLEW, LOAD)))
+    leak = cg.attrs.get("cell_leakage_power")
+    res = cg.attrs.get("resolve_time")
+    return dict(delay=worst, resolve=float(res) if res else None,
+                energy=max(energy) if energy else None, leakage=float(leak) if leak else None)
+
+
+def kit_lef_sizes():
+    sizes, cur = {}, None
+    for line in open(kit_file("libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")):
+        s = line.split()
+        if s[:1] == ["MACRO"]:
+            cur = s[1]
+            sizes[cur] = dict(pins=0)
+        elif cur and s[:1] == ["SIZE"]:
+            sizes[cur]["w"], sizes[cur]["h"] = float(s[1]), float(s[3])
+        elif cur and s[:1] == ["PIN"] and s[1] not in library.POWER_PINS:
+            sizes[cur]["pins"] += 1
+    return sizes
+
+
+def _f(v, scale=1.0, nd=3):
+    return "-" if v is None else f"{v * scale:.{nd}f}"
+
+
+def collect():
+    from nesttile.build import build
+    libs, tmpls = {}, {}
+    for corner in ("tt", "ss"):
+        ours = parse_liberty(open(os.path.join(library.ROOT, "lib", f"{lib_name(corner)}.lib")).read())
+        kit = parse_liberty(open(kit_file("libs.ref", "sky130_fd_sc_hd", "lib", KIT_LIB[corner])).read())
+        libs[corner] = (ours, kit)
+        tmpls[corner] = (_templates(ours), _templates(kit))
+    ksz = kit_lef_sizes()
+    rows = []
+    for n in library.names():
+        c = library.cell(n)
+        cell = build(n)
+        w = cell.W / 1000
+        pins = len(c["inputs"]) + len(c["outputs"])
+        k = nearest(n)
+        r = dict(cell=n, function=c["function"], w=w, area=w * H, pins=pins, density=pins / (w * H),
+                 kit=k, kit_w=ksz.get(k, {}).get("w"), kit_pins=ksz.get(k, {}).get("pins"), c=c)
+        r["kit_area"] = r["kit_w"] * ksz[k]["h"] if r["kit_w"] else None
+        for corner in ("tt", "ss"):
+            (ours, kit), (to, tk) = libs[corner], tmpls[corner]
+            r[corner] = cell_figures(ours, to, n)
+            r["kit_" + corner] = cell_figures(kit, tk, k)
+        rows.append(r)
+    return rows
+
+
+def table(rows):
+    L = ["# nt_dcv library summary (generated by `python -m nesttile.reports.libtable`)", "",
+         f"Delays: worst cell_rise/cell_fall over all arcs, interpolated at {SLEW} ns input slew and "
+         f"{LOAD * 1000:g} fF load (tt: 1.80 V 25 C, ss: 1.60 V 100 C). Resolve time: from the input "
+         "pair's crossing until both output rails have crossed 50 % (worst arc, Liberty attribute "
+         "`resolve_time`, at 0.15 ns / 5 fF). Energy: largest internal energy per output transition "
+         "(pJ) at the reference point. Leakage: mean over states (nW). Pin density = signal pins / "
+         "area (reference paper, Table III). Kit figures from sky130_fd_sc_hd read at run time.", "",
+         "| cell | W um | area um2 | signal pins | pins/um2 | delay tt ns | delay ss ns | resolve tt ns | "
+         "resolve ss ns | energy tt pJ | leakage tt nW | nearest kit cell | kit area um2 | kit pins/um2 | "
+         "kit delay tt ns |", "|" + "---|" * 15]
+    for r in rows:
+        tt, ss, ktt = r["tt"] or {}, r["ss"] or {}, r["kit_tt"] or {}
+        kd = (r["kit_pins"] / r["kit_area"]) if r["kit_area"] else None
+        L.append(f"| {r['cell']} | {r['w']:.2f} | {r['area']:.3f} | {r['pins']} | {r['density']:.3f} | "
+                 f"{_f(tt.get('delay'))} | {_f(ss.get('delay'))} | {_f(tt.get('resolve'))} | "
+                 f"{_f(ss.get('resolve'))} | {_f(tt.get('energy'), 1, 5)} | {_f(tt.get('leakage'), 1, 4)} | "
+                 f"{r['kit'].replace(KIT, '')} | {_f(r['kit_area'])} | {_f(kd)} | {_f(ktt.get('delay'))} |")
+    return "\n".join(L) + "\n"
+
+
+def datasheet(r, picdir):
+    c = r["c"]
+    tt, ss, ktt, kss = (r[k] or {} for k in ("tt", "ss", "kit_tt", "kit_ss"))
+    pic = os.path.join(picdir, f"{r['cell']}.png")
+    L = [f"# {r['cell']}", "",
+         f"Function: " + ("; ".join(f"`{o} = {c['functions'][o]}`" for o in c["outputs"]) or "no logic")
+         + f" (class {c['cls']}).", "",
+         f"Pins: inputs {', '.join(c['inputs']) or '-'}; outputs {', '.join(c['outputs']) or '-'}; "
+         f"power VPWR, VGND, VPB, VNB."
+         + (f" Complementary pairs: {', '.join(a + '/' + b for a, b in c['pairs'])}." if c["pairs"] else ""), "",
+         f"Size: {r['w']:.2f} x {H:.2f} um = {r['area']:.3f} um2 ({int(round(r['w'] / 0.46))} sites), "
+         f"{r['pins']} signal pins, {r['density']:.3f} pins/um2.", "",
+         f"Layout picture: `{os.path.relpath(pic, library.ROOT)}` (generated by the build, not committed).", "",
+         "| figure | ours tt | ours ss | " + r["kit"].replace(KIT, "") + " tt | " + r["kit"].replace(KIT, "") + " ss |",
+         "|---|---|---|---|---|",
+         f"| area um2 | {r['area']:.3f} | | {_f(r['kit_area'])} | |",
+         f"| worst delay ns @0.1 ns, 5 fF | {_f(tt.get('delay'))} | {_f(ss.get('delay'))} | {_f(ktt.get('delay'))} | {_f(kss.get('delay'))} |",
+         f"| resolve time ns | {_f(tt.get('resolve'))} | {_f(ss.get('resolve'))} | - | - |",
+         f"| internal energy pJ / transition | {_f(tt.get('energy'), 1, 5)} | {_f(ss.get('energy'), 1, 5)} | {_f(ktt.get('energy'), 1, 5)} | {_f(kss.get('energy'), 1, 5)} |",
+         f"| leakage nW | {_f(tt.get('leakage'), 1, 4)} | {_f(ss.get('leakage'), 1, 4)} | {_f(ktt.get('leakage'), 1, 4)} | {_f(kss.get('leakage'), 1, 4)} |",
+         ""]
+    if c["pairs"] and c["outputs"] and len(c["outputs"]) == 2:
+        L.append("Dual rail: both output rails are characterised arcs; every input pair is driven "
+                 "complementarily during characterisation; the kit cell gives one polarity only.")
+    return "\n".join(L) + "\n"
+
+
+def pictures(picdir):
+    """Layout pictures (PNG) of every cell, drawn with klayout.lay at build time."""
+    import klayout.lay as lay
+    from nesttile.build import build_gds
+    os.makedirs(picdir, exist_ok=True)
+    gdsdir = os.path.join(library.ROOT, "build", "gds")
+    for n in library.names():
+        p, _ = build_gds(n, gdsdir)
+        lv = lay.LayoutView()
+        lv.load_layout(p)
+        lyp = kit_file("libs.tech", "klayout", "tech", "sky130A.lyp")
+        lv.load_layer_props(lyp)
+        lv.max_hier()
+        lv.set_config("background-color", "#ffffff")
+        lv.zoom_fit()
+        lv.save_image(os.path.join(picdir, f"{n}.png"), 900, 450)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    rows = collect()
+    with open(argv[0], "w") as f:
+        f.write(table(rows))
+    os.makedirs(argv[1], exist_ok=True)
+    picdir = os.path.join(library.ROOT, "build", "datasheets")
+    for r in rows:
+        with open(os.path.join(argv[1], f"{r['cell']}.md"), "w") as f:
+            f.write(datasheet(r, picdir))
+    try:
+        pictures(picdir)
+    except Exception as e:          # a headless klayout without the lay module
+        print(f"warning: layout pictures not drawn ({e})", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
