@@ -38,6 +38,8 @@ $(R)/func/%.json: $(R)/pex/%.json
 	$(PY) -m nesttile.flow func $*
 $(R)/char/%.json: $(R)/pex/%.json $(R)/func/%.json
 	$(PY) -m nesttile.flow char $*
+$(R)/arc/%.json: $(R)/pex/%.json lib/nt_dcv_tt_025C_1v80.lib
+	$(PY) -m nesttile.flow arc $*
 $(R)/array/abutment_array.json: $(SRC)
 	$(PY) -m nesttile.flow array
 build/views/%.lef: $(SRC)
@@ -46,7 +48,7 @@ build/pnr_smoke/result.txt: $(SRC)
 	mkdir -p build/pnr_smoke
 	$(PY) -m nesttile.pnr.smoke build/pnr_smoke > $@.tmp && mv $@.tmp $@
 
-STEPS   = gds drc pins lvs pex func char
+STEPS   = gds drc pins lvs pex func char arc
 RESULTS = $(foreach s,$(STEPS),$(foreach c,$(CELLS),$(R)/$(s)/$(c).json)) $(R)/array/abutment_array.json
 
 cells: setup

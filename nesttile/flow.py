@@ -159,8 +159,47 @@ def step_char(name):
     return out
 
 
+ARC_TOL = 0.10
+
+
+def arc_check(name, lib_text, workdir):
+    """Re-simulate one arc (first input -> first output, tt, middle slew and
+    load of the grid) on the extracted netlist and compare it with the
+    Liberty table entry; returns (ok, details)."""
+    from .char.char import characterize, SLEWS, LOADS
+    from .views.liberty import read_liberty_value
+    c = library.cell(name)
+    name = c["name"]
+    pex = load("pex", name)
+    if not pex:
+        raise StepFailed(f"{name}: no extracted netlist (run the pex step first)")
+    i, j = len(SLEWS) // 2, len(LOADS) // 2
+    r = characterize(name, pex["spice"], "tt", workdir, slews=(SLEWS[i], SLEWS[i + 1]),
+                     loads=(LOADS[j], LOADS[j + 1]), progress=False)      # the char needs a 2x2 grid
+    q, o = c["inputs"][0], c["outputs"][0]
+    arc = r["outputs"][o]["arcs"][q]
+    det, ok = {}, True
+    for t in ("cell_rise", "cell_fall"):
+        sim = arc[t][0][0]
+        lib = read_liberty_value(lib_text, name, o, q, t, i, j)
+        rel = abs(sim - lib) / lib
+        det[t] = dict(simulated=sim, liberty=lib, rel=round(rel, 4))
+        ok = ok and rel <= ARC_TOL
+    return ok, dict(arc=f"{q}->{o}", slew=SLEWS[i], load=LOADS[j], tolerance=ARC_TOL, **det)
+
+
+def step_arc(name):
+    c = library.cell(name)
+    if not (c["inputs"] and c["outputs"]):
+        return dict(ok=True, kind="no arcs")
+    from .views.liberty import lib_name
+    text = open(os.path.join(library.ROOT, "lib", f"{lib_name('tt')}.lib")).read()
+    ok, det = arc_check(name, text, work("arc", name))
+    return dict(ok=ok, **det)
+
+
 STEPS = dict(gds=step_gds, drc=step_drc, pins=step_pins, lvs=step_lvs, pex=step_pex, func=step_func,
-             char=step_char)
+             char=step_char, arc=step_arc)
 
 
 def run_step(step, name):
