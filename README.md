@@ -30,7 +30,10 @@ openroad, sta) and the kit at `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`).
 | `nesttile/arrays.py` | sign-off contexts: tap\|cell\|tap, and the two-row abutment array (second row flipped) |
 | `nesttile/signoff/` | Magic drc(full) + extraction, the kit KLayout deck (all flags), netgen LVS from its JSON, our pin check |
 | `nesttile/sim/func.py` | ngspice on the Magic R+C netlist at tt and ss against the Verilog model in Icarus |
-| `nesttile/views/` | LEF, Verilog (with specify) writers |
+| `nesttile/views/` | LEF, Verilog (with specify), Liberty writers; `libgen` builds the corner libraries |
+| `nesttile/char/` | ngspice characterisation (trimmed kit models generated at run time under `build/models`) |
+| `lib/` | the two corner Liberty files (generated, committed) |
+| `nesttile/reports/` | library table and datasheets beside sky130_fd_sc_hd |
 | `nesttile/pnr/` | OpenROAD smoke: kit tech LEF + ours, our SITE, taps, met1 follow-pins, route, DRVs |
 | `nesttile/flow.py` | one sign-off step for one cell (called by the Makefile), and the summary |
 | `docs/template.md` | the row template: every band and edge, from the rule table |
@@ -44,7 +47,11 @@ openroad, sta) and the kit at `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`).
 4. `lvs`: Magic extraction, netgen with the kit setup against the hand-written `.cdl`; pass decided from the JSON. Cells with no devices (tap, fill) get the stated structural test of `nesttile/signoff/ties.py` instead (netgen has nothing to compare).
 5. `pex`: Magic extraction with R and C (extresist).
 6. `func`: every legal (complementary) input vector on the R+C netlist in ngspice at tt (1.80 V, 25 C) and ss (1.60 V, 100 C); both rails sampled; same vectors on the Verilog model in Icarus (`-gspecify`); all three must agree and every output pair be complementary.
-7. views: LEF and Verilog regenerated and compared with the committed ones; OpenROAD places and routes a block of the cells (0 DRVs required).
+7. `char`: NLDM characterisation (5 slews x 5 loads) of the R+C netlist at tt and ss, dual-rail aware: every input pair is driven complementarily, both output rails are arcs, `complementary_pin` marks the pairs, the resolve time (input pair crossing -> both output rails past 50 %) is the cell attribute `resolve_time`. `lib/nt_dcv_{tt_025C_1v80,ss_100C_1v60}.lib` are generated from all cells; the build proves the committed files equal the regenerated ones within 2 % (numbers come from ngspice) and OpenSTA reads both without a warning.
+8. `arc`: one arc per cell re-simulated and required within 10 % of its committed Liberty entry.
+9. views: LEF and Verilog (specify delays from the committed tt Liberty) regenerated and compared byte for byte with the committed ones; OpenROAD places and routes a block of the cells (0 DRVs required); the library table (`reports/library.md`), the datasheets (`docs/datasheets/`, layout pictures drawn into `build/datasheets/`) and the kit XOR check (`reports/kit_xor.md`: no cell equals a same-width sky130_fd_sc_hd cell) are regenerated and compared.
+
+After a deliberate change: `make update-views update-reports` rewrites the committed views and reports.
 
 ## Using the library in a flow
 
