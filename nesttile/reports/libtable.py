@@ -72,7 +72,7 @@ def cell_figures(lib, tmpl, cname):
     if not cells:
         return None
     cg = cells[0]
-    worst, energy = None, []
+    worst, energy, rf = None, [], {"cell_rise": None, "cell_fall": None}
     for p in cg.groups:
         if p.name != "pin":
             continue
@@ -82,13 +82,14 @@ def cell_figures(lib, tmpl, cname):
                     for tab in t.find(tn):
                         v = _interp(tab, tmpl, (SLEW, LOAD))
                         worst = v if worst is None else max(worst, v)
+                        rf[tn] = v if rf[tn] is None else max(rf[tn], v)
             if t.name == "internal_power":
                 for tn in ("rise_power", "fall_power"):
                     for tab in t.find(tn):
                         energy.append(_interp(tab, tmpl, (SLEW, LOAD)))
     leak = cg.attrs.get("cell_leakage_power")
     res = cg.attrs.get("resolve_time")
-    return dict(delay=worst, resolve=float(res) if res else None,
+    return dict(delay=worst, rise=rf["cell_rise"], fall=rf["cell_fall"], resolve=float(res) if res else None,
                 energy=max(energy) if energy else None, leakage=float(leak) if leak else None)
 
 
@@ -155,6 +156,21 @@ def table(rows):
                  f"{_f(tt.get('delay'))} | {_f(ss.get('delay'))} | {_f(tt.get('resolve'))} | "
                  f"{_f(ss.get('resolve'))} | {_f(tt.get('energy'), 1, 5)} | {_f(tt.get('leakage'), 1, 4)} | "
                  f"{r['kit'].replace(KIT, '')} | {_f(r['kit_area'])} | {_f(kd)} | {_f(ktt.get('delay'))} |")
+    L += ["", "## Sizing of the DCVSL cells: rise/fall balance", "",
+          "Every DCVSL cell uses nfet_01v8 W = 0.42 um (the template's ndiff band maximum) in its "
+          "pull-down stacks and pfet_01v8_hvt W = 0.42 um, L = 0.15 um loads. The loads are as weak as "
+          "the kit allows (below W = 0.42 um Magic extracts a different device, special_pfet_01v8_hvt): "
+          "a ratioed gate must let the pull-down stack (2 deep, 3 in xor3/maj3) overpower the cross-coupled "
+          "load at ss and under mismatch (see reports/mc_1000.md). The price is the rising rail, which "
+          "waits for the opposite rail to fall and then for the weak hvt load: rise/fall below, both at "
+          f"{SLEW} ns / {LOAD * 1000:g} fF, tt. A wider load would speed the rise but slow every fall "
+          "and shrink the mismatch margin (notes: a 2x load made the opposite rail 45 % slower and doubled "
+          "its spread), so the balance is chosen for robust resolution, not for equal edges.", "",
+          "| cell | worst rise ns | worst fall ns | rise/fall |", "|---|---|---|---|"]
+    for r in rows:
+        if any(a in r["c"]["inputs"] for a, _ in r["c"]["pairs"]) and len(r["c"]["outputs"]) == 2 and r["tt"]:
+            t = r["tt"]
+            L.append(f"| {r['cell']} | {_f(t['rise'])} | {_f(t['fall'])} | {t['rise'] / t['fall']:.2f} |")
     return "\n".join(L) + "\n"
 
 

@@ -26,3 +26,16 @@ Delays: worst cell_rise/cell_fall over all arcs, interpolated at 0.1 ns input sl
 | nt_dcv__and2_1 | 2.76 | 6.569 | 6 | 0.913 | 0.478 | 0.884 | 0.495 | 0.898 | 0.01808 | 0.0126 | and2_1 | 6.256 | 0.480 | 0.186 |
 | nt_dcv__ao21_1 | 4.14 | 9.853 | 8 | 0.812 | 0.527 | 0.961 | 0.546 | 0.977 | 0.02083 | 0.0157 | a21o_1 | 7.507 | 0.533 | 0.204 |
 | nt_dcv__mux2_1 | 5.06 | 12.043 | 8 | 0.664 | 0.538 | 1.006 | 0.555 | 1.022 | 0.02183 | 0.0163 | mux2_1 | 11.261 | 0.355 | 0.341 |
+
+## Sizing of the DCVSL cells: rise/fall balance
+
+Every DCVSL cell uses nfet_01v8 W = 0.42 um (the template's ndiff band maximum) in its pull-down stacks and pfet_01v8_hvt W = 0.42 um, L = 0.15 um loads. The loads are as weak as the kit allows (below W = 0.42 um Magic extracts a different device, special_pfet_01v8_hvt): a ratioed gate must let the pull-down stack (2 deep, 3 in xor3/maj3) overpower the cross-coupled load at ss and under mismatch (see reports/mc_1000.md). The price is the rising rail, which waits for the opposite rail to fall and then for the weak hvt load: rise/fall below, both at 0.1 ns / 5 fF, tt. A wider load would speed the rise but slow every fall and shrink the mismatch margin (notes: a 2x load made the opposite rail 45 % slower and doubled its spread), so the balance is chosen for robust resolution, not for equal edges.
+
+| cell | worst rise ns | worst fall ns | rise/fall |
+|---|---|---|---|
+| nt_dcv__xor2_1 | 0.541 | 0.175 | 3.09 |
+| nt_dcv__xor3_1 | 0.944 | 0.298 | 3.17 |
+| nt_dcv__maj3_1 | 0.740 | 0.216 | 3.43 |
+| nt_dcv__and2_1 | 0.478 | 0.148 | 3.22 |
+| nt_dcv__ao21_1 | 0.527 | 0.150 | 3.50 |
+| nt_dcv__mux2_1 | 0.538 | 0.173 | 3.10 |
