@@ -93,12 +93,12 @@ def build(name="nt_dcv__buf_1", fingers=FINGERS, yn_pin=None, x_pin="X"):
     c.li(*wide)
     c.track_pin(x_pin, wide, tx, ty)
     for b in xcols:
-        c.pin(x_pin, (b.left, b.bottom, b.right, b.top), label=False)
+        c.pin(x_pin, (b.left, b.bottom, b.right, b.top))
     if yn_pin:
         # n1 published as a pin: widen its column to the x-track on its left
         tn = track_x((p["n1"] - R("track", "x0")) // R("row", "site"))
         wn = (min(tn, p["n1"]) - hl, ty - hl, p["n1"] + hl, ty + hl)
         c.li(*wn)
         c.track_pin(yn_pin, wn, tn, ty)
-        c.pin(yn_pin, (n1col.left, n1col.bottom, n1col.right, n1col.top), label=False)
+        c.pin(yn_pin, (n1col.left, n1col.bottom, n1col.right, n1col.top))
     return c

@@ -65,6 +65,6 @@ def build(name="nt_dcv__inv_4"):
     c.li(*wide)
     c.track_pin("Y", wide, tx, ty)
     for b in cols:
-        c.pin("Y", (b.left, b.bottom, b.right, b.top), label=False)
-    c.pin("Y", (xd[0] - hl, by0, xd[1] + hl, by1), label=False)
+        c.pin("Y", (b.left, b.bottom, b.right, b.top))
+    c.pin("Y", (xd[0] - hl, by0, xd[1] + hl, by1))
     return c
