@@ -104,8 +104,15 @@ summary: cells views liberty
 	@grep -E "^(drvs|instances|seconds):" build/pnr_smoke/result.txt
 	$(PY) -m nesttile.flow summary
 
-test: all
-	$(PY) -m pytest -q tests
+# test = the whole build, stage by stage with wall times (build/stage_times.md), then pytest
+STAGE = scripts/stage.sh
+test: setup
+	@rm -f build/stage_times.md
+	@$(STAGE) "cells: gds drc pins lvs pex func char arc + abutment array" $(MAKE) --no-print-directory cells
+	@$(STAGE) "liberty: both corners from all cells" $(MAKE) --no-print-directory liberty
+	@$(STAGE) "views + reports + P&R smoke + checks + summary" $(MAKE) --no-print-directory summary
+	@$(STAGE) "pytest" $(PY) -m pytest -q tests
+	@cat build/stage_times.md
 
 clean:
 	rm -rf build
