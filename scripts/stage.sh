@@ -6,5 +6,5 @@ mkdir -p build
 t0=$(date +%s.%N)
 "$@"; rc=$?
 t1=$(date +%s.%N)
-printf '| %s | %.1f |\n' "$name" "$(echo "$t1 - $t0" | bc)" >> build/stage_times.md
+awk -v n="$name" -v a="$t0" -v b="$t1" 'BEGIN { printf "| %s | %.1f |\n", n, b - a }' >> build/stage_times.md
 exit $rc
