@@ -11,7 +11,7 @@ SRC     := $(wildcard nesttile/*.py nesttile/*/*.py nesttile/*/tcl/*.tcl cells/*
 
 CELLS   = $(shell $(PY) -c "from nesttile import library; print(' '.join(library.names()))")
 
-.PHONY: all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean
+.PHONY: block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean
 .DELETE_ON_ERROR:
 
 all: setup
@@ -113,6 +113,16 @@ test: setup
 	@$(STAGE) "views + reports + P&R smoke + checks + summary" $(MAKE) --no-print-directory summary
 	@$(STAGE) "pytest" $(PY) -m pytest -q tests
 	@cat build/stage_times.md
+
+# the integration block: every cell routed, merged GDS signed off (tests/test_block.py runs it in CI)
+block: setup
+	mkdir -p build/block
+	$(PY) -m nesttile.pnr.block build/block --report build/block/block.md
+	diff -u reports/block.md build/block/block.md
+
+# the same block through OpenROAD-flow-scripts with platform/nt_dcv (nothing written into $$FLOW_HOME)
+orfs-block: setup
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/platform/nt_dcv/block/config.mk WORK_HOME=$(CURDIR)/build/orfs route
 
 clean:
 	rm -rf build

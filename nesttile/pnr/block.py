@@ -1,0 +1,601 @@
+"""The library in a routed block, signed off.
+
+tests/cases/block.v (gate-level, every leaf cell of the library) is
+floorplanned in our rows, tapped, powered, placed, filled and routed by plain
+OpenROAD (nesttile/pnr/block.tcl, which sources platform/nt_dcv/*.tcl), then:
+
+  taps     every diffusion within LU.2/LU.3's 15 um of a tap of its own row or
+           of the neighbouring row that shares the well (check_taps, on the DEF
+           and the cells' GDS)
+  sta      OpenSTA with both corner Liberty files (scenes tt, ss) and the
+           routed parasitics (OpenRCX, kit rules), worst slack per corner
+  dualrail every dual-rail pair driven, connected and timed (nesttile.pnr.dualrail)
+  gds      the routed DEF streamed by KLayout with our cells' GDS (merge.py)
+  drc      Magic drc(full) and the kit KLayout deck (all flags) on the merged GDS
+  lvs      Magic extraction of the merged GDS vs the block netlist + leaf CDLs (netgen)
+
+    python -m nesttile.pnr.block [WORKDIR] [--netlist V --top T] [--report reports/block.md]
+
+run_block(workdir, ...) -> dict of every figure (also WORKDIR/result.json).
+"""
+import glob
+import json
+import math
+import os
+import re
+import sys
+import time
+
+import klayout.db as db
+
+from nesttile import library
+from nesttile.build import build_gds, BuildError
+from nesttile.layers import gds as gds_layer
+from nesttile.rules import R
+from nesttile.signoff import tools
+from nesttile.views import lef
+from nesttile.pnr import dualrail, merge
+
+ROOT = library.ROOT
+HERE = os.path.dirname(os.path.abspath(__file__))
+TCL = os.path.join(HERE, "block.tcl")
+PLATFORM = os.path.join(ROOT, "platform", "nt_dcv")
+PLATFORM_LEF = os.path.join(PLATFORM, "nt_dcv.lef")
+NETLIST = os.path.join(ROOT, "tests", "cases", "block.v")
+TOP = "nt_block"
+WORKDIR = os.path.join(ROOT, "build", "block")
+TECH_LEF = ("libs.ref", "sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef")
+RCX_RULES = ("libs.tech", "openlane", "rules.openrcx.sky130A.nom.calibre")
+MACRO_GLOB = os.path.join(ROOT, "macro", "adder8", "*.lef")
+
+UTILISATION = 0.45          # (cells + taps) / core area for the floorplan
+TAP_DISTANCE = 7            # tapcell -distance: a tap every 2*7 = 14 um in every row
+LU_LIMIT_UM = 15.0          # kit LU.2 / LU.3: diffusion to tap < 15 um
+MIN_CORE_W_UM = 16.6        # both met4 straps (VPWR at 6.9, VGND at 13.8, 1.6 wide) inside
+MARGIN_SITES = 6
+MARGIN_ROWS = 1
+DENSITY = 0.6
+
+
+class BlockError(RuntimeError):
+    """The block flow could not run, or a figure it needs is missing."""
+
+
+# ---------------------------------------------------------------- inputs
+def cell_lefs():
+    """Committed cell LEFs (CI proves they equal the regenerated views)."""
+    out = []
+    for n in library.names():
+        p = os.path.join(library.cell_dir(n), f"{n}.lef")
+        if not os.path.isfile(p):
+            raise BlockError(f"cell LEF {p} is missing (run `make update-views`)")
+        out.append(p)
+    return out
+
+
+def platform_lef_text():
+    """platform/nt_dcv/nt_dcv.lef: our SITE (nesttile.views.lef) followed by the
+    MACRO of every cell, cut from the committed cells/*/*.lef. ORFS takes a single
+    SC_LEF, and block.tcl reads the same file."""
+    site = lef.write_tech_lef()
+    site = site[site.index("SITE "):site.index("END LIBRARY")]
+    parts = [lef.HEADER + site]
+    for p in cell_lefs():
+        with open(p) as f:
+            t = f.read()
+        if "MACRO " not in t or "END LIBRARY" not in t:
+            raise BlockError(f"{p} is not a one-MACRO LEF of ours")
+        parts.append(t[t.index("MACRO "):t.index("END LIBRARY")])
+    return "".join(parts) + "END LIBRARY\n"
+
+
+def check_platform_lef():
+    """The committed platform LEF must equal platform_lef_text() (else: regenerate)."""
+    if not os.path.isfile(PLATFORM_LEF):
+        raise BlockError(f"{PLATFORM_LEF} is missing (python -m nesttile.pnr.block --update-lef)")
+    with open(PLATFORM_LEF) as f:
+        if f.read() != platform_lef_text():
+            raise BlockError(f"{PLATFORM_LEF} differs from the SITE + committed cell LEFs "
+                             f"(regenerate: python -m nesttile.pnr.block --update-lef)")
+    return PLATFORM_LEF
+
+
+def macro_sizes():
+    sizes = {}
+    for p in cell_lefs():
+        with open(p) as f:
+            for name, m in lef.parse_lef(f.read()).items():
+                sizes[name] = m["size"]
+    return sizes
+
+
+def adder_macro():
+    """HOOK (issue 7): the adder hard macro of macro/adder8 (being built elsewhere).
+    Returns None while macro/adder8/*.lef does not exist; else dict(lef, name, size)."""
+    found = sorted(glob.glob(MACRO_GLOB))
+    if not found:
+        return None
+    with open(found[0]) as f:
+        macros = lef.parse_lef(f.read())
+    if len(macros) != 1:
+        raise BlockError(f"{found[0]}: expected one MACRO, found {sorted(macros)}")
+    name, m = next(iter(macros.items()))
+    return dict(lef=found[0], name=name, size=m["size"])
+
+
+def floorplan(nl, sizes, macro=None):
+    """(die, core) in um: core on the site/row grid, sized for UTILISATION incl. taps;
+    a macro (hook) gets its own column on the right of the standard cells."""
+    site, row = R("row", "site") / 1000, R("row", "height") / 1000
+    area = 0.0
+    for i in nl["instances"]:
+        if i["cell"] not in sizes:
+            raise BlockError(f"instance {i['name']}: no LEF for {i['cell']}")
+        w, h = sizes[i["cell"]]
+        area += w * h / 1e6
+    side = math.sqrt(area / UTILISATION)
+    w = max(MIN_CORE_W_UM, side)
+    # taps: one per 2*TAP_DISTANCE per row, add their area and re-size once
+    nrows = math.ceil(side / row)
+    tap_area = nrows * (math.ceil(w / (2 * TAP_DISTANCE)) + 1) * site * row
+    side = math.sqrt((area + tap_area) / UTILISATION)
+    nsites = math.ceil(max(MIN_CORE_W_UM, side) / site)
+    nrows = math.ceil(side / row)
+    if macro is not None:
+        mw, mh = macro["size"][0] / 1000, macro["size"][1] / 1000
+        nsites += math.ceil((mw + 4.0) / site)
+        nrows = max(nrows, math.ceil((mh + 4.0) / row))
+    x0, y0 = MARGIN_SITES * site, MARGIN_ROWS * row
+    core = (x0, y0, x0 + nsites * site, y0 + nrows * row)
+    die = (0, 0, core[2] + x0, core[3] + y0)
+    return tuple(round(v, 3) for v in die), tuple(round(v, 3) for v in core)
+
+
+def _box(b):
+    return " ".join(f"{v:.3f}" for v in b)
+
+
+# ---------------------------------------------------------------- DEF
+def read_def(path):
+    """Minimal DEF reader: dict(units, die, rows=[(name, x, y, orient)], comps=[(inst, master, x, y, orient)])."""
+    with open(path) as f:
+        text = f.read()
+    m = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
+    if not m:
+        raise BlockError(f"{path}: no UNITS DISTANCE MICRONS")
+    units = int(m.group(1))
+    rows = [(n, int(x), int(y), o) for n, x, y, o in
+            re.findall(r"^ROW (\S+) \S+ (-?\d+) (-?\d+) (\S+)", text, re.M)]
+    sec = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.M | re.S)
+    if not sec:
+        raise BlockError(f"{path}: no COMPONENTS section")
+    comps = []
+    for stmt in sec.group(1).split(";"):
+        mm = re.search(r"-\s+(\S+)\s+(\S+).*?\+\s+(?:PLACED|FIXED|FIRM)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)",
+                       stmt, re.S)
+        if mm:
+            comps.append((mm.group(1), mm.group(2), int(mm.group(3)), int(mm.group(4)), mm.group(5)))
+        elif stmt.strip():
+            raise BlockError(f"{path}: unplaced component {' '.join(stmt.split())!r}")
+    return dict(units=units, rows=rows, comps=comps)
+
+
+def check_legal(def_path, sizes):
+    """Our own placement legality check on the DEF (OpenROAD's detailed placement
+    treats CLASS CORE SPACER cells, i.e. our decaps, as fillers and warns DPL-0037):
+    every instance of ours on a row, on the site grid, in the row's orientation,
+    and no two instances overlap. Returns a list of problems."""
+    d = read_def(def_path)
+    site = R("row", "site") * d["units"] // 1000
+    rows = {y: (x, o) for _, x, y, o in d["rows"]}
+    probs, boxes = [], []
+    for inst, master, x, y, o in d["comps"]:
+        if master not in sizes:
+            probs.append(f"{inst}: master {master} has no LEF size")
+            continue
+        w, h = (v * d["units"] // 1000 for v in sizes[master])
+        boxes.append((x, y, x + w, y + h, inst))
+        if not master.startswith(library.LIB):
+            continue
+        if y not in rows:
+            probs.append(f"{inst} ({master}) at y={y} is not on a row")
+            continue
+        x0, ro = rows[y]
+        if (x - x0) % site:
+            probs.append(f"{inst} ({master}) at x={x} is off the site grid")
+        if o != ro:
+            probs.append(f"{inst} ({master}) orientation {o} in a {ro} row")
+    boxes.sort()
+    for i, a in enumerate(boxes):
+        for b in boxes[i + 1:]:
+            if b[0] >= a[2]:
+                break
+            if a[1] < b[3] and b[1] < a[3]:
+                probs.append(f"{a[4]} overlaps {b[4]}")
+    return probs
+
+
+# ---------------------------------------------------------------- taps (LU.2 / LU.3)
+def _regions(path):
+    ly = db.Layout()
+    ly.read(path)
+    top = ly.top_cells()[0]
+
+    def reg(name):
+        li = ly.find_layer(*gds_layer(name))
+        r = db.Region()
+        if li is not None:
+            r.insert(top.begin_shapes_rec(li))
+        return r.merged()
+    diff, tap = reg("diff.drawing"), reg("tap.drawing")
+    nsdm, psdm = reg("nsdm.drawing"), reg("psdm.drawing")
+    return dict(ndiff=diff & nsdm, pdiff=diff & psdm, ptap=tap & psdm, ntap=tap & nsdm)
+
+
+_ORIENT = {"N": (0, False), "FS": (0, True), "S": (2, False), "FN": (2, True)}
+
+
+def _trans(x, y, orient, w, h):
+    if orient not in _ORIENT:
+        raise BlockError(f"cell orientation {orient} is not one of {sorted(_ORIENT)}")
+    rot, mir = _ORIENT[orient]
+    dx = x + (w if rot == 2 else 0)
+    dy = y + (h if (rot == 2) != mir else 0)
+    return db.Trans(rot, mir, dx, dy)
+
+
+def _box_dist(a, b):
+    dx = max(0, b.left - a.right, a.left - b.right)
+    dy = max(0, b.bottom - a.top, a.bottom - b.top)
+    return math.hypot(dx, dy)
+
+
+def check_taps(def_path, cell_gds, limit_um=LU_LIMIT_UM):
+    """Every n-diff needs a p-tap and every p-diff an n-tap within limit_um, counting
+    only taps of its own row or of the adjacent row across the edge where this
+    row's well of that type lies (flipped rows share that well).
+    Returns dict(ok, worst_um, worst_own_row_um, problems)."""
+    d = read_def(def_path)
+    scale = 1000.0 / d["units"]                   # DEF units -> nm
+    geo = {n: _regions(p) for n, p in cell_gds.items()}
+    sizes = {}
+    for n, p in cell_gds.items():
+        ly = db.Layout()
+        ly.read(p)
+        sizes[n] = (ly.top_cells()[0].bbox_per_layer(ly.find_layer(*gds_layer("areaid.sc"))))
+    H = R("row", "height")
+    rows = sorted((int(round(y * scale)), o) for _, _, y, o in d["rows"])
+    row_of = {y: (i, o) for i, (y, o) in enumerate(rows)}
+    shapes = {}            # (row, kind) -> [boxes nm]
+    for inst, master, x, y, o in d["comps"]:
+        if master not in geo:
+            if not master.startswith(library.LIB):
+                continue              # a hard macro has its own taps
+            raise BlockError(f"no GDS for placed cell {master}")
+        x, y = int(round(x * scale)), int(round(y * scale))
+        if y not in row_of:
+            raise BlockError(f"instance {inst} at y={y / 1000} um is not on a row")
+        b = sizes[master]
+        t = _trans(x, y, o, b.width(), H)
+        for kind, reg in geo[master].items():
+            for poly in reg.each():
+                shapes.setdefault((row_of[y][0], kind), []).append(t * poly.bbox())
+    need = {"ndiff": ("ptap", "pwell"), "pdiff": ("ntap", "nwell")}
+    problems, worst, worst_own = [], 0.0, 0.0
+    for (r, kind), boxes in sorted(shapes.items()):
+        if kind not in need:
+            continue
+        tapkind, well = need[kind]
+        orient = rows[r][1]
+        # N rows: nwell at the top, pwell at the bottom; FS rows the other way round
+        up = (well == "nwell") == (orient in ("N", "FN"))
+        share = r + 1 if up else r - 1
+        own = shapes.get((r, tapkind), [])
+        other = shapes.get((share, tapkind), [])
+        for b in boxes:
+            d_own = min((_box_dist(b, t) for t in own), default=math.inf)
+            d_any = min([d_own] + [_box_dist(b, t) for t in other])
+            worst_own = max(worst_own, d_own)
+            worst = max(worst, d_any)
+            if not d_any < limit_um * 1000:
+                problems.append(f"row {r}: {kind} at ({b.left / 1000:.2f}, {b.bottom / 1000:.2f}) um is "
+                                f"{d_any / 1000:.2f} um from the nearest {tapkind} (limit {limit_um} um)")
+    if not shapes:
+        raise BlockError(f"{def_path}: no placed cell with diffusion")
+    # None = some row has no tap of its own (it relies on the neighbouring row's taps)
+    own = None if math.isinf(worst_own) else round(worst_own / 1000, 3)
+    return dict(ok=not problems, worst_um=round(worst / 1000, 3) if not math.isinf(worst) else None,
+                worst_own_row_um=own, limit_um=limit_um, problems=problems)
+
+
+# ---------------------------------------------------------------- LVS reference
+def _cdl_ports(path, name):
+    with open(path) as f:
+        text = re.sub(r"\n\+", " ", f.read())
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise BlockError(f"{path}: no .subckt {name}")
+    return [w for w in m.group(1).split() if "=" not in w], text
+
+
+POWER_NETS = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
+
+
+def reference_spice(netlist, top, out):
+    """The block netlist as SPICE for netgen: every leaf CDL, then the top subckt
+    (ports: block ports + VPWR VGND; wells tied to the rails, as global_connect does)."""
+    nl = dualrail.read_verilog(netlist, top)
+    L = [f"* {nl['top']}: reference netlist from {os.path.relpath(netlist, ROOT)} + leaf CDLs "
+         f"(written by nesttile.pnr.block)"]
+    ports = {}
+    for n in library.names():
+        p = os.path.join(library.cell_dir(n), f"{n}.cdl")
+        ports[n], text = _cdl_ports(p, n)
+        L.append(text.strip())
+    L.append(f".subckt {nl['top']} {' '.join(nl['inputs'] + nl['outputs'])} VPWR VGND")
+    for i in nl["instances"]:
+        nets = []
+        for p in ports[i["cell"]]:
+            if p in POWER_NETS:
+                nets.append(POWER_NETS[p])
+            else:
+                nets.append(i["conn"].get(p) or f"nc_{i['name']}_{p}")
+        L.append(f"X{i['name']} {' '.join(nets)} {i['cell']}")
+    L.append(".ends")
+    with open(out, "w") as f:
+        f.write("\n".join(L) + "\n")
+    return out
+
+
+# ---------------------------------------------------------------- run
+_FIG = {"instances": (r"^INSTANCES: (\d+)$", int),
+        "logic_instances": (r"^LOGIC_INSTANCES: (\d+)$", int),
+        "cell_area_um2": (r"^CELL_AREA_UM2: ([\d.]+)$", float),
+        "core_area_um2": (r"^CORE_AREA_UM2: ([\d.]+)$", float),
+        "die_area_um2": (r"^DIE_AREA_UM2: ([\d.]+)$", float),
+        "wirelength_um": (r"^Total wire length = ([\d.]+) um", float),
+        "vias": (r"^Total number of vias = (\d+)", int),
+        "drvs": (r"^DRVS: (\d+)$", int)}
+
+
+def parse_log(log):
+    out = {}
+    for key, (pat, conv) in _FIG.items():
+        m = re.findall(pat, log, re.M)
+        if not m:
+            raise BlockError(f"OpenROAD log has no line matching {pat!r} ({key}); "
+                             f"the flow stopped before the end?")
+        out[key] = conv(m[-1])
+    masters = {}
+    for name, _t in re.findall(r"^MASTER: (\S+) (\S+)$", log, re.M):
+        masters[name] = masters.get(name, 0) + 1
+    out["masters"] = dict(sorted(masters.items()))
+    return out
+
+
+def build_cells(gdsdir):
+    out = {}
+    for n in library.names():
+        try:
+            out[n], _ = build_gds(n, gdsdir)
+        except BuildError as e:
+            raise BlockError(str(e)) from None
+    return out
+
+
+def pnr(workdir, netlist, top, macro=None, threads=None):
+    nl = dualrail.read_verilog(netlist, top)
+    sizes = macro_sizes()
+    die, core = floorplan(nl, sizes, macro)
+    fills = sorted(library.names("SPACER"), key=lambda n: -sizes[n][0])
+    lefs = [check_platform_lef()] + ([macro["lef"]] if macro else [])
+    env = dict(NT_TECH_LEF=tools.kit_file(*TECH_LEF), NT_LEFS=" ".join(lefs),
+               NT_LIBS=os.path.join(ROOT, "lib", f"{dualrail.SCENES['tt']}.lib"), NT_VERILOG=os.path.abspath(netlist), NT_TOP=nl["top"],
+               NT_SITE=lef.SITE_NAME, NT_DIE=_box(die), NT_CORE=_box(core),
+               NT_PLATFORM=PLATFORM, TAP_CELL_NAME=library.names("WELLTAP")[0],
+               NT_TAP_DISTANCE=str(TAP_DISTANCE), NT_FILLS=" ".join(fills),
+               NT_DENSITY=str(DENSITY), NT_THREADS=str(threads or min(2, os.cpu_count() or 1)),
+               NT_RCX_RULES=tools.kit_file(*RCX_RULES),
+               NT_OUT_DEF=os.path.join(workdir, f"{nl['top']}.def"),
+               NT_OUT_SPEF=os.path.join(workdir, f"{nl['top']}.spef"),
+               NT_DRC_RPT=os.path.join(workdir, "route_drc.rpt"))
+    if macro is not None:
+        # HOOK: the macro must be instantiated in the netlist under the name NT_MACRO_INST
+        inst = [i["name"] for i in nl["instances"] if i["cell"] == macro["name"]]
+        if len(inst) != 1:
+            raise BlockError(f"macro {macro['name']} ({macro['lef']}) exists but {netlist} instantiates it "
+                             f"{len(inst)} times (need exactly 1)")
+        env.update(NT_MACRO_INST=inst[0], NT_MACRO_XY=f"{core[2] - macro['size'][0] / 1000 - 2:.3f} "
+                                                      f"{core[1] + 2.38:.3f}")
+    t0 = time.time()
+    try:
+        log = tools.run(["openroad", "-exit", "-no_init", "-no_splash", TCL], cwd=workdir,
+                        timeout=900, env=env, name="openroad")
+    except tools.SignoffError as e:
+        raise BlockError(f"OpenROAD failed: {e}\n(logs in {workdir})") from None
+    if re.search(r"^\[ERROR ", log, re.M):
+        first = re.search(r"^\[ERROR .*$", log, re.M).group(0)
+        raise BlockError(f"OpenROAD reported an error: {first}")
+    res = parse_log(log)
+    res.update(die=die, core=core, seconds=round(time.time() - t0, 2),
+               def_path=env["NT_OUT_DEF"], spef=env["NT_OUT_SPEF"], lefs=lefs,
+               tech_lef=env["NT_TECH_LEF"], tap_distance=TAP_DISTANCE)
+    for k in ("def_path", "spef"):
+        if not os.path.isfile(res[k]):
+            raise BlockError(f"OpenROAD did not write {res[k]}")
+    return res
+
+
+def run_block(workdir=WORKDIR, netlist=NETLIST, top=TOP, signoff=True, threads=None):
+    """The whole block flow; returns the figures (also written to workdir/result.json)."""
+    from nesttile.signoff import kdrc, lvs, magic
+    workdir = os.path.abspath(workdir)
+    os.makedirs(workdir, exist_ok=True)
+    times = {}
+    t = time.time()
+    nl = dualrail.read_verilog(netlist, top)
+    top = nl["top"]
+    # HOOK (issue 7, adder macro): placed only once the netlist instantiates it.
+    # Still to do when macro/adder8 lands: let dualrail.read_verilog accept the
+    # macro's pins (from its LEF), hand its GDS to merge.merge and its CDL
+    # (macro/adder8/*.cdl) to reference_spice.
+    macro = adder_macro()
+    macro_note = "pending: macro/adder8/*.lef does not exist yet (hook: block.adder_macro)"
+    if macro is not None and not any(i["cell"] == macro["name"] for i in nl["instances"]):
+        macro_note = (f"pending: {os.path.relpath(macro['lef'], ROOT)} exists but "
+                      f"{os.path.relpath(netlist, ROOT)} does not instantiate {macro['name']}")
+        macro = None
+    cell_gds = build_cells(os.path.join(workdir, "gds"))
+    times["cell_gds"] = time.time() - t
+
+    t = time.time()
+    r = pnr(workdir, netlist, top, macro, threads)
+    times["openroad"] = time.time() - t
+    r["macro"] = (f"placed: {macro['name']} from {os.path.relpath(macro['lef'], ROOT)}" if macro
+                  else macro_note)
+    r["utilisation"] = round(r["cell_area_um2"] / r["core_area_um2"], 4)
+
+    t = time.time()
+    sizes = macro_sizes()
+    if macro is not None:
+        sizes[macro["name"]] = macro["size"]
+    r["placement_problems"] = check_legal(r["def_path"], sizes)
+    r["taps"] = check_taps(r["def_path"], cell_gds)
+    times["tap_check"] = time.time() - t
+
+    t = time.time()
+    dr = dualrail.check(netlist, top, os.path.join(workdir, "sta"), spef=r["spef"])
+    r["slack_ns"] = dr["slack"]
+    r["sta_paths"] = dr["paths"]
+    r["period_ns"] = dualrail.PERIOD_NS
+    r["dualrail"] = dict(ok=dr["ok"], errors=dr["errors"], pairs=dr["pairs"])
+    times["sta_dualrail"] = time.time() - t
+
+    if signoff:
+        t = time.time()
+        gds = os.path.join(workdir, f"{top}.gds")
+        m = merge.merge(r["def_path"], [r["tech_lef"]] + r["lefs"], list(cell_gds.values()), gds, top)
+        r["gds"] = m["out"]
+        times["merge"] = time.time() - t
+        t = time.time()
+        md = magic.drc(gds, top, os.path.join(workdir, "magic_drc"), timeout=900)
+        times["magic_drc"] = time.time() - t
+        t = time.time()
+        kd = kdrc.drc(gds, top, os.path.join(workdir, "klayout_drc"), timeout=900)
+        times["klayout_drc"] = time.time() - t
+        r["drc"] = dict(magic=md["count"], magic_rules=md["rules"],
+                        klayout=kd["count"], klayout_rules=kd["rules"])
+        t = time.time()
+        r["lvs"] = lvs_block(gds, top, netlist, os.path.join(workdir, "lvs"))
+        times["lvs"] = time.time() - t
+    r["times_s"] = {k: round(v, 2) for k, v in times.items()}
+    r["ok"] = (r["drvs"] == 0 and not r["placement_problems"] and r["taps"]["ok"] and r["dualrail"]["ok"]
+               and (not signoff or (r["drc"]["magic"] == 0 and r["drc"]["klayout"] == 0
+                                    and r["lvs"]["match"])))
+    with open(os.path.join(workdir, "result.json"), "w") as f:
+        json.dump(r, f, indent=1, sort_keys=True)
+    return r
+
+
+def lvs_block(gds, top, netlist, workdir, layout_spice=None):
+    """Magic extraction of the merged GDS (reused if layout_spice is given) vs
+    the netlist -> dict(match, reasons, layout_spice, reference)."""
+    from nesttile.signoff import lvs, magic
+    os.makedirs(workdir, exist_ok=True)
+    sp = layout_spice or magic.extract_lvs(gds, top, os.path.join(workdir, "ext"), timeout=900)
+    ref = reference_spice(netlist, top, os.path.join(workdir, "reference.spice"))
+    res = lvs.lvs(sp, top, ref, dualrail.read_verilog(netlist, top)["top"], workdir)
+    return dict(match=res["match"], reasons=res["reasons"], layout_spice=sp, reference=ref)
+
+
+# ---------------------------------------------------------------- report
+def report_md(r):
+    L = ["# Routed block: nt_block (tests/cases/block.v)", "",
+         "Generated by `python -m nesttile.pnr.block --report reports/block.md` "
+         "(plain OpenROAD, nesttile/pnr/block.tcl with platform/nt_dcv/*.tcl).", "",
+         "| figure | value |", "|---|---|"]
+    L += [f"| die / core (um) | {' '.join(f'{v:g}' for v in r['die'])} / {' '.join(f'{v:g}' for v in r['core'])} |",
+          f"| core area | {r['core_area_um2']:.2f} um2 |",
+          f"| cell area (all but fillers) | {r['cell_area_um2']:.2f} um2 |",
+          f"| utilisation | {100 * r['utilisation']:.1f} % |",
+          f"| instances (logic incl. tie) | {r['instances']} ({r['logic_instances']}) |",
+          f"| routed wirelength | {r['wirelength_um']:.0f} um, {r['vias']} vias |",
+          f"| router DRVs | {r['drvs']} |",
+          f"| placement (rows, site grid, orientation, overlaps; our check on the DEF) | "
+          f"{'legal' if not r['placement_problems'] else str(len(r['placement_problems'])) + ' problems'} |",
+          f"| tap distance (LU.2/LU.3 < {r['taps']['limit_um']} um) | worst {r['taps']['worst_um']} um "
+          f"(own-row taps only: {r['taps']['worst_own_row_um'] if r['taps']['worst_own_row_um'] is not None else 'a row without taps'} um), "
+          f"tapcell -distance {r['tap_distance']} |",
+          f"| worst slack tt (1.80 V 25 C) | {r['slack_ns']['tt']:.3f} ns |",
+          f"| worst slack ss (1.60 V 100 C) | {r['slack_ns']['ss']:.3f} ns |",
+          f"| dual-rail check | {'pass' if r['dualrail']['ok'] else 'FAIL'}, {len(r['dualrail']['pairs'])} pairs |"]
+    if "drc" in r:
+        L += [f"| Magic drc(full), merged GDS | {r['drc']['magic']} |",
+              f"| KLayout sky130A_mr.drc (feol beol offgrid floating_met) | {r['drc']['klayout']} |",
+              f"| netgen LVS vs block.v + leaf CDLs | {'match' if r['lvs']['match'] else 'MISMATCH'} |"]
+    L += [f"| adder macro | {r['macro']} |", "",
+          f"STA: OpenSTA, scenes tt and ss from lib/*.lib, parasitics from OpenRCX (kit nom rules), "
+          f"virtual clock {r['period_ns']} ns, input/output delay 0, input slew {dualrail.INPUT_SLEW_NS} ns, "
+          f"output load {dualrail.OUTPUT_LOAD_PF * 1000:g} fF.", "",
+          "Cells used:", "", "| cell | count |", "|---|---|"]
+    L += [f"| {n} | {c} |" for n, c in r["masters"].items()]
+    L += ["", "Dual-rail pairs (arrival of the pair = the later rail):", "",
+          "| pair | tt ns | ss ns |", "|---|---|---|"]
+    for p in r["dualrail"]["pairs"]:
+        if "constant" in p:
+            L.append(f"| {p['true']} / {p['comp']} | constant {p['constant']} | constant {p['constant']} |")
+        else:
+            a = p["arrival"]
+            L.append(f"| {p['true']} / {p['comp']} | {a['tt']['pair']:.3f} ({a['tt']['later_rail']}) | "
+                     f"{a['ss']['pair']:.3f} ({a['ss']['later_rail']}) |")
+    L.append("")
+    return "\n".join(L)
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m nesttile.pnr.block")
+    ap.add_argument("workdir", nargs="?", default=WORKDIR)
+    ap.add_argument("--netlist", default=NETLIST)
+    ap.add_argument("--top", default=TOP)
+    ap.add_argument("--report")
+    ap.add_argument("--no-signoff", action="store_true")
+    ap.add_argument("--update-lef", action="store_true",
+                    help=f"write {os.path.relpath(PLATFORM_LEF, ROOT)} and stop")
+    a = ap.parse_args(argv)
+    if a.update_lef:
+        try:
+            text = platform_lef_text()
+        except (BlockError, library.UnknownCell) as e:
+            print(f"error: {e}", file=sys.stderr)
+            return 1
+        with open(PLATFORM_LEF, "w") as f:
+            f.write(text)
+        print(PLATFORM_LEF)
+        return 0
+    t0 = time.time()
+    try:
+        r = run_block(a.workdir, a.netlist, a.top, signoff=not a.no_signoff)
+    except (BlockError, dualrail.NetlistError, dualrail.DualRailError, merge.MergeError,
+            tools.SignoffError, lef.LefError, library.UnknownCell) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    if a.report:
+        with open(a.report, "w") as f:
+            f.write(report_md(r))
+    for k in ("drvs", "instances", "utilisation", "wirelength_um", "slack_ns", "drc", "macro"):
+        if k in r:
+            v = r[k] if k != "drc" else {x: r[k][x] for x in ("magic", "klayout")}
+            print(f"{k}: {v}")
+    print(f"placement: {r['placement_problems'] or 'legal'}")
+    print(f"taps: worst {r['taps']['worst_um']} um ({'ok' if r['taps']['ok'] else 'FAIL'})")
+    print(f"dualrail: {'pass' if r['dualrail']['ok'] else 'FAIL'} {r['dualrail']['errors']}")
+    if "lvs" in r:
+        print(f"lvs: {'match' if r['lvs']['match'] else 'MISMATCH ' + str(r['lvs']['reasons'])}")
+    print(f"seconds: {time.time() - t0:.1f} {r['times_s']}")
+    print(f"block: {'pass' if r['ok'] else 'FAIL'}")
+    return 0 if r["ok"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,20 @@
+# nt_block (tests/cases/block.v) through OpenROAD-flow-scripts on the nt_dcv platform.
+#   make -C $FLOW_HOME DESIGN_CONFIG=$PWD/platform/nt_dcv/block/config.mk \
+#        WORK_HOME=$PWD/build/orfs GPL_TIMING_DRIVEN=0 GPL_ROUTABILITY_DRIVEN=0 route
+# (run from the repository root). Dual-rail logic has no yosys/abc mapping, so the
+# hand-written gate-level netlist is handed in directly (SYNTH_NETLIST_FILES).
+_NT_BLOCK_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+export PLATFORM      = nt_dcv
+export PLATFORM_DIR  = $(abspath $(_NT_BLOCK_DIR)/..)
+export DESIGN_NAME   = nt_block
+export DESIGN_NICKNAME = nt_block
+export SYNTH_NETLIST_FILES = $(abspath $(_NT_BLOCK_DIR)/../../../tests/cases/block.v)
+export SDC_FILE      = $(_NT_BLOCK_DIR)constraint.sdc
+# same floorplan as nesttile/pnr/block.py (die/core in um, core on the 0.46 x 2.38 grid)
+export DIE_AREA      = 0 0 28.06 28.56
+export CORE_AREA     = 2.76 2.38 25.3 26.18
+export PLACE_DENSITY = 0.60
+export GPL_TIMING_DRIVEN ?= 0
+export GPL_ROUTABILITY_DRIVEN ?= 0
+# keep the hand netlist as written (no port buffers), so LVS compares against block.v
+export DONT_BUFFER_PORTS = 1

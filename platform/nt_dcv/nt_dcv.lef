@@ -1,0 +1,1814 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+SITE nt_dcv_site
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.460 BY 2.380 ;
+END nt_dcv_site
+MACRO nt_dcv__tapvpwrvgnd_1
+  CLASS CORE WELLTAP ;
+  FOREIGN nt_dcv__tapvpwrvgnd_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 0.460 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 0.460 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.460 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 0.460 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.460 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.460 0.085 ;
+        RECT 0.000 2.295 0.460 2.465 ;
+        RECT 0.145 0.085 0.315 0.875 ;
+        RECT 0.145 1.420 0.315 2.295 ;
+  END
+END nt_dcv__tapvpwrvgnd_1
+
+MACRO nt_dcv__fill_1
+  CLASS CORE SPACER ;
+  FOREIGN nt_dcv__fill_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 0.460 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 0.460 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.460 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 0.460 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.460 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.460 0.085 ;
+        RECT 0.000 2.295 0.460 2.465 ;
+  END
+END nt_dcv__fill_1
+
+MACRO nt_dcv__fill_2
+  CLASS CORE SPACER ;
+  FOREIGN nt_dcv__fill_2 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 0.920 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 0.920 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.920 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 0.920 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.920 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.920 0.085 ;
+        RECT 0.000 2.295 0.920 2.465 ;
+  END
+END nt_dcv__fill_2
+
+MACRO nt_dcv__fill_4
+  CLASS CORE SPACER ;
+  FOREIGN nt_dcv__fill_4 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.840 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 1.840 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 1.840 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.840 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.840 0.085 ;
+        RECT 0.000 2.295 1.840 2.465 ;
+  END
+END nt_dcv__fill_4
+
+MACRO nt_dcv__decap_3
+  CLASS CORE SPACER ;
+  FOREIGN nt_dcv__decap_3 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.380 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 1.380 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 1.380 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.380 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+        RECT 0.000 2.295 1.380 2.465 ;
+        RECT 0.195 0.085 0.365 0.585 ;
+        RECT 0.195 0.765 0.640 1.095 ;
+        RECT 0.195 1.095 0.365 2.295 ;
+        RECT 1.015 0.085 1.185 0.995 ;
+        RECT 1.015 0.995 1.225 1.325 ;
+        RECT 1.015 1.720 1.185 2.295 ;
+  END
+END nt_dcv__decap_3
+
+MACRO nt_dcv__decap_6
+  CLASS CORE SPACER ;
+  FOREIGN nt_dcv__decap_6 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 2.760 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 2.760 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.760 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 2.760 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 2.760 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 2.760 0.085 ;
+        RECT 0.000 2.295 2.760 2.465 ;
+        RECT 0.195 0.085 0.365 0.585 ;
+        RECT 0.195 0.765 0.640 1.095 ;
+        RECT 0.195 1.095 0.365 2.295 ;
+        RECT 2.395 0.085 2.565 0.995 ;
+        RECT 2.395 0.995 2.605 1.325 ;
+        RECT 2.395 1.720 2.565 2.295 ;
+  END
+END nt_dcv__decap_6
+
+MACRO nt_dcv__tiehi_1
+  CLASS CORE ;
+  FOREIGN nt_dcv__tiehi_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.380 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 1.105 1.235 2.050 ;
+    END
+  END HI
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 1.380 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 1.380 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.380 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+        RECT 0.000 2.295 1.380 2.465 ;
+        RECT 0.375 0.255 0.545 0.765 ;
+        RECT 0.375 0.765 0.775 1.095 ;
+        RECT 0.375 1.720 0.545 2.295 ;
+        RECT 0.835 0.085 1.005 0.585 ;
+        RECT 0.835 1.720 1.065 2.050 ;
+  END
+END nt_dcv__tiehi_1
+
+MACRO nt_dcv__tielo_1
+  CLASS CORE ;
+  FOREIGN nt_dcv__tielo_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.380 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 0.255 1.235 1.275 ;
+    END
+  END LO
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 1.380 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 1.380 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.380 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+        RECT 0.000 2.295 1.380 2.465 ;
+        RECT 0.375 0.085 0.545 0.585 ;
+        RECT 0.375 0.765 0.775 1.095 ;
+        RECT 0.375 1.095 0.545 2.050 ;
+        RECT 0.835 0.255 1.065 0.585 ;
+        RECT 0.835 1.720 1.005 2.295 ;
+  END
+END nt_dcv__tielo_1
+
+MACRO nt_dcv__inv_1
+  CLASS CORE ;
+  FOREIGN nt_dcv__inv_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.380 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.765 0.775 1.095 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 0.255 1.235 2.050 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 1.380 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 1.380 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.380 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+        RECT 0.000 2.295 1.380 2.465 ;
+        RECT 0.375 0.085 0.545 0.585 ;
+        RECT 0.375 1.720 0.545 2.295 ;
+        RECT 0.835 0.255 1.065 0.585 ;
+        RECT 0.835 1.720 1.065 2.050 ;
+  END
+END nt_dcv__inv_1
+
+MACRO nt_dcv__inv_2
+  CLASS CORE ;
+  FOREIGN nt_dcv__inv_2 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.840 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.765 0.775 1.095 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.945 0.255 1.115 2.050 ;
+        RECT 0.945 1.105 1.235 1.275 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 1.840 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 1.840 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.840 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.840 0.085 ;
+        RECT 0.000 2.295 1.840 2.465 ;
+        RECT 0.390 0.085 0.560 0.585 ;
+        RECT 0.390 1.720 0.560 2.295 ;
+        RECT 1.375 0.085 1.545 0.585 ;
+        RECT 1.375 1.720 1.545 2.295 ;
+  END
+END nt_dcv__inv_2
+
+MACRO nt_dcv__inv_4
+  CLASS CORE ;
+  FOREIGN nt_dcv__inv_4 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 2.300 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 0.765 1.235 1.095 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 1.445 0.805 1.615 ;
+        RECT 0.635 0.255 0.805 2.050 ;
+        RECT 0.635 1.265 1.665 1.435 ;
+        RECT 1.495 0.255 1.665 2.050 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 2.300 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 2.300 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 2.300 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 2.300 0.085 ;
+        RECT 0.000 2.295 2.300 2.465 ;
+        RECT 0.205 0.085 0.375 0.585 ;
+        RECT 0.205 1.720 0.375 2.295 ;
+        RECT 1.065 0.085 1.235 0.585 ;
+        RECT 1.065 1.720 1.235 2.295 ;
+        RECT 1.925 0.085 2.095 0.585 ;
+        RECT 1.925 1.720 2.095 2.295 ;
+  END
+END nt_dcv__inv_4
+
+MACRO nt_dcv__buf_1
+  CLASS CORE ;
+  FOREIGN nt_dcv__buf_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.840 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.765 0.775 1.095 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.425 0.255 1.595 2.050 ;
+        RECT 1.425 1.105 1.695 1.275 ;
+    END
+  END X
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 1.840 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 1.840 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.840 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.840 0.085 ;
+        RECT 0.000 2.295 1.840 2.465 ;
+        RECT 0.265 0.255 0.435 1.265 ;
+        RECT 0.265 1.265 0.435 2.050 ;
+        RECT 0.435 1.265 1.085 1.435 ;
+        RECT 0.845 0.085 1.015 0.585 ;
+        RECT 0.845 1.720 1.015 2.295 ;
+        RECT 1.085 0.765 1.255 1.435 ;
+  END
+END nt_dcv__buf_1
+
+MACRO nt_dcv__buf_2
+  CLASS CORE ;
+  FOREIGN nt_dcv__buf_2 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 2.300 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.765 0.775 1.095 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.425 0.255 1.595 2.050 ;
+        RECT 1.425 1.105 1.695 1.275 ;
+    END
+  END X
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 2.300 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 2.300 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 2.300 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 2.300 0.085 ;
+        RECT 0.000 2.295 2.300 2.465 ;
+        RECT 0.265 0.255 0.435 1.265 ;
+        RECT 0.265 1.265 0.435 2.050 ;
+        RECT 0.435 1.265 1.085 1.435 ;
+        RECT 0.845 0.085 1.015 0.585 ;
+        RECT 0.845 1.720 1.015 2.295 ;
+        RECT 1.085 0.765 1.255 1.435 ;
+        RECT 1.855 0.085 2.025 0.585 ;
+        RECT 1.855 1.720 2.025 2.295 ;
+  END
+END nt_dcv__buf_2
+
+MACRO nt_dcv__buf_4
+  CLASS CORE ;
+  FOREIGN nt_dcv__buf_4 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 3.220 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.765 0.775 1.095 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.425 0.255 1.595 2.050 ;
+        RECT 1.425 1.105 1.695 1.275 ;
+        RECT 2.285 0.255 2.455 2.050 ;
+    END
+  END X
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 3.220 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.220 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 3.220 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.220 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 3.220 0.085 ;
+        RECT 0.000 2.295 3.220 2.465 ;
+        RECT 0.265 0.255 0.435 1.265 ;
+        RECT 0.265 1.265 0.435 2.050 ;
+        RECT 0.435 1.265 1.085 1.435 ;
+        RECT 0.845 0.085 1.015 0.585 ;
+        RECT 0.845 1.720 1.015 2.295 ;
+        RECT 1.085 0.765 1.255 1.435 ;
+        RECT 1.595 1.275 1.695 1.435 ;
+        RECT 1.695 1.265 2.285 1.435 ;
+        RECT 1.855 0.085 2.025 0.585 ;
+        RECT 1.855 1.720 2.025 2.295 ;
+        RECT 2.715 0.085 2.885 0.585 ;
+        RECT 2.715 1.720 2.885 2.295 ;
+  END
+END nt_dcv__buf_4
+
+MACRO nt_dcv__s2d_1
+  CLASS CORE ;
+  FOREIGN nt_dcv__s2d_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.840 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.765 0.775 1.095 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.425 0.255 1.595 2.050 ;
+        RECT 1.425 1.105 1.695 1.275 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 1.105 0.435 1.275 ;
+        RECT 0.265 0.255 0.435 2.050 ;
+    END
+  END Y_N
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 1.840 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 1.840 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.840 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.840 0.085 ;
+        RECT 0.000 2.295 1.840 2.465 ;
+        RECT 0.435 1.265 1.085 1.435 ;
+        RECT 0.845 0.085 1.015 0.585 ;
+        RECT 0.845 1.720 1.015 2.295 ;
+        RECT 1.085 0.765 1.255 1.435 ;
+  END
+END nt_dcv__s2d_1
+
+MACRO nt_dcv__d2s_1
+  CLASS CORE ;
+  FOREIGN nt_dcv__d2s_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 3.220 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.445 0.765 2.615 1.095 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 0.765 1.260 1.095 ;
+    END
+  END A_N
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 1.105 0.365 1.275 ;
+        RECT 0.195 0.255 0.365 2.050 ;
+    END
+  END X
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 3.220 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.220 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 3.220 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.220 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 3.220 0.085 ;
+        RECT 0.000 2.295 3.220 2.465 ;
+        RECT 0.535 0.765 0.705 2.050 ;
+        RECT 0.875 0.085 1.045 0.585 ;
+        RECT 0.875 1.720 1.045 2.295 ;
+        RECT 1.430 0.255 1.600 2.050 ;
+        RECT 1.600 0.765 1.740 1.095 ;
+        RECT 2.230 0.085 2.400 0.585 ;
+        RECT 2.230 1.720 2.400 2.295 ;
+        RECT 2.785 0.255 2.955 2.050 ;
+      LAYER met1 ;
+        RECT 0.475 1.770 0.765 1.815 ;
+        RECT 0.475 1.815 2.725 1.955 ;
+        RECT 0.475 1.955 0.765 2.000 ;
+        RECT 2.725 1.770 3.015 2.000 ;
+  END
+END nt_dcv__d2s_1
+
+MACRO nt_dcv__xor2_1
+  CLASS CORE ;
+  FOREIGN nt_dcv__xor2_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 5.060 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 0.765 1.255 1.095 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.795 0.765 3.995 1.095 ;
+    END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.765 0.775 1.095 ;
+      LAYER met1 ;
+        RECT 0.545 0.380 0.835 0.610 ;
+        RECT 0.690 0.425 2.870 0.565 ;
+        RECT 2.725 0.380 3.015 0.610 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 0.765 2.155 1.095 ;
+      LAYER met1 ;
+        RECT 1.925 0.750 2.215 0.980 ;
+        RECT 2.070 0.795 3.295 0.935 ;
+        RECT 3.155 0.425 3.295 0.935 ;
+        RECT 3.155 0.425 4.360 0.565 ;
+        RECT 4.215 0.380 4.505 0.610 ;
+    END
+  END B_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 0.255 0.365 2.050 ;
+      LAYER met1 ;
+        RECT 0.135 1.770 0.425 2.000 ;
+        RECT 0.280 1.815 4.700 1.955 ;
+        RECT 4.555 1.770 4.845 2.000 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.445 0.255 2.615 2.050 ;
+    END
+  END Y_N
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 5.060 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.060 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 5.060 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 5.060 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 5.060 0.085 ;
+        RECT 0.000 2.295 5.060 2.465 ;
+        RECT 0.605 0.410 0.775 0.765 ;
+        RECT 0.830 1.720 1.000 2.295 ;
+        RECT 1.215 1.355 2.445 1.525 ;
+        RECT 1.300 0.085 1.470 0.585 ;
+        RECT 2.785 0.410 2.955 1.095 ;
+        RECT 3.080 1.720 3.250 2.295 ;
+        RECT 3.465 1.355 4.615 1.525 ;
+        RECT 3.580 0.085 3.750 0.585 ;
+        RECT 4.275 0.410 4.445 1.095 ;
+        RECT 4.615 0.255 4.785 2.050 ;
+  END
+END nt_dcv__xor2_1
+
+MACRO nt_dcv__xor3_1
+  CLASS CORE ;
+  FOREIGN nt_dcv__xor3_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 7.820 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.315 0.765 3.535 1.095 ;
+      LAYER met1 ;
+        RECT 2.145 0.750 2.435 0.980 ;
+        RECT 2.290 0.795 3.400 0.935 ;
+        RECT 3.255 0.750 3.545 0.980 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.525 0.765 1.695 1.095 ;
+    END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 5.635 0.765 5.835 1.095 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 6.905 0.765 7.215 1.095 ;
+      LAYER met1 ;
+        RECT 4.895 1.770 5.185 2.000 ;
+        RECT 5.040 1.815 6.990 1.955 ;
+        RECT 6.845 1.770 7.135 2.000 ;
+    END
+  END B_N
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 4.285 0.765 4.490 1.095 ;
+    END
+  END C
+  PIN C_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 6.125 0.765 6.440 1.095 ;
+    END
+  END C_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.865 1.445 2.155 1.615 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.905 1.785 3.145 1.955 ;
+      LAYER met1 ;
+        RECT 0.535 0.720 0.765 1.010 ;
+        RECT 0.580 0.865 0.720 1.955 ;
+        RECT 0.580 1.815 3.060 1.955 ;
+        RECT 1.200 1.770 1.490 2.000 ;
+        RECT 2.915 1.770 3.205 2.000 ;
+    END
+  END Y_N
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 7.820 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 7.820 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 7.820 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 7.820 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 7.820 0.085 ;
+        RECT 0.000 2.295 7.820 2.465 ;
+        RECT 0.350 1.355 0.520 2.050 ;
+        RECT 0.520 1.355 1.865 1.525 ;
+        RECT 0.565 0.765 0.735 1.095 ;
+        RECT 0.805 1.720 0.975 2.295 ;
+        RECT 0.965 0.255 1.480 0.585 ;
+        RECT 1.045 0.765 1.215 1.355 ;
+        RECT 1.260 1.720 1.430 2.050 ;
+        RECT 1.865 0.255 2.035 1.445 ;
+        RECT 2.205 0.765 2.375 1.095 ;
+        RECT 2.545 0.255 2.715 1.525 ;
+        RECT 2.975 0.255 3.145 1.785 ;
+        RECT 2.975 1.955 3.145 2.050 ;
+        RECT 3.530 0.255 3.700 0.585 ;
+        RECT 4.320 0.085 4.490 0.585 ;
+        RECT 4.955 0.765 5.125 1.970 ;
+        RECT 5.295 0.255 5.465 1.525 ;
+        RECT 6.270 0.085 6.440 0.585 ;
+        RECT 6.905 1.095 7.075 1.970 ;
+        RECT 7.120 0.255 7.290 0.585 ;
+      LAYER met1 ;
+        RECT 0.905 0.380 1.195 0.425 ;
+        RECT 0.905 0.425 7.060 0.565 ;
+        RECT 0.905 0.565 1.195 0.610 ;
+        RECT 2.485 1.325 2.775 1.370 ;
+        RECT 2.485 1.370 5.235 1.510 ;
+        RECT 2.485 1.510 2.775 1.555 ;
+        RECT 3.470 0.380 3.760 0.425 ;
+        RECT 3.470 0.565 3.760 0.610 ;
+        RECT 5.235 1.325 5.525 1.555 ;
+        RECT 7.060 0.380 7.350 0.610 ;
+  END
+END nt_dcv__xor3_1
+
+MACRO nt_dcv__maj3_1
+  CLASS CORE ;
+  FOREIGN nt_dcv__maj3_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 5.520 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.325 0.765 2.615 1.275 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.805 0.765 3.075 1.275 ;
+    END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 0.765 0.580 1.095 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 4.710 0.765 5.375 1.095 ;
+    END
+  END B_N
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.780 0.765 2.155 1.275 ;
+    END
+  END C
+  PIN C_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.285 0.765 3.535 1.275 ;
+    END
+  END C_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.705 1.105 3.995 1.275 ;
+      LAYER met1 ;
+        RECT 0.125 1.770 0.415 2.000 ;
+        RECT 0.270 1.815 3.790 1.955 ;
+        RECT 3.645 1.770 3.935 2.000 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 1.105 1.610 1.275 ;
+      LAYER met1 ;
+        RECT 1.380 1.325 1.670 1.555 ;
+        RECT 1.525 1.490 5.250 1.630 ;
+        RECT 5.105 1.325 5.395 1.555 ;
+    END
+  END Y_N
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 5.520 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.520 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 5.520 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 5.520 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 5.520 0.085 ;
+        RECT 0.000 2.295 5.520 2.465 ;
+        RECT 0.105 1.355 0.435 1.525 ;
+        RECT 0.185 1.525 0.355 1.970 ;
+        RECT 0.195 0.085 0.365 0.585 ;
+        RECT 0.625 0.255 0.795 0.585 ;
+        RECT 0.650 1.720 0.820 2.295 ;
+        RECT 1.080 1.720 1.440 2.050 ;
+        RECT 1.440 0.255 1.610 1.105 ;
+        RECT 1.440 1.275 1.610 2.050 ;
+        RECT 1.995 0.255 2.165 0.585 ;
+        RECT 2.540 0.085 2.710 0.585 ;
+        RECT 3.020 0.255 3.190 0.585 ;
+        RECT 3.705 0.255 3.875 1.105 ;
+        RECT 3.705 1.275 3.875 2.050 ;
+        RECT 3.875 1.720 4.440 2.050 ;
+        RECT 4.495 0.255 4.665 0.585 ;
+        RECT 4.700 1.720 4.870 2.295 ;
+        RECT 4.925 0.085 5.095 0.585 ;
+        RECT 5.085 1.355 5.415 1.525 ;
+      LAYER met1 ;
+        RECT 0.565 0.380 0.855 0.425 ;
+        RECT 0.565 0.425 1.935 0.565 ;
+        RECT 0.565 0.565 0.855 0.610 ;
+        RECT 1.935 0.380 2.225 0.610 ;
+        RECT 2.960 0.380 3.250 0.425 ;
+        RECT 2.960 0.425 4.435 0.565 ;
+        RECT 2.960 0.565 3.250 0.610 ;
+        RECT 4.435 0.380 4.725 0.610 ;
+  END
+END nt_dcv__maj3_1
+
+MACRO nt_dcv__and2_1
+  CLASS CORE ;
+  FOREIGN nt_dcv__and2_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 2.760 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.565 0.765 0.775 1.095 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.525 0.765 1.695 1.095 ;
+    END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.045 0.765 1.235 1.095 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.205 0.765 2.615 1.095 ;
+    END
+  END B_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 1.355 2.155 1.615 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 0.255 0.365 2.050 ;
+      LAYER met1 ;
+        RECT 0.135 1.770 0.425 2.000 ;
+        RECT 0.280 1.815 1.605 1.955 ;
+        RECT 1.460 1.770 1.750 2.000 ;
+    END
+  END Y_N
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 2.760 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.760 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 2.760 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 2.760 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 2.760 0.085 ;
+        RECT 0.000 2.295 2.760 2.465 ;
+        RECT 0.115 1.355 0.145 1.525 ;
+        RECT 0.365 1.355 0.445 1.525 ;
+        RECT 0.660 1.355 0.830 2.050 ;
+        RECT 0.830 1.355 1.985 1.525 ;
+        RECT 1.090 1.720 1.260 2.295 ;
+        RECT 1.285 0.085 1.455 0.585 ;
+        RECT 1.520 1.720 1.690 2.050 ;
+        RECT 1.865 0.255 2.035 1.355 ;
+        RECT 2.155 1.355 2.235 1.525 ;
+        RECT 2.295 0.085 2.465 0.585 ;
+  END
+END nt_dcv__and2_1
+
+MACRO nt_dcv__ao21_1
+  CLASS CORE ;
+  FOREIGN nt_dcv__ao21_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 4.140 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.765 1.000 1.095 ;
+    END
+  END A1
+  PIN A1_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 0.765 2.175 1.095 ;
+    END
+  END A1_N
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 0.765 0.325 1.095 ;
+    END
+  END A2
+  PIN A2_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.365 0.765 3.630 1.095 ;
+    END
+  END A2_N
+  PIN B1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.525 0.765 1.695 1.095 ;
+    END
+  END B1
+  PIN B1_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.445 0.765 2.655 1.095 ;
+    END
+  END B1_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.825 0.255 3.075 1.525 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 1.355 1.235 1.615 ;
+      LAYER met1 ;
+        RECT 1.110 1.770 1.400 2.000 ;
+        RECT 1.255 1.815 2.580 1.955 ;
+        RECT 2.435 1.770 2.725 2.000 ;
+    END
+  END Y_N
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 4.140 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 4.140 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 4.140 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 4.140 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 4.140 0.085 ;
+        RECT 0.000 2.295 4.140 2.465 ;
+        RECT 0.195 0.085 0.365 0.585 ;
+        RECT 1.170 0.255 1.340 1.355 ;
+        RECT 1.170 1.615 1.235 2.050 ;
+        RECT 1.235 1.355 1.340 2.050 ;
+        RECT 1.340 1.355 1.420 1.525 ;
+        RECT 1.635 1.355 1.805 2.050 ;
+        RECT 1.765 0.085 1.935 0.585 ;
+        RECT 1.805 1.355 2.825 1.525 ;
+        RECT 2.065 1.720 2.235 2.295 ;
+        RECT 2.495 1.720 2.665 2.050 ;
+        RECT 3.075 1.355 3.210 1.525 ;
+        RECT 3.675 0.085 3.845 0.585 ;
+  END
+END nt_dcv__ao21_1
+
+MACRO nt_dcv__mux2_1
+  CLASS CORE ;
+  FOREIGN nt_dcv__mux2_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 5.060 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE nt_dcv_site ;
+  PIN S
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 0.765 1.255 1.095 ;
+    END
+  END S
+  PIN S_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.795 0.765 3.995 1.095 ;
+    END
+  END S_N
+  PIN D0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.785 0.765 3.075 1.095 ;
+    END
+  END D0
+  PIN D0_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 4.285 0.765 4.455 1.095 ;
+    END
+  END D0_N
+  PIN D1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 0.765 2.155 1.095 ;
+    END
+  END D1
+  PIN D1_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.765 0.775 1.095 ;
+    END
+  END D1_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 0.255 0.365 2.050 ;
+      LAYER met1 ;
+        RECT 0.135 1.770 0.425 2.000 ;
+        RECT 0.280 1.815 4.710 1.955 ;
+        RECT 4.565 1.770 4.855 2.000 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.445 0.255 2.615 2.050 ;
+    END
+  END Y_N
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 5.060 2.620 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.060 0.240 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.200 5.060 2.380 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 5.060 0.780 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 5.060 0.085 ;
+        RECT 0.000 2.295 5.060 2.465 ;
+        RECT 0.830 1.720 1.000 2.295 ;
+        RECT 1.215 1.355 2.445 1.525 ;
+        RECT 1.300 0.085 1.470 0.585 ;
+        RECT 3.080 1.720 3.250 2.295 ;
+        RECT 3.465 1.355 4.625 1.525 ;
+        RECT 3.580 0.085 3.750 0.585 ;
+        RECT 4.625 0.255 4.795 2.050 ;
+  END
+END nt_dcv__mux2_1
+
+END LIBRARY

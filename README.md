@@ -53,9 +53,28 @@ openroad, sta) and the kit at `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`).
 
 After a deliberate change: `make update-views update-reports` rewrites the committed views and reports.
 
-## Using the library in a flow
+## Putting your own design on the library
 
-`build/pnr_smoke/` shows the minimal OpenROAD script (`nesttile/pnr/smoke.tcl`):
-read the kit's `sky130_fd_sc_hd__nom.tlef`, our site LEF and cell LEFs,
-`initialize_floorplan -site nt_dcv_site`, `make_tracks` as in sky130hd,
-`tapcell` with `nt_dcv__tapvpwrvgnd_1`, met1 follow-pins 0.48 wide.
+1. Write a gate-level netlist (structural Verilog, named connections, scalar nets)
+   in nt_dcv cells. DCVSL cells take both rails of every input (A and A_N, ...)
+   and drive both output rails (Y, Y_N). Convert single-rail signals with
+   nt_dcv__s2d_1 and back with nt_dcv__d2s_1. Swapping the rails of a pair is a
+   free inversion. Tie a constant pair with nt_dcv__tielo_1 on one rail and
+   nt_dcv__tiehi_1 on the other. yosys/abc cannot map dual-rail cells: write or
+   generate the netlist yourself (see tests/cases/block.v).
+2. Check the dual-rail structure and timing (both corners):
+       python -m nesttile.pnr.dualrail my.v my_top
+3. Place, route and sign off with plain OpenROAD (`make block` does this for tests/cases/block.v):
+       python -m nesttile.pnr.block build/mine --netlist my.v --top my_top --report build/mine/report.md
+   This writes the routed DEF and SPEF, the merged GDS (our cells' layouts), and
+   Magic / KLayout DRC, netgen LVS, tap-distance, STA (tt, ss) and dual-rail
+   results to build/mine/result.json.
+4. Or with OpenROAD-flow-scripts, using the platform in platform/nt_dcv (nothing
+   is written into $FLOW_HOME; `make orfs-block`): copy platform/nt_dcv/block/config.mk, set
+   DESIGN_NAME, SYNTH_NETLIST_FILES (your netlist; yosys is skipped), SDC_FILE,
+   DIE_AREA and CORE_AREA (core origin and size on the 0.46 x 2.38 um site/row
+   grid), then
+       make -C $FLOW_HOME DESIGN_CONFIG=$PWD/my/config.mk WORK_HOME=$PWD/build/orfs route
+   Keep DONT_BUFFER_PORTS=1 if you want LVS against your own netlist. Write the
+   DEF from results/.../5_route.odb (openroad: read_db; write_def) and stream it
+   with python -m nesttile.pnr.merge, then sign off with nesttile.signoff.
