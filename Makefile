@@ -71,6 +71,7 @@ update-views: views liberty
 	$(PY) -m nesttile.views.libgen --update build/lib
 	@$(MAKE) --no-print-directory views
 	$(PY) -m nesttile.views.write --update build/views
+	@$(MAKE) --no-print-directory update-reports
 
 # library table + datasheets (generated from committed lib/ + our layouts + the kit, at run time)
 build/reports/.stamp: lib/*.lib $(SRC)
