@@ -1,0 +1,404 @@
+"""Macro-level NLDM characterisation of nt_dcv__adder8 on its extracted R+C
+netlist with ngspice, and the Liberty writer.
+
+Method
+------
+* Input groups: CI (CI, CI_N), A[i] (A[i], A_N[i]), B[i] (B[i], B_N[i]).  A
+  pair is ONE stimulus: both rails ramp at the same time, the other way round.
+* Side state of a group (the worst path through the ripple): every bit above
+  the group's bit propagates (A=1, B=0); for A[i] / B[i] the other operand bit
+  of bit i is 0 and the carry into bit i is 1 (bits below generate: A=B=1; for
+  i = 0, CI = 1); for CI every bit propagates.  Toggling the group then toggles
+  S[i..7] and CO (both rails of each): one event samples every arc of the group.
+* One ngspice process per corner, input slew and load holds an independent
+  copy of the macro (own supply) per group: the true rail rises at T1 and falls
+  at T1 + H (linear ramps of slew / 0.6 0-100 %, so 20-80 % equals the index
+  value), the complement the other way.  Outputs sampled every DT ns (interp),
+  delays from the pair's 50 % crossing to the LAST 50 % crossing of each output
+  rail in the half period (sum rails glitch while the carry ripples), output
+  transition 20-80 % around that last crossing.
+* Arcs: the rails of a DCVSL pair are separate pins and the macro's sum is not
+  unate in an operand once the carry is involved, so every arc is written
+  `non_unate` with related_pin = both rails of the group; cell_rise/_fall of an
+  output rail are its delays when it rises/falls (one of the two edges each).
+* Input capacitance: charge into each input rail over its edges (B-source
+  integrator on the source current, integrated on the simulator's own time
+  points) / VDD, mean of both edges.  Leakage: static supply current of the
+  copies before the first edge x VDD, mean.
+* Grid: SLEWS x LOADS (3 x 3); corners tt and ss.
+
+    python -m nesttile.macro.char --corner tt      (build/adder8/res/char_<corner>.json)
+    python -m nesttile.macro.char liberty OUTDIR   (nt_dcv__adder8_<corner>.lib for every corner)
+"""
+import argparse
+import os
+import subprocess
+import sys
+import time
+
+from nesttile.char.models import CORNERS as MODEL_CORNERS
+from . import sim
+from .exhaustive import PERIOD, netlist, ProofError
+from .flow import load, path, save
+from .tile import MACRO
+
+SLEWS = (0.04, 0.15, 0.5)          # ns, 20-80 %
+LOADS = (0.002, 0.005, 0.012)      # pF on every output rail
+T1 = 0.2                           # ns
+RAMP = 0.6
+DT = 0.01                          # ns, sample step (and largest time step)
+CINT = 1e-10
+NB = 8
+
+
+class CharError(RuntimeError):
+    pass
+
+
+def groups():
+    return ["CI"] + [f"A{i}" for i in range(NB)] + [f"B{i}" for i in range(NB)]
+
+
+def group_pins(g):
+    if g == "CI":
+        return "CI", "CI_N", 0
+    i = int(g[1:])
+    return f"{g[0]}[{i}]", f"{g[0]}_N[{i}]", i
+
+
+def side_state(g):
+    """Static rail values {port: 0/1} of every input except the group's pair, and
+    the outputs that toggle [(output, value when the true rail is 1)]."""
+    p, pn, i = group_pins(g)
+    a, b, ci = 0, 0, 0
+    if g == "CI":
+        a, b = 0xFF, 0x00
+    else:
+        for j in range(NB):
+            if j < i:
+                a |= 1 << j
+                b |= 1 << j         # generate: carry into bit i is 1
+            elif j > i:
+                a |= 1 << j         # propagate
+        if i == 0:
+            ci = 1
+    r = sim.rails(a, b, ci)
+    for q in (p, pn):
+        r.pop(q)
+    # outputs with the group at 0 and at 1
+    def val(x):
+        aa, bb, cc = a, b, ci
+        if g == "CI":
+            cc = x
+        elif g[0] == "A":
+            aa = a | (x << i)
+        else:
+            bb = b | (x << i)
+        return sim.expected(aa, bb, cc)
+    (s0, c0), (s1, c1) = val(0), val(1)
+    tog = []
+    for j in range(NB):
+        if (s0 ^ s1) >> j & 1:
+            tog.append((f"S[{j}]", (s1 >> j) & 1))
+            tog.append((f"S_N[{j}]", 1 - ((s1 >> j) & 1)))
+    if c0 != c1:
+        tog.append(("CO", c1))
+        tog.append(("CO_N", 1 - c1))
+    return r, tog
+
+
+def _deck(corner, si, lj, H, outfile):
+    _, vdd, temp, _ = MODEL_CORNERS[corner]
+    net = netlist()
+    ports = sim.subckt_ports(net, MACRO)
+    ramp = SLEWS[si] / RAMP
+    L = [f"* nt_dcv__adder8 characterisation, corner {corner}, slew {SLEWS[si]} ns, load {LOADS[lj]} pF",
+         f'.include "{sim.model_include(corner)}"',
+         f'.include "{os.path.abspath(net)}"',
+         f".temp {temp:g}",
+         ".option method=gear reltol=1e-3 interp num_threads=1 klu",
+         f"VHI vhi 0 {vdd:g}"]
+    saves, copies = [], []
+    pts = [(0, 0), (T1, 0), (T1 + ramp, 1), (T1 + H, 1), (T1 + H + ramp, 0)]
+    for g in groups():
+        side, tog = side_state(g)
+        p, pn, _ = group_pins(g)
+        for cl in (LOADS[lj],):
+            k = f"{g.lower()}_{lj}"
+            L.append(f"VP{k} vp{k} 0 {vdd:g}")
+            up = " ".join(f"{t:.4f}n {v * vdd:g}" for t, v in pts)
+            dn = " ".join(f"{t:.4f}n {(1 - v) * vdd:g}" for t, v in pts)
+            L.append(f"VI{k} ni{k} 0 PWL({up})")
+            L.append(f"VJ{k} nj{k} 0 PWL({dn})")
+            conn = []
+            for q in ports:
+                if q == "VPWR":
+                    conn.append(f"vp{k}")
+                elif q == "VGND":
+                    conn.append("0")
+                elif q == p:
+                    conn.append(f"ni{k}")
+                elif q == pn:
+                    conn.append(f"nj{k}")
+                elif q in side:
+                    conn.append("vhi" if side[q] else "0")
+                else:
+                    conn.append(f"o{k}_{sim.node(q)}")
+            L.append(f"X{k} {' '.join(conn)} {MACRO}")
+            for o in sim.OUTS:
+                L.append(f"C{k}_{sim.node(o)} o{k}_{sim.node(o)} 0 {cl}p")
+            # charge into the two input rails (exact integrators)
+            L.append(f"BQI{k} qi{k} 0 I={{i(VI{k})}}")
+            L.append(f"CQI{k} qi{k} 0 {CINT:g}")
+            L.append(f"BQJ{k} qj{k} 0 I={{i(VJ{k})}}")
+            L.append(f"CQJ{k} qj{k} 0 {CINT:g}")
+            L.append(f".ic v(qi{k})=0 v(qj{k})=0")      # integrators: no DC path, start at 0
+            names = [f"o{k}_{sim.node(o)}" for o, _ in tog]
+            saves += [f"ni{k}"] + names + [f"qi{k}", f"qj{k}"]
+            copies.append(dict(k=k, g=g, lj=lj, tog=tog))
+    tstop = T1 + 2 * H
+    L += [".control", "save " + " ".join(saves) + " " + " ".join(f"i(VP{c['k']})" for c in copies),
+          f"tran {DT:g}n {tstop:g}n",
+          f"wrdata {outfile} " + " ".join(f"v({n})" for n in saves) + " "
+          + " ".join(f"i(VP{c['k']})" for c in copies),
+          "quit", ".endc", ".end"]
+    return "\n".join(L) + "\n", saves + [f"i(VP{c['k']})" for c in copies], copies
+
+
+def _crossings(ts, vs, level):
+    out = []
+    for i in range(1, len(vs)):
+        a, b = vs[i - 1] - level, vs[i] - level
+        if (a < 0) != (b < 0):
+            out.append(ts[i - 1] + (ts[i] - ts[i - 1]) * (-a) / (b - a))
+    return out
+
+
+def run_corner(corner, workdir, progress=None):
+    progress = progress or (lambda s: print(s, flush=True))
+    if corner not in PERIOD:
+        raise CharError(f"unknown corner '{corner}'")
+    _, vdd, temp, _ = MODEL_CORNERS[corner]
+    H = PERIOD[corner] + max(SLEWS) / RAMP
+    workdir = os.path.abspath(workdir)
+    os.makedirs(workdir, exist_ok=True)
+    sim._spiceinit(workdir)
+    jobs = []
+    env = dict(os.environ, OMP_WAIT_POLICY="PASSIVE")
+    t0 = time.monotonic()
+    for si in range(len(SLEWS)):
+        for lj in range(len(LOADS)):
+            tag = f"{si}_{lj}"
+            out = f"char_{tag}.txt"
+            text, cols, copies = _deck(corner, si, lj, H, out)
+            with open(os.path.join(workdir, f"char_{tag}.spice"), "w") as f:
+                f.write(text)
+            if os.path.exists(os.path.join(workdir, out)):
+                os.remove(os.path.join(workdir, out))
+            log = open(os.path.join(workdir, f"char_{tag}.log"), "w")
+            p = subprocess.Popen(["ngspice", "-b", f"char_{tag}.spice"], cwd=workdir, stdout=log,
+                                 stderr=subprocess.STDOUT, env=env)
+            jobs.append((si, p, log, out, cols, copies))
+    progress(f"[{corner}] {len(jobs)} ngspice processes ({len(copies)} macro copies each)")
+    res = {}
+    for si, p, log, out, cols, copies in jobs:
+        p.wait()
+        log.close()
+        op = os.path.join(workdir, out)
+        if p.returncode != 0 or not os.path.isfile(op):
+            raise CharError(f"ngspice char ({corner}, slew {SLEWS[si]}) failed; see {log.name}")
+        ts, data = [], [[] for _ in cols]
+        with open(op) as f:
+            for line in f:
+                w = line.split()
+                if len(w) < 2 * len(cols):
+                    continue
+                try:
+                    x = [float(v) for v in w]
+                except ValueError:
+                    continue
+                ts.append(x[0] * 1e9)
+                for i in range(len(cols)):
+                    data[i].append(x[2 * i + 1])
+        idx = {c: i for i, c in enumerate(cols)}
+        t_rise, t_fall = T1 + SLEWS[si] / RAMP / 2, T1 + H + SLEWS[si] / RAMP / 2
+        i_mid = next(n for n, t in enumerate(ts) if t >= T1 + H)
+        i0 = next(n for n, t in enumerate(ts) if t >= T1 - 0.05)
+        for c in copies:
+            k = c["k"]
+            vin = data[idx[f"ni{k}"]]
+            for o, v1 in c["tog"]:
+                vs = data[idx[f"o{k}_{sim.node(o)}"]]
+                for edge, lo, hi, tin in (("rise", 0, i_mid, t_rise), ("fall", i_mid, len(ts), t_fall)):
+                    # the true input rail rises in the first half: the output goes to v1
+                    out_rises = (v1 == 1) == (edge == "rise")
+                    cr = [t for t in _crossings(ts[lo:hi], vs[lo:hi], vdd / 2) if t > tin]
+                    if not cr:
+                        raise CharError(f"{corner} slew {SLEWS[si]}: {o} of copy {k} never crossed 50 % "
+                                        f"in the {edge} half period")
+                    tc = cr[-1]
+                    a20 = _crossings(ts[lo:hi], vs[lo:hi], 0.2 * vdd)
+                    a80 = _crossings(ts[lo:hi], vs[lo:hi], 0.8 * vdd)
+                    first, second = (a20, a80) if out_rises else (a80, a20)
+                    before = [t for t in first if t <= tc]
+                    after = [t for t in second if t >= tc]
+                    if not before or not after:
+                        raise CharError(f"{corner} slew {SLEWS[si]}: {o} of copy {k}: no full 20-80 % "
+                                        f"transition around its last 50 % crossing")
+                    tr = after[0] - before[-1]
+                    end = hi - 1
+                    if abs(vs[end] - (vdd if out_rises else 0.0)) > 0.15 * vdd:
+                        raise CharError(f"{corner} slew {SLEWS[si]}: {o} of copy {k} not settled at the end "
+                                        f"of the {edge} half period ({vs[end]:.2f} V)")
+                    key = (c["g"], o, "cell_rise" if out_rises else "cell_fall")
+                    res.setdefault(key, {})[(si, c["lj"])] = tc - tin
+                    key = (c["g"], o, "rise_transition" if out_rises else "fall_transition")
+                    res.setdefault(key, {})[(si, c["lj"])] = abs(tr)
+            # input charge, both rails, both edges
+            for rail, q in (("p", f"qi{k}"), ("n", f"qj{k}")):
+                qv = data[idx[q]]
+                dq = abs(qv[i_mid] - qv[i0]) * CINT + abs(qv[-1] - qv[i_mid]) * CINT
+                res.setdefault((c["g"], rail, "cap"), []).append(dq / 2 / vdd * 1e12)   # pF
+            iv = data[idx[f"i(VP{k})"]][i0]
+            res.setdefault(("leak",), []).append(abs(iv) * vdd * 1e9)                  # nW
+    secs = time.monotonic() - t0
+    arcs = {}
+    for key, v in res.items():
+        if len(key) == 3 and key[2] not in ("cap",):
+            g, o, t = key
+            arcs.setdefault(g, {}).setdefault(o, {})[t] = [[round(v[(si, lj)], 5) for lj in range(len(LOADS))]
+                                                          for si in range(len(SLEWS))]
+    caps = {}
+    for key, v in res.items():
+        if len(key) == 3 and key[2] == "cap":
+            g, rail, _ = key
+            p, pn, _ = group_pins(g)
+            caps[p if rail == "p" else pn] = round(sum(v) / len(v), 6)
+    leak = res[("leak",)]
+    out = dict(ok=True, corner=corner, vdd=vdd, temp=temp, slews=list(SLEWS), loads=list(LOADS),
+               half_period_ns=H, seconds=round(secs, 1), arcs=arcs, caps=caps,
+               leakage_nw=round(sum(leak) / len(leak), 4))
+    save(f"char_{corner}", out)
+    progress(f"[{corner}] characterised in {secs:.0f} s: {sum(len(v) for v in arcs.values())} arcs")
+    return out
+
+
+# ---------------------------------------------------------------- Liberty
+def _tab(name, v, ind):
+    sep = ", \\\n" + ind + "            "
+    rows = sep.join('"' + ", ".join(f"{x:.6f}" for x in r) + '"' for r in v)
+    return [f"{ind}{name} (\"del_3x3\") {{",
+            f"{ind}    index_1 (\"{', '.join(f'{s:.4f}' for s in SLEWS)}\");",
+            f"{ind}    index_2 (\"{', '.join(f'{c:.4f}' for c in LOADS)}\");",
+            f"{ind}    values ({rows});",
+            f"{ind}}}"]
+
+
+def liberty(corner, c=None):
+    c = c or load(f"char_{corner}")
+    if not c:
+        raise CharError(f"no characterisation for {corner}: run `python -m nesttile.macro.char --corner {corner}`")
+    lname = MODEL_CORNERS[corner][3]
+    vdd = c["vdd"]
+    g = load("gds")
+    area = round(g["macro_W"] / 1000 * 2.38, 4) if g else 0.0
+    L = [f'library ("{MACRO}_{lname}") {{',
+         f"    /* {MACRO}: 8-bit dual-rail ripple adder macro, corner {corner} ({vdd} V, {c['temp']:g} C).",
+         "       Characterised by nesttile.macro.char with ngspice on the Magic R+C extraction of the",
+         "       macro; arcs non_unate (see nesttile/macro/char.py for the side states). */",
+         '    technology ("cmos");',
+         '    delay_model : "table_lookup";',
+         '    bus_naming_style : "%s[%d]";',
+         '    time_unit : "1ns";', '    voltage_unit : "1V";', '    current_unit : "1mA";',
+         '    leakage_power_unit : "1nW";', '    pulling_resistance_unit : "1kohm";',
+         '    capacitive_load_unit (1.0, "pf");',
+         f'    default_operating_conditions : "{lname}";',
+         f'    operating_conditions ("{lname}") {{',
+         f"        voltage : {vdd};", "        process : 1.0;", f"        temperature : {c['temp']};",
+         '        tree_type : "balanced_tree";', "    }",
+         f"    nom_voltage : {vdd};", "    nom_process : 1.0;", f"    nom_temperature : {c['temp']};",
+         "    input_threshold_pct_rise : 50.0;", "    input_threshold_pct_fall : 50.0;",
+         "    output_threshold_pct_rise : 50.0;", "    output_threshold_pct_fall : 50.0;",
+         "    slew_lower_threshold_pct_rise : 20.0;", "    slew_upper_threshold_pct_rise : 80.0;",
+         "    slew_lower_threshold_pct_fall : 20.0;", "    slew_upper_threshold_pct_fall : 80.0;",
+         "    slew_derate_from_library : 1.0;",
+         f'    voltage_map ("VPWR", {vdd});', '    voltage_map ("VGND", 0.0);',
+         '    lu_table_template ("del_3x3") {',
+         '        variable_1 : "input_net_transition";',
+         '        variable_2 : "total_output_net_capacitance";',
+         '        index_1 ("1, 2, 3");', '        index_2 ("1, 2, 3");', "    }",
+         '    type ("bus8") {', '        base_type : "array";', '        data_type : "bit";',
+         "        bit_width : 8;", "        bit_from : 7;", "        bit_to : 0;", "        downto : true;", "    }",
+         f'    cell ("{MACRO}") {{',
+         f"        area : {area};",
+         "        dont_touch : true;", "        dont_use : true;",
+         f"        cell_leakage_power : {c['leakage_nw']};",
+         '        pg_pin ("VPWR") {', '            pg_type : "primary_power";', '            voltage_name : "VPWR";', "        }",
+         '        pg_pin ("VGND") {', '            pg_type : "primary_ground";', '            voltage_name : "VGND";', "        }"]
+
+    def in_pin(name, ind):
+        cap = c["caps"][name]
+        return [f'{ind}pin ("{name}") {{', f'{ind}    direction : "input";', f"{ind}    capacitance : {cap:.6f};",
+                f'{ind}    related_power_pin : "VPWR";', f'{ind}    related_ground_pin : "VGND";', f"{ind}}}"]
+
+    def out_pin(name, ind):
+        X = [f'{ind}pin ("{name}") {{', f'{ind}    direction : "output";',
+             f'{ind}    related_power_pin : "VPWR";', f'{ind}    related_ground_pin : "VGND";']
+        for gname in groups():
+            arcs = c["arcs"].get(gname, {}).get(name)
+            if not arcs:
+                continue
+            p, pn, _ = group_pins(gname)
+            X += [f"{ind}    timing () {{", f'{ind}        related_pin : "{p} {pn}";',
+                  f'{ind}        timing_sense : "non_unate";', f'{ind}        timing_type : "combinational";']
+            for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                if t not in arcs:
+                    raise CharError(f"{corner}: arc {gname} -> {name} has no {t} table")
+                X += _tab(t, arcs[t], ind + "        ")
+            X.append(f"{ind}    }}")
+        X.append(f"{ind}}}")
+        return X
+
+    for bus in ("A", "A_N", "B", "B_N"):
+        L += [f'        bus ("{bus}") {{', '            bus_type : "bus8";', '            direction : "input";']
+        for i in range(NB):
+            L += in_pin(f"{bus}[{i}]", "            ")
+        L.append("        }")
+    L += in_pin("CI", "        ") + in_pin("CI_N", "        ")
+    for bus in ("S", "S_N"):
+        L += [f'        bus ("{bus}") {{', '            bus_type : "bus8";', '            direction : "output";']
+        for i in range(NB):
+            L += out_pin(f"{bus}[{i}]", "            ")
+        L.append("        }")
+    L += out_pin("CO", "        ") + out_pin("CO_N", "        ")
+    L += ["    }", "}", ""]
+    return "\n".join(L)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m nesttile.macro.char")
+    ap.add_argument("what", nargs="?", default="run", choices=["run", "liberty"])
+    ap.add_argument("outdir", nargs="?")
+    ap.add_argument("--corner", choices=sorted(PERIOD))
+    a = ap.parse_args(argv)
+    try:
+        if a.what == "liberty":
+            outdir = a.outdir or os.path.join(os.path.dirname(path()), "..", "macro", "adder8")
+            os.makedirs(outdir, exist_ok=True)
+            for corner in PERIOD:
+                p = os.path.join(outdir, f"{MACRO}_{MODEL_CORNERS[corner][3]}.lib")
+                with open(p, "w") as f:
+                    f.write(liberty(corner))
+                print(p)
+            return 0
+        if not a.corner:
+            ap.error("--corner is required")
+        run_corner(a.corner, path("char", a.corner))
+        return 0
+    except (CharError, ProofError, sim.SimError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,236 @@
+"""Exhaustive and CI-subset proofs of the adder macro on its Magic-extracted
+R+C netlist (ngspice) against its Verilog model (Icarus) and a + b + ci.
+
+    python -m nesttile.macro.exhaustive run --corner tt [--procs 8]     all 65,536 (A, B) pairs
+    python -m nesttile.macro.exhaustive subset --corner tt [--procs 2]  the fixed CI subset
+    python -m nesttile.macro.exhaustive report                          reports/adder_exhaustive.md
+
+Needs `python -m nesttile.macro.flow all` first (the extracted netlist).
+Vector period per corner (PERIOD): the worst settle time measured on the
+full-ripple subset (`subset`, 1/40-period resolution) times at least 1.5;
+the exhaustive run also samples every vector PHASES times per period and
+reports the latest phase at which any vector was still unsettled.
+"""
+import argparse
+import json
+import os
+import random
+import sys
+import time
+
+from nesttile import library
+from . import sim
+from .flow import load, path, save
+from .tile import MACRO
+
+PERIOD = {"tt": 8.0, "ss": 14.0}      # ns; measured worst settle 4.6 / 8.6 ns (subset, see report)
+PHASES = 8                            # samples per vector in the exhaustive run
+SUBSET_PHASES = 40                    # samples per vector in the subset run (settle resolution)
+MIN_MARGIN = 1.5                      # period / worst settle must be at least this
+REPORT = os.path.join(library.ROOT, "reports", "adder_exhaustive.md")
+
+
+class ProofError(RuntimeError):
+    pass
+
+
+def netlist():
+    p = load("pex")
+    if not p or not os.path.isfile(p.get("spice", "")):
+        raise ProofError("no extracted netlist: run `python -m nesttile.macro.flow all` first")
+    return p["spice"]
+
+
+def subset_vectors(seed=20240611, n_random=96):
+    """The fixed CI subset (>= 512 vectors): every carry-chain propagate case
+    (B = ~A, all 256 A) with CI 0 then 1 (every CI rise ripples through all 8
+    bits, every step to the next A falls back), all-ones / all-zeros / generate-
+    and-kill patterns with both CI, then n_random seeded random vectors."""
+    v = []
+    for a in range(256):
+        v.append((a, 0xFF ^ a, 0))
+        v.append((a, 0xFF ^ a, 1))
+    for a, b in ((0xFF, 0xFF), (0, 0), (0xFF, 0), (0, 0xFF), (0xFF, 1), (1, 0xFF), (0x80, 0x80), (0x7F, 0x80)):
+        v.append((a, b, 0))
+        v.append((a, b, 1))
+        v.append((a, b, 0))
+    rnd = random.Random(seed)
+    for _ in range(n_random):
+        v.append((rnd.randrange(256), rnd.randrange(256), rnd.randrange(2)))
+    return v
+
+
+def prove(corner, vecs, procs, phases, workdir, period=None, progress=None):
+    """SPICE + Verilog + arithmetic on vecs; returns the result dict."""
+    progress = progress or (lambda s: print(s, flush=True))
+    if corner not in PERIOD:
+        raise ProofError(f"unknown corner '{corner}' (known: {', '.join(PERIOD)})")
+    period = period or PERIOD[corner]
+    vdd = sim.MODEL_CORNERS[corner][1]
+    net = netlist()
+    t0 = time.monotonic()
+    progress(f"[{corner}] {len(vecs)} vectors, period {period} ns, {phases} samples per vector, "
+             f"{procs} ngspice process(es), netlist {os.path.relpath(net, library.ROOT)}")
+    r = sim.run(net, MACRO, corner, vecs, period, phases, os.path.join(workdir, "spice"), procs=procs,
+                progress=progress)
+    t_v = time.monotonic()
+    vlog = sim.verilog_run(vecs, period, os.path.join(workdir, "verilog"))
+    t_verilog = time.monotonic() - t_v
+    c = sim.check(vecs, r["samples"], vdd, period, phases, vlog)
+    wall = time.monotonic() - t0
+    cov = sim.coverage(vecs)
+    res = dict(ok=not c["problems"], corner=corner, vdd=vdd, temp=sim.MODEL_CORNERS[corner][2],
+               vectors=len(vecs), period_ns=period, phases=phases, procs=r["procs"],
+               spice_seconds=round(r["seconds"], 1), spice_cpu_seconds=round(r.get("cpu_seconds", 0), 1),
+               load_avg=[round(x, 1) for x in os.getloadavg()], verilog_seconds=round(t_verilog, 1),
+               wall_seconds=round(wall, 1), problems=c["problems"][:50], n_problems=len(c["problems"]),
+               settle_bound_ns=round(c["settle_ns"], 3),
+               settle_phase_hist={str(k): v for k, v in sorted(c["settle_hist"].items())},
+               coverage={str(i): {f"{a}{b}{ci}": n for (a, b, ci), n in sorted(cov[i].items())} for i in cov},
+               missing_coverage=[f"bit {i} (a,b,c)={k}" for i in cov for k in
+                                 [(a, b, x) for a in (0, 1) for b in (0, 1) for x in (0, 1)] if k not in cov[i]])
+    progress(f"[{corner}] done in {wall:.0f} s: {'PASS' if res['ok'] else 'FAIL'} "
+             f"({res['n_problems']} problems), all vectors settled by {res['settle_bound_ns']} ns "
+             f"after the input edge (phase resolution {period / phases:g} ns)")
+    return res
+
+
+def cmd_run(a):
+    vecs = sim.exhaustive()
+    w = path("exhaustive", a.corner)
+    res = prove(a.corner, vecs, a.procs, a.phases, w, a.period)
+    res["order"] = (f"v_k = (k * {sim.MULT}) mod 65536, A = v & 0xff, B = v >> 8, "
+                    f"CI = popcount(k) & 1")
+    res["session"] = "one ngspice session per process (contiguous vector slices)"
+    save(f"exhaustive_{a.corner}", res)
+    return 0 if res["ok"] else 1
+
+
+def cmd_subset(a):
+    vecs = subset_vectors()
+    w = path("subset", a.corner)
+    res = prove(a.corner, vecs, a.procs, SUBSET_PHASES, w, a.period)
+    margin = res["period_ns"] / max(res["settle_bound_ns"], 1e-9)
+    res["margin"] = round(margin, 2)
+    if margin < MIN_MARGIN:
+        res["ok"] = False
+        res["problems"].append(f"period {res['period_ns']} ns is less than {MIN_MARGIN} x the worst settle "
+                               f"{res['settle_bound_ns']} ns")
+    save(f"subset_{a.corner}", res)
+    return 0 if res["ok"] else 1
+
+
+def _row(r):
+    return (f"| {r['corner']} ({r['vdd']} V, {r['temp']:g} C) | {r['vectors']} | {r['period_ns']} | "
+            f"{r['procs']} | {'PASS' if r['ok'] else 'FAIL'} ({r['n_problems']} problems) | "
+            f"{r['settle_bound_ns']} | {r['spice_seconds']:.0f} s | {r['verilog_seconds']:.0f} s | "
+            f"{r['wall_seconds'] / 60:.1f} min |")
+
+
+def cmd_report(a):
+    ex = {c: load(f"exhaustive_{c}") for c in PERIOD}
+    sub = {c: load(f"subset_{c}") for c in PERIOD}
+    pex = load("pex")
+    if not all(ex.values()) or not all(sub.values()) or not pex:
+        raise ProofError("run `exhaustive run` and `exhaustive subset` at tt and ss first")
+    L = ["# nt_dcv__adder8: exhaustive proof on the extracted netlist",
+         "",
+         "Generated by `python -m nesttile.macro.exhaustive report` from build/adder8/res/*.json.",
+         "",
+         f"Netlist: Magic R+C extraction (extresist) of the flattened macro "
+         f"({pex['devices']} transistors, {pex['resistors']} R, {pex['capacitors']} C), kit models "
+         "(trimmed include of the kit's nfet_01v8 / pfet_01v8_hvt), every output rail loaded with "
+         f"{sim.LOAD_FF:g} fF, ideal input ramps of {sim.EDGE * 1000:.0f} ps starting {sim.EDGE_AT} ns "
+         "into each period, both rails of every pair switching together.",
+         "",
+         f"Vector order: {ex['tt']['order']}: every (A, B) pair exactly once; "
+         "the carry into every bit position takes both values with every (a_i, b_i) "
+         "(coverage counts below).",
+         "",
+         "Checks per vector, at the strobe (end of the period): S and CO equal A + B + CI; "
+         f"every output pair complementary (true rail > {sim.HI} VDD and complement < {sim.LO} VDD or the "
+         "reverse); Icarus on the structural Verilog model (leaf models, -gspecify) gives the same S, S_N, "
+         "CO, CO_N.",
+         "",
+         "## Exhaustive runs (65,536 vectors per corner)",
+         "",
+         f"{ex['tt']['session']}; ngspice options gear, reltol 1e-3, interp, KLU, one thread; only the 18 "
+         "output rails saved.",
+         "",
+         "| corner | vectors | period ns | processes | result | settled by ns | ngspice wall | Icarus | total wall |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    L += [_row(ex[c]) for c in PERIOD]
+    L += ["",
+          f"'settled by' = latest of the {PHASES} samples per period after which every vector's outputs "
+          "were already final and correct, minus the edge start (so it is an upper bound at a resolution "
+          "of period/8).",
+          "",
+          "## Period: why it suffices",
+          "",
+          f"Measured on the CI subset (full carry ripple for every A, {SUBSET_PHASES} samples per period):",
+          "",
+          "| corner | vectors | period ns | worst settle ns | period / settle | result |",
+          "|---|---|---|---|---|---|"]
+    for c in PERIOD:
+        s = sub[c]
+        L.append(f"| {c} | {s['vectors']} | {s['period_ns']} | {s['settle_bound_ns']} | {s['margin']} | "
+                 f"{'PASS' if s['ok'] else 'FAIL'} ({s['n_problems']} problems) |")
+    L += ["",
+          "The worst case is the full ripple (CI toggling with A xor B = 0xFF): the carry crosses all eight "
+          "maj3 stages.  The exhaustive runs confirm the bound on every vector (column 'settled by').",
+          "",
+          "## Coverage: (a_i, b_i, carry into bit i) counts in the exhaustive order",
+          "",
+          "| bit | " + " | ".join(f"{a}{b}{x}" for a in (0, 1) for b in (0, 1) for x in (0, 1)) + " |",
+          "|---|" + "---|" * 8]
+    for i in range(sim.NBITS):
+        cv = ex["tt"]["coverage"][str(i)]
+        L.append(f"| {i} | " + " | ".join(str(cv.get(f"{a}{b}{x}", 0)) for a in (0, 1) for b in (0, 1)
+                                          for x in (0, 1)) + " |")
+    L += ["",
+          "## Commands",
+          "",
+          "```",
+          "python -m nesttile.macro.flow all",
+          "python -m nesttile.macro.exhaustive subset --corner tt --procs 2",
+          "python -m nesttile.macro.exhaustive subset --corner ss --procs 2",
+          "python -m nesttile.macro.exhaustive run --corner tt --procs 8",
+          "python -m nesttile.macro.exhaustive run --corner ss --procs 8",
+          "python -m nesttile.macro.exhaustive report",
+          "```",
+          ""]
+    for c in PERIOD:
+        if ex[c]["problems"]:
+            L += [f"First problems at {c}:", ""] + [f"- {p}" for p in ex[c]["problems"][:20]] + [""]
+    with open(a.out, "w") as f:
+        f.write("\n".join(L))
+    print(a.out)
+    return 0
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m nesttile.macro.exhaustive")
+    sp = ap.add_subparsers(dest="cmd", required=True)
+    for name in ("run", "subset"):
+        p = sp.add_parser(name)
+        p.add_argument("--corner", required=True, choices=sorted(PERIOD))
+        p.add_argument("--procs", type=int, default=8 if name == "run" else 2)
+        p.add_argument("--period", type=float, default=None, help="ns (default: PERIOD[corner])")
+        if name == "run":
+            p.add_argument("--phases", type=int, default=PHASES)
+    p = sp.add_parser("report")
+    p.add_argument("--out", default=REPORT)
+    a = ap.parse_args(argv)
+    try:
+        if a.cmd == "run":
+            return cmd_run(a)
+        if a.cmd == "subset":
+            return cmd_subset(a)
+        return cmd_report(a)
+    except (ProofError, sim.SimError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,200 @@
+"""nt_dcv__adder8 macro: rule table, layout sign-off (DRC, LVS), committed views,
+the Verilog model over all 65,536 operand pairs, and the CI subset (>= 512
+vectors, every full-ripple case) on the extracted R+C netlist at tt and ss.
+
+The CI subset runs on 2 ngspice processes per corner (a few minutes on 2 cores).
+"""
+import os
+import shutil
+
+import pytest
+
+from nesttile import library
+from nesttile.macro import exhaustive, flow, sim, tile, views
+from nesttile.macro import rules_macro
+
+_tools = all(shutil.which(t) for t in ("magic", "netgen", "klayout"))
+_pdk = os.environ.get("PDK_ROOT") and os.environ.get("PDK")
+needs_signoff = pytest.mark.skipif(not (_tools and _pdk), reason="magic/netgen/klayout or PDK not available")
+needs_spice = pytest.mark.skipif(not (shutil.which("ngspice") and _pdk and shutil.which("magic")),
+                                 reason="ngspice, magic or PDK not available")
+needs_iverilog = pytest.mark.skipif(not shutil.which("iverilog"), reason="iverilog not available")
+
+
+# ---------------------------------------------------------------- rule table
+def test_macro_rules_consistent():
+    rules_macro.check()
+    assert rules_macro.R("via1", "size") == 150 and rules_macro.rule_id("via1", "size") == "via.1a"
+    assert rules_macro.R("m1", "space") == 140          # falls back to nesttile.rules
+
+
+def test_macro_rules_check_can_fail(monkeypatch):
+    monkeypatch.setitem(rules_macro.TABLE, ("m3trk", "pitch"), (600, "tmpl.m3trk"))
+    with pytest.raises(rules_macro.MacroRuleError, match="met3.2"):
+        rules_macro.check()
+    monkeypatch.setitem(rules_macro.TABLE, ("m3trk", "pitch"), (630, "tmpl.m3trk"))
+    monkeypatch.setitem(rules_macro.TABLE, ("m2trk", "c_y"), (2400, "tmpl.m2trk"))
+    with pytest.raises(rules_macro.MacroRuleError, match="C met2 track"):
+        rules_macro.check()
+
+
+def test_unknown_rule_is_named():
+    with pytest.raises(rules_macro.MacroRuleError, match="'via9'"):
+        rules_macro.R("via9", "size")
+
+
+# ---------------------------------------------------------------- layout
+@pytest.fixture(scope="module")
+def built():
+    """gds + pex of the macro (a few seconds); the other steps use them."""
+    if not (_tools and _pdk):
+        pytest.skip("sign-off tools or PDK not available")
+    for s in ("gds", "pex"):
+        d = flow.run_step(s)
+        assert d["ok"], d
+    return flow.load("pex")
+
+
+def test_tile_plan():
+    p = tile.plan()
+    assert len(p["stacks"]) == len(tile.STOPS)
+    # every leaf pin the tile connects gets exactly one stack
+    assert sorted((s["inst"], s["pin"]) for s in p["stacks"]) == sorted((s[0], s[1]) for s in tile.STOPS)
+    assert p["W"] == 13800
+    nets = {n for n, *_ in p["m3"]}
+    assert nets == {"A", "A_N", "B", "B_N", "S", "S_N"}
+
+
+@needs_signoff
+def test_drc_clean(built):
+    d = flow.run_step("drc")
+    for top in (tile.TILE, tile.MACRO):
+        assert d[top]["magic"] == 0 and d[top]["klayout"] == 0, d[top]
+    assert d["ok"]
+
+
+@needs_signoff
+def test_lvs_clean(built):
+    d = flow.run_step("lvs")
+    assert d["ok"], d
+
+
+@needs_signoff
+def test_lvs_detects_swapped_carry(built, tmp_path):
+    """A reference with CI/CI_N of bit 3 crossed must NOT match."""
+    from nesttile.signoff import lvs, magic
+    src = os.path.join(views.MACRO_DIR, f"{tile.MACRO}.cdl")
+    text = open(src).read()
+    bad = text.replace("XB3 A[3] A_N[3] B[3] B_N[3] c3 c3_n", "XB3 A[3] A_N[3] B[3] B_N[3] c3_n c3")
+    assert bad != text
+    p = tmp_path / "bad.cdl"
+    p.write_text(bad.replace("../../cells/", os.path.join(library.ROOT, "cells") + "/"))
+    ref = views.resolved_cdl(str(tmp_path / "ref.cdl"), src=str(p))
+    sp = magic.extract_lvs(flow.gds_path(), tile.MACRO, str(tmp_path / "x"))
+    r = lvs.lvs(sp, tile.MACRO, ref, tile.MACRO, str(tmp_path / "lvs"))
+    assert not r["match"] and r["reasons"]
+
+
+@needs_signoff
+def test_views_match_committed(built):
+    d = flow.run_step("views")
+    assert d["ok"], f"regenerate with `python -m nesttile.macro.views macro/adder8`: {d['differ']}"
+
+
+def test_missing_cdl_is_named(tmp_path):
+    with pytest.raises(views.ViewError, match="missing"):
+        views.resolved_cdl(str(tmp_path / "r.cdl"), src=str(tmp_path / "nope.cdl"))
+
+
+# ---------------------------------------------------------------- vectors and model
+def test_exhaustive_order_covers_everything():
+    v = sim.exhaustive()
+    assert len(v) == 65536 and len({(a, b) for a, b, _ in v}) == 65536
+    cov = sim.coverage(v)
+    for i in range(sim.NBITS):
+        assert len(cov[i]) == 8, (i, cov[i])          # every (a_i, b_i, carry-in) combination
+
+
+def test_subset_contents():
+    v = exhaustive.subset_vectors()
+    assert len(v) >= 512
+    for a in range(256):                               # every full-ripple case, CI 0 then 1
+        i = v.index((a, 0xFF ^ a, 0))
+        assert v[i + 1] == (a, 0xFF ^ a, 1)
+    assert (0xFF, 0xFF, 1) in v and (0, 0, 0) in v
+
+
+@needs_iverilog
+def test_verilog_model_all_pairs(tmp_path):
+    vecs = sim.exhaustive()
+    out = sim.verilog_run(vecs, 8.0, str(tmp_path))
+    for k, (a, b, ci) in enumerate(vecs):
+        s, co = sim.expected(a, b, ci)
+        assert out[k] == (s, 0xFF ^ s, co, 1 - co), (k, a, b, ci, out[k])
+
+
+def test_check_catches_wrong_and_non_complementary():
+    vdd, period, ph = 1.8, 8.0, 2
+    vecs = [(3, 5, 0), (255, 1, 0)]
+
+    def row(s, sn, co, con):
+        return ([vdd * ((s >> i) & 1) for i in range(8)] + [vdd * ((sn >> i) & 1) for i in range(8)]
+                + [vdd * co, vdd * con])
+    good = [[row(8, 0xF7, 0, 1)] * ph, [row(0, 0xFF, 1, 0)] * ph]
+    assert sim.check(vecs, good, vdd, period, ph)["problems"] == []
+    wrong = [[row(8, 0xF7, 0, 1)] * ph, [row(1, 0xFE, 1, 0)] * ph]
+    assert any("expected" in p for p in sim.check(vecs, wrong, vdd, period, ph)["problems"])
+    half = [r[:] for r in good[1]]
+    half[-1][16] = vdd / 2                               # CO mid-rail at the strobe
+    assert any("complementary" in p for p in sim.check(vecs, [good[0], half], vdd, period, ph)["problems"])
+    both = [[row(8, 0xF7, 0, 1)] * ph, [row(0, 0xFF, 1, 1)] * ph]
+    assert any("complementary" in p for p in sim.check(vecs, both, vdd, period, ph)["problems"])
+
+
+def test_bad_netlist_is_named(tmp_path):
+    p = tmp_path / "x.spice"
+    p.write_text(".subckt nt_dcv__adder8 A B VPWR VGND\n.ends\n")
+    with pytest.raises(sim.SimError, match="differ"):
+        sim.subckt_ports(str(p), "nt_dcv__adder8")
+    with pytest.raises(sim.SimError, match="no .subckt"):
+        sim.subckt_ports(str(p), "other")
+
+
+def test_unknown_corner_is_named(tmp_path):
+    with pytest.raises(exhaustive.ProofError, match="unknown corner"):
+        exhaustive.prove("ff", [(0, 0, 0)], 1, 2, str(tmp_path))
+
+
+# ---------------------------------------------------------------- CI subset on the extracted netlist
+@needs_spice
+@needs_iverilog
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_ci_subset(built, corner, tmp_path):
+    vecs = exhaustive.subset_vectors()
+    r = exhaustive.prove(corner, vecs, 2, exhaustive.SUBSET_PHASES, str(tmp_path), progress=print)
+    assert r["ok"], r["problems"][:10]
+    assert r["n_problems"] == 0
+    # the period must cover the slowest settle seen, with margin
+    assert r["period_ns"] >= exhaustive.MIN_MARGIN * r["settle_bound_ns"], r["settle_bound_ns"]
+
+
+@needs_signoff
+def test_pins_on_drawing_and_labelled(built):
+    """Every macro pin shape lies on its drawn metal and carries its label; the
+    pins are exactly the ports of the hand-written netlist."""
+    import klayout.db as db
+    from nesttile.macro.geometry import layer_gds
+    lay = db.Layout()
+    lay.read(flow.gds_path())
+    top = lay.cell(tile.MACRO)
+    names = set()
+    for metal in ("met1", "met2", "met3"):
+        pin = db.Region(top.shapes(lay.layer(*layer_gds(f"{metal}.pin"))))
+        drw = db.Region(top.begin_shapes_rec(lay.layer(*layer_gds(f"{metal}.drawing"))))
+        assert (pin - drw).is_empty(), f"{metal} pin shapes off the drawing"
+        for t in top.shapes(lay.layer(*layer_gds(f"{metal}.label"))).each():
+            p = t.text.trans.disp
+            assert not (pin & db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))).is_empty(), t.text.string
+            names.add(t.text.string)
+    ports = set(sim.INS + sim.OUTS + ["VPWR", "VGND"])
+    assert names == ports, names ^ ports
