@@ -11,7 +11,7 @@ SRC     := $(wildcard nesttile/*.py nesttile/*/*.py nesttile/*/tcl/*.tcl cells/*
 
 CELLS   = $(shell $(PY) -c "from nesttile import library; print(' '.join(library.names()))")
 
-.PHONY: block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean
+.PHONY: density viastack mc block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean
 .DELETE_ON_ERROR:
 
 all: setup
@@ -114,6 +114,22 @@ test: setup
 	@$(STAGE) "views + reports + P&R smoke + checks + summary" $(MAKE) --no-print-directory summary
 	@$(STAGE) "pytest" $(PY) -m pytest -q tests
 	@cat build/stage_times.md
+
+# issue 6: density beside the kit, and the via-stack R/C study (plot drawn into build/viastack/)
+density: setup
+	mkdir -p build/reports
+	$(PY) -m nesttile.reports.density build/reports/density.md
+	diff -u reports/density.md build/reports/density.md
+
+viastack: setup
+	mkdir -p build/viastack build/reports
+	$(PY) -m nesttile.reports.viastack build/reports/viastack.md --png build/viastack/viastack_trend.png
+	diff -u reports/viastack.md build/reports/viastack.md
+
+# issue 5 (work in progress): N mismatch runs per DCVSL leaf and corner
+N ?= 1000
+mc: setup
+	$(PY) -m nesttile.mc.run all --n $(N) --corner all --report build/reports/mc_$(N).md
 
 # the integration block: every cell routed, merged GDS signed off (tests/test_block.py runs it in CI)
 block: setup
