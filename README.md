@@ -78,3 +78,15 @@ After a deliberate change: `make update-views update-reports` rewrites the commi
    Keep DONT_BUFFER_PORTS=1 if you want LVS against your own netlist. Write the
    DEF from results/.../5_route.odb (openroad: read_db; write_def) and stream it
    with python -m nesttile.pnr.merge, then sign off with nesttile.signoff.
+
+## Other make targets
+
+| target | what |
+|---|---|
+| `make block` | the integration block (tests/cases/block.v): every cell placed and routed by OpenROAD, merged GDS through Magic, the KLayout deck and netgen, STA at tt and ss with the dual-rail check; `reports/block.md` |
+| `make orfs-block` | the same block through OpenROAD-flow-scripts with `platform/nt_dcv` |
+| `make density` | pin density and area beside sky130_fd_sc_hd (`reports/density.md`) |
+| `make viastack` | lumped inter-cell R/C (our extraction and the reference paper's) on the buffers and the adder chain (`reports/viastack.md`, plot in `build/viastack/`) |
+| `make mc N=1000` | local-mismatch Monte Carlo of the DCVSL leaves (`reports/mc_1000.md`); work in progress: several leaves fail at ss, see `wip/README.md` |
+
+Work in progress (not in CI yet): the 8-bit adder macro (`nesttile/macro`, `macro/adder8`, tests in `wip/`).
