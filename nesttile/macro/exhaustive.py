@@ -24,7 +24,7 @@ from .flow import load, path, save
 from .tile import MACRO
 
 PERIOD = {"tt": 8.0, "ss": 14.0}      # ns; measured worst settle 4.6 / 8.6 ns (subset, see report)
-PHASES = 8                            # samples per vector in the exhaustive run
+PHASES = 4                            # samples per vector in the exhaustive run (tmax = period / PHASES)
 SUBSET_PHASES = 40                    # samples per vector in the subset run (settle resolution)
 MIN_MARGIN = 1.5                      # period / worst settle must be at least this
 REPORT = os.path.join(library.ROOT, "reports", "adder_exhaustive.md")
@@ -60,19 +60,19 @@ def subset_vectors(seed=20240611, n_random=96):
     return v
 
 
-def prove(corner, vecs, procs, phases, workdir, period=None, progress=None):
+def prove(corner, vecs, procs, phases, workdir, period=None, progress=None, net=None, threads=1, tmax=None, bypass=False):
     """SPICE + Verilog + arithmetic on vecs; returns the result dict."""
     progress = progress or (lambda s: print(s, flush=True))
     if corner not in PERIOD:
         raise ProofError(f"unknown corner '{corner}' (known: {', '.join(PERIOD)})")
     period = period or PERIOD[corner]
     vdd = sim.MODEL_CORNERS[corner][1]
-    net = netlist()
+    net = net or netlist()
     t0 = time.monotonic()
     progress(f"[{corner}] {len(vecs)} vectors, period {period} ns, {phases} samples per vector, "
-             f"{procs} ngspice process(es), netlist {os.path.relpath(net, library.ROOT)}")
+             f"{procs} ngspice process(es) x {threads} thread(s), netlist {os.path.relpath(net, library.ROOT)}")
     r = sim.run(net, MACRO, corner, vecs, period, phases, os.path.join(workdir, "spice"), procs=procs,
-                progress=progress)
+                progress=progress, threads=threads, tmax=tmax, bypass=bypass)
     t_v = time.monotonic()
     vlog = sim.verilog_run(vecs, period, os.path.join(workdir, "verilog"))
     t_verilog = time.monotonic() - t_v
@@ -80,7 +80,8 @@ def prove(corner, vecs, procs, phases, workdir, period=None, progress=None):
     wall = time.monotonic() - t0
     cov = sim.coverage(vecs)
     res = dict(ok=not c["problems"], corner=corner, vdd=vdd, temp=sim.MODEL_CORNERS[corner][2],
-               vectors=len(vecs), period_ns=period, phases=phases, procs=r["procs"],
+               vectors=len(vecs), period_ns=period, phases=phases, procs=r["procs"], threads=threads,
+               tmax_ns=tmax, bypass=bypass,
                spice_seconds=round(r["seconds"], 1), spice_cpu_seconds=round(r.get("cpu_seconds", 0), 1),
                load_avg=[round(x, 1) for x in os.getloadavg()], verilog_seconds=round(t_verilog, 1),
                wall_seconds=round(wall, 1), problems=c["problems"][:50], n_problems=len(c["problems"]),
@@ -95,14 +96,42 @@ def prove(corner, vecs, procs, phases, workdir, period=None, progress=None):
     return res
 
 
+def lumped_netlist():
+    """The extracted netlist with the supply nets' resistor mesh lumped (sim.lump_rails)."""
+    out = path("pex", f"{MACRO}.pexrc_lumped_rails.spice")
+    return sim.lump_rails(netlist(), out)
+
+
 def cmd_run(a):
     vecs = sim.exhaustive()
-    w = path("exhaustive", a.corner)
-    res = prove(a.corner, vecs, a.procs, a.phases, w, a.period)
-    res["order"] = (f"v_k = (k * {sim.MULT}) mod 65536, A = v & 0xff, B = v >> 8, "
-                    f"CI = popcount(k) & 1")
-    res["session"] = "one ngspice session per process (contiguous vector slices)"
-    save(f"exhaustive_{a.corner}", res)
+    if len(vecs) > 1 and a.limit:
+        vecs = vecs[:a.limit]
+    w = path("exhaustive", a.corner + ("_lumped" if a.rails == "lumped" else ""))
+    if a.rails == "lumped":
+        net, dropped, kept = lumped_netlist()
+    else:
+        net, dropped, kept = netlist(), 0, None
+    period = a.period or PERIOD[a.corner]
+    res = prove(a.corner, vecs, 1, a.phases, w, period, net=net, threads=a.threads, bypass=True)
+    res["order"] = sim.ORDER
+    res["session"] = (f"ONE ngspice session (one transient over all {len(vecs)} vectors) with "
+                      f"{a.threads} OpenMP threads for the device models")
+    res["lumped_rails"] = dict(dropped_resistors=dropped, kept_resistors=kept)
+    res["rails"] = a.rails
+    save(f"exhaustive_{a.corner}" + ("_lumped" if a.rails == "lumped" else "")
+         + (f"_first{a.limit}" if a.limit else ""), res)
+    return 0 if res["ok"] else 1
+
+
+def cmd_subset_lumped(a):
+    """The CI subset on the rail-lumped netlist with the exhaustive run's settings,
+    to compare with the full netlist's subset result."""
+    vecs = subset_vectors()
+    w = path("subset_lumped", a.corner)
+    net, _, _ = lumped_netlist()
+    period = a.period or PERIOD[a.corner]
+    res = prove(a.corner, vecs, 1, SUBSET_PHASES, w, period, net=net, threads=a.threads, bypass=True)
+    save(f"subset_lumped_{a.corner}", res)
     return 0 if res["ok"] else 1
 
 
@@ -121,10 +150,15 @@ def cmd_subset(a):
 
 
 def _row(r):
+    cpu = r.get("spice_cpu_seconds")
+    cpu_s = (f"{cpu:.0f} s ({cpu / r['vectors']:.3f} s/vector; / {r['procs']} = {cpu / r['procs'] / 60:.0f} min)"
+             if cpu else "not recorded")
+    load = r.get("load_avg")
     return (f"| {r['corner']} ({r['vdd']} V, {r['temp']:g} C) | {r['vectors']} | {r['period_ns']} | "
             f"{r['procs']} | {'PASS' if r['ok'] else 'FAIL'} ({r['n_problems']} problems) | "
-            f"{r['settle_bound_ns']} | {r['spice_seconds']:.0f} s | {r['verilog_seconds']:.0f} s | "
-            f"{r['wall_seconds'] / 60:.1f} min |")
+            f"{r['settle_bound_ns']} | {r['spice_seconds'] / 60:.1f} min | {cpu_s} | "
+            f"{r['verilog_seconds']:.0f} s | {r['wall_seconds'] / 60:.1f} min"
+            f"{f' (load avg at the end {load[0]})' if load else ''} |")
 
 
 def cmd_report(a):
@@ -157,8 +191,8 @@ def cmd_report(a):
          f"{ex['tt']['session']}; ngspice options gear, reltol 1e-3, interp, KLU, one thread; only the 18 "
          "output rails saved.",
          "",
-         "| corner | vectors | period ns | processes | result | settled by ns | ngspice wall | Icarus | total wall |",
-         "|---|---|---|---|---|---|---|---|---|"]
+         "| corner | vectors | period ns | processes | result | settled by ns | ngspice wall | ngspice CPU (sum; / processes) | Icarus | total wall |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
     L += [_row(ex[c]) for c in PERIOD]
     L += ["",
           f"'settled by' = latest of the {PHASES} samples per period after which every vector's outputs "
@@ -211,13 +245,19 @@ def cmd_report(a):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m nesttile.macro.exhaustive")
     sp = ap.add_subparsers(dest="cmd", required=True)
-    for name in ("run", "subset"):
+    for name in ("run", "subset", "subset-lumped"):
         p = sp.add_parser(name)
         p.add_argument("--corner", required=True, choices=sorted(PERIOD))
-        p.add_argument("--procs", type=int, default=8 if name == "run" else 2)
         p.add_argument("--period", type=float, default=None, help="ns (default: PERIOD[corner])")
+        if name == "subset":
+            p.add_argument("--procs", type=int, default=2)
+        else:
+            p.add_argument("--threads", type=int, default=4, help="OpenMP threads of the one ngspice session")
         if name == "run":
             p.add_argument("--phases", type=int, default=PHASES)
+            p.add_argument("--limit", type=int, default=0, help="only the first N vectors (timing trials)")
+            p.add_argument("--rails", choices=("extracted", "lumped"), default="extracted",
+                           help="supply nets as extracted (R mesh) or lumped (timing trials)")
     p = sp.add_parser("report")
     p.add_argument("--out", default=REPORT)
     a = ap.parse_args(argv)
@@ -226,6 +266,8 @@ def main(argv=None):
             return cmd_run(a)
         if a.cmd == "subset":
             return cmd_subset(a)
+        if a.cmd == "subset-lumped":
+            return cmd_subset_lumped(a)
         return cmd_report(a)
     except (ProofError, sim.SimError) as e:
         print(f"error: {e}", file=sys.stderr)

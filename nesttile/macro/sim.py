@@ -1,12 +1,15 @@
 """Vector simulation of the extracted adder macro in ngspice, against its
 Verilog model in Icarus and against integer addition.
 
-Vector k of the exhaustive order (`vector(k)`):
-    v = (k * 40503) mod 65536        (40503 is odd: a permutation of 0..65535)
-    A = v & 0xff, B = v >> 8         (every (A, B) pair exactly once)
-    CI = popcount(k) & 1             (Thue-Morse parity of the vector index)
-`coverage()` proves that every bit position sees every (a_i, b_i, carry-in)
-combination.  All rails of a pair switch together: EDGE ns ramps starting
+Vector k of the exhaustive order (`vector(k)`), a 16-bit reflected Gray code:
+    g = k ^ (k >> 1)                 (a permutation of 0..65535; g_k and g_k+1 differ in one bit)
+    A = g & 0xff, B = g >> 8         (every (A, B) pair exactly once)
+    CI = (k >> 8) & 1                (CI toggles every 256 vectors)
+so each vector changes exactly one operand pair (plus CI every 256th): the
+simulator only integrates the activity that one input causes, which is what
+makes the exhaustive run affordable (a random order costs 1.6x as much; see
+reports/adder_exhaustive.md).  `coverage()` proves that every bit position
+sees every (a_i, b_i, carry-in) combination.  All rails of a pair switch together: EDGE ns ramps starting
 EDGE_AT ns into the period; outputs are sampled `phases` times per period
 (the last sample, at the end of the period, decides the result; the earlier
 ones measure how soon the vector had settled).
@@ -43,7 +46,17 @@ class SimError(RuntimeError):
 
 
 # ---------------------------------------------------------------- vectors
+ORDER = "g = k ^ (k >> 1), A = g & 0xff, B = g >> 8, CI = (k >> 8) & 1 (16-bit Gray code)"
+
+
 def vector(k):
+    g = k ^ (k >> 1)
+    return g & 0xFF, g >> 8, (k >> 8) & 1
+
+
+def random_vector(k):
+    """The earlier pseudo-random order (a permutation too); kept to measure the
+    Gray order's speed-up against it."""
     v = (k * MULT) & 0xFFFF
     return v & 0xFF, v >> 8, bin(k).count("1") & 1
 
@@ -115,7 +128,39 @@ def _pwl(values, vdd, period):
     return "\n+ ".join(" ".join(f"{t:.4f}n {v:g}" for t, v in pts[i:i + 6]) for i in range(0, len(pts), 6))
 
 
-def deck(netlist, sub, ports, corner, vecs, period, phases, outfile, extra="", tmax=None):
+def lump_rails(netlist, out):
+    """Copy of an extracted netlist with the supply nets' own resistor mesh
+    lumped: every VPWR.* / VGND.* node becomes VPWR / VGND, resistors between
+    two rail nodes are dropped, every device, every signal-net resistor and
+    every capacitor stays.  Returns (out, dropped resistors, kept resistors).
+    Used by the exhaustive run only (its KLU factor time is dominated by the
+    rail mesh); the CI subset runs the full netlist, and the report compares
+    both on the subset."""
+    try:
+        text = open(netlist).read()
+    except OSError as e:
+        raise SimError(f"cannot read netlist {netlist}: {e.strerror}") from None
+    text = re.sub(r"\n\+", " ", text)
+    rx = re.compile(r"\b(" + "|".join(POWER) + r")\.[A-Za-z]*\d+\b")
+    lines, dropped, kept = [], 0, 0
+    for line in text.splitlines():
+        line2 = rx.sub(r"\1", line)
+        w = line2.split()
+        if w and w[0][0] in "RrCc" and len(w) >= 4 and w[1] == w[2]:
+            if w[0][0] in "Rr":
+                dropped += 1
+            continue
+        if w and w[0][0] in "Rr":
+            kept += 1
+        lines.append(line2)
+    if dropped == 0:
+        raise SimError(f"{netlist}: no supply-net resistors to lump (not an R+C extraction?)")
+    with open(out, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return out, dropped, kept
+
+
+def deck(netlist, sub, ports, corner, vecs, period, phases, outfile, extra="", tmax=None, threads=1, bypass=False):
     if corner not in MODEL_CORNERS:
         raise SimError(f"unknown corner '{corner}' (known: {', '.join(MODEL_CORNERS)})")
     _, vdd, temp, _ = MODEL_CORNERS[corner]
@@ -128,7 +173,7 @@ def deck(netlist, sub, ports, corner, vecs, period, phases, outfile, extra="", t
          f'.include "{models}"',
          f'.include "{os.path.abspath(netlist)}"',
          f".temp {temp:g}",
-         ".option method=gear reltol=1e-3 interp num_threads=1 klu",
+         f".option method=gear reltol=1e-3 interp num_threads={threads} klu" + (" bypass=1" if bypass else ""),
          f"VVDD vdd 0 {vdd:g}"]
     for p in INS:
         L.append(f"V{node(p)} {node(p)} 0 PWL({_pwl([r[p] for r in rv], vdd, period)})")
@@ -139,29 +184,32 @@ def deck(netlist, sub, ports, corner, vecs, period, phases, outfile, extra="", t
     step = period / phases
     L += [".control",
           "save " + " ".join(node(o) for o in OUTS) + (" i(VVDD)" if "ivdd" in extra else ""),
-          f"tran {step:g}n {len(vecs) * period:g}n" + (f" 0 {tmax:g}n" if tmax else ""),
+          # one sample past the last strobe: interp may drop the final point(s) when the
+          # last internal step lands a rounding error short of tstop
+          f"tran {step:g}n {len(vecs) * period + step:g}n" + (f" 0 {tmax:g}n" if tmax else ""),
           f"wrdata {outfile} " + " ".join(f"v({node(o)})" for o in OUTS),
           "quit", ".endc", ".end"]
     return "\n".join(L) + "\n"
 
 
-def _spiceinit(workdir):
+def _spiceinit(workdir, threads=1):
     with open(os.path.join(workdir, ".spiceinit"), "w") as f:
-        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        f.write(f"set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads={threads}\n")
 
 
-def run(netlist, sub, corner, vecs, period, phases, workdir, procs=1, progress=None, timeout=7200):
+def run(netlist, sub, corner, vecs, period, phases, workdir, procs=1, progress=None, timeout=7200,
+        threads=1, tmax=None, bypass=False):
     """Simulate vecs in `procs` ngspice processes (contiguous slices).
     Returns dict(samples=[[ [V per output] per phase ] per vector], seconds, procs, logs)."""
     ports = subckt_ports(netlist, sub)
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
-    _spiceinit(workdir)
+    _spiceinit(workdir, threads)
     n = len(vecs)
     procs = max(1, min(procs, n))
     cuts = [n * i // procs for i in range(procs + 1)]
     jobs = []
-    env = dict(os.environ, OMP_WAIT_POLICY="PASSIVE")
+    env = dict(os.environ, OMP_WAIT_POLICY="PASSIVE", OMP_NUM_THREADS=str(threads))
     t0 = time.monotonic()
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for i in range(procs):
@@ -169,7 +217,8 @@ def run(netlist, sub, corner, vecs, period, phases, workdir, procs=1, progress=N
         out = f"out_{corner}_{i}.txt"
         path = os.path.join(workdir, f"adder_{corner}_{i}.spice")
         with open(path, "w") as f:
-            f.write(deck(netlist, sub, ports, corner, sl, period, phases, out))
+            f.write(deck(netlist, sub, ports, corner, sl, period, phases, out, tmax=tmax, threads=threads,
+                         bypass=bypass))
         for stale in (out,):
             if os.path.exists(os.path.join(workdir, stale)):
                 os.remove(os.path.join(workdir, stale))
