@@ -11,7 +11,7 @@ SRC     := $(wildcard nesttile/*.py nesttile/*/*.py nesttile/*/tcl/*.tcl cells/*
 
 CELLS   = $(shell $(PY) -c "from nesttile import library; print(' '.join(library.names()))")
 
-.PHONY: density viastack mc block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean
+.PHONY: adder adder-exhaustive adder-compare adder-liberty density viastack mc block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean
 .DELETE_ON_ERROR:
 
 all: setup
@@ -114,6 +114,39 @@ test: setup
 	@$(STAGE) "views + reports + P&R smoke + checks + summary" $(MAKE) --no-print-directory summary
 	@$(STAGE) "pytest" $(PY) -m pytest -q tests
 	@cat build/stage_times.md
+
+# issue 4: the adder macro.  `adder` = layout, DRC, LVS, R+C extraction, views (CI runs it in pytest);
+# the long proofs below are make targets of their own (see reports/adder_exhaustive.md for times).
+ADDER_THREADS ?= 3
+adder: setup
+	$(PY) -m nesttile.macro.flow all
+
+# all 65,536 operand pairs at tt and ss, one ngspice session per corner, both corners side by side
+adder-exhaustive: adder
+	$(PY) -m nesttile.macro.exhaustive subset --corner tt
+	$(PY) -m nesttile.macro.exhaustive subset --corner ss
+	$(PY) -m nesttile.macro.exhaustive subset-lumped --corner tt --threads 2
+	$(PY) -m nesttile.macro.exhaustive subset-lumped --corner ss --threads 2
+	$(PY) -m nesttile.macro.exhaustive run --corner tt --threads $(ADDER_THREADS) & \
+	  $(PY) -m nesttile.macro.exhaustive run --corner ss --threads $(ADDER_THREADS); s=$$?; wait $$! && [ $$s = 0 ]
+	mkdir -p build/reports
+	$(PY) -m nesttile.macro.exhaustive report --out build/reports/adder_exhaustive.md
+	@echo "compare with (and commit as) reports/adder_exhaustive.md"
+
+# our macro beside an 8-bit ripple of the kit's sky130_fd_sc_hd__fa_1, one ngspice run per corner
+adder-compare: adder
+	$(PY) -m nesttile.macro.compare --corner tt
+	$(PY) -m nesttile.macro.compare --corner ss
+	mkdir -p build/reports
+	$(PY) -m nesttile.macro.compare report --out build/reports/adder_vs_fa1.md
+	diff -u reports/adder_vs_fa1.md build/reports/adder_vs_fa1.md
+
+# macro Liberty (NLDM from ngspice on the extracted netlist), both corners, compared with the committed files
+adder-liberty: adder
+	$(PY) -m nesttile.macro.char --corner tt
+	$(PY) -m nesttile.macro.char --corner ss
+	$(PY) -m nesttile.macro.char liberty build/adder8/lib
+	$(PY) -m nesttile.macro.char check build/adder8/lib
 
 # issue 6: density beside the kit, and the via-stack R/C study (plot drawn into build/viastack/)
 density: setup

@@ -35,8 +35,11 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 from nesttile.char.models import CORNERS as MODEL_CORNERS
+from nesttile import library
+from nesttile.rules import R
 from . import sim
 from .exhaustive import PERIOD, netlist, ProofError
 from .flow import load, path, save
@@ -174,7 +177,7 @@ def _crossings(ts, vs, level):
     return out
 
 
-def run_corner(corner, workdir, progress=None):
+def run_corner(corner, workdir, progress=None, max_jobs=9):
     progress = progress or (lambda s: print(s, flush=True))
     if corner not in PERIOD:
         raise CharError(f"unknown corner '{corner}'")
@@ -195,18 +198,26 @@ def run_corner(corner, workdir, progress=None):
                 f.write(text)
             if os.path.exists(os.path.join(workdir, out)):
                 os.remove(os.path.join(workdir, out))
-            log = open(os.path.join(workdir, f"char_{tag}.log"), "w")
-            p = subprocess.Popen(["ngspice", "-b", f"char_{tag}.spice"], cwd=workdir, stdout=log,
-                                 stderr=subprocess.STDOUT, env=env)
-            jobs.append((si, p, log, out, cols, copies))
-    progress(f"[{corner}] {len(jobs)} ngspice processes ({len(copies)} macro copies each)")
+            jobs.append((si, tag, out, cols, copies))
+    progress(f"[{corner}] {len(jobs)} ngspice decks ({len(copies)} macro copies each), "
+             f"{max_jobs} at a time")
+
+    def one(job):
+        si, tag, out, cols, copies = job
+        with open(os.path.join(workdir, f"char_{tag}.log"), "w") as log:
+            rc = subprocess.call(["ngspice", "-b", f"char_{tag}.spice"], cwd=workdir, stdout=log,
+                                 stderr=subprocess.STDOUT, env=env, stdin=subprocess.DEVNULL)
+        progress(f"[{corner}] deck {tag} done ({time.monotonic() - t0:.0f} s)")
+        return rc, log.name
+    with ThreadPoolExecutor(max_workers=max(1, max_jobs)) as ex:
+        rcs = list(ex.map(one, jobs))
     res = {}
-    for si, p, log, out, cols, copies in jobs:
-        p.wait()
-        log.close()
+    for (si, tag, out, cols, copies), (rc, logname) in zip(jobs, rcs):
+        if rc != 0:
+            raise CharError(f"ngspice char ({corner}, slew {SLEWS[si]}) failed; see {logname}")
         op = os.path.join(workdir, out)
-        if p.returncode != 0 or not os.path.isfile(op):
-            raise CharError(f"ngspice char ({corner}, slew {SLEWS[si]}) failed; see {log.name}")
+        if not os.path.isfile(op):
+            raise CharError(f"ngspice char ({corner}, slew {SLEWS[si]}) wrote no {out}; see {logname}")
         ts, data = [], [[] for _ in cols]
         with open(op) as f:
             for line in f:
@@ -301,7 +312,9 @@ def liberty(corner, c=None):
     lname = MODEL_CORNERS[corner][3]
     vdd = c["vdd"]
     g = load("gds")
-    area = round(g["macro_W"] / 1000 * 2.38, 4) if g else 0.0
+    if not g:
+        raise CharError("no macro layout result: run `python -m nesttile.macro.flow gds` first")
+    area = round(g["macro_W"] / 1000 * R("row", "height") / 1000, 4)
     L = [f'library ("{MACRO}_{lname}") {{',
          f"    /* {MACRO}: 8-bit dual-rail ripple adder macro, corner {corner} ({vdd} V, {c['temp']:g} C).",
          "       Characterised by nesttile.macro.char with ngspice on the Magic R+C extraction of the",
@@ -375,25 +388,61 @@ def liberty(corner, c=None):
     return "\n".join(L)
 
 
+LIB_TOL = 0.02
+LIBDIR = os.path.join(library.ROOT, "macro", "adder8")
+
+
+def lib_file(corner):
+    return f"{MACRO}_{MODEL_CORNERS[corner][3]}.lib"
+
+
+def check(outdir):
+    """Regenerated macro Liberty files in outdir against the committed ones in
+    macro/adder8/: same entries, every number within LIB_TOL (ngspice numbers)."""
+    from nesttile.views.liberty import compare_liberty
+    bad = []
+    for corner in PERIOD:
+        new, ref = os.path.join(outdir, lib_file(corner)), os.path.join(LIBDIR, lib_file(corner))
+        for f in (new, ref):
+            if not os.path.isfile(f):
+                bad.append(f"{f}: missing")
+        if bad:
+            continue
+        diffs = compare_liberty(open(ref).read(), open(new).read(), LIB_TOL)
+        for d in diffs[:20]:
+            bad.append(f"{lib_file(corner)}: {'/'.join(map(str, d['key']))}: committed {d['a']} regenerated {d['b']}")
+        if len(diffs) > 20:
+            bad.append(f"{lib_file(corner)}: ... {len(diffs) - 20} more differences")
+    return bad
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m nesttile.macro.char")
-    ap.add_argument("what", nargs="?", default="run", choices=["run", "liberty"])
+    ap.add_argument("what", nargs="?", default="run", choices=["run", "liberty", "check"])
     ap.add_argument("outdir", nargs="?")
     ap.add_argument("--corner", choices=sorted(PERIOD))
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2, help="ngspice processes at a time")
     a = ap.parse_args(argv)
     try:
+        if a.what == "check":
+            bad = check(a.outdir or path("lib"))
+            for b in bad:
+                print(b, file=sys.stderr)
+            print(f"macro liberty: {'committed files equal the regenerated ones' if not bad else 'DIFFER'} "
+                  f"(tolerance {LIB_TOL:.0%})")
+            return 1 if bad else 0
         if a.what == "liberty":
-            outdir = a.outdir or os.path.join(os.path.dirname(path()), "..", "macro", "adder8")
+            outdir = a.outdir or LIBDIR
             os.makedirs(outdir, exist_ok=True)
             for corner in PERIOD:
-                p = os.path.join(outdir, f"{MACRO}_{MODEL_CORNERS[corner][3]}.lib")
+                p = os.path.join(outdir, lib_file(corner))
                 with open(p, "w") as f:
                     f.write(liberty(corner))
                 print(p)
             return 0
         if not a.corner:
             ap.error("--corner is required")
-        run_corner(a.corner, path("char", a.corner))
+        run_corner(a.corner, path("char", a.corner), max_jobs=a.jobs)
         return 0
     except (CharError, ProofError, sim.SimError) as e:
         print(f"error: {e}", file=sys.stderr)

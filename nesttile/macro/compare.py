@@ -33,6 +33,7 @@ import sys
 import time
 
 from nesttile import library
+from nesttile.rules import R
 from nesttile.signoff.tools import kit_file, PdkMissing
 from . import sim
 from .exhaustive import PERIOD, subset_vectors, netlist, ProofError
@@ -44,6 +45,14 @@ SAMPLES = 100               # samples per period for the delay measurement
 CINT = 1e-10                # F, integrator capacitor: v = charge / CINT
 REPORT = os.path.join(library.ROOT, "reports", "adder_vs_fa1.md")
 FA_W, FA_H = 7.36, 2.72     # um: read from the kit LEF at run time (see kit_fa_size); fallback never used
+
+
+ROW_UM = R("row", "height") / 1000
+
+
+def _taps(g):
+    """Tap cells in the macro: one per tile plus the closing tap(s) beyond the last tile."""
+    return sim.NBITS + (g["macro_W"] - sim.NBITS * g["tile_W"]) // R("row", "site")
 
 
 class CompareError(RuntimeError):
@@ -235,8 +244,9 @@ def measure(corner, workdir, vecs=None, progress=print):
                                         mean=round(sum(v) / len(v), 4) if v else None)
                                 for k, v in ripple.items()},
                energy_fj_per_op={k: round(v, 2) for k, v in per_op.items()},
-               area_um2=dict(ours=round(g["macro_W"] / 1000 * 2.38, 3) if g else None,
-                             ours_no_taps=round((g["macro_W"] - 9 * 460) / 1000 * 2.38, 3) if g else None,
+               area_um2=dict(ours=round(g["macro_W"] / 1000 * ROW_UM, 3) if g else None,
+                             ours_no_taps=round((g["macro_W"] - _taps(g) * R("row", "site")) / 1000 * ROW_UM, 3)
+                             if g else None,
                              fa1_x8=round(8 * fw * fh, 3), fa1_x8_with_2_taps=round((8 * fw + 2 * tw_) * fh, 3)),
                fa1_cell=f"{fw} x {fh} um")
     save(f"compare_{corner}", res)
@@ -304,10 +314,11 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m nesttile.macro.compare")
     ap.add_argument("what", nargs="?", default="run", choices=["run", "report"])
     ap.add_argument("--corner", choices=sorted(PERIOD))
+    ap.add_argument("--out", default=REPORT, help="report path (with `report`)")
     a = ap.parse_args(argv)
     try:
         if a.what == "report":
-            print(report())
+            print(report(a.out))
             return 0
         if not a.corner:
             ap.error("--corner is required")
