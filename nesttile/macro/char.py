@@ -110,7 +110,7 @@ def side_state(g):
     return r, tog
 
 
-def _deck(corner, si, lj, H, outfile):
+def _deck(corner, si, lj, H, outfile, gs=None):
     _, vdd, temp, _ = MODEL_CORNERS[corner]
     net = netlist()
     ports = sim.subckt_ports(net, MACRO)
@@ -123,7 +123,7 @@ def _deck(corner, si, lj, H, outfile):
          f"VHI vhi 0 {vdd:g}"]
     saves, copies = [], []
     pts = [(0, 0), (T1, 0), (T1 + ramp, 1), (T1 + H, 1), (T1 + H + ramp, 0)]
-    for g in groups():
+    for g in (gs or groups()):
         side, tog = side_state(g)
         p, pn, _ = group_pins(g)
         for cl in (LOADS[lj],):
@@ -177,7 +177,10 @@ def _crossings(ts, vs, level):
     return out
 
 
-def run_corner(corner, workdir, progress=None, max_jobs=9):
+def run_corner(corner, workdir, progress=None, max_jobs=9, select=None):
+    """Characterise every (slew, load, group) deck, or only those in `select`
+    [(si, lj, group)], which returns the raw measurements {key: {(si, lj): value}}
+    instead (the CI arc re-simulation)."""
     progress = progress or (lambda s: print(s, flush=True))
     if corner not in PERIOD:
         raise CharError(f"unknown corner '{corner}'")
@@ -189,25 +192,33 @@ def run_corner(corner, workdir, progress=None, max_jobs=9):
     jobs = []
     env = dict(os.environ, OMP_WAIT_POLICY="PASSIVE")
     t0 = time.monotonic()
+    # one deck per (slew, load, input group): a deck holding all 17 copies of the
+    # macro ran over 10x slower than the 17 decks one after the other (the
+    # simulator's time steps and matrix grow together)
     for si in range(len(SLEWS)):
         for lj in range(len(LOADS)):
-            tag = f"{si}_{lj}"
-            out = f"char_{tag}.txt"
-            text, cols, copies = _deck(corner, si, lj, H, out)
-            with open(os.path.join(workdir, f"char_{tag}.spice"), "w") as f:
-                f.write(text)
-            if os.path.exists(os.path.join(workdir, out)):
-                os.remove(os.path.join(workdir, out))
-            jobs.append((si, tag, out, cols, copies))
-    progress(f"[{corner}] {len(jobs)} ngspice decks ({len(copies)} macro copies each), "
-             f"{max_jobs} at a time")
+            for g in groups():
+                if select is not None and (si, lj, g) not in select:
+                    continue
+                tag = f"{si}_{lj}_{g.lower()}"
+                out = f"char_{tag}.txt"
+                text, cols, copies = _deck(corner, si, lj, H, out, [g])
+                with open(os.path.join(workdir, f"char_{tag}.spice"), "w") as f:
+                    f.write(text)
+                if os.path.exists(os.path.join(workdir, out)):
+                    os.remove(os.path.join(workdir, out))
+                jobs.append((si, tag, out, cols, copies))
+    progress(f"[{corner}] {len(jobs)} ngspice decks (one macro copy each), {max_jobs} at a time")
+    done = []
 
     def one(job):
         si, tag, out, cols, copies = job
         with open(os.path.join(workdir, f"char_{tag}.log"), "w") as log:
             rc = subprocess.call(["ngspice", "-b", f"char_{tag}.spice"], cwd=workdir, stdout=log,
                                  stderr=subprocess.STDOUT, env=env, stdin=subprocess.DEVNULL)
-        progress(f"[{corner}] deck {tag} done ({time.monotonic() - t0:.0f} s)")
+        done.append(tag)
+        if len(done) % 17 == 0 or len(done) == len(jobs):
+            progress(f"[{corner}] {len(done)}/{len(jobs)} decks done ({time.monotonic() - t0:.0f} s)")
         return rc, log.name
     with ThreadPoolExecutor(max_workers=max(1, max_jobs)) as ex:
         rcs = list(ex.map(one, jobs))
@@ -273,6 +284,8 @@ def run_corner(corner, workdir, progress=None, max_jobs=9):
             iv = data[idx[f"i(VP{k})"]][i0]
             res.setdefault(("leak",), []).append(abs(iv) * vdd * 1e9)                  # nW
     secs = time.monotonic() - t0
+    if select is not None:
+        return res
     arcs = {}
     for key, v in res.items():
         if len(key) == 3 and key[2] not in ("cap",):
@@ -349,13 +362,21 @@ def liberty(corner, c=None):
          '        pg_pin ("VPWR") {', '            pg_type : "primary_power";', '            voltage_name : "VPWR";', "        }",
          '        pg_pin ("VGND") {', '            pg_type : "primary_ground";', '            voltage_name : "VGND";', "        }"]
 
+    def comp(name):
+        """The other rail of a dual-rail pair (A[3] <-> A_N[3], CO <-> CO_N)."""
+        base, _, idx = name.partition("[")
+        other = base[:-2] if base.endswith("_N") else base + "_N"
+        return other + ("[" + idx if idx else "")
+
     def in_pin(name, ind):
         cap = c["caps"][name]
         return [f'{ind}pin ("{name}") {{', f'{ind}    direction : "input";', f"{ind}    capacitance : {cap:.6f};",
+                f'{ind}    complementary_pin : "{comp(name)}";',
                 f'{ind}    related_power_pin : "VPWR";', f'{ind}    related_ground_pin : "VGND";', f"{ind}}}"]
 
     def out_pin(name, ind):
         X = [f'{ind}pin ("{name}") {{', f'{ind}    direction : "output";',
+             f'{ind}    complementary_pin : "{comp(name)}";',
              f'{ind}    related_power_pin : "VPWR";', f'{ind}    related_ground_pin : "VGND";']
         for gname in groups():
             arcs = c["arcs"].get(gname, {}).get(name)
@@ -390,6 +411,86 @@ def liberty(corner, c=None):
 
 LIB_TOL = 0.02
 LIBDIR = os.path.join(library.ROOT, "macro", "adder8")
+ARC_TOL = 0.10
+ARC_DECK = (1, 1, "CI")      # middle slew, middle load, the carry-in group (the full ripple)
+
+
+def committed_tables(lib_text):
+    """{(output pin, related pin, table): [[values]]} from a Liberty text of ours."""
+    import re
+    out = {}
+    pin = None
+    related = None
+    lines = lib_text.splitlines()
+    i = 0
+    while i < len(lines):
+        ln = lines[i].strip()
+        m = re.match(r'pin\s*\("?([^")]+)"?\)', ln)
+        if m:
+            pin = m.group(1)
+        m = re.match(r'related_pin\s*:\s*"([^"]+)"', ln)
+        if m:
+            related = m.group(1)
+        m = re.match(r'(cell_rise|cell_fall|rise_transition|fall_transition)\s*\(', ln)
+        if m and pin and related:
+            vals = []
+            j = i
+            while "values" not in lines[j]:
+                j += 1
+            buf = ""
+            while True:
+                buf += lines[j]
+                if ");" in lines[j]:
+                    break
+                j += 1
+            rows = re.findall(r'"([^"]+)"', buf[buf.index("values"):])
+            vals = [[float(x) for x in r.split(",")] for r in rows]
+            out[(pin, related, m.group(1))] = vals
+            i = j
+        i += 1
+    return out
+
+
+def arc_simulate(corner, workdir):
+    """Re-simulate ARC_DECK; the raw measurements of run_corner."""
+    return run_corner(corner, workdir, lambda s: None, max_jobs=1, select=[ARC_DECK])
+
+
+def arc_compare(res, lib_path):
+    """Every delay/transition of ARC_DECK in `res` against the Liberty file lib_path."""
+    si, lj, g = ARC_DECK
+    if not os.path.isfile(lib_path):
+        raise CharError(f"{lib_path}: missing (run `make adder-liberty`)")
+    tabs = committed_tables(open(lib_path).read())
+    p, pn, _ = group_pins(g)
+    bad, worst, n = [], 0.0, 0
+    for key, v in sorted(res.items()):
+        if len(key) != 3 or key[0] != g or key[2] == "cap":
+            continue
+        _, o, t = key
+        got = v[(si, lj)]
+        found = [tabs[k] for k in ((o, f"{p} {pn}", t), (o, p, t), (o, pn, t)) if k in tabs]
+        if not found:
+            bad.append(f"{lib_path}: no {t} table of {o} related to {p}/{pn}")
+            continue
+        ref = found[0][si][lj]
+        d = abs(got - ref) / max(abs(ref), 1e-9)
+        worst = max(worst, d * 100)
+        n += 1
+        if d > ARC_TOL:
+            bad.append(f"{o} {t} from {g} at slew {SLEWS[si]} ns, load {LOADS[lj]} pF: simulated {got:.4f} ns, "
+                       f"Liberty {ref:.4f} ns ({d:.0%} off, limit {ARC_TOL:.0%})")
+    if n == 0:
+        bad.append("no arc compared")
+    return dict(bad=bad, worst_pct=worst, compared=n, deck=f"{g} slew {SLEWS[si]} ns load {LOADS[lj]} pF")
+
+
+def arc_check(corner, workdir, lib_path=None):
+    """Re-simulate ARC_DECK and compare with the committed macro Liberty within ARC_TOL."""
+    lib_path = lib_path or os.path.join(LIBDIR, lib_file(corner))
+    if not os.path.isfile(lib_path):
+        raise CharError(f"{lib_path}: missing (run `make adder-liberty`)")
+    return arc_compare(arc_simulate(corner, workdir), lib_path)
 
 
 def lib_file(corner):
@@ -418,12 +519,20 @@ def check(outdir):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m nesttile.macro.char")
-    ap.add_argument("what", nargs="?", default="run", choices=["run", "liberty", "check"])
+    ap.add_argument("what", nargs="?", default="run", choices=["run", "liberty", "check", "arc"])
     ap.add_argument("outdir", nargs="?")
     ap.add_argument("--corner", choices=sorted(PERIOD))
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2, help="ngspice processes at a time")
     a = ap.parse_args(argv)
     try:
+        if a.what == "arc":
+            r = arc_check(a.corner or "tt", path("arc", a.corner or "tt"))
+            for b in r["bad"]:
+                print(b, file=sys.stderr)
+            print(f"macro arc re-simulation ({r['deck']}): {r['compared']} values, worst "
+                  f"{r['worst_pct']:.1f} % from the committed Liberty (limit {ARC_TOL:.0%}): "
+                  f"{'ok' if not r['bad'] else 'FAIL'}")
+            return 1 if r["bad"] else 0
         if a.what == "check":
             bad = check(a.outdir or path("lib"))
             for b in bad:
