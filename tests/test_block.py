@@ -191,3 +191,198 @@ def test_block_drc_sees_planted_faults(run, tmp_path):
     assert m["count"] > 0 and any("LU" in r for r in m["rules"]), m["rules"]
     assert any("m2" in r.lower() or "met2" in r.lower() for r in m["rules"]), m["rules"]
     assert k["count"] > 0, k["rules"]
+
+
+# ---------------------------------------------------------------- the adder hard macro (issue 7)
+MACRO = "nt_dcv__adder8"
+OPERAND_A = "      .A   ({cin_f, sel_t, m_t, g1_t, p1_t, s0_t, a1_t, a0_t}),\n" \
+            "      .A_N ({cin_t, sel_f, m_f, g1_f, p1_f, s0_f, a1_f, a0_f}),"
+
+
+def _macro_info():
+    return dualrail.macros()[MACRO]
+
+
+def test_macro_pins_from_lef():
+    m = _macro_info()
+    assert len(m["inputs"]) == 34 and len(m["outputs"]) == 18
+    assert ("A[3]", "A_N[3]") in m["pairs"] and ("S[7]", "S_N[7]") in m["pairs"]
+    assert ("CI", "CI_N") in m["pairs"] and ("CO", "CO_N") in m["pairs"]
+    assert len(m["pairs"]) == 26                     # every signal pin is in a pair
+    assert m["buses"]["B_N"] == list(range(7, -1, -1))
+
+
+def test_block_netlist_instantiates_macro():
+    nl = dualrail.read_verilog(NETLIST, block.TOP)
+    add = [i for i in nl["instances"] if i["cell"] == MACRO]
+    assert len(add) == 1
+    conn = add[0]["conn"]
+    assert len(conn) == 52 and all(conn.values())    # every signal pin of the macro connected
+    assert conn["A[3]"] == "p1_t" and conn["A_N[3]"] == "p1_f" and conn["A[0]"] == "a0_t"
+    pairs, errors = dualrail.structure(nl)
+    assert not errors, errors
+    where = [w for ws in pairs.values() for w in ws]
+    assert sum(f"u_add ({MACRO})" in w for w in where) == 26
+
+
+def test_macro_placed_in_def(run):
+    d = block.read_def(run["def_path"])
+    comps = [c for c in d["comps"] if c[1] == MACRO]
+    assert len(comps) == 1
+    inst, _, x, y, orient = comps[0]
+    text = open(run["def_path"]).read()
+    assert re.search(rf"- {inst} {MACRO} \+ FIXED \( {x} {y} \) {orient} ;", text)
+    w, h = (v * d["units"] // 1000 for v in block.adder_macro()["size"])
+    assert run["macro_placed"]["inst"] == inst == "u_add"
+    # the macro's row is cut under it; whole rows below and above run over it, and the
+    # macro is mirrored as those rows are (FS row above an N row: VPWR at its bottom)
+    assert not [r for r in d["spans"] if r[2] == y and r[0] < x + w and x < r[1]]
+    below = [r for r in d["spans"] if r[2] == y - h and r[0] <= x and x + w <= r[1]]
+    above = [r for r in d["spans"] if r[2] == y + h and r[0] <= x and x + w <= r[1]]
+    assert below and above
+    assert {"N": "S", "FS": "FS"}.get(below[0][3]) != orient        # mirrored w.r.t. the row below
+    assert orient == "FS" and below[0][3] == "N"
+    assert run["placement_problems"] == []
+
+
+def _nets(def_text):
+    sec = re.search(r"^NETS \d+ ;(.*?)^END NETS", def_text, re.M | re.S).group(1)
+    return [s for s in sec.split(";") if s.strip()]
+
+
+def test_macro_pins_routed(run):
+    """Every signal pin of the macro is on a routed net of the DEF, and the router
+    reported no violation (LVS proves the wires reach the pins: test_block_drc_and_lvs)."""
+    text = open(run["def_path"]).read()
+    m = _macro_info()
+    pins = set(m["inputs"] + m["outputs"])
+    seen = set()
+    for stmt in _nets(text):
+        here = set(re.findall(r"\(\s*u_add\s+(\S+)\s*\)", stmt))
+        if not here:
+            continue
+        assert "+ ROUTED" in stmt and re.search(r"\bmet[1-5]\b", stmt), stmt[:200]
+        seen |= here
+    assert seen == pins, sorted(pins ^ seen)
+    assert run["drvs"] == 0
+
+
+def test_macro_powered_by_follow_pins(run):
+    """The macro's met1 rails lie on met1 follow-pins of the right nets that span it."""
+    text = open(run["def_path"]).read()
+    p = run["macro_placed"]
+    x0, y0 = round(p["x_um"] * 1000), round(p["y_um"] * 1000)
+    w, h = block.adder_macro()["size"]
+    sec = re.search(r"^SPECIALNETS \d+ ;(.*?)^END SPECIALNETS", text, re.M | re.S).group(1)
+    fp = {}
+    for net, body in re.findall(r"-\s+(VPWR|VGND)\b(.*?)(?=^\s*- |\Z)", sec, re.M | re.S):
+        for xa, ya, xb, yb in re.findall(r"met1 480 \+ SHAPE FOLLOWPIN \( (\d+) (\d+) \) \( (\d+) (\d+) \)", body):
+            fp.setdefault(int(ya), []).append((net, int(xa), int(xb)))
+    # FS: the LEF's VPWR (top) is at the bottom, VGND at the top
+    for y, net in ((y0, "VPWR"), (y0 + h, "VGND")):
+        assert any(n == net and a <= x0 and x0 + w <= b for n, a, b in fp.get(y, [])), (y, fp.get(y))
+
+
+def test_macro_cut_obstructions():
+    """The cuts the macro's LEF leaves out are obstructions for the router, all inside it."""
+    m = block.adder_macro()
+    obs = block.macro_cut_obstructions(m, block.macro_gds(m), 10.0, 4.76, "MX")
+    ly = db.Layout()
+    ly.read(block.macro_gds(m))
+    n_via2 = db.Region(ly.cell(MACRO).begin_shapes_rec(ly.layer(69, 44))).merged().count()
+    assert n_via2 > 0 and sum(o[0] == "via2" for o in obs) == n_via2
+    w, h = m["size"]
+    for _, a, b, c, d in obs:
+        assert 10000 <= a < c <= 10000 + w and 4760 - 300 <= b < d <= 4760 + h + 300
+
+
+def test_lvs_reference_has_macro(run):
+    ref = open(run["lvs"]["reference"]).read()
+    assert re.search(rf"^\.subckt {MACRO} A\[0\]", ref, re.M)
+    assert re.search(rf"^Xu_add .* {MACRO}$", ref, re.M)
+    assert ".include" not in ref.lower()
+    lay = open(run["lvs"]["layout_spice"]).read()
+    assert MACRO in lay
+
+
+def test_macro_operand_swap_fails_lvs(run, tmp_path):
+    """A[3] / A_N[3] of the macro swapped in a copy of the netlist (a legal dual-rail
+    inversion, so the dual-rail check accepts it): LVS against the routed layout fails."""
+    bad = planted(tmp_path, "macro_swap", OPERAND_A,
+                  OPERAND_A.replace("p1_t, s0_t", "p1_f, s0_t").replace("p1_f, s0_f", "p1_t, s0_f"))
+    _, errs = dualrail.structure(dualrail.read_verilog(bad, block.TOP))
+    assert not errs
+    r = block.lvs_block(None, block.TOP, bad, str(tmp_path / "lvs_macro_swap"),
+                        layout_spice=run["lvs"]["layout_spice"])
+    assert not r["match"]
+    assert any("adder8" in x and "A[3]" in x for x in r["reasons"]), [x[:300] for x in r["reasons"]]
+
+
+def test_dualrail_macro_open_rail(tmp_path):
+    """One rail of the macro's pairs left open: every pair is reported."""
+    bad = planted(tmp_path, "macro_open",
+                  "      .S_N ({ss7_f, ss6_f, ss5_f, ss4_f, ss3_f, ss2_f, ss1_f, ss0_f}),\n", "")
+    bad2 = planted(tmp_path, "macro_open_ci", ".CI  (cin_t), .CI_N (cin_f),", ".CI  (cin_t),")
+    _, errs = dualrail.structure(dualrail.read_verilog(bad, block.TOP))
+    for i in range(8):
+        assert f"u_add ({MACRO}) S[{i}]/S_N[{i}]: only one rail connected (S_N[{i}] is open)" in errs, errs
+        assert any(f"rail ss{i}_f is not driven" in e for e in errs), errs
+    _, errs = dualrail.structure(dualrail.read_verilog(bad2, block.TOP))
+    assert f"u_add ({MACRO}) CI/CI_N: only one rail connected (CI_N is open)" in errs, errs
+
+
+def test_macro_bus_connection_errors(tmp_path):
+    bad = planted(tmp_path, "narrow", "({cin_f, sel_t, m_t, ", "({sel_t, m_t, ")
+    with pytest.raises(dualrail.NetlistError, match=r"A\[7:0\] is 8 bits wide, the concatenation has 7"):
+        dualrail.read_verilog(bad, block.TOP)
+    bad = planted(tmp_path, "scalar", ".CO  (co_t)", ".CO  ({co_t})")
+    with pytest.raises(dualrail.NetlistError, match="pin CO is not a bus"):
+        dualrail.read_verilog(bad, block.TOP)
+    bad = planted(tmp_path, "whole", "      .B   ({b1_t, a0_f, pol_f, c2_t, s1_t, c1_t, b1_t, b0_t}),",
+                  "      .B   (b0_t),")
+    with pytest.raises(dualrail.NetlistError, match="needs a concatenation"):
+        dualrail.read_verilog(bad, block.TOP)
+
+
+def test_macro_liberty_missing_is_named(tmp_path, monkeypatch, capsys):
+    """Without the macro's Liberty files STA cannot run: a one-line error naming them."""
+    d = tmp_path / "adder8"
+    d.mkdir()
+    lef = _macro_info()["lef"]
+    (d / os.path.basename(lef)).write_text(open(lef).read())
+    monkeypatch.setattr(dualrail, "MACRO_LEF_GLOB", str(d / "*.lef"))
+    rc = dualrail.main([NETLIST, block.TOP, "--workdir", str(tmp_path / "sta")])
+    err = capsys.readouterr().err
+    assert rc == 1
+    assert "Traceback" not in err
+    assert f"{MACRO}_tt_025C_1v80.lib" in err and f"{MACRO}_ss_100C_1v60.lib" in err
+
+
+def test_merge_refuses_differing_leaf_in_macro_gds(run, tmp_path):
+    from nesttile.pnr import merge
+    m = block.adder_macro()
+    ly = db.Layout()
+    ly.read(block.macro_gds(m))
+    ly.cell("nt_dcv__xor3_1").shapes(ly.layer(69, 20)).insert(db.Box(3000, 1000, 3200, 1200))
+    p = str(tmp_path / "bad_adder8.gds")
+    ly.write(p)
+    gds = [os.path.join(os.path.dirname(run["def_path"]), "gds", f"{n}.gds") for n in library.names()]
+    with pytest.raises(merge.MergeError, match="nt_dcv__xor3_1 .* differs"):
+        merge.load_cells(gds + [p])
+    lib = merge.load_cells(gds + [block.macro_gds(m)])         # the real one: taken once
+    assert lib.cell(MACRO) is not None and len([c for c in lib.each_cell() if c.name == "nt_dcv__xor3_1"]) == 1
+
+
+def test_legal_check_finds_cell_on_macro(run, tmp_path):
+    text = open(run["def_path"]).read()
+    p = run["macro_placed"]
+    x, y = round(p["x_um"] * 1000) + 10 * 460, round(p["y_um"] * 1000)
+    m = re.search(r"^\s*- (u_\w+) (\S+) \+ PLACED \( \d+ \d+ \) (\S+) ;", text, re.M)
+    moved = text.replace(m.group(0), f"    - {m.group(1)} {m.group(2)} + PLACED ( {x} {y} ) {m.group(3)} ;")
+    f = tmp_path / "on_macro.def"
+    f.write_text(moved)
+    sizes = block.macro_sizes()
+    sizes[MACRO] = block.adder_macro()["size"]
+    probs = block.check_legal(str(f), sizes)
+    assert any(m.group(1) in x and "u_add" in x and "overlaps" in x for x in probs), probs
+    assert any(m.group(1) in x and "not inside a row" in x for x in probs), probs

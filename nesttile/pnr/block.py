@@ -55,6 +55,10 @@ MIN_CORE_W_UM = 16.6        # both met4 straps (VPWR at 6.9, VGND at 13.8, 1.6 w
 MARGIN_SITES = 6
 MARGIN_ROWS = 1
 DENSITY = 0.6
+MACRO_ROW = 1               # row index of the adder macro (0 = bottom core row)
+MACRO_HALO_X = 2.0          # um of the macro's row left free at its left and right ends
+MACRO_STD_UTILISATION = 0.35  # (cells + taps) / standard-cell rows when a macro sets the width:
+                              # at 0.45 (3 rows of 115 um) detailed placement failed on 5 xor3s
 
 
 class BlockError(RuntimeError):
@@ -109,9 +113,13 @@ def macro_sizes():
     return sizes
 
 
+MACRO_GDS_DIR = os.path.join(ROOT, "build", "adder8", "gds")
+MACRO_GDS_CMD = ".venv/bin/python -m nesttile.macro.flow gds"
+
+
 def adder_macro():
-    """HOOK (issue 7): the adder hard macro of macro/adder8 (being built elsewhere).
-    Returns None while macro/adder8/*.lef does not exist; else dict(lef, name, size)."""
+    """The adder hard macro of macro/adder8: None while macro/adder8/*.lef does not
+    exist; else dict(lef, name, size, cdl, gds, orient_sym)."""
     found = sorted(glob.glob(MACRO_GLOB))
     if not found:
         return None
@@ -120,15 +128,88 @@ def adder_macro():
     if len(macros) != 1:
         raise BlockError(f"{found[0]}: expected one MACRO, found {sorted(macros)}")
     name, m = next(iter(macros.items()))
-    return dict(lef=found[0], name=name, size=m["size"])
+    d = os.path.dirname(found[0])
+    return dict(lef=found[0], name=name, size=m["size"], cls=m["cls"],
+                cdl=os.path.join(d, f"{name}.cdl"),
+                gds=os.path.join(MACRO_GDS_DIR, f"{name}.gds"))
+
+
+def macro_gds(macro):
+    """The macro's GDS (built by the macro flow), checked against its LEF: the top
+    cell exists and its met1 rails span the LEF SIZE."""
+    g = macro["gds"]
+    if not os.path.isfile(g):
+        raise BlockError(f"the block instantiates {macro['name']} but its GDS {os.path.relpath(g, ROOT)} "
+                         f"does not exist (build it: {MACRO_GDS_CMD})")
+    ly = db.Layout()
+    ly.read(g)
+    c = ly.cell(macro["name"])
+    if c is None:
+        raise BlockError(f"{g}: no cell {macro['name']}")
+    li = ly.find_layer(*gds_layer("met1.drawing"))
+    b = c.dbbox_per_layer(li) if li is not None else db.DBox()
+    w, h = (v / 1000 for v in macro["size"])
+    if b.empty() or abs(b.left) > 1e-6 or abs(b.right - w) > 1e-6:
+        raise BlockError(f"{g}: the met1 of {macro['name']} spans x {b.left}..{b.right} um, the LEF "
+                         f"SIZE is {w} um (stale GDS? rebuild: {MACRO_GDS_CMD})")
+    return g
+
+
+CUT_LAYERS = ("mcon", "via", "via2", "via3", "via4")
+
+
+def macro_cut_obstructions(macro, gds, x_um, y_um, orient):
+    """The macro's LEF has no cut layers in its OBS (mcon / via / via2 are missing),
+    so the router would drop its own via2 beside the macro's via2 (via2.2). This
+    adds the abstract's missing part: every cut of the macro's GDS, placed at
+    (x_um, y_um) in orient (R0 or MX), as [(layer, x0, y0, x1, y1) nm]."""
+    ly = db.Layout()
+    ly.read(gds)
+    c = ly.cell(macro["name"])
+    h = macro["size"][1]
+    if orient not in ("R0", "MX"):
+        raise BlockError(f"macro orientation {orient} is not R0 or MX")
+    x0, y0 = int(round(x_um * 1000)), int(round(y_um * 1000))
+    scale = ly.dbu * 1000
+    out = []
+    for name in CUT_LAYERS:
+        ln, dt = merge.ROUTING[name][:2]
+        li = ly.find_layer(ln, dt)
+        if li is None:
+            continue
+        for poly in db.Region(c.begin_shapes_rec(li)).merged().each():
+            b = poly.bbox()
+            bl, bb, br, bt = (int(round(v * scale)) for v in (b.left, b.bottom, b.right, b.top))
+            if orient == "MX":
+                bb, bt = h - bt, h - bb
+            out.append((name, x0 + bl, y0 + bb, x0 + br, y0 + bt))
+    return out
+
+
+def write_obstruction_tcl(obs, path):
+    """Tcl for OpenROAD: one odb obstruction per (layer, box nm)."""
+    L = ["# cut-layer obstructions over the hard macro (written by nesttile.pnr.block)",
+         "set nt_b [ord::get_db_block]",
+         "if {[$nt_b getDbUnitsPerMicron] != 1000} { error \"obstructions are in nm, DEF units differ\" }",
+         "set nt_t [[ord::get_db] getTech]"]
+    for name in sorted({o[0] for o in obs}):
+        L.append(f"set nt_L({name}) [$nt_t findLayer {name}]")
+    for name, a, b, c, d in obs:
+        L.append(f"odb::dbObstruction_create $nt_b $nt_L({name}) {a} {b} {c} {d}")
+    L.append(f'puts "MACRO_CUT_OBSTRUCTIONS: {len(obs)}"')
+    with open(path, "w") as f:
+        f.write("\n".join(L) + "\n")
+    return path
 
 
 def floorplan(nl, sizes, macro=None):
     """(die, core) in um: core on the site/row grid, sized for UTILISATION incl. taps;
-    a macro (hook) gets its own column on the right of the standard cells."""
+    a macro gets a row of its own (see below)."""
     site, row = R("row", "site") / 1000, R("row", "height") / 1000
     area = 0.0
     for i in nl["instances"]:
+        if macro is not None and i["cell"] == macro["name"]:
+            continue                  # the macro gets its own row segment (below)
         if i["cell"] not in sizes:
             raise BlockError(f"instance {i['name']}: no LEF for {i['cell']}")
         w, h = sizes[i["cell"]]
@@ -142,9 +223,23 @@ def floorplan(nl, sizes, macro=None):
     nsites = math.ceil(max(MIN_CORE_W_UM, side) / site)
     nrows = math.ceil(side / row)
     if macro is not None:
+        # the macro takes a row segment of its own (MACRO_ROW, with MACRO_HALO_X left and
+        # right); its met1 rails are the follow-pins of the whole rows below and above
+        # it. The core is as wide as that segment (or the square, if wider), and has
+        # the standard-cell rows for UTILISATION (incl. taps) plus the macro's row.
         mw, mh = macro["size"][0] / 1000, macro["size"][1] / 1000
-        nsites += math.ceil((mw + 4.0) / site)
-        nrows = max(nrows, math.ceil((mh + 4.0) / row))
+        if abs(mh - row) > 1e-6:
+            raise BlockError(f"macro {macro['name']} is {mh} um tall; only one-row macros "
+                             f"({row} um) are supported (their rails abut the follow-pins)")
+        nsites = max(nsites, math.ceil((mw + 2 * MACRO_HALO_X) / site))
+        w = nsites * site
+        nrows = 1
+        while True:
+            tap_area = nrows * (math.ceil(w / (2 * TAP_DISTANCE)) + 1) * site * row
+            if nrows * w * row * MACRO_STD_UTILISATION >= area + tap_area:
+                break
+            nrows += 1
+        nrows = max(nrows + 1, MACRO_ROW + 2)
     x0, y0 = MARGIN_SITES * site, MARGIN_ROWS * row
     core = (x0, y0, x0 + nsites * site, y0 + nrows * row)
     die = (0, 0, core[2] + x0, core[3] + y0)
@@ -166,6 +261,9 @@ def read_def(path):
     units = int(m.group(1))
     rows = [(n, int(x), int(y), o) for n, x, y, o in
             re.findall(r"^ROW (\S+) \S+ (-?\d+) (-?\d+) (\S+)", text, re.M)]
+    # row extents (x0, x1, y, orient): a row cut around a macro is two DEF ROWs at one y
+    spans = [(int(x), int(x) + int(n) * int(s), int(y), o) for x, y, o, n, s in
+             re.findall(r"^ROW \S+ \S+ (-?\d+) (-?\d+) (\S+) DO (\d+) BY 1 STEP (\d+) 0", text, re.M)]
     sec = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.M | re.S)
     if not sec:
         raise BlockError(f"{path}: no COMPONENTS section")
@@ -177,7 +275,7 @@ def read_def(path):
             comps.append((mm.group(1), mm.group(2), int(mm.group(3)), int(mm.group(4)), mm.group(5)))
         elif stmt.strip():
             raise BlockError(f"{path}: unplaced component {' '.join(stmt.split())!r}")
-    return dict(units=units, rows=rows, comps=comps)
+    return dict(units=units, rows=rows, spans=spans, comps=comps)
 
 
 def check_legal(def_path, sizes):
@@ -187,7 +285,6 @@ def check_legal(def_path, sizes):
     and no two instances overlap. Returns a list of problems."""
     d = read_def(def_path)
     site = R("row", "site") * d["units"] // 1000
-    rows = {y: (x, o) for _, x, y, o in d["rows"]}
     probs, boxes = [], []
     for inst, master, x, y, o in d["comps"]:
         if master not in sizes:
@@ -195,12 +292,13 @@ def check_legal(def_path, sizes):
             continue
         w, h = (v * d["units"] // 1000 for v in sizes[master])
         boxes.append((x, y, x + w, y + h, inst))
-        if not master.startswith(library.LIB):
+        if master not in library.CELLS:
+            continue                  # a hard macro: fixed by the flow, overlaps checked below
+        seg = [r for r in d["spans"] if r[2] == y and r[0] <= x and x + w <= r[1]]
+        if not seg:
+            probs.append(f"{inst} ({master}) at ({x}, {y}) is not inside a row")
             continue
-        if y not in rows:
-            probs.append(f"{inst} ({master}) at y={y} is not on a row")
-            continue
-        x0, ro = rows[y]
+        x0, _, _, ro = seg[0]
         if (x - x0) % site:
             probs.append(f"{inst} ({master}) at x={x} is off the site grid")
         if o != ro:
@@ -264,12 +362,14 @@ def check_taps(def_path, cell_gds, limit_um=LU_LIMIT_UM):
         ly.read(p)
         sizes[n] = (ly.top_cells()[0].bbox_per_layer(ly.find_layer(*gds_layer("areaid.sc"))))
     H = R("row", "height")
-    rows = sorted((int(round(y * scale)), o) for _, _, y, o in d["rows"])
+    rows = sorted({(int(round(y * scale)), o) for _, _, y, o in d["rows"]})   # cut rows: one y
+    if len({y for y, _ in rows}) != len(rows):
+        raise BlockError(f"{def_path}: rows of one y with different orientations")
     row_of = {y: (i, o) for i, (y, o) in enumerate(rows)}
     shapes = {}            # (row, kind) -> [boxes nm]
     for inst, master, x, y, o in d["comps"]:
         if master not in geo:
-            if not master.startswith(library.LIB):
+            if master not in library.CELLS:
                 continue              # a hard macro has its own taps
             raise BlockError(f"no GDS for placed cell {master}")
         x, y = int(round(x * scale)), int(round(y * scale))
@@ -321,25 +421,56 @@ def _cdl_ports(path, name):
 POWER_NETS = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
 
 
+def macro_cdl_text(macro, leaf_cdls):
+    """The macro's hand-written CDL without its .include lines; every included file
+    must be one of the leaf CDLs the reference already holds (leaf_cdls, abs paths)."""
+    p = macro["cdl"]
+    if not os.path.isfile(p):
+        raise BlockError(f"macro {macro['name']}: its CDL {p} is missing (LVS reference)")
+    with open(p) as f:
+        lines = f.read().splitlines()
+    out = []
+    for l in lines:
+        m = re.match(r"^\s*\.include\s+\"?([^\s\"]+)", l, re.I)
+        if m:
+            inc = os.path.normpath(os.path.join(os.path.dirname(p), m.group(1)))
+            if inc not in leaf_cdls:
+                raise BlockError(f"{p} includes {m.group(1)}, which is not a leaf CDL of the library")
+            out.append(f"* (included: {os.path.relpath(inc, ROOT)}, above)")
+            continue
+        out.append(l)
+    return "\n".join(out).strip()
+
+
 def reference_spice(netlist, top, out):
-    """The block netlist as SPICE for netgen: every leaf CDL, then the top subckt
-    (ports: block ports + VPWR VGND; wells tied to the rails, as global_connect does)."""
+    """The block netlist as SPICE for netgen: every leaf CDL, the CDL of every hard
+    macro it instantiates (macro/adder8/*.cdl), then the top subckt (ports: block
+    ports + VPWR VGND; wells tied to the rails, as global_connect does)."""
     nl = dualrail.read_verilog(netlist, top)
     L = [f"* {nl['top']}: reference netlist from {os.path.relpath(netlist, ROOT)} + leaf CDLs "
          f"(written by nesttile.pnr.block)"]
-    ports = {}
+    ports, leaf_cdls = {}, set()
     for n in library.names():
         p = os.path.join(library.cell_dir(n), f"{n}.cdl")
         ports[n], text = _cdl_ports(p, n)
+        leaf_cdls.add(os.path.normpath(p))
         L.append(text.strip())
+    macro = adder_macro()
+    if macro is not None and any(i["cell"] == macro["name"] for i in nl["instances"]):
+        text = macro_cdl_text(macro, leaf_cdls)
+        L.append(f"* hard macro {macro['name']}: {os.path.relpath(macro['cdl'], ROOT)}")
+        L.append(text)
+        ports[macro["name"]], _ = _cdl_ports(macro["cdl"], macro["name"])
     L.append(f".subckt {nl['top']} {' '.join(nl['inputs'] + nl['outputs'])} VPWR VGND")
     for i in nl["instances"]:
+        if i["cell"] not in ports:
+            raise BlockError(f"instance {i['name']}: no CDL for {i['cell']}")
         nets = []
         for p in ports[i["cell"]]:
             if p in POWER_NETS:
                 nets.append(POWER_NETS[p])
             else:
-                nets.append(i["conn"].get(p) or f"nc_{i['name']}_{p}")
+                nets.append(i["conn"].get(p) or f"nc_{i['name']}_{p}".replace("[", "_").replace("]", ""))
         L.append(f"X{i['name']} {' '.join(nets)} {i['cell']}")
     L.append(".ends")
     with open(out, "w") as f:
@@ -405,8 +536,17 @@ def pnr(workdir, netlist, top, macro=None, threads=None):
         if len(inst) != 1:
             raise BlockError(f"macro {macro['name']} ({macro['lef']}) exists but {netlist} instantiates it "
                              f"{len(inst)} times (need exactly 1)")
-        env.update(NT_MACRO_INST=inst[0], NT_MACRO_XY=f"{core[2] - macro['size'][0] / 1000 - 2:.3f} "
-                                                      f"{core[1] + 2.38:.3f}")
+        # rows alternate N (row 0), FS, ...: in an FS row the macro is mirrored (MX), so
+        # its VGND / VPWR rails lie on the follow-pins of the same nets
+        site, row = R("row", "site") / 1000, R("row", "height") / 1000
+        x = core[2] - MACRO_HALO_X - macro["size"][0] / 1000
+        x = core[0] + math.floor(round((x - core[0]) / site, 6)) * site
+        y = core[1] + MACRO_ROW * row
+        orient = "R0" if MACRO_ROW % 2 == 0 else "MX"
+        obs = macro_cut_obstructions(macro, macro_gds(macro), x, y, orient)
+        env.update(NT_MACRO_INST=inst[0], NT_MACRO_XY=f"{x:.3f} {y:.3f}", NT_MACRO_ORIENT=orient,
+                   NT_MACRO_HALO_X=f"{MACRO_HALO_X:g}",
+                   NT_MACRO_OBS=write_obstruction_tcl(obs, os.path.join(workdir, "macro_obs.tcl")))
     t0 = time.time()
     try:
         log = tools.run(["openroad", "-exit", "-no_init", "-no_splash", TCL], cwd=workdir,
@@ -435,24 +575,32 @@ def run_block(workdir=WORKDIR, netlist=NETLIST, top=TOP, signoff=True, threads=N
     t = time.time()
     nl = dualrail.read_verilog(netlist, top)
     top = nl["top"]
-    # HOOK (issue 7, adder macro): placed only once the netlist instantiates it.
-    # Still to do when macro/adder8 lands: let dualrail.read_verilog accept the
-    # macro's pins (from its LEF), hand its GDS to merge.merge and its CDL
-    # (macro/adder8/*.cdl) to reference_spice.
+    # the adder hard macro (issue 7): placed when the netlist instantiates it; its
+    # pins are read from its LEF by dualrail, its GDS goes into the merge, its CDL
+    # into the LVS reference, its Liberty files into STA
     macro = adder_macro()
-    macro_note = "pending: macro/adder8/*.lef does not exist yet (hook: block.adder_macro)"
+    macro_note = "none: macro/adder8/*.lef does not exist"
     if macro is not None and not any(i["cell"] == macro["name"] for i in nl["instances"]):
-        macro_note = (f"pending: {os.path.relpath(macro['lef'], ROOT)} exists but "
-                      f"{os.path.relpath(netlist, ROOT)} does not instantiate {macro['name']}")
+        macro_note = (f"not used: {os.path.relpath(netlist, ROOT)} does not instantiate {macro['name']}")
         macro = None
     cell_gds = build_cells(os.path.join(workdir, "gds"))
+    extra_gds = [macro_gds(macro)] if macro is not None else []
     times["cell_gds"] = time.time() - t
 
     t = time.time()
     r = pnr(workdir, netlist, top, macro, threads)
     times["openroad"] = time.time() - t
-    r["macro"] = (f"placed: {macro['name']} from {os.path.relpath(macro['lef'], ROOT)}" if macro
-                  else macro_note)
+    if macro is not None:
+        inst = [c for c in read_def(r["def_path"])["comps"] if c[1] == macro["name"]]
+        if len(inst) != 1:
+            raise BlockError(f"the routed DEF has {len(inst)} instances of {macro['name']}")
+        units = read_def(r["def_path"])["units"]
+        r["macro_placed"] = dict(inst=inst[0][0], master=macro["name"], x_um=inst[0][2] / units,
+                                 y_um=inst[0][3] / units, orient=inst[0][4])
+        r["macro"] = (f"{macro['name']} ({os.path.relpath(macro['lef'], ROOT)}) placed as "
+                      f"{inst[0][0]} at ({inst[0][2] / units:g}, {inst[0][3] / units:g}) um {inst[0][4]}")
+    else:
+        r["macro"] = macro_note
     r["utilisation"] = round(r["cell_area_um2"] / r["core_area_um2"], 4)
 
     t = time.time()
@@ -464,17 +612,26 @@ def run_block(workdir=WORKDIR, netlist=NETLIST, top=TOP, signoff=True, threads=N
     times["tap_check"] = time.time() - t
 
     t = time.time()
-    dr = dualrail.check(netlist, top, os.path.join(workdir, "sta"), spef=r["spef"])
+    r["period_ns"] = dualrail.PERIOD_NS
+    try:
+        dr = dualrail.check(netlist, top, os.path.join(workdir, "sta"), spef=r["spef"])
+        r["sta_error"] = None
+    except dualrail.DualRailError as e:
+        # e.g. a macro Liberty file missing: no timing, the structural check still runs,
+        # the physical sign-off still runs, the block fails with this message
+        _, errs = dualrail.structure(nl)
+        dr = dict(ok=False, errors=errs + [f"STA: {e}"], pairs=[], slack={}, paths={})
+        r["sta_error"] = str(e)
     r["slack_ns"] = dr["slack"]
     r["sta_paths"] = dr["paths"]
-    r["period_ns"] = dualrail.PERIOD_NS
     r["dualrail"] = dict(ok=dr["ok"], errors=dr["errors"], pairs=dr["pairs"])
     times["sta_dualrail"] = time.time() - t
 
     if signoff:
         t = time.time()
         gds = os.path.join(workdir, f"{top}.gds")
-        m = merge.merge(r["def_path"], [r["tech_lef"]] + r["lefs"], list(cell_gds.values()), gds, top)
+        m = merge.merge(r["def_path"], [r["tech_lef"]] + r["lefs"], list(cell_gds.values()) + extra_gds,
+                        gds, top)
         r["gds"] = m["out"]
         times["merge"] = time.time() - t
         t = time.time()
@@ -489,7 +646,7 @@ def run_block(workdir=WORKDIR, netlist=NETLIST, top=TOP, signoff=True, threads=N
         r["lvs"] = lvs_block(gds, top, netlist, os.path.join(workdir, "lvs"))
         times["lvs"] = time.time() - t
     r["times_s"] = {k: round(v, 2) for k, v in times.items()}
-    r["ok"] = (r["drvs"] == 0 and not r["placement_problems"] and r["taps"]["ok"] and r["dualrail"]["ok"]
+    r["ok"] = (r["drvs"] == 0 and not r["sta_error"] and not r["placement_problems"] and r["taps"]["ok"] and r["dualrail"]["ok"]
                and (not signoff or (r["drc"]["magic"] == 0 and r["drc"]["klayout"] == 0
                                     and r["lvs"]["match"])))
     with open(os.path.join(workdir, "result.json"), "w") as f:
@@ -509,6 +666,12 @@ def lvs_block(gds, top, netlist, workdir, layout_spice=None):
 
 
 # ---------------------------------------------------------------- report
+def _slack(r, scene):
+    if scene in r["slack_ns"]:
+        return f"{r['slack_ns'][scene]:.3f} ns"
+    return f"NOT TIMED ({r.get('sta_error')})"
+
+
 def report_md(r):
     L = ["# Routed block: nt_block (tests/cases/block.v)", "",
          "Generated by `python -m nesttile.pnr.block --report reports/block.md` "
@@ -526,8 +689,8 @@ def report_md(r):
           f"| tap distance (LU.2/LU.3 < {r['taps']['limit_um']} um) | worst {r['taps']['worst_um']} um "
           f"(own-row taps only: {r['taps']['worst_own_row_um'] if r['taps']['worst_own_row_um'] is not None else 'a row without taps'} um), "
           f"tapcell -distance {r['tap_distance']} |",
-          f"| worst slack tt (1.80 V 25 C) | {r['slack_ns']['tt']:.3f} ns |",
-          f"| worst slack ss (1.60 V 100 C) | {r['slack_ns']['ss']:.3f} ns |",
+          f"| worst slack tt (1.80 V 25 C) | {_slack(r, 'tt')} |",
+          f"| worst slack ss (1.60 V 100 C) | {_slack(r, 'ss')} |",
           f"| dual-rail check | {'pass' if r['dualrail']['ok'] else 'FAIL'}, {len(r['dualrail']['pairs'])} pairs |"]
     if "drc" in r:
         L += [f"| Magic drc(full), merged GDS | {r['drc']['magic']} |",
@@ -590,6 +753,8 @@ def main(argv=None):
     print(f"placement: {r['placement_problems'] or 'legal'}")
     print(f"taps: worst {r['taps']['worst_um']} um ({'ok' if r['taps']['ok'] else 'FAIL'})")
     print(f"dualrail: {'pass' if r['dualrail']['ok'] else 'FAIL'} {r['dualrail']['errors']}")
+    if r.get("sta_error"):
+        print(f"error: {r['sta_error']}", file=sys.stderr)
     if "lvs" in r:
         print(f"lvs: {'match' if r['lvs']['match'] else 'MISMATCH ' + str(r['lvs']['reasons'])}")
     print(f"seconds: {time.time() - t0:.1f} {r['times_s']}")

@@ -10,10 +10,71 @@
 #   NT_PLATFORM            platform/nt_dcv (make_tracks.tcl tapcell.tcl pdn.tcl)
 #   TAP_CELL_NAME NT_TAP_DISTANCE   read by tapcell.tcl
 #   NT_FILLS               filler masters, largest first
-#   NT_MACRO_INST NT_MACRO_XY  (optional) a hard macro instance and its fixed origin (um)
+#   NT_MACRO_INST NT_MACRO_XY NT_MACRO_ORIENT NT_MACRO_HALO_X  (optional) a one-row hard
+#                          macro instance, its fixed origin (um), orientation, row cut halo
+#   NT_MACRO_OBS           Tcl file of the macro's cut-layer obstructions (block coordinates)
 #   NT_DENSITY NT_THREADS NT_RCX_RULES
 #   NT_OUT_DEF NT_OUT_SPEF NT_DRC_RPT  outputs
 proc env {k} { return $::env($k) }
+# cut the rows the macro overlaps into a left and a right segment on the same site
+# grid, halo_x um clear of the macro; rows that only touch it stay whole (cut_rows
+# also cuts those, even with -halo_width_y 0)
+proc cut_macro_rows {inst_name halo_x} {
+  set block [ord::get_db_block]
+  set inst [$block findInst $inst_name]
+  set b [$inst getBBox]
+  set hx [expr {round($halo_x * [$block getDbUnitsPerMicron])}]
+  foreach row [$block getRows] {
+    set rb [$row getBBox]
+    if {[$rb yMin] >= [$b yMax] || [$rb yMax] <= [$b yMin]} { continue }
+    if {[$rb xMin] >= [$b xMax] + $hx || [$rb xMax] <= [$b xMin] - $hx} { continue }
+    set site [$row getSite]
+    set sw [$site getWidth]
+    set x0 [$rb xMin] ; set x1 [$rb xMax] ; set y [$rb yMin]
+    set o [$row getOrient] ; set name [$row getName]
+    odb::dbRow_destroy $row
+    set nl [expr {([$b xMin] - $hx - $x0) / $sw}]
+    if {$nl > 0} { odb::dbRow_create $block ${name}_L $site $x0 $y $o HORIZONTAL $nl $sw }
+    set xr [expr {$x0 + (([$b xMax] + $hx - $x0 + $sw - 1) / $sw) * $sw}]
+    set nr [expr {($x1 - $xr) / $sw}]
+    if {$nr > 0} { odb::dbRow_create $block ${name}_R $site $xr $y $o HORIZONTAL $nr $sw }
+  }
+}
+# pdngen trims the met1 follow-pins of the rows below and above the macro around it
+# (the macro's met1 OBS abuts its rails). Put them back: one met1 follow-pin strip
+# of the macro's VPWR / VGND net on each of its met1 supply pins, halo_x longer at
+# both ends so it overlaps the trimmed follow-pins. The macro is then powered by the
+# grid's own met1 (and not only through the rails of the cells beside it).
+proc macro_rail_followpins {inst_name halo_x} {
+  set block [ord::get_db_block]
+  set inst [$block findInst $inst_name]
+  set m1 [[[ord::get_db] getTech] findLayer met1]
+  set hx [expr {round($halo_x * [$block getDbUnitsPerMicron])}]
+  set core [$block getCoreArea]
+  set n 0
+  foreach iterm [$inst getITerms] {
+    set sig [[$iterm getMTerm] getSigType]
+    if {$sig ne "POWER" && $sig ne "GROUND"} { continue }
+    set net [$iterm getNet]
+    if {$net eq "NULL" || $net eq ""} { error "macro $inst_name: supply pin [[$iterm getMTerm] getName] has no net" }
+    set sw [lindex [$net getSWires] 0]
+    if {$sw eq ""} { error "macro $inst_name: net [$net getName] has no special wiring (pdngen)" }
+    set shapes 0
+    foreach mpin [[$iterm getMTerm] getMPins] {
+      foreach g [$mpin getGeometry] {
+        if {[[$g getTechLayer] getName] ne "met1"} { error "macro $inst_name: supply pin not on met1 only" }
+        incr shapes
+      }
+    }
+    if {$shapes != 1} { error "macro $inst_name: supply pin [[$iterm getMTerm] getName] has $shapes shapes (expected one met1 rail)" }
+    set r [$iterm getBBox]
+    set x0 [expr {max([$core xMin], [$r xMin] - $hx)}]
+    set x1 [expr {min([$core xMax], [$r xMax] + $hx)}]
+    odb::dbSBox_create $sw $m1 $x0 [$r yMin] $x1 [$r yMax] FOLLOWPIN
+    incr n
+  }
+  puts "MACRO_RAIL_FOLLOWPINS: $n"
+}
 proc env_or {k d} { if {[info exists ::env($k)] && $::env($k) ne ""} { return $::env($k) } ; return $d }
 
 set_thread_count [env NT_THREADS]
@@ -26,12 +87,16 @@ link_design [env NT_TOP]
 initialize_floorplan -site [env NT_SITE] -die_area [env NT_DIE] -core_area [env NT_CORE]
 source [env NT_PLATFORM]/make_tracks.tcl
 
-# ---- hook: hard macro (macro/adder8) placed beside the standard cells, fixed
+# ---- hard macro (macro/adder8, one row tall): fixed in a row of its own, that row
+# cut under it (plus NT_MACRO_HALO_X left and right). The rows below and above stay
+# whole, so their met1 follow-pins run over the macro's VGND / VPWR rails (same
+# nets: NT_MACRO_ORIENT matches the row) and power it by abutment, as a cell.
 set macro_inst [env_or NT_MACRO_INST ""]
 if {$macro_inst ne ""} {
-  set xy [env NT_MACRO_XY]
-  place_macro -macro_name $macro_inst -location $xy -orientation R0
-  cut_rows -halo_width_x 2 -halo_width_y 2
+  place_macro -macro_name $macro_inst -location [env NT_MACRO_XY] -orientation [env NT_MACRO_ORIENT] -exact
+  cut_macro_rows $macro_inst [env NT_MACRO_HALO_X]
+  # the macro's cuts (its LEF OBS has none) as obstructions for the router
+  source [env NT_MACRO_OBS]
 }
 
 source [env NT_PLATFORM]/tapcell.tcl
@@ -39,6 +104,7 @@ place_pins -hor_layers met3 -ver_layers met2
 
 source [env NT_PLATFORM]/pdn.tcl
 pdngen
+if {$macro_inst ne ""} { macro_rail_followpins $macro_inst [env NT_MACRO_HALO_X] }
 
 global_placement -density [env NT_DENSITY] -skip_initial_place
 detailed_placement

@@ -30,6 +30,9 @@ from nesttile.signoff import tools
 
 LIBDIR = os.path.join(library.ROOT, "lib")
 SCENES = {"tt": "nt_dcv_tt_025C_1v80", "ss": "nt_dcv_ss_100C_1v60"}
+# hard macros (CLASS BLOCK LEFs, e.g. macro/adder8/nt_dcv__adder8.lef) and their corner
+# Liberty files <dir>/<macro>_<corner>.lib, corner = the scene's library name without "nt_dcv_"
+MACRO_LEF_GLOB = os.path.join(library.ROOT, "macro", "*", "*.lef")
 PERIOD_NS = 5.0           # virtual clock of the block constraints
 INPUT_SLEW_NS = 0.1
 OUTPUT_LOAD_PF = 0.005
@@ -43,6 +46,103 @@ class DualRailError(RuntimeError):
     """OpenSTA could not be run or gave no usable answer."""
 
 
+# ---------------------------------------------------------------- cells and macros
+_BIT = re.compile(r"^(.+)\[(\d+)\]$")
+
+
+def macro_from_lef(path):
+    """One hard macro from its LEF: dict(name, lef, cls, inputs, outputs, pairs, buses).
+    Signal pins only (USE POWER / GROUND left out). Bus bits are pins named 'A[3]';
+    buses = {bus: [msb, ..., lsb]} as in the LEF. The rail pairs follow our naming:
+    P and P_N, bit by bit (A[i] / A_N[i]); a pin X_N without X is a single-rail pin."""
+    from nesttile.views import lef
+    with open(path) as f:
+        macros = lef.parse_lef(f.read())
+    if len(macros) != 1:
+        raise NetlistError(f"{path}: expected one MACRO, found {sorted(macros)}")
+    name, m = next(iter(macros.items()))
+    inputs, outputs, bits = [], [], {}
+    for pin, d in m["pins"].items():
+        if (d.get("use") or "SIGNAL").upper() in ("POWER", "GROUND"):
+            continue
+        direction = (d.get("direction") or "").upper()
+        if direction == "INPUT":
+            inputs.append(pin)
+        elif direction == "OUTPUT":
+            outputs.append(pin)
+        else:
+            raise NetlistError(f"{path}: pin {pin} of {name} has direction {direction or 'none'} "
+                               f"(only INPUT / OUTPUT signal pins are supported)")
+        b = _BIT.match(pin)
+        if b:
+            bits.setdefault(b.group(1), []).append(int(b.group(2)))
+    buses = {bus: sorted(ix, reverse=True) for bus, ix in bits.items()}
+    pins = set(inputs) | set(outputs)
+    pairs = []
+    for p in inputs + outputs:
+        b = _BIT.match(p)
+        base, suffix = (b.group(1), f"[{b.group(2)}]") if b else (p, "")
+        if base.endswith("_N"):
+            continue
+        q = f"{base}_N{suffix}"
+        if q in pins:
+            if (p in inputs) != (q in inputs):
+                raise NetlistError(f"{path}: rails {p} and {q} of {name} have different directions")
+            pairs.append((p, q))
+    return dict(name=name, lef=os.path.abspath(path), cls=m["cls"], inputs=inputs, outputs=outputs,
+                pairs=pairs, buses=buses, functions={})
+
+
+def macros(pattern=None):
+    """{name: macro_from_lef(...)} for every macro LEF matching pattern (default MACRO_LEF_GLOB)."""
+    import glob
+    out = {}
+    for p in sorted(glob.glob(pattern or MACRO_LEF_GLOB)):
+        m = macro_from_lef(p)
+        out[m["name"]] = m
+    return out
+
+
+def cell_info(name, known_macros=None):
+    """A library cell (nesttile.library) or a hard macro: dict with inputs, outputs,
+    pairs, cls (macros: cls 'BLOCK', buses, lef)."""
+    try:
+        return library.cell(name)
+    except library.UnknownCell:
+        pass
+    ms = macros() if known_macros is None else known_macros
+    if name in ms:
+        return ms[name]
+    raise library.UnknownCell(name)
+
+
+def macro_libs(m, scenes=None):
+    """{scene: Liberty path} of macro m, <lef dir>/<name>_<corner>.lib; a missing file
+    is a DualRailError naming it (the block cannot be timed without it)."""
+    out, missing = {}, []
+    for s, lib in (scenes or SCENES).items():
+        corner = lib[len(library.LIB) + 1:] if lib.startswith(library.LIB + "_") else lib
+        p = os.path.join(os.path.dirname(m["lef"]), f"{m['name']}_{corner}.lib")
+        if not os.path.isfile(p):
+            missing.append(p)
+        out[s] = p
+    if missing:
+        raise DualRailError(f"the netlist instantiates the hard macro {m['name']}, but its Liberty "
+                            f"file(s) {', '.join(os.path.relpath(p, library.ROOT) for p in missing)} "
+                            f"do not exist: cannot time the block (STA) without them")
+    return out
+
+
+def liberty_name(path):
+    """The library name of a Liberty file: `library (NAME) {`."""
+    with open(path) as f:
+        head = f.read(200000)
+    m = re.search(r"^\s*library\s*\(\s*\"?([^\s\")]+)\"?\s*\)", head, re.M)
+    if not m:
+        raise DualRailError(f"{path}: no `library (name)` statement")
+    return m.group(1)
+
+
 # ---------------------------------------------------------------- netlist
 def _strip_comments(text):
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
@@ -50,6 +150,23 @@ def _strip_comments(text):
 
 
 _ID = r"[A-Za-z_][A-Za-z0-9_$]*|\\\S+"
+
+
+def _split_top(s):
+    """Split at commas outside braces and parentheses."""
+    out, depth, cur = [], 0, []
+    for ch in s:
+        if ch in "({":
+            depth += 1
+        elif ch in ")}":
+            depth -= 1
+        if ch == "," and depth == 0:
+            out.append("".join(cur))
+            cur = []
+        else:
+            cur.append(ch)
+    out.append("".join(cur))
+    return [x.strip() for x in out]
 
 
 def read_verilog(path, top=None):
@@ -94,30 +211,62 @@ def read_verilog(path, top=None):
         cell, inst, ports = m.groups()
         conn = {}
         if ports.strip():
-            for p in re.split(r"\s*,\s*", ports.strip()):
+            for p in _split_top(ports.strip()):
                 pm = re.match(r"^\.(" + _ID + r")\s*\(\s*(" + _ID + r")?\s*\)$", p)
-                if not pm:
+                cm = re.match(r"^\.(" + _ID + r")\s*\(\s*\{(.*)\}\s*\)$", p)
+                if pm:
+                    pin, nets = pm.group(1), pm.group(2)
+                elif cm:
+                    pin, nets = cm.group(1), _split_top(cm.group(2))
+                    bad = [n for n in nets if not re.fullmatch(_ID, n)]
+                    if bad:
+                        raise NetlistError(f"{path}: instance {inst}: pin {pin}: {bad[0]!r} in the "
+                                           f"concatenation is not a scalar net")
+                else:
                     raise NetlistError(f"{path}: instance {inst}: cannot parse port connection {p!r} "
-                                       f"(only named connections .PIN(net) are supported)")
-                if pm.group(1) in conn:
-                    raise NetlistError(f"{path}: instance {inst}: pin {pm.group(1)} connected twice")
-                conn[pm.group(1)] = pm.group(2)
+                                       f"(only named connections .PIN(net) and, for bus pins, "
+                                       f".PIN({{msb, ..., lsb}}) are supported)")
+                if pin in conn:
+                    raise NetlistError(f"{path}: instance {inst}: pin {pin} connected twice")
+                conn[pin] = nets
         out["instances"].append(dict(name=inst, cell=cell, conn=conn))
     names = [i["name"] for i in out["instances"]]
     dup = sorted({n for n in names if names.count(n) > 1})
     if dup:
         raise NetlistError(f"{path}: duplicate instance names {dup}")
+    ms = macros()
     for i in out["instances"]:
         try:
-            c = library.cell(i["cell"])
+            c = cell_info(i["cell"], ms)
         except library.UnknownCell:
-            raise NetlistError(f"{path}: instance {i['name']} of {i['cell']}, "
-                               f"which is not a cell of the {library.LIB} library") from None
-        pins = set(c["inputs"] + c["outputs"])
+            raise NetlistError(f"{path}: instance {i['name']} of {i['cell']}, which is not a cell "
+                               f"of the {library.LIB} library nor a hard macro "
+                               f"({', '.join(sorted(ms)) or 'none'})") from None
+        buses = c.get("buses", {})
+        pins = set(c["inputs"] + c["outputs"]) | set(buses)
         bad = sorted(set(i["conn"]) - pins)
         if bad:
             raise NetlistError(f"{path}: instance {i['name']} ({i['cell']}) has no pin(s) {bad} "
                                f"(pins: {sorted(pins)})")
+        flat = {}
+        for pin, nets in i["conn"].items():
+            if pin in buses:
+                if not isinstance(nets, list):
+                    raise NetlistError(f"{path}: instance {i['name']} ({i['cell']}): bus pin {pin}"
+                                       f"[{buses[pin][0]}:{buses[pin][-1]}] needs a concatenation "
+                                       f"{{msb, ..., lsb}} of {len(buses[pin])} nets")
+                if len(nets) != len(buses[pin]):
+                    raise NetlistError(f"{path}: instance {i['name']} ({i['cell']}): bus pin {pin}"
+                                       f"[{buses[pin][0]}:{buses[pin][-1]}] is {len(buses[pin])} bits "
+                                       f"wide, the concatenation has {len(nets)} nets")
+                for ix, n in zip(buses[pin], nets):
+                    flat[f"{pin}[{ix}]"] = n
+            elif isinstance(nets, list):
+                raise NetlistError(f"{path}: instance {i['name']} ({i['cell']}): pin {pin} is not a "
+                                   f"bus, connect it to one net")
+            else:
+                flat[pin] = nets
+        i["conn"] = flat
     return out
 
 
@@ -127,8 +276,9 @@ def drivers(nl):
     d = {}
     for p in nl["inputs"]:
         d.setdefault(p, []).append(p)
+    ms = macros()
     for i in nl["instances"]:
-        c = library.cell(i["cell"])
+        c = cell_info(i["cell"], ms)
         for p in c["outputs"]:
             n = i["conn"].get(p)
             if n:
@@ -140,8 +290,9 @@ def pin_pairs(nl):
     """Every dual-rail pin pair on an instance: list of dict(inst, cell, pins=(p, pn),
     nets=(net or None, net or None), dir='input'|'output')."""
     out = []
+    ms = macros()
     for i in nl["instances"]:
-        c = library.cell(i["cell"])
+        c = cell_info(i["cell"], ms)
         for a, b in c["pairs"]:
             d = "input" if a in c["inputs"] else "output"
             out.append(dict(inst=i["name"], cell=i["cell"], pins=(a, b), dir=d,
@@ -195,8 +346,8 @@ def tie_value(nl, net):
             continue
         inst, pin = d.split("/")
         cellname = next(i["cell"] for i in nl["instances"] if i["name"] == inst)
-        c = library.cell(cellname)
-        if c["cls"] == "TIE":
+        c = cell_info(cellname)
+        if c.get("cls") == "TIE":
             return c["functions"][pin]
     return None
 
@@ -211,13 +362,29 @@ def sdc(period=PERIOD_NS):
         f"set_load {OUTPUT_LOAD_PF} [all_outputs]", ""])
 
 
-def sta_script(netlist, top, pins, spef=None, period=PERIOD_NS):
+def scene_libs(nl):
+    """{scene: [Liberty paths]}: the library's corner file, then that corner's file of
+    every hard macro the netlist instantiates (DualRailError naming a missing one)."""
+    ms = macros()
+    used = sorted({i["cell"] for i in nl["instances"] if i["cell"] in ms})
+    out = {s: [os.path.join(LIBDIR, lib + ".lib")] for s, lib in SCENES.items()}
+    for name in used:
+        for s, p in macro_libs(ms[name]).items():
+            out[s].append(p)
+    return out
+
+
+def sta_script(netlist, top, pins, spef=None, period=PERIOD_NS, libs=None):
+    """libs: {scene: [Liberty paths]} (default: the library's corner files only)."""
+    libs = libs or {s: [os.path.join(LIBDIR, lib + ".lib")] for s, lib in SCENES.items()}
     L = []
-    for lib in SCENES.values():
-        L.append(f"read_liberty {{{os.path.join(LIBDIR, lib + '.lib')}}}")
+    for s in SCENES:
+        for p in libs[s]:
+            L.append(f"read_liberty {{{os.path.abspath(p)}}}")
     L += [f"read_verilog {{{os.path.abspath(netlist)}}}", f"link_design {top}", sdc(period)]
-    for scene, lib in SCENES.items():
-        L.append(f"define_scene {scene} -liberty {lib}")
+    for scene in SCENES:
+        names = " ".join(liberty_name(p) for p in libs[scene])
+        L.append(f"define_scene {scene} -liberty {{{names}}}")
     if spef:
         # one read per scene: `define_scene -spef` fails in OpenSTA 3.1.0 (Error 1558 on an
         # existing file) and a plain read_spef gave the ss scene a different wire cap
@@ -242,7 +409,7 @@ def sta_script(netlist, top, pins, spef=None, period=PERIOD_NS):
 _ARR = re.compile(r"^\(\S+ \S\) r (-?[\d.]+):(-?[\d.]+) f (-?[\d.]+):(-?[\d.]+)\s*$")
 
 
-def run_sta(netlist, top, pins, workdir, spef=None, period=PERIOD_NS, timeout=300):
+def run_sta(netlist, top, pins, workdir, spef=None, period=PERIOD_NS, timeout=300, libs=None):
     """OpenSTA on netlist with both corner Liberty files as scenes.
 
     Returns dict(arrivals={scene: {pin: max arrival ns}}, slack={scene: ns},
@@ -251,7 +418,7 @@ def run_sta(netlist, top, pins, workdir, spef=None, period=PERIOD_NS, timeout=30
     os.makedirs(workdir, exist_ok=True)
     tcl = os.path.join(workdir, "sta.tcl")
     with open(tcl, "w") as f:
-        f.write(sta_script(netlist, top, pins, spef, period))
+        f.write(sta_script(netlist, top, pins, spef, period, libs))
     try:
         log = tools.run(["sta", "-no_init", "-no_splash", "-exit", tcl], cwd=workdir,
                         timeout=timeout, name="sta")
@@ -305,7 +472,7 @@ def check(netlist, top, workdir, spef=None, period=PERIOD_NS):
     pairs, errors = structure(nl)
     drv = drivers(nl)
     pins = sorted({drv[n][0] for pr in pairs for n in pr if len(drv.get(n, [])) == 1})
-    sta = run_sta(netlist, nl["top"], pins, workdir, spef, period)
+    sta = run_sta(netlist, nl["top"], pins, workdir, spef, period, libs=scene_libs(nl))
     rows = []
     for (na, nb), where in sorted(pairs.items()):
         row = dict(true=na, comp=nb, used_by=where, arrival={})

@@ -4,6 +4,8 @@ KLayout's LEF/DEF reader reads the tech LEF, our site/cell LEFs and the DEF
 (routing, special routing, vias, pins, labels); every placed cell is resolved
 to its GDS layout (built from source by nesttile.build, `macro_layouts`, LEF
 geometry never used), so the output holds the cells as drawn and signed off.
+A hard macro's GDS (e.g. build/adder8/gds/nt_dcv__adder8.gds) is one more of
+these files; the leaf cells it holds are checked equal to ours and taken once.
 
 Layer mapping: LEF/DEF layer names are the kit's, so `<layer>.drawing /.pin
 /.label` map to the kit GDS numbers below (sky130A.lyp). DEF pin shapes are
@@ -75,14 +77,54 @@ def _need(path, what):
     return os.path.abspath(path)
 
 
+def _cell_content(ly, cell):
+    """Comparable content of one cell (not its children): per layer the merged
+    polygons and the texts, and the child instances."""
+    out = {}
+    for li in ly.layer_indexes():
+        sh = cell.shapes(li)
+        if sh.is_empty():
+            continue
+        info = ly.get_info(li)
+        key = (info.layer, info.datatype)
+        r = db.Region(sh).merged()
+        texts = sorted((s.text.string, s.text.x, s.text.y) for s in sh.each() if s.is_text())
+        out[key] = (sorted(str(p) for p in r.each()), texts)
+    insts = sorted((ly.cell(i.cell_index).name, str(i.cplx_trans), i.na, i.nb, str(i.a), str(i.b))
+                   for i in cell.each_inst())
+    return out, insts
+
+
+def load_cells(cell_gds):
+    """All GDS files in one layout. A cell that more than one file holds (e.g. a leaf
+    cell inside a hard macro's GDS and in its own) must be the same in both: it is
+    then taken once; a cell that differs is refused (MergeError)."""
+    lib = db.Layout()
+    lib.dbu = 0.001
+    origin = {}
+    for g in cell_gds:
+        g = _need(g, "cell GDS")
+        new = db.Layout()
+        new.read(g)
+        if abs(new.dbu - lib.dbu) > 1e-12:
+            raise MergeError(f"{g}: database unit {new.dbu} um (expected {lib.dbu})")
+        for c in new.each_cell():
+            old = lib.cell(c.name)
+            if old is not None and _cell_content(lib, old) != _cell_content(new, c):
+                raise MergeError(f"cell {c.name} in {g} differs from the cell of that name "
+                                 f"in {origin[c.name]}")
+            origin.setdefault(c.name, g)
+        opt = db.LoadLayoutOptions()
+        opt.cell_conflict_resolution = db.LoadLayoutOptions.SkipNewCell
+        lib.read(g, opt)
+    return lib
+
+
 def merge(def_path, lefs, cell_gds, out_gds, top=None):
     """Stream def_path to out_gds with the cells of cell_gds (list of GDS files)."""
     def_path = _need(def_path, "DEF")
     lefs = [_need(p, "LEF") for p in lefs]
-    lib = db.Layout()
-    lib.dbu = 0.001
-    for g in cell_gds:
-        lib.read(_need(g, "cell GDS"))
+    lib = load_cells(cell_gds)
     lib_cells = {c.name for c in lib.each_cell()}
 
     ly = db.Layout()

@@ -15,7 +15,12 @@ add_pdn_stripe -grid {grid} -layer {met1} -width {0.48} -followpins
 add_pdn_stripe -grid {grid} -layer {met4} -width {1.600} -pitch {13.800} -offset {6.900}
 add_pdn_connect -grid {grid} -layers {met1 met4}
 
-# hard macros (e.g. macro/adder8): connect their met4 pins / rings, keep a halo
-define_pdn_grid -name {macro_grid} -voltage_domains {CORE} -macro \
-  -orient {R0 R180 MX MY} -halo {2.0 2.0 2.0 2.0} -default -grid_over_boundary
-add_pdn_connect -grid {macro_grid} -layers {met1 met4}
+# Hard macros: the adder (macro/adder8) is one row tall with met1 VPWR / VGND rails
+# like a cell and no met4 pins. It sits in a row of its own (cut under it) between
+# two whole rows, whose follow-pins above run over its rails: it is powered by
+# abutment, as a cell. No macro grid on purpose: a `define_pdn_grid -macro` grid
+# takes the macro out of this grid, which then drops its met1-met4 via stacks onto
+# the follow-pins over the macro without looking at the macro's OBS, right onto its
+# met2 carry wires (they run over its rails): VGND shorted to the carry (LVS).
+# Without it the via stacks over the macro are left out (its met2 OBS blocks them)
+# and the rails are strapped by the via stacks beside it.

@@ -9,16 +9,24 @@
 //   mux2  m = sel ? s1 : s0
 //   xor2  y = m ^ pol, pol tied to 0 (tielo on the true rail, tiehi on the complement)
 //   d2s + inv/buf   single-rail outputs s0o, s1o, c2o
+//   nt_dcv__adder8 (hard macro, macro/adder8): 8-bit dual-rail adder on pairs of the
+//         slice (one operand bit inverted by a rail swap, one tied to 1 by the tie
+//         pair, also rail-swapped); its sum and carry-out pairs go into an xor3
+//         parity tree, and out single-rail through d2s as par (parity) and co8
+//         (carry out). Bus pins are connected by concatenation, MSB first.
 //
 // Dual-rail nets are named <x>_t (true rail) and <x>_f (complement rail).
-module nt_block (a0, a1, b0, b1, cin, sel, y, y_n, s0o, s1o, c2o);
+module nt_block (a0, a1, b0, b1, cin, sel, y, y_n, s0o, s1o, c2o, par, co8);
   input a0, a1, b0, b1, cin, sel;
-  output y, y_n, s0o, s1o, c2o;
+  output y, y_n, s0o, s1o, c2o, par, co8;
   wire sel_b, cin_i;
   wire a0_t, a0_f, a1_t, a1_f, b0_t, b0_f, b1_t, b1_f, cin_t, cin_f, sel_t, sel_f;
   wire s0_t, s0_f, c1_t, c1_f, p1_t, p1_f, g1_t, g1_f, s1_t, s1_f, c2_t, c2_f;
   wire m_t, m_f, pol_t, pol_f;
   wire s0_x, s1_x, c2_x, c2_i;
+  wire ss0_t, ss0_f, ss1_t, ss1_f, ss2_t, ss2_f, ss3_t, ss3_f;
+  wire ss4_t, ss4_f, ss5_t, ss5_f, ss6_t, ss6_f, ss7_t, ss7_f, co_t, co_f;
+  wire q0_t, q0_f, q1_t, q1_f, q2_t, q2_f, q_t, q_f;
 
   // single-rail input conditioning
   nt_dcv__buf_1  u_selbuf (.A(sel), .X(sel_b));
@@ -60,6 +68,29 @@ module nt_block (a0, a1, b0, b1, cin, sel, y, y_n, s0o, s1o, c2o);
   nt_dcv__d2s_1  u_c2o (.A(c2_t), .A_N(c2_f), .X(c2_x));
   nt_dcv__inv_2  u_c2i (.A(c2_x), .Y(c2_i));
   nt_dcv__inv_4  u_c2b (.A(c2_i), .Y(c2o));
+
+  // adder macro: A = {~cin, sel, m, g1, p1, s0, a1, a0}, B = {b1, ~a0, 1, c2, s1, c1, b1, b0}, CI = cin
+  nt_dcv__adder8 u_add (
+      .A   ({cin_f, sel_t, m_t, g1_t, p1_t, s0_t, a1_t, a0_t}),
+      .A_N ({cin_t, sel_f, m_f, g1_f, p1_f, s0_f, a1_f, a0_f}),
+      .B   ({b1_t, a0_f, pol_f, c2_t, s1_t, c1_t, b1_t, b0_t}),
+      .B_N ({b1_f, a0_t, pol_t, c2_f, s1_f, c1_f, b1_f, b0_f}),
+      .CI  (cin_t), .CI_N (cin_f),
+      .S   ({ss7_t, ss6_t, ss5_t, ss4_t, ss3_t, ss2_t, ss1_t, ss0_t}),
+      .S_N ({ss7_f, ss6_f, ss5_f, ss4_f, ss3_f, ss2_f, ss1_f, ss0_f}),
+      .CO  (co_t), .CO_N (co_f));
+
+  // parity of the macro's sum and carry out, single-rail out
+  nt_dcv__xor3_1 u_q0 (.A(ss0_t), .A_N(ss0_f), .B(ss1_t), .B_N(ss1_f), .C(ss2_t), .C_N(ss2_f),
+                       .Y(q0_t), .Y_N(q0_f));
+  nt_dcv__xor3_1 u_q1 (.A(ss3_t), .A_N(ss3_f), .B(ss4_t), .B_N(ss4_f), .C(ss5_t), .C_N(ss5_f),
+                       .Y(q1_t), .Y_N(q1_f));
+  nt_dcv__xor3_1 u_q2 (.A(ss6_t), .A_N(ss6_f), .B(ss7_t), .B_N(ss7_f), .C(co_t), .C_N(co_f),
+                       .Y(q2_t), .Y_N(q2_f));
+  nt_dcv__xor3_1 u_q  (.A(q0_t), .A_N(q0_f), .B(q1_t), .B_N(q1_f), .C(q2_t), .C_N(q2_f),
+                       .Y(q_t), .Y_N(q_f));
+  nt_dcv__d2s_1  u_qo (.A(q_t), .A_N(q_f), .X(par));
+  nt_dcv__d2s_1  u_coo (.A(co_t), .A_N(co_f), .X(co8));
 
   // physical: decoupling
   nt_dcv__decap_3 u_dcap3 ();

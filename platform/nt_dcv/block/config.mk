@@ -1,4 +1,6 @@
-# nt_block (tests/cases/block.v) through OpenROAD-flow-scripts on the nt_dcv platform.
+# nt_block (tests/cases/block_cells.v: the integration block without the adder hard
+# macro; the macro is placed by the plain-OpenROAD flow, nesttile/pnr/block.py) through
+# OpenROAD-flow-scripts on the nt_dcv platform.
 #   make -C $FLOW_HOME DESIGN_CONFIG=$PWD/platform/nt_dcv/block/config.mk \
 #        WORK_HOME=$PWD/build/orfs GPL_TIMING_DRIVEN=0 GPL_ROUTABILITY_DRIVEN=0 route
 # (run from the repository root). Dual-rail logic has no yosys/abc mapping, so the
@@ -8,7 +10,7 @@ export PLATFORM      = nt_dcv
 export PLATFORM_DIR  = $(abspath $(_NT_BLOCK_DIR)/..)
 export DESIGN_NAME   = nt_block
 export DESIGN_NICKNAME = nt_block
-export SYNTH_NETLIST_FILES = $(abspath $(_NT_BLOCK_DIR)/../../../tests/cases/block.v)
+export SYNTH_NETLIST_FILES = $(abspath $(_NT_BLOCK_DIR)/../../../tests/cases/block_cells.v)
 export SDC_FILE      = $(_NT_BLOCK_DIR)constraint.sdc
 # same floorplan as nesttile/pnr/block.py (die/core in um, core on the 0.46 x 2.38 grid)
 export DIE_AREA      = 0 0 28.06 28.56

@@ -1,0 +1,69 @@
+// nt_block (cells only): tests/cases/block.v without the adder hard macro, for the
+// OpenROAD-flow-scripts run (platform/nt_dcv/block/config.mk), which does not place
+// the macro yet. nt_block: a 2-bit dual-rail adder slice with an output select, written by hand
+// in nt_dcv cells (every leaf cell of the library is used; taps and fillers are
+// added by the flow, decaps are placed here as physical cells).
+//
+//   s2d   single-rail inputs -> dual rail (cin enters inverted: rails swapped)
+//   bit 0 xor3 / maj3                   s0 = a0^b0^cin, c1 = maj(a0,b0,cin)
+//   bit 1 xor2 / and2 / xor2 / ao21     p1 = a1^b1, g1 = a1&b1, s1 = p1^c1,
+//                                       c2 = g1 | p1&c1
+//   mux2  m = sel ? s1 : s0
+//   xor2  y = m ^ pol, pol tied to 0 (tielo on the true rail, tiehi on the complement)
+//   d2s + inv/buf   single-rail outputs s0o, s1o, c2o
+//
+// Dual-rail nets are named <x>_t (true rail) and <x>_f (complement rail).
+module nt_block (a0, a1, b0, b1, cin, sel, y, y_n, s0o, s1o, c2o);
+  input a0, a1, b0, b1, cin, sel;
+  output y, y_n, s0o, s1o, c2o;
+  wire sel_b, cin_i;
+  wire a0_t, a0_f, a1_t, a1_f, b0_t, b0_f, b1_t, b1_f, cin_t, cin_f, sel_t, sel_f;
+  wire s0_t, s0_f, c1_t, c1_f, p1_t, p1_f, g1_t, g1_f, s1_t, s1_f, c2_t, c2_f;
+  wire m_t, m_f, pol_t, pol_f;
+  wire s0_x, s1_x, c2_x, c2_i;
+
+  // single-rail input conditioning
+  nt_dcv__buf_1  u_selbuf (.A(sel), .X(sel_b));
+  nt_dcv__inv_1  u_cininv (.A(cin), .Y(cin_i));
+
+  // to dual rail
+  nt_dcv__s2d_1  u_a0  (.A(a0),    .Y(a0_t),  .Y_N(a0_f));
+  nt_dcv__s2d_1  u_a1  (.A(a1),    .Y(a1_t),  .Y_N(a1_f));
+  nt_dcv__s2d_1  u_b0  (.A(b0),    .Y(b0_t),  .Y_N(b0_f));
+  nt_dcv__s2d_1  u_b1  (.A(b1),    .Y(b1_t),  .Y_N(b1_f));
+  nt_dcv__s2d_1  u_cin (.A(cin_i), .Y(cin_f), .Y_N(cin_t));
+  nt_dcv__s2d_1  u_sel (.A(sel_b), .Y(sel_t), .Y_N(sel_f));
+
+  // bit 0
+  nt_dcv__xor3_1 u_s0 (.A(a0_t), .A_N(a0_f), .B(b0_t), .B_N(b0_f), .C(cin_t), .C_N(cin_f),
+                       .Y(s0_t), .Y_N(s0_f));
+  nt_dcv__maj3_1 u_c1 (.A(a0_t), .A_N(a0_f), .B(b0_t), .B_N(b0_f), .C(cin_t), .C_N(cin_f),
+                       .Y(c1_t), .Y_N(c1_f));
+
+  // bit 1
+  nt_dcv__xor2_1 u_p1 (.A(a1_t), .A_N(a1_f), .B(b1_t), .B_N(b1_f), .Y(p1_t), .Y_N(p1_f));
+  nt_dcv__and2_1 u_g1 (.A(a1_t), .A_N(a1_f), .B(b1_t), .B_N(b1_f), .Y(g1_t), .Y_N(g1_f));
+  nt_dcv__xor2_1 u_s1 (.A(p1_t), .A_N(p1_f), .B(c1_t), .B_N(c1_f), .Y(s1_t), .Y_N(s1_f));
+  nt_dcv__ao21_1 u_c2 (.A1(p1_t), .A1_N(p1_f), .A2(c1_t), .A2_N(c1_f), .B1(g1_t), .B1_N(g1_f),
+                       .Y(c2_t), .Y_N(c2_f));
+
+  // output select and polarity (tied off: no inversion)
+  nt_dcv__mux2_1 u_m  (.S(sel_t), .S_N(sel_f), .D0(s0_t), .D0_N(s0_f), .D1(s1_t), .D1_N(s1_f),
+                       .Y(m_t), .Y_N(m_f));
+  nt_dcv__tielo_1 u_lo (.LO(pol_t));
+  nt_dcv__tiehi_1 u_hi (.HI(pol_f));
+  nt_dcv__xor2_1 u_pol (.A(m_t), .A_N(m_f), .B(pol_t), .B_N(pol_f), .Y(y), .Y_N(y_n));
+
+  // single-rail outputs
+  nt_dcv__d2s_1  u_s0o (.A(s0_t), .A_N(s0_f), .X(s0_x));
+  nt_dcv__buf_2  u_s0b (.A(s0_x), .X(s0o));
+  nt_dcv__d2s_1  u_s1o (.A(s1_t), .A_N(s1_f), .X(s1_x));
+  nt_dcv__buf_4  u_s1b (.A(s1_x), .X(s1o));
+  nt_dcv__d2s_1  u_c2o (.A(c2_t), .A_N(c2_f), .X(c2_x));
+  nt_dcv__inv_2  u_c2i (.A(c2_x), .Y(c2_i));
+  nt_dcv__inv_4  u_c2b (.A(c2_i), .Y(c2o));
+
+  // physical: decoupling
+  nt_dcv__decap_3 u_dcap3 ();
+  nt_dcv__decap_6 u_dcap6 ();
+endmodule
