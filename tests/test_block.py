@@ -195,8 +195,8 @@ def test_block_drc_sees_planted_faults(run, tmp_path):
 
 # ---------------------------------------------------------------- the adder hard macro (issue 7)
 MACRO = "nt_dcv__adder8"
-OPERAND_A = "      .A   ({cin_f, sel_t, m_t, g1_t, p1_t, s0_t, a1_t, a0_t}),\n" \
-            "      .A_N ({cin_t, sel_f, m_f, g1_f, p1_f, s0_f, a1_f, a0_f}),"
+OPERAND_A = "      .A   ({sel_f, b1_t, a1_t, cin_t, b0_t, a0_t, a1_t, a0_t}),\n" \
+            "      .A_N ({sel_t, b1_f, a1_f, cin_f, b0_f, a0_f, a1_f, a0_f}),"
 
 
 def _macro_info():
@@ -218,7 +218,8 @@ def test_block_netlist_instantiates_macro():
     assert len(add) == 1
     conn = add[0]["conn"]
     assert len(conn) == 52 and all(conn.values())    # every signal pin of the macro connected
-    assert conn["A[3]"] == "p1_t" and conn["A_N[3]"] == "p1_f" and conn["A[0]"] == "a0_t"
+    assert conn["A[4]"] == "cin_t" and conn["A_N[4]"] == "cin_f" and conn["A[7]"] == "sel_f"
+    assert conn["B[7]"] == "pol_f" and conn["S_N[2]"] == "ss2_f" and conn["CO"] == "co_t"
     pairs, errors = dualrail.structure(nl)
     assert not errors, errors
     where = [w for ws in pairs.values() for w in ws]
@@ -306,16 +307,17 @@ def test_lvs_reference_has_macro(run):
 
 
 def test_macro_operand_swap_fails_lvs(run, tmp_path):
-    """A[3] / A_N[3] of the macro swapped in a copy of the netlist (a legal dual-rail
+    """A[4] / A_N[4] of the macro swapped in a copy of the netlist (a legal dual-rail
     inversion, so the dual-rail check accepts it): LVS against the routed layout fails."""
     bad = planted(tmp_path, "macro_swap", OPERAND_A,
-                  OPERAND_A.replace("p1_t, s0_t", "p1_f, s0_t").replace("p1_f, s0_f", "p1_t, s0_f"))
+                  OPERAND_A.replace("a1_t, cin_t, b0_t", "a1_t, cin_f, b0_t")
+                  .replace("a1_f, cin_f, b0_f", "a1_f, cin_t, b0_f"))
     _, errs = dualrail.structure(dualrail.read_verilog(bad, block.TOP))
     assert not errs
     r = block.lvs_block(None, block.TOP, bad, str(tmp_path / "lvs_macro_swap"),
                         layout_spice=run["lvs"]["layout_spice"])
     assert not r["match"]
-    assert any("adder8" in x and "A[3]" in x for x in r["reasons"]), [x[:300] for x in r["reasons"]]
+    assert any("adder8" in x and "A[4]" in x for x in r["reasons"]), [x[:300] for x in r["reasons"]]
 
 
 def test_dualrail_macro_open_rail(tmp_path):
@@ -332,13 +334,13 @@ def test_dualrail_macro_open_rail(tmp_path):
 
 
 def test_macro_bus_connection_errors(tmp_path):
-    bad = planted(tmp_path, "narrow", "({cin_f, sel_t, m_t, ", "({sel_t, m_t, ")
+    bad = planted(tmp_path, "narrow", "({sel_f, b1_t, a1_t, ", "({b1_t, a1_t, ")
     with pytest.raises(dualrail.NetlistError, match=r"A\[7:0\] is 8 bits wide, the concatenation has 7"):
         dualrail.read_verilog(bad, block.TOP)
     bad = planted(tmp_path, "scalar", ".CO  (co_t)", ".CO  ({co_t})")
     with pytest.raises(dualrail.NetlistError, match="pin CO is not a bus"):
         dualrail.read_verilog(bad, block.TOP)
-    bad = planted(tmp_path, "whole", "      .B   ({b1_t, a0_f, pol_f, c2_t, s1_t, c1_t, b1_t, b0_t}),",
+    bad = planted(tmp_path, "whole", "      .B   ({pol_f, a0_f, b1_t, b0_f, sel_t, cin_f, b1_t, b0_t}),",
                   "      .B   (b0_t),")
     with pytest.raises(dualrail.NetlistError, match="needs a concatenation"):
         dualrail.read_verilog(bad, block.TOP)
@@ -386,3 +388,71 @@ def test_legal_check_finds_cell_on_macro(run, tmp_path):
     probs = block.check_legal(str(f), sizes)
     assert any(m.group(1) in x and "u_add" in x and "overlaps" in x for x in probs), probs
     assert any(m.group(1) in x and "not inside a row" in x for x in probs), probs
+
+
+def _drop_timing(lib_text, pin):
+    """Liberty text with every timing() group of pin `pin` removed."""
+    m = re.search(r'pin\s*\(\s*"?' + re.escape(pin) + r'"?\s*\)\s*\{', lib_text)
+    assert m, f"no pin {pin}"
+
+    def group_end(i):                      # i: index of an opening brace
+        depth = 0
+        for j in range(i, len(lib_text)):
+            depth += {"{": 1, "}": -1}.get(lib_text[j], 0)
+            if depth == 0:
+                return j + 1
+        raise AssertionError("unbalanced Liberty")
+    start, end = m.end() - 1, group_end(m.end() - 1)
+    body = lib_text[start:end]
+    out, n = body, 0
+    while True:
+        t = re.search(r"timing\s*\(\s*\)\s*\{", out)
+        if not t:
+            break
+        depth, k = 0, t.end() - 1
+        for j in range(k, len(out)):
+            depth += {"{": 1, "}": -1}.get(out[j], 0)
+            if depth == 0:
+                break
+        out = out[:t.start()] + out[j + 1:]
+        n += 1
+    assert n > 0, f"pin {pin} has no timing group"
+    return lib_text[:start] + out + lib_text[end:]
+
+
+def test_block_macro_timed(run):
+    """The macro's arcs are in the timing: its sum and carry pairs are timed in both
+    scenes, and its carry ripples (S[7] later than S[0])."""
+    pairs = {(p["true"], p["comp"]): p for p in run["dualrail"]["pairs"]}
+    for i in range(8):
+        assert (f"ss{i}_t", f"ss{i}_f") in pairs
+    for s in ("tt", "ss"):
+        arr = {i: pairs[(f"ss{i}_t", f"ss{i}_f")]["arrival"][s]["pair"] for i in range(8)}
+        assert arr[7] > arr[0], (s, arr)
+        assert pairs[("co_t", "co_f")]["arrival"][s]["pair"] > arr[0]
+    assert "u_add" in run["sta_paths"]["ss"]
+
+
+def test_dualrail_macro_rail_untimed(tmp_path, monkeypatch):
+    """The macro's Liberty without the arcs of S_N[3] (copies in tmp_path): the pair
+    ss3_t / ss3_f has one rail untimed, in both scenes."""
+    m = _macro_info()
+    d = tmp_path / "adder8"
+    d.mkdir()
+    (d / os.path.basename(m["lef"])).write_text(open(m["lef"]).read())
+    for p in dualrail.macro_libs(m).values():
+        (d / os.path.basename(p)).write_text(_drop_timing(open(p).read(), "S_N[3]"))
+    monkeypatch.setattr(dualrail, "MACRO_LEF_GLOB", str(d / "*.lef"))
+    r = dualrail.check(NETLIST, block.TOP, str(tmp_path / "sta"))
+    assert not r["ok"]
+    for s in ("tt", "ss"):
+        assert any(f"pair ss3_t/ss3_f" in e and f"scene {s}: rail(s) ss3_f not timed" in e
+                   for e in r["errors"]), r["errors"]
+    assert not any("ss2_t/ss2_f" in e for e in r["errors"]), r["errors"]
+
+
+def test_dualrail_macro_operand_tied_one_rail(tmp_path):
+    """One rail of a macro operand pair from a tie, the other a signal: reported."""
+    bad = planted(tmp_path, "macro_tie_rail", "      .B_N ({pol_t, a0_t,", "      .B_N ({pol_t, pol_t,")
+    _, errs = dualrail.structure(dualrail.read_verilog(bad, block.TOP))
+    assert any("net pol_t is paired with a0_f here but with pol_f elsewhere" in e for e in errs), errs

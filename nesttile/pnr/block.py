@@ -14,6 +14,13 @@ OpenROAD (nesttile/pnr/block.tcl, which sources platform/nt_dcv/*.tcl), then:
   drc      Magic drc(full) and the kit KLayout deck (all flags) on the merged GDS
   lvs      Magic extraction of the merged GDS vs the block netlist + leaf CDLs (netgen)
 
+The adder hard macro (macro/adder8: LEF, CDL; GDS from `python -m nesttile.macro.flow
+gds` in build/adder8/gds; Liberty <macro>_<corner>.lib beside the LEF), when the
+netlist instantiates it: fixed in core row MACRO_ROW (mirrored to match the row),
+that row cut under it, the whole rows below and above powering its met1 rails by
+their follow-pins; its cut shapes (missing from its LEF OBS) become router
+obstructions; its GDS is merged, its CDL is in the LVS reference, its Liberty in STA.
+
     python -m nesttile.pnr.block [WORKDIR] [--netlist V --top T] [--report reports/block.md]
 
 run_block(workdir, ...) -> dict of every figure (also WORKDIR/result.json).
@@ -544,6 +551,10 @@ def pnr(workdir, netlist, top, macro=None, threads=None):
         y = core[1] + MACRO_ROW * row
         orient = "R0" if MACRO_ROW % 2 == 0 else "MX"
         obs = macro_cut_obstructions(macro, macro_gds(macro), x, y, orient)
+        try:      # the macro's tt Liberty for OpenROAD too, when it exists (STA needs it: dualrail)
+            env["NT_LIBS"] += " " + dualrail.macro_libs(dualrail.macros()[macro["name"]])["tt"]
+        except (dualrail.DualRailError, KeyError):
+            pass
         env.update(NT_MACRO_INST=inst[0], NT_MACRO_XY=f"{x:.3f} {y:.3f}", NT_MACRO_ORIENT=orient,
                    NT_MACRO_HALO_X=f"{MACRO_HALO_X:g}",
                    NT_MACRO_OBS=write_obstruction_tcl(obs, os.path.join(workdir, "macro_obs.tcl")))

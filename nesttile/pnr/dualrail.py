@@ -3,7 +3,12 @@
 STA times Y and Y_N of a DCVSL cell as two unrelated outputs; it never asks
 whether both rails of a pair exist. This check does, for every dual-rail net
 pair of the block. The pairs come from the library (`pairs` of each cell,
-e.g. (A, A_N), (Y, Y_N)) applied to the pins of every instance:
+e.g. (A, A_N), (Y, Y_N)) applied to the pins of every instance; for a hard
+macro (macro/*/*.lef, e.g. nt_dcv__adder8) from its LEF pins, bit by bit
+(A[i] / A_N[i], S[i] / S_N[i], CI / CI_N, CO / CO_N). Bus pins of a macro are
+connected in the netlist by concatenation, .A({a7, ..., a0}), MSB first. STA
+then also reads the macro's corner Liberty files, <lef dir>/<macro>_<corner>.lib
+(a missing one is an error naming it):
 
   * both rails of the pair are connected (a pin with the other rail left open,
     `.Y_N()` or missing, is an error);

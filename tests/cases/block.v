@@ -1,4 +1,5 @@
-// nt_block: a 2-bit dual-rail adder slice with an output select, written by hand
+// nt_block: a 2-bit dual-rail adder slice with an output select, and the 8-bit adder
+// hard macro beside it, written by hand
 // in nt_dcv cells (every leaf cell of the library is used; taps and fillers are
 // added by the flow, decaps are placed here as physical cells).
 //
@@ -9,16 +10,18 @@
 //   mux2  m = sel ? s1 : s0
 //   xor2  y = m ^ pol, pol tied to 0 (tielo on the true rail, tiehi on the complement)
 //   d2s + inv/buf   single-rail outputs s0o, s1o, c2o
-//   nt_dcv__adder8 (hard macro, macro/adder8): 8-bit dual-rail adder on pairs of the
-//         slice (one operand bit inverted by a rail swap, one tied to 1 by the tie
-//         pair, also rail-swapped); its sum and carry-out pairs go into an xor3
-//         parity tree, and out single-rail through d2s as par (parity) and co8
-//         (carry out). Bus pins are connected by concatenation, MSB first.
+//   nt_dcv__adder8 (hard macro, macro/adder8): 8-bit dual-rail ripple adder on the
+//         converted inputs (some rail-swapped, i.e. inverted; B[7] tied to 1 by the
+//         polarity tie pair, rail-swapped); every sum rail pair and the carry out go
+//         out single-rail through d2s (so0 .. so7, co8). Bus pins are connected by
+//         concatenation, MSB first. Its operands come straight from the s2d
+//         converters, so the block's longest path is the macro's carry chain.
 //
 // Dual-rail nets are named <x>_t (true rail) and <x>_f (complement rail).
-module nt_block (a0, a1, b0, b1, cin, sel, y, y_n, s0o, s1o, c2o, par, co8);
+module nt_block (a0, a1, b0, b1, cin, sel, y, y_n, s0o, s1o, c2o,
+                 so0, so1, so2, so3, so4, so5, so6, so7, co8);
   input a0, a1, b0, b1, cin, sel;
-  output y, y_n, s0o, s1o, c2o, par, co8;
+  output y, y_n, s0o, s1o, c2o, so0, so1, so2, so3, so4, so5, so6, so7, co8;
   wire sel_b, cin_i;
   wire a0_t, a0_f, a1_t, a1_f, b0_t, b0_f, b1_t, b1_f, cin_t, cin_f, sel_t, sel_f;
   wire s0_t, s0_f, c1_t, c1_f, p1_t, p1_f, g1_t, g1_f, s1_t, s1_f, c2_t, c2_f;
@@ -26,7 +29,6 @@ module nt_block (a0, a1, b0, b1, cin, sel, y, y_n, s0o, s1o, c2o, par, co8);
   wire s0_x, s1_x, c2_x, c2_i;
   wire ss0_t, ss0_f, ss1_t, ss1_f, ss2_t, ss2_f, ss3_t, ss3_f;
   wire ss4_t, ss4_f, ss5_t, ss5_f, ss6_t, ss6_f, ss7_t, ss7_f, co_t, co_f;
-  wire q0_t, q0_f, q1_t, q1_f, q2_t, q2_f, q_t, q_f;
 
   // single-rail input conditioning
   nt_dcv__buf_1  u_selbuf (.A(sel), .X(sel_b));
@@ -69,27 +71,26 @@ module nt_block (a0, a1, b0, b1, cin, sel, y, y_n, s0o, s1o, c2o, par, co8);
   nt_dcv__inv_2  u_c2i (.A(c2_x), .Y(c2_i));
   nt_dcv__inv_4  u_c2b (.A(c2_i), .Y(c2o));
 
-  // adder macro: A = {~cin, sel, m, g1, p1, s0, a1, a0}, B = {b1, ~a0, 1, c2, s1, c1, b1, b0}, CI = cin
+  // adder macro: A = {~sel, b1, a1, cin, b0, a0, a1, a0}, B = {1, ~a0, b1, ~b0, sel, ~cin, b1, b0}, CI = cin
   nt_dcv__adder8 u_add (
-      .A   ({cin_f, sel_t, m_t, g1_t, p1_t, s0_t, a1_t, a0_t}),
-      .A_N ({cin_t, sel_f, m_f, g1_f, p1_f, s0_f, a1_f, a0_f}),
-      .B   ({b1_t, a0_f, pol_f, c2_t, s1_t, c1_t, b1_t, b0_t}),
-      .B_N ({b1_f, a0_t, pol_t, c2_f, s1_f, c1_f, b1_f, b0_f}),
+      .A   ({sel_f, b1_t, a1_t, cin_t, b0_t, a0_t, a1_t, a0_t}),
+      .A_N ({sel_t, b1_f, a1_f, cin_f, b0_f, a0_f, a1_f, a0_f}),
+      .B   ({pol_f, a0_f, b1_t, b0_f, sel_t, cin_f, b1_t, b0_t}),
+      .B_N ({pol_t, a0_t, b1_f, b0_t, sel_f, cin_t, b1_f, b0_f}),
       .CI  (cin_t), .CI_N (cin_f),
       .S   ({ss7_t, ss6_t, ss5_t, ss4_t, ss3_t, ss2_t, ss1_t, ss0_t}),
       .S_N ({ss7_f, ss6_f, ss5_f, ss4_f, ss3_f, ss2_f, ss1_f, ss0_f}),
       .CO  (co_t), .CO_N (co_f));
 
-  // parity of the macro's sum and carry out, single-rail out
-  nt_dcv__xor3_1 u_q0 (.A(ss0_t), .A_N(ss0_f), .B(ss1_t), .B_N(ss1_f), .C(ss2_t), .C_N(ss2_f),
-                       .Y(q0_t), .Y_N(q0_f));
-  nt_dcv__xor3_1 u_q1 (.A(ss3_t), .A_N(ss3_f), .B(ss4_t), .B_N(ss4_f), .C(ss5_t), .C_N(ss5_f),
-                       .Y(q1_t), .Y_N(q1_f));
-  nt_dcv__xor3_1 u_q2 (.A(ss6_t), .A_N(ss6_f), .B(ss7_t), .B_N(ss7_f), .C(co_t), .C_N(co_f),
-                       .Y(q2_t), .Y_N(q2_f));
-  nt_dcv__xor3_1 u_q  (.A(q0_t), .A_N(q0_f), .B(q1_t), .B_N(q1_f), .C(q2_t), .C_N(q2_f),
-                       .Y(q_t), .Y_N(q_f));
-  nt_dcv__d2s_1  u_qo (.A(q_t), .A_N(q_f), .X(par));
+  // the macro's sum and carry out, single-rail
+  nt_dcv__d2s_1  u_so0 (.A(ss0_t), .A_N(ss0_f), .X(so0));
+  nt_dcv__d2s_1  u_so1 (.A(ss1_t), .A_N(ss1_f), .X(so1));
+  nt_dcv__d2s_1  u_so2 (.A(ss2_t), .A_N(ss2_f), .X(so2));
+  nt_dcv__d2s_1  u_so3 (.A(ss3_t), .A_N(ss3_f), .X(so3));
+  nt_dcv__d2s_1  u_so4 (.A(ss4_t), .A_N(ss4_f), .X(so4));
+  nt_dcv__d2s_1  u_so5 (.A(ss5_t), .A_N(ss5_f), .X(so5));
+  nt_dcv__d2s_1  u_so6 (.A(ss6_t), .A_N(ss6_f), .X(so6));
+  nt_dcv__d2s_1  u_so7 (.A(ss7_t), .A_N(ss7_f), .X(so7));
   nt_dcv__d2s_1  u_coo (.A(co_t), .A_N(co_f), .X(co8));
 
   // physical: decoupling
