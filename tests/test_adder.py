@@ -5,6 +5,7 @@ vectors, every full-ripple case) on the extracted R+C netlist at tt and ss.
 The CI subset runs on 2 ngspice processes per corner (a few minutes on 2 cores).
 """
 import os
+import re
 import shutil
 
 import pytest
@@ -198,3 +199,85 @@ def test_pins_on_drawing_and_labelled(built):
             names.add(t.text.string)
     ports = set(sim.INS + sim.OUTS + ["VPWR", "VGND"])
     assert names == ports, names ^ ports
+
+
+# ---------------------------------------------------------------- macro Liberty (issue 4)
+from nesttile.macro import char  # noqa: E402
+
+_libs = [os.path.join(char.LIBDIR, char.lib_file(c)) for c in exhaustive.PERIOD]
+
+
+def test_macro_liberty_committed_and_dual_rail():
+    """Both corner files exist; every pin names its other rail as complementary_pin;
+    every output rail has arcs from every input pair that reaches it, related to
+    BOTH rails of the pair."""
+    import re
+    for p in _libs:
+        text = open(p).read()
+        pins = dict(re.findall(r'pin \("([^"]+)"\) \{\s*direction : "\w+";(?:\s*capacitance : [0-9.]+;)?'
+                               r'\s*complementary_pin : "([^"]+)";', text))
+        assert set(pins) == set(sim.INS + sim.OUTS), set(pins) ^ set(sim.INS + sim.OUTS)
+        for a, b in pins.items():
+            assert pins[b] == a, (p, a, b)
+        tabs = char.committed_tables(text)
+        # CI reaches every output; A[i] reaches S[i..7] and CO
+        for o in sim.OUTS:
+            assert (o, "CI CI_N", "cell_rise") in tabs and (o, "CI CI_N", "cell_fall") in tabs, (p, o)
+        assert ("S[0]", "A[7] A_N[7]", "cell_rise") not in tabs
+        assert ("CO", "A[0] A_N[0]", "cell_rise") in tabs
+
+
+@pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA not available")
+def test_macro_liberty_read_by_opensta(tmp_path):
+    tcl = tmp_path / "read.tcl"
+    tcl.write_text("".join(f"read_liberty {p}\n" for p in _libs) + 'puts "MACRO_LIB_OK"\nexit\n')
+    import subprocess
+    r = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    out = r.stdout + r.stderr
+    assert "MACRO_LIB_OK" in out and not re.search(r"(?i)warning|error", out), out[-2000:]
+
+
+@pytest.fixture(scope="module")
+def arc_res(built, tmp_path_factory):
+    if not (shutil.which("ngspice") and _pdk):
+        pytest.skip("ngspice or PDK not available")
+    return char.arc_simulate("tt", str(tmp_path_factory.mktemp("macro_arc")))
+
+
+@needs_spice
+def test_macro_arc_resimulated_matches_liberty(arc_res):
+    """One characterisation deck (carry-in pair, middle slew and load: the full
+    ripple to every output rail) re-simulated on the extracted netlist: every
+    delay and transition within 10 % of the committed tt Liberty."""
+    r = char.arc_compare(arc_res, os.path.join(char.LIBDIR, char.lib_file("tt")))
+    assert r["compared"] >= 36 and not r["bad"], r
+
+
+@needs_spice
+def test_macro_arc_check_catches_halved_delay(arc_res, tmp_path):
+    """A copy of the committed Liberty with the CO cell_rise table from CI halved fails."""
+    text = open(os.path.join(char.LIBDIR, char.lib_file("tt"))).read()
+    i = text.index('pin ("CO")')
+    j = text.index("cell_rise", i)
+    k = text.index("values", j)
+    e = text.index(");", k)
+    vals = re.findall(r"[0-9]+\.[0-9]+", text[k:e])
+    halved = text[k:e]
+    for v in vals:
+        halved = halved.replace(v, f"{float(v) / 2:.6f}", 1)
+    bad = tmp_path / "halved.lib"
+    bad.write_text(text[:k] + halved + text[e:])
+    r = char.arc_compare(arc_res, str(bad))
+    assert any("CO cell_rise" in b for b in r["bad"]), r
+
+
+def test_macro_datasheet_equals_regenerated():
+    from nesttile.macro import datasheet
+    assert datasheet.main(["--check"]) == 0
+
+
+def test_macro_datasheet_missing_view_is_named(monkeypatch, tmp_path):
+    from nesttile.macro import datasheet
+    monkeypatch.setattr(datasheet, "LEF", str(tmp_path / "nope.lef"))
+    with pytest.raises(datasheet.DatasheetError, match="nope.lef: missing"):
+        datasheet.text()
