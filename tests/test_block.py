@@ -195,8 +195,8 @@ def test_block_drc_sees_planted_faults(run, tmp_path):
 
 # ---------------------------------------------------------------- the adder hard macro (issue 7)
 MACRO = "nt_dcv__adder8"
-OPERAND_A = "      .A   ({sel_f, b1_t, a1_t, cin_t, b0_t, a0_t, a1_t, a0_t}),\n" \
-            "      .A_N ({sel_t, b1_f, a1_f, cin_f, b0_f, a0_f, a1_f, a0_f}),"
+OPERAND_A = "      .A   ({ma7_t, ma6_t, ma5_t, ma4_t, ma3_t, ma2_t, ma1_t, ma0_t}),\n" \
+            "      .A_N ({ma7_f, ma6_f, ma5_f, ma4_f, ma3_f, ma2_f, ma1_f, ma0_f}),"
 
 
 def _macro_info():
@@ -218,7 +218,7 @@ def test_block_netlist_instantiates_macro():
     assert len(add) == 1
     conn = add[0]["conn"]
     assert len(conn) == 52 and all(conn.values())    # every signal pin of the macro connected
-    assert conn["A[4]"] == "cin_t" and conn["A_N[4]"] == "cin_f" and conn["A[7]"] == "sel_f"
+    assert conn["A[4]"] == "ma4_t" and conn["A_N[4]"] == "ma4_f" and conn["CI_N"] == "cin_f"
     assert conn["B[7]"] == "pol_f" and conn["S_N[2]"] == "ss2_f" and conn["CO"] == "co_t"
     pairs, errors = dualrail.structure(nl)
     assert not errors, errors
@@ -265,6 +265,7 @@ def test_macro_pins_routed(run):
         assert "+ ROUTED" in stmt and re.search(r"\bmet[1-5]\b", stmt), stmt[:200]
         seen |= here
     assert seen == pins, sorted(pins ^ seen)
+    assert run["macro_pins"] == dict(routed=52, signal=52)
     assert run["drvs"] == 0
 
 
@@ -310,8 +311,7 @@ def test_macro_operand_swap_fails_lvs(run, tmp_path):
     """A[4] / A_N[4] of the macro swapped in a copy of the netlist (a legal dual-rail
     inversion, so the dual-rail check accepts it): LVS against the routed layout fails."""
     bad = planted(tmp_path, "macro_swap", OPERAND_A,
-                  OPERAND_A.replace("a1_t, cin_t, b0_t", "a1_t, cin_f, b0_t")
-                  .replace("a1_f, cin_f, b0_f", "a1_f, cin_t, b0_f"))
+                  OPERAND_A.replace("ma4_t, ma3_t", "ma4_f, ma3_t").replace("ma4_f, ma3_f", "ma4_t, ma3_f"))
     _, errs = dualrail.structure(dualrail.read_verilog(bad, block.TOP))
     assert not errs
     r = block.lvs_block(None, block.TOP, bad, str(tmp_path / "lvs_macro_swap"),
@@ -334,13 +334,13 @@ def test_dualrail_macro_open_rail(tmp_path):
 
 
 def test_macro_bus_connection_errors(tmp_path):
-    bad = planted(tmp_path, "narrow", "({sel_f, b1_t, a1_t, ", "({b1_t, a1_t, ")
+    bad = planted(tmp_path, "narrow", "({ma7_t, ma6_t, ", "({ma6_t, ")
     with pytest.raises(dualrail.NetlistError, match=r"A\[7:0\] is 8 bits wide, the concatenation has 7"):
         dualrail.read_verilog(bad, block.TOP)
     bad = planted(tmp_path, "scalar", ".CO  (co_t)", ".CO  ({co_t})")
     with pytest.raises(dualrail.NetlistError, match="pin CO is not a bus"):
         dualrail.read_verilog(bad, block.TOP)
-    bad = planted(tmp_path, "whole", "      .B   ({pol_f, a0_f, b1_t, b0_f, sel_t, cin_f, b1_t, b0_t}),",
+    bad = planted(tmp_path, "whole", "      .B   ({pol_f, mb6_t, mb5_t, mb4_t, mb3_t, mb2_t, mb1_t, mb0_t}),",
                   "      .B   (b0_t),")
     with pytest.raises(dualrail.NetlistError, match="needs a concatenation"):
         dualrail.read_verilog(bad, block.TOP)
@@ -453,6 +453,8 @@ def test_dualrail_macro_rail_untimed(tmp_path, monkeypatch):
 
 def test_dualrail_macro_operand_tied_one_rail(tmp_path):
     """One rail of a macro operand pair from a tie, the other a signal: reported."""
-    bad = planted(tmp_path, "macro_tie_rail", "      .B_N ({pol_t, a0_t,", "      .B_N ({pol_t, pol_t,")
-    _, errs = dualrail.structure(dualrail.read_verilog(bad, block.TOP))
-    assert any("net pol_t is paired with a0_f here but with pol_f elsewhere" in e for e in errs), errs
+    bad = planted(tmp_path, "macro_tie_rail", "      .B_N ({pol_t, mb6_f,", "      .B_N ({pol_t, pol_t,")
+    r = dualrail.check(bad, block.TOP, str(tmp_path / "sta"))
+    assert not r["ok"]
+    assert "pair mb6_t/pol_t: one rail is a tie constant, the other a signal" in r["errors"], r["errors"]
+    assert any("net pol_t is paired with mb6_t here but with pol_f elsewhere" in e for e in r["errors"]), r["errors"]

@@ -320,6 +320,21 @@ def check_legal(def_path, sizes):
     return probs
 
 
+def macro_pins_routed(def_path, inst):
+    """Pins of instance inst that are on a net with routed wiring in the DEF."""
+    with open(def_path) as f:
+        text = f.read()
+    sec = re.search(r"^NETS \d+ ;(.*?)^END NETS", text, re.M | re.S)
+    if not sec:
+        raise BlockError(f"{def_path}: no NETS section")
+    out = set()
+    for stmt in sec.group(1).split(";"):
+        pins = re.findall(r"\(\s*" + re.escape(inst) + r"\s+(\S+)\s*\)", stmt)
+        if pins and re.search(r"\+ ROUTED\s+met[1-5]\b", stmt):
+            out |= set(pins)
+    return sorted(out)
+
+
 # ---------------------------------------------------------------- taps (LU.2 / LU.3)
 def _regions(path):
     ly = db.Layout()
@@ -608,8 +623,12 @@ def run_block(workdir=WORKDIR, netlist=NETLIST, top=TOP, signoff=True, threads=N
         units = read_def(r["def_path"])["units"]
         r["macro_placed"] = dict(inst=inst[0][0], master=macro["name"], x_um=inst[0][2] / units,
                                  y_um=inst[0][3] / units, orient=inst[0][4])
+        pins = macro_pins_routed(r["def_path"], inst[0][0])
+        want = dualrail.macros()[macro["name"]]
+        r["macro_pins"] = dict(routed=len(pins), signal=len(want["inputs"]) + len(want["outputs"]))
         r["macro"] = (f"{macro['name']} ({os.path.relpath(macro['lef'], ROOT)}) placed as "
-                      f"{inst[0][0]} at ({inst[0][2] / units:g}, {inst[0][3] / units:g}) um {inst[0][4]}")
+                      f"{inst[0][0]} at ({inst[0][2] / units:g}, {inst[0][3] / units:g}) um {inst[0][4]}, "
+                      f"{len(pins)} of its {r['macro_pins']['signal']} signal pins on routed nets")
     else:
         r["macro"] = macro_note
     r["utilisation"] = round(r["cell_area_um2"] / r["core_area_um2"], 4)
@@ -679,7 +698,17 @@ def lvs_block(gds, top, netlist, workdir, layout_spice=None):
 # ---------------------------------------------------------------- report
 def _slack(r, scene):
     if scene in r["slack_ns"]:
-        return f"{r['slack_ns'][scene]:.3f} ns"
+        text = r["sta_paths"].get(scene, "")
+        sp = re.search(r"^Startpoint: (\S+)", text, re.M)
+        ep = re.search(r"^Endpoint: (\S+)", text, re.M)
+        arr = re.search(r"^\s*(-?[\d.]+)\s+data arrival time", text, re.M)
+        through = [m for m in re.findall(r"^\s.*?[v^] (\S+) \((\S+)\)$", text, re.M)
+                   if "/" in m[0] and m[1] not in library.CELLS]          # hard macro pins
+        path = ""
+        if sp and ep and arr:
+            via = f" through {', '.join(x[0] for x in through)}" if through else ""
+            path = f" (worst path {sp.group(1)} -> {ep.group(1)}{via}, arrival {float(arr.group(1)):.3f} ns)"
+        return f"{r['slack_ns'][scene]:.3f} ns{path}"
     return f"NOT TIMED ({r.get('sta_error')})"
 
 
@@ -706,9 +735,11 @@ def report_md(r):
     if "drc" in r:
         L += [f"| Magic drc(full), merged GDS | {r['drc']['magic']} |",
               f"| KLayout sky130A_mr.drc (feol beol offgrid floating_met) | {r['drc']['klayout']} |",
-              f"| netgen LVS vs block.v + leaf CDLs | {'match' if r['lvs']['match'] else 'MISMATCH'} |"]
+              f"| netgen LVS vs block.v + leaf CDLs{' + macro CDL' if r.get('macro_placed') else ''} | "
+              f"{'match' if r['lvs']['match'] else 'MISMATCH'} |"]
     L += [f"| adder macro | {r['macro']} |", "",
-          f"STA: OpenSTA, scenes tt and ss from lib/*.lib, parasitics from OpenRCX (kit nom rules), "
+          f"STA: OpenSTA, scenes tt and ss from lib/*.lib"
+          f"{' and the macro Liberty files (macro/adder8/*.lib)' if r.get('macro_placed') else ''}, parasitics from OpenRCX (kit nom rules), "
           f"virtual clock {r['period_ns']} ns, input/output delay 0, input slew {dualrail.INPUT_SLEW_NS} ns, "
           f"output load {dualrail.OUTPUT_LOAD_PF * 1000:g} fF.", "",
           "Cells used:", "", "| cell | count |", "|---|---|"]

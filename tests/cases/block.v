@@ -11,11 +11,12 @@
 //   xor2  y = m ^ pol, pol tied to 0 (tielo on the true rail, tiehi on the complement)
 //   d2s + inv/buf   single-rail outputs s0o, s1o, c2o
 //   nt_dcv__adder8 (hard macro, macro/adder8): 8-bit dual-rail ripple adder on the
-//         converted inputs (some rail-swapped, i.e. inverted; B[7] tied to 1 by the
-//         polarity tie pair, rail-swapped); every sum rail pair and the carry out go
+//         block inputs, each operand bit through its own s2d (some rail-swapped,
+//         i.e. inverted; B[7] tied to 1 by the polarity tie pair, rail-swapped;
+//         CI = the slice's cin pair); every sum rail pair and the carry out go
 //         out single-rail through d2s (so0 .. so7, co8). Bus pins are connected by
-//         concatenation, MSB first. Its operands come straight from the s2d
-//         converters, so the block's longest path is the macro's carry chain.
+//         concatenation, MSB first. The block's longest path is the macro's carry
+//         chain.
 //
 // Dual-rail nets are named <x>_t (true rail) and <x>_f (complement rail).
 module nt_block (a0, a1, b0, b1, cin, sel, y, y_n, s0o, s1o, c2o,
@@ -29,6 +30,10 @@ module nt_block (a0, a1, b0, b1, cin, sel, y, y_n, s0o, s1o, c2o,
   wire s0_x, s1_x, c2_x, c2_i;
   wire ss0_t, ss0_f, ss1_t, ss1_f, ss2_t, ss2_f, ss3_t, ss3_f;
   wire ss4_t, ss4_f, ss5_t, ss5_f, ss6_t, ss6_f, ss7_t, ss7_f, co_t, co_f;
+  wire ma0_t, ma0_f, ma1_t, ma1_f, ma2_t, ma2_f, ma3_t, ma3_f;
+  wire ma4_t, ma4_f, ma5_t, ma5_f, ma6_t, ma6_f, ma7_t, ma7_f;
+  wire mb0_t, mb0_f, mb1_t, mb1_f, mb2_t, mb2_f, mb3_t, mb3_f;
+  wire mb4_t, mb4_f, mb5_t, mb5_f, mb6_t, mb6_f;
 
   // single-rail input conditioning
   nt_dcv__buf_1  u_selbuf (.A(sel), .X(sel_b));
@@ -71,12 +76,30 @@ module nt_block (a0, a1, b0, b1, cin, sel, y, y_n, s0o, s1o, c2o,
   nt_dcv__inv_2  u_c2i (.A(c2_x), .Y(c2_i));
   nt_dcv__inv_4  u_c2b (.A(c2_i), .Y(c2o));
 
-  // adder macro: A = {~sel, b1, a1, cin, b0, a0, a1, a0}, B = {1, ~a0, b1, ~b0, sel, ~cin, b1, b0}, CI = cin
+  // adder macro operands: one s2d per operand bit beside its pins (a converter
+  // loaded by one macro pin pair, not by wires across the macro);
+  // A = {~sel, b1, a1, cin, b0, a0, a1, a0}, B = {1, ~a0, b1, ~b0, sel, ~cin, b1, b0}
+  // (~x: the converter's rails swapped), B[7] from the polarity tie pair, CI = cin
+  nt_dcv__s2d_1  u_ma0 (.A(a0), .Y(ma0_t), .Y_N(ma0_f));
+  nt_dcv__s2d_1  u_ma1 (.A(a1), .Y(ma1_t), .Y_N(ma1_f));
+  nt_dcv__s2d_1  u_ma2 (.A(a0), .Y(ma2_t), .Y_N(ma2_f));
+  nt_dcv__s2d_1  u_ma3 (.A(b0), .Y(ma3_t), .Y_N(ma3_f));
+  nt_dcv__s2d_1  u_ma4 (.A(cin), .Y(ma4_t), .Y_N(ma4_f));
+  nt_dcv__s2d_1  u_ma5 (.A(a1), .Y(ma5_t), .Y_N(ma5_f));
+  nt_dcv__s2d_1  u_ma6 (.A(b1), .Y(ma6_t), .Y_N(ma6_f));
+  nt_dcv__s2d_1  u_ma7 (.A(sel), .Y(ma7_f), .Y_N(ma7_t));   // ~sel
+  nt_dcv__s2d_1  u_mb0 (.A(b0), .Y(mb0_t), .Y_N(mb0_f));
+  nt_dcv__s2d_1  u_mb1 (.A(b1), .Y(mb1_t), .Y_N(mb1_f));
+  nt_dcv__s2d_1  u_mb2 (.A(cin), .Y(mb2_f), .Y_N(mb2_t));   // ~cin
+  nt_dcv__s2d_1  u_mb3 (.A(sel), .Y(mb3_t), .Y_N(mb3_f));
+  nt_dcv__s2d_1  u_mb4 (.A(b0), .Y(mb4_f), .Y_N(mb4_t));   // ~b0
+  nt_dcv__s2d_1  u_mb5 (.A(b1), .Y(mb5_t), .Y_N(mb5_f));
+  nt_dcv__s2d_1  u_mb6 (.A(a0), .Y(mb6_f), .Y_N(mb6_t));   // ~a0
   nt_dcv__adder8 u_add (
-      .A   ({sel_f, b1_t, a1_t, cin_t, b0_t, a0_t, a1_t, a0_t}),
-      .A_N ({sel_t, b1_f, a1_f, cin_f, b0_f, a0_f, a1_f, a0_f}),
-      .B   ({pol_f, a0_f, b1_t, b0_f, sel_t, cin_f, b1_t, b0_t}),
-      .B_N ({pol_t, a0_t, b1_f, b0_t, sel_f, cin_t, b1_f, b0_f}),
+      .A   ({ma7_t, ma6_t, ma5_t, ma4_t, ma3_t, ma2_t, ma1_t, ma0_t}),
+      .A_N ({ma7_f, ma6_f, ma5_f, ma4_f, ma3_f, ma2_f, ma1_f, ma0_f}),
+      .B   ({pol_f, mb6_t, mb5_t, mb4_t, mb3_t, mb2_t, mb1_t, mb0_t}),
+      .B_N ({pol_t, mb6_f, mb5_f, mb4_f, mb3_f, mb2_f, mb1_f, mb0_f}),
       .CI  (cin_t), .CI_N (cin_f),
       .S   ({ss7_t, ss6_t, ss5_t, ss4_t, ss3_t, ss2_t, ss1_t, ss0_t}),
       .S_N ({ss7_f, ss6_f, ss5_f, ss4_f, ss3_f, ss2_f, ss1_f, ss0_f}),
