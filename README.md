@@ -83,8 +83,8 @@ After a deliberate change: `make update-views update-reports` rewrites the commi
 
 | target | what |
 |---|---|
-| `make block` | the integration block (tests/cases/block.v): every cell placed and routed by OpenROAD, merged GDS through Magic, the KLayout deck and netgen, STA at tt and ss with the dual-rail check; `reports/block.md` |
-| `make orfs-block` | the same block through OpenROAD-flow-scripts with `platform/nt_dcv` |
+| `make block` | the integration block (tests/cases/block.v): every leaf cell and the adder8 hard macro placed and routed by OpenROAD, merged GDS through Magic, the KLayout deck and netgen, STA at tt and ss with the dual-rail check; `reports/block.md` |
+| `make orfs-block` | the leaf-cell part of the block (tests/cases/block_cells.v) through OpenROAD-flow-scripts with `platform/nt_dcv` (the macro is not yet placed there) |
 | `make density` | pin density and area beside sky130_fd_sc_hd (`reports/density.md`) |
 | `make viastack` | lumped inter-cell R/C (our extraction and the reference paper's) on the buffers and the adder chain (`reports/viastack.md`, plot in `build/viastack/`) |
 | `make mc N=1000` | local-mismatch Monte Carlo of the DCVSL leaves (`reports/mc_1000.md`); work in progress: several leaves fail at ss, see `wip/README.md` |
