@@ -778,6 +778,216 @@ MACRO nt_dcv__adder8
         RECT 108.600 1.030 108.860 1.350 ;
         RECT 108.660 1.350 108.800 2.450 ;
         RECT 108.660 2.450 110.580 2.590 ;
+      LAYER via ;
+        RECT 1.995 0.800 2.145 0.950 ;
+        RECT 2.335 1.430 2.485 1.580 ;
+        RECT 3.445 1.790 3.595 1.940 ;
+        RECT 3.785 0.810 3.935 0.960 ;
+        RECT 4.775 0.855 4.925 1.005 ;
+        RECT 6.120 0.855 6.270 1.005 ;
+        RECT 6.670 0.855 6.820 1.005 ;
+        RECT 7.375 1.790 7.525 1.940 ;
+        RECT 8.570 0.855 8.720 1.005 ;
+        RECT 10.170 0.945 10.320 1.095 ;
+        RECT 10.675 0.945 10.825 1.095 ;
+        RECT 11.145 0.945 11.295 1.095 ;
+        RECT 11.615 0.945 11.765 1.095 ;
+        RECT 12.055 1.115 12.205 1.265 ;
+        RECT 13.100 0.855 13.250 1.005 ;
+        RECT 13.455 1.365 13.605 1.515 ;
+        RECT 15.795 0.800 15.945 0.950 ;
+        RECT 16.135 1.430 16.285 1.580 ;
+        RECT 17.245 1.790 17.395 1.940 ;
+        RECT 17.585 0.810 17.735 0.960 ;
+        RECT 18.575 0.855 18.725 1.005 ;
+        RECT 19.920 0.855 20.070 1.005 ;
+        RECT 20.470 0.855 20.620 1.005 ;
+        RECT 21.175 1.790 21.325 1.940 ;
+        RECT 22.370 0.855 22.520 1.005 ;
+        RECT 23.970 0.945 24.120 1.095 ;
+        RECT 24.475 0.945 24.625 1.095 ;
+        RECT 24.945 0.945 25.095 1.095 ;
+        RECT 25.415 0.945 25.565 1.095 ;
+        RECT 25.855 1.115 26.005 1.265 ;
+        RECT 26.900 0.855 27.050 1.005 ;
+        RECT 27.255 1.365 27.405 1.515 ;
+        RECT 29.595 0.800 29.745 0.950 ;
+        RECT 29.935 1.430 30.085 1.580 ;
+        RECT 31.045 1.790 31.195 1.940 ;
+        RECT 31.385 0.810 31.535 0.960 ;
+        RECT 32.375 0.855 32.525 1.005 ;
+        RECT 33.720 0.855 33.870 1.005 ;
+        RECT 34.270 0.855 34.420 1.005 ;
+        RECT 34.975 1.790 35.125 1.940 ;
+        RECT 36.170 0.855 36.320 1.005 ;
+        RECT 37.770 0.945 37.920 1.095 ;
+        RECT 38.275 0.945 38.425 1.095 ;
+        RECT 38.745 0.945 38.895 1.095 ;
+        RECT 39.215 0.945 39.365 1.095 ;
+        RECT 39.655 1.115 39.805 1.265 ;
+        RECT 40.700 0.855 40.850 1.005 ;
+        RECT 41.055 1.365 41.205 1.515 ;
+        RECT 43.395 0.800 43.545 0.950 ;
+        RECT 43.735 1.430 43.885 1.580 ;
+        RECT 44.845 1.790 44.995 1.940 ;
+        RECT 45.185 0.810 45.335 0.960 ;
+        RECT 46.175 0.855 46.325 1.005 ;
+        RECT 47.520 0.855 47.670 1.005 ;
+        RECT 48.070 0.855 48.220 1.005 ;
+        RECT 48.775 1.790 48.925 1.940 ;
+        RECT 49.970 0.855 50.120 1.005 ;
+        RECT 51.570 0.945 51.720 1.095 ;
+        RECT 52.075 0.945 52.225 1.095 ;
+        RECT 52.545 0.945 52.695 1.095 ;
+        RECT 53.015 0.945 53.165 1.095 ;
+        RECT 53.455 1.115 53.605 1.265 ;
+        RECT 54.500 0.855 54.650 1.005 ;
+        RECT 54.855 1.365 55.005 1.515 ;
+        RECT 57.195 0.800 57.345 0.950 ;
+        RECT 57.535 1.430 57.685 1.580 ;
+        RECT 58.645 1.790 58.795 1.940 ;
+        RECT 58.985 0.810 59.135 0.960 ;
+        RECT 59.975 0.855 60.125 1.005 ;
+        RECT 61.320 0.855 61.470 1.005 ;
+        RECT 61.870 0.855 62.020 1.005 ;
+        RECT 62.575 1.790 62.725 1.940 ;
+        RECT 63.770 0.855 63.920 1.005 ;
+        RECT 65.370 0.945 65.520 1.095 ;
+        RECT 65.875 0.945 66.025 1.095 ;
+        RECT 66.345 0.945 66.495 1.095 ;
+        RECT 66.815 0.945 66.965 1.095 ;
+        RECT 67.255 1.115 67.405 1.265 ;
+        RECT 68.300 0.855 68.450 1.005 ;
+        RECT 68.655 1.365 68.805 1.515 ;
+        RECT 70.995 0.800 71.145 0.950 ;
+        RECT 71.335 1.430 71.485 1.580 ;
+        RECT 72.445 1.790 72.595 1.940 ;
+        RECT 72.785 0.810 72.935 0.960 ;
+        RECT 73.775 0.855 73.925 1.005 ;
+        RECT 75.120 0.855 75.270 1.005 ;
+        RECT 75.670 0.855 75.820 1.005 ;
+        RECT 76.375 1.790 76.525 1.940 ;
+        RECT 77.570 0.855 77.720 1.005 ;
+        RECT 79.170 0.945 79.320 1.095 ;
+        RECT 79.675 0.945 79.825 1.095 ;
+        RECT 80.145 0.945 80.295 1.095 ;
+        RECT 80.615 0.945 80.765 1.095 ;
+        RECT 81.055 1.115 81.205 1.265 ;
+        RECT 82.100 0.855 82.250 1.005 ;
+        RECT 82.455 1.365 82.605 1.515 ;
+        RECT 84.795 0.800 84.945 0.950 ;
+        RECT 85.135 1.430 85.285 1.580 ;
+        RECT 86.245 1.790 86.395 1.940 ;
+        RECT 86.585 0.810 86.735 0.960 ;
+        RECT 87.575 0.855 87.725 1.005 ;
+        RECT 88.920 0.855 89.070 1.005 ;
+        RECT 89.470 0.855 89.620 1.005 ;
+        RECT 90.175 1.790 90.325 1.940 ;
+        RECT 91.370 0.855 91.520 1.005 ;
+        RECT 92.970 0.945 93.120 1.095 ;
+        RECT 93.475 0.945 93.625 1.095 ;
+        RECT 93.945 0.945 94.095 1.095 ;
+        RECT 94.415 0.945 94.565 1.095 ;
+        RECT 94.855 1.115 95.005 1.265 ;
+        RECT 95.900 0.855 96.050 1.005 ;
+        RECT 96.255 1.365 96.405 1.515 ;
+        RECT 98.595 0.800 98.745 0.950 ;
+        RECT 98.935 1.430 99.085 1.580 ;
+        RECT 100.045 1.790 100.195 1.940 ;
+        RECT 100.385 0.810 100.535 0.960 ;
+        RECT 101.375 0.855 101.525 1.005 ;
+        RECT 102.720 0.855 102.870 1.005 ;
+        RECT 103.270 0.855 103.420 1.005 ;
+        RECT 103.975 1.790 104.125 1.940 ;
+        RECT 105.170 0.855 105.320 1.005 ;
+        RECT 106.770 0.945 106.920 1.095 ;
+        RECT 107.275 0.945 107.425 1.095 ;
+        RECT 107.745 0.945 107.895 1.095 ;
+        RECT 108.215 0.945 108.365 1.095 ;
+        RECT 108.655 1.115 108.805 1.265 ;
+        RECT 109.700 0.855 109.850 1.005 ;
+        RECT 110.055 1.365 110.205 1.515 ;
+      LAYER via2 ;
+        RECT 1.970 0.775 2.170 0.975 ;
+        RECT 2.310 1.405 2.510 1.605 ;
+        RECT 3.420 1.405 3.620 1.605 ;
+        RECT 3.760 0.145 3.960 0.345 ;
+        RECT 6.095 1.405 6.295 1.605 ;
+        RECT 7.350 2.035 7.550 2.235 ;
+        RECT 8.545 1.405 8.745 1.605 ;
+        RECT 10.650 0.145 10.850 0.345 ;
+        RECT 11.120 0.775 11.320 0.975 ;
+        RECT 13.075 2.035 13.275 2.235 ;
+        RECT 15.770 0.775 15.970 0.975 ;
+        RECT 16.110 1.405 16.310 1.605 ;
+        RECT 17.220 1.405 17.420 1.605 ;
+        RECT 17.560 0.145 17.760 0.345 ;
+        RECT 19.895 1.405 20.095 1.605 ;
+        RECT 21.150 2.035 21.350 2.235 ;
+        RECT 22.345 1.405 22.545 1.605 ;
+        RECT 24.450 0.145 24.650 0.345 ;
+        RECT 24.920 0.775 25.120 0.975 ;
+        RECT 26.875 2.035 27.075 2.235 ;
+        RECT 29.570 0.775 29.770 0.975 ;
+        RECT 29.910 1.405 30.110 1.605 ;
+        RECT 31.020 1.405 31.220 1.605 ;
+        RECT 31.360 0.145 31.560 0.345 ;
+        RECT 33.695 1.405 33.895 1.605 ;
+        RECT 34.950 2.035 35.150 2.235 ;
+        RECT 36.145 1.405 36.345 1.605 ;
+        RECT 38.250 0.145 38.450 0.345 ;
+        RECT 38.720 0.775 38.920 0.975 ;
+        RECT 40.675 2.035 40.875 2.235 ;
+        RECT 43.370 0.775 43.570 0.975 ;
+        RECT 43.710 1.405 43.910 1.605 ;
+        RECT 44.820 1.405 45.020 1.605 ;
+        RECT 45.160 0.145 45.360 0.345 ;
+        RECT 47.495 1.405 47.695 1.605 ;
+        RECT 48.750 2.035 48.950 2.235 ;
+        RECT 49.945 1.405 50.145 1.605 ;
+        RECT 52.050 0.145 52.250 0.345 ;
+        RECT 52.520 0.775 52.720 0.975 ;
+        RECT 54.475 2.035 54.675 2.235 ;
+        RECT 57.170 0.775 57.370 0.975 ;
+        RECT 57.510 1.405 57.710 1.605 ;
+        RECT 58.620 1.405 58.820 1.605 ;
+        RECT 58.960 0.145 59.160 0.345 ;
+        RECT 61.295 1.405 61.495 1.605 ;
+        RECT 62.550 2.035 62.750 2.235 ;
+        RECT 63.745 1.405 63.945 1.605 ;
+        RECT 65.850 0.145 66.050 0.345 ;
+        RECT 66.320 0.775 66.520 0.975 ;
+        RECT 68.275 2.035 68.475 2.235 ;
+        RECT 70.970 0.775 71.170 0.975 ;
+        RECT 71.310 1.405 71.510 1.605 ;
+        RECT 72.420 1.405 72.620 1.605 ;
+        RECT 72.760 0.145 72.960 0.345 ;
+        RECT 75.095 1.405 75.295 1.605 ;
+        RECT 76.350 2.035 76.550 2.235 ;
+        RECT 77.545 1.405 77.745 1.605 ;
+        RECT 79.650 0.145 79.850 0.345 ;
+        RECT 80.120 0.775 80.320 0.975 ;
+        RECT 82.075 2.035 82.275 2.235 ;
+        RECT 84.770 0.775 84.970 0.975 ;
+        RECT 85.110 1.405 85.310 1.605 ;
+        RECT 86.220 1.405 86.420 1.605 ;
+        RECT 86.560 0.145 86.760 0.345 ;
+        RECT 88.895 1.405 89.095 1.605 ;
+        RECT 90.150 2.035 90.350 2.235 ;
+        RECT 91.345 1.405 91.545 1.605 ;
+        RECT 93.450 0.145 93.650 0.345 ;
+        RECT 93.920 0.775 94.120 0.975 ;
+        RECT 95.875 2.035 96.075 2.235 ;
+        RECT 98.570 0.775 98.770 0.975 ;
+        RECT 98.910 1.405 99.110 1.605 ;
+        RECT 100.020 1.405 100.220 1.605 ;
+        RECT 100.360 0.145 100.560 0.345 ;
+        RECT 102.695 1.405 102.895 1.605 ;
+        RECT 103.950 2.035 104.150 2.235 ;
+        RECT 105.145 1.405 105.345 1.605 ;
+        RECT 107.250 0.145 107.450 0.345 ;
+        RECT 107.720 0.775 107.920 0.975 ;
+        RECT 109.675 2.035 109.875 2.235 ;
   END
 END nt_dcv__adder8
 

@@ -104,7 +104,8 @@ def lef(p=None):
     """CLASS BLOCK LEF of the macro: signal pins on met3 (A, A_N, B, B_N, S,
     S_N segments) and met2 (CI/CI_N, CO/CO_N at the left/right edges), VPWR /
     VGND on the met1 rails, OBS: li1 and met1 over the whole macro (leaf
-    internals), met2 / via2 as drawn."""
+    internals), met2 as drawn, and every via1 / via2 cut as drawn (so a router's
+    own cuts above or beside the macro keep via.2 / via2.2 spacing)."""
     p = p or T.plan()
     layout, info = T.build_layout(p)
     top = layout.cell(T.MACRO)
@@ -166,6 +167,14 @@ def lef(p=None):
     for poly in (m2 - pin_m2).merged().each():
         for t in poly.decompose_trapezoids():
             L.append(f"        {_rect(t.bbox())}")
+    for lef_layer, gds_layer in (("via", "via1.drawing"), ("via2", "via2.drawing")):
+        cuts = sorted(region(gds_layer).each(), key=lambda q: (q.bbox().left, q.bbox().bottom))
+        if cuts:
+            L.append(f"      LAYER {lef_layer} ;")
+        for poly in cuts:
+            if not poly.is_box():
+                raise ViewError(f"{gds_layer}: a cut that is not a rectangle at {poly.bbox()}")
+            L.append(f"        {_rect(poly.bbox())}")
     L += ["  END", f"END {T.MACRO}", "", "END LIBRARY", ""]
     return "\n".join(L)
 
