@@ -2,7 +2,7 @@
 (macro/adder8: LEF, Liberty per corner) so that CI can regenerate and compare it.
 
     python -m nesttile.macro.datasheet OUT.md        write
-    python -m nesttile.macro.datasheet --check       regenerate and compare with docs/datasheets/
+    python -m nesttile.macro.datasheet --check       regenerate and compare with macro/adder8/
 """
 import os
 import re
@@ -14,7 +14,7 @@ from . import char, sim
 from .exhaustive import PERIOD
 from .tile import MACRO
 
-DOC = os.path.join(library.ROOT, "docs", "datasheets", f"{MACRO}.md")
+DOC = os.path.join(library.ROOT, "macro", "adder8", f"{MACRO}.md")      # beside the other views
 LEF = os.path.join(library.ROOT, "macro", "adder8", f"{MACRO}.lef")
 REF = (1, 1)          # table point: middle slew, middle load (indices into char.SLEWS / char.LOADS)
 
