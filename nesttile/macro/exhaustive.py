@@ -179,6 +179,19 @@ def _trials():
     return out
 
 
+def _ratio(variant):
+    """Trial wall time of a variant (rails 'extracted', order 'random', 'nobypass') over the
+    baseline trial (Gray order, lumped rails, bypass), as text."""
+    base = [r for r in _trials() if r.get("rails") == "lumped" and r.get("order_name", "gray") == "gray"
+            and r.get("bypass")]
+    other = [r for r in _trials() if (variant == "extracted" and r.get("rails") == "extracted")
+             or (variant == "random" and r.get("order_name") == "random")
+             or (variant == "nobypass" and r.get("bypass") is False and r.get("rails") == "lumped")]
+    if not base or not other:
+        return "(no trial measured)"
+    return f"{other[0]['spice_seconds'] / base[0]['spice_seconds']:.2f}x"
+
+
 def cmd_report(a):
     tags = {c: f"{c}_lumped" for c in PERIOD}
     ex = {c: load(f"exhaustive_{tags[c]}") for c in PERIOD}
@@ -204,13 +217,13 @@ def cmd_report(a):
          f"For the exhaustive runs the supply nets' own resistor mesh ({lr['dropped_resistors']} of the "
          f"{pex['resistors']} resistors: the 0.48 um met1 rails with an mcon every site) is lumped into "
          f"ideal VPWR / VGND (`sim.lump_rails`); every device, all {lr['kept_resistors']} signal-net "
-         "resistors and every capacitor stay.  The rail mesh made KLU's factorisation 3x slower and "
-         "the whole run 1.75x slower (trials below).  The CI subset runs the full netlist; both "
+         "resistors and every capacitor stay: the rail mesh is most of the matrix and made the run "
+         f"{_ratio('extracted')} slower (trials below).  The CI subset runs the full netlist; both "
          "netlists are compared on the subset below.",
          "",
          f"Vector order: {ex['tt']['order']}: every (A, B) pair exactly once, consecutive vectors "
          "differ in ONE operand pair (plus CI every 256th vector), so the simulator integrates only "
-         "the activity one input causes.  The carry into every bit position takes both values with "
+         f"the activity one input causes (the earlier pseudo-random order took {_ratio('random')} as long).  The carry into every bit position takes both values with "
          "every (a_i, b_i) (coverage counts below).  The worst transitions (full carry ripple, many "
          "bits at once) are the CI subset's job; the period comes from it.",
          "",
@@ -221,13 +234,20 @@ def cmd_report(a):
          "",
          "## Exhaustive runs (65,536 vectors per corner, each in ONE ngspice session)",
          "",
-         "ngspice options: gear, reltol 1e-3, KLU, device bypass, interp (samples only at "
+         f"ngspice options: gear, reltol 1e-3, KLU, device bypass (without it: {_ratio('nobypass')} as long), "
+         "interp (samples only at "
          f"{PHASES} points per period), only the 18 output rails saved, OpenMP threads for the device "
          "models.  Both corners ran at the same time on the 8-core machine.",
          "",
          f"| corner | vectors | period ns | ngspice | result | settled by ns | ngspice wall | Icarus | total wall | within {TARGET_MIN} min |",
          "|---|---|---|---|---|---|---|---|---|---|"]
     L += [_row(ex[c]) for c in PERIOD]
+    slow = [c for c in PERIOD if ex[c]["wall_seconds"] > TARGET_MIN * 60]
+    if slow:
+        L += ["", f"**Not within the {TARGET_MIN}-minute target** at {', '.join(slow)}: one ngspice session "
+                  "per corner integrates every vector in sequence, and only the device-model evaluation runs "
+                  "in parallel (OpenMP); the matrix work is serial.  Splitting the vectors over several "
+                  "ngspice processes would meet the target on 8 cores but is not one session."]
     L += ["",
           f"'settled by' = latest of the {PHASES} samples per period after which every vector's outputs "
           "were already final and correct, minus the edge start (an upper bound at a resolution "
@@ -245,8 +265,9 @@ def cmd_report(a):
                      f"{r.get('threads', 1)} | {'on' if r.get('bypass') else 'off'} | {r['vectors']} | "
                      f"{r['spice_seconds']:.0f} | {per:.4f} | {per * 65536 / 60:.0f} |")
         L += ["",
-              "(Trials run while other jobs shared the machine; the first vectors of the Gray order "
-              "toggle the low operand bits, so they are a sample, not the average.)",
+              "(The four trials ran at the same time, so they saw the same machine load; the first "
+              "vectors of the Gray order toggle the low operand bits, so they are a sample, not the "
+              "average.)",
               ""]
     L += ["## Period: why it suffices",
           "",
