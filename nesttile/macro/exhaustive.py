@@ -246,8 +246,8 @@ def cmd_report(a):
     if slow:
         L += ["", f"**Not within the {TARGET_MIN}-minute target** at {', '.join(slow)}: one ngspice session "
                   "per corner integrates every vector in sequence, and only the device-model evaluation runs "
-                  "in parallel (OpenMP); the matrix work is serial.  Splitting the vectors over several "
-                  "ngspice processes would meet the target on 8 cores but is not one session."]
+                  "in parallel (OpenMP); the matrix work is serial.  Splitting the vectors over several ngspice processes "
+                  "would share the work between cores (not measured here) but is not one session."]
     L += ["",
           f"'settled by' = latest of the {PHASES} samples per period after which every vector's outputs "
           "were already final and correct, minus the edge start (an upper bound at a resolution "

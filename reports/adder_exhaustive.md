@@ -19,7 +19,7 @@ ngspice options: gear, reltol 1e-3, KLU, device bypass (without it: 1.19x as lon
 | tt (1.8 V, 25 C) | 65536 | 8.0 | 1 session x 3 threads | PASS (0 problems) | 5.9 | 73.6 min | 1 s | 73.7 min | NO |
 | ss (1.6 V, 100 C) | 65536 | 14.0 | 1 session x 3 threads | PASS (0 problems) | 10.4 | 82.7 min | 1 s | 82.7 min | NO |
 
-**Not within the 30-minute target** at tt, ss: one ngspice session per corner integrates every vector in sequence, and only the device-model evaluation runs in parallel (OpenMP); the matrix work is serial.  Splitting the vectors over several ngspice processes would meet the target on 8 cores but is not one session.
+**Not within the 30-minute target** at tt, ss: one ngspice session per corner integrates every vector in sequence, and only the device-model evaluation runs in parallel (OpenMP); the matrix work is serial.  Splitting the vectors over several ngspice processes would share the work between cores (not measured here) but is not one session.
 
 'settled by' = latest of the 4 samples per period after which every vector's outputs were already final and correct, minus the edge start (an upper bound at a resolution of period/4).
 
