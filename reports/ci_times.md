@@ -1,17 +1,17 @@
 # CI wall time on 2 cores
 
-Command: `taskset -c 0,1 bash .ci/run` on a fresh clone of main (run 2026-12-16 03:12, commit after the
-reports refresh), `make -j2 test`. The machine's other 6 cores were busy with other jobs (load average
-9-12 on 8 cores during the run), so these are upper bounds.
+Command: `taskset -c 0,1 bash .ci/run` on a fresh clone of main (run 2026-12-16 06:51, commit dbeb9d8),
+`make -j2 test`. The machine's other cores were busy with other jobs (ngspice timing trials and a
+Monte Carlo study), so these are upper bounds for an idle 2-core machine.
 
 | stage | wall s |
 |---|---|
-| cells: gds drc pins lvs pex func char arc + abutment array (22 cells) | 624.5 |
-| liberty: both corners from all cells | 1.4 |
-| views + reports + P&R smoke + checks + summary | 80.4 |
-| pytest (all tests) | 82.7 |
-| **total (.ci/run)** | **798 (13 min 18 s)** |
+| cells: gds drc pins lvs pex func char arc + abutment array (22 cells) | 253.1 |
+| liberty: both corners from all cells | 0.5 |
+| views + reports + P&R smoke + checks + summary | 13.8 |
+| pytest (243 tests: incl. the adder macro's DRC/LVS, 632-vector subset at tt and ss, Liberty deck re-simulation, and the routed block with the macro) | 245.1 |
+| **total (.ci/run)** | **519 (8 min 39 s)** |
 
-The stage table is written by `make test` into build/stage_times.md on every run. Within the cells stage the
-largest part is characterisation (xor3 ~55 s per corner, mux2/xor2/maj3 ~20-40 s per corner) and DRC
-(Magic + KLayout deck, 4-10 s per cell under load).
+The stage table is written by `make test` into build/stage_times.md on every run. Within the cells stage
+the largest part is characterisation (xor3 ~55 s per corner under load) and DRC (Magic + KLayout deck).
+The previous measurement (03:12, heavier load, before the macro tests were in CI) was 798 s.
