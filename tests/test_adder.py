@@ -281,3 +281,20 @@ def test_macro_datasheet_missing_view_is_named(monkeypatch, tmp_path):
     monkeypatch.setattr(datasheet, "LEF", str(tmp_path / "nope.lef"))
     with pytest.raises(datasheet.DatasheetError, match="nope.lef: missing"):
         datasheet.text()
+
+
+def test_macro_liberty_check_finds_a_changed_entry(tmp_path):
+    """char.check (make adder-liberty) compares regenerated files with the committed
+    ones: identical copies pass, one doubled input capacitance is named, a
+    missing file is named."""
+    for c in exhaustive.PERIOD:
+        shutil.copy(os.path.join(char.LIBDIR, char.lib_file(c)), tmp_path)
+    assert char.check(str(tmp_path)) == []
+    p = tmp_path / char.lib_file("ss")
+    text = p.read_text()
+    m = re.search(r'pin \("CI"\) \{\s*direction : "input";\s*capacitance : ([0-9.]+);', text)
+    p.write_text(text[:m.start(1)] + f"{2 * float(m.group(1)):.6f}" + text[m.end(1):])
+    bad = char.check(str(tmp_path))
+    assert len(bad) == 1 and "CI" in bad[0] and "capacitance" in bad[0], bad
+    os.remove(tmp_path / char.lib_file("tt"))
+    assert any("missing" in b for b in char.check(str(tmp_path)))

@@ -500,20 +500,10 @@ def lib_file(corner):
 def check(outdir):
     """Regenerated macro Liberty files in outdir against the committed ones in
     macro/adder8/: same entries, every number within LIB_TOL (ngspice numbers)."""
-    from nesttile.views.liberty import compare_liberty
+    from nesttile.views.liberty import compare_files
     bad = []
     for corner in PERIOD:
-        new, ref = os.path.join(outdir, lib_file(corner)), os.path.join(LIBDIR, lib_file(corner))
-        for f in (new, ref):
-            if not os.path.isfile(f):
-                bad.append(f"{f}: missing")
-        if bad:
-            continue
-        diffs = compare_liberty(open(ref).read(), open(new).read(), LIB_TOL)
-        for d in diffs[:20]:
-            bad.append(f"{lib_file(corner)}: {'/'.join(map(str, d['key']))}: committed {d['a']} regenerated {d['b']}")
-        if len(diffs) > 20:
-            bad.append(f"{lib_file(corner)}: ... {len(diffs) - 20} more differences")
+        bad += compare_files(os.path.join(LIBDIR, lib_file(corner)), os.path.join(outdir, lib_file(corner)), LIB_TOL)
     return bad
 
 

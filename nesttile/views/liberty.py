@@ -34,6 +34,7 @@ true` and is_tap_cell / is_filler_cell / is_decap_cell as fits their class.
 Formatting is deterministic: cells, pins and arcs in registry order, numbers
 with 10 decimals.
 """
+import os
 import math
 import re
 
@@ -557,3 +558,17 @@ def compare_liberty(a_text, b_text, tol):
         if rel > tol and abs(va - vb) > 1e-12:
             diffs.append(dict(key=k, a=va, b=vb, rel=rel))
     return diffs
+
+
+def compare_files(ref, new, tol, most=20):
+    """compare_liberty on two files, as readable lines (at most `most` entries
+    and a count of the rest); a missing file is one line naming it."""
+    missing = [f"{f}: missing" for f in (ref, new) if not os.path.isfile(f)]
+    if missing:
+        return missing
+    base = os.path.basename(ref)
+    diffs = compare_liberty(open(ref).read(), open(new).read(), tol)
+    out = [f"{base}: {'/'.join(map(str, d['key']))}: committed {d['a']} regenerated {d['b']}" for d in diffs[:most]]
+    if len(diffs) > most:
+        out.append(f"{base}: ... {len(diffs) - most} more differences")
+    return out

@@ -15,7 +15,7 @@ import shutil
 import sys
 
 from nesttile import library
-from nesttile.views.liberty import compare_liberty, lib_name, write_liberty
+from nesttile.views.liberty import compare_files, lib_name, write_liberty
 
 LIBDIR = os.path.join(library.ROOT, "lib")
 TOL = 0.02
@@ -56,11 +56,7 @@ def check(outdir):
         if not os.path.exists(ref):
             bad.append(f"{ref}: not committed (run make update-views)")
             continue
-        diffs = compare_liberty(open(ref).read(), open(new).read(), TOL)
-        for d in diffs[:20]:
-            bad.append(f"{base}: {'/'.join(map(str, d['key']))}: committed {d['a']} regenerated {d['b']}")
-        if len(diffs) > 20:
-            bad.append(f"{base}: ... {len(diffs) - 20} more differences")
+        bad += compare_files(ref, new, TOL)
     return bad
 
 
