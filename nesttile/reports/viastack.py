@@ -27,14 +27,13 @@
    halved; the inserted C counts as internal, as in the paper, where Cvs sits
    inside the characterised netlist.
 
-3. insert_tile_rc(): the same lumped R and C at every inter-tile connection
-   (instance output -> instance input) of a netlist of cell instances.  The
-   8-bit adder is assembled from the leaves' extracted netlists with the
-   macro's own net map (nesttile.macro.tile.placements/global_net, another
-   helper's package) and its carry ripple simulated without and with the
-   R/C; when that package is absent the adder part is reported pending and a
-   hand-made two-cell chain xor3_1 -> maj3_1 (sum rails into the majority
-   gate's A/A_N) is simulated instead (--chain: always).
+3. The adder: the same lumped R and C at every inter-tile connection of the
+   macro's own flat R+C extraction (nesttile.macro.boundary: each carry rail
+   cut at the resistor between its driver tile and its receiver tile), carry
+   ripple simulated without and with the R/C; when the macro has not been
+   extracted the adder part is reported pending and a hand-made two-cell
+   chain xor3_1 -> maj3_1 (insert_tile_rc(): instance output -> instance
+   input of a netlist of cell instances) is simulated instead (--chain: always).
 
     python -m nesttile.reports.viastack reports/viastack.md [--png PATH] [--json PATH]
 """
@@ -728,66 +727,29 @@ ADDER_LOAD_FF = 2.0   # fF on every output rail, as nesttile.macro.sim
 HALF_ADDER = 8.0      # ns: the 8-bit carry ripple (about 4.5 ns) settles inside it (checked)
 
 
-def _macro_netmap():
-    """nesttile.macro.tile's placements and net map, or (None, reason)."""
-    import importlib.util
-    if importlib.util.find_spec("nesttile.macro") is None:
-        return None, "nesttile/macro (the adder macro, another helper) does not exist yet"
-    try:
-        from nesttile.macro import tile as T
-        pl, width = T.placements()
-        T.global_net(0, "X", "A")
-        return (T, pl, width), None
-    except Exception as e:        # another helper's module in progress: report, do not fail
-        return None, f"nesttile.macro.tile does not give placements()/global_net(): {type(e).__name__}: {e}"
-
-
-def adder_netlist(T, pl, r_ohm=None, c_ff=None):
-    """The 8-bit adder as instances of the leaves' extracted netlists, nets
-    from nesttile.macro.tile.global_net (the macro's own net map), optionally
-    with the lumped R/C at every inter-tile connection.  Returns (text, top,
-    netlists, connections)."""
-    nbits = T.NBITS
-    cells = [(key, name) for key, name, _ in pl if library.cell(name)["outputs"]]
-    nets, ports = [], {}
-    for _, name in cells:
-        sp, _ = pex_netlist(name)
-        nets.append(sp)
-        ports[name] = subckt_ports(sp, name)
-
-    def node(k, key, pin):
-        if pin in ("VPB", "VNB"):
-            return {"VPB": "VPWR", "VNB": "VGND"}[pin]
-        return T.global_net(k, key, pin).replace("@", "_")
-    inst, driven, received = [], set(), set()
-    for k in range(nbits):
-        for key, name in cells:
-            inst.append(f"X{key}{k} {' '.join(node(k, key, p) for p in ports[name])} {name}")
-            d = pin_directions(name)
-            for p in ports[name]:
-                (driven if d[p] == "output" else received if d[p] == "input" else set()).add(node(k, key, p))
-    # ports of the assembly: every net but those both driven and received inside it
-    used = sorted((driven | received) - (driven & received))
-    top = "nt_adder8_leaves"
-    text = "\n".join([f".subckt {top} {' '.join(used)} VPWR VGND"] + inst + [".ends"]) + "\n"
-    conns = []
-    if r_ohm is not None:
-        text, conns = insert_tile_rc(text, top, r_ohm, c_ff, ports)
-    return text, top, nets, used, conns
+def simulate_adder_available():
+    """None when the macro's flat extraction exists, else the reason it does not."""
+    from nesttile.macro import flow
+    pex = flow.load("pex")
+    return None if pex and os.path.isfile(pex.get("spice", "")) else "the macro's R+C extraction is missing (run `make adder`)"
 
 
 def simulate_adder(rc, slew=SLEW, workdir=WORK, keys=None):
-    """Carry ripple through all 8 bits: A = 0xff, B = 0, CI toggles (every bit
+    """Carry ripple through all 8 bits of the macro's own flat R+C extraction
+    (build/adder8, `make adder`): A = 0xff, B = 0, CI toggles (every bit
     propagates; every S rail and CO toggle).  Delay CI -> CO and CI -> S[7]
     (mean of both edges), internal energy per CI transition, without and with
-    the R/C sets of rc at every inter-tile connection.  keys: the variants to
-    run ('none' and keys of rc; default all), one ngspice process per call.
-    Returns (result, None), or (None, reason) when the macro's net map is not
-    available."""
-    got, why = _macro_netmap()
-    if got is None:
-        return None, why
-    T, pl, width = got
+    the R/C sets of rc at every inter-tile connection (nesttile.macro.boundary:
+    the cut resistor of each carry rail).  keys: the variants to run ('none'
+    and keys of rc; default all), one ngspice process per call.
+    Returns (result, None), or (None, reason) when the macro has not been extracted."""
+    from nesttile.macro import boundary, flow, sim as msim
+    from nesttile.macro.tile import MACRO
+    pex = flow.load("pex")
+    if not pex or not os.path.isfile(pex.get("spice", "")):
+        return None, "the macro's R+C extraction is missing (run `make adder`)"
+    src = open(pex["spice"]).read()
+    ports = msim.subckt_ports(pex["spice"], MACRO)
     include = model_include(CORNER)
     vdd = CORNERS[CORNER][1]
     ramp = slew / RAMP
@@ -799,56 +761,61 @@ def simulate_adder(rc, slew=SLEW, workdir=WORK, keys=None):
     os.makedirs(wd, exist_ok=True)
     subs, inserted = [], {}
     for key, r, cf in variants:
-        text, top, nets, used, conns = adder_netlist(T, pl, r, cf)
-        subs.append(text.replace(f".subckt {top} ", f".subckt {top}_{key} ", 1))
+        if r is None:
+            text, conns = "\n".join(boundary._lines(src)) + "\n", []
+        else:
+            try:
+                text, conns = boundary.insert(src, MACRO, r, cf)
+            except boundary.BoundaryError as e:
+                raise ViaStackError(str(e)) from None
+            conns = [dict(net=c["net"], cut=c["cut"][1], ohm=c["cut"][4], receivers=len(c["receivers"]))
+                     for c in conns]
+        subs.append(re.sub(rf"^\.subckt {re.escape(MACRO)} ", f".subckt {MACRO}_{key} ", text, count=1,
+                           flags=re.M | re.I))
         inserted[key] = conns
     path = os.path.join(wd, "adder_variants.spice")
     with open(path, "w") as f:
-        f.write("* 8-bit adder from the leaves' extracted netlists, nets from nesttile.macro.tile.global_net; "
-                "without and with inserted R/C (nesttile.reports.viastack)\n" + "".join(subs))
-    nb = T.NBITS
-    outs = [f"S_{k}" for k in range(nb)] + [f"S_N_{k}" for k in range(nb)] + [f"CI_{nb}", f"CI_N_{nb}"]
+        f.write("* nt_dcv__adder8 flat R+C extraction without and with the lumped R/C at every inter-tile "
+                "connection (nesttile.macro.boundary)\n" + "".join(subs))
+    nb = msim.NBITS
+    static = msim.rails(0xFF, 0x00, 0)
     body, meas, reg = [], [], {}
     for key, _, _ in variants:
         k = key
-        conn = {}
-        for n in used:
-            base = n.rsplit("_", 1)[0]
-            bit = int(n.rsplit("_", 1)[1])
-            if n in outs:
-                conn[n] = f"n{k}_{n.lower()}"
-            elif base == "A":
-                conn[n] = "vhi"
-            elif base == "A_N":
-                conn[n] = "0"
-            elif base == "B":
-                conn[n] = "0"
-            elif base == "B_N":
-                conn[n] = "vhi"
-            elif n == "CI_0":
-                conn[n] = f"n{k}_ci"
-            elif n == "CI_N_0":
-                conn[n] = f"n{k}_cin"
+        conn = []
+        for p_ in ports:
+            if p_ == "VPWR":
+                conn.append(f"vp{k}")
+            elif p_ == "VGND":
+                conn.append("0")
+            elif p_ == "CI":
+                conn.append(f"n{k}_ci")
+            elif p_ == "CI_N":
+                conn.append(f"n{k}_cin")
+            elif p_ in msim.OUTS:
+                conn.append(f"n{k}_{msim.node(p_)}")
             else:
-                raise ViaStackError(f"adder net {n} (bit {bit}) is neither an input, an output nor the carry in")
+                conn.append("vhi" if static[p_] else "0")
         body += [f"Vp{k} vp{k} 0 {vdd:g}", f"Vi{k} n{k}_ci 0 PWL({_pwl(ramp, 0, vdd, HALF_ADDER)})",
                  f"Vb{k} n{k}_cin 0 PWL({_pwl(ramp, vdd, 0, HALF_ADDER)})",
-                 f"X{k} {' '.join(conn[n] for n in used)} vp{k} 0 nt_adder8_leaves_{key}"]
-        body += [f"CL{k}_{o.lower()} n{k}_{o.lower()} 0 {ADDER_LOAD_FF:g}f" for o in outs]
-        meas += _copy_meas(reg, k, f"n{k}_ci", f"n{k}_ci_{nb}", vdd, HALF_ADDER)
-        meas += _copy_meas(reg, k + "s", f"n{k}_ci", f"n{k}_s_{nb - 1}", vdd, HALF_ADDER, supply=f"Vp{k}")
+                 f"X{k} {' '.join(conn)} {MACRO}_{key}"]
+        body += [f"CL{k}_{msim.node(o)} n{k}_{msim.node(o)} 0 {ADDER_LOAD_FF:g}f" for o in msim.OUTS]
+        meas += _copy_meas(reg, k, f"n{k}_ci", f"n{k}_{msim.node('CO')}", vdd, HALF_ADDER)
+        meas += _copy_meas(reg, k + "s", f"n{k}_ci", f"n{k}_{msim.node(f'S[{nb - 1}]')}", vdd, HALF_ADDER,
+                           supply=f"Vp{k}")
     t0 = time.monotonic()
-    deck = _Deck("8-bit adder carry ripple, via-stack study", body, meas, T1 + 2 * HALF_ADDER + 0.01, include,
-                 nets + [path], TMAX_ADDER)
+    deck = _Deck("8-bit adder carry ripple (macro flat R+C), via-stack study", body, meas,
+                 T1 + 2 * HALF_ADDER + 0.01, include, [path], TMAX_ADDER)
     vals, log = _run([deck], wd, "adder")
     res = {}
     for key, _, _ in variants:
         # CO = CI (high after the rise); S[7] = ~CI; every S rail and CO rail toggles
-        co = _result(vals, reg, key, len(outs) * ADDER_LOAD_FF, vdd, True, log, HALF_ADDER)
+        co = _result(vals, reg, key, len(msim.OUTS) * ADDER_LOAD_FF, vdd, True, log, HALF_ADDER)
         s7 = _result(vals, reg, key + "s", 0.0, vdd, False, log, HALF_ADDER)
         res[key] = dict(co=co, s7_delay_ps=s7["delay_ps"])
-    return dict(rows=res, connections=inserted, netlist=path, width_nm=width, bits=nb,
-                seconds=round(time.monotonic() - t0, 2), log=log, load_ff=ADDER_LOAD_FF), None
+    return dict(rows=res, connections=inserted, netlist=path, source=os.path.relpath(pex["spice"], ROOT),
+                devices=pex.get("devices"), bits=nb, seconds=round(time.monotonic() - t0, 2), log=log,
+                load_ff=ADDER_LOAD_FF), None
 
 
 # ================================================================ report
@@ -864,7 +831,7 @@ def collect(loads=LOADS_FF, cells=BUFFERS, slew=SLEW, workdir=WORK, chain=None, 
     with ThreadPoolExecutor(max_workers=2) as ex:
         futs = [ex.submit(simulate_cell, n, rc, loads, slew, workdir) for n in cells]
         if chain is None:       # the chain tests insert_tile_rc() when the adder cannot
-            chain = not adder or _macro_netmap()[0] is None
+            chain = not adder or simulate_adder_available() is not None
         fch = ex.submit(simulate_chain, rc, loads, slew, workdir) if chain else None
         fad = [ex.submit(simulate_adder, rc, slew, workdir, [k]) for k, _, _ in _variants(rc)] if adder else []
         sims = [f.result() for f in futs]
@@ -973,15 +940,16 @@ def render(d, png):
     ad = d["adder"]
     if ad:
         n = len(ad["connections"].get("ours", []))
-        L += [f"The 8-bit ripple adder assembled from the leaves' extracted R+C netlists (xor3_1 + maj3_1 per bit) "
-              "with the macro's own net map (`nesttile.macro.tile.global_net`; tile width "
-              f"{ad['width_nm'] / 1000:.2f} um; netlist with our R/C: "
-              f"`{os.path.relpath(ad.get('netlists', {}).get('ours', ad['netlist']), ROOT)}`). `insert_tile_rc()` finds "
-              f"{n} inter-tile connections (instance output -> instance input: each bit's carry rails into the next "
-              "bit's xor3 and maj3 C/C_N) and gives each the lumped R/C. Wiring inside a tile is not modelled "
-              "here (the macro's own flat extraction, another helper's, holds the drawn wiring). Carry ripple: "
-              f"A = 0xff, B = 0, CI toggles; {ad['load_ff']:g} fF on every output rail; delays mean of both CI edges; "
-              f"internal energy = (supply energy of one cycle - 18 rails x C x VDD^2) / 2 "
+        n = len(ad["connections"].get("ours", []))
+        L += [f"The macro's own flat R+C extraction (`{ad['source']}`, {ad['devices']} transistors; variants with "
+              f"the inserted R/C: `{os.path.relpath(ad.get('netlists', {}).get('ours', ad['netlist']), ROOT)}`). "
+              f"`nesttile.macro.boundary` finds {n} inter-tile connections by structure (each bit's two carry "
+              "rails: nets driven by a maj3 load that are not macro ports, into the next bit's xor3 and maj3 "
+              "C/C_N nfet gates) and cuts each at the extracted resistor that separates the driver from the "
+              "receivers, nearest the receivers (the met2 carry wire at the tile boundary): that resistor now "
+              "ends in a new node joined to the receivers through the lumped R, with C/2 at each end. "
+              f"Carry ripple: A = 0xff, B = 0, CI toggles; {ad['load_ff']:g} fF on every output rail; delays mean "
+              "of both CI edges; internal energy = (supply energy of one cycle - 18 rails x C x VDD^2) / 2 "
               "(one ngspice process per R/C set).", "",
               "| R/C set | CI -> CO delay ps | diff % | CI -> S[7] delay ps | diff % | internal energy per CI "
               "transition fJ | diff % |", "|---|---|---|---|---|---|---|"]
@@ -995,8 +963,7 @@ def render(d, png):
                      f"{r['co']['energy_fj']:.2f} | {dp(n0['co']['energy_fj'], r['co']['energy_fj'], key)} |")
         L.append("")
     else:
-        L += [f"Adder part pending: {d['adder_pending']}. `insert_tile_rc()` is ready for its netlist of cell "
-              "instances.", ""]
+        L += [f"Adder part pending: {d['adder_pending']}.", ""]
     ch = d["chain"]
     if ch:
         n = len(ch["connections"].get("ours", []))

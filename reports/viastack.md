@@ -78,12 +78,12 @@ Trend with load: `build/viastack/viastack_trend.png` (PNG written at build time;
 
 ## Inter-tile connections of the adder
 
-The 8-bit ripple adder assembled from the leaves' extracted R+C netlists (xor3_1 + maj3_1 per bit) with the macro's own net map (`nesttile.macro.tile.global_net`; tile width 13.80 um; netlist with our R/C: `build/viastack/sim/adder/ours/adder_variants.spice`). `insert_tile_rc()` finds 28 inter-tile connections (instance output -> instance input: each bit's carry rails into the next bit's xor3 and maj3 C/C_N) and gives each the lumped R/C. Wiring inside a tile is not modelled here (the macro's own flat extraction, another helper's, holds the drawn wiring). Carry ripple: A = 0xff, B = 0, CI toggles; 2 fF on every output rail; delays mean of both CI edges; internal energy = (supply energy of one cycle - 18 rails x C x VDD^2) / 2 (one ngspice process per R/C set).
+The macro's own flat R+C extraction (`build/adder8/pex/nt_dcv__adder8.pexrc.spice`, 208 transistors; variants with the inserted R/C: `build/viastack/sim/adder/ours/adder_variants.spice`). `nesttile.macro.boundary` finds 14 inter-tile connections by structure (each bit's two carry rails: nets driven by a maj3 load that are not macro ports, into the next bit's xor3 and maj3 C/C_N nfet gates) and cuts each at the extracted resistor that separates the driver from the receivers, nearest the receivers (the met2 carry wire at the tile boundary): that resistor now ends in a new node joined to the receivers through the lumped R, with C/2 at each end. Carry ripple: A = 0xff, B = 0, CI toggles; 2 fF on every output rail; delays mean of both CI edges; internal energy = (supply energy of one cycle - 18 rails x C x VDD^2) / 2 (one ngspice process per R/C set).
 
 | R/C set | CI -> CO delay ps | diff % | CI -> S[7] delay ps | diff % | internal energy per CI transition fJ | diff % |
 |---|---|---|---|---|---|---|
-| without | 4092.9 | - | 4215.6 | - | 895.82 | - |
-| with ours | 4463.9 | +9.06 | 4581.4 | +8.68 | 933.77 | +4.24 |
-| with paper | 4206.9 | +2.79 | 4328.0 | +2.67 | 907.45 | +1.30 |
+| without | 3858.1 | - | 3979.5 | - | 905.15 | - |
+| with ours | 4045.8 | +4.87 | 4164.5 | +4.65 | 924.25 | +2.11 |
+| with paper | 3916.0 | +1.50 | 4036.6 | +1.44 | 911.02 | +0.65 |
 
 Runtimes are printed by the command, not written here (the report must not change between identical runs).
