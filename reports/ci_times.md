@@ -1,16 +1,16 @@
 # CI wall time on 2 cores
 
-Command: `taskset -c 0,1 bash .ci/run` on a fresh clone of main (run 2026-12-16 06:51, commit dbeb9d8),
+Command: `taskset -c 0,1 bash .ci/run` on a fresh clone of main (run 2026-12-16 07:05, commit 0f2773e),
 `make -j2 test`. The machine's other cores were busy with other jobs (ngspice timing trials and a
 Monte Carlo study), so these are upper bounds for an idle 2-core machine.
 
 | stage | wall s |
 |---|---|
-| cells: gds drc pins lvs pex func char arc + abutment array (22 cells) | 253.1 |
-| liberty: both corners from all cells | 0.5 |
-| views + reports + P&R smoke + checks + summary | 13.8 |
-| pytest (243 tests: incl. the adder macro's DRC/LVS, 632-vector subset at tt and ss, Liberty deck re-simulation, and the routed block with the macro) | 245.1 |
-| **total (.ci/run)** | **519 (8 min 39 s)** |
+| cells: gds drc pins lvs pex func char arc + abutment array (22 cells) | 268.7 |
+| liberty: both corners from all cells | 0.6 |
+| views + reports + P&R smoke + checks + summary | 18.8 |
+| pytest (249 tests: incl. the adder macro's DRC/LVS, 632-vector subset at tt and ss, Liberty deck re-simulation, and the routed block with the macro) | 336.9 |
+| **total (.ci/run)** | **633 (10 min 33 s)** |
 
 The stage table is written by `make test` into build/stage_times.md on every run. Within the cells stage
 the largest part is characterisation (xor3 ~55 s per corner under load) and DRC (Magic + KLayout deck).
