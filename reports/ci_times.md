@@ -1,8 +1,8 @@
 # CI wall time on 2 cores
 
 Command: `taskset -c 0,1 bash .ci/run` on a fresh clone of main (run 2026-12-16 07:05, commit 0f2773e),
-`make -j2 test`. The machine's other cores were busy with other jobs (ngspice timing trials and a
-Monte Carlo study), so these are upper bounds for an idle 2-core machine.
+`make -j2 test`, pinned to 2 of the 8 cores while the other cores were mostly idle (the same build ran in
+519 s at 06:51 while ngspice trials loaded the machine; the 07:05 run has 6 more tests).
 
 | stage | wall s |
 |---|---|
