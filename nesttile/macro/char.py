@@ -229,26 +229,14 @@ def run_corner(corner, workdir, progress=None, max_jobs=9, select=None):
         op = os.path.join(workdir, out)
         if not os.path.isfile(op):
             raise CharError(f"ngspice char ({corner}, slew {SLEWS[si]}) wrote no {out}; see {logname}")
-        ts, data = [], [[] for _ in cols]
-        with open(op) as f:
-            for line in f:
-                w = line.split()
-                if len(w) < 2 * len(cols):
-                    continue
-                try:
-                    x = [float(v) for v in w]
-                except ValueError:
-                    continue
-                ts.append(x[0] * 1e9)
-                for i in range(len(cols)):
-                    data[i].append(x[2 * i + 1])
+        ts, data = sim.read_wrdata(op, len(cols))
+        ts = [t * 1e9 for t in ts]
         idx = {c: i for i, c in enumerate(cols)}
         t_rise, t_fall = T1 + SLEWS[si] / RAMP / 2, T1 + H + SLEWS[si] / RAMP / 2
         i_mid = next(n for n, t in enumerate(ts) if t >= T1 + H)
         i0 = next(n for n, t in enumerate(ts) if t >= T1 - 0.05)
         for c in copies:
             k = c["k"]
-            vin = data[idx[f"ni{k}"]]
             for o, v1 in c["tog"]:
                 vs = data[idx[f"o{k}_{sim.node(o)}"]]
                 for edge, lo, hi, tin in (("rise", 0, i_mid, t_rise), ("fall", i_mid, len(ts), t_fall)):

@@ -177,19 +177,8 @@ def measure(corner, workdir, vecs=None, progress=print):
     secs = time.monotonic() - t0
     if r.returncode != 0 or not os.path.isfile(out):
         raise CompareError(f"ngspice failed (exit {r.returncode}); see {workdir}/cmp.log")
-    ts, cols = [], [[] for _ in outs]
-    with open(out) as f:
-        for line in f:
-            w = line.split()
-            if len(w) < 2 * len(outs):
-                continue
-            try:
-                x = [float(v) for v in w]
-            except ValueError:
-                continue
-            ts.append(x[0] * 1e9)
-            for i in range(len(outs)):
-                cols[i].append(x[2 * i + 1])
+    ts, cols = sim.read_wrdata(out, len(outs))
+    ts = [t * 1e9 for t in ts]
     idx = {n: i for i, n in enumerate(outs)}
     n = len(vecs)
     if len(ts) < n * SAMPLES + 1:
@@ -226,7 +215,6 @@ def measure(corner, workdir, vecs=None, progress=print):
                 if (a ^ b) == 0xFF and (pa, pb) == (a, b) and pc != ci:
                     ripple[who].append(d)
     ntrans = n - 1
-    t_first, t_last = ts[SAMPLES], ts[n * SAMPLES]
     def energy(node):
         q = cols[idx[node]]
         return (q[n * SAMPLES] - q[SAMPLES]) * CINT

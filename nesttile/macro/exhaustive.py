@@ -12,7 +12,6 @@ the exhaustive run also samples every vector PHASES times per period and
 reports the latest phase at which any vector was still unsettled.
 """
 import argparse
-import json
 import os
 import random
 import sys

@@ -282,20 +282,29 @@ def _progress(j):
     return 0.0
 
 
-def _split(path, nvec, phases, period, logpath):
-    """wrdata file -> [[ [V per output] for phase 1..phases ] per vector]."""
-    times, vals = [], []
+def read_wrdata(path, ncols):
+    """An ngspice `wrdata` file of ncols vectors -> (times in s, [[values of column i] for i]).
+    Lines that are not ncols (time, value) pairs of numbers are skipped."""
+    times, cols = [], [[] for _ in range(ncols)]
     with open(path) as f:
         for line in f:
             w = line.split()
-            if len(w) < 2 * len(OUTS):
+            if len(w) < 2 * ncols:
                 continue
             try:
                 x = [float(v) for v in w]
             except ValueError:
                 continue
             times.append(x[0])
-            vals.append(x[1::2])
+            for i in range(ncols):
+                cols[i].append(x[2 * i + 1])
+    return times, cols
+
+
+def _split(path, nvec, phases, period, logpath):
+    """wrdata file -> [[ [V per output] for phase 1..phases ] per vector]."""
+    times, cols = read_wrdata(path, len(OUTS))
+    vals = [list(r) for r in zip(*cols)]
     step = period / phases
     want = nvec * phases + 1
     if len(times) < want:

@@ -29,10 +29,10 @@ def require(tool):
 
 
 def pdk():
-    """The kit directory $PDK_ROOT/$PDK (e.g. /opt/pdk/sky130A)."""
+    """The kit directory $PDK_ROOT/$PDK (PDK is sky130A for the product)."""
     root, name = os.environ.get("PDK_ROOT"), os.environ.get("PDK")
     if not root or not name:
-        raise PdkMissing("PDK_ROOT and PDK must be set (e.g. PDK_ROOT=/opt/pdk PDK=sky130A)")
+        raise PdkMissing("PDK_ROOT and PDK must be set (PDK_ROOT: the folder holding the process kits; PDK=sky130A)")
     path = os.path.join(root, name)
     if not os.path.isdir(path):
         raise PdkMissing(f"PDK directory {path} does not exist")

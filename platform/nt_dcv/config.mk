@@ -5,7 +5,9 @@
 # A design config sets PLATFORM = nt_dcv and PLATFORM_DIR = this folder.
 # The kit tech LEF is read in place from $PDK_ROOT/$PDK at run time.
 NT_ROOT      := $(abspath $(PLATFORM_DIR)/../..)
-PDK_ROOT     ?= /opt/pdk
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set (the folder holding the process kits))
+endif
 PDK          ?= sky130A
 
 export PROCESS = 130

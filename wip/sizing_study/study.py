@@ -1,22 +1,22 @@
 """Issue-5 sizing study (scratch, outside the repo).
 
-    nice -n 10 env PYTHONPATH=/work/main /work/main/.venv/bin/python /tmp/study5/study.py CELL CORNER N VARIANT [--wide] [--seed=S]
+    STUDY_DIR=<scratch> PYTHONPATH=<repo> nice -n 10 <repo>/.venv/bin/python wip/sizing_study/study.py CELL CORNER N VARIANT [--wide] [--seed=S]
 
 VARIANT: 'base' | 'L<um>' (cross-coupled pfet_01v8_hvt loads get l=<um>, W kept) | 'L<um>@<dev>' (only load <dev>, e.g. L0.25@X0)
          optionally '+f2' (every nfet of the pull-down tree gets a parallel finger, i.e. a
          duplicated device card on the same nodes: W 0.42 -> 2 x 0.42 as two devices, each with its own mismatch draw)
          e.g. L0.25, L0.35+f2, base+f2.
 Uses nesttile.mc.run.probe/run_mc with netlist= the edited copy; every file is written under
-/tmp/study5 (run.BUILD and the model header directory are redirected; png off).
+$STUDY_DIR (run.BUILD and the model header directory are redirected; png off).
 --wide: also the planted fault (each cross-coupled load 2x wide, no mismatch) on the variant.
-Writes /tmp/study5/results/<cell>_<corner>_<variant>_n<N>.json and prints a one-line summary.
+Writes $STUDY_DIR/results/<cell>_<corner>_<variant>_n<N>.json and prints a one-line summary.
 """
 import json
 import math
 import os
 import sys
 
-S = "/tmp/study5"
+S = os.environ.get("STUDY_DIR") or sys.exit("error: set STUDY_DIR to the scratch folder (orig/ holds copies of the cell netlists)")
 from nesttile.mc import run
 from nesttile.mc import netlist as nl
 from nesttile.char import models

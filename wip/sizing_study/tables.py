@@ -1,7 +1,7 @@
-"""Markdown tables from /tmp/study5/results/*.json (python3 tables.py)."""
+"""Markdown tables from $STUDY_DIR/results/*.json (STUDY_DIR=<scratch> python3 tables.py)."""
 import json, glob, os, math
 R = {}
-for f in glob.glob("/tmp/study5/results/*.json"):
+for f in glob.glob(os.path.join(os.environ["STUDY_DIR"], "results", "*.json")):
     d = json.load(open(f))
     R[(d["cell"].split("__")[1], d["corner"], d["variant"] + ("" if d["seed"] == 1 else f" seed {d['seed']}"), d["n"])] = d
 def num(x): return math.inf if x == "inf" else x

@@ -13,7 +13,7 @@ make test     # the same, then the pytest suite (this is what .ci/run calls)
 ```
 
 Needs the open EDA stack on PATH (magic, netgen, klayout, ngspice, iverilog,
-openroad, sta) and the kit at `$PDK_ROOT/$PDK` (default `/opt/pdk/sky130A`).
+openroad, sta) and the kit at `$PDK_ROOT/$PDK` (`$PDK_ROOT` must be set; `$PDK` defaults to `sky130A`).
 `make` creates `.venv` and installs `requirements.txt` (klayout from PyPI for
 `klayout.db`, pytest). `make -j2` is safe. Everything generated lands in
 `build/` (never committed).

@@ -11,5 +11,5 @@ The trees must be resized before this file moves into tests/; the criterion is n
 and2 L 0.25 on one load, ao21/mux2/xor2 L 0.25, d2s unchanged) pass 1000 mismatch runs at tt and ss (two seeds at ss)
 with the unchanged 1.5x criterion while the 2x-wide-load fault still fails everywhere (smallest slowdown 1.65).
 Simulation only, on edited copies of the extracted netlists (REPORT.md; the scripts expect their scratch folder
-/tmp/study5 with copies of build/res/pex and the cell netlists, see their docstrings). Not yet drawn: geom.py needs a
+$STUDY_DIR (a scratch folder) with copies of build/res/pex and the cell netlists, see their docstrings). Not yet drawn: geom.py needs a
 pmos gate length, the layouts and CDLs must change, then every view, Liberty, report and the adder proof are rebuilt.

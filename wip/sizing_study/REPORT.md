@@ -1,8 +1,8 @@
-# Issue 5 sizing study: loads and pull-downs of the DCVSL leaves (scratch study, nothing in /work/main changed)
+# Issue 5 sizing study: loads and pull-downs of the DCVSL leaves (scratch study, nothing in the repository changed)
 
-Everything here comes from simulation and arithmetic in /tmp/study5, run between 05:39 and 07:05 UTC on 16 Dec.
-The simulation is nesttile.mc.run (probe + run_mc, unchanged code imported from /work/main) on edited copies of the Magic R+C
-netlists (snapshot of /work/main/build/pex/<cell>/<cell>.pexrc.spice in /tmp/study5/orig). The criterion was left as it is:
+Everything here comes from simulation and arithmetic in $STUDY_DIR (a scratch folder), run between 05:39 and 07:05 UTC on 16 Dec.
+The simulation is nesttile.mc.run (probe + run_mc, unchanged code imported from the repository) on edited copies of the Magic R+C
+netlists (snapshot of build/pex/<cell>/<cell>.pexrc.spice in $STUDY_DIR/orig). The criterion was left as it is:
 FRACTION 1.5, the same events and step rule, slew 150 ps, 5 fF, tt 1.80 V 25 C, ss 1.60 V 100 C, seed 1 unless a
 seed is named. **Planted fault** means each cross-coupled load in turn made 2x wide, with no mismatch, on the *variant*
 netlist; its slowdown is compared with the variant's own nominal. As in reports/mc_1000.md, the value that counts is the
@@ -59,9 +59,9 @@ faster than tt for xor3 and maj3 at L 0.5 (xor3 1044 vs 1301 ps, maj3 887 vs 118
   The hand-written .cdl files (`XP1/XP2 ... l=0.15`) must change with it for LVS. The kit has pfet_01v8_hvt bins for L 0.18-0.25
   and 0.25-0.5 (phighvt_model.6/.7), and every run had 0 warnings about them.
 * Contact pitch: all loads already sit at the licon.11 minimum (0.055) on their VPWR side, and in and2/ao21/maj3/xor3 also on the drain
-  side (measured on the GDS, /tmp/study5/pgeom.txt). So the pmos island grows by about 2 x (L-0.15)/2 per gate. In xor2/mux2 the drain
+  side (measured on the GDS, $STUDY_DIR/pgeom.txt). So the pmos island grows by about 2 x (L-0.15)/2 per gate. In xor2/mux2 the drain
   side has 0.26 um of room (the gate is placed by li clearance), so only the VPWR contact and the row-2 pad move.
-* Per cell (/tmp/study5/layout/plan.py re-evaluates each script's own x plan with cg_p and the gate half width. It reproduces today's site counts at L 0.15):
+* Per cell ($STUDY_DIR/layout/plan.py re-evaluates each script's own x plan with cg_p and the gate half width. It reproduces today's site counts at L 0.15):
   * xor2_1, mux2_1 at L0.25: the drain licon-to-gate edge is 0.21 um (>= 0.055), the pdiff island gap keeps 1.0 um over difftap.3, and the nmos plan does not change: **11 sites, no growth** (up to L0.35 too).
   * and2_1 X0 at L0.25: the right row-2 pad (pB) moves 0.10 um right. The script's check "pad B li meets the Y column" still holds
     (2005 <= 2035 nm): **6 sites, no growth**. Both loads at 0.25, or X0 at 0.30, miss by 70 and 20 nm.
@@ -76,16 +76,16 @@ faster than tt for xor3 and maj3 at L 0.5 (xor3 1044 vs 1301 ps, maj3 887 vs 118
   * Folded nfet fingers (`+f2`): the ndiff band caps W at 0.42, so a second finger means a second gate for every nfet in the single n strip.
     For xor3 that is 12 extra gates, roughly 12 x 0.43 um of strip, i.e. on the order of +10 sites. This is an estimate I did not plan; maj3 would get 10 extra gates.
 
-## Files and how to reproduce (all under /tmp/study5)
+## Files and how to reproduce (all under $STUDY_DIR (a scratch folder))
 
 * `study.py`: one cell, corner, N and variant. It builds the edited netlist in `net/`, then runs `nesttile.mc.run.probe` and `run_mc(netlist=...)`.
-  `run.BUILD` and the model-header directory are redirected to /tmp/study5, and no png is written. Results go to `results/<cell>_<corner>_<variant>_n<N>[_s<seed>].json`, ngspice decks and logs to `work/`.
+  `run.BUILD` and the model-header directory are redirected to $STUDY_DIR (a scratch folder), and no png is written. Results go to `results/<cell>_<corner>_<variant>_n<N>[_s<seed>].json`, ngspice decks and logs to `work/`.
   Variants: `base`; `L<um>` = both cross-coupled pfet_01v8_hvt loads get l=<um>; `L<um>@X0` = only device X0; `+f2` = a duplicated card (own
   mismatch draw) for every pull-down nfet; `--wide` = planted fault on the variant; `--seed=S`.
 
-      cd /tmp/study5
-      nice -n 10 env PYTHONPATH=/work/main /work/main/.venv/bin/python study.py xor3_1 ss 1000 L0.5 --wide
-      nice -n 10 env PYTHONPATH=/work/main /work/main/.venv/bin/python study.py and2_1 ss 1000 L0.25@X0 --wide --seed=2
+      cd $STUDY_DIR (a scratch folder)
+      nice -n 10 env PYTHONPATH=the repository the repository/.venv/bin/python study.py xor3_1 ss 1000 L0.5 --wide
+      nice -n 10 env PYTHONPATH=the repository the repository/.venv/bin/python study.py and2_1 ss 1000 L0.25@X0 --wide --seed=2
 * `queue.sh LIST LOG`: runs a list (one `study.py` argument line each) with 2 parallel workers, each under nice 10.
   The lists actually run were q1.txt (200-run sweep), q2.txt (L0.35 and base on all cells), q3.txt (planted-fault screens, n=1), q4-q9.txt, with logs in q*.log.
   A variant listed in `skip` is skipped; I used this to drop queued jobs.
