@@ -99,17 +99,35 @@ class Cell:
         self.rect("diff.drawing", x0, y0, x1, y0 + w)
         return y0, y0 + w
 
-    def gate(self, kind, x, w, to=None):
+    def gate(self, kind, x, w, to=None, l=None):
         """Vertical poly gate at x over the strip of width w; extends to y `to`
-        (a pad edge) or just the endcap."""
+        (a pad edge) or just the endcap.
+
+        l: pmos gate length (nm), default poly.1a. A longer pmos gate is drawn
+        l wide only over the pdiff band plus its poly.8 endcap on both sides
+        (below: down to the row-2 pad top), and necks to poly.1a for its run
+        down to `to` (the gate pad)."""
         hp = half(R("poly", "width"))
         ec = R("poly", "endcap")
+        if l is not None and l != R("poly", "width"):
+            check_pmos_length(l)
+            if kind != "p":
+                raise ValueError(f"{self.name}: gate length {l} only drawn for pmos")
         if kind == "n":
             y0, y1 = R("ndiff", "y0") - ec, R("ndiff", "y0") + w + ec
             if to is not None:
                 y1 = max(y1, to)
         else:
             y0, y1 = R("pdiff", "y0") - ec, R("pdiff", "y0") + w + ec
+            if l is not None and l != R("poly", "width"):
+                # the wide part reaches down to the row-2 pad top (10 nm below the
+                # endcap), so a row-2 poly run under it leaves no poly.2 notch
+                y0 = min(y0, Cell.pad_top(2))
+                hg = half(l)
+                self.rect("poly.drawing", x - hg, y0, x + hg, y1)
+                if to is not None and to < y0:
+                    self.rect("poly.drawing", x - hp, to, x + hp, y0)   # neck, poly.1a
+                return
             if to is not None:
                 y0 = min(y0, to)
         self.rect("poly.drawing", x - hp, y0, x + hp, y1)
@@ -227,9 +245,22 @@ def track_y(k):
     return R("track", "y0") + k * R("track", "pitch_y")
 
 
-def contact_gate():
-    """Centre distance diffusion-contact to gate (licon.1/2 + licon.11 + poly.1a/2)."""
-    return half(R("licon", "size")) + R("licon", "gate_space") + half(R("poly", "width"))
+def contact_gate(l=None):
+    """Centre distance diffusion-contact to gate (licon.1/2 + licon.11 + L/2);
+    L = poly.1a unless a (pmos) gate length l is given."""
+    if l is None:
+        l = R("poly", "width")
+    else:
+        check_pmos_length(l)
+    return half(R("licon", "size")) + R("licon", "gate_space") + half(l)
+
+
+def check_pmos_length(l):
+    """A drawable pmos gate length: >= poly.1a, l/2 on the manufacturing grid."""
+    if l < R("poly", "width"):
+        raise ValueError(f"pmos gate length {l} < poly.1a")
+    if half(l) % R("grid", "mfg") or l % 2:
+        raise ValueError(f"pmos gate length {l}: l/2 off the {R('grid', 'mfg')} nm grid")
 
 
 def diff_end():

@@ -122,9 +122,38 @@ TEMPLATE = {
     ("tapcell", "ntap_y0"):       (1380, "tmpl.tapcell: nwell y0 + difftap.10"),
 }
 
+# ------------------------------------------------------- design choices
+# Kit model bins of pfet_01v8_hvt at W 0.42 um (phighvt_model.45-.48 cover W 0.42-0.55 um;
+# sky130_fd_pr pfet_01v8_hvt subcircuit in libs.tech/combined/continuous/models_fet.spice):
+# (lmin, lmax, bin). ngspice-45 picks .47 at L 0.25 and .46 at L 0.50 (measured).
+PFET_HVT_BINS_W420 = (
+    (150, 180, "phighvt_model.48"),
+    (180, 250, "phighvt_model.47"),
+    (250, 500, "phighvt_model.46"),
+    (500, 1000, "phighvt_model.45"),
+)
+_STUDY = "issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion"
+_FAULT = "while a 2x-wide load still fails"
+DESIGN = {
+    # cross-coupled pfet_01v8_hvt load gate length (W stays 0.42) per cell and drain net
+    ("pload", "xor3_1.Y"):        (500, f"design: {_STUDY} {_FAULT}; bin phighvt_model.46 (L 0.25-0.50)"),
+    ("pload", "xor3_1.Y_N"):      (500, f"design: {_STUDY} {_FAULT}; bin phighvt_model.46 (L 0.25-0.50)"),
+    ("pload", "maj3_1.Y"):        (500, f"design: {_STUDY} {_FAULT}; bin phighvt_model.46 (L 0.25-0.50)"),
+    ("pload", "maj3_1.Y_N"):      (500, f"design: {_STUDY} {_FAULT}; bin phighvt_model.46 (L 0.25-0.50)"),
+    ("pload", "and2_1.Y_N"):      (250, f"design: the load that fights the A-B series stack; {_STUDY} {_FAULT}; bin phighvt_model.47 (L 0.18-0.25)"),
+    ("pload", "and2_1.Y"):        (150, "design: stays poly.1a; lengthening it too drops the 2x-load fault slowdown below 1.5 (study); bin phighvt_model.48 (L 0.15-0.18)"),
+    ("pload", "ao21_1.Y"):        (250, f"design: {_STUDY} {_FAULT}; bin phighvt_model.47 (L 0.18-0.25)"),
+    ("pload", "ao21_1.Y_N"):      (250, f"design: {_STUDY} {_FAULT}; bin phighvt_model.47 (L 0.18-0.25)"),
+    ("pload", "mux2_1.Y"):        (250, f"design: {_STUDY} {_FAULT}; bin phighvt_model.47 (L 0.18-0.25)"),
+    ("pload", "mux2_1.Y_N"):      (250, f"design: {_STUDY} {_FAULT}; bin phighvt_model.47 (L 0.18-0.25)"),
+    ("pload", "xor2_1.Y"):        (250, f"design: {_STUDY} {_FAULT}; bin phighvt_model.47 (L 0.18-0.25)"),
+    ("pload", "xor2_1.Y_N"):      (250, f"design: {_STUDY} {_FAULT}; bin phighvt_model.47 (L 0.18-0.25)"),
+}
+
 TABLE = {}
 TABLE.update(KIT)
 TABLE.update(TEMPLATE)
+TABLE.update(DESIGN)
 
 
 def R(layer, what):
@@ -137,6 +166,20 @@ def R(layer, what):
 
 def rule_id(layer, what):
     return TABLE[(layer, what)][1]
+
+
+def pload(cell, net):
+    """Gate length (nm) of the cross-coupled pfet_01v8_hvt load of `cell` (e.g. 'xor3_1')
+    whose drain is `net` ('Y' or 'Y_N')."""
+    return R("pload", f"{cell}.{net}")
+
+
+def phvt_bin(l):
+    """Kit pfet_01v8_hvt model bin (W 0.42 um) holding length l (nm), or None."""
+    for lo, hi, name in PFET_HVT_BINS_W420:
+        if lo <= l <= hi:
+            return name
+    return None
 
 
 def um(nm):
@@ -208,6 +251,22 @@ def check():
         errs.append("row-1 and row-2 li pads closer than li.3")
     if R("pcon", "y0") - R("li", "licon_enc_dir") - (R("pc", "row2_y0") + R("licon", "size")) < R("li", "space"):
         errs.append("p contact li strap too close to row-2 li pads (li.3)")
+    # long pmos loads: drawable, inside a model bin; the wide part (pdiff band plus its poly.8
+    # endcaps) is drawn down to the row-2 pad top (geom.Cell.gate), which must not cut into the
+    # endcap, so only the poly.1a neck runs through the row-2 band
+    for (layer, what), (v, tag) in DESIGN.items():
+        if layer != "pload":
+            continue
+        if v < R("poly", "width"):
+            errs.append(f"pload {what} = {v} < poly.1a")
+        if (v // 2) % R("grid", "mfg") or v % 2:
+            errs.append(f"pload {what} = {v}: L/2 off the manufacturing grid")
+        b = phvt_bin(v)
+        if b is None or b not in tag:
+            errs.append(f"pload {what} = {v} not in the model bin its tag names ({b})")
+    pad2_top = R("pc", "row2_y0") + R("licon", "size") + R("licon", "poly_enc")
+    if R("pdiff", "y0") - R("poly", "endcap") < pad2_top:
+        errs.append("long pmos gate (pdiff band + poly.8) reaches into the row-2 pads")
     if errs:
         raise RuleError("rule table inconsistent: " + "; ".join(errs))
 

@@ -14,7 +14,7 @@ def test_rule_table_consistent():
 def test_every_entry_tagged():
     for key, (value, tag) in rules.TABLE.items():
         assert isinstance(value, int), key
-        assert tag and (tag.startswith("tmpl.") or "." in tag or "/" in tag), (key, tag)
+        assert tag and (tag.startswith(("tmpl.", "design:")) or "." in tag or "/" in tag), (key, tag)
 
 
 def test_template_numbers():
@@ -50,3 +50,30 @@ def test_legal_vectors_are_complementary():
             for a, b in c["pairs"]:
                 if a in v:
                     assert v[a] + v[b] == 1
+
+
+def test_load_length_checked(monkeypatch):
+    """A load gate length below poly.1a, or outside the model bin its tag names, is caught."""
+    monkeypatch.setitem(rules.DESIGN, ("pload", "xor2_1.Y"), (140, "design: x; bin phighvt_model.48"))
+    with pytest.raises(rules.RuleError, match="poly.1a"):
+        rules.check()
+    monkeypatch.setitem(rules.DESIGN, ("pload", "xor2_1.Y"), (300, "design: x; bin phighvt_model.47"))
+    with pytest.raises(rules.RuleError, match="model bin"):
+        rules.check()
+
+
+def test_long_pmos_gate_necks():
+    """A long pmos gate is wide only from the row-2 pad top up (pdiff band + poly.8 endcap)
+    and necks to poly.1a below; L=poly.1a draws one plain rect."""
+    import klayout.db as db
+    from nesttile.geom import Cell, contact_gate
+    c = Cell("t", 4)
+    c.gate("p", 1000, 420, to=Cell.pad_bottom(2), l=500)
+    r = db.Region(c.top.shapes(c.L("poly.drawing"))).merged()
+    wide = r & db.Region(db.Box(0, Cell.pad_top(2), 4000, 2380))
+    neck = r & db.Region(db.Box(0, 0, 4000, Cell.pad_top(2)))
+    assert wide.bbox().width() == 500 and wide.bbox().top == rules.R("pdiff", "y0") + 420 + rules.R("poly", "endcap")
+    assert neck.bbox().width() == rules.R("poly", "width") and neck.bbox().bottom == Cell.pad_bottom(2)
+    assert contact_gate(500) == 85 + 55 + 250 and contact_gate() == 85 + 55 + 75
+    with pytest.raises(ValueError, match="only drawn for pmos"):
+        c.gate("n", 1000, 420, l=250)

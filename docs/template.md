@@ -167,3 +167,15 @@ Drawing of one row (to scale in y; columns are layers):
 | tapcell.nsdm_y1 | 0.380 | tmpl.tapcell: bottom nsdm strip = nsdm.2 width |
 | tapcell.psdm_y0 | 1.925 | tmpl.tapcell: top psdm strip, >= psdm.2 wide up to the row edge |
 | tapcell.ntap_y0 | 1.380 | tmpl.tapcell: nwell y0 + difftap.10 |
+| pload.xor3_1.Y | 0.500 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50) |
+| pload.xor3_1.Y_N | 0.500 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50) |
+| pload.maj3_1.Y | 0.500 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50) |
+| pload.maj3_1.Y_N | 0.500 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50) |
+| pload.and2_1.Y_N | 0.250 | design: the load that fights the A-B series stack; issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.47 (L 0.18-0.25) |
+| pload.and2_1.Y | 0.150 | design: stays poly.1a; lengthening it too drops the 2x-load fault slowdown below 1.5 (study); bin phighvt_model.48 (L 0.15-0.18) |
+| pload.ao21_1.Y | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.47 (L 0.18-0.25) |
+| pload.ao21_1.Y_N | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.47 (L 0.18-0.25) |
+| pload.mux2_1.Y | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.47 (L 0.18-0.25) |
+| pload.mux2_1.Y_N | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.47 (L 0.18-0.25) |
+| pload.xor2_1.Y | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.47 (L 0.18-0.25) |
+| pload.xor2_1.Y_N | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.47 (L 0.18-0.25) |
