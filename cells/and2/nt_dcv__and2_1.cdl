@@ -10,5 +10,5 @@ XN3 Y A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN4 Y B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * cross-coupled loads
 XP1 Y Y_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XP2 Y_N Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP2 Y_N Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25
 .ends

@@ -57,8 +57,8 @@ MACRO nt_dcv__and2_1
         RECT 0.145 0.255 0.365 2.050 ;
       LAYER met1 ;
         RECT 0.135 1.770 0.425 2.000 ;
-        RECT 0.280 1.815 1.605 1.955 ;
-        RECT 1.460 1.770 1.750 2.000 ;
+        RECT 0.280 1.815 1.705 1.955 ;
+        RECT 1.560 1.770 1.850 2.000 ;
     END
   END Y_N
   PIN VPWR
@@ -105,9 +105,9 @@ MACRO nt_dcv__and2_1
         RECT 0.830 1.355 1.985 1.525 ;
         RECT 1.090 1.720 1.260 2.295 ;
         RECT 1.285 0.085 1.455 0.585 ;
-        RECT 1.520 1.720 1.690 2.050 ;
+        RECT 1.620 1.720 1.790 2.050 ;
         RECT 1.865 0.255 2.035 1.355 ;
-        RECT 2.155 1.355 2.235 1.525 ;
+        RECT 2.155 1.355 2.335 1.525 ;
         RECT 2.295 0.085 2.465 0.585 ;
   END
 END nt_dcv__and2_1

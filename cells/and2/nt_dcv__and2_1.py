@@ -12,15 +12,17 @@ Y column keeps li.3 from both neighbouring pads.
 Loads (2 pfet_01v8_hvt) share one p diffusion:
    padA | Y  P_Y  VPWR  P_YN  Y_N | padB
 P_Y (drain Y, gate Y_N) has its row-2 pad left of the island, right on the
-Y_N column; P_YN (drain Y, gate Y) has its pad right of the island, on the
-Y column. Y reaches its p drain by a li1 run in the row-2 band (under the
+Y_N column; P_YN (drain Y_N, gate Y) has its pad right of the island, on the
+Y column. P_YN, the load that fights the A-B series stack, is drawn with the
+longer gate rules.pload("and2_1", "Y_N"); P_Y keeps poly.1a (issue 5). Y reaches its p drain by a li1 run in the row-2 band (under the
 island, over the P_Y/P_YN poly runs); Y_N reaches its p drain on met1 M4.
 """
 from nesttile.geom import Cell, half, SITE, contact_gate, diff_end, track_x, track_y
-from nesttile.rules import R
+from nesttile.rules import R, pload
 
 WN = 420          # nfet width
-WP = 420          # pfet_01v8_hvt load width (below 0.42 Magic extracts special_pfet_01v8_hvt)
+WP = 420          # pfet_01v8_hvt load width (below 0.42 Magic extracts special_pfet_01v8_hvt);
+                  # load gate lengths: rules.pload (issue 5: only P_YN is long)
 
 
 def build(name="nt_dcv__and2_1"):
@@ -65,25 +67,27 @@ def build(name="nt_dcv__and2_1"):
     pads = {g: c.pad(g, 1) for g in (gA, gB, gAN)}
     pads[gBN] = c.pad(pBN, 1)
     # ---------------------------------------------------------------- pmos
+    lY, lYN = pload("and2_1", "Y"), pload("and2_1", "Y_N")     # load gate lengths
+    cgY, cgYN = contact_gate(lY), contact_gate(lYN)
     pA = c0                                                     # P_Y gate pad, on the Y_N column
     xa = pA + pc_off + de                                       # Y drain
-    g1 = xa + cg                                                # P_Y gate (Y_N)
-    vdd = g1 + cg
-    g2 = vdd + cg                                               # P_YN gate (Y)
-    xb = g2 + cg                                                # Y_N drain
+    g1 = xa + cgY                                               # P_Y gate (Y_N)
+    vdd = g1 + cgY
+    g2 = vdd + cgYN                                             # P_YN gate (Y)
+    xb = g2 + cgYN                                              # Y_N drain
     pB = xb + de + pc_off                                       # P_YN gate pad
     assert pB - ppad_li <= xy + hl                              # pad B li meets the Y column
     c.diff("p", xa - de, xb + de, WP)
     bot2, top2 = Cell.pad_bottom(2), Cell.pad_top(2)
-    for g in (g1, g2):
-        c.gate("p", g, WP, to=bot2)
+    for g, l in ((g1, lY), (g2, lYN)):
+        c.gate("p", g, WP, to=bot2, l=l)
     c.dcon("p", vdd, WP, rail=True)
     c.dcon("p", xa, WP)
     c.dcon("p", xb, WP)
     c.rect("poly.drawing", pA, bot2, g1 + hp, top2)             # P_Y poly run to its pad
     c.rect("poly.drawing", g2 - hp, bot2, pB, top2)             # P_YN poly run to its pad
-    if (g2 - hp) - (g1 + hp) < R("poly", "space"):
-        raise ValueError("row-2 poly runs closer than poly.2")
+    if (g2 - max(hp, half(lYN))) - (g1 + max(hp, half(lY))) < R("poly", "space"):
+        raise ValueError("row-2 poly runs / load gates closer than poly.2")
     ppA = c.pad(pA, 2)
     ppB = c.pad(pB, 2)
     # ---------------------------------------------------------------- li1

@@ -12,6 +12,6 @@ XN5 m2 A1_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN6 Y B1_N m3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN7 m3 A2_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * cross-coupled loads
-XP1 Y Y_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XP2 Y_N Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP1 Y Y_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25
+XP2 Y_N Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25
 .ends

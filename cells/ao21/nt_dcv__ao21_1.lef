@@ -73,8 +73,8 @@ MACRO nt_dcv__ao21_1
         RECT 1.065 1.355 1.235 1.615 ;
       LAYER met1 ;
         RECT 1.110 1.770 1.400 2.000 ;
-        RECT 1.255 1.815 2.580 1.955 ;
-        RECT 2.435 1.770 2.725 2.000 ;
+        RECT 1.255 1.815 2.695 1.955 ;
+        RECT 2.550 1.770 2.840 2.000 ;
     END
   END Y_N
   PIN VPWR
@@ -116,16 +116,16 @@ MACRO nt_dcv__ao21_1
         RECT 0.000 -0.085 4.140 0.085 ;
         RECT 0.000 2.295 4.140 2.465 ;
         RECT 0.195 0.085 0.365 0.585 ;
+        RECT 1.005 1.355 1.065 1.525 ;
         RECT 1.170 0.255 1.340 1.355 ;
         RECT 1.170 1.615 1.235 2.050 ;
         RECT 1.235 1.355 1.340 2.050 ;
-        RECT 1.340 1.355 1.420 1.525 ;
-        RECT 1.635 1.355 1.805 2.050 ;
+        RECT 1.550 1.355 1.720 2.050 ;
+        RECT 1.720 1.355 2.825 1.525 ;
         RECT 1.765 0.085 1.935 0.585 ;
-        RECT 1.805 1.355 2.825 1.525 ;
-        RECT 2.065 1.720 2.235 2.295 ;
-        RECT 2.495 1.720 2.665 2.050 ;
-        RECT 3.075 1.355 3.210 1.525 ;
+        RECT 2.080 1.720 2.250 2.295 ;
+        RECT 2.610 1.720 2.780 2.050 ;
+        RECT 3.075 1.355 3.325 1.525 ;
         RECT 3.675 0.085 3.845 0.585 ;
   END
 END nt_dcv__ao21_1

@@ -14,13 +14,15 @@ the other pads are pitched poly.2 apart with their li widened onto a track.
 Loads (2 pfet_01v8_hvt) share one p diffusion, as in and2:
    padA | Y  P_Y  VPWR  P_YN  Y_N | padB
 padA (gate of P_Y = Y_N) sits on the Y_N column, padB (gate of P_YN = Y) on
-the Y column; Y reaches its p drain by li1 in the row-2 band, Y_N by met1 M4.
+the Y column (with the long load gates of rules.pload the island moves left
+until pad B's li meets the Y column); Y reaches its p drain by li1 in the row-2 band, Y_N by met1 M4.
 """
 from nesttile.geom import Cell, half, SITE, contact_gate, diff_end, track_x, track_y
-from nesttile.rules import R
+from nesttile.rules import R, pload
 
 WN = 420          # nfet width
-WP = 420          # pfet_01v8_hvt load width (below 0.42 Magic extracts special_pfet_01v8_hvt)
+WP = 420          # pfet_01v8_hvt load width (below 0.42 Magic extracts special_pfet_01v8_hvt);
+                  # load gate lengths: rules.pload (issue 5)
 
 
 def build(name="nt_dcv__ao21_1"):
@@ -75,25 +77,36 @@ def build(name="nt_dcv__ao21_1"):
     c.rect("poly.drawing", pA2, bot1, gA2 + hp, top1)           # A2 jog to its pad
     c.rect("poly.drawing", pB1N, bot1, gBN2 + hp, top1)         # B1_N bar
     # ---------------------------------------------------------------- pmos
-    pA = xYN                                                    # P_Y gate pad, on the Y_N column
+    lY, lYN = pload("ao21_1", "Y"), pload("ao21_1", "Y_N")     # load gate lengths
+    cgY, cgYN = contact_gate(lY), contact_gate(lYN)
+    # island span from pad A (gate Y_N) to pad B (gate Y)
+    span = pc_off + de + 2 * cgY + 2 * cgYN + de + pc_off
+    # pad A sits on the Y_N column; when the long gates make pad B's li miss the Y
+    # column, the island moves left (pad A's li still overlaps the Y_N column)
+    shift = max(0, (xYN + span - ppad_li) - (xY + hl))
+    shift = -(-shift // R("grid", "mfg")) * R("grid", "mfg")
+    pA = xYN - shift                                            # P_Y gate pad
     xa = pA + pc_off + de                                       # Y drain
-    g1 = xa + cg                                                # P_Y gate (Y_N)
-    vdd = g1 + cg
-    g2 = vdd + cg                                               # P_YN gate (Y)
-    xb = g2 + cg                                                # Y_N drain
+    g1 = xa + cgY                                               # P_Y gate (Y_N)
+    vdd = g1 + cgY
+    g2 = vdd + cgYN                                             # P_YN gate (Y)
+    xb = g2 + cgYN                                              # Y_N drain
     pB = xb + de + pc_off                                       # P_YN gate pad
     assert pB - ppad_li <= xY + hl and pB + ppad_li >= xY - hl  # pad B li meets the Y column
+    assert pA + ppad_li >= xYN - hl and pA - ppad_li <= xYN + hl  # pad A li meets the Y_N column
+    if (xa - hl) - (xYN + hl) < R("li", "space"):               # Y drain li vs the Y_N column
+        raise ValueError("Y drain li closer than li.3 to the Y_N column")
     c.diff("p", xa - de, xb + de, WP)
     bot2, top2 = Cell.pad_bottom(2), Cell.pad_top(2)
-    for g in (g1, g2):
-        c.gate("p", g, WP, to=bot2)
+    for g, l in ((g1, lY), (g2, lYN)):
+        c.gate("p", g, WP, to=bot2, l=l)
     c.dcon("p", vdd, WP, rail=True)
     c.dcon("p", xa, WP)
     c.dcon("p", xb, WP)
     c.rect("poly.drawing", pA, bot2, g1 + hp, top2)             # P_Y poly run to its pad
     c.rect("poly.drawing", g2 - hp, bot2, pB, top2)             # P_YN poly run to its pad
-    if (g2 - hp) - (g1 + hp) < ps:
-        raise ValueError("row-2 poly runs closer than poly.2")
+    if (g2 - max(hp, half(lYN))) - (g1 + max(hp, half(lY))) < ps:
+        raise ValueError("row-2 poly runs / load gates closer than poly.2")
     ppA = c.pad(pA, 2)
     ppB = c.pad(pB, 2)
     # ---------------------------------------------------------------- li1

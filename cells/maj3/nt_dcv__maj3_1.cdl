@@ -17,6 +17,6 @@ XN8 mn B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN9 Y A_N kn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN10 kn B_N mn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * cross-coupled loads
-XP1 Y_N Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XP2 Y Y_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP1 Y_N Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5
+XP2 Y Y_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5
 .ends

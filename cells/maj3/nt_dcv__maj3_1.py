@@ -21,10 +21,11 @@ run just above the row-2 band.
 Every x below is derived from rule-table distances; pins snap to hd tracks.
 """
 from nesttile.geom import Cell, half, H, SITE, contact_gate, diff_end, track_y
-from nesttile.rules import R
+from nesttile.rules import R, pload
 
 WN = 420          # nfet width (all pull-down devices)
-WP = 420          # pfet_01v8_hvt load width (below 0.42 Magic extracts special_pfet_01v8_hvt)
+WP = 420          # pfet_01v8_hvt load width (below 0.42 Magic extracts special_pfet_01v8_hvt);
+                  # load gate lengths: rules.pload (issue 5)
 
 
 def on_track(x):
@@ -58,18 +59,20 @@ def build(name="nt_dcv__maj3_1"):
     pli0 = R("pcon", "y0") - e
     pli1 = R("pcon", "y0") + R("licon", "size") + e
 
+    lYN, lY = pload("maj3_1", "Y_N"), pload("maj3_1", "Y")      # load gate lengths
+    cgYN, cgY = contact_gate(lYN), contact_gate(lY)
     # ------------------------------------------------ left load block (P_YN)
     xpl = max(R("cell", "poly_margin") + pad2, R("cell", "li_margin") + pli2)   # gate pad
     v1 = xpl + hc + R("licon", "pc_pdiff_space") + de                           # VPWR contact
-    p1 = v1 + cg                                                                # gate
-    d1 = p1 + cg                                                                # drain (Y_N)
+    p1 = v1 + cgYN                                                              # gate
+    d1 = p1 + cgYN                                                              # drain (Y_N)
     # ------------------------------------------------ nmos strip
     c0 = R("cell", "diff_margin") + de                         # VGND
     g0 = c0 + cg                                               # B (pad)
     c1 = g0 + cg                                               # m
     g1 = c1 + cg                                               # B (row-1 bar)
     g2 = max(g1 + 2 * hp + psp,                                # A (row-2 bar); k uncontacted
-             p1 + 2 * hp + psp)                                # clear of P_YN's row-2 poly
+             p1 + max(hp, half(lYN)) + psp + hp)               # clear of P_YN's gate and row-2 poly
     c2 = g2 + cg                                               # Y_N column
     g3 = c2 + li_clear                                         # C
     tC = on_track(c2 + hl + lsp + hl)                          # C pin track
@@ -96,14 +99,14 @@ def build(name="nt_dcv__maj3_1"):
     # ------------------------------------------------ right load block (P_Y)
     right = max(c8 + de + R("cell", "diff_margin"), tBN + hl + R("cell", "li_margin"))
     # the P_Y block must clear the A_N bar: p2 poly >= poly.2 from it
-    p2_min = g7 + hp + psp + hp
+    p2_min = g7 + hp + psp + max(hp, half(lY))
     sites = -(-right // SITE)
     while True:
         W = sites * SITE
         xpr = W - xpl
         v2 = xpr - (hc + R("licon", "pc_pdiff_space") + de)
-        p2 = v2 - cg
-        d2 = p2 - cg
+        p2 = v2 - cgY
+        d2 = p2 - cgY
         if p2 >= p2_min and d2 - de >= c6 + hl:      # drain strap li right of the Y column
             break
         sites += 1
@@ -128,9 +131,9 @@ def build(name="nt_dcv__maj3_1"):
     c.rect("poly.drawing", g5 - hp, bot2, g7 + hp, bar2_top)
     pads = {g: c.pad(g, 1) for g in (g0, g3, g4, g5, g6, g9)}
     # ---------------------------------------------------------------- pmos
-    for (vx, px, dx) in ((v1, p1, d1), (v2, p2, d2)):
+    for (vx, px, dx, l) in ((v1, p1, d1, lYN), (v2, p2, d2, lY)):
         c.diff("p", min(vx, dx) - de, max(vx, dx) + de, WP)
-        c.gate("p", px, WP, to=bot2)
+        c.gate("p", px, WP, to=bot2, l=l)
         c.dcon("p", vx, WP, rail=True)
         c.dcon("p", dx, WP)
     c.rect("poly.drawing", xpl, bot2, p1 + hp, top2)

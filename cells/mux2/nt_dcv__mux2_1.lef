@@ -115,11 +115,11 @@ MACRO nt_dcv__mux2_1
       LAYER li1 ;
         RECT 0.000 -0.085 5.060 0.085 ;
         RECT 0.000 2.295 5.060 2.465 ;
-        RECT 0.830 1.720 1.000 2.295 ;
-        RECT 1.215 1.355 2.445 1.525 ;
+        RECT 0.880 1.720 1.050 2.295 ;
+        RECT 1.265 1.355 2.445 1.525 ;
         RECT 1.300 0.085 1.470 0.585 ;
-        RECT 3.080 1.720 3.250 2.295 ;
-        RECT 3.465 1.355 4.625 1.525 ;
+        RECT 3.130 1.720 3.300 2.295 ;
+        RECT 3.515 1.355 4.625 1.525 ;
         RECT 3.580 0.085 3.750 0.585 ;
         RECT 4.625 0.255 4.795 2.050 ;
   END

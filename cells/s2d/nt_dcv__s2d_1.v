@@ -31,7 +31,7 @@ module nt_dcv__s2d_1 (
 
     /* verilator lint_off SPECIFYIGN */   // timing paths: for event simulators only
     specify
-        (A => Y) = (0.267, 0.336);
+        (A => Y) = (0.266, 0.336);
         (A => Y_N) = (0.231, 0.103);
     endspecify
     /* verilator lint_on SPECIFYIGN */

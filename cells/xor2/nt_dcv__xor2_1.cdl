@@ -15,6 +15,6 @@ XN6 m3 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN7 Y_N B m4 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN8 m4 A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * cross-coupled loads
-XP1 Y Y_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XP2 Y_N Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP1 Y Y_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25
+XP2 Y_N Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25
 .ends

@@ -110,12 +110,12 @@ MACRO nt_dcv__xor2_1
         RECT 0.000 -0.085 5.060 0.085 ;
         RECT 0.000 2.295 5.060 2.465 ;
         RECT 0.605 0.410 0.775 0.765 ;
-        RECT 0.830 1.720 1.000 2.295 ;
-        RECT 1.215 1.355 2.445 1.525 ;
+        RECT 0.880 1.720 1.050 2.295 ;
+        RECT 1.265 1.355 2.445 1.525 ;
         RECT 1.300 0.085 1.470 0.585 ;
         RECT 2.785 0.410 2.955 1.095 ;
-        RECT 3.080 1.720 3.250 2.295 ;
-        RECT 3.465 1.355 4.615 1.525 ;
+        RECT 3.130 1.720 3.300 2.295 ;
+        RECT 3.515 1.355 4.615 1.525 ;
         RECT 3.580 0.085 3.750 0.585 ;
         RECT 4.275 0.410 4.445 1.095 ;
         RECT 4.615 0.255 4.785 2.050 ;

@@ -10,10 +10,11 @@ Spanning nets use met1 channels: B on M0, B_N on M1, Y on M4.
 Every x below is derived from rule-table distances; pins snap to hd tracks.
 """
 from nesttile.geom import Cell, half, H, SITE, contact_gate, diff_end
-from nesttile.rules import R
+from nesttile.rules import R, pload
 
 WN = 420          # nfet width (stack of two)
-WP = 420          # pfet_01v8_hvt load width (below 0.42 Magic extracts special_pfet_01v8_hvt)
+WP = 420          # pfet_01v8_hvt load width (below 0.42 Magic extracts special_pfet_01v8_hvt);
+                  # load gate lengths: rules.pload (issue 5)
 
 
 def on_track(x):
@@ -64,17 +65,20 @@ def build(name="nt_dcv__xor2_1"):
     c.rect("poly.drawing", g5 - hp, bot1, g6 + pad_h, top1)
     pads = {g: c.pad(g, 1) for g in (g0, g1, g3, g4, g6, g7)}
     # ---------------------------------------------------------------- pmos
+    lY, lYN = pload("xor2_1", "Y"), pload("xor2_1", "Y_N")     # load gate lengths
     p1 = c0 + p_clear                     # load on Y, gate Y_N
-    v1 = p1 + cg
+    v1 = p1 + contact_gate(lY)
     p2 = c4 + p_clear                     # load on Y_N, gate Y
-    v2 = p2 + cg
+    v2 = p2 + contact_gate(lYN)
+    if p_clear < max(contact_gate(lY), contact_gate(lYN)):
+        raise ValueError("load gate closer than licon.11 to its drain contact")
     c.diff("p", c0 - diff_end(), v1 + diff_end(), WP)
     c.diff("p", c4 - diff_end(), v2 + diff_end(), WP)
     if (c4 - diff_end()) - (v1 + diff_end()) < R("diff", "space"):
         raise ValueError("pdiff islands closer than difftap.3")
     bot2, top2 = Cell.pad_bottom(2), Cell.pad_top(2)
-    for p in (p1, p2):
-        c.gate("p", p, WP, to=bot2)
+    for p, l in ((p1, lY), (p2, lYN)):
+        c.gate("p", p, WP, to=bot2, l=l)
     for v in (v1, v2):
         c.dcon("p", v, WP, rail=True)
     # the gate contacts sit beside their diffusion island (licon.9 + psdm.5a),
@@ -84,6 +88,9 @@ def build(name="nt_dcv__xor2_1"):
     off2 = v2 + diff_end() + R("licon", "pc_pdiff_space") + hc
     c.rect("poly.drawing", p1 - hp, bot2, off1, top2)
     c.rect("poly.drawing", p2 - hp, bot2, off2, top2)
+    # the wide part of the Y_N load gate starts just above the row-2 pads: poly.2 in x from pad 1
+    if (p2 - half(lYN)) - (off1 + hc + R("licon", "poly_enc_dir")) < R("poly", "space"):
+        raise ValueError("Y gate pad closer than poly.2 to the long Y_N load gate")
     pp1 = c.pad(off1, 2)
     pp2 = c.pad(off2, 2)
     # ---------------------------------------------------------------- li1

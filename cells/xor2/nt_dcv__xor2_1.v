@@ -34,14 +34,14 @@ module nt_dcv__xor2_1 (
 
     /* verilator lint_off SPECIFYIGN */   // timing paths: for event simulators only
     specify
-        (A => Y) = (0.553, 0.191);
-        (A_N => Y) = (0.547, 0.188);
-        (B => Y) = (0.524, 0.184);
-        (B_N => Y) = (0.49, 0.185);
-        (A => Y_N) = (0.546, 0.164);
-        (A_N => Y_N) = (0.555, 0.166);
-        (B => Y_N) = (0.511, 0.161);
-        (B_N => Y_N) = (0.493, 0.165);
+        (A => Y) = (0.642, 0.18);
+        (A_N => Y) = (0.634, 0.177);
+        (B => Y) = (0.608, 0.176);
+        (B_N => Y) = (0.57, 0.175);
+        (A => Y_N) = (0.622, 0.156);
+        (A_N => Y_N) = (0.633, 0.157);
+        (B => Y_N) = (0.583, 0.153);
+        (B_N => Y_N) = (0.564, 0.157);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -28,10 +28,11 @@ an li stub to the Y row-2 li, the Y_N-gate pad by mcon + a met1 jog to the Y_N M
 Every x is derived from rule-table distances; g1 sits on an hd track (A_N pin).
 """
 from nesttile.geom import Cell, half, SITE, contact_gate, diff_end, track_y
-from nesttile.rules import R
+from nesttile.rules import R, pload
 
 WN = 420          # nfet width (stacks of three)
-WP = 420          # pfet_01v8_hvt load width (below 0.42 Magic extracts special_pfet_01v8_hvt)
+WP = 420          # pfet_01v8_hvt load width (below 0.42 Magic extracts special_pfet_01v8_hvt);
+                  # load gate lengths: rules.pload (issue 5)
 
 
 def on_track(x):
@@ -61,8 +62,16 @@ def build(name="nt_dcv__xor3_1"):
     # ------------------------------------------------------------ x plan
     # pmos island (left): D_L(Y) | G_L (gate Y_N) | V | G_R (gate Y) | D_R(Y_N);
     # G_R's row-1 pad keeps pad_pitch to g1's pad, G_L/G_R pads keep pad_pitch.
-    half_v = max(cg, -(-pad_pitch // 2))
-    left_need = R("cell", "diff_margin") + de + cg + 2 * half_v + pad_pitch   # g1 - (cell edge)
+    # The loads have the long gates of rules.pload: G_L drives Y, G_R drives Y_N.
+    lY, lYN = pload("xor3_1", "Y"), pload("xor3_1", "Y_N")
+    cgY, cgYN = contact_gate(lY), contact_gate(lYN)
+    half_vL = max(cgY, -(-pad_pitch // 2))                     # G_L to V
+    half_vR = max(cgYN, -(-pad_pitch // 2))                    # V to G_R
+    # G_R to g1: row-1 pads pad_pitch apart, and G_R's wide part (just above the row-2
+    # band) poly.2 clear of g1's gate, which rises to the A_N run in the row-2 band
+    gr_g1 = max(pad_pitch, half(lYN) + R("poly", "space") + hp)
+    gr_g1 = -(-gr_g1 // R("grid", "mfg")) * R("grid", "mfg")
+    left_need = R("cell", "diff_margin") + de + cgY + half_vL + half_vR + gr_g1   # g1 - (cell edge)
     g1 = on_track(left_need)                                   # A_N pad on a track (pin)
     c0 = g1 - cg                                               # X1
     c1 = g1 + li_clear                                         # Y column
@@ -85,11 +94,13 @@ def build(name="nt_dcv__xor3_1"):
     h7 = d3 + cg                                               # C_N (bar)
     h8 = h7 + gate_pad                                         # B_N (pad)
     d4 = h8 + cg                                               # X1
-    G_R = g1 - pad_pitch
-    V = G_R - half_v
-    G_L = V - half_v
-    D_L = G_L - cg
-    D_R = G_R + cg
+    G_R = g1 - gr_g1
+    V = G_R - half_vR
+    G_L = V - half_vL
+    D_L = G_L - cgY
+    D_R = G_R + cgYN
+    if (G_R - max(hp, half(lYN))) - (G_L + max(hp, half(lY))) < R("poly", "space"):
+        raise ValueError("load gates closer than poly.2")
     assert D_L - de >= R("cell", "diff_margin")
     right = d4 + de + R("cell", "diff_margin")
     sites = -(-right // SITE)
@@ -125,8 +136,8 @@ def build(name="nt_dcv__xor3_1"):
 
     # ------------------------------------------------------------ pmos
     c.diff("p", D_L - de, D_R + de, WP)
-    for g in (G_L, G_R):
-        c.gate("p", g, WP, to=bot1)
+    for g, l in ((G_L, lY), (G_R, lYN)):
+        c.gate("p", g, WP, to=bot1, l=l)
     for g in (G_L, G_R):                                       # row-1 pads: no ndiff below them
         c.pad(g, 1)
     c.dcon("p", D_L, WP)

@@ -158,7 +158,9 @@ def table(rows):
                  f"{r['kit'].replace(KIT, '')} | {_f(r['kit_area'])} | {_f(kd)} | {_f(ktt.get('delay'))} |")
     L += ["", "## Sizing of the DCVSL cells: rise/fall balance", "",
           "Every DCVSL cell uses nfet_01v8 W = 0.42 um (the template's ndiff band maximum) in its "
-          "pull-down stacks and pfet_01v8_hvt W = 0.42 um, L = 0.15 um loads. The loads are as weak as "
+          "pull-down stacks and pfet_01v8_hvt W = 0.42 um loads, L = 0.15 um unless the table below gives a "
+          "longer gate (the rule table's `pload` entries, issue 5: a longer load lets the stack win under "
+          "mismatch). The loads are as narrow as "
           "the kit allows (below W = 0.42 um Magic extracts a different device, special_pfet_01v8_hvt): "
           "a ratioed gate must let the pull-down stack (2 deep, 3 in xor3/maj3) overpower the cross-coupled "
           "load at ss and under mismatch (see reports/mc_1000.md). The price is the rising rail, which "
@@ -166,12 +168,26 @@ def table(rows):
           f"{SLEW} ns / {LOAD * 1000:g} fF, tt. A wider load would speed the rise but slow every fall "
           "and shrink the mismatch margin (notes: a 2x load made the opposite rail 45 % slower and doubled "
           "its spread), so the balance is chosen for robust resolution, not for equal edges.", "",
-          "| cell | worst rise ns | worst fall ns | rise/fall |", "|---|---|---|---|"]
+          "| cell | load L um (Y / Y_N) | worst rise ns | worst fall ns | rise/fall |", "|---|---|---|---|---|"]
     for r in rows:
         if any(a in r["c"]["inputs"] for a, _ in r["c"]["pairs"]) and len(r["c"]["outputs"]) == 2 and r["tt"]:
             t = r["tt"]
-            L.append(f"| {r['cell']} | {_f(t['rise'])} | {_f(t['fall'])} | {t['rise'] / t['fall']:.2f} |")
+            L.append(f"| {r['cell']} | {_load_l(r['cell'])} | {_f(t['rise'])} | {_f(t['fall'])} | "
+                     f"{t['rise'] / t['fall']:.2f} |")
     return "\n".join(L) + "\n"
+
+
+def _load_l(cell):
+    """Cross-coupled load gate lengths of a DCVSL cell from the rule table, 'Y / Y_N' in um."""
+    from nesttile.rules import R, RuleError, pload
+    short = cell.replace(f"{library.LIB}__", "")
+    out = []
+    for net in ("Y", "Y_N"):
+        try:
+            out.append(pload(short, net))
+        except RuleError:
+            out.append(R("poly", "width"))
+    return " / ".join(f"{v / 1000:.2f}" for v in out)
 
 
 def datasheet(r, picdir):

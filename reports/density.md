@@ -17,8 +17,8 @@ Dual-rail equivalent of a single-rail kit cell (DCVSL cells give and take both r
 | s2d_1 | 1.84 | 2.38 | 4.379 | 3 | 0.685 | buf_1 | 1.38 | 3.754 | 2 | 0.533 | 1.17 | 7.507 | 0.533 | 11.261 | 0.533 |
 | d2s_1 | 3.22 | 2.38 | 7.664 | 3 | 0.391 | buf_1 | 1.38 | 3.754 | 2 | 0.533 | 2.04 | - | - | - | - |
 | xor2_1 | 5.06 | 2.38 | 12.043 | 6 | 0.498 | xor2_1 | 3.22 | 8.758 | 3 | 0.343 | 1.38 | 12.512 | 0.400 | 20.019 | 0.450 |
-| xor3_1 | 7.82 | 2.38 | 18.612 | 8 | 0.430 | xor3_1 | 8.74 | 23.773 | 4 | 0.168 | 0.78 | 27.526 | 0.218 | 38.787 | 0.309 |
-| maj3_1 | 5.52 | 2.38 | 13.138 | 8 | 0.609 | maj3_1 | 3.68 | 10.010 | 4 | 0.400 | 1.31 | 13.763 | 0.436 | 25.024 | 0.480 |
+| xor3_1 | 8.28 | 2.38 | 19.706 | 8 | 0.406 | xor3_1 | 8.74 | 23.773 | 4 | 0.168 | 0.83 | 27.526 | 0.218 | 38.787 | 0.309 |
+| maj3_1 | 6.44 | 2.38 | 15.327 | 8 | 0.522 | maj3_1 | 3.68 | 10.010 | 4 | 0.400 | 1.53 | 13.763 | 0.436 | 25.024 | 0.480 |
 | and2_1 | 2.76 | 2.38 | 6.569 | 6 | 0.913 | and2_1 | 2.30 | 6.256 | 3 | 0.480 | 1.05 | 10.010 | 0.500 | 17.517 | 0.514 |
 | ao21_1 | 4.14 | 2.38 | 9.853 | 8 | 0.812 | a21o_1 | 2.76 | 7.507 | 4 | 0.533 | 1.31 | 11.261 | 0.533 | 22.522 | 0.533 |
 | mux2_1 | 5.06 | 2.38 | 12.043 | 8 | 0.664 | mux2_1 | 4.14 | 11.261 | 4 | 0.355 | 1.07 | 15.014 | 0.400 | 26.275 | 0.457 |
@@ -33,19 +33,19 @@ DR-eq columns only for our cells with dual-rail outputs (the others give one rai
 | maj3_1 | 3.68 | 2.72 | 10.010 | 4 (3/1) | 0.400 | 1 | 13.763 | 6 | 0.436 | 4 | 25.024 | 12 | 0.480 |
 | fa_1 | 7.36 | 2.72 | 20.019 | 5 (3/2) | 0.250 | 2 | 27.526 | 9 | 0.327 | 5 | 38.787 | 15 | 0.387 |
 
-Our leaves of the same functions, for reading across: xor2_1 12.043 um2, 6 pins, 0.498 pins/um2; maj3_1 13.138 um2, 8 pins, 0.609 pins/um2; xor3_1 18.612 um2, 8 pins, 0.430 pins/um2.
+Our leaves of the same functions, for reading across: xor2_1 12.043 um2, 6 pins, 0.498 pins/um2; maj3_1 15.327 um2, 8 pins, 0.522 pins/um2; xor3_1 19.706 um2, 8 pins, 0.406 pins/um2.
 
 ## One full-adder bit (sum and carry, both polarities counted)
 
-Ours: the first row is the adder macro's real tile (real tile width from nesttile.macro.tile.placements(), with its own 1 tap(s)); the second the sum of the leaf widths (7.82 + 5.52 um) + tap share, for comparison. Tap share: OpenROAD `tapcell -distance 14` (sky130hd's value, also our smoke flow) puts one tap per 28 um of each row (checkerboard), so a bit of width W carries W x t / (28 - t) um of tap (t = 0.46 um ours, 0.46 um kit tapvpwrvgnd_1). Pins: all pins of the cells in the bit (our bit: both leaves' pins; the kit rows: fa_1 plus the inverters' pins).
+Ours: the first row is the adder macro's real tile (real tile width from nesttile.macro.tile.placements(), with its own 1 tap(s)); the second the sum of the leaf widths (8.28 + 6.44 um) + tap share, for comparison. Tap share: OpenROAD `tapcell -distance 14` (sky130hd's value, also our smoke flow) puts one tap per 28 um of each row (checkerboard), so a bit of width W carries W x t / (28 - t) um of tap (t = 0.46 um ours, 0.46 um kit tapvpwrvgnd_1). Pins: all pins of the cells in the bit (our bit: both leaves' pins; the kit rows: fa_1 plus the inverters' pins).
 
 | bit | rails given | W um (incl. tap) | tap um | H um | area um2 | pins | pins/um2 | area vs ours |
 |---|---|---|---|---|---|---|---|---|
-| nt_dcv adder tile (macro: tapvpwrvgnd_1 + xor3_1 + maj3_1) | both (dual-rail) | 13.80 | 0.460 | 2.38 | 32.844 | 16 | 0.487 | - |
-| nt_dcv xor3_1 + maj3_1 + tap share | both (dual-rail) | 13.56 | 0.223 | 2.38 | 32.280 | 16 | 0.496 | -2 % |
-| hd fa_1 + tap share (raw) | true rails only | 7.48 | 0.123 | 2.72 | 20.354 | 5 | 0.246 | -38 % |
-| hd fa_1 + inv_1 per output + tap share (DR-eq out) | both | 10.29 | 0.169 | 2.72 | 27.986 | 9 | 0.322 | -15 % |
-| hd fa_1 + inv_1 per input and output + tap share (DR-eq in+out) | both | 14.50 | 0.238 | 2.72 | 39.435 | 15 | 0.380 | +20 % |
-| hd xor3_1 + maj3_1 + tap share (raw) | true rails only | 12.63 | 0.207 | 2.72 | 34.347 | 8 | 0.233 | +5 % |
+| nt_dcv adder tile (macro: tapvpwrvgnd_1 + xor3_1 + maj3_1) | both (dual-rail) | 15.18 | 0.460 | 2.38 | 36.128 | 16 | 0.443 | - |
+| nt_dcv xor3_1 + maj3_1 + tap share | both (dual-rail) | 14.97 | 0.246 | 2.38 | 35.619 | 16 | 0.449 | -1 % |
+| hd fa_1 + tap share (raw) | true rails only | 7.48 | 0.123 | 2.72 | 20.354 | 5 | 0.246 | -44 % |
+| hd fa_1 + inv_1 per output + tap share (DR-eq out) | both | 10.29 | 0.169 | 2.72 | 27.986 | 9 | 0.322 | -23 % |
+| hd fa_1 + inv_1 per input and output + tap share (DR-eq in+out) | both | 14.50 | 0.238 | 2.72 | 39.435 | 15 | 0.380 | +9 % |
+| hd xor3_1 + maj3_1 + tap share (raw) | true rails only | 12.63 | 0.207 | 2.72 | 34.347 | 8 | 0.233 | -5 % |
 
 Pins of our rows: the leaves' pins (the tile's own ports are fewer: inside the tile xor3_1 and maj3_1 share A, B and the carry, but every leaf pin is still a pin the wiring must reach).
