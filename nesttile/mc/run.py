@@ -662,12 +662,13 @@ def write_report(path, results, argv, wall, jobs, wide):
          + (", ".join(f"{r['cell'].split('__')[1]} {r['corner']} ({r['failures']} / "
                       f"{'not resolved' if not math.isfinite(r['worst_ratio']) else '%.2f x' % r['worst_ratio']}"
                       f"{'' if r['worst_ratio'] > umin[0] else ', COULD PASS with a limit under the bound'})"
-                      for r in results if not r["ok"]) or "none")
-         + f".  A limit that passed them would have to exceed {umin[0]:.2f} x (where marked otherwise, "
-           "it would not) and then a 2x load would no longer fail everywhere.  Their excess is a heavy tail, "
-           "not a wider Gaussian: runs where the pull-down fights the load with a rail hanging near "
-           "mid-level for nanoseconds (the ratio failure mode; at ss some do not resolve at all within "
-           f"{H_FACTOR:g} x nominal).  The fix is sizing these trees, not the limit.",
+                      for r in results if not r["ok"])
+            + f".  A limit that passed them would have to exceed {umin[0]:.2f} x (where marked otherwise, "
+              "it would not) and then a 2x load would no longer fail everywhere.  Their excess is a heavy tail, "
+              "not a wider Gaussian: runs where the pull-down fights the load with a rail hanging near "
+              "mid-level for nanoseconds (the ratio failure mode; at ss some do not resolve at all within "
+              f"{H_FACTOR:g} x nominal).  The fix is sizing these trees, not the limit."
+            if any(not r["ok"] for r in results) else "none."),
          "" if FRACTION < umin[0] else
          f"* WARNING: {FRACTION:g} is not below the smallest 2x-load slowdown {umin[0]:.2f}: the "
          "limit no longer catches a 2x ratio error in every leaf.",
