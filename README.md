@@ -87,11 +87,11 @@ After a deliberate change: `make update-views update-reports` rewrites the commi
 | `make orfs-block` | the leaf-cell part of the block (tests/cases/block_cells.v) through OpenROAD-flow-scripts with `platform/nt_dcv` (the macro is not yet placed there) |
 | `make density` | pin density and area beside sky130_fd_sc_hd (`reports/density.md`) |
 | `make viastack` | lumped inter-cell R/C (our extraction and the reference paper's) on the buffers and the adder chain (`reports/viastack.md`, plot in `build/viastack/`) |
-| `make mc N=1000` | local-mismatch Monte Carlo of the DCVSL leaves (`reports/mc_1000.md`); work in progress: several leaves fail at ss, see `wip/README.md` |
+| `make mc N=1000` | local-mismatch Monte Carlo of the DCVSL leaves at tt and ss (`reports/mc_1000.md`): every run must resolve within 1.5 x nominal; CI runs 50 runs per leaf and corner plus the planted faults (one load 2x wide, an inner node cut) in `tests/test_mc.py` |
 
 | `make adder` | the 8-bit dual-rail adder macro `nt_dcv__adder8`: tiles by abutment, Magic drc(full) + KLayout deck, netgen LVS vs `macro/adder8/nt_dcv__adder8.cdl`, R+C extraction, LEF/Verilog compared with `macro/adder8/` (CI runs it in `tests/test_adder.py`, with a 632-vector subset at tt and ss and one re-simulated Liberty deck) |
 | `make adder-exhaustive` | all 65,536 operand pairs at tt and ss, one ngspice session per corner, against the Verilog model and a + b (`reports/adder_exhaustive.md`; about an hour per corner, both corners side by side) |
 | `make adder-compare` | the macro beside an 8-bit ripple of the kit's `sky130_fd_sc_hd__fa_1` in one ngspice run per corner (`reports/adder_vs_fa1.md`) |
 | `make adder-liberty` | the macro's Liberty (`macro/adder8/nt_dcv__adder8_{tt_025C_1v80,ss_100C_1v60}.lib`) from ngspice, compared with the committed files (2 %) |
 
-Work in progress: the mismatch Monte Carlo gate (issue 5; `wip/`, see `wip/README.md`).
+Work in progress: see `wip/README.md` (the issue-5 sizing study behind the load lengths).
