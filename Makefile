@@ -11,7 +11,7 @@ SRC     := $(wildcard nesttile/*.py nesttile/*/*.py nesttile/*/tcl/*.tcl cells/*
 
 CELLS   = $(shell $(PY) -c "from nesttile import library; print(' '.join(library.names()))")
 
-.PHONY: adder adder-exhaustive adder-compare adder-liberty density viastack mc block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean
+.PHONY: adder adder-exhaustive adder-trials adder-compare adder-liberty density viastack mc block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean
 .DELETE_ON_ERROR:
 
 all: setup
@@ -117,21 +117,28 @@ test: setup
 
 # issue 4: the adder macro.  `adder` = layout, DRC, LVS, R+C extraction, views (CI runs it in pytest);
 # the long proofs below are make targets of their own (see reports/adder_exhaustive.md for times).
-ADDER_THREADS ?= 3
+ADDER_THREADS ?= 1
 adder: setup
 	$(PY) -m nesttile.macro.flow all
 
 # all 65,536 operand pairs at tt and ss, one ngspice session per corner, both corners side by side
 adder-exhaustive: adder
-	$(PY) -m nesttile.macro.exhaustive subset --corner tt
-	$(PY) -m nesttile.macro.exhaustive subset --corner ss
-	$(PY) -m nesttile.macro.exhaustive subset-lumped --corner tt --threads 2
-	$(PY) -m nesttile.macro.exhaustive subset-lumped --corner ss --threads 2
+	$(PY) -m nesttile.macro.exhaustive subset --corner tt & \
+	  $(PY) -m nesttile.macro.exhaustive subset --corner ss; s=$$?; wait $$! && [ $$s = 0 ]
+	$(PY) -m nesttile.macro.exhaustive subset-lumped --corner tt & \
+	  $(PY) -m nesttile.macro.exhaustive subset-lumped --corner ss; s=$$?; wait $$! && [ $$s = 0 ]
 	$(PY) -m nesttile.macro.exhaustive run --corner tt --threads $(ADDER_THREADS) & \
 	  $(PY) -m nesttile.macro.exhaustive run --corner ss --threads $(ADDER_THREADS); s=$$?; wait $$! && [ $$s = 0 ]
 	mkdir -p build/reports
 	$(PY) -m nesttile.macro.exhaustive report --out build/reports/adder_exhaustive.md
 	@echo "compare with (and commit as) reports/adder_exhaustive.md"
+
+# timing trials behind the exhaustive run's settings (report table): the same 1000 vectors per variant
+TRIAL   = $(PY) -m nesttile.macro.exhaustive run --corner tt --start 30000 --limit 1000
+adder-trials: adder
+	$(TRIAL) & $(TRIAL) --order gray-low & $(TRIAL) --order random & wait
+	$(TRIAL) --rails extracted & $(TRIAL) --accurate & $(TRIAL) --no-bypass & wait
+	$(TRIAL) --threads 4
 
 # our macro beside an 8-bit ripple of the kit's sky130_fd_sc_hd__fa_1, one ngspice run per corner
 adder-compare: adder

@@ -1,8 +1,10 @@
 """Exhaustive and CI-subset proofs of the adder macro on its Magic-extracted
 R+C netlist (ngspice) against its Verilog model (Icarus) and a + b + ci.
 
-    python -m nesttile.macro.exhaustive run --corner tt [--procs 8]     all 65,536 (A, B) pairs
+    python -m nesttile.macro.exhaustive run --corner tt                 all 65,536 (A, B) pairs, one ngspice session
+    python -m nesttile.macro.exhaustive run --corner tt --start K --limit N [--order ...]   a timing trial
     python -m nesttile.macro.exhaustive subset --corner tt [--procs 2]  the fixed CI subset
+    python -m nesttile.macro.exhaustive subset-lumped --corner tt       the subset with the exhaustive settings
     python -m nesttile.macro.exhaustive report                          reports/adder_exhaustive.md
 
 Needs `python -m nesttile.macro.flow all` first (the extracted netlist).
@@ -22,10 +24,14 @@ from . import sim
 from .flow import load, path, save
 from .tile import MACRO
 
-PERIOD = {"tt": 8.0, "ss": 14.0}      # ns; measured worst settle 4.6 / 8.6 ns (subset, see report)
+PERIOD = {"tt": 14.0, "ss": 12.0}     # ns; measured worst settle 8.65 / 7.25 ns (subset at 14 ns, see report)
 PHASES = 4                            # samples per vector in the exhaustive run (tmax = period / PHASES)
 SUBSET_PHASES = 40                    # samples per vector in the subset run (settle resolution)
 MIN_MARGIN = 1.5                      # period / worst settle must be at least this
+# ngspice options of the exhaustive run (and of subset-lumped, which checks them against the
+# CI subset's sim.ACCURATE): trapezoidal integration and a looser truncation-error and Newton
+# absolute tolerance (1 nA, 100 uV; the rails swing 1.6-1.8 V); reltol stays 1e-3.
+FAST = "method=trap reltol=1e-3 trtol=20 abstol=1e-9 vntol=1e-4"
 REPORT = os.path.join(library.ROOT, "reports", "adder_exhaustive.md")
 
 
@@ -59,7 +65,8 @@ def subset_vectors(seed=20240611, n_random=96):
     return v
 
 
-def prove(corner, vecs, procs, phases, workdir, period=None, progress=None, net=None, threads=1, tmax=None, bypass=False):
+def prove(corner, vecs, procs, phases, workdir, period=None, progress=None, net=None, threads=1, tmax=None, bypass=False,
+          opts=sim.ACCURATE):
     """SPICE + Verilog + arithmetic on vecs; returns the result dict."""
     progress = progress or (lambda s: print(s, flush=True))
     if corner not in PERIOD:
@@ -71,7 +78,7 @@ def prove(corner, vecs, procs, phases, workdir, period=None, progress=None, net=
     progress(f"[{corner}] {len(vecs)} vectors, period {period} ns, {phases} samples per vector, "
              f"{procs} ngspice process(es) x {threads} thread(s), netlist {os.path.relpath(net, library.ROOT)}")
     r = sim.run(net, MACRO, corner, vecs, period, phases, os.path.join(workdir, "spice"), procs=procs,
-                progress=progress, threads=threads, tmax=tmax, bypass=bypass)
+                progress=progress, threads=threads, tmax=tmax, bypass=bypass, opts=opts)
     t_v = time.monotonic()
     vlog = sim.verilog_run(vecs, period, os.path.join(workdir, "verilog"))
     t_verilog = time.monotonic() - t_v
@@ -80,7 +87,7 @@ def prove(corner, vecs, procs, phases, workdir, period=None, progress=None, net=
     cov = sim.coverage(vecs)
     res = dict(ok=not c["problems"], corner=corner, vdd=vdd, temp=sim.MODEL_CORNERS[corner][2],
                vectors=len(vecs), period_ns=period, phases=phases, procs=r["procs"], threads=threads,
-               tmax_ns=tmax, bypass=bypass,
+               tmax_ns=tmax, bypass=bypass, options=opts, ngspice_stats=r.get("stats", {}),
                spice_seconds=round(r["seconds"], 1), spice_cpu_seconds=round(r.get("cpu_seconds", 0), 1),
                load_avg=[round(x, 1) for x in os.getloadavg()], verilog_seconds=round(t_verilog, 1),
                wall_seconds=round(wall, 1), problems=c["problems"][:50], n_problems=len(c["problems"]),
@@ -102,29 +109,34 @@ def lumped_netlist():
 
 
 def _tag(a):
-    return (a.corner + ("_lumped" if a.rails == "lumped" else "") + ("_random" if a.order == "random" else "")
-            + (f"_t{a.threads}" if a.limit else "") + ("_nobypass" if a.no_bypass else "")
-            + (f"_first{a.limit}" if a.limit else ""))
+    if not a.limit:
+        return a.corner + ("_lumped" if a.rails == "lumped" else "")
+    return (f"trial_{a.corner}_{a.order}_{a.rails}_{'fast' if not a.accurate else 'accurate'}"
+            f"{'_nobypass' if a.no_bypass else ''}_t{a.threads}_{a.start}+{a.limit}")
 
 
 def cmd_run(a):
-    if a.order == "random":
-        vecs = [sim.random_vector(k) for k in range(1 << (2 * sim.NBITS))]
-    else:
-        vecs = sim.exhaustive()
+    vecs = sim.exhaustive(a.order)
     if a.limit:
-        vecs = vecs[:a.limit]
+        vecs = vecs[a.start:a.start + a.limit]
+    elif a.order != "gray" or a.rails != "lumped" or a.accurate or a.no_bypass:
+        raise ProofError("the full run uses the exhaustive settings; other orders, rails and options "
+                         "are for timing trials (--limit N)")
     w = path("exhaustive", _tag(a))
     if a.rails == "lumped":
         net, dropped, kept = lumped_netlist()
     else:
         net, dropped, kept = netlist(), 0, None
     period = a.period or PERIOD[a.corner]
-    res = prove(a.corner, vecs, 1, a.phases, w, period, net=net, threads=a.threads, bypass=not a.no_bypass)
-    res["order"] = sim.ORDER if a.order == "gray" else "random: v = (k * 40503) mod 65536, CI = popcount(k) & 1"
+    opts = sim.ACCURATE if a.accurate else FAST
+    res = prove(a.corner, vecs, 1, a.phases, w, period, net=net, threads=a.threads, bypass=not a.no_bypass,
+                opts=opts)
+    res["order"] = sim.ORDERS[a.order][0]
     res["order_name"] = a.order
+    res["activity"] = round(sim.activity(vecs), 3)
+    res["start"] = a.start
     res["session"] = (f"ONE ngspice session (one transient over all {len(vecs)} vectors) with "
-                      f"{a.threads} OpenMP threads for the device models")
+                      f"{a.threads} OpenMP thread(s) for the device models")
     res["lumped_rails"] = dict(dropped_resistors=dropped, kept_resistors=kept)
     res["rails"] = a.rails
     save(f"exhaustive_{_tag(a)}", res)
@@ -138,7 +150,7 @@ def cmd_subset_lumped(a):
     w = path("subset_lumped", a.corner)
     net, _, _ = lumped_netlist()
     period = a.period or PERIOD[a.corner]
-    res = prove(a.corner, vecs, 1, SUBSET_PHASES, w, period, net=net, threads=a.threads, bypass=True)
+    res = prove(a.corner, vecs, 1, SUBSET_PHASES, w, period, net=net, threads=a.threads, bypass=True, opts=FAST)
     save(f"subset_lumped_{a.corner}", res)
     return 0 if res["ok"] else 1
 
@@ -169,26 +181,37 @@ TARGET_MIN = 30          # issue 4: the exhaustive run must end within 30 min pe
 
 
 def _trials():
-    """Timing trials (`run --limit N`, saved as exhaustive_<corner>..._first<N>.json)."""
+    """Timing trials (`run --limit N --start K`, saved as exhaustive_trial_*.json)."""
     import glob
-    out = []
-    for p in sorted(glob.glob(path("res", "exhaustive_*_first*.json"))):
-        r = load(os.path.basename(p)[:-5])
-        out.append(r)
-    return out
+    return [load(os.path.basename(p)[:-5]) for p in sorted(glob.glob(path("res", "exhaustive_trial_*.json")))]
+
+
+def _is_base(r):
+    return (r.get("order_name") == "gray" and r.get("rails") == "lumped" and r.get("options") == FAST
+            and r.get("bypass") and r.get("threads", 1) == 1)
+
+
+VARIANTS = {   # name: (what differs from the exhaustive settings, predicate on a trial)
+    "gray-low": ("earlier Gray order (low bits of A toggle most)", lambda r: r.get("order_name") == "gray-low"),
+    "random": ("pseudo-random order", lambda r: r.get("order_name") == "random"),
+    "extracted": ("supply rails as extracted (not lumped)", lambda r: r.get("rails") == "extracted"),
+    "accurate": (f"sim.ACCURATE options ({sim.ACCURATE})", lambda r: r.get("options") == sim.ACCURATE),
+    "nobypass": ("device bypass off", lambda r: r.get("bypass") is False),
+    "threads": ("4 OpenMP threads", lambda r: r.get("threads", 1) == 4),
+}
 
 
 def _ratio(variant):
-    """Trial wall time of a variant (rails 'extracted', order 'random', 'nobypass') over the
-    baseline trial (Gray order, lumped rails, bypass), as text."""
-    base = [r for r in _trials() if r.get("rails") == "lumped" and r.get("order_name", "gray") == "gray"
-            and r.get("bypass")]
-    other = [r for r in _trials() if (variant == "extracted" and r.get("rails") == "extracted")
-             or (variant == "random" and r.get("order_name") == "random")
-             or (variant == "nobypass" and r.get("bypass") is False and r.get("rails") == "lumped")]
-    if not base or not other:
-        return "(no trial measured)"
-    return f"{other[0]['spice_seconds'] / base[0]['spice_seconds']:.2f}x"
+    """ngspice time of a variant's trial over the baseline trial with the same corner, start
+    and length (the k-th vectors of the variant's own order), as text."""
+    pred = VARIANTS[variant][1]
+    for r in _trials():
+        if not pred(r):
+            continue
+        for b in _trials():
+            if _is_base(b) and (b["corner"], b["start"], b["vectors"]) == (r["corner"], r["start"], r["vectors"]):
+                return f"{r['spice_seconds'] / b['spice_seconds']:.2f}x"
+    return "(no trial measured)"
 
 
 def cmd_report(a):
@@ -221,8 +244,12 @@ def cmd_report(a):
          "netlists are compared on the subset below.",
          "",
          f"Vector order: {ex['tt']['order']}: every (A, B) pair exactly once, consecutive vectors "
-         "differ in ONE operand pair (plus CI every 256th vector), so the simulator integrates only "
-         f"the activity one input causes (the earlier pseudo-random order took {_ratio('random')} as long).  The carry into every bit position takes both values with "
+         "differ in ONE operand bit (plus CI every 256th vector), and the bits that change most often are "
+         "the top ones, whose change reaches only S[7] and CO: on average "
+         f"{ex['tt'].get('activity', 0):.2f} sum bits and carries change per vector (the earlier Gray order "
+         f"with the low bits of A toggling most: {sim.activity(sim.exhaustive('gray-low')):.2f}, a pseudo-random "
+         f"order {sim.activity(sim.exhaustive('random')):.2f}; trials: {_ratio('gray-low')} and "
+         f"{_ratio('random')} as long).  The carry into every bit position takes both values with "
          "every (a_i, b_i) (coverage counts below).  The worst transitions (full carry ripple, many "
          "bits at once) are the CI subset's job; the period comes from it.",
          "",
@@ -233,20 +260,32 @@ def cmd_report(a):
          "",
          "## Exhaustive runs (65,536 vectors per corner, each in ONE ngspice session)",
          "",
-         f"ngspice options: gear, reltol 1e-3, KLU, device bypass (without it: {_ratio('nobypass')} as long), "
-         "interp (samples only at "
-         f"{PHASES} points per period), only the 18 output rails saved, OpenMP threads for the device "
-         "models.  Both corners ran at the same time on the 8-core machine.",
+         f"ngspice options: `{FAST}` (against `{sim.ACCURATE}`: {_ratio('accurate')} as long; the "
+         "subset below is run with both), KLU, device bypass (without it: "
+         f"{_ratio('nobypass')} as long), interp (samples only at {PHASES} points per period), only the 18 "
+         f"output rails saved, one thread (4 OpenMP threads: {_ratio('threads')}).  Both corners ran at "
+         "the same time on the 8-core machine.",
          "",
          f"| corner | vectors | period ns | ngspice | result | settled by ns | ngspice wall | Icarus | total wall | within {TARGET_MIN} min |",
          "|---|---|---|---|---|---|---|---|---|---|"]
     L += [_row(ex[c]) for c in PERIOD]
+    L += ["", "| corner | Newton iterations | time points (rejected) | iterations / vector | load / factor / solve s |",
+          "|---|---|---|---|---|"]
+    for c in PERIOD:
+        st = ex[c].get("ngspice_stats", {})
+        if st:
+            L.append(f"| {c} | {st['iterations']:.0f} | {st['timepoints']:.0f} ({st.get('rejected', 0):.0f}) | "
+                     f"{st['iterations'] / ex[c]['vectors']:.1f} | {st.get('load_s', 0):.0f} / "
+                     f"{st.get('factor_s', 0):.0f} / {st.get('solve_s', 0):.0f} |")
     slow = [c for c in PERIOD if ex[c]["wall_seconds"] > TARGET_MIN * 60]
     if slow:
-        L += ["", f"**Not within the {TARGET_MIN}-minute target** at {', '.join(slow)}: one ngspice session "
-                  "per corner integrates every vector in sequence, and only the device-model evaluation runs "
-                  "in parallel (OpenMP); the matrix work is serial.  Splitting the vectors over several ngspice processes "
-                  "would share the work between cores (not measured here) but is not one session."]
+        L += ["", f"**Not within the {TARGET_MIN}-minute target** at {', '.join(slow)}.  The cost is set by "
+                  "Newton iterations, not by simulated time (a 500-vector trial took the same time at 8, 4 and "
+                  "2.5 ns periods): every input edge is a breakpoint after which ngspice restarts with a tiny "
+                  "step, and each iteration evaluates every device model (load time above).  One session "
+                  "integrates the vectors in sequence; OpenMP threads parallelise only the model evaluation "
+                  "and gave little (trials).  Splitting the vectors over several ngspice processes would use "
+                  "the 8 cores but is not one session."]
     L += ["",
           f"'settled by' = latest of the {PHASES} samples per period after which every vector's outputs "
           "were already final and correct, minus the edge start (an upper bound at a resolution "
@@ -254,19 +293,21 @@ def cmd_report(a):
           ""]
     tr = _trials()
     if tr:
-        L += ["## How it was made fast: timing trials (first N vectors of the order, same machine)",
+        L += ["## How it was made fast: timing trials (the same N vectors of each order from vector k, tt)",
               "",
-              "| corner | order | rails | threads | bypass | vectors | ngspice wall s | s / vector | x 65,536 = min |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "| order | rails | options | bypass | threads | k | vectors | activity | ngspice s | iterations / vector | x 65,536 = min |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
         for r in tr:
             per = r["spice_seconds"] / r["vectors"]
-            L.append(f"| {r['corner']} | {r.get('order_name', 'gray')} | {r.get('rails', '?')} | "
-                     f"{r.get('threads', 1)} | {'on' if r.get('bypass') else 'off'} | {r['vectors']} | "
-                     f"{r['spice_seconds']:.0f} | {per:.4f} | {per * 65536 / 60:.0f} |")
+            st = r.get("ngspice_stats", {})
+            L.append(f"| {r.get('order_name')} | {r.get('rails')} | "
+                     f"{'FAST' if r.get('options') == FAST else 'ACCURATE'} | {'on' if r.get('bypass') else 'off'} | "
+                     f"{r.get('threads', 1)} | {r['start']} | {r['vectors']} | {r.get('activity', 0):.2f} | "
+                     f"{r['spice_seconds']:.0f} | {st.get('iterations', 0) / r['vectors']:.0f} | "
+                     f"{per * 65536 / 60:.0f} |")
         L += ["",
-              "(The four trials ran at the same time, so they saw the same machine load; the first "
-              "vectors of the Gray order toggle the low operand bits, so they are a sample, not the "
-              "average.)",
+              "(Trials ran side by side, so they saw the same machine load; a slice is a sample of its "
+              "order, not the average.)",
               ""]
     L += ["## Period: why it suffices",
           "",
@@ -301,7 +342,7 @@ def cmd_report(a):
           "python -m nesttile.macro.flow all",
           "python -m nesttile.macro.exhaustive subset --corner tt|ss",
           "python -m nesttile.macro.exhaustive subset-lumped --corner tt|ss",
-          "python -m nesttile.macro.exhaustive run --corner tt|ss --threads 3",
+          "python -m nesttile.macro.exhaustive run --corner tt|ss",
           "python -m nesttile.macro.exhaustive report",
           "```",
           ""]
@@ -324,13 +365,15 @@ def main(argv=None):
         if name == "subset":
             p.add_argument("--procs", type=int, default=2)
         else:
-            p.add_argument("--threads", type=int, default=4, help="OpenMP threads of the one ngspice session")
+            p.add_argument("--threads", type=int, default=1, help="OpenMP threads of the one ngspice session")
         if name == "run":
             p.add_argument("--phases", type=int, default=PHASES)
-            p.add_argument("--limit", type=int, default=0, help="only the first N vectors (timing trials)")
+            p.add_argument("--limit", type=int, default=0, help="only N vectors from --start (timing trials)")
+            p.add_argument("--start", type=int, default=0, help="first vector of a timing trial")
+            p.add_argument("--accurate", action="store_true", help="sim.ACCURATE options instead of FAST (trials)")
             p.add_argument("--rails", choices=("extracted", "lumped"), default="lumped",
                            help="supply nets' resistor mesh as extracted, or lumped (sim.lump_rails)")
-            p.add_argument("--order", choices=("gray", "random"), default="gray")
+            p.add_argument("--order", choices=sorted(sim.ORDERS), default="gray")
             p.add_argument("--no-bypass", action="store_true", help="ngspice device bypass off (timing trials)")
     p = sp.add_parser("report")
     p.add_argument("--out", default=REPORT)

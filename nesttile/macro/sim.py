@@ -1,25 +1,32 @@
 """Vector simulation of the extracted adder macro in ngspice, against its
 Verilog model in Icarus and against integer addition.
 
-Vector k of the exhaustive order (`vector(k)`), a 16-bit reflected Gray code:
+Vector k of the exhaustive order (`vector(k)`), a 16-bit reflected Gray code
+with the operand bits interleaved from the top:
     g = k ^ (k >> 1)                 (a permutation of 0..65535; g_k and g_k+1 differ in one bit)
-    A = g & 0xff, B = g >> 8         (every (A, B) pair exactly once)
+    A[7-i] = g bit 2i, B[7-i] = g bit 2i+1   (every (A, B) pair exactly once)
     CI = (k >> 8) & 1                (CI toggles every 256 vectors)
-so each vector changes exactly one operand pair (plus CI every 256th): the
-simulator only integrates the activity that one input causes, which is what
-makes the exhaustive run affordable (a random order costs 1.6x as much; see
-reports/adder_exhaustive.md).  `coverage()` proves that every bit position
-sees every (a_i, b_i, carry-in) combination.  All rails of a pair switch together: EDGE ns ramps starting
+so each vector changes exactly one operand bit (plus CI every 256th), and the
+bits that change most often (g bit 0 every 2nd vector, bit 1 every 4th, ...)
+are the top operand bits, whose change reaches only S[7] and CO: the circuit
+switches 1.74 sum/carry nodes per vector on average against 2.95 when the low
+bits toggle most (`ORDERS["gray-low"]`, the earlier order) and 9.2 for a
+random order (`activity()`), and ngspice's cost per vector follows the
+activity (reports/adder_exhaustive.md).  `coverage()` proves that every bit
+position sees every (a_i, b_i, carry-in) combination.  All rails of a pair switch together: EDGE ns ramps starting
 EDGE_AT ns into the period; outputs are sampled `phases` times per period
 (the last sample, at the end of the period, decides the result; the earlier
 ones measure how soon the vector had settled).
 
 ngspice: one session per process (`--procs`): the vector range is cut into
 contiguous slices, each simulated by one ngspice process in one transient
-from its own operating point.  Options: gear, reltol 1e-3 (3e-3 with the
-default maximum step let glitching sum rails end at wrong levels at ss: 4 of
-160 vectors), KLU, interp (samples only at the strobe times), only the 18
-outputs saved, one thread per process.
+from its own operating point.  Options (`opts`): ACCURATE = gear, reltol 1e-3
+(3e-3 with the default maximum step let glitching sum rails end at wrong
+levels at ss: 4 of 160 vectors) for the CI subset, characterisation-style
+runs; the exhaustive run uses exhaustive.FAST (trap, looser truncation and
+Newton absolute tolerances, reltol kept at 1e-3), checked against ACCURATE
+on the subset.  Always KLU, interp (samples only at the strobe times), only
+the 18 outputs saved.
 """
 import os
 import re
@@ -46,23 +53,60 @@ class SimError(RuntimeError):
 
 
 # ---------------------------------------------------------------- vectors
-ORDER = "g = k ^ (k >> 1), A = g & 0xff, B = g >> 8, CI = (k >> 8) & 1 (16-bit Gray code)"
-
-
 def vector(k):
+    """Exhaustive order (module docstring): Gray code, top operand bits toggling most."""
+    g = k ^ (k >> 1)
+    a = b = 0
+    for i in range(NBITS):
+        a |= ((g >> (2 * i)) & 1) << (NBITS - 1 - i)
+        b |= ((g >> (2 * i + 1)) & 1) << (NBITS - 1 - i)
+    return a, b, (k >> 8) & 1
+
+
+def vector_low(k):
+    """The earlier Gray order (A = g & 0xff, B = g >> 8: the low bits of A toggle most);
+    kept to measure the top-first order's speed-up against it."""
     g = k ^ (k >> 1)
     return g & 0xFF, g >> 8, (k >> 8) & 1
 
 
 def random_vector(k):
-    """The earlier pseudo-random order (a permutation too); kept to measure the
-    Gray order's speed-up against it."""
+    """The first, pseudo-random order (a permutation too); kept for the same reason."""
     v = (k * MULT) & 0xFFFF
     return v & 0xFF, v >> 8, bin(k).count("1") & 1
 
 
-def exhaustive():
-    return [vector(k) for k in range(1 << (2 * NBITS))]
+ORDERS = {
+    "gray": ("g = k ^ (k >> 1), A[7-i] = g bit 2i, B[7-i] = g bit 2i+1, CI = (k >> 8) & 1 "
+             "(16-bit Gray code, top operand bits toggling most)", vector),
+    "gray-low": ("g = k ^ (k >> 1), A = g & 0xff, B = g >> 8, CI = (k >> 8) & 1 "
+                 "(16-bit Gray code, low bits of A toggling most)", vector_low),
+    "random": ("v = (k * 40503) mod 65536, A = v & 0xff, B = v >> 8, CI = popcount(k) & 1", random_vector),
+}
+ORDER = ORDERS["gray"][0]
+
+
+def exhaustive(order="gray"):
+    if order not in ORDERS:
+        raise SimError(f"unknown vector order '{order}' (known: {', '.join(ORDERS)})")
+    f = ORDERS[order][1]
+    return [f(k) for k in range(1 << (2 * NBITS))]
+
+
+def activity(vecs):
+    """Mean number of sum bits and internal carries (c1..c8) that change from one
+    vector to the next: the switching the order asks the circuit for."""
+    prev, n = None, 0
+    for a, b, ci in vecs:
+        c, cs = ci, []
+        for i in range(NBITS):
+            c = (((a >> i) & 1) + ((b >> i) & 1) + c) >> 1
+            cs.append(c)
+        s = (a + b + ci) & 0xFF
+        if prev is not None:
+            n += bin(s ^ prev[0]).count("1") + sum(x != y for x, y in zip(cs, prev[1]))
+        prev = (s, cs)
+    return n / max(1, len(vecs) - 1)
 
 
 def expected(a, b, ci):
@@ -160,7 +204,11 @@ def lump_rails(netlist, out):
     return out, dropped, kept
 
 
-def deck(netlist, sub, ports, corner, vecs, period, phases, outfile, extra="", tmax=None, threads=1, bypass=False):
+ACCURATE = "method=gear reltol=1e-3"
+
+
+def deck(netlist, sub, ports, corner, vecs, period, phases, outfile, extra="", tmax=None, threads=1, bypass=False,
+         opts=ACCURATE):
     if corner not in MODEL_CORNERS:
         raise SimError(f"unknown corner '{corner}' (known: {', '.join(MODEL_CORNERS)})")
     _, vdd, temp, _ = MODEL_CORNERS[corner]
@@ -173,7 +221,7 @@ def deck(netlist, sub, ports, corner, vecs, period, phases, outfile, extra="", t
          f'.include "{models}"',
          f'.include "{os.path.abspath(netlist)}"',
          f".temp {temp:g}",
-         f".option method=gear reltol=1e-3 interp num_threads={threads} klu" + (" bypass=1" if bypass else ""),
+         f".option {opts} interp num_threads={threads} klu" + (" bypass=1" if bypass else ""),
          f"VVDD vdd 0 {vdd:g}"]
     for p in INS:
         L.append(f"V{node(p)} {node(p)} 0 PWL({_pwl([r[p] for r in rv], vdd, period)})")
@@ -188,7 +236,7 @@ def deck(netlist, sub, ports, corner, vecs, period, phases, outfile, extra="", t
           # last internal step lands a rounding error short of tstop
           f"tran {step:g}n {len(vecs) * period + step:g}n" + (f" 0 {tmax:g}n" if tmax else ""),
           f"wrdata {outfile} " + " ".join(f"v({node(o)})" for o in OUTS),
-          "quit", ".endc", ".end"]
+          "rusage all", "quit", ".endc", ".end"]
     return "\n".join(L) + "\n"
 
 
@@ -198,7 +246,7 @@ def _spiceinit(workdir, threads=1):
 
 
 def run(netlist, sub, corner, vecs, period, phases, workdir, procs=1, progress=None, timeout=7200,
-        threads=1, tmax=None, bypass=False):
+        threads=1, tmax=None, bypass=False, opts=ACCURATE):
     """Simulate vecs in `procs` ngspice processes (contiguous slices).
     Returns dict(samples=[[ [V per output] per phase ] per vector], seconds, procs, logs)."""
     ports = subckt_ports(netlist, sub)
@@ -218,7 +266,7 @@ def run(netlist, sub, corner, vecs, period, phases, workdir, procs=1, progress=N
         path = os.path.join(workdir, f"adder_{corner}_{i}.spice")
         with open(path, "w") as f:
             f.write(deck(netlist, sub, ports, corner, sl, period, phases, out, tmax=tmax, threads=threads,
-                         bypass=bypass))
+                         bypass=bypass, opts=opts))
         for stale in (out,):
             if os.path.exists(os.path.join(workdir, stale)):
                 os.remove(os.path.join(workdir, stale))
@@ -258,7 +306,30 @@ def run(netlist, sub, corner, vecs, period, phases, workdir, procs=1, progress=N
             raise SimError(f"ngspice ({corner}, slice {i}) failed with exit {j['p'].returncode}: "
                            f"see {j['logpath']}")
         samples += _split(j["out"], j["n"], phases, period, j["logpath"])
-    return dict(samples=samples, seconds=seconds, procs=procs, cpu_seconds=cpu)
+    stats = {}
+    for j in jobs:
+        for k, v in log_stats(j["logpath"]).items():
+            stats[k] = stats.get(k, 0) + v
+    return dict(samples=samples, seconds=seconds, procs=procs, cpu_seconds=cpu, stats=stats)
+
+
+STATS = {"Transient iterations": "iterations", "Transient timepoints": "timepoints",
+         "Rejected timepoints": "rejected", "Transient load time": "load_s", "Transient factor time": "factor_s",
+         "Transient solve time": "solve_s"}
+
+
+def log_stats(logpath):
+    """ngspice's `rusage all` counters from a log: {name: number} (empty if absent)."""
+    out = {}
+    try:
+        text = open(logpath, errors="replace").read()
+    except OSError:
+        return out
+    for key, name in STATS.items():
+        m = re.findall(rf"^{key} = ([-+0-9.eE]+)", text, re.M)
+        if m:
+            out[name] = float(m[-1])
+    return out
 
 
 def _progress(j):

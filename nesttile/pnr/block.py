@@ -209,6 +209,18 @@ def write_obstruction_tcl(obs, path):
     return path
 
 
+def strap_pitch():
+    """Pitch (um) of the met4 straps, read from the platform's pdn.tcl (one source)."""
+    p = os.path.join(PLATFORM, "pdn.tcl")
+    try:
+        m = re.search(r"-layer \{met4\}.*-pitch \{([\d.]+)\}", open(p).read())
+    except OSError as e:
+        raise BlockError(f"cannot read {p}: {e.strerror}") from None
+    if not m:
+        raise BlockError(f"{p}: no met4 stripe pitch found")
+    return float(m.group(1))
+
+
 def floorplan(nl, sizes, macro=None):
     """(die, core) in um: core on the site/row grid, sized for UTILISATION incl. taps;
     a macro gets a row of its own (see below)."""
@@ -239,6 +251,10 @@ def floorplan(nl, sizes, macro=None):
             raise BlockError(f"macro {macro['name']} is {mh} um tall; only one-row macros "
                              f"({row} um) are supported (their rails abut the follow-pins)")
         nsites = max(nsites, math.ceil((mw + 2 * MACRO_HALO_X) / site))
+        # whole met4 strap periods: a core that ends part-way into a period left the
+        # follow-pins beyond the last VGND strap unconnected (PDN-0179 at 126 um)
+        per = round(strap_pitch() / site)
+        nsites = math.ceil(nsites / per) * per
         w = nsites * site
         nrows = 1
         while True:

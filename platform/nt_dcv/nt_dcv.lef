@@ -1135,12 +1135,12 @@ MACRO nt_dcv__xor2_1
         RECT 0.000 -0.085 5.060 0.085 ;
         RECT 0.000 2.295 5.060 2.465 ;
         RECT 0.605 0.410 0.775 0.765 ;
-        RECT 0.830 1.720 1.000 2.295 ;
-        RECT 1.215 1.355 2.445 1.525 ;
+        RECT 0.880 1.720 1.050 2.295 ;
+        RECT 1.265 1.355 2.445 1.525 ;
         RECT 1.300 0.085 1.470 0.585 ;
         RECT 2.785 0.410 2.955 1.095 ;
-        RECT 3.080 1.720 3.250 2.295 ;
-        RECT 3.465 1.355 4.615 1.525 ;
+        RECT 3.130 1.720 3.300 2.295 ;
+        RECT 3.515 1.355 4.615 1.525 ;
         RECT 3.580 0.085 3.750 0.585 ;
         RECT 4.275 0.410 4.445 1.095 ;
         RECT 4.615 0.255 4.785 2.050 ;
@@ -1151,7 +1151,7 @@ MACRO nt_dcv__xor3_1
   CLASS CORE ;
   FOREIGN nt_dcv__xor3_1 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 7.820 BY 2.380 ;
+  SIZE 8.280 BY 2.380 ;
   SYMMETRY X Y ;
   SITE nt_dcv_site ;
   PIN A
@@ -1159,11 +1159,11 @@ MACRO nt_dcv__xor3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.315 0.765 3.535 1.095 ;
+        RECT 3.775 0.765 3.995 1.095 ;
       LAYER met1 ;
-        RECT 2.145 0.750 2.435 0.980 ;
-        RECT 2.290 0.795 3.400 0.935 ;
-        RECT 3.255 0.750 3.545 0.980 ;
+        RECT 2.605 0.750 2.895 0.980 ;
+        RECT 2.750 0.795 3.860 0.935 ;
+        RECT 3.715 0.750 4.005 0.980 ;
     END
   END A
   PIN A_N
@@ -1171,7 +1171,7 @@ MACRO nt_dcv__xor3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.525 0.765 1.695 1.095 ;
+        RECT 1.985 0.765 2.155 1.095 ;
     END
   END A_N
   PIN B
@@ -1179,7 +1179,7 @@ MACRO nt_dcv__xor3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.635 0.765 5.835 1.095 ;
+        RECT 6.095 0.765 6.295 1.095 ;
     END
   END B
   PIN B_N
@@ -1187,11 +1187,11 @@ MACRO nt_dcv__xor3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.905 0.765 7.215 1.095 ;
+        RECT 7.365 0.765 7.675 1.095 ;
       LAYER met1 ;
-        RECT 4.895 1.770 5.185 2.000 ;
-        RECT 5.040 1.815 6.990 1.955 ;
-        RECT 6.845 1.770 7.135 2.000 ;
+        RECT 5.355 1.770 5.645 2.000 ;
+        RECT 5.500 1.815 7.450 1.955 ;
+        RECT 7.305 1.770 7.595 2.000 ;
     END
   END B_N
   PIN C
@@ -1199,7 +1199,7 @@ MACRO nt_dcv__xor3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.285 0.765 4.490 1.095 ;
+        RECT 4.745 0.765 4.950 1.095 ;
     END
   END C
   PIN C_N
@@ -1207,7 +1207,7 @@ MACRO nt_dcv__xor3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.125 0.765 6.440 1.095 ;
+        RECT 6.585 0.765 6.900 1.095 ;
     END
   END C_N
   PIN Y
@@ -1215,7 +1215,7 @@ MACRO nt_dcv__xor3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.865 1.445 2.155 1.615 ;
+        RECT 2.325 1.445 2.615 1.615 ;
     END
   END Y
   PIN Y_N
@@ -1223,13 +1223,13 @@ MACRO nt_dcv__xor3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.905 1.785 3.145 1.955 ;
+        RECT 3.365 1.785 3.605 1.955 ;
       LAYER met1 ;
-        RECT 0.535 0.720 0.765 1.010 ;
-        RECT 0.580 0.865 0.720 1.955 ;
-        RECT 0.580 1.815 3.060 1.955 ;
-        RECT 1.200 1.770 1.490 2.000 ;
-        RECT 2.915 1.770 3.205 2.000 ;
+        RECT 0.640 0.720 0.870 1.010 ;
+        RECT 0.685 0.865 0.825 1.955 ;
+        RECT 0.685 1.815 3.520 1.955 ;
+        RECT 1.780 1.770 2.070 2.000 ;
+        RECT 3.375 1.770 3.665 2.000 ;
     END
   END Y_N
   PIN VPWR
@@ -1238,7 +1238,7 @@ MACRO nt_dcv__xor3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.140 7.820 2.620 ;
+        RECT 0.000 2.140 8.280 2.620 ;
     END
   END VPWR
   PIN VGND
@@ -1247,7 +1247,7 @@ MACRO nt_dcv__xor3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 7.820 0.240 ;
+        RECT 0.000 -0.240 8.280 0.240 ;
     END
   END VGND
   PIN VPB
@@ -1255,7 +1255,7 @@ MACRO nt_dcv__xor3_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.200 7.820 2.380 ;
+        RECT 0.000 1.200 8.280 2.380 ;
     END
   END VPB
   PIN VNB
@@ -1263,43 +1263,43 @@ MACRO nt_dcv__xor3_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 7.820 0.780 ;
+        RECT 0.000 0.000 8.280 0.780 ;
     END
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 7.820 0.085 ;
-        RECT 0.000 2.295 7.820 2.465 ;
-        RECT 0.350 1.355 0.520 2.050 ;
-        RECT 0.520 1.355 1.865 1.525 ;
-        RECT 0.565 0.765 0.735 1.095 ;
-        RECT 0.805 1.720 0.975 2.295 ;
-        RECT 0.965 0.255 1.480 0.585 ;
-        RECT 1.045 0.765 1.215 1.355 ;
-        RECT 1.260 1.720 1.430 2.050 ;
-        RECT 1.865 0.255 2.035 1.445 ;
-        RECT 2.205 0.765 2.375 1.095 ;
-        RECT 2.545 0.255 2.715 1.525 ;
-        RECT 2.975 0.255 3.145 1.785 ;
-        RECT 2.975 1.955 3.145 2.050 ;
-        RECT 3.530 0.255 3.700 0.585 ;
-        RECT 4.320 0.085 4.490 0.585 ;
-        RECT 4.955 0.765 5.125 1.970 ;
-        RECT 5.295 0.255 5.465 1.525 ;
-        RECT 6.270 0.085 6.440 0.585 ;
-        RECT 6.905 1.095 7.075 1.970 ;
-        RECT 7.120 0.255 7.290 0.585 ;
+        RECT 0.000 -0.085 8.280 0.085 ;
+        RECT 0.000 2.295 8.280 2.465 ;
+        RECT 0.280 1.355 0.450 2.050 ;
+        RECT 0.450 1.355 2.325 1.525 ;
+        RECT 0.670 0.765 0.840 1.095 ;
+        RECT 1.060 1.720 1.230 2.295 ;
+        RECT 1.070 0.255 1.940 0.585 ;
+        RECT 1.450 0.765 1.620 1.355 ;
+        RECT 1.840 1.720 2.010 2.050 ;
+        RECT 2.325 0.255 2.495 1.445 ;
+        RECT 2.665 0.765 2.835 1.095 ;
+        RECT 3.005 0.255 3.175 1.525 ;
+        RECT 3.435 0.255 3.605 1.785 ;
+        RECT 3.435 1.955 3.605 2.050 ;
+        RECT 3.990 0.255 4.160 0.585 ;
+        RECT 4.780 0.085 4.950 0.585 ;
+        RECT 5.415 0.765 5.585 1.970 ;
+        RECT 5.755 0.255 5.925 1.525 ;
+        RECT 6.730 0.085 6.900 0.585 ;
+        RECT 7.365 1.095 7.535 1.970 ;
+        RECT 7.580 0.255 7.750 0.585 ;
       LAYER met1 ;
-        RECT 0.905 0.380 1.195 0.425 ;
-        RECT 0.905 0.425 7.060 0.565 ;
-        RECT 0.905 0.565 1.195 0.610 ;
-        RECT 2.485 1.325 2.775 1.370 ;
-        RECT 2.485 1.370 5.235 1.510 ;
-        RECT 2.485 1.510 2.775 1.555 ;
-        RECT 3.470 0.380 3.760 0.425 ;
-        RECT 3.470 0.565 3.760 0.610 ;
-        RECT 5.235 1.325 5.525 1.555 ;
-        RECT 7.060 0.380 7.350 0.610 ;
+        RECT 1.010 0.380 1.300 0.425 ;
+        RECT 1.010 0.425 7.520 0.565 ;
+        RECT 1.010 0.565 1.300 0.610 ;
+        RECT 2.945 1.325 3.235 1.370 ;
+        RECT 2.945 1.370 5.695 1.510 ;
+        RECT 2.945 1.510 3.235 1.555 ;
+        RECT 3.930 0.380 4.220 0.425 ;
+        RECT 3.930 0.565 4.220 0.610 ;
+        RECT 5.695 1.325 5.985 1.555 ;
+        RECT 7.520 0.380 7.810 0.610 ;
   END
 END nt_dcv__xor3_1
 
@@ -1307,7 +1307,7 @@ MACRO nt_dcv__maj3_1
   CLASS CORE ;
   FOREIGN nt_dcv__maj3_1 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 5.520 BY 2.380 ;
+  SIZE 6.440 BY 2.380 ;
   SYMMETRY X Y ;
   SITE nt_dcv_site ;
   PIN A
@@ -1315,7 +1315,7 @@ MACRO nt_dcv__maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.325 0.765 2.615 1.275 ;
+        RECT 2.785 0.765 3.075 1.275 ;
     END
   END A
   PIN A_N
@@ -1323,7 +1323,7 @@ MACRO nt_dcv__maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.805 0.765 3.075 1.275 ;
+        RECT 3.265 0.765 3.535 1.275 ;
     END
   END A_N
   PIN B
@@ -1339,7 +1339,7 @@ MACRO nt_dcv__maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.710 0.765 5.375 1.095 ;
+        RECT 5.170 0.765 5.835 1.095 ;
     END
   END B_N
   PIN C
@@ -1347,7 +1347,7 @@ MACRO nt_dcv__maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.780 0.765 2.155 1.275 ;
+        RECT 2.130 0.765 2.615 1.275 ;
     END
   END C
   PIN C_N
@@ -1355,7 +1355,7 @@ MACRO nt_dcv__maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.285 0.765 3.535 1.275 ;
+        RECT 3.745 0.765 3.995 1.275 ;
     END
   END C_N
   PIN Y
@@ -1363,11 +1363,11 @@ MACRO nt_dcv__maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.705 1.105 3.995 1.275 ;
+        RECT 4.165 1.105 4.455 1.275 ;
       LAYER met1 ;
         RECT 0.125 1.770 0.415 2.000 ;
-        RECT 0.270 1.815 3.790 1.955 ;
-        RECT 3.645 1.770 3.935 2.000 ;
+        RECT 0.270 1.815 4.250 1.955 ;
+        RECT 4.105 1.770 4.395 2.000 ;
     END
   END Y
   PIN Y_N
@@ -1375,11 +1375,11 @@ MACRO nt_dcv__maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.065 1.105 1.610 1.275 ;
+        RECT 1.525 1.105 1.960 1.275 ;
       LAYER met1 ;
-        RECT 1.380 1.325 1.670 1.555 ;
-        RECT 1.525 1.490 5.250 1.630 ;
-        RECT 5.105 1.325 5.395 1.555 ;
+        RECT 1.730 1.325 2.020 1.555 ;
+        RECT 1.875 1.490 6.170 1.630 ;
+        RECT 6.025 1.325 6.315 1.555 ;
     END
   END Y_N
   PIN VPWR
@@ -1388,7 +1388,7 @@ MACRO nt_dcv__maj3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.140 5.520 2.620 ;
+        RECT 0.000 2.140 6.440 2.620 ;
     END
   END VPWR
   PIN VGND
@@ -1397,7 +1397,7 @@ MACRO nt_dcv__maj3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 5.520 0.240 ;
+        RECT 0.000 -0.240 6.440 0.240 ;
     END
   END VGND
   PIN VPB
@@ -1405,7 +1405,7 @@ MACRO nt_dcv__maj3_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.200 5.520 2.380 ;
+        RECT 0.000 1.200 6.440 2.380 ;
     END
   END VPB
   PIN VNB
@@ -1413,40 +1413,40 @@ MACRO nt_dcv__maj3_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 5.520 0.780 ;
+        RECT 0.000 0.000 6.440 0.780 ;
     END
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 5.520 0.085 ;
-        RECT 0.000 2.295 5.520 2.465 ;
+        RECT 0.000 -0.085 6.440 0.085 ;
+        RECT 0.000 2.295 6.440 2.465 ;
         RECT 0.105 1.355 0.435 1.525 ;
         RECT 0.185 1.525 0.355 1.970 ;
         RECT 0.195 0.085 0.365 0.585 ;
         RECT 0.625 0.255 0.795 0.585 ;
         RECT 0.650 1.720 0.820 2.295 ;
-        RECT 1.080 1.720 1.440 2.050 ;
-        RECT 1.440 0.255 1.610 1.105 ;
-        RECT 1.440 1.275 1.610 2.050 ;
-        RECT 1.995 0.255 2.165 0.585 ;
-        RECT 2.540 0.085 2.710 0.585 ;
-        RECT 3.020 0.255 3.190 0.585 ;
-        RECT 3.705 0.255 3.875 1.105 ;
-        RECT 3.705 1.275 3.875 2.050 ;
-        RECT 3.875 1.720 4.440 2.050 ;
-        RECT 4.495 0.255 4.665 0.585 ;
-        RECT 4.700 1.720 4.870 2.295 ;
-        RECT 4.925 0.085 5.095 0.585 ;
-        RECT 5.085 1.355 5.415 1.525 ;
+        RECT 1.430 1.720 1.790 2.050 ;
+        RECT 1.790 0.255 1.960 1.105 ;
+        RECT 1.790 1.275 1.960 2.050 ;
+        RECT 2.345 0.255 2.515 0.585 ;
+        RECT 3.000 0.085 3.170 0.585 ;
+        RECT 3.480 0.255 3.650 0.585 ;
+        RECT 4.165 0.255 4.335 1.105 ;
+        RECT 4.165 1.275 4.335 2.050 ;
+        RECT 4.335 1.720 5.010 2.050 ;
+        RECT 4.955 0.255 5.125 0.585 ;
+        RECT 5.385 0.085 5.555 0.585 ;
+        RECT 5.620 1.720 5.790 2.295 ;
+        RECT 6.005 1.355 6.335 1.525 ;
       LAYER met1 ;
         RECT 0.565 0.380 0.855 0.425 ;
-        RECT 0.565 0.425 1.935 0.565 ;
+        RECT 0.565 0.425 2.285 0.565 ;
         RECT 0.565 0.565 0.855 0.610 ;
-        RECT 1.935 0.380 2.225 0.610 ;
-        RECT 2.960 0.380 3.250 0.425 ;
-        RECT 2.960 0.425 4.435 0.565 ;
-        RECT 2.960 0.565 3.250 0.610 ;
-        RECT 4.435 0.380 4.725 0.610 ;
+        RECT 2.285 0.380 2.575 0.610 ;
+        RECT 3.420 0.380 3.710 0.425 ;
+        RECT 3.420 0.425 4.895 0.565 ;
+        RECT 3.420 0.565 3.710 0.610 ;
+        RECT 4.895 0.380 5.185 0.610 ;
   END
 END nt_dcv__maj3_1
 
@@ -1505,8 +1505,8 @@ MACRO nt_dcv__and2_1
         RECT 0.145 0.255 0.365 2.050 ;
       LAYER met1 ;
         RECT 0.135 1.770 0.425 2.000 ;
-        RECT 0.280 1.815 1.605 1.955 ;
-        RECT 1.460 1.770 1.750 2.000 ;
+        RECT 0.280 1.815 1.705 1.955 ;
+        RECT 1.560 1.770 1.850 2.000 ;
     END
   END Y_N
   PIN VPWR
@@ -1553,9 +1553,9 @@ MACRO nt_dcv__and2_1
         RECT 0.830 1.355 1.985 1.525 ;
         RECT 1.090 1.720 1.260 2.295 ;
         RECT 1.285 0.085 1.455 0.585 ;
-        RECT 1.520 1.720 1.690 2.050 ;
+        RECT 1.620 1.720 1.790 2.050 ;
         RECT 1.865 0.255 2.035 1.355 ;
-        RECT 2.155 1.355 2.235 1.525 ;
+        RECT 2.155 1.355 2.335 1.525 ;
         RECT 2.295 0.085 2.465 0.585 ;
   END
 END nt_dcv__and2_1
@@ -1631,8 +1631,8 @@ MACRO nt_dcv__ao21_1
         RECT 1.065 1.355 1.235 1.615 ;
       LAYER met1 ;
         RECT 1.110 1.770 1.400 2.000 ;
-        RECT 1.255 1.815 2.580 1.955 ;
-        RECT 2.435 1.770 2.725 2.000 ;
+        RECT 1.255 1.815 2.695 1.955 ;
+        RECT 2.550 1.770 2.840 2.000 ;
     END
   END Y_N
   PIN VPWR
@@ -1674,16 +1674,16 @@ MACRO nt_dcv__ao21_1
         RECT 0.000 -0.085 4.140 0.085 ;
         RECT 0.000 2.295 4.140 2.465 ;
         RECT 0.195 0.085 0.365 0.585 ;
+        RECT 1.005 1.355 1.065 1.525 ;
         RECT 1.170 0.255 1.340 1.355 ;
         RECT 1.170 1.615 1.235 2.050 ;
         RECT 1.235 1.355 1.340 2.050 ;
-        RECT 1.340 1.355 1.420 1.525 ;
-        RECT 1.635 1.355 1.805 2.050 ;
+        RECT 1.550 1.355 1.720 2.050 ;
+        RECT 1.720 1.355 2.825 1.525 ;
         RECT 1.765 0.085 1.935 0.585 ;
-        RECT 1.805 1.355 2.825 1.525 ;
-        RECT 2.065 1.720 2.235 2.295 ;
-        RECT 2.495 1.720 2.665 2.050 ;
-        RECT 3.075 1.355 3.210 1.525 ;
+        RECT 2.080 1.720 2.250 2.295 ;
+        RECT 2.610 1.720 2.780 2.050 ;
+        RECT 3.075 1.355 3.325 1.525 ;
         RECT 3.675 0.085 3.845 0.585 ;
   END
 END nt_dcv__ao21_1
@@ -1801,11 +1801,11 @@ MACRO nt_dcv__mux2_1
       LAYER li1 ;
         RECT 0.000 -0.085 5.060 0.085 ;
         RECT 0.000 2.295 5.060 2.465 ;
-        RECT 0.830 1.720 1.000 2.295 ;
-        RECT 1.215 1.355 2.445 1.525 ;
+        RECT 0.880 1.720 1.050 2.295 ;
+        RECT 1.265 1.355 2.445 1.525 ;
         RECT 1.300 0.085 1.470 0.585 ;
-        RECT 3.080 1.720 3.250 2.295 ;
-        RECT 3.465 1.355 4.625 1.525 ;
+        RECT 3.130 1.720 3.300 2.295 ;
+        RECT 3.515 1.355 4.625 1.525 ;
         RECT 3.580 0.085 3.750 0.585 ;
         RECT 4.625 0.255 4.795 2.050 ;
   END

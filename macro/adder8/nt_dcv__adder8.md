@@ -4,17 +4,17 @@
 
 Function: `{CO, S} = A + B + CI`; `S_N = ~S`, `CO_N = ~CO` (every input and output is a complementary pair: A[i]/A_N[i], B[i]/B_N[i], CI/CI_N, S[i]/S_N[i], CO/CO_N).
 
-Size: 110.860 x 2.380 um = 263.847 um2 (one 2.38 um row), 52 signal pins (0.197 pins/um2); power VPWR / VGND on the met1 rails.
+Size: 121.900 x 2.380 um = 290.122 um2 (one 2.38 um row), 52 signal pins (0.179 pins/um2); power VPWR / VGND on the met1 rails.
 
 Views: macro/adder8/nt_dcv__adder8.lef, .v (structural, leaf models), .cdl (hand-written), .lib per corner (ngspice on the Magic R+C extraction).
 
 | figure (input slew 0.15 ns, load 5 fF per rail) | tt | ss |
 |---|---|---|
-| CI -> CO / CO_N, worst ns (full ripple) | 4.235 | 7.756 |
-| CI -> S[7] / S_N[7], worst ns | 4.504 | 8.657 |
-| A[0] -> CO / CO_N, worst ns | 4.339 | 8.090 |
-| A[7] -> S[7] / S_N[7], worst ns | 0.588 | 1.022 |
-| input capacitance per rail, max fF | 9.32 | 9.25 |
-| leakage nW | 0.377 | 0.374 |
+| CI -> CO / CO_N, worst ns (full ripple) | 7.622 | 6.234 |
+| CI -> S[7] / S_N[7], worst ns | 7.803 | 6.447 |
+| A[0] -> CO / CO_N, worst ns | 7.707 | 6.330 |
+| A[7] -> S[7] / S_N[7], worst ns | 0.939 | 0.835 |
+| input capacitance per rail, max fF | 9.54 | 9.46 |
+| leakage nW | 0.329 | 10893.596 |
 
 Proofs and comparisons: reports/adder_exhaustive.md (all 65,536 operand pairs on the extracted netlist at tt and ss), reports/adder_vs_fa1.md (beside an 8-bit ripple of sky130_fd_sc_hd__fa_1), reports/density.md (the bit tile beside fa_1).
