@@ -152,7 +152,8 @@ def test_wide_load_fails_resolve(ci_results, cell, tmp_path):
     corner = max(worst[load])[1]
     p = tmp_path / "wide.spice"
     p.write_text(nl.widen(net, load, 2.0))
-    assert nl.read(str(p)).device(load).params["w"] == f"{2 * float(net.device(load).params['w']):g}"
+    for d in net.load(load).devices:        # a stacked load ('X0+X5') widens every gate
+        assert nl.read(str(p)).device(d.name).params["w"] == f"{2 * float(d.params['w']):g}"
     r = mc.run_mc(cell, corner, FAULT_RUNS, CI_SEED, netlist=str(p),
                   reference=ci_results[(cell, corner)]["reference"], workdir=str(tmp_path / "mc"), png=False)
     print(f"{cell} {corner}: {load} 2x wide: {r['failures']}/{FAULT_RUNS} runs fail")
@@ -222,6 +223,34 @@ def test_netlist_without_cross_coupled_load_is_refused(tmp_path):
         mc._structure(library.cell("xor2_1"), str(p))
     with pytest.raises(mc.MCError, match="cannot read"):
         mc._structure(library.cell("xor2_1"), str(tmp_path / "missing.spice"))
+
+
+def test_stacked_load_is_found_and_widened(tmp_path):
+    """A load made of series pfets with one gate (no contact between them) is one
+    load of the cross-coupled pair; widening it widens every gate of the stack."""
+    p = tmp_path / "s.spice"
+    p.write_text(".subckt nt_dcv__xor2_1 A A_N B B_N Y Y_N VPWR VGND VPB VNB\n"
+                 "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                 "X2 Y_N A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                 "X3 a_1.t0 Y_N.t1 VPWR.t0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n"
+                 "X4 Y.t2 Y_N.t2 a_1.t1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n"
+                 "X5 VPWR Y a_2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n"
+                 "X6 a_2 Y Y_N VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n.ends\n")
+    net = nl.read(str(p))
+    a, b = net.cross_coupled()
+    assert (a.name, b.name) == ("X3+X4", "X5+X6")
+    assert a.other("VPWR")[1] == "Y" and a.net("g") == "Y_N" and b.other("VPWR")[1] == "Y_N"
+    st = mc._structure(library.cell("xor2_1"), str(p))
+    assert st.loads == ("X3+X4", "X5+X6")
+    w = nl.widen(net, "X5+X6", 2.0)
+    q = tmp_path / "w.spice"
+    q.write_text(w)
+    n2 = nl.read(str(q))
+    assert [n2.device(x).params["w"] for x in ("X3", "X4", "X5", "X6")] == ["0.42", "0.42", "0.84", "0.84"]
+    # a contact (third terminal) on the inner node breaks the stack: no pair
+    p.write_text(p.read_text().replace(".ends", "X7 a_2 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends"))
+    with pytest.raises(mc.MCError, match="cross-coupled"):
+        mc._structure(library.cell("xor2_1"), str(p))
 
 
 def test_cli_bad_input_exits_2():

@@ -2,8 +2,11 @@
 two planted damages the mismatch tests apply to a copy of it.
 
     read(path)                        -> Netlist
-    Netlist.cross_coupled()           -> (pfet a, pfet b): the ratioed load pair
-    widen(net, device, factor)        -> netlist text with one device made wider
+    Netlist.cross_coupled()           -> (load a, load b): the ratioed load pair
+                                         (each a Load: one pfet, or a series stack
+                                         of pfets with one gate, e.g. "X0+X5")
+    widen(net, load, factor)          -> netlist text with one device (or every
+                                         device of a stacked load) made wider
     cut_inner_node(net, high, vec)    -> (text, net name): a pull-down inner node split
 
 Node names in an extracted netlist carry Magic's resistor-network suffixes
@@ -87,11 +90,46 @@ class Netlist:
                 return d
         raise NetlistError(f"{self.path}: no device {name}")
 
+    def load(self, name, supply="VPWR"):
+        """The Load of that name (one device 'X0' or a stack 'X0+X5')."""
+        devs = [self.device(n) for n in name.split("+")]
+        return Load(devs, supply)
+
+    def _chains(self, supply):
+        """Every series chain of pfets from `supply` whose devices share one
+        gate and whose inner nodes touch nothing but the two devices next to
+        them (no port, no gate, no third terminal): a Load each."""
+        terms = {}
+        gates = set()
+        for d in self.devices:
+            gates.add(d.net("g"))
+            for t in ("d", "s"):
+                terms.setdefault(d.net(t), []).append(d)
+        out = []
+        for first in self.devices:
+            if first.kind != "p" or first.other(supply)[1] is None:
+                continue
+            chain, node = [first], first.other(supply)[1]
+            while True:
+                on = [d for d in terms.get(node, []) if d is not chain[-1]]
+                if (self.is_port(node) or node in gates or len(on) != 1 or on[0].kind != "p"
+                        or on[0] in chain or on[0].net("g") != first.net("g")):
+                    break
+                nxt = on[0]
+                ends = [nxt.net(t) for t in ("d", "s")]
+                if ends.count(node) != 1:
+                    break
+                chain.append(nxt)
+                node = ends[1] if ends[0] == node else ends[0]
+            out.append(Load(chain, supply))
+        return out
+
     def cross_coupled(self, supply="VPWR"):
-        """The one pair of pfets from `supply` whose drains are each other's
-        gates (the DCVSL load).  Returns (a, b) ordered by device name; the
+        """The one pair of pfet loads from `supply` whose rails are each
+        other's gates (the DCVSL load).  A load is one pfet or a series
+        stack of pfets with one gate.  Returns (a, b) in netlist order; the
         rail of each is a.other(supply)."""
-        ps = [d for d in self.devices if d.kind == "p" and d.other(supply)[1] is not None]
+        ps = self._chains(supply)
         pairs = []
         for i, a in enumerate(ps):
             for b in ps[i + 1:]:
@@ -102,6 +140,35 @@ class Netlist:
             raise NetlistError(f"{self.path}: expected exactly one cross-coupled pfet pair, found "
                                f"{len(pairs)} ({pairs})")
         return pairs[0]
+
+
+class Load:
+    """A cross-coupled load: pfet devices in series from the supply (first)
+    to the rail (last), all with the same gate."""
+
+    def __init__(self, devices, supply="VPWR"):
+        self.devices, self.supply = list(devices), supply
+        self.name = "+".join(d.name for d in self.devices)
+        self.kind = "p"
+
+    def net(self, term):
+        if term != "g":
+            raise NetlistError(f"load {self.name}: only its gate is one net")
+        return self.devices[0].net("g")
+
+    def other(self, supply):
+        """(terminal token, net) of the rail end (the last device's terminal
+        not on the node it shares with the one before it, or not on supply)."""
+        if len(self.devices) == 1:
+            return self.devices[0].other(supply)
+        prev = self.devices[-2]
+        shared = {prev.net("d"), prev.net("s")}
+        last = self.devices[-1]
+        ends = [(getattr(last, t), last.net(t)) for t in ("d", "s") if last.net(t) not in shared]
+        return ends[0] if len(ends) == 1 else (None, None)
+
+    def __repr__(self):
+        return f"Load({self.name} g={self.net('g')} rail={self.other(self.supply)[1]})"
 
 
 def read(path):
@@ -149,22 +216,26 @@ def _card(dev):
 
 def widen(net, device, factor):
     """Netlist text with `device` made `factor` times wider (w, ad, as scaled;
-    pd, ps grown by the extra width on both sides)."""
-    d = net.device(device)
-    if "w" not in d.params:
-        raise NetlistError(f"{net.path}: device {device} has no w=")
-    w = float(d.params["w"])
-    nw = w * factor
-    p = dict(d.params)
-    p["w"] = f"{nw:.6g}"
-    for k in ("ad", "as"):
-        if k in p:
-            p[k] = f"{float(p[k]) * factor:.6g}"
-    for k in ("pd", "ps"):
-        if k in p:
-            p[k] = f"{float(p[k]) + 2 * (nw - w):.6g}"
-    d2 = Device(d.name, d.d, d.g, d.s, d.b, d.model, p, d.line)
-    return _replace_line(net, d.line, _card(d2))
+    pd, ps grown by the extra width on both sides).  `device` may name a
+    stacked load ('X0+X5'): every device of the stack is widened."""
+    text = net.text
+    for name in device.split("+"):
+        d = net.device(name)
+        if "w" not in d.params:
+            raise NetlistError(f"{net.path}: device {name} has no w=")
+        w = float(d.params["w"])
+        nw = w * factor
+        p = dict(d.params)
+        p["w"] = f"{nw:.6g}"
+        for k in ("ad", "as"):
+            if k in p:
+                p[k] = f"{float(p[k]) * factor:.6g}"
+        for k in ("pd", "ps"):
+            if k in p:
+                p[k] = f"{float(p[k]) + 2 * (nw - w):.6g}"
+        d2 = Device(d.name, d.d, d.g, d.s, d.b, d.model, p, d.line)
+        text = _replace_line(Netlist(net.path, text, net.subckt, net.ports, net.devices), d.line, _card(d2))
+    return text
 
 
 def _components(edges, nodes, skip):
