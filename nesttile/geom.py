@@ -132,6 +132,39 @@ class Cell:
                 y0 = min(y0, to)
         self.rect("poly.drawing", x - hp, y0, x + hp, y1)
 
+    def gate_stack(self, xs, w, to=None, l=None, neck=None):
+        """Series-stacked pmos load: gates at xs (left to right, centre
+        distance >= stack_pitch(l)) over ONE pdiff with no contact between
+        them, all on one gate net.  Each finger is drawn like a long gate
+        (l wide over the pdiff band plus its poly.8 endcaps, and down to the
+        row-2 pad top); the fingers are joined by a poly bar poly.1a tall
+        just under that (top at Cell.pad_top(2)), so the gaps between them
+        are notches of the stack pitch less l (>= poly.2, never over
+        diffusion).  `to`: y of the gate pad edge, reached by one poly.1a
+        neck at x `neck` (default: the middle of the stack)."""
+        l = R("poly", "width") if l is None else l
+        check_pmos_length(l)
+        if len(xs) < 2:
+            raise ValueError(f"{self.name}: a gate stack needs two gates or more")
+        gap = min(b - a for a, b in zip(xs, xs[1:]))
+        if gap < stack_pitch(l):
+            raise ValueError(f"{self.name}: stacked gates {gap} apart < L + poly.2 = {stack_pitch(l)}")
+        hg, hp = half(l), half(R("poly", "width"))
+        y1 = R("pdiff", "y0") + w + R("poly", "endcap")
+        ytop = Cell.pad_top(2)
+        if ytop > R("pdiff", "y0") - R("poly", "endcap"):
+            raise ValueError(f"{self.name}: gate-stack bar would reach the pdiff endcap")
+        for x in xs:
+            self.rect("poly.drawing", x - hg, ytop, x + hg, y1)
+        ybar = ytop - R("poly", "width")
+        self.rect("poly.drawing", xs[0] - hg, ybar, xs[-1] + hg, ytop)
+        nx = (xs[0] + xs[-1]) // 2 if neck is None else neck
+        if not xs[0] - hg + hp <= nx <= xs[-1] + hg - hp:
+            raise ValueError(f"{self.name}: stack neck at {nx} not under the bar")
+        if to is not None and to < ybar:
+            self.rect("poly.drawing", nx - hp, to, nx + hp, ybar)
+        return (xs[0] - hg, ybar, xs[-1] + hg, y1)
+
     def dcon(self, kind, x, w, rail=False):
         """Diffusion contact at x with its li strap; rail=True ties it to the rail."""
         c, e = R("licon", "size"), R("li", "licon_enc_dir")
@@ -253,6 +286,14 @@ def contact_gate(l=None):
     else:
         check_pmos_length(l)
     return half(R("licon", "size")) + R("licon", "gate_space") + half(l)
+
+
+def stack_pitch(l=None):
+    """Gate centre distance of series gates with no contact between them:
+    L + poly.2 (L = poly.1a unless given)."""
+    if l is None:
+        l = R("poly", "width")
+    return l + R("poly", "space")
 
 
 def check_pmos_length(l):

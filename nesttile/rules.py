@@ -125,29 +125,48 @@ TEMPLATE = {
 # ------------------------------------------------------- design choices
 # Kit model bins of pfet_01v8_hvt at W 0.42 um (phighvt_model.45-.48 cover W 0.42-0.55 um;
 # sky130_fd_pr pfet_01v8_hvt subcircuit in libs.tech/combined/continuous/models_fet.spice):
-# (lmin, lmax, bin). ngspice-45 picks .47 at L 0.25 and .46 at L 0.50 (measured).
+# (lmin, lmax, bin), lmin <= L < lmax as ngspice-45 picks them (measured: .47 at L 0.18-0.24,
+# .46 at L 0.25, .45 at L 0.50).
 PFET_HVT_BINS_W420 = (
     (150, 180, "phighvt_model.48"),
     (180, 250, "phighvt_model.47"),
     (250, 500, "phighvt_model.46"),
     (500, 1000, "phighvt_model.45"),
 )
+# The load lengths whose model is valid at W 0.42: ngspice-45 with the BSIM4 parameter checks
+# ON (no ng_nomodcheck), one device at tt 1.80 V 25 C and ss 1.60 V 100 C, L 0.15-0.50 in 0.01
+# steps: no Fatal and no parameter warning, and the ss on-current below tt and falling with L,
+# for L 0.15-0.27.  In bin .46 the ss corner warns (Pscbe2 < 0) from L 0.28, its on-current
+# rises again from L 0.35 (0.40: 80 uA at ss vs 23.7 uA at tt), and from L 0.44 ngspice stops
+# (Fatal: Dsub < 0, Pclm <= 0); bin .45 (L 0.50) is Fatal at ss too.  tt is clean throughout.
+PFET_HVT_VALID_W420 = (150, 270)
 _STUDY = "issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion"
 _FAULT = "while a 2x-wide load still fails"
+_STACK = ("issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series "
+          "L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; "
+          "passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion")
+_B46 = "bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420)"
 DESIGN = {
-    # cross-coupled pfet_01v8_hvt load gate length (W stays 0.42) per cell and drain net
-    ("pload", "xor3_1.Y"):        (500, f"design: {_STUDY} {_FAULT}; bin phighvt_model.46 (L 0.25-0.50)"),
-    ("pload", "xor3_1.Y_N"):      (500, f"design: {_STUDY} {_FAULT}; bin phighvt_model.46 (L 0.25-0.50)"),
-    ("pload", "maj3_1.Y"):        (500, f"design: {_STUDY} {_FAULT}; bin phighvt_model.46 (L 0.25-0.50)"),
-    ("pload", "maj3_1.Y_N"):      (500, f"design: {_STUDY} {_FAULT}; bin phighvt_model.46 (L 0.25-0.50)"),
-    ("pload", "and2_1.Y_N"):      (250, f"design: the load that fights the A-B series stack; {_STUDY} {_FAULT}; bin phighvt_model.47 (L 0.18-0.25)"),
+    # cross-coupled pfet_01v8_hvt load gate length (W stays 0.42) per cell and drain net;
+    # with a pstack entry: the length of each gate of the series stack
+    ("pload", "xor3_1.Y"):        (150, f"design: {_STACK} {_FAULT}; bin phighvt_model.48 (L 0.15-0.18)"),
+    ("pload", "xor3_1.Y_N"):      (150, f"design: {_STACK} {_FAULT}; bin phighvt_model.48 (L 0.15-0.18)"),
+    ("pload", "maj3_1.Y"):        (150, f"design: {_STACK} {_FAULT}; bin phighvt_model.48 (L 0.15-0.18)"),
+    ("pload", "maj3_1.Y_N"):      (150, f"design: {_STACK} {_FAULT}; bin phighvt_model.48 (L 0.15-0.18)"),
+    ("pload", "and2_1.Y_N"):      (250, f"design: the load that fights the A-B series stack; {_STUDY} {_FAULT}; {_B46}"),
     ("pload", "and2_1.Y"):        (150, "design: stays poly.1a; lengthening it too drops the 2x-load fault slowdown below 1.5 (study); bin phighvt_model.48 (L 0.15-0.18)"),
-    ("pload", "ao21_1.Y"):        (250, f"design: {_STUDY} {_FAULT}; bin phighvt_model.47 (L 0.18-0.25)"),
-    ("pload", "ao21_1.Y_N"):      (250, f"design: {_STUDY} {_FAULT}; bin phighvt_model.47 (L 0.18-0.25)"),
-    ("pload", "mux2_1.Y"):        (250, f"design: {_STUDY} {_FAULT}; bin phighvt_model.47 (L 0.18-0.25)"),
-    ("pload", "mux2_1.Y_N"):      (250, f"design: {_STUDY} {_FAULT}; bin phighvt_model.47 (L 0.18-0.25)"),
-    ("pload", "xor2_1.Y"):        (250, f"design: {_STUDY} {_FAULT}; bin phighvt_model.47 (L 0.18-0.25)"),
-    ("pload", "xor2_1.Y_N"):      (250, f"design: {_STUDY} {_FAULT}; bin phighvt_model.47 (L 0.18-0.25)"),
+    ("pload", "ao21_1.Y"):        (250, f"design: {_STUDY} {_FAULT}; {_B46}"),
+    ("pload", "ao21_1.Y_N"):      (250, f"design: {_STUDY} {_FAULT}; {_B46}"),
+    ("pload", "mux2_1.Y"):        (250, f"design: {_STUDY} {_FAULT}; {_B46}"),
+    ("pload", "mux2_1.Y_N"):      (250, f"design: {_STUDY} {_FAULT}; {_B46}"),
+    ("pload", "xor2_1.Y"):        (250, f"design: {_STUDY} {_FAULT}; {_B46}"),
+    ("pload", "xor2_1.Y_N"):      (250, f"design: {_STUDY} {_FAULT}; {_B46}"),
+    # number of series gates (one gate net, shared pdiff, no contact between) per load; a count,
+    # not a length (no pstack entry: one gate)
+    ("pstack", "xor3_1.Y"):       (2, f"design: {_STACK}"),
+    ("pstack", "xor3_1.Y_N"):     (2, f"design: {_STACK}"),
+    ("pstack", "maj3_1.Y"):       (2, f"design: {_STACK}"),
+    ("pstack", "maj3_1.Y_N"):     (2, f"design: {_STACK}"),
 }
 
 TABLE = {}
@@ -174,10 +193,15 @@ def pload(cell, net):
     return R("pload", f"{cell}.{net}")
 
 
+def pstack(cell, net):
+    """Number of series gates of that load (1 when the table has no pstack entry)."""
+    return TABLE[("pstack", f"{cell}.{net}")][0] if ("pstack", f"{cell}.{net}") in TABLE else 1
+
+
 def phvt_bin(l):
-    """Kit pfet_01v8_hvt model bin (W 0.42 um) holding length l (nm), or None."""
+    """Kit pfet_01v8_hvt model bin (W 0.42 um) that ngspice picks for length l (nm), or None."""
     for lo, hi, name in PFET_HVT_BINS_W420:
-        if lo <= l <= hi:
+        if lo <= l < hi:
             return name
     return None
 
@@ -202,7 +226,7 @@ def check():
     if H != 7 * R("track", "pitch_y"):
         errs.append("row height is not 7 y-tracks")
     for k, (v, _) in TABLE.items():
-        if k[1] in ("min_area",) or k[0] in ("nsdm", "m1track"):
+        if k[1] in ("min_area",) or k[0] in ("nsdm", "m1track", "pstack"):
             continue
         if v % R("grid", "mfg"):
             errs.append(f"{k} = {v} is off the {R('grid','mfg')} nm grid")
@@ -264,6 +288,12 @@ def check():
         b = phvt_bin(v)
         if b is None or b not in tag:
             errs.append(f"pload {what} = {v} not in the model bin its tag names ({b})")
+        if not PFET_HVT_VALID_W420[0] <= v <= PFET_HVT_VALID_W420[1]:
+            errs.append(f"pload {what} = {v} outside the lengths whose model is valid at tt and ss "
+                        f"{PFET_HVT_VALID_W420}")
+    for (layer, what), (v, tag) in DESIGN.items():
+        if layer == "pstack" and (not isinstance(v, int) or v < 2 or ("pload", what) not in DESIGN):
+            errs.append(f"pstack {what} = {v}: a stack needs an integer >= 2 and a pload entry")
     pad2_top = R("pc", "row2_y0") + R("licon", "size") + R("licon", "poly_enc")
     if R("pdiff", "y0") - R("poly", "endcap") < pad2_top:
         errs.append("long pmos gate (pdiff band + poly.8) reaches into the row-2 pads")

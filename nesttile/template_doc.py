@@ -76,7 +76,7 @@ def markdown():
     L += ["", "Drawing of one row (to scale in y; columns are layers):", "", "```", drawing(), "```", "",
           "## Every entry of the rule table", "", "| key | value um | rule / derivation |", "|---|---|---|"]
     for (a, b), (v, tag) in TABLE.items():
-        val = f"{v / 1e6:.4f} um2" if b == "min_area" else f"{v / 1000:.3f}"
+        val = f"{v / 1e6:.4f} um2" if b == "min_area" else f"{v} (count)" if a == "pstack" else f"{v / 1000:.3f}"
         L.append(f"| {a}.{b} | {val} | {tag} |")
     return "\n".join(L) + "\n"
 

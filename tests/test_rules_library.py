@@ -62,6 +62,59 @@ def test_load_length_checked(monkeypatch):
         rules.check()
 
 
+def test_load_length_model_valid(monkeypatch):
+    """Bins are lmin <= L < lmax as ngspice picks them (L 0.25 -> .46, 0.18 -> .47); a load
+    longer than the lengths whose model passes the BSIM4 checks at tt and ss is refused
+    even when its tag names the right bin; a stack needs a pload entry and a count >= 2."""
+    assert rules.phvt_bin(250) == "phighvt_model.46" and rules.phvt_bin(245) == "phighvt_model.47"
+    assert rules.phvt_bin(180) == "phighvt_model.47" and rules.phvt_bin(500) == "phighvt_model.45"
+    monkeypatch.setitem(rules.DESIGN, ("pload", "xor2_1.Y"), (500, "design: x; bin phighvt_model.45"))
+    with pytest.raises(rules.RuleError, match="valid at tt and ss"):
+        rules.check()
+    monkeypatch.setitem(rules.DESIGN, ("pload", "xor2_1.Y"), (300, "design: x; bin phighvt_model.46"))
+    with pytest.raises(rules.RuleError, match="valid at tt and ss"):
+        rules.check()
+    monkeypatch.setitem(rules.DESIGN, ("pload", "xor2_1.Y"), (250, "design: x; bin phighvt_model.46"))
+    rules.check()
+    monkeypatch.setitem(rules.DESIGN, ("pstack", "xor2_1.Y"), (1, "design: x"))
+    with pytest.raises(rules.RuleError, match="pstack"):
+        rules.check()
+    monkeypatch.setitem(rules.DESIGN, ("pstack", "and2_1.Y_N"), (2, "design: x"))
+    monkeypatch.setitem(rules.DESIGN, ("pstack", "xor2_1.Y"), (2, "design: x"))
+    rules.check()
+    monkeypatch.setitem(rules.DESIGN, ("pstack", "inv_1.Y"), (2, "design: x"))
+    with pytest.raises(rules.RuleError, match="pload entry"):
+        rules.check()
+    assert rules.pstack("xor3_1", "Y") == 2 and rules.pstack("xor2_1", "Y_N") == 1
+
+
+def test_gate_stack_geometry():
+    """A series pmos stack: one finger per gate over the pdiff (L wide, no poly between
+    them over diffusion), joined by a poly.1a bar whose top is the row-2 pad top, one
+    poly.1a neck down to the pad; fingers closer than L + poly.2 are refused."""
+    import klayout.db as db
+    from nesttile.geom import Cell, stack_pitch
+    R = rules.R
+    c = Cell("t", 6)
+    sp = stack_pitch(150)
+    assert sp == 150 + R("poly", "space")
+    c.gate_stack([1000, 1000 + sp], 420, to=Cell.pad_bottom(1), l=150, neck=1000 + sp // 2)
+    r = db.Region(c.top.shapes(c.L("poly.drawing"))).merged()
+    assert r.count() == 1
+    band = r & db.Region(db.Box(0, R("pdiff", "y0"), 6000, R("pdiff", "y0") + 420))
+    assert band.count() == 2 and all(p.bbox().width() == 150 for p in band.each())
+    assert band.bbox().width() == sp + 150
+    assert r.space_check(R("poly", "space")).count() == 0 and r.width_check(R("poly", "width")).count() == 0
+    bar = r & db.Region(db.Box(0, Cell.pad_top(2) - R("poly", "width"), 6000, Cell.pad_top(2)))
+    assert bar.count() == 1 and bar.bbox().width() == sp + 150
+    neck = r & db.Region(db.Box(0, 0, 6000, Cell.pad_top(2) - R("poly", "width")))
+    assert neck.bbox().width() == R("poly", "width") and neck.bbox().bottom == Cell.pad_bottom(1)
+    with pytest.raises(ValueError, match="poly.2"):
+        c.gate_stack([1000, 1000 + sp - 5], 420, l=150)
+    with pytest.raises(ValueError, match="two gates"):
+        c.gate_stack([1000], 420, l=150)
+
+
 def test_long_pmos_gate_necks():
     """A long pmos gate is wide only from the row-2 pad top up (pdiff band + poly.8 endcap)
     and necks to poly.1a below; L=poly.1a draws one plain rect."""

@@ -46,7 +46,7 @@ MACRO nt_dcv__maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.130 0.765 2.615 1.275 ;
+        RECT 2.140 0.765 2.615 1.275 ;
     END
   END C
   PIN C_N
@@ -74,10 +74,10 @@ MACRO nt_dcv__maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.525 1.105 1.960 1.275 ;
+        RECT 1.525 1.105 1.970 1.275 ;
       LAYER met1 ;
-        RECT 1.730 1.325 2.020 1.555 ;
-        RECT 1.875 1.490 6.170 1.630 ;
+        RECT 1.740 1.325 2.030 1.555 ;
+        RECT 1.885 1.490 6.170 1.630 ;
         RECT 6.025 1.325 6.315 1.555 ;
     END
   END Y_N
@@ -124,24 +124,24 @@ MACRO nt_dcv__maj3_1
         RECT 0.195 0.085 0.365 0.585 ;
         RECT 0.625 0.255 0.795 0.585 ;
         RECT 0.650 1.720 0.820 2.295 ;
-        RECT 1.430 1.720 1.790 2.050 ;
-        RECT 1.790 0.255 1.960 1.105 ;
-        RECT 1.790 1.275 1.960 2.050 ;
-        RECT 2.345 0.255 2.515 0.585 ;
+        RECT 1.440 1.720 1.800 2.050 ;
+        RECT 1.800 0.255 1.970 1.105 ;
+        RECT 1.800 1.275 1.970 2.050 ;
+        RECT 2.355 0.255 2.525 0.585 ;
         RECT 3.000 0.085 3.170 0.585 ;
         RECT 3.480 0.255 3.650 0.585 ;
         RECT 4.165 0.255 4.335 1.105 ;
         RECT 4.165 1.275 4.335 2.050 ;
-        RECT 4.335 1.720 5.010 2.050 ;
+        RECT 4.335 1.720 5.000 2.050 ;
         RECT 4.955 0.255 5.125 0.585 ;
         RECT 5.385 0.085 5.555 0.585 ;
         RECT 5.620 1.720 5.790 2.295 ;
         RECT 6.005 1.355 6.335 1.525 ;
       LAYER met1 ;
         RECT 0.565 0.380 0.855 0.425 ;
-        RECT 0.565 0.425 2.285 0.565 ;
+        RECT 0.565 0.425 2.295 0.565 ;
         RECT 0.565 0.565 0.855 0.610 ;
-        RECT 2.285 0.380 2.575 0.610 ;
+        RECT 2.295 0.380 2.585 0.610 ;
         RECT 3.420 0.380 3.710 0.425 ;
         RECT 3.420 0.425 4.895 0.565 ;
         RECT 3.420 0.565 3.710 0.610 ;

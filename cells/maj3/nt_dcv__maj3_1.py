@@ -15,17 +15,18 @@ k, k' are uncontacted series nodes; m and m' are joined on met1 channel M0.
    0.85 track sits over M0 via pads there).
 Loads: two cross-coupled pfet_01v8_hvt at the two cell ends (row-2 band is
 free there): P_YN (drain Y_N, gate Y) on the left, P_Y (drain Y, gate Y_N) on
-the right. Each drain ties to its output column by li in the p-contact band;
+the right; each is a series stack of rules.pstack gates over one pdiff (no
+contact between them, joined by a poly bar under the pdiff). Each drain ties to its output column by li in the p-contact band;
 Y reaches P_YN's gate on met1 channel M4, Y_N reaches P_Y's gate on a met1
 run just above the row-2 band.
 Every x below is derived from rule-table distances; pins snap to hd tracks.
 """
-from nesttile.geom import Cell, half, H, SITE, contact_gate, diff_end, track_y
-from nesttile.rules import R, pload
+from nesttile.geom import Cell, half, H, SITE, contact_gate, diff_end, stack_pitch, track_y
+from nesttile.rules import R, pload, pstack
 
 WN = 420          # nfet width (all pull-down devices)
 WP = 420          # pfet_01v8_hvt load width (below 0.42 Magic extracts special_pfet_01v8_hvt);
-                  # load gate lengths: rules.pload (issue 5)
+                  # load gate lengths and series gate counts: rules.pload, rules.pstack (issue 5)
 
 
 def on_track(x):
@@ -60,7 +61,11 @@ def build(name="nt_dcv__maj3_1"):
     pli1 = R("pcon", "y0") + R("licon", "size") + e
 
     lYN, lY = pload("maj3_1", "Y_N"), pload("maj3_1", "Y")      # load gate lengths
-    cgYN, cgY = contact_gate(lYN), contact_gate(lY)
+    nYN, nY = pstack("maj3_1", "Y_N"), pstack("maj3_1", "Y")    # series gates per load
+    sYN, sY = (nYN - 1) * stack_pitch(lYN), (nY - 1) * stack_pitch(lY)     # outer gate to outer gate
+    # p1, p2 below are the stack centres: centre to contact, centre to the outer poly edge
+    cgYN, cgY = half(sYN) + contact_gate(lYN), half(sY) + contact_gate(lY)
+    eYN, eY = half(sYN) + max(hp, half(lYN)), half(sY) + max(hp, half(lY))
     # ------------------------------------------------ left load block (P_YN)
     xpl = max(R("cell", "poly_margin") + pad2, R("cell", "li_margin") + pli2)   # gate pad
     v1 = xpl + hc + R("licon", "pc_pdiff_space") + de                           # VPWR contact
@@ -72,7 +77,7 @@ def build(name="nt_dcv__maj3_1"):
     c1 = g0 + cg                                               # m
     g1 = c1 + cg                                               # B (row-1 bar)
     g2 = max(g1 + 2 * hp + psp,                                # A (row-2 bar); k uncontacted
-             p1 + max(hp, half(lYN)) + psp + hp)               # clear of P_YN's gate and row-2 poly
+             p1 + eYN + psp + hp)                              # clear of P_YN's gates and row-2 poly
     c2 = g2 + cg                                               # Y_N column
     g3 = c2 + li_clear                                         # C
     tC = on_track(c2 + hl + lsp + hl)                          # C pin track
@@ -99,7 +104,7 @@ def build(name="nt_dcv__maj3_1"):
     # ------------------------------------------------ right load block (P_Y)
     right = max(c8 + de + R("cell", "diff_margin"), tBN + hl + R("cell", "li_margin"))
     # the P_Y block must clear the A_N bar: p2 poly >= poly.2 from it
-    p2_min = g7 + hp + psp + max(hp, half(lY))
+    p2_min = g7 + hp + psp + eY
     sites = -(-right // SITE)
     while True:
         W = sites * SITE
@@ -131,9 +136,12 @@ def build(name="nt_dcv__maj3_1"):
     c.rect("poly.drawing", g5 - hp, bot2, g7 + hp, bar2_top)
     pads = {g: c.pad(g, 1) for g in (g0, g3, g4, g5, g6, g9)}
     # ---------------------------------------------------------------- pmos
-    for (vx, px, dx, l) in ((v1, p1, d1, lYN), (v2, p2, d2, lY)):
+    for (vx, px, dx, l, n, sp) in ((v1, p1, d1, lYN, nYN, sYN), (v2, p2, d2, lY, nY, sY)):
         c.diff("p", min(vx, dx) - de, max(vx, dx) + de, WP)
-        c.gate("p", px, WP, to=bot2, l=l)
+        if n == 1:
+            c.gate("p", px, WP, to=bot2, l=l)
+        else:
+            c.gate_stack([px - half(sp) + k * stack_pitch(l) for k in range(n)], WP, to=bot2, l=l, neck=px)
         c.dcon("p", vx, WP, rail=True)
         c.dcon("p", dx, WP)
     c.rect("poly.drawing", xpl, bot2, p1 + hp, top2)

@@ -20,7 +20,9 @@ XN10 m2 C_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * x2 low when B_N & C
 XN11 x2 B_N m3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN12 m3 C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* cross-coupled loads
-XP1 Y Y_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5
-XP2 Y_N Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5
+* cross-coupled loads, each two series gates (rules pload/pstack; no contact at py, pyn)
+XP1A Y Y_N py VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP1B py Y_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP2A Y_N Y pyn VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP2B pyn Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 .ends

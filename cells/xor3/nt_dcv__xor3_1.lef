@@ -80,9 +80,9 @@ MACRO nt_dcv__xor3_1
       LAYER li1 ;
         RECT 3.365 1.785 3.605 1.955 ;
       LAYER met1 ;
-        RECT 0.640 0.720 0.870 1.010 ;
-        RECT 0.685 0.865 0.825 1.955 ;
-        RECT 0.685 1.815 3.520 1.955 ;
+        RECT 0.625 0.720 0.855 1.010 ;
+        RECT 0.670 0.865 0.810 1.955 ;
+        RECT 0.670 1.815 3.520 1.955 ;
         RECT 1.780 1.770 2.070 2.000 ;
         RECT 3.375 1.770 3.665 2.000 ;
     END
@@ -125,12 +125,12 @@ MACRO nt_dcv__xor3_1
       LAYER li1 ;
         RECT 0.000 -0.085 8.280 0.085 ;
         RECT 0.000 2.295 8.280 2.465 ;
-        RECT 0.280 1.355 0.450 2.050 ;
-        RECT 0.450 1.355 2.325 1.525 ;
-        RECT 0.670 0.765 0.840 1.095 ;
-        RECT 1.060 1.720 1.230 2.295 ;
-        RECT 1.070 0.255 1.940 0.585 ;
-        RECT 1.450 0.765 1.620 1.355 ;
+        RECT 0.260 1.355 0.430 2.050 ;
+        RECT 0.430 1.355 2.325 1.525 ;
+        RECT 0.655 0.765 0.825 1.095 ;
+        RECT 1.050 1.720 1.220 2.295 ;
+        RECT 1.055 0.255 1.940 0.585 ;
+        RECT 1.445 0.765 1.615 1.355 ;
         RECT 1.840 1.720 2.010 2.050 ;
         RECT 2.325 0.255 2.495 1.445 ;
         RECT 2.665 0.765 2.835 1.095 ;
@@ -145,9 +145,9 @@ MACRO nt_dcv__xor3_1
         RECT 7.365 1.095 7.535 1.970 ;
         RECT 7.580 0.255 7.750 0.585 ;
       LAYER met1 ;
-        RECT 1.010 0.380 1.300 0.425 ;
-        RECT 1.010 0.425 7.520 0.565 ;
-        RECT 1.010 0.565 1.300 0.610 ;
+        RECT 0.995 0.380 1.285 0.425 ;
+        RECT 0.995 0.425 7.520 0.565 ;
+        RECT 0.995 0.565 1.285 0.610 ;
         RECT 2.945 1.325 3.235 1.370 ;
         RECT 2.945 1.370 5.695 1.510 ;
         RECT 2.945 1.510 3.235 1.555 ;

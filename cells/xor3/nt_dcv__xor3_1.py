@@ -5,7 +5,8 @@ Circuit (12 nfet_01v8 + 2 pfet_01v8_hvt, pull-down stacks three deep):
                 four stacks of two (the xor2 pattern, each stack its own mid node);
   steering:     Y  <- A_N -> X1,  Y  <- A -> X2,
                 Y_N <- A  -> X1,  Y_N <- A_N -> X2;
-  loads:        two cross-coupled pfet_01v8_hvt.
+  loads:        two cross-coupled pfet_01v8_hvt loads, each a series stack of
+                rules.pstack gates (one gate net, no contact between them).
 The Euler circuit of the pull-down graph is cut at X1, so the whole n network is
 ONE diffusion strip with X1 at both ends and at the junction of the two halves:
 
@@ -22,17 +23,18 @@ Wiring (every net in one layer per stretch, nothing crosses):
   C, C_N  poly bars across the VSS contacts d1, d3 with one pad each (xor2 trick)
   Y    li column c1 -> li in the row-2 band, left to the pmos
   Y_N  li column c3 -> met1 channel M4, left to the pmos
-The pmos sit left of the n strip in ONE island  Y | YN-gate | VPWR | Y-gate | Y_N  whose
-gates drop straight to row-1 poly pads (no ndiff below them): the Y-gate pad is tied by
-an li stub to the Y row-2 li, the Y_N-gate pad by mcon + a met1 jog to the Y_N M4 channel.
+The pmos sit left of the n strip in ONE island  Y | YN-gates | VPWR | Y-gates | Y_N  (each
+load's gates joined by a poly bar under the pdiff) whose stacks drop straight to row-1 poly
+pads (no ndiff below them): the Y-gate pad is tied by an li stub to the Y row-2 li, the
+Y_N-gate pad by mcon + a met1 jog to the Y_N M4 channel.
 Every x is derived from rule-table distances; g1 sits on an hd track (A_N pin).
 """
-from nesttile.geom import Cell, half, SITE, contact_gate, diff_end, track_y
-from nesttile.rules import R, pload
+from nesttile.geom import Cell, half, SITE, contact_gate, diff_end, stack_pitch, track_y
+from nesttile.rules import R, pload, pstack
 
 WN = 420          # nfet width (stacks of three)
 WP = 420          # pfet_01v8_hvt load width (below 0.42 Magic extracts special_pfet_01v8_hvt);
-                  # load gate lengths: rules.pload (issue 5)
+                  # load gate lengths and series gate counts: rules.pload, rules.pstack (issue 5)
 
 
 def on_track(x):
@@ -60,16 +62,20 @@ def build(name="nt_dcv__xor3_1"):
     m1s = R("m1", "space")
 
     # ------------------------------------------------------------ x plan
-    # pmos island (left): D_L(Y) | G_L (gate Y_N) | V | G_R (gate Y) | D_R(Y_N);
-    # G_R's row-1 pad keeps pad_pitch to g1's pad, G_L/G_R pads keep pad_pitch.
-    # The loads have the long gates of rules.pload: G_L drives Y, G_R drives Y_N.
+    # pmos island (left): D_L(Y) | G_L (gates Y_N) | V | G_R (gates Y) | D_R(Y_N);
+    # G_L, G_R are the centres of the two load stacks (rules.pstack series gates of
+    # length rules.pload, stack_pitch apart; pad and neck at the centre): G_L drives Y,
+    # G_R drives Y_N.  G_R's row-1 pad keeps pad_pitch to g1's pad, G_L/G_R pads keep pad_pitch.
     lY, lYN = pload("xor3_1", "Y"), pload("xor3_1", "Y_N")
-    cgY, cgYN = contact_gate(lY), contact_gate(lYN)
+    nY, nYN = pstack("xor3_1", "Y"), pstack("xor3_1", "Y_N")
+    sY, sYN = (nY - 1) * stack_pitch(lY), (nYN - 1) * stack_pitch(lYN)   # outer gate to outer gate
+    cgY, cgYN = half(sY) + contact_gate(lY), half(sYN) + contact_gate(lYN)   # centre to contact
+    eY, eYN = half(sY) + max(hp, half(lY)), half(sYN) + max(hp, half(lYN))   # centre to poly edge
     half_vL = max(cgY, -(-pad_pitch // 2))                     # G_L to V
     half_vR = max(cgYN, -(-pad_pitch // 2))                    # V to G_R
-    # G_R to g1: row-1 pads pad_pitch apart, and G_R's wide part (just above the row-2
-    # band) poly.2 clear of g1's gate, which rises to the A_N run in the row-2 band
-    gr_g1 = max(pad_pitch, half(lYN) + R("poly", "space") + hp)
+    # G_R to g1: row-1 pads pad_pitch apart, and G_R's gates (wide from the row-2 band
+    # up) poly.2 clear of g1's gate, which rises to the A_N run in the row-2 band
+    gr_g1 = max(pad_pitch, eYN + R("poly", "space") + hp)
     gr_g1 = -(-gr_g1 // R("grid", "mfg")) * R("grid", "mfg")
     left_need = R("cell", "diff_margin") + de + cgY + half_vL + half_vR + gr_g1   # g1 - (cell edge)
     g1 = on_track(left_need)                                   # A_N pad on a track (pin)
@@ -99,7 +105,7 @@ def build(name="nt_dcv__xor3_1"):
     G_L = V - half_vL
     D_L = G_L - cgY
     D_R = G_R + cgYN
-    if (G_R - max(hp, half(lYN))) - (G_L + max(hp, half(lY))) < R("poly", "space"):
+    if (G_R - eYN) - (G_L + eY) < R("poly", "space"):
         raise ValueError("load gates closer than poly.2")
     assert D_L - de >= R("cell", "diff_margin")
     right = d4 + de + R("cell", "diff_margin")
@@ -136,8 +142,11 @@ def build(name="nt_dcv__xor3_1"):
 
     # ------------------------------------------------------------ pmos
     c.diff("p", D_L - de, D_R + de, WP)
-    for g, l in ((G_L, lY), (G_R, lYN)):
-        c.gate("p", g, WP, to=bot1, l=l)
+    for g, l, n, sp in ((G_L, lY, nY, sY), (G_R, lYN, nYN, sYN)):
+        if n == 1:
+            c.gate("p", g, WP, to=bot1, l=l)
+        else:
+            c.gate_stack([g - half(sp) + k * stack_pitch(l) for k in range(n)], WP, to=bot1, l=l, neck=g)
     for g in (G_L, G_R):                                       # row-1 pads: no ndiff below them
         c.pad(g, 1)
     c.dcon("p", D_L, WP)

@@ -159,8 +159,10 @@ def table(rows):
     L += ["", "## Sizing of the DCVSL cells: rise/fall balance", "",
           "Every DCVSL cell uses nfet_01v8 W = 0.42 um (the template's ndiff band maximum) in its "
           "pull-down stacks and pfet_01v8_hvt W = 0.42 um loads, L = 0.15 um unless the table below gives a "
-          "longer gate (the rule table's `pload` entries, issue 5: a longer load lets the stack win under "
-          "mismatch). The loads are as narrow as "
+          "longer gate or a series stack ('2 x 0.15': two gates in series on one pdiff, no contact between) "
+          "(the rule table's `pload` and `pstack` entries, issue 5: a weaker load lets the stack win under "
+          "mismatch; every load length is one whose kit model passes the BSIM4 checks at tt and ss). "
+          "The loads are as narrow as "
           "the kit allows (below W = 0.42 um Magic extracts a different device, special_pfet_01v8_hvt): "
           "a ratioed gate must let the pull-down stack (2 deep, 3 in xor3/maj3) overpower the cross-coupled "
           "load at ss and under mismatch (see reports/mc_1000.md). The price is the rising rail, which "
@@ -178,16 +180,19 @@ def table(rows):
 
 
 def _load_l(cell):
-    """Cross-coupled load gate lengths of a DCVSL cell from the rule table, 'Y / Y_N' in um."""
-    from nesttile.rules import R, RuleError, pload
+    """Cross-coupled load gate lengths of a DCVSL cell from the rule table, 'Y / Y_N' in um;
+    a series-stacked load (rules pstack) as '<n> x <L>'."""
+    from nesttile.rules import R, RuleError, pload, pstack
     short = cell.replace(f"{library.LIB}__", "")
     out = []
     for net in ("Y", "Y_N"):
         try:
-            out.append(pload(short, net))
+            v = pload(short, net)
         except RuleError:
-            out.append(R("poly", "width"))
-    return " / ".join(f"{v / 1000:.2f}" for v in out)
+            v = R("poly", "width")
+        n = pstack(short, net)
+        out.append(f"{n} x {v / 1000:.2f}" if n > 1 else f"{v / 1000:.2f}")
+    return " / ".join(out)
 
 
 def datasheet(r, picdir):

@@ -167,15 +167,19 @@ Drawing of one row (to scale in y; columns are layers):
 | tapcell.nsdm_y1 | 0.380 | tmpl.tapcell: bottom nsdm strip = nsdm.2 width |
 | tapcell.psdm_y0 | 1.925 | tmpl.tapcell: top psdm strip, >= psdm.2 wide up to the row edge |
 | tapcell.ntap_y0 | 1.380 | tmpl.tapcell: nwell y0 + difftap.10 |
-| pload.xor3_1.Y | 0.500 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50) |
-| pload.xor3_1.Y_N | 0.500 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50) |
-| pload.maj3_1.Y | 0.500 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50) |
-| pload.maj3_1.Y_N | 0.500 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50) |
-| pload.and2_1.Y_N | 0.250 | design: the load that fights the A-B series stack; issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.47 (L 0.18-0.25) |
+| pload.xor3_1.Y | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18) |
+| pload.xor3_1.Y_N | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18) |
+| pload.maj3_1.Y | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18) |
+| pload.maj3_1.Y_N | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18) |
+| pload.and2_1.Y_N | 0.250 | design: the load that fights the A-B series stack; issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
 | pload.and2_1.Y | 0.150 | design: stays poly.1a; lengthening it too drops the 2x-load fault slowdown below 1.5 (study); bin phighvt_model.48 (L 0.15-0.18) |
-| pload.ao21_1.Y | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.47 (L 0.18-0.25) |
-| pload.ao21_1.Y_N | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.47 (L 0.18-0.25) |
-| pload.mux2_1.Y | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.47 (L 0.18-0.25) |
-| pload.mux2_1.Y_N | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.47 (L 0.18-0.25) |
-| pload.xor2_1.Y | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.47 (L 0.18-0.25) |
-| pload.xor2_1.Y_N | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.47 (L 0.18-0.25) |
+| pload.ao21_1.Y | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
+| pload.ao21_1.Y_N | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
+| pload.mux2_1.Y | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
+| pload.mux2_1.Y_N | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
+| pload.xor2_1.Y | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
+| pload.xor2_1.Y_N | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
+| pstack.xor3_1.Y | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion |
+| pstack.xor3_1.Y_N | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion |
+| pstack.maj3_1.Y | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion |
+| pstack.maj3_1.Y_N | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion |

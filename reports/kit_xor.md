@@ -17,8 +17,8 @@
 | nt_dcv__s2d_1 | 1.84 | 15 | sky130_fd_sc_hd__fill_4 | 4.933 | no |
 | nt_dcv__d2s_1 | 3.22 | 46 | sky130_fd_sc_hd__nor4b_1 | 10.985 | no |
 | nt_dcv__xor2_1 | 5.06 | 12 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | 19.926 | no |
-| nt_dcv__xor3_1 | 8.28 | 10 | sky130_fd_sc_hd__mux4_2 | 33.314 | no |
-| nt_dcv__maj3_1 | 6.44 | 16 | sky130_fd_sc_hd__dlrtn_1 | 25.172 | no |
+| nt_dcv__xor3_1 | 8.28 | 10 | sky130_fd_sc_hd__mux4_2 | 33.08 | no |
+| nt_dcv__maj3_1 | 6.44 | 16 | sky130_fd_sc_hd__dlrtn_1 | 24.89 | no |
 | nt_dcv__and2_1 | 2.76 | 26 | sky130_fd_sc_hd__lpflow_bleeder_1 | 9.238 | no |
 | nt_dcv__ao21_1 | 4.14 | 35 | sky130_fd_sc_hd__mux2_1 | 13.486 | no |
 | nt_dcv__mux2_1 | 5.06 | 12 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | 19.131 | no |

@@ -21,21 +21,21 @@ Delays: worst cell_rise/cell_fall over all arcs, interpolated at 0.1 ns input sl
 | nt_dcv__s2d_1 | 1.84 | 4.379 | 3 | 0.685 | 0.314 | 0.507 | 0.336 | 0.531 | 0.00535 | 0.0106 | buf_1 | 3.754 | 0.533 | 0.122 |
 | nt_dcv__d2s_1 | 3.22 | 7.664 | 3 | 0.391 | 0.227 | 0.357 | 0.249 | 0.382 | 0.02688 | 0.0159 | buf_1 | 3.754 | 0.533 | 0.122 |
 | nt_dcv__xor2_1 | 5.06 | 12.043 | 6 | 0.498 | 0.628 | 1.093 | 0.642 | 1.109 | 0.02059 | 0.0180 | xor2_1 | 8.758 | 0.343 | 0.194 |
-| nt_dcv__xor3_1 | 8.28 | 19.706 | 8 | 0.406 | 1.319 | 1.060 | 1.330 | 1.077 | 0.02405 | 0.0254 | xor3_1 | 23.773 | 0.168 | 0.424 |
-| nt_dcv__maj3_1 | 6.44 | 15.327 | 8 | 0.522 | 1.192 | 0.898 | 1.202 | 0.916 | 0.02500 | 0.0146 | maj3_1 | 10.010 | 0.400 | 0.379 |
+| nt_dcv__xor3_1 | 8.28 | 19.706 | 8 | 0.406 | 1.070 | 1.878 | 1.081 | 1.894 | 0.02460 | 0.0283 | xor3_1 | 23.773 | 0.168 | 0.424 |
+| nt_dcv__maj3_1 | 6.44 | 15.327 | 8 | 0.522 | 0.948 | 1.672 | 0.961 | 1.686 | 0.02484 | 0.0176 | maj3_1 | 10.010 | 0.400 | 0.379 |
 | nt_dcv__and2_1 | 2.76 | 6.569 | 6 | 0.913 | 0.456 | 0.774 | 0.476 | 0.788 | 0.01771 | 0.0124 | and2_1 | 6.256 | 0.480 | 0.186 |
 | nt_dcv__ao21_1 | 4.14 | 9.853 | 8 | 0.812 | 0.614 | 1.063 | 0.632 | 1.080 | 0.01956 | 0.0149 | a21o_1 | 7.507 | 0.533 | 0.204 |
 | nt_dcv__mux2_1 | 5.06 | 12.043 | 8 | 0.664 | 0.622 | 1.084 | 0.637 | 1.100 | 0.02034 | 0.0155 | mux2_1 | 11.261 | 0.355 | 0.341 |
 
 ## Sizing of the DCVSL cells: rise/fall balance
 
-Every DCVSL cell uses nfet_01v8 W = 0.42 um (the template's ndiff band maximum) in its pull-down stacks and pfet_01v8_hvt W = 0.42 um loads, L = 0.15 um unless the table below gives a longer gate (the rule table's `pload` entries, issue 5: a longer load lets the stack win under mismatch). The loads are as narrow as the kit allows (below W = 0.42 um Magic extracts a different device, special_pfet_01v8_hvt): a ratioed gate must let the pull-down stack (2 deep, 3 in xor3/maj3) overpower the cross-coupled load at ss and under mismatch (see reports/mc_1000.md). The price is the rising rail, which waits for the opposite rail to fall and then for the weak hvt load: rise/fall below, both at 0.1 ns / 5 fF, tt. A wider load would speed the rise but slow every fall and shrink the mismatch margin (notes: a 2x load made the opposite rail 45 % slower and doubled its spread), so the balance is chosen for robust resolution, not for equal edges.
+Every DCVSL cell uses nfet_01v8 W = 0.42 um (the template's ndiff band maximum) in its pull-down stacks and pfet_01v8_hvt W = 0.42 um loads, L = 0.15 um unless the table below gives a longer gate or a series stack ('2 x 0.15': two gates in series on one pdiff, no contact between) (the rule table's `pload` and `pstack` entries, issue 5: a weaker load lets the stack win under mismatch; every load length is one whose kit model passes the BSIM4 checks at tt and ss). The loads are as narrow as the kit allows (below W = 0.42 um Magic extracts a different device, special_pfet_01v8_hvt): a ratioed gate must let the pull-down stack (2 deep, 3 in xor3/maj3) overpower the cross-coupled load at ss and under mismatch (see reports/mc_1000.md). The price is the rising rail, which waits for the opposite rail to fall and then for the weak hvt load: rise/fall below, both at 0.1 ns / 5 fF, tt. A wider load would speed the rise but slow every fall and shrink the mismatch margin (notes: a 2x load made the opposite rail 45 % slower and doubled its spread), so the balance is chosen for robust resolution, not for equal edges.
 
 | cell | load L um (Y / Y_N) | worst rise ns | worst fall ns | rise/fall |
 |---|---|---|---|---|
 | nt_dcv__xor2_1 | 0.25 / 0.25 | 0.628 | 0.164 | 3.83 |
-| nt_dcv__xor3_1 | 0.50 / 0.50 | 1.319 | 0.219 | 6.02 |
-| nt_dcv__maj3_1 | 0.50 / 0.50 | 1.192 | 0.174 | 6.86 |
+| nt_dcv__xor3_1 | 2 x 0.15 / 2 x 0.15 | 1.070 | 0.225 | 4.76 |
+| nt_dcv__maj3_1 | 2 x 0.15 / 2 x 0.15 | 0.948 | 0.177 | 5.36 |
 | nt_dcv__and2_1 | 0.15 / 0.25 | 0.456 | 0.138 | 3.30 |
 | nt_dcv__ao21_1 | 0.25 / 0.25 | 0.614 | 0.143 | 4.31 |
 | nt_dcv__mux2_1 | 0.25 / 0.25 | 0.622 | 0.163 | 3.83 |
