@@ -134,11 +134,12 @@ PFET_HVT_BINS_W420 = (
     (500, 1000, "phighvt_model.45"),
 )
 # The load lengths whose model is valid at W 0.42: ngspice-45 with the BSIM4 parameter checks
-# ON (no ng_nomodcheck), one device at tt 1.80 V 25 C and ss 1.60 V 100 C, L 0.15-0.50 in 0.01
-# steps: no Fatal and no parameter warning, and the ss on-current below tt and falling with L,
-# for L 0.15-0.27.  In bin .46 the ss corner warns (Pscbe2 < 0) from L 0.28, its on-current
-# rises again from L 0.35 (0.40: 80 uA at ss vs 23.7 uA at tt), and from L 0.44 ngspice stops
-# (Fatal: Dsub < 0, Pclm <= 0); bin .45 (L 0.50) is Fatal at ss too.  tt is clean throughout.
+# ON (no ng_nomodcheck), one device at tt 1.80 V 25 C and ss 1.60 V 100 C, L 0.15-0.28 in 0.01
+# steps and at 0.30, 0.35, 0.40, 0.44, 0.45, 0.50 (Vgs = Vds = -VDD): no Fatal, no parameter
+# warning, and the ss on-current below tt and falling with L, for L 0.15-0.27.  In bin .46 the ss
+# corner warns (Pscbe2 < 0) from L 0.28, its on-current rises again from L 0.35 (0.40: 80 uA at
+# ss vs 23.7 uA at tt), and from L 0.44 ngspice stops (Fatal: Dsub < 0, Pclm <= 0); bin .45
+# (L 0.50) is Fatal at ss too.  tt is clean throughout.
 PFET_HVT_VALID_W420 = (150, 270)
 _STUDY = "issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion"
 _FAULT = "while a 2x-wide load still fails"

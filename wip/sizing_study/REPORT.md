@@ -1,5 +1,63 @@
 # Issue 5 sizing study: loads and pull-downs of the DCVSL leaves (scratch study, nothing in the repository changed)
 
+## Addendum (16 Dec, 08:25-09:30 UTC): the L 0.50 result was simulated on an invalid model; redone with the model checks on
+
+Our decks set `ng_nomodcheck`, which hides the BSIM4 parameter checks. With the checks on (one pfet_01v8_hvt, W 0.42,
+Vgs = Vds = -VDD, ngspice-45, trimmed kit models), the model bin ngspice picks (lmin <= L < lmax) and the on-current are:
+
+| L um | bin | tt uA | ss uA | ss checks |
+|---|---|---|---|---|
+| 0.15 / 0.17 | .48 | 55.4 / 53.6 | 30.6 / 27.8 | clean |
+| 0.18 / 0.20 / 0.24 | .47 | 52.3 / 47.7 / 40.8 | 26.8 / 25.0 / 22.0 | clean |
+| 0.25 / 0.26 / 0.27 | **.46** | 39.5 / 37.8 / 36.3 | 21.1 / 20.3 / 19.6 | clean |
+| 0.28 / 0.30 | .46 | 34.9 / 32.3 | 19.0 / 18.1 | Warning Pscbe2 < 0 |
+| 0.35 / 0.40 | .46 | 27.3 / 23.7 | 19.8 / **80.0** | Pscbe2, A2 warnings; ss current rises with L (non-physical) |
+| 0.44 / 0.45 | .46 | 21.4 / 20.9 | - | **Fatal** Dsub < 0, Pclm <= 0 |
+| 0.50 | **.45** | 18.8 | - | **Fatal** Dsub < 0, Pclm <= 0 |
+
+tt is clean at every length. So every ss result above for L >= 0.28 (L 0.30, 0.35 and the recommended xor3/maj3 L 0.50, with its
+"ss faster than tt" finding) came from an invalid model, and the Liberty built on it had 678/684 nW ss leakage for xor3/maj3.
+L 0.25 (and2 Y_N, ao21, mux2, xor2) lies in bin .46, not .47 as written above, but is clean at both corners, and the
+earlier results for it stand. The actual leaves were re-run at tt and ss with the checks on
+(probe + 20 runs each, the real extracted netlists). None has a Fatal. The only warning is `Eta0 < 0` of the nfet_01v8 bin
+(nshort_model.48) at ss, in every leaf.
+
+### Re-study of xor3_1 / maj3_1 (study.py, model checks on in every session)
+
+Variants: `L0.15` = the single L 0.15 load of the original (reference); `S<n>x<L>` = each load n series pfets of length L
+(one gate, uncontacted inner node); `L0.15+f2` = parallel finger on every nfet. Netlists: edited copies of the extracted
+L 0.50 layouts (snapshot at 08:25). Criterion, events and planted fault are unchanged (1.5 x, 2x-wide load with no mismatch, on
+the variant's own nominal; for a stack, every gate of that load is made 2x wide). "Fatal lines" counts every log of that row. Worst resolve = the
+cell's slowest nominal sensitising transition from the probe, compared with L0.15.
+
+| cell | variant | runs | tt fails (worst) | ss seed 1 fails (worst) | ss seed 2 fails (worst) | 2x load tt | 2x load ss | planted, slower corner (min over loads) | nominal worst resolve tt ps (vs L0.15) | ss ps (vs L0.15) | Fatal lines |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| xor3_1 | L0.15 | 200 | 0 (1.42) | 44 (NR) | - | NR, NR | NR, NR | NR | 968 | 2177 | 0 |
+| xor3_1 | **S2x0.15** | 1000 | 0 (1.22) | 0 (1.37) | 0 (1.33) | 1.70, 1.66 | NR, NR | NR | 1073 (+11 %) | 1876 (-14 %) | 0 |
+| xor3_1 | S2x0.18 | 1000 | 0 (1.21) | 0 (1.32) | 0 (1.29) | 1.53, 1.50 | 2.09, 2.01 | 2.01 | 1133 (+17 %) | 1994 (-8 %) | 0 |
+| xor3_1 | L0.15+f2 | 1000 | 0 (1.17) | 0 (1.28) | - | 1.63, 1.62 | NR, NR | NR | 665 (-31 %) | 1135 (-48 %) | 0 |
+| xor3_1 | S2x0.25 | 200 | 0 (1.11) | 0 (1.17) | - | 1.32, 1.30 | 1.47, 1.43 | **1.43** | 1338 (+38 %) | 2285 (+5 %) | 0 |
+| xor3_1 | S3x0.18 | 200 | 0 (1.10) | 0 (1.13) | - | 1.35, 1.32 | 1.48, 1.44 | **1.44** | 1479 (+53 %) | 2594 (+19 %) | 0 |
+| xor3_1 | S3x0.25 | 200 | - | 0 (1.11) | - | - | 1.33, 1.30 | - (tt not run) | - | 3130 (+44 %) | 0 |
+| maj3_1 | L0.15 | 200 | 0 (1.38) | 16 (NR) | - | NR, NR | NR, NR | NR | 774 | 1619 | 0 |
+| maj3_1 | **S2x0.15** | 1000 | 0 (1.19) | 0 (1.34) | 0 (1.24) | 1.45, 1.46 | 2.16, 2.20 | 2.16 | 970 (+25 %) | 1698 (+5 %) | 0 |
+| maj3_1 | S2x0.18 | 1000 | 0 (1.18) | 0 (1.29) | 0 (1.21) | 1.37, 1.38 | 1.69, 1.71 | 1.69 | 1029 (+33 %) | 1823 (+13 %) | 0 |
+| maj3_1 | L0.15+f2 | 1000 | 0 (1.13) | 0 (1.19) | - | 1.33, 1.34 | 1.96, 2.00 | 1.96 | 562 (-27 %) | 954 (-41 %) | 0 |
+| maj3_1 | S2x0.25 | 200 | 0 (1.10) | 0 (1.14) | - | 1.25, 1.26 | 1.36, 1.37 | **1.36** | 1235 (+60 %) | 2119 (+31 %) | 0 |
+| maj3_1 | S3x0.18 | 200 | 0 (1.11) | 0 (1.14) | - | 1.27, 1.28 | 1.37, 1.39 | **1.37** | 1378 (+78 %) | 2435 (+50 %) | 0 |
+| maj3_1 | S3x0.25 | 200 | - | 0 (1.12) | - | - | 1.28, 1.29 | - (tt not run) | - | 2966 (+83 %) | 0 |
+
+* Two series L 0.15 gates (S2x0.15) pass 1000 runs at tt and at ss with both seeds, and the planted 2x load still fails (xor3 not
+  resolved at ss, maj3 2.16 x at ss). Stacks of 0.25 or three gates weaken the load so much that the 2x-load fault falls under 1.5
+  (1.36-1.44). They are rejected, as the single L 0.35 was before. S2x0.18 passes too, but it is slower at both corners and has less planted-fault margin.
+* With a valid model, a weaker load no longer makes ss faster than today: S2x0.15 is xor3 -14 % / maj3 +5 % at ss and +11 % / +25 % at tt.
+* +f2 is faster still and passes (1000 runs at ss, seed 1 only), but it doubles the nfets (about +10 sites, not drawn).
+
+**Drawn: S2x0.15** (rules `pload` 0.15 + `pstack` 2, geom `gate_stack`). xor3_1 stays 18 sites and maj3_1 14, Magic 0 / KLayout 0,
+LVS match (4 pfets in two series pairs). The `make mc N=1000` on the real extraction is in reports/mc_1000.md: xor3 worst 1.177 tt /
+1.301 ss, maj3 1.178 / 1.282; 2x load xor3 ss not resolved, maj3 ss 2.13 / 2.17. New files: `study.py` (variants S<n>x<L>, checks on),
+`stack_table.py` (the table above from $STUDY_DIR/results).
+
 Everything here comes from simulation and arithmetic in $STUDY_DIR (a scratch folder), run between 05:39 and 07:05 UTC on 16 Dec.
 The simulation is nesttile.mc.run (probe + run_mc, unchanged code imported from the repository) on edited copies of the Magic R+C
 netlists (snapshot of build/pex/<cell>/<cell>.pexrc.spice in $STUDY_DIR/orig). The criterion was left as it is:
