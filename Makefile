@@ -40,6 +40,8 @@ $(R)/char/%.json: $(R)/pex/%.json $(R)/func/%.json
 	$(PY) -m nesttile.flow char $*
 $(R)/arc/%.json: $(R)/pex/%.json lib/nt_dcv_tt_025C_1v80.lib
 	$(PY) -m nesttile.flow arc $*
+$(R)/models/check.json: cells/*/*.cdl nesttile/char/modelcheck.py nesttile/char/models.py
+	$(PY) -m nesttile.char.modelcheck --out $@
 $(R)/array/abutment_array.json: $(SRC)
 	$(PY) -m nesttile.flow array
 build/views/%.lef: $(SRC)
@@ -49,7 +51,7 @@ build/pnr_smoke/result.txt: $(SRC)
 	$(PY) -m nesttile.pnr.smoke build/pnr_smoke > $@.tmp && mv $@.tmp $@
 
 STEPS   = gds drc pins lvs pex func char arc
-RESULTS = $(foreach s,$(STEPS),$(foreach c,$(CELLS),$(R)/$(s)/$(c).json)) $(R)/array/abutment_array.json
+RESULTS = $(R)/models/check.json $(foreach s,$(STEPS),$(foreach c,$(CELLS),$(R)/$(s)/$(c).json)) $(R)/array/abutment_array.json
 
 cells: setup
 	@$(MAKE) --no-print-directory $(RESULTS)

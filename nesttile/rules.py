@@ -168,6 +168,10 @@ DESIGN = {
     ("pstack", "xor3_1.Y_N"):     (2, f"design: {_STACK}"),
     ("pstack", "maj3_1.Y"):       (2, f"design: {_STACK}"),
     ("pstack", "maj3_1.Y_N"):     (2, f"design: {_STACK}"),
+    # decap pfet_01v8_hvt gate length where the one drawn from the contact spacing has no valid
+    # model: decap_3's 0.54 um is Fatal at ss (bin .45, Pclm <= 0; nesttile.char.modelcheck)
+    ("pdecap", "decap_3"):        (250, f"design: pmos gate of decap_3, the longest in {_B46}; "
+                                        "centred between its contacts"),
 }
 
 TABLE = {}
@@ -292,6 +296,10 @@ def check():
         if not PFET_HVT_VALID_W420[0] <= v <= PFET_HVT_VALID_W420[1]:
             errs.append(f"pload {what} = {v} outside the lengths whose model is valid at tt and ss "
                         f"{PFET_HVT_VALID_W420}")
+    for (layer, what), (v, tag) in DESIGN.items():
+        if layer == "pdecap" and not (PFET_HVT_VALID_W420[0] <= v <= PFET_HVT_VALID_W420[1]
+                                      and phvt_bin(v) in tag):
+            errs.append(f"pdecap {what} = {v}: outside the valid lengths {PFET_HVT_VALID_W420} or its tagged bin")
     for (layer, what), (v, tag) in DESIGN.items():
         if layer == "pstack" and (not isinstance(v, int) or v < 2 or ("pload", what) not in DESIGN):
             errs.append(f"pstack {what} = {v}: a stack needs an integer >= 2 and a pload entry")

@@ -30,7 +30,9 @@ def _contacts(sites):
     return cl, sites * R("row", "site") - cl
 
 
-def draw(name, sites):
+def draw(name, sites, pmos_l=None):
+    """pmos_l: pmos gate length (nm) centred between the contacts instead of the
+    contact-spacing length (whose model may be invalid, see rules 'pdecap')."""
     c = Cell(name, sites)
     c.frame()
     cg, hp = contact_gate(), half(R("poly", "width"))
@@ -50,7 +52,13 @@ def draw(name, sites):
     n_top = ny0 + W + ec                          # nmos gate poly top
     p_bot = py0 - ec                              # pmos gate poly bottom
     c.rect("poly.drawing", g0, ny0 - ec, g1, n_top)
-    c.rect("poly.drawing", g0, p_bot, g1, py0 + W + ec)
+    pg0, pg1 = g0, g1                             # pmos gate poly x extent
+    if pmos_l is not None:
+        if pmos_l > g1 - g0 or pmos_l < R("poly", "width"):
+            raise ValueError(f"{name}: pmos gate length {pmos_l} outside {R('poly', 'width')}..{g1 - g0}")
+        pg0 = snap((cl + cr) // 2 - pmos_l // 2)
+        pg1 = pg0 + pmos_l
+    c.rect("poly.drawing", pg0, p_bot, pg1, py0 + W + ec)
     # ---- nmos gate pad (row 1) at the left end of the gate
     ph = hc + pe                                  # half width of a poly pad
     xn = g0 + ph
@@ -74,7 +82,7 @@ def draw(name, sites):
     run0 = pl0 + R("licon", "size") + pd
     if run0 - Cell.pad_top(1) < R("poly", "space"):
         raise ValueError(f"{name}: poly run to the pmos gate too close to the nmos pad")
-    rx0 = min(g1 - R("poly", "width"), xp - ph)
+    rx0 = min(pg1 - R("poly", "width"), xp - ph)
     c.rect("poly.drawing", rx0, run0, xp + ph, p_bot)
     if p_bot - (pl0 + R("licon", "size") + pd) < 0:
         raise ValueError(f"{name}: pmos pad overlaps the pmos gate")
@@ -100,4 +108,4 @@ def draw(name, sites):
 
 
 def build(name="nt_dcv__decap_3"):
-    return draw(name, 3)
+    return draw(name, 3, pmos_l=R("pdecap", "decap_3"))

@@ -41,6 +41,7 @@ openroad, sta) and the kit at `$PDK_ROOT/$PDK` (`$PDK_ROOT` must be set; `$PDK` 
 
 ## Sign-off chain (per cell, `make` runs all of it)
 
+0. `models` (once for the library): every (device, W, L) of the hand-written CDLs is simulated alone at tt and ss with the BSIM4 parameter checks ON (`nesttile/char/modelcheck.py`; our simulation decks set `ng_nomodcheck` for speed, which would hide an invalid model bin) and must give no `Fatal` and a lower on-current at ss than at tt. This found the kit's pfet_01v8_hvt W 0.42 bins invalid at ss from L 0.44 (Fatal) and non-physical from L 0.35; our loads and decaps stay at L 0.15-0.27 or >= 1.0 (rules `PFET_HVT_VALID_W420`).
 1. `gds`: the cell's layout script draws it from the rule table.
 2. `drc`: Magic `drc(full)` with the kit magicrc, counted on a flattened copy, and the kit's `sky130A_mr.drc` with `feol beol offgrid floating_met` on, both on tap|cell|tap; both also on the abutment array of every cell with itself and every other cell over two rows (second flipped). Zero errors required.
 3. `pins`: every pin shape lies on its drawing layer, every label on a pin shape.

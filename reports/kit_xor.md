@@ -4,7 +4,7 @@
 | nt_dcv__fill_1 | 0.46 | 5 | sky130_fd_sc_hd__fill_1 | 0.469 | no |
 | nt_dcv__fill_2 | 0.92 | 3 | sky130_fd_sc_hd__fill_2 | 0.938 | no |
 | nt_dcv__fill_4 | 1.84 | 15 | sky130_fd_sc_hd__fill_4 | 1.877 | no |
-| nt_dcv__decap_3 | 1.38 | 12 | sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | 3.638 | no |
+| nt_dcv__decap_3 | 1.38 | 12 | sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | 3.819 | no |
 | nt_dcv__decap_6 | 2.76 | 26 | sky130_fd_sc_hd__lpflow_clkbufkapwr_4 | 9.044 | no |
 | nt_dcv__tiehi_1 | 1.38 | 12 | sky130_fd_sc_hd__inv_1 | 3.183 | no |
 | nt_dcv__tielo_1 | 1.38 | 12 | sky130_fd_sc_hd__inv_1 | 3.123 | no |
