@@ -722,59 +722,59 @@ MACRO nt_dcv__adder8
         RECT 120.435 1.090 120.575 1.995 ;
         RECT 120.320 1.995 120.690 2.275 ;
         RECT 5.180 0.770 5.440 1.090 ;
-        RECT 10.985 0.860 11.245 1.180 ;
+        RECT 10.990 0.860 11.250 1.180 ;
         RECT 5.240 1.090 5.380 2.450 ;
-        RECT 11.045 1.180 11.185 2.450 ;
-        RECT 0.280 2.450 11.185 2.590 ;
+        RECT 11.050 1.180 11.190 2.450 ;
+        RECT 0.280 2.450 11.190 2.590 ;
         RECT 20.360 0.770 20.620 1.090 ;
-        RECT 26.165 0.860 26.425 1.180 ;
+        RECT 26.170 0.860 26.430 1.180 ;
         RECT 12.920 1.030 13.180 1.350 ;
         RECT 12.980 1.350 13.120 2.450 ;
         RECT 20.420 1.090 20.560 2.450 ;
-        RECT 26.225 1.180 26.365 2.450 ;
-        RECT 12.980 2.450 26.365 2.590 ;
+        RECT 26.230 1.180 26.370 2.450 ;
+        RECT 12.980 2.450 26.370 2.590 ;
         RECT 35.540 0.770 35.800 1.090 ;
-        RECT 41.345 0.860 41.605 1.180 ;
+        RECT 41.350 0.860 41.610 1.180 ;
         RECT 28.100 1.030 28.360 1.350 ;
         RECT 28.160 1.350 28.300 2.450 ;
         RECT 35.600 1.090 35.740 2.450 ;
-        RECT 41.405 1.180 41.545 2.450 ;
-        RECT 28.160 2.450 41.545 2.590 ;
+        RECT 41.410 1.180 41.550 2.450 ;
+        RECT 28.160 2.450 41.550 2.590 ;
         RECT 50.720 0.770 50.980 1.090 ;
-        RECT 56.525 0.860 56.785 1.180 ;
+        RECT 56.530 0.860 56.790 1.180 ;
         RECT 43.280 1.030 43.540 1.350 ;
         RECT 43.340 1.350 43.480 2.450 ;
         RECT 50.780 1.090 50.920 2.450 ;
-        RECT 56.585 1.180 56.725 2.450 ;
-        RECT 43.340 2.450 56.725 2.590 ;
+        RECT 56.590 1.180 56.730 2.450 ;
+        RECT 43.340 2.450 56.730 2.590 ;
         RECT 65.900 0.770 66.160 1.090 ;
-        RECT 71.705 0.860 71.965 1.180 ;
+        RECT 71.710 0.860 71.970 1.180 ;
         RECT 58.460 1.030 58.720 1.350 ;
         RECT 58.520 1.350 58.660 2.450 ;
         RECT 65.960 1.090 66.100 2.450 ;
-        RECT 71.765 1.180 71.905 2.450 ;
-        RECT 58.520 2.450 71.905 2.590 ;
+        RECT 71.770 1.180 71.910 2.450 ;
+        RECT 58.520 2.450 71.910 2.590 ;
         RECT 81.080 0.770 81.340 1.090 ;
-        RECT 86.885 0.860 87.145 1.180 ;
+        RECT 86.890 0.860 87.150 1.180 ;
         RECT 73.640 1.030 73.900 1.350 ;
         RECT 73.700 1.350 73.840 2.450 ;
         RECT 81.140 1.090 81.280 2.450 ;
-        RECT 86.945 1.180 87.085 2.450 ;
-        RECT 73.700 2.450 87.085 2.590 ;
+        RECT 86.950 1.180 87.090 2.450 ;
+        RECT 73.700 2.450 87.090 2.590 ;
         RECT 96.260 0.770 96.520 1.090 ;
-        RECT 102.065 0.860 102.325 1.180 ;
+        RECT 102.070 0.860 102.330 1.180 ;
         RECT 88.820 1.030 89.080 1.350 ;
         RECT 88.880 1.350 89.020 2.450 ;
         RECT 96.320 1.090 96.460 2.450 ;
-        RECT 102.125 1.180 102.265 2.450 ;
-        RECT 88.880 2.450 102.265 2.590 ;
+        RECT 102.130 1.180 102.270 2.450 ;
+        RECT 88.880 2.450 102.270 2.590 ;
         RECT 111.440 0.770 111.700 1.090 ;
-        RECT 117.245 0.860 117.505 1.180 ;
+        RECT 117.250 0.860 117.510 1.180 ;
         RECT 104.000 1.030 104.260 1.350 ;
         RECT 104.060 1.350 104.200 2.450 ;
         RECT 111.500 1.090 111.640 2.450 ;
-        RECT 117.305 1.180 117.445 2.450 ;
-        RECT 104.060 2.450 117.445 2.590 ;
+        RECT 117.310 1.180 117.450 2.450 ;
+        RECT 104.060 2.450 117.450 2.590 ;
         RECT 119.180 1.030 119.440 1.350 ;
         RECT 119.240 1.350 119.380 2.450 ;
         RECT 119.240 2.450 121.620 2.590 ;
@@ -788,7 +788,7 @@ MACRO nt_dcv__adder8
         RECT 7.130 0.855 7.280 1.005 ;
         RECT 7.765 1.790 7.915 1.940 ;
         RECT 9.030 0.855 9.180 1.005 ;
-        RECT 11.040 0.945 11.190 1.095 ;
+        RECT 11.045 0.945 11.195 1.095 ;
         RECT 11.595 0.945 11.745 1.095 ;
         RECT 12.065 0.945 12.215 1.095 ;
         RECT 12.535 0.945 12.685 1.095 ;
@@ -804,7 +804,7 @@ MACRO nt_dcv__adder8
         RECT 22.310 0.855 22.460 1.005 ;
         RECT 22.945 1.790 23.095 1.940 ;
         RECT 24.210 0.855 24.360 1.005 ;
-        RECT 26.220 0.945 26.370 1.095 ;
+        RECT 26.225 0.945 26.375 1.095 ;
         RECT 26.775 0.945 26.925 1.095 ;
         RECT 27.245 0.945 27.395 1.095 ;
         RECT 27.715 0.945 27.865 1.095 ;
@@ -820,7 +820,7 @@ MACRO nt_dcv__adder8
         RECT 37.490 0.855 37.640 1.005 ;
         RECT 38.125 1.790 38.275 1.940 ;
         RECT 39.390 0.855 39.540 1.005 ;
-        RECT 41.400 0.945 41.550 1.095 ;
+        RECT 41.405 0.945 41.555 1.095 ;
         RECT 41.955 0.945 42.105 1.095 ;
         RECT 42.425 0.945 42.575 1.095 ;
         RECT 42.895 0.945 43.045 1.095 ;
@@ -836,7 +836,7 @@ MACRO nt_dcv__adder8
         RECT 52.670 0.855 52.820 1.005 ;
         RECT 53.305 1.790 53.455 1.940 ;
         RECT 54.570 0.855 54.720 1.005 ;
-        RECT 56.580 0.945 56.730 1.095 ;
+        RECT 56.585 0.945 56.735 1.095 ;
         RECT 57.135 0.945 57.285 1.095 ;
         RECT 57.605 0.945 57.755 1.095 ;
         RECT 58.075 0.945 58.225 1.095 ;
@@ -852,7 +852,7 @@ MACRO nt_dcv__adder8
         RECT 67.850 0.855 68.000 1.005 ;
         RECT 68.485 1.790 68.635 1.940 ;
         RECT 69.750 0.855 69.900 1.005 ;
-        RECT 71.760 0.945 71.910 1.095 ;
+        RECT 71.765 0.945 71.915 1.095 ;
         RECT 72.315 0.945 72.465 1.095 ;
         RECT 72.785 0.945 72.935 1.095 ;
         RECT 73.255 0.945 73.405 1.095 ;
@@ -868,7 +868,7 @@ MACRO nt_dcv__adder8
         RECT 83.030 0.855 83.180 1.005 ;
         RECT 83.665 1.790 83.815 1.940 ;
         RECT 84.930 0.855 85.080 1.005 ;
-        RECT 86.940 0.945 87.090 1.095 ;
+        RECT 86.945 0.945 87.095 1.095 ;
         RECT 87.495 0.945 87.645 1.095 ;
         RECT 87.965 0.945 88.115 1.095 ;
         RECT 88.435 0.945 88.585 1.095 ;
@@ -884,7 +884,7 @@ MACRO nt_dcv__adder8
         RECT 98.210 0.855 98.360 1.005 ;
         RECT 98.845 1.790 98.995 1.940 ;
         RECT 100.110 0.855 100.260 1.005 ;
-        RECT 102.120 0.945 102.270 1.095 ;
+        RECT 102.125 0.945 102.275 1.095 ;
         RECT 102.675 0.945 102.825 1.095 ;
         RECT 103.145 0.945 103.295 1.095 ;
         RECT 103.615 0.945 103.765 1.095 ;
@@ -900,7 +900,7 @@ MACRO nt_dcv__adder8
         RECT 113.390 0.855 113.540 1.005 ;
         RECT 114.025 1.790 114.175 1.940 ;
         RECT 115.290 0.855 115.440 1.005 ;
-        RECT 117.300 0.945 117.450 1.095 ;
+        RECT 117.305 0.945 117.455 1.095 ;
         RECT 117.855 0.945 118.005 1.095 ;
         RECT 118.325 0.945 118.475 1.095 ;
         RECT 118.795 0.945 118.945 1.095 ;

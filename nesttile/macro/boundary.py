@@ -4,8 +4,10 @@ and the lumped R/C inserted at each of them (issue 6, the paper's via-stack Rvs/
 An inter-tile connection of the adder is a carry rail: the output of bit k's
 maj3 (driver tile) into the C/C_N inputs of bit k+1's xor3 and maj3 (receiver
 tile).  In the flat netlist it is found by structure, not by name:
-  * carry nets: nets that a pfet_01v8_hvt load drives (a DCVSL output) and that
-    are not a macro port (S[i], S_N[i], CO, CO_N are);
+  * carry nets: nets that a pfet_01v8_hvt load drives (a DCVSL output: a load
+    drain/source that is also some transistor's gate; the inner node of a
+    series-stacked load touches no gate) and that are not a macro port
+    (S[i], S_N[i], CO, CO_N are);
   * driver terminals: every drain/source on the net and every pfet gate (the
     cross-coupled load of the same maj3); receiver terminals: every nfet gate;
   * the cut: a resistor of the net's extracted R network whose removal
@@ -67,7 +69,8 @@ def connections(text, sub):
     loads = [t for _, t in devs if "pfet" in t[5]]
     if not loads:
         raise BoundaryError(f".subckt {sub} has no pfet loads: not a DCVSL macro netlist")
-    nets = sorted({base(n) for t in loads for n in (t[1], t[3])} - {"VPWR"})
+    gates = {base(t[2]) for _, t in devs}
+    nets = sorted(({base(n) for t in loads for n in (t[1], t[3])} & gates) - {"VPWR"})
     carry = [n for n in nets if not PORT.match(n)]
     if not carry:
         raise BoundaryError(f".subckt {sub}: no internal DCVSL output nets (no inter-tile connections)")

@@ -24,7 +24,7 @@ from . import sim
 from .flow import load, path, save
 from .tile import MACRO
 
-PERIOD = {"tt": 14.0, "ss": 12.0}     # ns; measured worst settle 8.65 / 7.25 ns (subset at 14 ns, see report)
+PERIOD = {"tt": 11.0, "ss": 19.0}     # ns; measured worst settle 6.7 / 11.9 ns (subset at 16 ns, see report)
 PHASES = 4                            # samples per vector in the exhaustive run (tmax = period / PHASES)
 SUBSET_PHASES = 40                    # samples per vector in the subset run (settle resolution)
 MIN_MARGIN = 1.5                      # period / worst settle must be at least this

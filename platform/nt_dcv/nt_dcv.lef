@@ -1225,9 +1225,9 @@ MACRO nt_dcv__xor3_1
       LAYER li1 ;
         RECT 3.365 1.785 3.605 1.955 ;
       LAYER met1 ;
-        RECT 0.640 0.720 0.870 1.010 ;
-        RECT 0.685 0.865 0.825 1.955 ;
-        RECT 0.685 1.815 3.520 1.955 ;
+        RECT 0.625 0.720 0.855 1.010 ;
+        RECT 0.670 0.865 0.810 1.955 ;
+        RECT 0.670 1.815 3.520 1.955 ;
         RECT 1.780 1.770 2.070 2.000 ;
         RECT 3.375 1.770 3.665 2.000 ;
     END
@@ -1270,12 +1270,12 @@ MACRO nt_dcv__xor3_1
       LAYER li1 ;
         RECT 0.000 -0.085 8.280 0.085 ;
         RECT 0.000 2.295 8.280 2.465 ;
-        RECT 0.280 1.355 0.450 2.050 ;
-        RECT 0.450 1.355 2.325 1.525 ;
-        RECT 0.670 0.765 0.840 1.095 ;
-        RECT 1.060 1.720 1.230 2.295 ;
-        RECT 1.070 0.255 1.940 0.585 ;
-        RECT 1.450 0.765 1.620 1.355 ;
+        RECT 0.260 1.355 0.430 2.050 ;
+        RECT 0.430 1.355 2.325 1.525 ;
+        RECT 0.655 0.765 0.825 1.095 ;
+        RECT 1.050 1.720 1.220 2.295 ;
+        RECT 1.055 0.255 1.940 0.585 ;
+        RECT 1.445 0.765 1.615 1.355 ;
         RECT 1.840 1.720 2.010 2.050 ;
         RECT 2.325 0.255 2.495 1.445 ;
         RECT 2.665 0.765 2.835 1.095 ;
@@ -1290,9 +1290,9 @@ MACRO nt_dcv__xor3_1
         RECT 7.365 1.095 7.535 1.970 ;
         RECT 7.580 0.255 7.750 0.585 ;
       LAYER met1 ;
-        RECT 1.010 0.380 1.300 0.425 ;
-        RECT 1.010 0.425 7.520 0.565 ;
-        RECT 1.010 0.565 1.300 0.610 ;
+        RECT 0.995 0.380 1.285 0.425 ;
+        RECT 0.995 0.425 7.520 0.565 ;
+        RECT 0.995 0.565 1.285 0.610 ;
         RECT 2.945 1.325 3.235 1.370 ;
         RECT 2.945 1.370 5.695 1.510 ;
         RECT 2.945 1.510 3.235 1.555 ;
@@ -1347,7 +1347,7 @@ MACRO nt_dcv__maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.130 0.765 2.615 1.275 ;
+        RECT 2.140 0.765 2.615 1.275 ;
     END
   END C
   PIN C_N
@@ -1375,10 +1375,10 @@ MACRO nt_dcv__maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.525 1.105 1.960 1.275 ;
+        RECT 1.525 1.105 1.970 1.275 ;
       LAYER met1 ;
-        RECT 1.730 1.325 2.020 1.555 ;
-        RECT 1.875 1.490 6.170 1.630 ;
+        RECT 1.740 1.325 2.030 1.555 ;
+        RECT 1.885 1.490 6.170 1.630 ;
         RECT 6.025 1.325 6.315 1.555 ;
     END
   END Y_N
@@ -1425,24 +1425,24 @@ MACRO nt_dcv__maj3_1
         RECT 0.195 0.085 0.365 0.585 ;
         RECT 0.625 0.255 0.795 0.585 ;
         RECT 0.650 1.720 0.820 2.295 ;
-        RECT 1.430 1.720 1.790 2.050 ;
-        RECT 1.790 0.255 1.960 1.105 ;
-        RECT 1.790 1.275 1.960 2.050 ;
-        RECT 2.345 0.255 2.515 0.585 ;
+        RECT 1.440 1.720 1.800 2.050 ;
+        RECT 1.800 0.255 1.970 1.105 ;
+        RECT 1.800 1.275 1.970 2.050 ;
+        RECT 2.355 0.255 2.525 0.585 ;
         RECT 3.000 0.085 3.170 0.585 ;
         RECT 3.480 0.255 3.650 0.585 ;
         RECT 4.165 0.255 4.335 1.105 ;
         RECT 4.165 1.275 4.335 2.050 ;
-        RECT 4.335 1.720 5.010 2.050 ;
+        RECT 4.335 1.720 5.000 2.050 ;
         RECT 4.955 0.255 5.125 0.585 ;
         RECT 5.385 0.085 5.555 0.585 ;
         RECT 5.620 1.720 5.790 2.295 ;
         RECT 6.005 1.355 6.335 1.525 ;
       LAYER met1 ;
         RECT 0.565 0.380 0.855 0.425 ;
-        RECT 0.565 0.425 2.285 0.565 ;
+        RECT 0.565 0.425 2.295 0.565 ;
         RECT 0.565 0.565 0.855 0.610 ;
-        RECT 2.285 0.380 2.575 0.610 ;
+        RECT 2.295 0.380 2.585 0.610 ;
         RECT 3.420 0.380 3.710 0.425 ;
         RECT 3.420 0.425 4.895 0.565 ;
         RECT 3.420 0.565 3.710 0.610 ;

@@ -78,12 +78,12 @@ Trend with load: `build/viastack/viastack_trend.png` (PNG written at build time;
 
 ## Inter-tile connections of the adder
 
-The macro's own flat R+C extraction (`build/adder8/pex/nt_dcv__adder8.pexrc.spice`, 208 transistors; variants with the inserted R/C: `build/viastack/sim/adder/ours/adder_variants.spice`). `nesttile.macro.boundary` finds 14 inter-tile connections by structure (each bit's two carry rails: nets driven by a maj3 load that are not macro ports, into the next bit's xor3 and maj3 C/C_N nfet gates) and cuts each at the extracted resistor that separates the driver from the receivers, nearest the receivers (the met2 carry wire at the tile boundary): that resistor now ends in a new node joined to the receivers through the lumped R, with C/2 at each end. Carry ripple: A = 0xff, B = 0, CI toggles; 2 fF on every output rail; delays mean of both CI edges; internal energy = (supply energy of one cycle - 18 rails x C x VDD^2) / 2 (one ngspice process per R/C set).
+The macro's own flat R+C extraction (`build/adder8/pex/nt_dcv__adder8.pexrc.spice`, 240 transistors; variants with the inserted R/C: `build/viastack/sim/adder/ours/adder_variants.spice`). `nesttile.macro.boundary` finds 14 inter-tile connections by structure (each bit's two carry rails: nets driven by a maj3 load that are not macro ports, into the next bit's xor3 and maj3 C/C_N nfet gates) and cuts each at the extracted resistor that separates the driver from the receivers, nearest the receivers (the met2 carry wire at the tile boundary): that resistor now ends in a new node joined to the receivers through the lumped R, with C/2 at each end. Carry ripple: A = 0xff, B = 0, CI toggles; 2 fF on every output rail; delays mean of both CI edges; internal energy = (supply energy of one cycle - 18 rails x C x VDD^2) / 2 (one ngspice process per R/C set).
 
 | R/C set | CI -> CO delay ps | diff % | CI -> S[7] delay ps | diff % | internal energy per CI transition fJ | diff % |
 |---|---|---|---|---|---|---|
-| without | 3858.1 | - | 3979.5 | - | 905.15 | - |
-| with ours | 4045.8 | +4.87 | 4164.5 | +4.65 | 924.25 | +2.11 |
-| with paper | 3916.0 | +1.50 | 4036.6 | +1.44 | 911.02 | +0.65 |
+| without | 5595.5 | - | 5631.6 | - | 740.06 | - |
+| with ours | 5844.1 | +4.44 | 5877.5 | +4.37 | 755.75 | +2.12 |
+| with paper | 5672.1 | +1.37 | 5707.4 | +1.35 | 744.88 | +0.65 |
 
 Runtimes are printed by the command, not written here (the report must not change between identical runs).

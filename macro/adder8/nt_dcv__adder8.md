@@ -10,11 +10,11 @@ Views: macro/adder8/nt_dcv__adder8.lef, .v (structural, leaf models), .cdl (hand
 
 | figure (input slew 0.15 ns, load 5 fF per rail) | tt | ss |
 |---|---|---|
-| CI -> CO / CO_N, worst ns (full ripple) | 7.622 | 6.234 |
-| CI -> S[7] / S_N[7], worst ns | 7.803 | 6.447 |
-| A[0] -> CO / CO_N, worst ns | 7.707 | 6.330 |
-| A[7] -> S[7] / S_N[7], worst ns | 0.939 | 0.835 |
-| input capacitance per rail, max fF | 9.54 | 9.46 |
-| leakage nW | 0.329 | 10893.596 |
+| CI -> CO / CO_N, worst ns (full ripple) | 6.110 | 10.813 |
+| CI -> S[7] / S_N[7], worst ns | 6.273 | 11.145 |
+| A[0] -> CO / CO_N, worst ns | 6.160 | 10.825 |
+| A[7] -> S[7] / S_N[7], worst ns | 0.771 | 1.298 |
+| input capacitance per rail, max fF | 9.54 | 9.47 |
+| leakage nW | 0.373 | 0.376 |
 
 Proofs and comparisons: reports/adder_exhaustive.md (all 65,536 operand pairs on the extracted netlist at tt and ss), reports/adder_vs_fa1.md (beside an 8-bit ripple of sky130_fd_sc_hd__fa_1), reports/density.md (the bit tile beside fa_1).
