@@ -280,8 +280,8 @@ def cmd_report(a):
     slow = [c for c in PERIOD if ex[c]["wall_seconds"] > TARGET_MIN * 60]
     if slow:
         L += ["", f"**Not within the {TARGET_MIN}-minute target** at {', '.join(slow)}.  The cost is set by "
-                  "Newton iterations, not by simulated time (a 500-vector trial took the same time at 8, 4 and "
-                  "2.5 ns periods): every input edge is a breakpoint after which ngspice restarts with a tiny "
+                  "Newton iterations, not by simulated time (a 500-vector scratch trial on an earlier netlist, "
+                  "not in the table, took 28, 28 and 26 s at 8, 4 and 2.5 ns periods): every input edge is a breakpoint after which ngspice restarts with a tiny "
                   "step, and each iteration evaluates every device model (load time above).  One session "
                   "integrates the vectors in sequence; OpenMP threads parallelise only the model evaluation "
                   "and gave little (trials).  Splitting the vectors over several ngspice processes would use "
