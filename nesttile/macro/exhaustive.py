@@ -109,6 +109,8 @@ def lumped_netlist():
 
 
 def _tag(a):
+    if a.procs > 1:
+        return f"{a.corner}_lumped_procs{a.procs}" + (f"_{a.start}+{a.limit}" if a.limit else "")
     if not a.limit:
         return a.corner + ("_lumped" if a.rails == "lumped" else "")
     return (f"trial_{a.corner}_{a.order}_{a.rails}_{'fast' if not a.accurate else 'accurate'}"
@@ -129,14 +131,16 @@ def cmd_run(a):
         net, dropped, kept = netlist(), 0, None
     period = a.period or PERIOD[a.corner]
     opts = sim.ACCURATE if a.accurate else FAST
-    res = prove(a.corner, vecs, 1, a.phases, w, period, net=net, threads=a.threads, bypass=not a.no_bypass,
+    res = prove(a.corner, vecs, a.procs, a.phases, w, period, net=net, threads=a.threads, bypass=not a.no_bypass,
                 opts=opts)
     res["order"] = sim.ORDERS[a.order][0]
     res["order_name"] = a.order
     res["activity"] = round(sim.activity(vecs), 3)
     res["start"] = a.start
     res["session"] = (f"ONE ngspice session (one transient over all {len(vecs)} vectors) with "
-                      f"{a.threads} OpenMP thread(s) for the device models")
+                      f"{a.threads} OpenMP thread(s) for the device models" if a.procs == 1 else
+                      f"{a.procs} ngspice sessions, each one transient over a contiguous slice (NOT the "
+                      "one-session proof; a measurement of what splitting would give)")
     res["lumped_rails"] = dict(dropped_resistors=dropped, kept_resistors=kept)
     res["rails"] = a.rails
     save(f"exhaustive_{_tag(a)}", res)
@@ -370,6 +374,8 @@ def main(argv=None):
             p.add_argument("--phases", type=int, default=PHASES)
             p.add_argument("--limit", type=int, default=0, help="only N vectors from --start (timing trials)")
             p.add_argument("--start", type=int, default=0, help="first vector of a timing trial")
+            p.add_argument("--procs", type=int, default=1,
+                           help="split over N ngspice processes (a measurement, not the one-session proof)")
             p.add_argument("--accurate", action="store_true", help="sim.ACCURATE options instead of FAST (trials)")
             p.add_argument("--rails", choices=("extracted", "lumped"), default="lumped",
                            help="supply nets' resistor mesh as extracted, or lumped (sim.lump_rails)")
