@@ -9,10 +9,10 @@ One ngspice run per corner holds both adders (separate supplies, same input vect
 
 | corner | adder | worst carry delay ns (vector) | full-ripple CI->CO ns worst / mean | supply energy fJ/op | input-source energy fJ/op | area um2 | function |
 |---|---|---|---|---|---|---|---|
-| tt (1.8 V, 25 C) | nt_dcv__adder8 | 4.1943 ((0, 255, 1)) | 4.1943 / 4.0643 (n=262) | 859.14 | 118.35 | 263.847 (incl. 9 taps; 253.994 without) | correct |
-| tt (1.8 V, 25 C) | 8 x fa_1 | 1.9467 ((0, 255, 0)) | 1.9467 / 0.9008 (n=262) | 176.88 | 31.26 | 160.154 (+2 taps: 162.656) | correct |
-| ss (1.6 V, 100 C) | nt_dcv__adder8 | 7.6156 ((255, 1, 0)) | 7.5748 / 7.4126 (n=262) | 830.68 | 91.92 | 263.847 (incl. 9 taps; 253.994 without) | correct |
-| ss (1.6 V, 100 C) | 8 x fa_1 | 3.3236 ((0, 255, 0)) | 3.3236 / 1.5161 (n=262) | 137.0 | 23.61 | 160.154 (+2 taps: 162.656) | correct |
+| tt (1.8 V, 25 C) | nt_dcv__adder8 | 6.2108 ((0, 255, 1)) | 6.2108 / 6.0084 (n=262) | 725.9 | 124.99 | 290.122 (incl. 9 taps; 280.269 without) | correct |
+| tt (1.8 V, 25 C) | 8 x fa_1 | 1.9387 ((1, 254, 0)) | 1.9253 / 0.9158 (n=262) | 177.14 | 31.33 | 160.154 (+2 taps: 162.656) | correct |
+| ss (1.6 V, 100 C) | nt_dcv__adder8 | 10.8985 ((0, 255, 1)) | 10.8985 / 10.605 (n=262) | 587.13 | 96.56 | 290.122 (incl. 9 taps; 280.269 without) | correct |
+| ss (1.6 V, 100 C) | 8 x fa_1 | 3.3352 ((0, 255, 0)) | 3.3352 / 1.5167 (n=262) | 137.05 | 23.59 | 160.154 (+2 taps: 162.656) | correct |
 
 Delay: input-edge midpoint to the last 50 % crossing of the carry output within the period (ours: the later of CO and CO_N), sampled every period/100 and interpolated.  Energy: charge from each adder's own supply integrated by the simulator (B-source integrator) times VDD, from the end of the first vector to the end of the last, divided by the number of vector changes; the input column is the charge the input sources pushed into the adder's input pins times VDD, i.e. what CMOS drivers of those pins would draw (dual rail drives twice the pins).
 Kit cell size from its LEF: 7.36 x 2.72 um.
