@@ -10,9 +10,9 @@ import shutil
 
 import pytest
 
-from nesttile.macro.geometry import leaf
-
 from nesttile import library
+from nesttile.macro.geometry import leaf
+from nesttile.rules import R
 from nesttile.macro import exhaustive, flow, sim, tile, views
 from nesttile.macro import rules_macro
 
@@ -65,7 +65,7 @@ def test_tile_plan():
     assert sorted((s["inst"], s["pin"]) for s in p["stacks"]) == sorted((s[0], s[1]) for s in tile.STOPS)
     # the tile is exactly its three leaves abutted (no gap, no overlap)
     assert p["W"] == sum(leaf(n)["W"] for n in (tile.TAP, tile.XOR, tile.MAJ))
-    assert p["W"] % 460 == 0
+    assert p["W"] % R("row", "site") == 0
     nets = {n for n, *_ in p["m3"]}
     assert nets == {"A", "A_N", "B", "B_N", "S", "S_N"}
 

@@ -130,3 +130,10 @@ def test_long_pmos_gate_necks():
     assert contact_gate(500) == 85 + 55 + 250 and contact_gate() == 85 + 55 + 75
     with pytest.raises(ValueError, match="only drawn for pmos"):
         c.gate("n", 1000, 420, l=250)
+
+
+def test_decap_pmos_length_checked(monkeypatch):
+    """decap_3's pmos length must lie in the lengths whose model is valid at tt and ss (0.54 was Fatal at ss)."""
+    monkeypatch.setitem(rules.DESIGN, ("pdecap", "decap_3"), (540, "design: x; bin phighvt_model.45"))
+    with pytest.raises(rules.RuleError, match="pdecap"):
+        rules.check()
