@@ -11,7 +11,7 @@ SRC     := $(wildcard nesttile/*.py nesttile/*/*.py nesttile/*/tcl/*.tcl cells/*
 
 CELLS   = $(shell $(PY) -c "from nesttile import library; print(' '.join(library.names()))")
 
-.PHONY: adder adder-exhaustive adder-trials adder-compare adder-liberty density viastack mc block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean
+.PHONY: release adder adder-exhaustive adder-trials adder-compare adder-liberty density viastack mc block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean
 .DELETE_ON_ERROR:
 
 all: setup
@@ -114,7 +114,7 @@ test: setup
 	@$(STAGE) "cells: gds drc pins lvs pex func char arc + abutment array" $(MAKE) --no-print-directory cells
 	@$(STAGE) "liberty: both corners from all cells" $(MAKE) --no-print-directory liberty
 	@$(STAGE) "views + reports + P&R smoke + checks + summary" $(MAKE) --no-print-directory summary
-	@$(STAGE) "pytest" $(PY) -m pytest -q tests
+	@$(STAGE) "pytest" bash -c "set -o pipefail; $(PY) -m pytest -q tests 2>&1 | tee build/pytest.log"
 	@cat build/stage_times.md
 
 # issue 4: the adder macro.  `adder` = layout, DRC, LVS, R+C extraction, views (CI runs it in pytest);
@@ -182,6 +182,13 @@ block: setup
 # the same block through OpenROAD-flow-scripts with platform/nt_dcv (nothing written into $$FLOW_HOME)
 orfs-block: setup
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/platform/nt_dcv/block/config.mk WORK_HOME=$(CURDIR)/build/orfs route
+
+# a versioned tarball (build/release/nt_dcv-<VERSION>.tar.gz); refused while FIGURES.md holds a row
+LEDGER ?= FIGURES.md
+release: setup
+	$(PY) -m nesttile.ledger release-check $(LEDGER)
+	@$(MAKE) --no-print-directory summary
+	$(PY) -m nesttile.release build/release --ledger $(LEDGER)
 
 clean:
 	rm -rf build

@@ -15,13 +15,11 @@ from nesttile.macro.geometry import leaf
 from nesttile.rules import R
 from nesttile.macro import exhaustive, flow, sim, tile, views
 from nesttile.macro import rules_macro
+from need import require, requires
 
-_tools = all(shutil.which(t) for t in ("magic", "netgen", "klayout"))
-_pdk = os.environ.get("PDK_ROOT") and os.environ.get("PDK")
-needs_signoff = pytest.mark.skipif(not (_tools and _pdk), reason="magic/netgen/klayout or PDK not available")
-needs_spice = pytest.mark.skipif(not (shutil.which("ngspice") and _pdk and shutil.which("magic")),
-                                 reason="ngspice, magic or PDK not available")
-needs_iverilog = pytest.mark.skipif(not shutil.which("iverilog"), reason="iverilog not available")
+needs_signoff = requires("magic", "netgen", "klayout", "pdk")
+needs_spice = requires("ngspice", "magic", "pdk")
+needs_iverilog = requires("iverilog")
 
 
 # ---------------------------------------------------------------- rule table
@@ -50,8 +48,7 @@ def test_unknown_rule_is_named():
 @pytest.fixture(scope="module")
 def built():
     """gds + pex of the macro (a few seconds); the other steps use them."""
-    if not (_tools and _pdk):
-        pytest.skip("sign-off tools or PDK not available")
+    require("magic", "netgen", "klayout", "pdk")
     for s in ("gds", "pex"):
         d = flow.run_step(s)
         assert d["ok"], d
@@ -231,7 +228,7 @@ def test_macro_liberty_committed_and_dual_rail():
         assert ("CO", "A[0] A_N[0]", "cell_rise") in tabs
 
 
-@pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA not available")
+@requires("sta")
 def test_macro_liberty_read_by_opensta(tmp_path):
     tcl = tmp_path / "read.tcl"
     tcl.write_text("".join(f"read_liberty {p}\n" for p in _libs) + 'puts "MACRO_LIB_OK"\nexit\n')
@@ -243,8 +240,7 @@ def test_macro_liberty_read_by_opensta(tmp_path):
 
 @pytest.fixture(scope="module")
 def arc_res(built, tmp_path_factory):
-    if not (shutil.which("ngspice") and _pdk):
-        pytest.skip("ngspice or PDK not available")
+    require("ngspice", "pdk")
     return char.arc_simulate("tt", str(tmp_path_factory.mktemp("macro_arc")))
 
 

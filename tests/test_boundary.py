@@ -7,6 +7,7 @@ import os
 import pytest
 
 from nesttile.macro import boundary as B
+from need import require
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "boundary_two_tiles.spice")
 
@@ -53,7 +54,10 @@ def test_the_real_macro_has_one_connection_per_carry_rail():
     from nesttile.macro import flow
     pex = flow.load("pex")
     if not pex or not os.path.isfile(pex.get("spice", "")):
-        pytest.skip("macro not extracted (make adder)")
+        require("magic", "klayout", "pdk")
+        for s in ("gds", "pex"):          # build the extracted macro if it is not there yet
+            assert flow.run_step(s)["ok"], f"macro step {s} failed"
+        pex = flow.load("pex")
     cs = B.connections(open(pex["spice"]).read(), "nt_dcv__adder8")
     assert len(cs) == 14                         # 7 tile boundaries x 2 rails
     assert all(len(c["receivers"]) >= 2 for c in cs)

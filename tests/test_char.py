@@ -8,7 +8,6 @@ reduced 2 x 2 grid at tt, and OpenSTA on the written Liberty.
 import copy
 import os
 import re
-import shutil
 import subprocess
 import time
 
@@ -19,6 +18,7 @@ from nesttile.char import CharError, characterize, model_include
 from nesttile.char import char as charmod
 from nesttile.views.liberty import (LibertyError, compare_liberty, lib_name, parse_liberty,
                                     read_liberty_value, write_liberty)
+from need import require, requires
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 XOR = "nt_dcv__xor2_1"
@@ -27,9 +27,8 @@ SLEWS = (0.02, 0.2)       # ns
 LOADS = (0.002, 0.01)     # pF
 AREA = {XOR: 8 * 0.46 * 2.38, INV: 3 * 0.46 * 2.38}
 
-_have_spice = bool(shutil.which("ngspice") and os.environ.get("PDK_ROOT") and os.environ.get("PDK"))
-needs_spice = pytest.mark.skipif(not _have_spice, reason="ngspice or PDK_ROOT/PDK not available")
-needs_sta = pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA (sta) not available")
+needs_spice = requires("ngspice", "pdk")
+needs_sta = requires("sta")
 
 
 def case(f):
@@ -38,8 +37,7 @@ def case(f):
 
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
-    if not _have_spice:
-        pytest.skip("ngspice or PDK_ROOT/PDK not available")
+    require("ngspice", "pdk")
     out = {}
     for name, f in ((XOR, "nt_dcv__xor2_1.spice"), (INV, "nt_dcv__inv_1.spice")):
         t = time.monotonic()

@@ -5,16 +5,15 @@ the CDL views, and broken variants (tie output on the wrong rail, tie output
 through a weak resistor, decap gates on the wrong rail).
 """
 import os
-import shutil
 
 import pytest
 
 from nesttile import library
 from nesttile.sim import dc
 from nesttile.sim.dc import DCCheckError, check
+from need import require, requires
 
-_have_spice = (shutil.which("ngspice") and os.environ.get("PDK_ROOT") and os.environ.get("PDK"))
-needs_spice = pytest.mark.skipif(not _have_spice, reason="ngspice or PDK_ROOT/PDK not available")
+needs_spice = requires("ngspice", "pdk")
 
 N, P = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 TIEHI = "nt_dcv__tiehi_1"
@@ -164,7 +163,6 @@ def test_gate_area_units():
 
 def test_missing_pdk_raises(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    if shutil.which("ngspice") is None:
-        pytest.skip("ngspice not available")
+    require("ngspice")
     with pytest.raises(DCCheckError, match="PDK_ROOT and PDK"):
         check(TIEHI, write(tmp_path, "hi.spice", tiehi(GOOD_HI)), "tt", str(tmp_path / "w"))

@@ -1,7 +1,6 @@
 """Density report (nesttile.reports.density), via-stack study
 (nesttile.reports.viastack) and the PNG writer (nesttile.reports.pngplot)."""
 import os
-import shutil
 import struct
 import zlib
 
@@ -13,13 +12,11 @@ from nesttile.build import build
 from nesttile.reports import density as D
 from nesttile.reports import pngplot as P
 from nesttile.reports import viastack as V
+from need import requires
 
-_have_pdk = bool(os.environ.get("PDK_ROOT") and os.environ.get("PDK")
-                 and os.path.isdir(os.path.join(os.environ.get("PDK_ROOT", ""), os.environ.get("PDK", ""))))
-needs_pdk = pytest.mark.skipif(not _have_pdk, reason="PDK_ROOT/PDK not available")
-needs_spice = pytest.mark.skipif(not (_have_pdk and shutil.which("ngspice")), reason="ngspice or kit missing")
-needs_magic = pytest.mark.skipif(not (_have_pdk and shutil.which("magic") and shutil.which("klayout")),
-                                 reason="magic/klayout or kit missing")
+needs_pdk = requires("pdk")
+needs_spice = requires("ngspice", "pdk")
+needs_magic = requires("magic", "klayout", "pdk")
 
 
 # ---------------------------------------------------------------- density

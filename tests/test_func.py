@@ -6,7 +6,6 @@ swapped between XN2 and XN3), xor2_cut.spice (XN1 drain on a floating node),
 nt_dcv__inv_1.spice (static inverter).
 """
 import os
-import shutil
 import subprocess
 import time
 
@@ -16,15 +15,15 @@ from nesttile import library
 from nesttile.sim import func
 from nesttile.sim.func import FuncCheckError, check_function
 from nesttile.views.verilog import VerilogViewError, write_verilog, main as verilog_main
+from need import require, requires
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 XOR = "nt_dcv__xor2_1"
 XOR_PORTS = ["A", "A_N", "B", "B_N", "Y", "Y_N", "VPWR", "VGND", "VPB", "VNB"]
 INV_PORTS = ["A", "Y", "VPWR", "VGND", "VPB", "VNB"]
 
-_have_spice = (shutil.which("ngspice") and os.environ.get("PDK_ROOT") and os.environ.get("PDK"))
-needs_spice = pytest.mark.skipif(not _have_spice, reason="ngspice or PDK_ROOT/PDK not available")
-needs_iverilog = pytest.mark.skipif(not shutil.which("iverilog"), reason="iverilog not available")
+needs_spice = requires("ngspice", "pdk")
+needs_iverilog = requires("iverilog")
 
 
 def case(f):
@@ -196,19 +195,13 @@ def test_verilog_compiles_and_lints(name, power, tmp_path):
     p = tmp_path / f"{name}.v"
     assert verilog_main([name, str(p)]) == 0
     d = ["-DUSE_POWER_PINS"] if power else []
-    ran = 0
-    if shutil.which("iverilog"):
-        r = subprocess.run(["iverilog", "-gspecify", *d, "-o", str(tmp_path / "a.out"), str(p)],
-                           capture_output=True, text=True)
-        assert r.returncode == 0 and r.stderr == "", r.stderr
-        ran += 1
-    if shutil.which("verilator"):
-        r = subprocess.run(["verilator", "--lint-only", "-Wall", "-Wno-DECLFILENAME", *d, str(p)],
-                           capture_output=True, text=True)
-        assert r.returncode == 0, r.stderr
-        ran += 1
-    if not ran:
-        pytest.skip("neither iverilog nor verilator available")
+    require("iverilog", "verilator")
+    r = subprocess.run(["iverilog", "-gspecify", *d, "-o", str(tmp_path / "a.out"), str(p)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0 and r.stderr == "", r.stderr
+    r = subprocess.run(["verilator", "--lint-only", "-Wall", "-Wno-DECLFILENAME", *d, str(p)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
 
 
 def test_verilog_cli_errors(tmp_path, capsys):

@@ -1,6 +1,5 @@
 """LEF views against the layouts, and the OpenROAD place-and-route smoke test."""
 import os
-import shutil
 
 import klayout.db as db
 import pytest
@@ -8,6 +7,7 @@ import pytest
 from nesttile import library
 from nesttile.build import build_gds
 from nesttile.views import lef
+from need import requires
 
 CELLS = library.names()
 SIGNAL_CELLS = [n for n in CELLS if library.cell(n)["inputs"] or library.cell(n)["outputs"]]
@@ -171,8 +171,7 @@ def test_unknown_cell():
     assert lef.main(["nope_1", os.devnull]) == 1
 
 
-needs_or = pytest.mark.skipif(shutil.which("openroad") is None or not os.environ.get("PDK_ROOT"),
-                              reason="openroad or PDK_ROOT not available")
+needs_or = requires("openroad", "pdk")
 
 
 @needs_or

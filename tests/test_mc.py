@@ -10,7 +10,6 @@ and are judged against the real cell's nominal reference.
 """
 import math
 import os
-import shutil
 import struct
 import subprocess
 import sys
@@ -23,26 +22,31 @@ from nesttile import library
 from nesttile.mc import netlist as nl
 from nesttile.mc import run as mc
 from nesttile.mc.png import histogram_png
+from need import requires
 
 CI_RUNS = 50
 CI_SEED = 1
 FAULT_RUNS = 10
 CORNERS = ("tt", "ss")
 
-_have_spice = bool(shutil.which("ngspice") and os.environ.get("PDK_ROOT") and os.environ.get("PDK"))
-needs_spice = pytest.mark.skipif(not _have_spice, reason="ngspice or PDK_ROOT/PDK not available")
+needs_spice = requires("ngspice", "pdk")
 
 
 def _pex_ready():
+    """Fail (not skip) naming the missing extracted netlists: `make` builds them."""
     try:
         for c in mc.leaves():
             mc.pex_netlist(c)
-        return True
-    except mc.MCError:
-        return False
+    except mc.MCError as e:
+        pytest.fail(f"extracted netlists missing ({e}): run `make` first", pytrace=False)
 
 
-needs_pex = pytest.mark.skipif(not _pex_ready(), reason="extracted netlists missing: run `make` first")
+needs_pex = pytest.mark.usefixtures("pex_ready")
+
+
+@pytest.fixture(scope="module")
+def pex_ready():
+    _pex_ready()
 
 LEAVES = mc.leaves()
 CUTTABLE = [c for c in LEAVES if mc._kind(library.cell(c)) == "pair"]   # d2s: single-device pull-downs

@@ -2,14 +2,13 @@
 corner (nesttile.char.modelcheck: BSIM4 parameter checks on, ss slower than tt);
 planted faults in CDL copies must be caught."""
 import os
-import shutil
 
 import pytest
 
 from nesttile.char import modelcheck
+from need import requires
 
-_ok = bool(shutil.which("ngspice") and os.environ.get("PDK_ROOT") and os.environ.get("PDK"))
-needs_spice = pytest.mark.skipif(not _ok, reason="ngspice or PDK_ROOT/PDK not available")
+needs_spice = requires("ngspice", "pdk")
 
 CDL = """* planted-fault copy written by the test
 .subckt t_cell A Y VGND VNB VPB VPWR
