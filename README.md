@@ -13,10 +13,24 @@ make test     # the same, then the pytest suite (this is what .ci/run calls)
 ```
 
 Needs the open EDA stack on PATH (magic, netgen, klayout, ngspice, iverilog,
-openroad, sta) and the kit at `$PDK_ROOT/$PDK` (`$PDK_ROOT` must be set; `$PDK` defaults to `sky130A`).
+verilator, yosys, openroad, sta) and the kit at `$PDK_ROOT/$PDK` (`$PDK_ROOT` must be set; `$PDK` defaults to `sky130A`).
 `make` creates `.venv` and installs `requirements.txt` (klayout from PyPI for
 `klayout.db`, pytest). `make -j2` is safe. Everything generated lands in
 `build/` (never committed).
+
+## Figures not yet met, skips, releases
+
+- `FIGURES.md` is the one list of figures the project targets and does not yet meet (what, target,
+  measured, the command that measures it, date, issue). `.ci/run` prints it at the end of every run,
+  pass or fail (`python -m nesttile.ledger print`). A row leaves only when its command shows the
+  figure met.
+- Nothing is skipped: a test whose tool or kit is missing fails with a message naming it
+  (`tests/need.py`, marker `@requires(...)`); a skip or xfail that reaches the run turns the session
+  red (`conftest.py`); `tests/test_ledger.py` scans `tests/` for skip markers.
+- `make release` writes `build/release/nt_dcv-<VERSION>.tar.gz` (a GDS per cell drawn fresh from its
+  script, LEF, Verilog, CDL, datasheets, every Liberty corner in `lib/`, the macro(s), the platform
+  folder, `MANIFEST.sha256`) after the full check chain, and refuses while `FIGURES.md` holds a row,
+  naming the rows.
 
 ## What is in the repository
 
