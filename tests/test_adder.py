@@ -156,6 +156,156 @@ def test_check_catches_wrong_and_non_complementary():
     assert any("complementary" in p for p in sim.check(vecs, both, vdd, period, ph)["problems"])
 
 
+# ---------------------------------------------------------------- copies and sources of the exhaustive deck
+_PORTS = sim.INS + sim.OUTS + ["VPWR", "VGND"]
+
+
+def _driven(text, copies, rows, period, vdd):
+    """What a deck drives, read back from its source strings: {copy: [(A, B, CI) per period]}
+    at the strobe (end of each period), rails checked complementary."""
+    src = sim.deck_sources(text)
+    out = {}
+    for c in range(copies):
+        fns = {p: sim.source_fn(src[sim.copy_node(p, c, copies)]) for p in sim.INS}
+        got = []
+        for j in range(rows):
+            lv = {p: fns[p]((j + 1) * period) / vdd for p in sim.INS}
+            assert all(x in (0.0, 1.0) for x in lv.values()), (c, j, lv)
+            for n in ("A", "B"):
+                for i in range(sim.NBITS):
+                    assert lv[f"{n}[{i}]"] + lv[f"{n}_N[{i}]"] == 1.0, (c, j, n, i)
+            assert lv["CI"] + lv["CI_N"] == 1.0
+            got.append((sum(int(lv[f"A[{i}]"]) << i for i in range(sim.NBITS)),
+                        sum(int(lv[f"B[{i}]"]) << i for i in range(sim.NBITS)), int(lv["CI"])))
+        out[c] = got
+    return out
+
+
+def test_exhaustive_deck_with_copies_drives_every_pair_once():
+    """The full exhaustive deck of 8 macro copies (PULSE sources where a rail is a
+    square wave): read back at every strobe, copy c drives exactly its contiguous
+    slice of the order, and the slices together drive every (A, B) pair exactly once."""
+    vecs = sim.exhaustive()
+    copies, period, vdd = 8, exhaustive.PERIOD["tt"], 1.8
+    text = sim.deck("macro.spice", tile.MACRO, _PORTS, "tt", vecs, period, 4, "o.txt", copies=copies,
+                    pulse=True)
+    assert text.count(f" {tile.MACRO}\n") == copies             # one instance of the same subckt per copy
+    assert "PULSE(" in text
+    cuts = sim.slices(len(vecs), copies)
+    assert cuts[0][0] == 0 and cuts[-1][1] == len(vecs)
+    assert all(a[1] == b[0] for a, b in zip(cuts, cuts[1:]))      # contiguous, no gap, no overlap
+    got = _driven(text, copies, max(e - s for s, e in cuts), period, vdd)
+    flat = [v for c in range(copies) for v in got[c]]
+    assert flat == vecs
+    assert len({(a, b) for a, b, _ in flat}) == 65536
+
+
+def test_uneven_copies_hold_the_last_vector_and_pulse_equals_pwl():
+    """1000 vectors in 3 copies (333, 333, 334): the short slices hold their last vector
+    (no extra edge), every copy drives its slice; the same deck with PWL sources drives
+    the same rails at every strobe and just before every edge."""
+    vecs = sim.exhaustive()[30000:31000]
+    period = 11.0
+    cuts = sim.slices(len(vecs), 3)
+    assert [e - s for s, e in cuts] == [333, 333, 334]
+    a = sim.deck("m.spice", tile.MACRO, _PORTS, "tt", vecs, period, 4, "o.txt", copies=3, pulse=True)
+    b = sim.deck("m.spice", tile.MACRO, _PORTS, "tt", vecs, period, 4, "o.txt", copies=3, pulse=False)
+    assert "PULSE(" in a and "PULSE(" not in b
+    ga, gb = _driven(a, 3, 334, period, 1.8), _driven(b, 3, 334, period, 1.8)
+    for c, (s, e) in enumerate(cuts):
+        assert ga[c][:e - s] == vecs[s:e] and all(v == vecs[e - 1] for v in ga[c][e - s:]), c
+    assert ga == gb
+    sa, sb = sim.deck_sources(a), sim.deck_sources(b)
+    for n in sa:
+        fa, fb = sim.source_fn(sa[n]), sim.source_fn(sb[n])
+        for j in range(334):
+            for t in (j * period + sim.EDGE_AT - 0.01, j * period + sim.EDGE_AT + sim.EDGE / 2):
+                assert abs(fa(t) - fb(t)) < 1e-9, (n, j, t)
+
+
+def test_square_wave_detection():
+    assert sim._square([0, 1, 1, 0, 0, 1, 1, 0]) == (0, 1, 2)
+    assert sim._square([1, 1, 1, 0, 0, 0, 1]) == (1, 3, 3)
+    assert sim._square([0, 1, 1, 0, 0, 1, 0]) is None            # a shorter last run: not a square wave
+    assert sim._square([0, 0, 1, 1]) is None                     # one edge: PWL
+    assert sim.source([0, 0, 1, 1], 1.8, 11.0).startswith("PWL(")
+
+
+def _wrdata(path, cuts, phases, period, vdd, wrong=None):
+    """A wrdata file as a deck of len(cuts) copies writes it, every output correct except
+    `wrong` = (copy, row): S[0] flipped (both rails, so still complementary)."""
+    rows = max(e - s for s, e in cuts)
+    vecs = sim.exhaustive()
+    lines = []
+    for idx in range(rows * phases + 2):
+        t = idx * period / phases
+        j = max(0, (idx - 1) // phases)
+        cols = []
+        for c, (s, e) in enumerate(cuts):
+            a, b, ci = vecs[s + min(j, e - s - 1)]
+            sv, co = sim.expected(a, b, ci)
+            if wrong == (c, j):
+                sv ^= 1
+            bits = [(sv >> i) & 1 for i in range(8)] + [1 - ((sv >> i) & 1) for i in range(8)] + [co, 1 - co]
+            cols += [vdd * x for x in bits]
+        lines.append(" ".join(f"{t * 1e-9:.9e} {v:.6e}" for v in cols))
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return vecs[:cuts[-1][1]]
+
+
+def test_copy_columns_map_back_and_a_planted_error_is_caught(tmp_path):
+    """wrdata of 3 copies (10 vectors: 3 + 3 + 4): sim._split puts every copy's rows
+    back at their place in the order and sim.check passes; one wrong sum in copy 1's
+    second vector is reported at exactly that vector's index."""
+    period, phases, vdd = 11.0, 4, 1.8
+    cuts = sim.slices(10, 3)
+    p = str(tmp_path / "ok.txt")
+    vecs = _wrdata(p, cuts, phases, period, vdd)
+    samples = sim._split(p, cuts, phases, period, "log")
+    assert len(samples) == 10
+    assert sim.check(vecs, samples, vdd, period, phases)["problems"] == []
+    bad = str(tmp_path / "bad.txt")
+    _wrdata(bad, cuts, phases, period, vdd, wrong=(1, 1))
+    probs = sim.check(vecs, sim._split(bad, cuts, phases, period, "log"), vdd, period, phases)["problems"]
+    k = cuts[1][0] + 1
+    assert probs and all(x.startswith(f"k={k} ") for x in probs), probs
+    # read as one copy, the same file is caught too (the columns are not where one copy puts them)
+    with pytest.raises(sim.SimError):
+        sim._split(p, [(0, 10)], phases, period, "log")
+
+
+def test_slice_check_and_deck_readback_fail_on_damage(monkeypatch):
+    """Overlapping, gapped or short slices are refused; a deck whose copy 1 drives copy
+    0's A[0] reads back as a different vector list."""
+    for bad in ([(0, 6), (5, 10)], [(0, 4), (5, 10)], [(0, 5), (5, 9)], [(0, 5), (5, 5), (5, 10)]):
+        with pytest.raises(sim.SimError, match="slices"):
+            sim.check_slices(bad, 10)
+    monkeypatch.setattr(sim, "slices", lambda n, c: [(0, n // 2 + 1), (n // 2, n)])
+    with pytest.raises(sim.SimError, match="partition"):
+        sim.deck("m.spice", tile.MACRO, _PORTS, "tt", sim.exhaustive()[:10], 11.0, 4, "o.txt", copies=2)
+    monkeypatch.undo()
+    vecs = sim.exhaustive()[100:120]
+    text = sim.deck("m.spice", tile.MACRO, _PORTS, "tt", vecs, 11.0, 4, "o.txt", copies=2, pulse=False)
+    src = sim.deck_sources(text)
+    joined = re.sub(r"\n\+ ", " ", text)
+    damaged = joined
+    for rail in ("A[7]", "A_N[7]"):                  # copy 1 driven with copy 0's A[7] pair
+        n0, n1 = sim.copy_node(rail, 0, 2), sim.copy_node(rail, 1, 2)
+        assert src[n0] != src[n1]
+        damaged = damaged.replace(f"V{n1} {n1} 0 {src[n1]}", f"V{n1} {n1} 0 {src[n0]}", 1)
+    assert damaged != joined
+    assert _driven(joined, 2, 10, 11.0, 1.8) == {0: vecs[:10], 1: vecs[10:]}
+    got = _driven(damaged, 2, 10, 11.0, 1.8)
+    assert got[0] + got[1] != vecs
+
+
+def test_history_needs_one_pwl_copy():
+    with pytest.raises(sim.SimError, match="history"):
+        sim.deck("m.spice", tile.MACRO, _PORTS, "tt", [(0, 0, 0)] * 4, 11.0, 4, "o.txt", copies=2,
+                 history=[(1, 1, 1)])
+
+
 def test_bad_netlist_is_named(tmp_path):
     p = tmp_path / "x.spice"
     p.write_text(".subckt nt_dcv__adder8 A B VPWR VGND\n.ends\n")

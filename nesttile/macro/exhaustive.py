@@ -66,7 +66,7 @@ def subset_vectors(seed=20240611, n_random=96):
 
 
 def prove(corner, vecs, procs, phases, workdir, period=None, progress=None, net=None, threads=1, tmax=None, bypass=False,
-          opts=sim.ACCURATE):
+          opts=sim.ACCURATE, copies=1, pulse=False, timeout=7200, history=()):
     """SPICE + Verilog + arithmetic on vecs; returns the result dict."""
     progress = progress or (lambda s: print(s, flush=True))
     if corner not in PERIOD:
@@ -76,9 +76,11 @@ def prove(corner, vecs, procs, phases, workdir, period=None, progress=None, net=
     net = net or netlist()
     t0 = time.monotonic()
     progress(f"[{corner}] {len(vecs)} vectors, period {period} ns, {phases} samples per vector, "
-             f"{procs} ngspice process(es) x {threads} thread(s), netlist {os.path.relpath(net, library.ROOT)}")
+             f"{procs} ngspice process(es) x {copies} macro copies x {threads} thread(s), "
+             f"netlist {os.path.relpath(net, library.ROOT)}")
     r = sim.run(net, MACRO, corner, vecs, period, phases, os.path.join(workdir, "spice"), procs=procs,
-                progress=progress, threads=threads, tmax=tmax, bypass=bypass, opts=opts)
+                progress=progress, threads=threads, tmax=tmax, bypass=bypass, opts=opts, copies=copies, pulse=pulse,
+                timeout=timeout, history=history)
     t_v = time.monotonic()
     vlog = sim.verilog_run(vecs, period, os.path.join(workdir, "verilog"))
     t_verilog = time.monotonic() - t_v
@@ -87,9 +89,11 @@ def prove(corner, vecs, procs, phases, workdir, period=None, progress=None, net=
     cov = sim.coverage(vecs)
     res = dict(ok=not c["problems"], corner=corner, vdd=vdd, temp=sim.MODEL_CORNERS[corner][2],
                vectors=len(vecs), period_ns=period, phases=phases, procs=r["procs"], threads=threads,
+               copies=r["copies"], sources="pulse" if pulse else "pwl",
                tmax_ns=tmax, bypass=bypass, options=opts, ngspice_stats=r.get("stats", {}),
                spice_seconds=round(r["seconds"], 1), spice_cpu_seconds=round(r.get("cpu_seconds", 0), 1),
-               load_avg=[round(x, 1) for x in os.getloadavg()], verilog_seconds=round(t_verilog, 1),
+               load_avg=[round(x, 1) for x in os.getloadavg()], load_mean=round(r["load_mean"], 1),
+               load_max=round(r["load_max"], 1), verilog_seconds=round(t_verilog, 1),
                wall_seconds=round(wall, 1), problems=c["problems"][:50], n_problems=len(c["problems"]),
                settle_bound_ns=round(c["settle_ns"], 3),
                settle_phase_hist={str(k): v for k, v in sorted(c["settle_hist"].items())},
@@ -114,7 +118,8 @@ def _tag(a):
     if not a.limit:
         return a.corner + ("_lumped" if a.rails == "lumped" else "")
     return (f"trial_{a.corner}_{a.order}_{a.rails}_{'fast' if not a.accurate else 'accurate'}"
-            f"{'_nobypass' if a.no_bypass else ''}_t{a.threads}_{a.start}+{a.limit}")
+            f"{'_nobypass' if a.no_bypass else ''}{f'_x{a.copies}' if a.copies > 1 else ''}{'_pwl' if a.pwl else ''}{'_hist' if a.history else ''}{f'_tmax{a.tmax:g}' if a.tmax else ''}_t{a.threads}"
+            f"_{a.start}+{a.limit}")
 
 
 def cmd_run(a):
@@ -132,7 +137,9 @@ def cmd_run(a):
     period = a.period or PERIOD[a.corner]
     opts = sim.ACCURATE if a.accurate else FAST
     res = prove(a.corner, vecs, a.procs, a.phases, w, period, net=net, threads=a.threads, bypass=not a.no_bypass,
-                opts=opts)
+                opts=opts, copies=a.copies, pulse=not a.pwl, tmax=a.tmax, timeout=a.timeout * 60,
+                history=sim.exhaustive(a.order)[:a.start] if a.history else ())
+    res["history"] = bool(a.history)
     res["order"] = sim.ORDERS[a.order][0]
     res["order_name"] = a.order
     res["activity"] = round(sim.activity(vecs), 3)
@@ -154,7 +161,8 @@ def cmd_subset_lumped(a):
     w = path("subset_lumped", a.corner)
     net, _, _ = lumped_netlist()
     period = a.period or PERIOD[a.corner]
-    res = prove(a.corner, vecs, 1, SUBSET_PHASES, w, period, net=net, threads=a.threads, bypass=True, opts=FAST)
+    res = prove(a.corner, vecs, 1, SUBSET_PHASES, w, period, net=net, threads=a.threads, bypass=True, opts=FAST,
+                pulse=True)
     save(f"subset_lumped_{a.corner}", res)
     return 0 if res["ok"] else 1
 
@@ -381,6 +389,16 @@ def main(argv=None):
                            help="supply nets' resistor mesh as extracted, or lumped (sim.lump_rails)")
             p.add_argument("--order", choices=sorted(sim.ORDERS), default="gray")
             p.add_argument("--no-bypass", action="store_true", help="ngspice device bypass off (timing trials)")
+            p.add_argument("--timeout", type=float, default=360, help="minutes before ngspice is stopped")
+            p.add_argument("--history", action="store_true",
+                           help="with --pwl: the PWL sources also hold vectors 0..start-1 (before t = 0), "
+                                "as the full run's sources do when it reaches --start")
+            p.add_argument("--tmax", type=float, default=None,
+                           help="ngspice maximum time step in ns (default: ngspice's, the sample interval)")
+            p.add_argument("--pwl", action="store_true",
+                           help="every input as PWL (not PULSE where it is a square wave; timing trials)")
+            p.add_argument("--copies", type=int, default=1,
+                           help="macro copies in the one deck, each a contiguous slice of the order (sim.deck)")
     p = sp.add_parser("report")
     p.add_argument("--out", default=REPORT)
     a = ap.parse_args(argv)

@@ -162,14 +162,96 @@ def node(port):
     return "n_" + port.lower().replace("[", "").replace("]", "")
 
 
-def _pwl(values, vdd, period):
-    pts = [(0.0, values[0] * vdd)]
+def _pwl(values, vdd, period, shift=0):
+    """PWL points of one rail; vector k starts at (k - shift) * period (shift > 0:
+    the first `shift` vectors lie before t = 0, see deck(history=))."""
+    pts = [(-shift * period, values[0] * vdd)]
     for k in range(1, len(values)):
         if values[k] != values[k - 1]:
-            t0 = k * period + EDGE_AT
+            t0 = (k - shift) * period + EDGE_AT
             pts.append((t0, values[k - 1] * vdd))
             pts.append((t0 + EDGE, values[k] * vdd))
     return "\n+ ".join(" ".join(f"{t:.4f}n {v:g}" for t, v in pts[i:i + 6]) for i in range(0, len(pts), 6))
+
+
+def _square(values):
+    """(v0, k1, h) if the 0/1 sequence is a square wave with 50 % duty: v0 up to
+    vector k1 - 1, then alternating every h vectors to the end (a bit of a Gray code
+    order is one); None otherwise (fewer than two changes, or not periodic)."""
+    ch = [k for k in range(1, len(values)) if values[k] != values[k - 1]]
+    if len(ch) < 2:
+        return None
+    v0, k1, h = values[0], ch[0], ch[1] - ch[0]
+    for k in range(len(values)):
+        want = v0 if k < k1 else (1 - v0 if ((k - k1) // h) % 2 == 0 else v0)
+        if values[k] != want:
+            return None
+    return v0, k1, h
+
+
+def source(values, vdd, period, pulse=True, shift=0):
+    """ngspice source function for one input rail (one 0/1 value per period, edges of
+    EDGE ns starting EDGE_AT ns into the period): PULSE when the sequence is a square
+    wave (`_square`), PWL otherwise.  Both give the same waveform; PULSE costs the
+    simulator O(1) per evaluation, while ngspice 45 looks a PWL value up by a linear
+    search from its first point at every device load (vsrcload.c), which over 65,536
+    vectors grows with the simulated time."""
+    sq = _square(values) if pulse and not shift else None
+    if sq is None:
+        return f"PWL({_pwl(values, vdd, period, shift)})"
+    v0, k1, h = sq
+    return (f"PULSE({v0 * vdd:g} {(1 - v0) * vdd:g} {k1 * period + EDGE_AT:.4f}n {EDGE:g}n {EDGE:g}n "
+            f"{h * period - EDGE:.4f}n {2 * h * period:.4f}n)")
+
+
+def source_fn(spec):
+    """The waveform of a `source` string as a function of t in ns, under ngspice's
+    PWL (linear between points) and PULSE (V1 V2 TD TR TF PW PER) definitions: how
+    the tests read back what a deck drives."""
+    kind, args = spec.split("(", 1)
+    try:
+        nums = [float(x.rstrip("n")) for x in args.rstrip(")").replace("+", " ").split()]
+    except ValueError:
+        raise SimError(f"cannot read source '{spec[:60]}'") from None
+    if kind == "PWL":
+        ts, vs = nums[0::2], nums[1::2]
+        import bisect
+
+        def f(t):
+            i = bisect.bisect_right(ts, t)
+            if i == 0:
+                return vs[0]
+            if i == len(ts):
+                return vs[-1]
+            t0, t1, v0, v1 = ts[i - 1], ts[i], vs[i - 1], vs[i]
+            return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+        return f
+    if kind == "PULSE":
+        v1, v2, td, tr, tf, pw, per = nums
+
+        def f(t):
+            t -= td
+            if t > per:
+                t -= per * (t // per)
+            if t <= 0 or t >= tr + pw + tf:
+                return v1
+            if tr <= t <= tr + pw:
+                return v2
+            if t < tr:
+                return v1 + (v2 - v1) * t / tr
+            return v2 + (v1 - v2) * (t - tr - pw) / tf
+        return f
+    raise SimError(f"unknown source function '{kind}'")
+
+
+def deck_sources(text):
+    """{net: source string} of the independent voltage sources of a deck (`deck`)."""
+    out = {}
+    for line in re.sub(r"\n\+ ", " ", text).splitlines():
+        w = line.split(None, 3)
+        if len(w) == 4 and w[0][0] == "V" and w[2] == "0" and w[3][:4] in ("PWL(", "PULS"):
+            out[w[1]] = w[3]
+    return out
 
 
 def lump_rails(netlist, out):
@@ -207,8 +289,48 @@ def lump_rails(netlist, out):
 ACCURATE = "method=gear reltol=1e-3"
 
 
+def slices(n, copies):
+    """Cut n vectors into `copies` contiguous slices [(start, end)], as even as possible:
+    copy c of the deck simulates vectors start..end-1 of the order, one per period, all
+    copies on the same edge times.  The slices partition range(n): every vector is in
+    exactly one slice, in its order."""
+    if n < 1 or copies < 1:
+        raise SimError(f"cannot cut {n} vectors into {copies} copies")
+    copies = min(copies, n)
+    return check_slices([(n * c // copies, n * (c + 1) // copies) for c in range(copies)], n)
+
+
+def check_slices(cuts, n):
+    """The slices must partition range(n) in order (each vector in exactly one copy)."""
+    pos = 0
+    for s, e in cuts:
+        if s != pos or e <= s:
+            raise SimError(f"copy slices {cuts} do not partition the {n} vectors (at {pos})")
+        pos = e
+    if pos != n:
+        raise SimError(f"copy slices {cuts} end at {pos}, not at {n}")
+    return cuts
+
+
+def copy_node(port, c, copies):
+    """Net of `port` of macro copy c in a deck of `copies` copies (a single copy keeps
+    the plain names)."""
+    return node(port) if copies == 1 else f"{node(port)}_c{c}"
+
+
 def deck(netlist, sub, ports, corner, vecs, period, phases, outfile, extra="", tmax=None, threads=1, bypass=False,
-         opts=ACCURATE):
+         opts=ACCURATE, copies=1, pulse=False, history=()):
+    """One ngspice deck: `copies` instances of the extracted subckt `sub` in one circuit,
+    instance c driven by slice c of vecs (`slices`), every slice one vector per period on
+    the same edge times (vector j of every slice switches at j * period + EDGE_AT, so the
+    copies share their breakpoints).  A slice shorter than the longest holds its last
+    vector (no edge) to the end.  Each copy has its own input sources and output loads;
+    the copies share only the ideal supply.
+    history (timing trials of one copy only): vectors that precede vecs in the order,
+    written into every input's PWL at negative times, as a long run carries them when
+    it reaches vecs (with pulse=False: the PWL look-up cost of a late slice)."""
+    if history and (copies != 1 or pulse):
+        raise SimError("history= is for one copy with PWL sources (pulse=False)")
     if corner not in MODEL_CORNERS:
         raise SimError(f"unknown corner '{corner}' (known: {', '.join(MODEL_CORNERS)})")
     _, vdd, temp, _ = MODEL_CORNERS[corner]
@@ -216,26 +338,38 @@ def deck(netlist, sub, ports, corner, vecs, period, phases, outfile, extra="", t
         models = model_include(corner)
     except ModelError as e:
         raise SimError(str(e)) from None
-    rv = [rails(*v) for v in vecs]
-    L = [f"* nt_dcv__adder8 vectors, corner {corner}: {len(vecs)} vectors, period {period} ns",
+    cuts = check_slices(slices(len(vecs), copies), len(vecs))
+    copies = len(cuts)
+    rows = max(e - s for s, e in cuts)
+    L = [f"* nt_dcv__adder8 vectors, corner {corner}: {len(vecs)} vectors, period {period} ns"
+         + (f", {copies} copies of the macro x {rows} periods" if copies > 1 else ""),
          f'.include "{models}"',
          f'.include "{os.path.abspath(netlist)}"',
          f".temp {temp:g}",
          f".option {opts} interp num_threads={threads} klu" + (" bypass=1" if bypass else ""),
          f"VVDD vdd 0 {vdd:g}"]
-    for p in INS:
-        L.append(f"V{node(p)} {node(p)} 0 PWL({_pwl([r[p] for r in rv], vdd, period)})")
-    L.append(f"XDUT {' '.join(POWER.get(p, node(p)) for p in ports)} {sub}")
-    for o in OUTS:
-        L.append(f"C{node(o)} {node(o)} 0 {LOAD_FF:g}f")
+    for c, (s, e) in enumerate(cuts):
+        rv = [rails(*v) for v in list(history) + vecs[s:e]]
+        rv += [rv[-1]] * (rows + len(history) - len(rv))
+        if copies > 1:
+            L.append(f"* copy {c}: vectors {s}..{e - 1} of the order")
+        for p in INS:
+            n = copy_node(p, c, copies)
+            L.append(f"V{n} {n} 0 {source([r[p] for r in rv], vdd, period, pulse, len(history))}")
+        L.append(f"XDUT{c if copies > 1 else ''} "
+                 f"{' '.join(POWER.get(p, copy_node(p, c, copies)) for p in ports)} {sub}")
+        for o in OUTS:
+            n = copy_node(o, c, copies)
+            L.append(f"C{n} {n} 0 {LOAD_FF:g}f")
     L.append(extra)
     step = period / phases
+    outs = [copy_node(o, c, copies) for c in range(copies) for o in OUTS]
     L += [".control",
-          "save " + " ".join(node(o) for o in OUTS) + (" i(VVDD)" if "ivdd" in extra else ""),
+          "save " + " ".join(outs) + (" i(VVDD)" if "ivdd" in extra else ""),
           # one sample past the last strobe: interp may drop the final point(s) when the
           # last internal step lands a rounding error short of tstop
-          f"tran {step:g}n {len(vecs) * period + step:g}n" + (f" 0 {tmax:g}n" if tmax else ""),
-          f"wrdata {outfile} " + " ".join(f"v({node(o)})" for o in OUTS),
+          f"tran {step:g}n {rows * period + step:g}n" + (f" 0 {tmax:g}n" if tmax else ""),
+          f"wrdata {outfile} " + " ".join(f"v({n})" for n in outs),
           "rusage all", "quit", ".endc", ".end"]
     return "\n".join(L) + "\n"
 
@@ -246,8 +380,9 @@ def _spiceinit(workdir, threads=1):
 
 
 def run(netlist, sub, corner, vecs, period, phases, workdir, procs=1, progress=None, timeout=7200,
-        threads=1, tmax=None, bypass=False, opts=ACCURATE):
-    """Simulate vecs in `procs` ngspice processes (contiguous slices).
+        threads=1, tmax=None, bypass=False, opts=ACCURATE, copies=1, pulse=False, history=()):
+    """Simulate vecs in `procs` ngspice processes (contiguous slices), each process one
+    deck of `copies` macro instances (`deck`).
     Returns dict(samples=[[ [V per output] per phase ] per vector], seconds, procs, logs)."""
     ports = subckt_ports(netlist, sub)
     workdir = os.path.abspath(workdir)
@@ -266,7 +401,8 @@ def run(netlist, sub, corner, vecs, period, phases, workdir, procs=1, progress=N
         path = os.path.join(workdir, f"adder_{corner}_{i}.spice")
         with open(path, "w") as f:
             f.write(deck(netlist, sub, ports, corner, sl, period, phases, out, tmax=tmax, threads=threads,
-                         bypass=bypass, opts=opts))
+                         bypass=bypass, opts=opts, copies=copies, pulse=pulse,
+                         history=history if i == 0 else ()))
         for stale in (out,):
             if os.path.exists(os.path.join(workdir, stale)):
                 os.remove(os.path.join(workdir, stale))
@@ -276,12 +412,16 @@ def run(netlist, sub, corner, vecs, period, phases, workdir, procs=1, progress=N
                                  stderr=subprocess.STDOUT, env=env, stdin=subprocess.DEVNULL)
         except FileNotFoundError:
             raise SimError("ngspice not found on PATH") from None
-        jobs.append(dict(p=p, log=log, out=os.path.join(workdir, out), n=len(sl),
-                         tstop=len(sl) * period, logpath=log.name))
+        cuts_c = slices(len(sl), copies)
+        rows = max(e - s for s, e in cuts_c)
+        jobs.append(dict(p=p, log=log, out=os.path.join(workdir, out), n=len(sl), cuts=cuts_c,
+                         tstop=rows * period, logpath=log.name))
     done = set()
     last = 0.0
+    loads = [os.getloadavg()[0]]
     while len(done) < len(jobs):
         time.sleep(2.0)
+        loads.append(os.getloadavg()[0])
         for i, j in enumerate(jobs):
             if i not in done and j["p"].poll() is not None:
                 done.add(i)
@@ -305,12 +445,13 @@ def run(netlist, sub, corner, vecs, period, phases, workdir, procs=1, progress=N
         if j["p"].returncode != 0 or not os.path.isfile(j["out"]):
             raise SimError(f"ngspice ({corner}, slice {i}) failed with exit {j['p'].returncode}: "
                            f"see {j['logpath']}")
-        samples += _split(j["out"], j["n"], phases, period, j["logpath"])
+        samples += _split(j["out"], j["cuts"], phases, period, j["logpath"])
     stats = {}
     for j in jobs:
         for k, v in log_stats(j["logpath"]).items():
             stats[k] = stats.get(k, 0) + v
-    return dict(samples=samples, seconds=seconds, procs=procs, cpu_seconds=cpu, stats=stats)
+    return dict(samples=samples, seconds=seconds, procs=procs, copies=len(jobs[0]["cuts"]), cpu_seconds=cpu,
+                stats=stats, load_mean=sum(loads) / len(loads), load_max=max(loads))
 
 
 STATS = {"Transient iterations": "iterations", "Transient timepoints": "timepoints",
@@ -372,24 +513,31 @@ def read_wrdata(path, ncols):
     return times, cols
 
 
-def _split(path, nvec, phases, period, logpath):
-    """wrdata file -> [[ [V per output] for phase 1..phases ] per vector]."""
-    times, cols = read_wrdata(path, len(OUTS))
-    vals = [list(r) for r in zip(*cols)]
+def _split(path, cuts, phases, period, logpath):
+    """wrdata file of a deck of len(cuts) copies (columns: the OUTS of copy 0, then of
+    copy 1, ...) -> [[ [V per output] for phase 1..phases ] per vector], vectors in the
+    order of the slices (`slices`): copy c's row j is vector cuts[c][0] + j; the rows
+    past a short slice's end (its held last vector) are not vectors and are dropped."""
+    if isinstance(cuts, int):
+        cuts = [(0, cuts)]
+    nout = len(OUTS)
+    times, cols = read_wrdata(path, nout * len(cuts))
+    rows = max(e - s for s, e in cuts)
     step = period / phases
-    want = nvec * phases + 1
+    want = rows * phases + 1
     if len(times) < want:
         raise SimError(f"{path}: {len(times)} samples, expected {want} (see {logpath})")
-    out = []
-    for k in range(nvec):
-        ph = []
-        for j in range(1, phases + 1):
-            idx = k * phases + j
+    for j in range(rows):
+        for ph in range(1, phases + 1):
+            idx = j * phases + ph
             t = times[idx] * 1e9
-            if abs(t - (k * period + j * step)) > step * 1e-3:
-                raise SimError(f"{path}: sample {idx} at {t} ns, expected {k * period + j * step} ns")
-            ph.append(vals[idx])
-        out.append(ph)
+            if abs(t - (j * period + ph * step)) > step * 1e-3:
+                raise SimError(f"{path}: sample {idx} at {t} ns, expected {j * period + ph * step} ns")
+    out = []
+    for c, (s, e) in enumerate(cuts):
+        cc = cols[c * nout:(c + 1) * nout]
+        for j in range(e - s):
+            out.append([[col[j * phases + ph] for col in cc] for ph in range(1, phases + 1)])
     return out
 
 
