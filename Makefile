@@ -119,7 +119,7 @@ test: setup
 
 # issue 4: the adder macro.  `adder` = layout, DRC, LVS, R+C extraction, views (CI runs it in pytest);
 # the long proofs below are make targets of their own (see reports/adder_exhaustive.md for times).
-ADDER_THREADS ?= 1
+ADDER_THREADS ?= 2
 adder: setup
 	$(PY) -m nesttile.macro.flow all
 
@@ -135,12 +135,14 @@ adder-exhaustive: adder
 	$(PY) -m nesttile.macro.exhaustive report --out build/reports/adder_exhaustive.md
 	@echo "compare with (and commit as) reports/adder_exhaustive.md"
 
-# timing trials behind the exhaustive run's settings (report table): the same 1000 vectors per variant
+# timing trials behind the exhaustive run's settings (report table): the same 1000 vectors per variant,
+# one after the other (each sees the machine alone as far as we can make it: uptime is recorded per trial).
+# --pwl --history: PWL inputs that also carry vectors 0..29999 before t = 0, as the full run's do at vector 30000.
 TRIAL   = $(PY) -m nesttile.macro.exhaustive run --corner tt --start 30000 --limit 1000
+TRIALS  = "" "--threads 2" "--threads 4" "--threads 8" "--copies 2" "--copies 2 --threads 2" \
+	  "--copies 4 --threads 4" "--copies 8" "--copies 8 --threads 8" "--pwl" "--pwl --history" "--tmax 11"
 adder-trials: adder
-	$(TRIAL) & $(TRIAL) --order gray-low & $(TRIAL) --order random & wait
-	$(TRIAL) --rails extracted & $(TRIAL) --accurate & $(TRIAL) --no-bypass & wait
-	$(TRIAL) --threads 4
+	for t in $(TRIALS); do $(TRIAL) $$t || exit 1; done
 
 # our macro beside an 8-bit ripple of the kit's sky130_fd_sc_hd__fa_1, one ngspice run per corner
 adder-compare: adder

@@ -301,6 +301,12 @@ def test_slice_check_and_deck_readback_fail_on_damage(monkeypatch):
 
 
 def test_history_needs_one_pwl_copy():
+    """--history trials: the PWL sources carry the earlier vectors before t = 0 and still
+    drive the trial's own vectors at its strobes; refused with copies or PULSE."""
+    vecs = sim.exhaustive()[:60]
+    text = sim.deck("m.spice", tile.MACRO, _PORTS, "tt", vecs[50:], 11.0, 4, "o.txt", history=vecs[:50])
+    assert "-550.0000n" in text
+    assert _driven(text, 1, 10, 11.0, 1.8) == {0: vecs[50:]}
     with pytest.raises(sim.SimError, match="history"):
         sim.deck("m.spice", tile.MACRO, _PORTS, "tt", [(0, 0, 0)] * 4, 11.0, 4, "o.txt", copies=2,
                  history=[(1, 1, 1)])

@@ -95,6 +95,7 @@ def prove(corner, vecs, procs, phases, workdir, period=None, progress=None, net=
                load_avg=[round(x, 1) for x in os.getloadavg()], load_mean=round(r["load_mean"], 1),
                load_max=round(r["load_max"], 1), verilog_seconds=round(t_verilog, 1),
                wall_seconds=round(wall, 1), problems=c["problems"][:50], n_problems=len(c["problems"]),
+               finished=time.strftime("%Y-%m-%d %H:%M:%S"),
                settle_bound_ns=round(c["settle_ns"], 3),
                settle_phase_hist={str(k): v for k, v in sorted(c["settle_hist"].items())},
                coverage={str(i): {f"{a}{b}{ci}": n for (a, b, ci), n in sorted(cov[i].items())} for i in cov},
@@ -181,49 +182,76 @@ def cmd_subset(a):
     return 0 if res["ok"] else 1
 
 
+TARGET_MIN = 30          # issue 4: the exhaustive run must end within 30 min per corner (8 cores)
+
+# Measurements behind the settings kept from the first exhaustive runs (commit f86657a,
+# PWL inputs, 2026-12-16): the trials that chose them are not re-run with every report.
+EARLIER_RUNS = {   # corner: the full run of commit f86657a (PWL inputs, 1 copy, 1 thread, both corners side by side)
+    "tt": dict(vdd=1.8, temp=25, period_ns=11.0, settle_bound_ns=5.4, spice_min=80.8, verilog_s=1, total_min=80.9,
+               iterations=4737597, timepoints=1190789, rejected=2812, load_s=3014, factor_s=862, solve_s=305),
+    "ss": dict(vdd=1.6, temp=100, period_ns=19.0, settle_bound_ns=9.4, spice_min=84.6, verilog_s=1, total_min=84.7,
+               iterations=5056029, timepoints=1251737, rejected=662, load_s=3148, factor_s=910, solve_s=325),
+}
+EARLIER_RATIOS = {   # trial variant / baseline, ngspice wall (1000 vectors from k = 30000, tt, side by side)
+    "gray-low": 1.16, "random": 1.76, "extracted": 1.84, "accurate": 1.24, "nobypass": 1.24, "threads4": 0.96,
+}
+
+
+def _method(r):
+    src = {"pulse": "PULSE where square", "pwl": "PWL"}.get(r.get("sources", "pwl"), "PWL")
+    if r.get("history"):
+        src += f" + history of {r.get('start', 0)} vectors"
+    m = f"{src}, {r.get('copies', 1)} cop{'y' if r.get('copies', 1) == 1 else 'ies'}, {r.get('threads', 1)} thr"
+    if r.get("tmax_ns"):
+        m += f", tmax {r['tmax_ns']:g} ns"
+    return m
+
+
+def _load(r):
+    if r.get("load_mean") is not None:
+        return f"{r['load_mean']:.1f} ({r.get('load_max', 0):.0f})"
+    return f"{r['load_avg'][0]:.1f} (at end)"
+
+
 def _row(r):
     return (f"| {r['corner']} ({r['vdd']} V, {r['temp']:g} C) | {r['vectors']} | {r['period_ns']} | "
-            f"1 session x {r.get('threads', 1)} threads | {'PASS' if r['ok'] else 'FAIL'} "
+            f"{_method(r)} | {'PASS' if r['ok'] else 'FAIL'} "
             f"({r['n_problems']} problems) | {r['settle_bound_ns']} | {r['spice_seconds'] / 60:.1f} min | "
+            f"{r.get('spice_cpu_seconds', 0) / 60:.1f} min | {_load(r)} | "
             f"{r['verilog_seconds']:.0f} s | {r['wall_seconds'] / 60:.1f} min | "
             f"{'yes' if r['wall_seconds'] <= TARGET_MIN * 60 else 'NO'} |")
 
 
-TARGET_MIN = 30          # issue 4: the exhaustive run must end within 30 min per corner (8 cores)
-
-
 def _trials():
-    """Timing trials (`run --limit N --start K`, saved as exhaustive_trial_*.json)."""
+    """Timing trials (`run --limit N --start K`, saved as exhaustive_trial_*.json), in the
+    order they ran."""
     import glob
-    return [load(os.path.basename(p)[:-5]) for p in sorted(glob.glob(path("res", "exhaustive_trial_*.json")))]
+    tr = [load(os.path.basename(p)[:-5]) for p in glob.glob(path("res", "exhaustive_trial_*.json"))]
+    return sorted(tr, key=lambda r: r.get("finished", ""))
 
 
 def _is_base(r):
     return (r.get("order_name") == "gray" and r.get("rails") == "lumped" and r.get("options") == FAST
-            and r.get("bypass") and r.get("threads", 1) == 1)
+            and r.get("bypass") and r.get("threads", 1) == 1 and r.get("copies", 1) == 1
+            and r.get("sources") == "pulse" and not r.get("history") and not r.get("tmax_ns"))
 
 
-VARIANTS = {   # name: (what differs from the exhaustive settings, predicate on a trial)
-    "gray-low": ("earlier Gray order (low bits of A toggle most)", lambda r: r.get("order_name") == "gray-low"),
-    "random": ("pseudo-random order", lambda r: r.get("order_name") == "random"),
-    "extracted": ("supply rails as extracted (not lumped)", lambda r: r.get("rails") == "extracted"),
-    "accurate": (f"sim.ACCURATE options ({sim.ACCURATE})", lambda r: r.get("options") == sim.ACCURATE),
-    "nobypass": ("device bypass off", lambda r: r.get("bypass") is False),
-    "threads": ("4 OpenMP threads", lambda r: r.get("threads", 1) == 4),
-}
+def _base_for(r):
+    for b in _trials():
+        if _is_base(b) and (b["corner"], b["start"], b["vectors"]) == (r["corner"], r["start"], r["vectors"]):
+            return b
+    return None
 
 
-def _ratio(variant):
-    """ngspice time of a variant's trial over the baseline trial with the same corner, start
-    and length (the k-th vectors of the variant's own order), as text."""
-    pred = VARIANTS[variant][1]
+def _find(**want):
     for r in _trials():
-        if not pred(r):
-            continue
-        for b in _trials():
-            if _is_base(b) and (b["corner"], b["start"], b["vectors"]) == (r["corner"], r["start"], r["vectors"]):
-                return f"{r['spice_seconds'] / b['spice_seconds']:.2f}x"
-    return "(no trial measured)"
+        if all(r.get(k, {"copies": 1, "threads": 1}.get(k)) == v for k, v in want.items()):
+            return r
+    return None
+
+
+def _x(r, b, key="spice_cpu_seconds"):
+    return f"{r[key] / b[key]:.2f}x" if r and b and b.get(key) else "(not measured)"
 
 
 def cmd_report(a):
@@ -232,15 +260,18 @@ def cmd_report(a):
     sub = {c: load(f"subset_{c}") for c in PERIOD}
     subl = {c: load(f"subset_lumped_{c}") for c in PERIOD}
     pex = load("pex")
-    missing = [n for n, d in (("exhaustive run", ex), ("subset", sub), ("subset-lumped", subl))
-               for c in PERIOD if not d[c]]
+    missing = [n for n, d in (("subset", sub), ("subset-lumped", subl)) for c in PERIOD if not d[c]]
     if missing or not pex:
         raise ProofError(f"results missing ({', '.join(sorted(set(missing))) or 'pex'}): run `make adder-exhaustive`")
-    lr = ex["tt"]["lumped_rails"]
+    _, dropped, kept = lumped_netlist()
+    lr = dict(dropped_resistors=dropped, kept_resistors=kept)
+    er = EARLIER_RATIOS
+    order = sim.exhaustive()
+    cov = sim.coverage(order)
     L = ["# nt_dcv__adder8: exhaustive proof on the extracted netlist",
          "",
          "Generated by `python -m nesttile.macro.exhaustive report` from build/adder8/res/*.json "
-         "(`make adder-exhaustive` runs everything).",
+         "(`make adder-exhaustive` runs everything, `make adder-trials` the timing trials).",
          "",
          f"Netlist: Magic R+C extraction (extresist) of the flattened macro "
          f"({pex['devices']} transistors, {pex['resistors']} R, {pex['capacitors']} C), kit models "
@@ -252,18 +283,26 @@ def cmd_report(a):
          f"{pex['resistors']} resistors: the 0.48 um met1 rails with an mcon every site) is lumped into "
          f"ideal VPWR / VGND (`sim.lump_rails`); every device, all {lr['kept_resistors']} signal-net "
          "resistors and every capacitor stay: the rail mesh is most of the matrix and made the run "
-         f"{_ratio('extracted')} slower (trials below).  The CI subset runs the full netlist; both "
+         f"{er['extracted']:.2f}x slower (trial of commit f86657a).  The CI subset runs the full netlist; both "
          "netlists are compared on the subset below.",
          "",
-         f"Vector order: {ex['tt']['order']}: every (A, B) pair exactly once, consecutive vectors "
+         f"Vector order: {sim.ORDERS['gray'][0]}: every (A, B) pair exactly once, consecutive vectors "
          "differ in ONE operand bit (plus CI every 256th vector), and the bits that change most often are "
          "the top ones, whose change reaches only S[7] and CO: on average "
-         f"{ex['tt'].get('activity', 0):.2f} sum bits and carries change per vector (the earlier Gray order "
+         f"{sim.activity(order):.2f} sum bits and carries change per vector (the earlier Gray order "
          f"with the low bits of A toggling most: {sim.activity(sim.exhaustive('gray-low')):.2f}, a pseudo-random "
-         f"order {sim.activity(sim.exhaustive('random')):.2f}; trials: {_ratio('gray-low')} and "
-         f"{_ratio('random')} as long).  The carry into every bit position takes both values with "
+         f"order {sim.activity(sim.exhaustive('random')):.2f}; trials of commit f86657a: {er['gray-low']:.2f}x and "
+         f"{er['random']:.2f}x as long).  The carry into every bit position takes both values with "
          "every (a_i, b_i) (coverage counts below).  The worst transitions (full carry ripple, many "
          "bits at once) are the CI subset's job; the period comes from it.",
+         "",
+         "Input sources: in this order every input rail is a square wave of 50 % duty (g bit i toggles "
+         "every 2^i vectors; CI every 256) except B[0] / B_N[0] (one edge), so the exhaustive deck drives "
+         "those rails with ngspice PULSE sources (`sim.source`: same levels, edge times and 50 ps ramps "
+         "as the PWL it replaces, read back at every strobe and before every edge by the tests) and the "
+         "rest with PWL.  ngspice 45 evaluates a PWL source by a linear search from its first point at "
+         "every matrix load (vsrcload.c), so over 65,536 vectors the full run's PWL inputs cost more "
+         "per Newton iteration the further it got; a PULSE costs the same at every time.",
          "",
          "Checks per vector, at the strobe (end of the period): S and CO equal A + B + CI; "
          f"every output pair complementary (true rail > {sim.HI} VDD and complement < {sim.LO} VDD or the "
@@ -272,55 +311,85 @@ def cmd_report(a):
          "",
          "## Exhaustive runs (65,536 vectors per corner, each in ONE ngspice session)",
          "",
-         f"ngspice options: `{FAST}` (against `{sim.ACCURATE}`: {_ratio('accurate')} as long; the "
+         f"ngspice options: `{FAST}` (against `{sim.ACCURATE}`: {er['accurate']:.2f}x as long; the "
          "subset below is run with both), KLU, device bypass (without it: "
-         f"{_ratio('nobypass')} as long), interp (samples only at {PHASES} points per period), only the 18 "
-         f"output rails saved, one thread (4 OpenMP threads: {_ratio('threads')}).  Both corners ran at "
-         "the same time on the 8-core machine.",
+         f"{er['nobypass']:.2f}x as long), interp (samples only at {PHASES} points per period), only the 18 "
+         "output rails saved.  Both corners ran at the same time on the shared 8-core machine; 'load' is "
+         "the 1-minute load average sampled every 2 s during the run, mean (max): above 8 the run "
+         "did not have a core to itself, and 'ngspice CPU' is the time it did get.",
          "",
-         f"| corner | vectors | period ns | ngspice | result | settled by ns | ngspice wall | Icarus | total wall | within {TARGET_MIN} min |",
-         "|---|---|---|---|---|---|---|---|---|---|"]
-    L += [_row(ex[c]) for c in PERIOD]
-    L += ["", "| corner | Newton iterations | time points (rejected) | iterations / vector | load / factor / solve s |",
-          "|---|---|---|---|---|"]
+         f"| corner | vectors | period ns | method | result | settled by ns | ngspice wall | ngspice CPU | load | Icarus | total wall | within {TARGET_MIN} min |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in PERIOD:
-        st = ex[c].get("ngspice_stats", {})
+        e = EARLIER_RUNS[c]
+        L.append(f"| {c} ({e['vdd']} V, {e['temp']:g} C) | 65536 | {e['period_ns']} | f86657a: PWL, 1 copy, 1 thr | "
+                 f"PASS (0 problems) | {e['settle_bound_ns']} | {e['spice_min']} min | (not recorded) | "
+                 f"(not recorded) | {e['verilog_s']} s | {e['total_min']} min | "
+                 f"{'yes' if e['total_min'] <= TARGET_MIN else 'NO'} |")
+        if ex[c]:
+            L.append(_row(ex[c]))
+    L += ["", "| corner | run | Newton iterations | time points (rejected) | iterations / vector | load / factor / solve s | load ms / iteration |",
+          "|---|---|---|---|---|---|---|"]
+    for c in PERIOD:
+        st = (ex[c] or {}).get("ngspice_stats", {})
         if st:
-            L.append(f"| {c} | {st['iterations']:.0f} | {st['timepoints']:.0f} ({st.get('rejected', 0):.0f}) | "
+            L.append(f"| {c} | this | {st['iterations']:.0f} | {st['timepoints']:.0f} ({st.get('rejected', 0):.0f}) | "
                      f"{st['iterations'] / ex[c]['vectors']:.1f} | {st.get('load_s', 0):.0f} / "
-                     f"{st.get('factor_s', 0):.0f} / {st.get('solve_s', 0):.0f} |")
-    slow = [c for c in PERIOD if ex[c]["wall_seconds"] > TARGET_MIN * 60]
+                     f"{st.get('factor_s', 0):.0f} / {st.get('solve_s', 0):.0f} | "
+                     f"{1000 * st.get('load_s', 0) / st['iterations']:.3f} |")
+        e = EARLIER_RUNS[c]
+        L.append(f"| {c} | f86657a (PWL) | {e['iterations']} | {e['timepoints']} ({e['rejected']}) | "
+                 f"{e['iterations'] / 65536:.1f} | {e['load_s']} / {e['factor_s']} / {e['solve_s']} | "
+                 f"{1000 * e['load_s'] / e['iterations']:.3f} |")
+    slow = [c for c in PERIOD if (ex[c]["wall_seconds"] if ex[c] else EARLIER_RUNS[c]["total_min"] * 60)
+            > TARGET_MIN * 60]
+    b = _find(order_name="gray", sources="pulse", copies=1, threads=1, history=False, tmax_ns=None)
+    L += [""]
     if slow:
-        L += ["", f"**Not within the {TARGET_MIN}-minute target** at {', '.join(slow)}.  The cost is set by "
-                  "Newton iterations, not by simulated time (a 500-vector scratch trial on an earlier netlist, "
-                  "not in the table, took 28, 28 and 26 s at 8, 4 and 2.5 ns periods): every input edge is a breakpoint after which ngspice restarts with a tiny "
-                  "step, and each iteration evaluates every device model (load time above).  One session "
-                  "integrates the vectors in sequence; OpenMP threads parallelise only the model evaluation "
-                  "and gave little (trials).  Splitting the vectors over several ngspice processes would use "
-                  "the 8 cores but is not one session."]
-    L += ["",
-          f"'settled by' = latest of the {PHASES} samples per period after which every vector's outputs "
+        L += [f"**Not within the {TARGET_MIN}-minute target** at {', '.join(slow)} (see 'What limits it').", ""]
+    L += [f"'settled by' = latest of the {PHASES} samples per period after which every vector's outputs "
           "were already final and correct, minus the edge start (an upper bound at a resolution "
           f"of period/{PHASES}).",
           ""]
     tr = _trials()
     if tr:
-        L += ["## How it was made fast: timing trials (the same N vectors of each order from vector k, tt)",
+        L += ["## Timing trials (1000 vectors of the Gray order from vector k = 30000, tt, one after the other)",
               "",
-              "| order | rails | options | bypass | threads | k | vectors | activity | ngspice s | iterations / vector | x 65,536 = min |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "Each trial is one ngspice session on the same 1000 vectors (with copies: copy c simulates "
+              "vectors 30000 + c x 1000/N onward, all copies on the same edge times) and passes the same "
+              "checks as the full run (result column).  'CPU' is the ngspice process's CPU time (all "
+              "threads), the better measure on a loaded machine; 'vs base' = CPU over the base trial "
+              "(PULSE, 1 copy, 1 thread) for 1-thread trials, wall over base wall for threaded ones.",
+              "",
+              "| method | result | wall s | CPU s | vs base | iterations / vector | time points / vector | load ms / iteration | load (max) |",
+              "|---|---|---|---|---|---|---|---|---|"]
         for r in tr:
-            per = r["spice_seconds"] / r["vectors"]
             st = r.get("ngspice_stats", {})
-            L.append(f"| {r.get('order_name')} | {r.get('rails')} | "
-                     f"{'FAST' if r.get('options') == FAST else 'ACCURATE'} | {'on' if r.get('bypass') else 'off'} | "
-                     f"{r.get('threads', 1)} | {r['start']} | {r['vectors']} | {r.get('activity', 0):.2f} | "
-                     f"{r['spice_seconds']:.0f} | {st.get('iterations', 0) / r['vectors']:.0f} | "
-                     f"{per * 65536 / 60:.0f} |")
-        L += ["",
-              "(Trials ran side by side, so they saw the same machine load; a slice is a sample of its "
-              "order, not the average.)",
-              ""]
+            key = "spice_seconds" if r.get("threads", 1) > 1 else "spice_cpu_seconds"
+            note = f" ({r['note']})" if r.get("note") else ""
+            L.append(f"| {_method(r)}{note} | {'PASS' if r['ok'] else 'FAIL'} | {r['spice_seconds']:.0f} | "
+                     f"{r.get('spice_cpu_seconds', 0):.0f} | {_x(r, b, key) if r is not b else 'base'} | "
+                     f"{st.get('iterations', 0) / r['vectors']:.1f} | {st.get('timepoints', 0) / r['vectors']:.1f} | "
+                     f"{1000 * st.get('load_s', 0) / max(1, st.get('iterations', 1)):.3f} | {_load(r)} |")
+        L += [""]
+    L += ["## What limits it",
+          "",
+          "One ngspice session integrates the vectors in sequence: about 18 time points per vector (each "
+          "input edge is two breakpoints, after which ngspice restarts at a tenth of the step and may at "
+          "most double it per step) and about 4 Newton iterations per point, each evaluating every device "
+          "and capacitor and refactoring the matrix.  Only the BSIM4 evaluation runs on OpenMP threads; "
+          "the capacitor and resistor loads, the matrix stamping, the KLU factorisation and the "
+          "truncation-error pass are serial.  Sampled with `perf record` on the 1000-vector trial deck "
+          "(build/adder8/exhaustive/trial_*/spice/adder_tt_0.spice, stripped ngspice binary, functions told "
+          "apart by their code: the one calling exp/log is the BSIM4 load), the BSIM4 code is about a third of "
+          "the single copy's time, so threads can speed one copy up by 1.5x at best.",
+          "",
+          "Copies of the macro in one deck (one circuit, shared breakpoints: `--copies N`) cut the Newton "
+          "iterations per vector by N/1.3 (every copy is evaluated at every iteration any copy needs), "
+          "but the larger circuit no longer fits the cores' 2 MB L2 caches: in the 8-copy deck the "
+          "capacitor load (a pointer chase through 15,784 instances) took 4.4x the CPU per vector of the "
+          "single copy, and the BSIM4 share fell to about a fifth; the trials above show what that leaves.",
+          ""]
     L += ["## Period: why it suffices",
           "",
           f"Measured on the CI subset (every full-ripple case, {SUBSET_PHASES} samples per period), on "
@@ -343,8 +412,7 @@ def cmd_report(a):
           "| bit | " + " | ".join(f"{a}{b}{x}" for a in (0, 1) for b in (0, 1) for x in (0, 1)) + " |",
           "|---|" + "---|" * 8]
     for i in range(sim.NBITS):
-        cv = ex["tt"]["coverage"][str(i)]
-        L.append(f"| {i} | " + " | ".join(str(cv.get(f"{a}{b}{x}", 0)) for a in (0, 1) for b in (0, 1)
+        L.append(f"| {i} | " + " | ".join(str(cov[i].get((a, b, x), 0)) for a in (0, 1) for b in (0, 1)
                                           for x in (0, 1)) + " |")
     L += ["",
           "## Commands",
@@ -356,10 +424,11 @@ def cmd_report(a):
           "python -m nesttile.macro.exhaustive subset-lumped --corner tt|ss",
           "python -m nesttile.macro.exhaustive run --corner tt|ss",
           "python -m nesttile.macro.exhaustive report",
+          "make adder-trials            # the timing trials above, one after the other",
           "```",
           ""]
     for c in PERIOD:
-        if ex[c]["problems"]:
+        if ex[c] and ex[c]["problems"]:
             L += [f"First problems at {c}:", ""] + [f"- {p}" for p in ex[c]["problems"][:20]] + [""]
     with open(a.out, "w") as f:
         f.write("\n".join(L))

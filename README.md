@@ -92,7 +92,7 @@ After a deliberate change: `make update-views update-reports` rewrites the commi
 
 | `make adder` | the 8-bit dual-rail adder macro `nt_dcv__adder8`: tiles by abutment, Magic drc(full) + KLayout deck, netgen LVS vs `macro/adder8/nt_dcv__adder8.cdl`, R+C extraction, LEF/Verilog compared with `macro/adder8/` (CI runs it in `tests/test_adder.py`, with a 632-vector subset at tt and ss and one re-simulated Liberty deck) |
 | `make adder-exhaustive` | all 65,536 operand pairs at tt and ss, one ngspice session per corner, against the Verilog model and a + b (`reports/adder_exhaustive.md`; wall time per corner in the report, both corners side by side) |
-| `make adder-trials` | the 1000-vector timing trials behind the exhaustive run's order and ngspice options (table in the same report) |
+| `make adder-trials` | the 1000-vector timing trials behind the exhaustive run's method (input sources, macro copies in one deck, OpenMP threads; table in the same report), one after the other |
 | `make adder-compare` | the macro beside an 8-bit ripple of the kit's `sky130_fd_sc_hd__fa_1` in one ngspice run per corner (`reports/adder_vs_fa1.md`) |
 | `make adder-liberty` | the macro's Liberty (`macro/adder8/nt_dcv__adder8_{tt_025C_1v80,ss_100C_1v60}.lib`) from ngspice, compared with the committed files (2 %) |
 
