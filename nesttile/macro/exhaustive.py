@@ -245,7 +245,7 @@ def _base_for(r):
 
 def _find(**want):
     for r in _trials():
-        if all(r.get(k, {"copies": 1, "threads": 1}.get(k)) == v for k, v in want.items()):
+        if all(r.get(k, {"copies": 1, "threads": 1, "history": False}.get(k)) == v for k, v in want.items()):
             return r
     return None
 
@@ -314,9 +314,10 @@ def cmd_report(a):
          f"ngspice options: `{FAST}` (against `{sim.ACCURATE}`: {er['accurate']:.2f}x as long; the "
          "subset below is run with both), KLU, device bypass (without it: "
          f"{er['nobypass']:.2f}x as long), interp (samples only at {PHASES} points per period), only the 18 "
-         "output rails saved.  Both corners ran at the same time on the shared 8-core machine; 'load' is "
-         "the 1-minute load average sampled every 2 s during the run, mean (max): above 8 the run "
-         "did not have a core to itself, and 'ngspice CPU' is the time it did get.",
+         "output rails saved.  The f86657a runs had both corners at the same time on the 8-core machine.  "
+         "'load' is the 1-minute load average sampled every 2 s during a run, mean (max): above 8 the "
+         "run did not have a core to itself (the machine is shared with other jobs), and 'ngspice CPU' "
+         "is the time it did get.",
          "",
          f"| corner | vectors | period ns | method | result | settled by ns | ngspice wall | ngspice CPU | load | Icarus | total wall | within {TARGET_MIN} min |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -345,6 +346,10 @@ def cmd_report(a):
             > TARGET_MIN * 60]
     b = _find(order_name="gray", sources="pulse", copies=1, threads=1, history=False, tmax_ns=None)
     L += [""]
+    absent = [c for c in PERIOD if not ex[c]]
+    if absent:
+        L += [f"No full run with this method (PULSE inputs) has finished for: {', '.join(absent)}; the trials "
+              "below give its rate.", ""]
     if slow:
         L += [f"**Not within the {TARGET_MIN}-minute target** at {', '.join(slow)} (see 'What limits it').", ""]
     L += [f"'settled by' = latest of the {PHASES} samples per period after which every vector's outputs "
@@ -358,20 +363,45 @@ def cmd_report(a):
               "Each trial is one ngspice session on the same 1000 vectors (with copies: copy c simulates "
               "vectors 30000 + c x 1000/N onward, all copies on the same edge times) and passes the same "
               "checks as the full run (result column).  'CPU' is the ngspice process's CPU time (all "
-              "threads), the better measure on a loaded machine; 'vs base' = CPU over the base trial "
-              "(PULSE, 1 copy, 1 thread) for 1-thread trials, wall over base wall for threaded ones.",
+              "threads), the steadier measure on a loaded machine (other helpers' jobs still share the "
+              "caches: repeated trials differ by up to a third); 'vs base' = CPU over the base trial "
+              "(PULSE, 1 copy, 1 thread) for 1-thread trials, wall over base wall for threaded ones; "
+              "'load ms / iteration' is ngspice's own (wall-clock) load time per Newton iteration.  "
+              "The last column is what the whole order would cost in CPU at the trial's rate (not a "
+              "measurement of the full run).",
               "",
-              "| method | result | wall s | CPU s | vs base | iterations / vector | time points / vector | load ms / iteration | load (max) |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "| method | result | wall s | CPU s | vs base | iterations / vector | time points / vector | load ms / iteration | load (max) | 65,536 x CPU / vector = min |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
         for r in tr:
             st = r.get("ngspice_stats", {})
             key = "spice_seconds" if r.get("threads", 1) > 1 else "spice_cpu_seconds"
             note = f" ({r['note']})" if r.get("note") else ""
             L.append(f"| {_method(r)}{note} | {'PASS' if r['ok'] else 'FAIL'} | {r['spice_seconds']:.0f} | "
-                     f"{r.get('spice_cpu_seconds', 0):.0f} | {_x(r, b, key) if r is not b else 'base'} | "
+                     f"{r.get('spice_cpu_seconds', 0):.0f} | "
+                     f"{'base' if r is b else '-' if note else _x(r, b, key)} | "
                      f"{st.get('iterations', 0) / r['vectors']:.1f} | {st.get('timepoints', 0) / r['vectors']:.1f} | "
-                     f"{1000 * st.get('load_s', 0) / max(1, st.get('iterations', 1)):.3f} | {_load(r)} |")
+                     f"{1000 * st.get('load_s', 0) / max(1, st.get('iterations', 1)):.3f} | {_load(r)} | "
+                     f"{r.get('spice_cpu_seconds', 0) / r['vectors'] * 65536 / 60:.0f} |")
         L += [""]
+        pwl = _find(sources="pwl", history=False, copies=1, threads=1, note=None, tmax_ns=None)
+        hist = _find(sources="pwl", history=True)
+        thr = [r for r in tr if r.get("copies", 1) == 1 and r.get("sources") == "pulse" and not r.get("tmax_ns")
+               and r.get("threads", 1) > 1]
+        cop = [r for r in tr if r.get("copies", 1) > 1 and not r.get("note")]
+        if pwl and hist and b:
+            L += [f"Findings.  (1) The PWL inputs of the earlier full runs, carrying the "
+                  f"{hist['start']:,} vectors before the trial as the full run's did when it got there, took "
+                  f"{_x(hist, pwl)} the CPU of the same PWL trial without them (the middle of the order, so "
+                  "about the full run's average): that look-up is what PULSE sources remove (the short trial's "
+                  f"own lists are short: PULSE {b['spice_cpu_seconds']:.0f} CPU s at load {b.get('load_mean')}, PWL "
+                  f"{pwl['spice_cpu_seconds']:.0f} at load {pwl.get('load_mean')}; CPU time grows with the load too, "
+                  "the caches being shared).  (2) OpenMP threads on one copy: wall "
+                  + ", ".join(f"{_x(r, b, 'spice_seconds')} with {r['threads']}" for r in thr)
+                  + " of the 1-thread trial at a similar machine load (load column), CPU "
+                  + ", ".join(f"{_x(r, b)}" for r in thr)
+                  + ".  (3) Copies: CPU " + ", ".join(f"{_x(r, b)} with {r['copies']} copies x {r['threads']} thr"
+                                                    for r in cop)
+                  + " of one copy for the same vectors.", ""]
     L += ["## What limits it",
           "",
           "One ngspice session integrates the vectors in sequence: about 18 time points per vector (each "
@@ -385,11 +415,21 @@ def cmd_report(a):
           "the single copy's time, so threads can speed one copy up by 1.5x at best.",
           "",
           "Copies of the macro in one deck (one circuit, shared breakpoints: `--copies N`) cut the Newton "
-          "iterations per vector by N/1.3 (every copy is evaluated at every iteration any copy needs), "
-          "but the larger circuit no longer fits the cores' 2 MB L2 caches: in the 8-copy deck the "
-          "capacitor load (a pointer chase through 15,784 instances) took 4.4x the CPU per vector of the "
-          "single copy, and the BSIM4 share fell to about a fifth; the trials above show what that leaves.",
+          "iterations per vector about N-fold (1.9x, 3.4x, 5.9x for 2, 4, 8 copies: every copy is "
+          "evaluated at every iteration any copy needs), but each iteration then costs more than N "
+          "single-copy iterations: the larger circuit no longer fits the cores' 2 MB L2 caches.  In the "
+          "same `perf record` of the 8-copy deck the capacitor load (a pointer chase through 15,784 "
+          "instances) took 4.4x the CPU per vector of the single copy and the BSIM4 share fell to about "
+          "a fifth, so OpenMP threads have little to share out; the trials above show the result.",
           ""]
+    if b:
+        L += [f"So the method here (PULSE inputs, one copy) costs about "
+              f"{b['spice_cpu_seconds'] / b['vectors'] * 65536 / 60:.0f} CPU minutes for the whole order at tt "
+              "at the base trial's rate: one ngspice 45 session on this 240-transistor extraction stays "
+              f"about {b['spice_cpu_seconds'] / b['vectors'] * 65536 / 60 / TARGET_MIN:.1f}x over the "
+              f"{TARGET_MIN}-minute target even with a core to itself; threads recover at most the BSIM4 "
+              "third and copies lose.  Splitting the order over several sessions is what would meet it "
+              "(`run --procs N`, a measurement only: not the one-session proof).", ""]
     L += ["## Period: why it suffices",
           "",
           f"Measured on the CI subset (every full-ripple case, {SUBSET_PHASES} samples per period), on "
