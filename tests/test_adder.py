@@ -181,12 +181,14 @@ def _driven(text, copies, rows, period, vdd):
     return out
 
 
-def test_exhaustive_deck_with_copies_drives_every_pair_once():
-    """The full exhaustive deck of 8 macro copies (PULSE sources where a rail is a
-    square wave): read back at every strobe, copy c drives exactly its contiguous
-    slice of the order, and the slices together drive every (A, B) pair exactly once."""
+@pytest.mark.parametrize("copies", [1, 8])
+def test_exhaustive_deck_with_copies_drives_every_pair_once(copies):
+    """The full exhaustive deck (PULSE sources where a rail is a square wave), as the
+    run writes it (1 copy) and with 8 macro copies: read back at every strobe, copy c
+    drives exactly its contiguous slice of the order, and the slices together drive
+    every (A, B) pair exactly once."""
     vecs = sim.exhaustive()
-    copies, period, vdd = 8, exhaustive.PERIOD["tt"], 1.8
+    period, vdd = exhaustive.PERIOD["tt"], 1.8
     text = sim.deck("macro.spice", tile.MACRO, _PORTS, "tt", vecs, period, 4, "o.txt", copies=copies,
                     pulse=True)
     assert text.count(f" {tile.MACRO}\n") == copies             # one instance of the same subckt per copy
