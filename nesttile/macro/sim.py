@@ -26,7 +26,12 @@ levels at ss: 4 of 160 vectors) for the CI subset, characterisation-style
 runs; the exhaustive run uses exhaustive.FAST (trap, looser truncation and
 Newton absolute tolerances, reltol kept at 1e-3), checked against ACCURATE
 on the subset.  Always KLU, interp (samples only at the strobe times), only
-the 18 outputs saved.
+the 18 outputs saved.  The exhaustive run drives every input rail that is a
+square wave in its order with a PULSE source (`source`, pulse=True): the same
+waveform as the PWL, without ngspice's PWL look-up from the first point at
+every load.  A deck may hold several copies of the macro (`deck(copies=N)`),
+each driven by one contiguous slice of the vectors (`slices`) on the same edge
+times; the timing trials measure it (reports/adder_exhaustive.md).
 """
 import os
 import re
