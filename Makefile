@@ -11,7 +11,7 @@ SRC     := $(wildcard nesttile/*.py nesttile/*/*.py nesttile/*/tcl/*.tcl cells/*
 
 CELLS   = $(shell $(PY) -c "from nesttile import library; print(' '.join(library.names()))")
 
-.PHONY: adder adder-exhaustive adder-trials adder-compare adder-liberty density viastack mc block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean
+.PHONY: corners corner-choice mc-skew adder-corners adder adder-exhaustive adder-trials adder-compare adder-liberty density viastack mc block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean
 .DELETE_ON_ERROR:
 
 all: setup
@@ -38,8 +38,8 @@ $(R)/func/%.json: $(R)/pex/%.json
 	$(PY) -m nesttile.flow func $*
 $(R)/char/%.json: $(R)/pex/%.json $(R)/func/%.json
 	$(PY) -m nesttile.flow char $*
-$(R)/arc/%.json: $(R)/pex/%.json lib/nt_dcv_tt_025C_1v80.lib
-	$(PY) -m nesttile.flow arc $*
+$(R)/recheck/%.json: $(R)/pex/%.json $(wildcard lib/*.lib)
+	$(PY) -m nesttile.flow recheck $*
 $(R)/models/check.json: cells/*/*.cdl nesttile/char/modelcheck.py nesttile/char/models.py
 	$(PY) -m nesttile.char.modelcheck --out $@
 $(R)/array/abutment_array.json: $(SRC)
@@ -50,7 +50,7 @@ build/pnr_smoke/result.txt: $(SRC)
 	mkdir -p build/pnr_smoke
 	$(PY) -m nesttile.pnr.smoke build/pnr_smoke > $@.tmp && mv $@.tmp $@
 
-STEPS   = gds drc pins lvs pex func char arc
+STEPS   = gds drc pins lvs pex func char recheck
 RESULTS = $(R)/models/check.json $(foreach s,$(STEPS),$(foreach c,$(CELLS),$(R)/$(s)/$(c).json)) $(R)/array/abutment_array.json
 
 cells: setup
@@ -62,7 +62,9 @@ views: setup
 build/lib/.stamp: $(foreach c,$(CELLS),$(R)/char/$(c).json)
 	$(PY) -m nesttile.views.libgen build/lib >/dev/null && touch $@
 
-liberty: cells
+# the Liberty files need only the characterisation (not the re-check of the committed files,
+# which a deliberate change must be able to update: make update-views, then make)
+liberty: setup
 	@$(MAKE) --no-print-directory build/lib/.stamp
 
 check-views: views liberty
@@ -111,11 +113,45 @@ summary: cells views liberty
 STAGE = scripts/stage.sh
 test: setup
 	@rm -f build/stage_times.md
-	@$(STAGE) "cells: gds drc pins lvs pex func char arc + abutment array" $(MAKE) --no-print-directory cells
-	@$(STAGE) "liberty: both corners from all cells" $(MAKE) --no-print-directory liberty
+	@$(STAGE) "cells: gds drc pins lvs pex func char recheck + abutment array" $(MAKE) --no-print-directory cells
+	@$(STAGE) "liberty: every corner from all cells" $(MAKE) --no-print-directory liberty
 	@$(STAGE) "views + reports + P&R smoke + checks + summary" $(MAKE) --no-print-directory summary
 	@$(STAGE) "pytest" $(PY) -m pytest -q tests
 	@cat build/stage_times.md
+
+# issue 15: every corner of nesttile.char.models.CORNERS.  `corners` = function on the R+C netlist
+# and characterisation at every corner (the char step), lib/nt_dcv_<corner>.lib rewritten, the
+# independent re-check (nesttile.recheck) of every arc of every cell at every corner, Monte Carlo of
+# the DCVSL leaves at every corner (CORNER_MC_N runs, the 1.5 x criterion), reports/corners.md compared.
+CORNER_LIST  = $(shell $(PY) -c "from nesttile.char.models import CORNERS; print(' '.join(CORNERS))")
+CORNER_MC_N ?= 100
+MC_JOBS     ?= 3
+build/recheck/%.json: lib/*.lib $(SRC)
+	@mkdir -p build/recheck
+	$(PY) -m nesttile.recheck all --corner $* --quiet --out $@.tmp; s=$$?; mv $@.tmp $@; exit $$s
+corners: setup
+	@$(MAKE) --no-print-directory liberty
+	$(PY) -m nesttile.views.libgen --update build/lib
+	@$(MAKE) --no-print-directory $(foreach c,$(CORNER_LIST),build/recheck/$(c).json)
+	mkdir -p build/reports
+	$(PY) -m nesttile.mc.run all --n $(CORNER_MC_N) --corner all --jobs $(MC_JOBS) --report build/reports/mc_corners_$(CORNER_MC_N).md
+	$(PY) -m nesttile.reports.corners build/reports/corners.md
+	diff -u reports/corners.md build/reports/corners.md
+
+# the measurement behind the temperatures of the sf / fs / cold-ss corners (reports/corner_choice.md)
+corner-choice: setup
+	mkdir -p build/reports
+	$(PY) -m nesttile.reports.cornerchoice build/reports/corner_choice.md --jobs $(MC_JOBS)
+	@echo "compare with (and commit as) reports/corner_choice.md"
+
+# the sf / fs mismatch proof behind reports/mc_1000_sf_fs.md (1000 runs per leaf)
+mc-skew: setup
+	mkdir -p build/reports
+	$(PY) -m nesttile.mc.run all --n 1000 --corner sf,fs --jobs $(MC_JOBS) --report build/reports/mc_1000_sf_fs.md
+
+# the adder macro's CI subset (632 vectors on the R+C extraction vs the Verilog model and a + b) at every corner
+adder-corners: adder
+	for c in $(CORNER_LIST); do $(PY) -m nesttile.macro.exhaustive subset --corner $$c || exit 1; done
 
 # issue 4: the adder macro.  `adder` = layout, DRC, LVS, R+C extraction, views (CI runs it in pytest);
 # the long proofs below are make targets of their own (see reports/adder_exhaustive.md for times).
@@ -171,7 +207,7 @@ viastack: setup
 # issue 5 (work in progress): N mismatch runs per DCVSL leaf and corner
 N ?= 1000
 mc: setup
-	$(PY) -m nesttile.mc.run all --n $(N) --corner all --report build/reports/mc_$(N).md
+	$(PY) -m nesttile.mc.run all --n $(N) --corner tt,ss --report build/reports/mc_$(N).md
 
 # the integration block: every cell routed, merged GDS signed off (tests/test_block.py runs it in CI)
 block: setup

@@ -1,6 +1,6 @@
 """One sign-off step for one cell, as the Makefile calls it:
 
-    python -m nesttile.flow STEP CELL        (STEP: gds drc pins lvs pex func)
+    python -m nesttile.flow STEP CELL        (STEP: gds drc pins lvs pex func char recheck)
     python -m nesttile.flow array            (abutment array DRC)
     python -m nesttile.flow summary          (table of every result)
 
@@ -14,6 +14,7 @@ import time
 
 from . import arrays, library
 from .build import build_gds, BuildError
+from .char.models import CORNERS
 
 BUILD = os.path.join(library.ROOT, "build")
 
@@ -130,13 +131,13 @@ def step_func(name):
     if library.cell(name)["cls"] in ("TIE", "DECAP"):
         # no logic to toggle: stated DC / small-signal test (nesttile/sim/dc.py)
         from .sim import dc
-        for corner in ("tt", "ss"):
+        for corner in CORNERS:
             r = dc.check(name, pex["spice"], corner, work("func", name) + "/" + corner)
             out[corner] = dict(ok=r["ok"], problems=r["problems"], figures=r.get("figures", {}))
             out["ok"] = out["ok"] and r["ok"]
         return out
     from .sim import func
-    for corner in ("tt", "ss"):
+    for corner in CORNERS:
         r = func.check_function(name, pex["spice"], None, corner, work("func", name) + "/" + corner)
         out[corner] = dict(ok=r["ok"], problems=r["problems"], vectors=len(r["rows"]),
                            spice_seconds=round(r.get("spice_seconds", 0), 2))
@@ -145,8 +146,9 @@ def step_func(name):
 
 
 def step_char(name):
-    """NLDM characterisation of the extracted R+C netlist at tt and ss (dual-rail
-    aware, nesttile/char); cells without arcs only carry their width."""
+    """NLDM characterisation of the extracted R+C netlist at every corner
+    (nesttile.char.models.CORNERS; dual-rail aware, nesttile/char); cells without
+    arcs only carry their width."""
     g = load("gds", name)
     c = library.cell(name)
     out = dict(ok=True, width=g["width_um"])
@@ -154,52 +156,34 @@ def step_char(name):
         return out
     from .char.char import characterize
     pex = load("pex", name)
-    for corner in ("tt", "ss"):
+    for corner in CORNERS:
         out[corner] = characterize(name, pex["spice"], corner, work("char", name) + "/" + corner)
     return out
 
 
-ARC_TOL = 0.10
-
-
-def arc_check(name, lib_text, workdir):
-    """Re-simulate one arc (first input -> first output, tt, middle slew and
-    load of the grid) on the extracted netlist and compare it with the
-    Liberty table entry; returns (ok, details)."""
-    from .char.char import characterize, SLEWS, LOADS
-    from .views.liberty import read_liberty_value
-    c = library.cell(name)
-    name = c["name"]
-    pex = load("pex", name)
-    if not pex:
-        raise StepFailed(f"{name}: no extracted netlist (run the pex step first)")
-    i, j = len(SLEWS) // 2, len(LOADS) // 2
-    r = characterize(name, pex["spice"], "tt", workdir, slews=(SLEWS[i], SLEWS[i + 1]),
-                     loads=(LOADS[j], LOADS[j + 1]), progress=False)      # the char needs a 2x2 grid
-    q, o = c["inputs"][0], c["outputs"][0]
-    arc = r["outputs"][o]["arcs"][q]
-    det, ok = {}, True
-    for t in ("cell_rise", "cell_fall"):
-        sim = arc[t][0][0]
-        lib = read_liberty_value(lib_text, name, o, q, t, i, j)
-        rel = abs(sim - lib) / lib
-        det[t] = dict(simulated=sim, liberty=lib, rel=round(rel, 4))
-        ok = ok and rel <= ARC_TOL
-    return ok, dict(arc=f"{q}->{o}", slew=SLEWS[i], load=LOADS[j], tolerance=ARC_TOL, **det)
-
-
-def step_arc(name):
+def step_recheck(name, corners=None):
+    """The independent re-check (nesttile.recheck: own decks and measurements, not
+    the characteriser's) of every arc of the cell against the committed Liberty
+    files, at the CI corners (nesttile.char.models.CI_RECHECK)."""
+    from .char.models import CI_RECHECK
+    from .recheck import bench
     c = library.cell(name)
     if not (c["inputs"] and c["outputs"]):
         return dict(ok=True, kind="no arcs")
-    from .views.liberty import lib_name
-    text = open(os.path.join(library.ROOT, "lib", f"{lib_name('tt')}.lib")).read()
-    ok, det = arc_check(name, text, work("arc", name))
-    return dict(ok=ok, **det)
+    out = dict(ok=True)
+    for corner in corners or CI_RECHECK:
+        try:
+            r = bench.check_cell(c["name"], corner, open(bench.lib_path(corner)).read(),
+                                 os.path.join(work("recheck", name), corner))
+        except (OSError, bench.RecheckError) as e:
+            raise StepFailed(f"{name} {corner}: {e}") from None
+        out[corner] = r
+        out["ok"] = out["ok"] and r["ok"]
+    return out
 
 
 STEPS = dict(gds=step_gds, drc=step_drc, pins=step_pins, lvs=step_lvs, pex=step_pex, func=step_func,
-             char=step_char, arc=step_arc)
+             char=step_char, recheck=step_recheck)
 
 
 def run_step(step, name):
@@ -212,26 +196,27 @@ def run_step(step, name):
 
 # ------------------------------------------------------------------ summary
 def summary():
-    rows = ["| cell | sites | W um | area um2 | Magic DRC | KLayout DRC | pins | LVS | tt | ss |",
-            "|---|---|---|---|---|---|---|---|---|---|"]
+    rows = ["| cell | sites | W um | area um2 | Magic DRC | KLayout DRC | pins | LVS | "
+            + " | ".join(f"func {c}" for c in CORNERS) + " | recheck |",
+            "|---|---|---|---|---|---|---|---|" + "---|" * (len(CORNERS) + 1)]
     bad = []
     for n in library.names():
-        g, d, p, l, f = (load(s, n) for s in ("gds", "drc", "pins", "lvs", "func"))
+        g, d, p, l, f, rc = (load(s, n) for s in ("gds", "drc", "pins", "lvs", "func", "recheck"))
         def ok(x):
             return "-" if x is None else ("pass" if x["ok"] else "FAIL")
-        tt = ss = "-"
+        fc = ["-"] * len(CORNERS)
         if f is not None:
-            tt = ok(f.get("tt", f)) if "tt" in f else ("pass" if f["ok"] else "FAIL") + " (DC)"
-            ss = ok(f.get("ss", f)) if "ss" in f else ("pass" if f["ok"] else "FAIL") + " (DC)"
+            fc = [ok(f[c]) if c in f else ("pass" if f["ok"] else "FAIL") + " (DC)" for c in CORNERS]
         w = g["width_um"] if g else 0
         rows.append(f"| {n} | {g['sites'] if g else '-'} | {w:.2f} | {w * 2.38:.3f} | "
-                    f"{d['magic'] if d else '-'} | {d['klayout'] if d else '-'} | {ok(p)} | {ok(l)} | {tt} | {ss} |")
-        for x in (g, d, p, l, f):
+                    f"{d['magic'] if d else '-'} | {d['klayout'] if d else '-'} | {ok(p)} | {ok(l)} | "
+                    + " | ".join(fc) + f" | {ok(rc)} |")
+        for x in (g, d, p, l, f, rc):
             if x is None or not x["ok"]:
                 bad.append(n)
     rows.append("")
     rows.append("Per-step tool time, seconds (sum over the listed cells):")
-    for st in ("gds", "drc", "pins", "lvs", "pex", "func"):
+    for st in ("gds", "drc", "pins", "lvs", "pex", "func", "char", "recheck"):
         tot = sum((load(st, n) or {}).get("seconds", 0) for n in library.names())
         rows.append(f"- {st}: {tot:.1f}")
     a = load("array", "abutment_array")

@@ -167,7 +167,7 @@ def test_bad_netlist_is_named(tmp_path):
 
 def test_unknown_corner_is_named(tmp_path):
     with pytest.raises(exhaustive.ProofError, match="unknown corner"):
-        exhaustive.prove("ff", [(0, 0, 0)], 1, 2, str(tmp_path))
+        exhaustive.prove("zz", [(0, 0, 0)], 1, 2, str(tmp_path))
 
 
 # ---------------------------------------------------------------- CI subset on the extracted netlist
@@ -302,3 +302,20 @@ def test_macro_liberty_check_finds_a_changed_entry(tmp_path):
     assert len(bad) == 1 and "CI" in bad[0] and "capacitance" in bad[0], bad
     os.remove(tmp_path / char.lib_file("tt"))
     assert any("missing" in b for b in char.check(str(tmp_path)))
+
+
+def test_macro_side_states_all_sensitise_the_full_ripple():
+    """Every side state the macro Liberty takes the worst of toggles S[i..7] and CO from group
+    A[i] / B[i] (and from CI), and the variants differ in the rails they hold."""
+    from nesttile.macro import char as mchar
+    for g in mchar.groups():
+        _, _, i = mchar.group_pins(g)
+        rails = []
+        for v in mchar.variants(g):
+            side, tog = mchar.side_state(g, v)
+            assert sorted(o for o, _ in tog) == sorted(
+                [f"S[{j}]" for j in range(i, 8)] + [f"S_N[{j}]" for j in range(i, 8)] + ["CO", "CO_N"]), (g, v)
+            rails.append(tuple(sorted(side.items())))
+        assert len(set(rails)) == len(rails) == (2 if g == "CI" or i == 7 else 4), g
+    with pytest.raises(mchar.CharError, match="not one of"):
+        mchar.side_state("CI", "p10k")

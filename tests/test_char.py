@@ -68,17 +68,24 @@ def test_xor2_arcs_sane(results):
         arcs = r["outputs"][o]["arcs"]
         assert set(arcs) == {"A", "A_N", "B", "B_N"}
         for q, a in arcs.items():
-            assert a["timing_sense"] == "positive_unate"          # complements are separate pins
+            # over the legal (complementary) states Y rises with A for B = 0 and falls for B = 1
+            assert a["timing_sense"] == "non_unate"
             comp = {"A": "A_N", "A_N": "A", "B": "B_N", "B_N": "B"}
             for od in ("rise", "fall"):
                 side = a[f"{od}_side_state"]
                 assert set(side) == ({"B", "B_N"} if q in ("A", "A_N") else {"A", "A_N"})
-                # the side pair is complementary, and with it o follows q (positive unate)
+                # the side pair is complementary and sensitises o to q
                 assert sorted(side.values()) == [0, 1]
                 hi = library.evaluate(XOR, dict(side, **{q: 1, comp[q]: 0}))[o]
                 lo = library.evaluate(XOR, dict(side, **{q: 0, comp[q]: 1}))[o]
-                assert (hi, lo) == (1, 0), (o, q, side)
+                assert hi != lo, (o, q, side)
                 assert side_inputs_in_comment(a[f"{od}_comment"], side)
+                # the table is the worst of BOTH sensitising events (one per side state), point by point
+                by = a[f"{od}_by_state"]
+                assert len(by) == 2 and a[f"{od}_states"] == 2
+                for i in range(len(SLEWS)):
+                    for j in range(len(LOADS)):
+                        assert a[f"cell_{od}"][i][j] == max(t[i][j] for t in by.values())
     for o, q, t, tab in tables(r):
         for i in range(len(SLEWS)):
             for j in range(len(LOADS)):
@@ -225,9 +232,20 @@ def charmod_devices():
 
 def test_unateness_and_side_states():
     c = library.cell(XOR)
-    assert charmod.unateness(c, "Y", "A") == "positive_unate"
-    assert charmod.unateness(c, "Y_N", "B_N") == "positive_unate"
+    assert charmod.unateness(c, "Y", "A") == "non_unate"          # the rails of a pair are one signal
+    assert charmod.unateness(c, "Y_N", "B_N") == "non_unate"
     assert charmod.unateness(library.cell(INV), "Y", "A") == "negative_unate"
+    # and2: Y = A & B is pulled down through the complement tree: timed from A_N too, inverted
+    a2 = library.cell("and2_1")
+    assert {q: charmod.unateness(a2, "Y", q) for q in a2["inputs"]} == {
+        "A": "positive_unate", "A_N": "negative_unate", "B": "positive_unate", "B_N": "negative_unate"}
+    assert {q: charmod.unateness(a2, "Y_N", q) for q in a2["inputs"]} == {
+        "A": "negative_unate", "A_N": "positive_unate", "B": "negative_unate", "B_N": "positive_unate"}
+    d2s = library.cell("d2s_1")
+    assert charmod.unateness(d2s, "X", "A_N") == "negative_unate"
+    mux = library.cell("mux2_1")
+    assert charmod.unateness(mux, "Y", "S_N") == "non_unate"
+    assert charmod.unateness(mux, "Y", "D1_N") == "negative_unate"
     st = charmod.side_states(c, ("A", "A_N"))
     assert [s for s, _, _ in st] == [{"B": 0, "B_N": 1}, {"B": 1, "B_N": 0}]
     assert charmod.input_groups(c) == [("A", "A_N"), ("B", "B_N")]
@@ -259,7 +277,8 @@ def test_liberty_text(results):
     assert x.find("pin", "Y")[0].attrs["function"] == "(A&B_N)|(A_N&B)"
     assert len(x.find("leakage_power")) == 4
     senses = {t.attrs["timing_sense"] for p in x.find("pin") for t in p.groups if t.name == "timing"}
-    assert senses == {"positive_unate"}
+    assert senses == {"non_unate"}
+    assert "worst over all sensitising side states" in text.split("cell (")[0]      # stated in the header
     tap = lib.find("cell", "nt_dcv__tapvpwrvgnd_1")[0]
     assert tap.attrs["dont_use"] == "true" and tap.attrs["is_tap_cell"] == "true"
     assert float(tap.attrs["area"]) == pytest.approx(0.46 * 2.38)
@@ -370,8 +389,9 @@ puts "NT_DONE"
     print(out)
     assert r.returncode == 0 and "NT_DONE" in out, out
     assert not re.search(r"warning|error", out, re.I), out
-    # STA really uses our tables: a rising -> x0/Y rising is A->Y cell_rise (positive
-    # unate); a rising -> i0/Y falling is the inverter's cell_fall (negative unate)
+    # STA really uses our tables: a rising -> x0/Y rising is A->Y cell_rise (non_unate: the
+    # worst path to y is the slow rising rail); a rising -> i0/Y falling is the inverter's
+    # cell_fall (negative unate)
     want_y = read_liberty_value(text, XOR, "Y", "A", "cell_rise", 1, 1)
     want_z = read_liberty_value(text, INV, "Y", "A", "cell_fall", 1, 1)
     m_y = re.search(r"^\s*([0-9.]+)\s+[0-9.]+ \^ x0/Y \(nt_dcv__xor2_1\)", out, re.M)

@@ -1,7 +1,7 @@
 """Damaged copies that the real checks must catch: asymmetric inputs swapped
 (LVS), an inner node cut in the layout (function on the extracted netlist), a
-Liberty delay halved (committed-vs-regenerated compare and the arc
-re-simulation)."""
+Liberty delay halved (committed-vs-regenerated compare and the independent
+re-check)."""
 import os
 import re
 
@@ -85,7 +85,6 @@ def test_inner_node_cut_fails_function(tmp_path):
 
 
 def test_liberty_delay_halved_is_caught(tmp_path):
-    from nesttile import flow
     path = os.path.join(library.ROOT, "lib", f"{lib_name('tt')}.lib")
     text = open(path).read()
     # halve the first cell_rise table of xor2
@@ -96,16 +95,22 @@ def test_liberty_delay_halved_is_caught(tmp_path):
     bad = text[:m.start()] + f"{float(m.group(1)) / 2:.10f}" + text[m.end():]
     diffs = compare_liberty(text, bad, 0.02)
     assert len(diffs) == 1
-    # the arc re-simulation catches a halved entry at the point it checks
-    ok, det = flow.arc_check("xor2_1", text, str(tmp_path / "good"))
-    assert ok, det
-    q, o = "A", "Y"
-    # halve every cell_rise value of the checked arc
-    start = text.index('pin ("Y")', i)
-    tstart = text.index('related_pin : "A"', start)
-    cr = text.index("cell_rise", tstart)
+    # the independent re-check (nesttile.recheck) catches a halved table: every cell_rise value
+    # of xor2's A -> Y arc halved fails, the committed file passes (one simulation for both)
+    from nesttile.recheck import bench
+    pos = text.index('pin ("Y")', i)
+    while True:                        # the timing group of Y related to A
+        t = text.index("timing ()", pos)
+        if 'related_pin : "A";' in text[t:text.index("timing_type", t)]:
+            break
+        pos = t + 1
+    cr = text.index("cell_rise", t)
     vend = text.index(");", text.index("values", cr))
     seg = re.sub(r"\d+\.\d+", lambda mm: f"{float(mm.group(0)) / 2:.10f}", text[text.index("values", cr):vend])
     bad2 = text[:text.index("values", cr)] + seg + text[vend:]
-    ok2, det2 = flow.arc_check("xor2_1", bad2, str(tmp_path / "bad"))
-    assert not ok2, det2
+    cache, k = {}, library.names().index("nt_dcv__xor2_1")
+    good = bench.check_cell("xor2_1", "tt", text, str(tmp_path / "rc"), k, cache)
+    assert good["ok"], good["problems"]
+    bad = bench.check_cell("xor2_1", "tt", bad2, str(tmp_path / "rc"), k, cache)
+    assert not bad["ok"]
+    assert any(p.startswith("A->Y cell_rise") and "FASTER" in p for p in bad["problems"]), bad["problems"]

@@ -258,7 +258,7 @@ def test_cli_bad_input_exits_2():
     r = subprocess.run([sys.executable, "-m", "nesttile.mc.run", "nand9_1", "--n", "1"],
                        capture_output=True, text=True, env=env, cwd=library.ROOT)
     assert r.returncode == 2 and "unknown cell" in r.stderr and "Traceback" not in r.stderr
-    r = subprocess.run([sys.executable, "-m", "nesttile.mc.run", "xor2_1", "--corner", "ff"],
+    r = subprocess.run([sys.executable, "-m", "nesttile.mc.run", "xor2_1", "--corner", "zz"],
                        capture_output=True, text=True, env=env, cwd=library.ROOT)
     assert r.returncode == 2 and "unknown corner" in r.stderr
 

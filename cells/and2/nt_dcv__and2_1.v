@@ -34,14 +34,14 @@ module nt_dcv__and2_1 (
 
     /* verilator lint_off SPECIFYIGN */   // timing paths: for event simulators only
     specify
-        (A => Y) = (0.1, 0.05);
-        (A_N => Y) = (0.1, 0.05);
-        (B => Y) = (0.1, 0.05);
-        (B_N => Y) = (0.1, 0.05);
-        (A => Y_N) = (0.1, 0.05);
-        (A_N => Y_N) = (0.1, 0.05);
-        (B => Y_N) = (0.1, 0.05);
-        (B_N => Y_N) = (0.1, 0.05);
+        (A => Y) = (0.456, 0.119);
+        (A_N => Y) = (0.456, 0.119);
+        (B => Y) = (0.452, 0.119);
+        (B_N => Y) = (0.452, 0.119);
+        (A => Y_N) = (0.454, 0.158);
+        (A_N => Y_N) = (0.454, 0.158);
+        (B => Y_N) = (0.476, 0.154);
+        (B_N => Y_N) = (0.476, 0.154);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -30,8 +30,8 @@ module nt_dcv__d2s_1 (
 
     /* verilator lint_off SPECIFYIGN */   // timing paths: for event simulators only
     specify
-        (A => X) = (0.1, 0.05);
-        (A_N => X) = (0.1, 0.05);
+        (A => X) = (0.249, 0.242);
+        (A_N => X) = (0.249, 0.242);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

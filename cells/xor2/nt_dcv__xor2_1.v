@@ -35,13 +35,13 @@ module nt_dcv__xor2_1 (
     /* verilator lint_off SPECIFYIGN */   // timing paths: for event simulators only
     specify
         (A => Y) = (0.642, 0.18);
-        (A_N => Y) = (0.634, 0.177);
+        (A_N => Y) = (0.642, 0.18);
         (B => Y) = (0.608, 0.176);
-        (B_N => Y) = (0.57, 0.175);
-        (A => Y_N) = (0.622, 0.156);
+        (B_N => Y) = (0.608, 0.176);
+        (A => Y_N) = (0.633, 0.157);
         (A_N => Y_N) = (0.633, 0.157);
-        (B => Y_N) = (0.583, 0.153);
-        (B_N => Y_N) = (0.564, 0.157);
+        (B => Y_N) = (0.583, 0.157);
+        (B_N => Y_N) = (0.583, 0.157);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -13,20 +13,18 @@ Method
   by which outputs switch which way.
 * Two ngspice processes per cell and corner, both with the trimmed model
   include (nesttile.char.models):
-  1. probe (small): every (group, sensitising state) at the reference point
-     (middle slew, middle load) and at the largest slew and load.  Per class
-     the state with the WORST delay at the reference point (max over the
-     output rails, mean of both edges) is kept; the others are listed in the
-     arc comments.  The largest point gives the settle tail (input ramp
-     midpoint -> output at 90 %) that sets the half periods below.
-  2. grid: ALL slew x load points of the kept states in ONE process: one
-     circuit per slew (sourced and run one after the other by a .control
-     script), each with one independent copy of the cell per (group, state,
-     load), with its own supply, input sources and loads (the same load on both
-     rails of an output pair).  The true pin rises at T1 and falls at T1 + H_i
-     (linear ramp 0-100 % = slew / 0.6, so the 20-80 % transition equals the
-     index value); the complement rail ramps the other way at the same time.
-     Static copies, one per legal input vector, give the leakage.
+  1. probe (small): every (group, sensitising state) at the largest slew and
+     load: the settle tail (input ramp midpoint -> output at 90 %) that sets
+     the half periods below.
+  2. grid: ALL slew x load points of EVERY sensitising state in ONE process
+     (no state is dropped): one circuit per slew (sourced and run one after
+     the other by a .control script), each with one independent copy of the
+     cell per (group, state, load), with its own supply, input sources and
+     loads (the same load on both rails of an output pair).  The true pin
+     rises at T1 and falls at T1 + H_i (linear ramp 0-100 % = slew / 0.6, so
+     the 20-80 % transition equals the index value); the complement rail
+     ramps the other way at the same time.  Static copies, one per legal
+     input vector, give the leakage.
      Time step: a free-standing PWL source puts breakpoints every 0.01 ns
      along the input ramps, thinning out to the 0.05 ns maximum step in the
      slow tails (delays within ~1 ps of a 2 ps-step reference).
@@ -38,14 +36,18 @@ Method
   CharError: the netlist is wrong) and at the end of each half period (must be
   within SETTLE of the rail; else the grid run is repeated once with 3x the
   margin, then CharError).
-* Arcs: each rail is a function of independent pins, so the unateness of
-  output o in pin p is read from the function over ALL assignments (DCVSL
-  rails: positive_unate in every pin; a static inverter: negative_unate).  An
-  event "A rises, A_N falls, Y rises" is a sample of arc A->Y (rise) when Y is
-  positive-unate in A, and of A_N->Y (rise) when negative-unate in A_N.  For
-  each arc and output transition the kept state with the largest mean delay
-  over the grid is used (recorded in the arc's '<rise|fall>_comment' and
-  '<rise|fall>_side_state').
+* Arcs (dual-rail): the two rails of an input pair are one signal, so every
+  output rail is timed from BOTH rails of every pair it depends on (a DCVSL
+  rail falls through the complement tree: and2's Y falls when A_N rises).
+  The sense of output o in the true rail A is read off the function over the
+  legal (complementary) vectors; A_N has the opposite sense (and2: A -> Y
+  positive_unate, A_N -> Y negative_unate; xor2: both non_unate).  An event
+  "A rises, A_N falls, Y rises" is a sample of A -> Y (rise) and of A_N -> Y
+  (rise) as their senses allow.  Every table entry (delay, transition,
+  internal power) is the WORST (largest) value over every sensitising side
+  state and input edge that gives that output transition, point by point
+  (no `when` arcs); the states and their delays at the reference point are in
+  the arc's '<rise|fall>_comment', the slowest there in '<rise|fall>_side_state'.
 * Power: switching_power_split_model convention of the kit: the internal
   energy of an output transition is the supply energy minus 1/2 C V^2 for each
   rail that switched (the tool adds 1/2 C V^2 per net toggle); a rising rail
@@ -56,7 +58,7 @@ Method
   separately.
 * Resolve time: per event, from the input pair's 50 % crossing until all
   output rails have crossed 50 % (max of the rail delays).  The cell value
-  'resolve_time' is the worst over groups, edges and kept states at the
+  'resolve_time' is the worst over groups, edges and all states at the
   reference point result['resolve_ref'] (middle slew, middle load); full
   tables per group and edge are in result['resolve'].
 
@@ -103,17 +105,29 @@ def _eval(fn, env):
 
 
 def unateness(c, out, pin):
-    """'positive_unate' | 'negative_unate' | 'non_unate' | None (no dependence),
-    over all assignments of the cell's pins taken as independent."""
+    """'positive_unate' | 'negative_unate' | 'non_unate' | None (no dependence).
+
+    Dual-rail aware: the two rails of an input pair are ONE signal (A_N = ~A in
+    every legal state), so the sense of output `out` in the true rail A is read
+    off the function over the LEGAL vectors (the other pairs complementary),
+    and the complement rail A_N has the opposite sense.  An output rail of a
+    DCVSL gate is pulled down through the complement tree, so it depends on
+    BOTH rails of every pair its function depends on (and2: Y = A & B is timed
+    from A, A_N, B and B_N; A_N -> Y is negative_unate: A_N rising pulls Y
+    down).  A single-rail input is read the same way (the other inputs at
+    their legal values)."""
+    group = next((g for g in input_groups(c) if pin in g), None)
+    if group is None:
+        raise CharError(f"{c['name']}: {pin} is not an input")
+    p, pn = group
     fn = c["functions"][out]
-    others = [p for p in c["inputs"] if p != pin]
     up = down = False
-    for bits in itertools.product((0, 1), repeat=len(others)):
-        env = dict(zip(others, bits))
-        f0 = _eval(fn, dict(env, **{pin: 0}))
-        f1 = _eval(fn, dict(env, **{pin: 1}))
+    for side, o0, o1 in _group_events(c, group, all_states=True):
+        f0, f1 = _eval(fn, o0), _eval(fn, o1)
         up |= f1 > f0
         down |= f1 < f0
+    if pin == pn:
+        up, down = down, up
     if up and down:
         return "non_unate"
     if up:
@@ -121,6 +135,24 @@ def unateness(c, out, pin):
     if down:
         return "negative_unate"
     return None
+
+
+def _group_events(c, group, all_states=False):
+    """[(side, inputs with the true rail at 0, inputs with it at 1)] over the
+    legal side states of the other inputs."""
+    p, pn = group
+    seen, out = set(), []
+    for v in library.legal_vectors(c["name"]):
+        side = {k: x for k, x in v.items() if k not in (p, pn)}
+        key = tuple(sorted(side.items()))
+        if key in seen:
+            continue
+        seen.add(key)
+        lo, hi = dict(side, **{p: 0}), dict(side, **{p: 1})
+        if pn:
+            lo[pn], hi[pn] = 1, 0
+        out.append((side, lo, hi))
+    return out
 
 
 def input_groups(c):
@@ -414,18 +446,14 @@ def _event(P, d, e, vals, log):
 # ---------------------------------------------------------------- probe
 
 def probe(P, workdir):
-    """Small first ngspice run: every (group, side state) at the reference point
-    (middle slew, middle load) and at the largest slew and load.
-    Returns (chosen {group: [state index]}, notes {group: text}, tail ns).
-
-    * the side states of a group fall into classes by which outputs switch
-      which way; per class the state with the largest delay at the reference
-      point (max over output rails, mean over both edges) is kept;
-    * tail = worst time, after the input ramp's midpoint, for a switching
-      output to get to 90 % of its swing at the largest slew and load."""
+    """Small first ngspice run: every (group, sensitising side state) at the
+    largest slew and load.  Returns (states {group: [every state index]},
+    notes {group: []}, tail ns); tail = worst time, after the input ramp's
+    midpoint, for a switching output to get to 90 % of its swing (it sets the
+    half periods of the grid run)."""
     c = P.c
     last = (len(P.slews) - 1, len(P.loads) - 1)
-    points = [(P.ri, P.rj)] + ([last] if last != (P.ri, P.rj) else [])
+    points = [last]
     copies = [P.copy(f"p{n}", g, si, i, j)
               for n, (g, si, (i, j)) in enumerate((g, si, ij) for g in P.groups
                                                    for si in range(len(P.states[g])) for ij in points)]
@@ -441,7 +469,6 @@ def probe(P, workdir):
         raise CharError(f"{c['name']} ({P.corner}): outputs did not settle within {HP_PROBE[-1]} ns in the "
                         f"probe (slew {P.slews[-1]} ns, load {P.loads[-1]} pF); log {log}")
     tail = 0.0
-    score = {}
     for d in copies:
         for e, t0 in (("r", T1), ("f", T1 + H)):
             ev = _event(P, d, e, vals, log)
@@ -449,23 +476,10 @@ def probe(P, workdir):
                 for o in ev["sw"]:
                     t90 = P_get(P, vals, (d["k"], "t90", e, o), log) * 1e9 - t0
                     tail = max(tail, t90 - P.slews[d["i"]] / RAMP / 2)
-            if (d["i"], d["j"]) == (P.ri, P.rj):
-                score.setdefault((d["group"], d["si"]), []).append(max(ev["delays"].values()))
-    chosen, notes = {}, {}
-    for g in P.groups:
-        classes = {}
-        for si, (side, o0, o1) in enumerate(P.states[g]):
-            classes.setdefault((tuple(sorted(o0.items())), tuple(sorted(o1.items()))), []).append(si)
-        chosen[g], txt = [], []
-        for cls, sis in sorted(classes.items()):
-            sc = {si: sum(score[(g, si)]) / len(score[(g, si)]) for si in sis}
-            best = max(sorted(sis), key=lambda si: sc[si])
-            chosen[g].append(best)
-            if len(sis) > 1:
-                txt.append("; ".join(
-                    f"{when_string(P.states[g][si][0], sorted(P.states[g][si][0]))}: {sc[si]:.4f} ns"
-                    + (" (kept)" if si == best else "") for si in sis))
-        notes[g] = txt
+    # every sensitising state goes to the grid: the tables are the worst over
+    # all of them at every point (no state is dropped)
+    chosen = {g: list(range(len(P.states[g]))) for g in P.groups}
+    notes = {g: [] for g in P.groups}
     return chosen, notes, tail
 
 
@@ -525,12 +539,16 @@ def characterize(name, netlist, corner, workdir, slews=SLEWS, loads=LOADS, progr
                   for i in range(len(slews))]
         runs, copies = [], []
         for i in range(len(slews)):
-            cs = [P.copy(f"{i}_{len(copies) + n}", g, si, i, j)
-                  for n, (g, si, j) in enumerate((g, si, j) for g in P.groups for si in chosen[g]
-                                                 for j in range(len(loads)))]
-            copies += cs
-            runs.append(_Run(P, f"{c['name']} {corner} slew {slews[i]} ns, half period {halves[i]:.3g} ns",
-                             cs, halves[i], leak=(i == 0)))
+            # one circuit per (slew, group, side state): all copies of a circuit share the
+            # simulator's time steps, so many copies switching at different times in one
+            # circuit cost ~ copies^2 (xor3 at tt: 5 circuits of 60 copies took 5x the
+            # time of 60 circuits of 5)
+            for g in P.groups:
+                for si in chosen[g]:
+                    cs = [P.copy(f"{i}_{len(copies) + j}", g, si, i, j) for j in range(len(loads))]
+                    copies += cs
+                    runs.append(_Run(P, f"{c['name']} {corner} slew {slews[i]} ns, group {g[0]}, state {si}, "
+                                        f"half period {halves[i]:.3g} ns", cs, halves[i], leak=not runs))
         vals, log = run_spice(runs, workdir, f"char_{corner}")
         unsettled = _levels(P, copies, vals, log)
         if not unsettled:
@@ -597,27 +615,35 @@ def characterize(name, netlist, corner, workdir, slews=SLEWS, loads=LOADS, progr
                         raise CharError(f"{c['name']}: arc {q}->{o} ({od}) has no sensitising event "
                                         f"although {o} depends on {q} ({sense})")
 
-                    def mean_delay(se):
-                        return sum(meas[(at[(g, se[0], i, j)]["k"], se[1])]["delays"][o]
-                                   for i in range(len(slews)) for j in range(len(loads))) / (len(slews) * len(loads))
-                    means = {se: mean_delay(se) for se in cands}
-                    si, e = max(sorted(cands), key=lambda se: means[se])
+                    def event(se, i, j):
+                        return meas[(at[(g, se[0], i, j)]["k"], se[1])]
 
-                    def val(what, i, j, si=si, e=e):
-                        mm = meas[(at[(g, si, i, j)]["k"], e)]
+                    def worst(what, i, j):
+                        # pointwise worst (largest) over every sensitising state and edge
                         if what == "power":     # event energy shared by the rails that switched
-                            return mm["energy"] / len(mm["sw"])
-                        return mm[what][o]
-                    side = P.states[g][si][0]
-                    arc[f"cell_{od}"] = _grid(P, lambda i, j: val("delays", i, j))
-                    arc[f"{od}_transition"] = _grid(P, lambda i, j: val("trans", i, j))
-                    arc[f"{od}_power"] = _grid(P, lambda i, j: val("power", i, j))
+                            return max(event(se, i, j)["energy"] / len(event(se, i, j)["sw"]) for se in cands)
+                        return max(event(se, i, j)[what][o] for se in cands)
+                    arc[f"cell_{od}"] = _grid(P, lambda i, j: worst("delays", i, j))
+                    arc[f"{od}_transition"] = _grid(P, lambda i, j: worst("trans", i, j))
+                    arc[f"{od}_power"] = _grid(P, lambda i, j: worst("power", i, j))
+                    ref = {se: event(se, P.ri, P.rj)["delays"][o] for se in cands}
+                    wse = max(sorted(cands), key=lambda se: ref[se])
+                    side = P.states[g][wse[0]][0]
                     arc[f"{od}_side_state"] = dict(side)
-                    alts = state_notes[g]
+                    arc[f"{od}_states"] = len({se[0] for se in cands})
+                    # the delay table of every event alone (what the worst-state table is the
+                    # envelope of; the re-check's planted fault takes a faster one)
+                    arc[f"{od}_by_state"] = {
+                        f"{when_string(P.states[g][se[0]][0], sorted(P.states[g][se[0]][0])) or '(none)'} "
+                        f"{g[0]} {'rise' if se[1] == 'r' else 'fall'}":
+                        _grid(P, lambda i, j, se=se: event(se, i, j)["delays"][o]) for se in sorted(cands)}
+                    lab = {se: f"{when_string(P.states[g][se[0]][0], sorted(P.states[g][se[0]][0])) or '(none)'} "
+                               f"{g[0]} {'rise' if se[1] == 'r' else 'fall'}" for se in cands}
                     arc[f"{od}_comment"] = (
-                        f"{od}: side inputs {when_string(side, sorted(side)) or '(none)'}"
-                        + (f" (worst sensitising state at slew {slews[P.ri]} ns, load {loads[P.rj]} pF: "
-                           + " | ".join(alts) + ")" if alts else " (the only sensitising state)"))
+                        f"{od}: worst over {len(cands)} sensitising event(s) at every table point; "
+                        f"at slew {slews[P.ri]} ns, load {loads[P.rj]} pF: "
+                        + " | ".join(f"{lab[se]}: {ref[se]:.4f} ns" + (" (worst)" if se == wse and len(cands) > 1 else "")
+                                     for se in sorted(cands)))
                 arcs[q] = arc
         res["outputs"][o] = dict(function=c["functions"][o], complement=ocomp.get(o), arcs=arcs)
 
@@ -625,11 +651,10 @@ def characterize(name, netlist, corner, workdir, slews=SLEWS, loads=LOADS, progr
     worst_ref = 0.0
     for g in P.groups:
         for e, ename in (("r", "rise"), ("f", "fall")):
-            tabs = {si: _grid(P, lambda i, j, si=si: max(meas[(at[(g, si, i, j)]["k"], e)]["delays"].values()))
-                    for si in chosen[g]}
-            wsi = max(sorted(tabs), key=lambda s: tabs[s][P.ri][P.rj])
-            res["resolve"].setdefault(g[0], {})[ename] = tabs[wsi]
-            worst_ref = max(worst_ref, tabs[wsi][P.ri][P.rj])
+            tab = _grid(P, lambda i, j: max(max(meas[(at[(g, si, i, j)]["k"], e)]["delays"].values())
+                                            for si in chosen[g]))
+            res["resolve"].setdefault(g[0], {})[ename] = tab
+            worst_ref = max(worst_ref, tab[P.ri][P.rj])
     res["resolve_time"] = worst_ref
     res["resolve_ref"] = dict(slew=slews[P.ri], load=loads[P.rj])
 

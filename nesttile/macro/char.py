@@ -5,13 +5,17 @@ Method
 ------
 * Input groups: CI (CI, CI_N), A[i] (A[i], A_N[i]), B[i] (B[i], B_N[i]).  A
   pair is ONE stimulus: both rails ramp at the same time, the other way round.
-* Side state of a group (the worst path through the ripple): every bit above
-  the group's bit propagates (A=1, B=0); for A[i] / B[i] the other operand bit
-  of bit i is 0 and the carry into bit i is 1 (bits below generate: A=B=1; for
-  i = 0, CI = 1); for CI every bit propagates.  Toggling the group then toggles
-  S[i..7] and CO (both rails of each): one event samples every arc of the group.
-* One ngspice process per corner, input slew and load holds an independent
-  copy of the macro (own supply) per group: the true rail rises at T1 and falls
+* Side states of a group (`variants`): every sensitising state of the full
+  ripple from the group's bit: every bit above the group's bit propagates,
+  with (A, B) = (1, 0) ('p10') or (0, 1) ('p01'); for A[i] / B[i] either the
+  other operand bit of bit i is 0 and the carry into bit i is 1 (bits below
+  generate; for i = 0, CI = 1) or ('k' variants) the other operand bit is 1
+  and the carry into bit i is 0 (bits below kill, CI = 0); CI: both
+  propagate polarities.  Toggling the group then toggles S[i..7] and CO (both
+  rails of each): one event samples every arc of the group.  Every table
+  value is the WORST over the group's variants at that point (no `when` arcs).
+* One ngspice process per corner, input slew, load, group and side state
+  holds one copy of the macro (own supply): the true rail rises at T1 and falls
   at T1 + H (linear ramps of slew / 0.6 0-100 %, so 20-80 % equals the index
   value), the complement the other way.  Outputs sampled every DT ns (interp),
   delays from the pair's 50 % crossing to the LAST 50 % crossing of each output
@@ -69,21 +73,51 @@ def group_pins(g):
     return f"{g[0]}[{i}]", f"{g[0]}_N[{i}]", i
 
 
-def side_state(g):
+VARIANTS = ("p10", "p01", "p10k", "p01k")
+
+
+def variants(g):
+    """The sensitising side states characterised for group g (names in VARIANTS):
+    'p10' / 'p01': every bit above the group's bit propagates with (A, B) =
+    (1, 0) / (0, 1); for A[i] / B[i] the other operand bit of bit i is 0 and the
+    carry into bit i is 1 (bits below generate); the 'k' variants instead set
+    the other operand bit to 1 and the carry into bit i to 0 (bits below kill,
+    CI = 0).  CI: every bit propagates, both polarities (no 'k').  The top bit
+    has no bits above it: no propagate polarity."""
+    if g == "CI":
+        return VARIANTS[:2]
+    if group_pins(g)[2] == NB - 1:
+        return ("p10", "p10k")
+    return VARIANTS
+
+
+def side_state(g, variant="p10"):
     """Static rail values {port: 0/1} of every input except the group's pair, and
     the outputs that toggle [(output, value when the true rail is 1)]."""
+    if variant not in variants(g):
+        raise CharError(f"side state {variant!r} is not one of group {g}'s {variants(g)}")
     p, pn, i = group_pins(g)
     a, b, ci = 0, 0, 0
+    hi_a = variant.startswith("p10")       # propagate polarity of the bits above
+    kill = variant.endswith("k")
     if g == "CI":
-        a, b = 0xFF, 0x00
+        a, b = (0xFF, 0x00) if hi_a else (0x00, 0xFF)
     else:
         for j in range(NB):
-            if j < i:
+            if j < i and not kill:
                 a |= 1 << j
                 b |= 1 << j         # generate: carry into bit i is 1
             elif j > i:
-                a |= 1 << j         # propagate
-        if i == 0:
+                if hi_a:
+                    a |= 1 << j     # propagate (1, 0)
+                else:
+                    b |= 1 << j     # propagate (0, 1)
+        if kill:                    # the other operand bit of bit i is 1, carry into bit i is 0
+            if g[0] == "A":
+                b |= 1 << i
+            else:
+                a |= 1 << i
+        elif i == 0:
             ci = 1
     r = sim.rails(a, b, ci)
     for q in (p, pn):
@@ -94,9 +128,9 @@ def side_state(g):
         if g == "CI":
             cc = x
         elif g[0] == "A":
-            aa = a | (x << i)
+            aa = (a & ~(1 << i)) | (x << i)
         else:
-            bb = b | (x << i)
+            bb = (b & ~(1 << i)) | (x << i)
         return sim.expected(aa, bb, cc)
     (s0, c0), (s1, c1) = val(0), val(1)
     tog = []
@@ -123,11 +157,12 @@ def _deck(corner, si, lj, H, outfile, gs=None):
          f"VHI vhi 0 {vdd:g}"]
     saves, copies = [], []
     pts = [(0, 0), (T1, 0), (T1 + ramp, 1), (T1 + H, 1), (T1 + H + ramp, 0)]
-    for g in (gs or groups()):
-        side, tog = side_state(g)
+    for gv in (gs or [(g, "p10") for g in groups()]):
+        g, var = gv if isinstance(gv, tuple) else (gv, "p10")
+        side, tog = side_state(g, var)
         p, pn, _ = group_pins(g)
         for cl in (LOADS[lj],):
-            k = f"{g.lower()}_{lj}"
+            k = f"{g.lower()}_{var}_{lj}"
             L.append(f"VP{k} vp{k} 0 {vdd:g}")
             up = " ".join(f"{t:.4f}n {v * vdd:g}" for t, v in pts)
             dn = " ".join(f"{t:.4f}n {(1 - v) * vdd:g}" for t, v in pts)
@@ -158,7 +193,7 @@ def _deck(corner, si, lj, H, outfile, gs=None):
             L.append(f".ic v(qi{k})=0 v(qj{k})=0")      # integrators: no DC path, start at 0
             names = [f"o{k}_{sim.node(o)}" for o, _ in tog]
             saves += [f"ni{k}"] + names + [f"qi{k}", f"qj{k}"]
-            copies.append(dict(k=k, g=g, lj=lj, tog=tog))
+            copies.append(dict(k=k, g=g, v=var, lj=lj, tog=tog))
     tstop = T1 + 2 * H
     L += [".control", "save " + " ".join(saves) + " " + " ".join(f"i(VP{c['k']})" for c in copies),
           f"tran {DT:g}n {tstop:g}n",
@@ -177,10 +212,13 @@ def _crossings(ts, vs, level):
     return out
 
 
-def run_corner(corner, workdir, progress=None, max_jobs=9, select=None):
-    """Characterise every (slew, load, group) deck, or only those in `select`
-    [(si, lj, group)], which returns the raw measurements {key: {(si, lj): value}}
-    instead (the CI arc re-simulation)."""
+def run_corner(corner, workdir, progress=None, max_jobs=9, select=None, states=None):
+    """Characterise every (slew, load, group, side state) deck, or only those in
+    `select` [(si, lj, group)], which returns the raw measurements {key: {(si, lj):
+    value}} instead (the CI arc re-simulation).  Every table value is the worst
+    over the group's side states (`variants`) at that point; `states` (a tuple
+    of variant names) restricts them (the raw per-state values are returned
+    under keys (group, output, table, variant) too)."""
     progress = progress or (lambda s: print(s, flush=True))
     if corner not in PERIOD:
         raise CharError(f"unknown corner '{corner}'")
@@ -197,12 +235,14 @@ def run_corner(corner, workdir, progress=None, max_jobs=9, select=None):
     # simulator's time steps and matrix grow together)
     for si in range(len(SLEWS)):
         for lj in range(len(LOADS)):
-            for g in groups():
+            for g, var in ((g, v) for g in groups() for v in variants(g)):
                 if select is not None and (si, lj, g) not in select:
                     continue
-                tag = f"{si}_{lj}_{g.lower()}"
+                if states is not None and var not in states:
+                    continue
+                tag = f"{si}_{lj}_{g.lower()}_{var}"
                 out = f"char_{tag}.txt"
-                text, cols, copies = _deck(corner, si, lj, H, out, [g])
+                text, cols, copies = _deck(corner, si, lj, H, out, [(g, var)])
                 with open(os.path.join(workdir, f"char_{tag}.spice"), "w") as f:
                     f.write(text)
                 if os.path.exists(os.path.join(workdir, out)):
@@ -260,10 +300,11 @@ def run_corner(corner, workdir, progress=None, max_jobs=9, select=None):
                     if abs(vs[end] - (vdd if out_rises else 0.0)) > 0.15 * vdd:
                         raise CharError(f"{corner} slew {SLEWS[si]}: {o} of copy {k} not settled at the end "
                                         f"of the {edge} half period ({vs[end]:.2f} V)")
-                    key = (c["g"], o, "cell_rise" if out_rises else "cell_fall")
-                    res.setdefault(key, {})[(si, c["lj"])] = tc - tin
-                    key = (c["g"], o, "rise_transition" if out_rises else "fall_transition")
-                    res.setdefault(key, {})[(si, c["lj"])] = abs(tr)
+                    for t, v in (("cell_rise" if out_rises else "cell_fall", tc - tin),
+                                 ("rise_transition" if out_rises else "fall_transition", abs(tr))):
+                        res.setdefault((c["g"], o, t, c["v"]), {})[(si, c["lj"])] = v
+                        worst = res.setdefault((c["g"], o, t), {})
+                        worst[(si, c["lj"])] = max(v, worst.get((si, c["lj"]), v))
             # input charge, both rails, both edges
             for rail, q in (("p", f"qi{k}"), ("n", f"qj{k}")):
                 qv = data[idx[q]]
@@ -287,8 +328,14 @@ def run_corner(corner, workdir, progress=None, max_jobs=9, select=None):
             p, pn, _ = group_pins(g)
             caps[p if rail == "p" else pn] = round(sum(v) / len(v), 6)
     leak = res[("leak",)]
+    ri, rj = len(SLEWS) // 2, len(LOADS) // 2
+    by_state = {}
+    for key, v in res.items():
+        if len(key) == 4 and (ri, rj) in v:
+            g, o, t, var = key
+            by_state.setdefault(g, {}).setdefault(o, {}).setdefault(t, {})[var] = round(v[(ri, rj)], 5)
     out = dict(ok=True, corner=corner, vdd=vdd, temp=temp, slews=list(SLEWS), loads=list(LOADS),
-               half_period_ns=H, seconds=round(secs, 1), arcs=arcs, caps=caps,
+               half_period_ns=H, seconds=round(secs, 1), arcs=arcs, caps=caps, by_state_ref=by_state,
                leakage_nw=round(sum(leak) / len(leak), 4))
     save(f"char_{corner}", out)
     progress(f"[{corner}] characterised in {secs:.0f} s: {sum(len(v) for v in arcs.values())} arcs")
@@ -319,7 +366,8 @@ def liberty(corner, c=None):
     L = [f'library ("{MACRO}_{lname}") {{',
          f"    /* {MACRO}: 8-bit dual-rail ripple adder macro, corner {corner} ({vdd} V, {c['temp']:g} C).",
          "       Characterised by nesttile.macro.char with ngspice on the Magic R+C extraction of the",
-         "       macro; arcs non_unate (see nesttile/macro/char.py for the side states). */",
+         "       macro; arcs non_unate from both rails of every input pair; every table value is the worst",
+         "       over the sensitising side states of nesttile.macro.char.variants at that point. */",
          '    technology ("cmos");',
          '    delay_model : "table_lookup";',
          '    bus_naming_style : "%s[%d]";',
@@ -481,6 +529,34 @@ def arc_check(corner, workdir, lib_path=None):
     return arc_compare(arc_simulate(corner, workdir), lib_path)
 
 
+def state_study(corner, workdir, lib_path=None, jobs=3):
+    """Every side state of every group at the reference point (middle slew and
+    load) against the Liberty file: per arc table the slowest state, the state
+    the Liberty value matches, and the Liberty's shortfall below the slowest
+    (what the old one-state characterisation missed)."""
+    lib_path = lib_path or os.path.join(LIBDIR, lib_file(corner))
+    if not os.path.isfile(lib_path):
+        raise CharError(f"{lib_path}: missing (run `make adder-liberty`)")
+    ri, rj = len(SLEWS) // 2, len(LOADS) // 2
+    res = run_corner(corner, workdir, lambda s: None, max_jobs=jobs, select=[(ri, rj, g) for g in groups()])
+    tabs = committed_tables(open(lib_path).read())
+    rows = []
+    for key, v in sorted(res.items()):
+        if len(key) != 3 or key[2] == "cap" or "transition" in key[2]:
+            continue
+        g, o, t = key
+        p, pn, _ = group_pins(g)
+        ref = tabs.get((o, f"{p} {pn}", t))
+        if ref is None:
+            continue
+        per = {var: res[(g, o, t, var)][(ri, rj)] for var in variants(g) if (g, o, t, var) in res}
+        slow = max(per.values())
+        rows.append(dict(group=g, output=o, table=t, liberty=ref[ri][rj], slowest=slow,
+                         slowest_state=max(per, key=per.get), states=per,
+                         short=(slow - ref[ri][rj]) / slow))
+    return rows
+
+
 def lib_file(corner):
     return f"{MACRO}_{MODEL_CORNERS[corner][3]}.lib"
 
@@ -497,7 +573,7 @@ def check(outdir):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m nesttile.macro.char")
-    ap.add_argument("what", nargs="?", default="run", choices=["run", "liberty", "check", "arc"])
+    ap.add_argument("what", nargs="?", default="run", choices=["run", "liberty", "check", "arc", "states"])
     ap.add_argument("outdir", nargs="?")
     ap.add_argument("--corner", choices=sorted(PERIOD))
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2, help="ngspice processes at a time")
@@ -511,6 +587,22 @@ def main(argv=None):
                   f"{r['worst_pct']:.1f} % from the committed Liberty (limit {ARC_TOL:.0%}): "
                   f"{'ok' if not r['bad'] else 'FAIL'}")
             return 1 if r["bad"] else 0
+        if a.what == "states":
+            corner = a.corner or "tt"
+            rows = state_study(corner, path("states", corner), jobs=a.jobs)
+            import json
+            with open(os.path.join(path("states", corner), "states.json"), "w") as f:
+                json.dump(rows, f, indent=1)
+            worst = max(rows, key=lambda r: r["short"])
+            print(f"macro side states at {corner}, slew {SLEWS[1]} ns, load {LOADS[1]} pF: {len(rows)} delay "
+                  f"values; largest shortfall of the Liberty below the slowest state {worst['short']:+.1%} "
+                  f"({worst['group']} -> {worst['output']} {worst['table']}: Liberty {worst['liberty']:.4f} ns, "
+                  f"{worst['slowest_state']} {worst['slowest']:.4f} ns)")
+            by_state = {}
+            for r in rows:
+                by_state[r["slowest_state"]] = by_state.get(r["slowest_state"], 0) + 1
+            print(f"slowest state per delay value: {by_state}")
+            return 0
         if a.what == "check":
             bad = check(a.outdir or path("lib"))
             for b in bad:

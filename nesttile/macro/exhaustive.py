@@ -25,6 +25,9 @@ from .flow import load, path, save
 from .tile import MACRO
 
 PERIOD = {"tt": 11.0, "ss": 19.0}     # ns; measured worst settle 6.7 / 11.9 ns (subset at 16 ns, see report)
+# the CI subset at every corner of nesttile.char.models (`make adder-corners`); the extra corners'
+# periods hold >= MIN_MARGIN x their measured worst settle (reports/corners.md, adder section)
+SUBSET_PERIOD = dict(PERIOD, ff=11.0, sf=19.0, fs=19.0, ss_n40=19.0)
 PHASES = 4                            # samples per vector in the exhaustive run (tmax = period / PHASES)
 SUBSET_PHASES = 40                    # samples per vector in the subset run (settle resolution)
 MIN_MARGIN = 1.5                      # period / worst settle must be at least this
@@ -69,9 +72,9 @@ def prove(corner, vecs, procs, phases, workdir, period=None, progress=None, net=
           opts=sim.ACCURATE):
     """SPICE + Verilog + arithmetic on vecs; returns the result dict."""
     progress = progress or (lambda s: print(s, flush=True))
-    if corner not in PERIOD:
-        raise ProofError(f"unknown corner '{corner}' (known: {', '.join(PERIOD)})")
-    period = period or PERIOD[corner]
+    if corner not in SUBSET_PERIOD:
+        raise ProofError(f"unknown corner '{corner}' (known: {', '.join(SUBSET_PERIOD)})")
+    period = period or SUBSET_PERIOD[corner]
     vdd = sim.MODEL_CORNERS[corner][1]
     net = net or netlist()
     t0 = time.monotonic()
@@ -364,7 +367,8 @@ def main(argv=None):
     sp = ap.add_subparsers(dest="cmd", required=True)
     for name in ("run", "subset", "subset-lumped"):
         p = sp.add_parser(name)
-        p.add_argument("--corner", required=True, choices=sorted(PERIOD))
+        p.add_argument("--corner", required=True,
+                       choices=sorted(SUBSET_PERIOD) if name == "subset" else sorted(PERIOD))
         p.add_argument("--period", type=float, default=None, help="ns (default: PERIOD[corner])")
         if name == "subset":
             p.add_argument("--procs", type=int, default=2)

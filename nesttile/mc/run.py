@@ -1,7 +1,7 @@
 """Local-mismatch Monte Carlo of the DCVSL leaf cells on their Magic-extracted
 R+C netlists.
 
-    python -m nesttile.mc.run CELL [CELL ...] [--n 1000] [--corner tt|ss|all]
+    python -m nesttile.mc.run CELL [CELL ...] [--n 1000] [--corner tt|ss|sf,fs|all]
                               [--seed 1] [--jobs J] [--report reports/mc_1000.md]
     python -m nesttile.mc.run all --n 50                    (every DCVSL leaf)
 
@@ -635,7 +635,9 @@ def write_report(path, results, argv, wall, jobs, wide):
          "Setup: the Magic-extracted R+C netlist of each cell (build/res/pex/<cell>.json), the trimmed kit "
          "models with MC_MM_SWITCH=1 (the kit's local-mismatch AGAUSS Vth terms, drawn per device and run; "
          "nominal run with MC_MM_SWITCH=0 in the same session), input pair ramps "
-         f"{SLEW * 1e3:.0f} ps (20-80 %), {LOAD_FF:g} fF on every output; tt = 1.80 V 25 C, ss = 1.60 V 100 C. "
+         f"{SLEW * 1e3:.0f} ps (20-80 %), {LOAD_FF:g} fF on every output; "
+         + ", ".join(f"{cn} = {CORNERS[cn][1]:.2f} V {CORNERS[cn][2]:g} C"
+                     for cn in CORNERS if cn in {r["corner"] for r in results}) + ". "
          "Per run the cell's two worst-case transitions (the slowest nominal event with the true rail rising "
          "and the slowest with it falling, picked by a nominal probe of every sensitising single-pair "
          "transition) are applied; resolve time = input pair 50 % crossing to both rails past 50 %; at the "
@@ -646,7 +648,8 @@ def write_report(path, results, argv, wall, jobs, wide):
          f"## Criterion: every run resolves within {FRACTION:g} x nominal, same for every leaf and corner",
          "",
          f"* Upper bound (must catch a broken ratio): with one cross-coupled load 2x wide and NO mismatch "
-         "(table below), take for each leaf and load the slower of the two corners (CI runs both); the "
+         "(table below), take for each leaf and load the slowest of the corners in this report (CI runs tt "
+         "and ss); the "
          f"smallest of these is **{umin[0]:.2f} x** ({umin[1][0].split('__')[1]}, load {umin[1][1]}).  "
          f"{FRACTION:g} is the largest value in 0.1 steps under it, so a 2x ratio error in any load of any "
          "leaf fails the CI even before mismatch.  (At a single corner a 2x load can cost less: "
@@ -721,7 +724,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m nesttile.mc.run", description=__doc__.split("\n\n")[0])
     ap.add_argument("cells", nargs="+", help="cell names (short or full) or 'all' for every DCVSL leaf")
     ap.add_argument("--n", type=int, default=50, help="mismatch runs per cell and corner (default 50)")
-    ap.add_argument("--corner", default="tt", help="tt, ss or all (default tt)")
+    ap.add_argument("--corner", default="tt",
+                    help=f"a corner ({', '.join(CORNERS)}), a comma-separated list, or all (default tt)")
     ap.add_argument("--seed", type=int, default=DEFAULT_SEED)
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                     help="parallel ngspice sessions (default: usable cores)")
@@ -729,7 +733,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         cells = leaves() if a.cells == ["all"] else [_cell(x)["name"] for x in a.cells]
-        corners = list(CORNERS) if a.corner == "all" else [a.corner]
+        corners = list(CORNERS) if a.corner == "all" else [x for x in a.corner.split(",") if x]
         for cn in corners:
             if cn not in CORNERS:
                 raise MCError(f"unknown corner '{cn}' (known: {', '.join(CORNERS)}, all)")

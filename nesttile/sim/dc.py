@@ -38,11 +38,9 @@ import subprocess
 
 from nesttile import library
 
-# corner -> (model .lib section, VDD [V], temperature [C])
-CORNERS = {
-    "tt": ("tt", 1.8, 25.0),
-    "ss": ("ss", 1.6, 100.0),
-}
+# corner -> (model .lib section, VDD [V], temperature [C]): the one corner list, nesttile.char.models
+from nesttile.char.models import CORNERS as _MODEL_CORNERS  # noqa: E402
+CORNERS = {k: v[:3] for k, v in _MODEL_CORNERS.items()}
 LOAD_A = 1e-6            # A, load current pulling a tie output the wrong way
 TIE_HI, TIE_LO = 0.9, 0.1  # fractions of VDD
 TIE_LEAK_MAX = 1e-9      # A, supply current of an unloaded tie cell

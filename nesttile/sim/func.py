@@ -22,11 +22,9 @@ import subprocess
 from nesttile import library
 from nesttile.views.verilog import write_verilog
 
-# corner -> (model .lib section, VDD [V], temperature [C])
-CORNERS = {
-    "tt": ("tt", 1.8, 25.0),
-    "ss": ("ss", 1.6, 100.0),
-}
+# corner -> (model .lib section, VDD [V], temperature [C]): the one corner list, nesttile.char.models
+from nesttile.char.models import CORNERS as _MODEL_CORNERS  # noqa: E402
+CORNERS = {k: v[:3] for k, v in _MODEL_CORNERS.items()}
 PERIOD = 4.0      # ns per vector: > 2x the slowest settle measured (xor3 rising rail at ss, 1.8 ns)
 EDGE = 0.05       # ns input rise/fall time
 EDGE_AT = 0.1     # ns into the period when inputs start to switch

@@ -1,7 +1,7 @@
 """Library Liberty files (one per corner) from the characterisation results,
 and the check that the committed ones equal the regenerated ones.
 
-    python -m nesttile.views.libgen OUTDIR            write OUTDIR/<lib>.lib for tt and ss
+    python -m nesttile.views.libgen OUTDIR            write OUTDIR/<lib>.lib for every corner
     python -m nesttile.views.libgen --check OUTDIR    compare OUTDIR with lib/ (tolerance TOL)
     python -m nesttile.views.libgen --update OUTDIR   copy OUTDIR into lib/
 
@@ -15,11 +15,12 @@ import shutil
 import sys
 
 from nesttile import library
+from nesttile.char.models import CORNERS as MODEL_CORNERS
 from nesttile.views.liberty import compare_files, lib_name, write_liberty
 
 LIBDIR = os.path.join(library.ROOT, "lib")
 TOL = 0.02
-CORNERS = ("tt", "ss")
+CORNERS = tuple(MODEL_CORNERS)       # every corner of nesttile.char.models
 
 
 def load_results():
@@ -30,6 +31,8 @@ def load_results():
         if r is None:
             raise SystemExit(f"error: no characterisation result for {n} (run make)")
         for corner in CORNERS:
+            if (library.cell(n)["inputs"] and library.cell(n)["outputs"]) and corner not in r:
+                raise SystemExit(f"error: the characterisation result of {n} has no corner {corner} (run make)")
             d = dict(r.get(corner, {}))
             d["width"] = r["width"]
             res[corner][n] = d

@@ -1,0 +1,5 @@
+import sys
+
+from nesttile.recheck.bench import main
+
+sys.exit(main())
