@@ -96,9 +96,9 @@ def test_liberty_delay_halved_is_caught(tmp_path):
     diffs = compare_liberty(text, bad, 0.02)
     assert len(diffs) == 1
     # the independent re-check (nesttile.recheck) catches a halved table: every cell_rise value
-    # of xor2's A -> Y arc halved fails, the committed file passes (one simulation for both)
+    # of and2's A -> Y arc halved fails, the committed file passes (one simulation for both)
     from nesttile.recheck import bench
-    pos = text.index('pin ("Y")', i)
+    pos = text.index('pin ("Y")', text.index('cell ("nt_dcv__and2_1")'))
     while True:                        # the timing group of Y related to A
         t = text.index("timing ()", pos)
         if 'related_pin : "A";' in text[t:text.index("timing_type", t)]:
@@ -108,9 +108,9 @@ def test_liberty_delay_halved_is_caught(tmp_path):
     vend = text.index(");", text.index("values", cr))
     seg = re.sub(r"\d+\.\d+", lambda mm: f"{float(mm.group(0)) / 2:.10f}", text[text.index("values", cr):vend])
     bad2 = text[:text.index("values", cr)] + seg + text[vend:]
-    cache, k = {}, library.names().index("nt_dcv__xor2_1")
-    good = bench.check_cell("xor2_1", "tt", text, str(tmp_path / "rc"), k, cache)
+    cache, k = {}, library.names().index("nt_dcv__and2_1")
+    good = bench.check_cell("and2_1", "tt", text, str(tmp_path / "rc"), k, cache)
     assert good["ok"], good["problems"]
-    bad = bench.check_cell("xor2_1", "tt", bad2, str(tmp_path / "rc"), k, cache)
+    bad = bench.check_cell("and2_1", "tt", bad2, str(tmp_path / "rc"), k, cache)
     assert not bad["ok"]
     assert any(p.startswith("A->Y cell_rise") and "FASTER" in p for p in bad["problems"]), bad["problems"]

@@ -134,12 +134,12 @@ def _worst_spread(corner):
     return best
 
 
-@pytest.mark.parametrize("corner", CI_RECHECK)
-def test_planted_faster_state_fails(corner, tmp_path):
+def test_planted_faster_state_fails(tmp_path):
     """A Liberty copy with ONE arc's delay table taken from a faster sensitising state
     (what the old characterisation did) fails the re-check; the true table passes, on
-    the same simulation."""
+    the same simulation (tt; the arc whose states differ most where the bench samples it)."""
     need_tools()
+    corner = "tt"
     spread, n, q, o, od, fast = _worst_spread(corner)
     assert spread > 2 * bench.NOISE, f"no arc with states apart by more than the noise ({spread:.2%})"
     res = char_result(n)

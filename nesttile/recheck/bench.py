@@ -5,7 +5,7 @@
 
 It shares no deck or measurement code with the characteriser (nesttile.char):
 its own enumeration of the arcs from the registry function, its own deck
-writer (nesttile.recheck.deck: the kit's full model library section, a 5 ps
+writer (nesttile.recheck.deck: the kit's full model library section, a 10 ps
 largest step, waveforms written out) and its own measurement (crossings
 interpolated in Python on the written waveforms, the LAST 50 % crossing of an
 output in each half period).

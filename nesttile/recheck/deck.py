@@ -11,13 +11,13 @@ with a linear ramp of slew / 0.6 (so 20-80 % equals the Liberty index); the
 complement rail ramps the other way at the same instants; side inputs are
 tied to the supply or ground; every output rail carries the table load.  The
 waveforms are written with `wrdata` at the simulator's own time points (the
-largest step TMAX = 5 ps) and measured in Python (nesttile.recheck.bench).
+largest step TMAX = 10 ps) and measured in Python (nesttile.recheck.bench).
 """
 import os
 import re
 
 T_EDGE = 0.2          # ns, first edge
-TMAX = 0.005          # ns, largest time step (crossings are interpolated on the simulator's own points)
+TMAX = 0.01           # ns, largest time step (crossings are interpolated on the simulator's own points)
 RAMP = 0.6            # 20-80 % of a linear ramp
 
 

@@ -16,7 +16,8 @@ measured, issue.
 | adder-carry-ss | adder8 worst carry delay vs 8 x sky130_fd_sc_hd__fa_1, same ngspice run, ss | <= 1.0 x | 3.27 x (10.899 / 3.335 ns) | `make adder-compare` (reports/adder_vs_fa1.md) | 2026-12-16 | 13, 14 |
 | delay-xor2_1 | nt_dcv__xor2_1 worst delay at 0.1 ns / 5 fF vs hd xor2_1, tt | <= 1.5 x | 3.24 x (0.628 / 0.194 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
 | delay-xor3_1 | nt_dcv__xor3_1 worst delay at 0.1 ns / 5 fF vs hd xor3_1, tt | <= 1.5 x | 2.52 x (1.070 / 0.424 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
-| delay-maj3_1 | nt_dcv__maj3_1 worst delay at 0.1 ns / 5 fF vs hd maj3_1, tt | <= 1.5 x | 2.50 x (0.948 / 0.379 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
+| delay-maj3_1 | nt_dcv__maj3_1 worst delay at 0.1 ns / 5 fF vs hd maj3_1, tt | <= 1.5 x | 2.54 x (0.961 / 0.379 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
 | delay-and2_1 | nt_dcv__and2_1 worst delay at 0.1 ns / 5 fF vs hd and2_1, tt | <= 1.5 x | 2.45 x (0.456 / 0.186 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
 | delay-ao21_1 | nt_dcv__ao21_1 worst delay at 0.1 ns / 5 fF vs hd a21o_1, tt | <= 1.5 x | 3.01 x (0.614 / 0.204 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
-| delay-mux2_1 | nt_dcv__mux2_1 worst delay at 0.1 ns / 5 fF vs hd mux2_1, tt | <= 1.5 x | 1.82 x (0.622 / 0.341 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
+| delay-mux2_1 | nt_dcv__mux2_1 worst delay at 0.1 ns / 5 fF vs hd mux2_1, tt | <= 1.5 x | 1.83 x (0.625 / 0.341 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
+| adder8-lib-states | adder8 Liberty: every table value the worst over the sensitising side states of `nesttile.macro.char.variants` (both propagate polarities, both carry-in / other-operand settings) | committed = regenerated with the variants (2 %) | committed tables are the (A,B)=(1,0) state only: up to 4.7 % below the (0,1) state (CI -> CO_N cell_fall 5.357 vs 5.610 ns, tt, 0.15 ns / 5 fF); regeneration ~558 decks per corner | `python -m nesttile.macro.char arc --corner tt`, then `make adder-liberty` | 2026-12-16 | 15 |
