@@ -138,11 +138,10 @@ corners: setup
 	$(PY) -m nesttile.reports.corners build/reports/corners.md
 	diff -u reports/corners.md build/reports/corners.md
 
-# the measurement behind the temperatures of the sf / fs / cold-ss corners (reports/corner_choice.md)
+# the measurement behind the temperatures of the sf / fs / cold-ss corners (build/reports/corner_choice.md)
 corner-choice: setup
 	mkdir -p build/reports
 	$(PY) -m nesttile.reports.cornerchoice build/reports/corner_choice.md --jobs $(MC_JOBS)
-	@echo "compare with (and commit as) reports/corner_choice.md"
 
 # the sf / fs mismatch proof behind reports/mc_1000_sf_fs.md (1000 runs per leaf)
 mc-skew: setup

@@ -24,10 +24,18 @@ from nesttile import library
 # corner -> (fet parameter file suffix = the kit's .lib section, VDD [V], temperature [C], Liberty name).
 # tt, ss and ff are the kit's sky130_fd_sc_hd corners.  The skewed corners sit at
 # the slow supply (1.60 V), at the temperature where the DCVSL leaves resolve
-# slowest (`make corner-choice`, reports/corner_choice.md): sf (slow nfet stacks
-# against fast pfet loads) is slower cold in every leaf, fs (slow pfet loads)
-# hot.  ss_n40 is the cold slow case: some leaves (d2s, maj3) resolve slower
-# at ss 1.60 V -40 C than at 100 C.
+# slowest (`make corner-choice` re-measures it): sf (slow nfet stacks against
+# fast pfet loads) is slower cold, fs (slow pfet loads) hot, and ss_n40 is the
+# cold slow case, where some leaves resolve slower than at ss 100 C.  Measured
+# 2026-12-16 (nominal MC probe, worst transition, 0.15 ns / 5 fF, ns):
+#          ss 100C  ss -40C  sf 100C  sf -40C  fs 100C  fs -40C
+#   xor2    1.109    1.033    0.808    0.906    0.980    0.881
+#   maj3    1.695    1.705    1.295    1.605    1.294    1.196
+#   and2    0.786    0.755    0.610    0.707    0.643    0.612
+#   xor3    1.871    1.818    1.389     -        -        -
+#   d2s     0.250    0.257    0.188    0.221    0.212    0.212
+#   ao21    1.078    0.997    0.787    0.872    0.940    0.842
+#   mux2    1.101    1.025    0.810     -        -        -
 CORNERS = {
     "tt": ("tt", 1.8, 25.0, "tt_025C_1v80"),
     "ss": ("ss", 1.6, 100.0, "ss_100C_1v60"),

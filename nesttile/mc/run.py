@@ -709,9 +709,27 @@ def write_report(path, results, argv, wall, jobs, wide):
 
 # ---------------------------------------------------------------- CLI
 
+def _unclean(x):
+    """Inverse of _clean: 'inf' / '-inf' / 'nan' strings back to floats."""
+    if x in ("inf", "-inf", "nan"):
+        return float(x)
+    if isinstance(x, dict):
+        return {k: _unclean(v) for k, v in x.items()}
+    if isinstance(x, list):
+        return [_unclean(v) for v in x]
+    return x
+
+
 def _job(args):
-    name, corner, n, seed = args
+    name, corner, n, seed = args[:4]
+    reuse = len(args) > 4 and args[4]
     try:
+        c = _cell(name)
+        saved = os.path.join(BUILD, f"{c['name']}_{corner}_n{n}_s{seed}.json")
+        if reuse and os.path.isfile(saved):
+            # a session already run with the same cell, corner, N and seed (--reuse)
+            with open(saved) as f:
+                return _unclean(json.load(f))
         r = run_mc(name, corner, n, seed)
         save(r)
         return r
@@ -730,6 +748,8 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                     help="parallel ngspice sessions (default: usable cores)")
     ap.add_argument("--report", help="write the markdown report here")
+    ap.add_argument("--reuse", action="store_true",
+                    help="take a session already saved under build/mc with the same cell, corner, N and seed")
     a = ap.parse_args(argv)
     try:
         cells = leaves() if a.cells == ["all"] else [_cell(x)["name"] for x in a.cells]
@@ -742,7 +762,7 @@ def main(argv=None):
     except MCError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    jobs = [(c, cn, a.n, a.seed) for c in cells for cn in corners]
+    jobs = [(c, cn, a.n, a.seed, a.reuse) for c in cells for cn in corners]
     t0 = time.monotonic()
     if a.jobs > 1 and len(jobs) > 1:
         from multiprocessing import Pool

@@ -1,4 +1,4 @@
-"""Why the skewed and cold corners sit where they do (reports/corner_choice.md).
+"""Why the skewed and cold corners sit where they do (build/reports/corner_choice.md).
 
     python -m nesttile.reports.cornerchoice OUT.md [--jobs 3]
 

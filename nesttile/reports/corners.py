@@ -15,8 +15,8 @@ def table(rows):
          f"Corners ({CORNER_TEXT}) from `nesttile/char/models.py`; Liberty files `lib/nt_dcv_<corner>.lib`. "
          "tt, ss and ff are the kit's sky130_fd_sc_hd corners.  sf and fs sit at the slow supply, at the "
          "temperature where the DCVSL leaves resolve slowest, and ss_n40 is the cold slow case (some leaves "
-         "resolve slower at ss -40 C than at ss 100 C): measured by `make corner-choice`, "
-         "reports/corner_choice.md.  Every corner: function on the R+C netlist, characterisation, the "
+         "resolve slower at ss -40 C than at ss 100 C): measured by `make corner-choice` "
+         "(build/reports/corner_choice.md; the figures behind today's choice are in nesttile/char/models.py).  Every corner: function on the R+C netlist, characterisation, the "
          "independent re-check and Monte Carlo by `make corners`.", "",
          f"Worst delay: the largest cell_rise / cell_fall over all arcs at {SLEW} ns input slew and "
          f"{LOAD * 1000:g} fF load (interpolated); resolve: the Liberty attribute `resolve_time` (input pair "

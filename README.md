@@ -48,7 +48,7 @@ openroad, sta) and the kit at `$PDK_ROOT/$PDK` (`$PDK_ROOT` must be set; `$PDK` 
 3. `pins`: every pin shape lies on its drawing layer, every label on a pin shape.
 4. `lvs`: Magic extraction, netgen with the kit setup against the hand-written `.cdl`; pass decided from the JSON. Cells with no devices (tap, fill) get the stated structural test of `nesttile/signoff/ties.py` instead (netgen has nothing to compare).
 5. `pex`: Magic extraction with R and C (extresist).
-6. `func`: every legal (complementary) input vector on the R+C netlist in ngspice at every corner (`nesttile/char/models.py`: tt 1.80 V 25 C, ss 1.60 V 100 C, ff 1.95 V -40 C, sf 1.60 V -40 C, fs 1.60 V 100 C, ss_n40 1.60 V -40 C; why sf/fs/ss_n40 sit there: `reports/corner_choice.md`); both rails sampled; same vectors on the Verilog model in Icarus (`-gspecify`); all three must agree and every output pair be complementary.
+6. `func`: every legal (complementary) input vector on the R+C netlist in ngspice at every corner (`nesttile/char/models.py`: tt 1.80 V 25 C, ss 1.60 V 100 C, ff 1.95 V -40 C, sf 1.60 V -40 C, fs 1.60 V 100 C, ss_n40 1.60 V -40 C; why sf/fs/ss_n40 sit there: `make corner-choice` and the table in `nesttile/char/models.py`); both rails sampled; same vectors on the Verilog model in Icarus (`-gspecify`); all three must agree and every output pair be complementary.
 7. `char`: NLDM characterisation (5 slews x 5 loads) of the R+C netlist at every corner, dual-rail aware: every input pair is driven complementarily; every output rail is timed from BOTH rails of every input pair it depends on (a DCVSL rail falls through the complement tree: and2's Y from A, A_N, B, B_N), timing_sense from the legal (complementary) states (and2 A -> Y positive, A_N -> Y negative; xor2 non_unate); every table value is the worst over ALL sensitising side states at that point (no `when` arcs; stated in the Liberty header and the datasheets); `complementary_pin` marks the pairs; the resolve time (input pair crossing -> both output rails past 50 %) is the cell attribute `resolve_time`. `lib/nt_dcv_<corner>.lib` are generated from all cells; the build proves the committed files equal the regenerated ones within 2 % for every corner (numbers come from ngspice) and OpenSTA reads them all without a warning.
 8. `recheck`: the independent re-check (`nesttile/recheck`, no code shared with the characteriser: the kit's full `sky130.lib.spice` section, its own deck and crossings measured on the written waveforms) at tt and ss: it derives every arc and its timing_sense from the function, requires each in the committed Liberty, simulates every sensitising side state at one table point per arc (rotating over the grid), and requires the Liberty delay and transition to be no faster than the slowest state (within 1 % / 1 ps: the measured deck-to-deck agreement on correct tables is -0.6 % at worst) and at most 10 % above it. `make corners` runs it at every corner.
 9. views: LEF and Verilog (specify delays from the committed tt Liberty) regenerated and compared byte for byte with the committed ones; OpenROAD places and routes a block of the cells (0 DRVs required); the library table (`reports/library.md`), the datasheets (`docs/datasheets/`, layout pictures drawn into `build/datasheets/`) and the kit XOR check (`reports/kit_xor.md`: no cell equals a same-width sky130_fd_sc_hd cell) are regenerated and compared.
@@ -92,7 +92,7 @@ After a deliberate change: `make update-views update-reports` rewrites the commi
 | `make mc N=1000` | local-mismatch Monte Carlo of the DCVSL leaves at tt and ss (`reports/mc_1000.md`): every run must resolve within 1.5 x nominal; CI runs 50 runs per leaf and corner plus the planted faults (one load 2x wide, an inner node cut) in `tests/test_mc.py` |
 
 | `make corners` | every corner: function on the R+C netlist, characterisation, `lib/nt_dcv_<corner>.lib` rewritten, the independent re-check of every arc of every cell, Monte Carlo of the DCVSL leaves (`CORNER_MC_N`, default 100 runs per leaf and corner, the 1.5 x criterion), `reports/corners.md` compared |
-| `make corner-choice` | the nominal resolve time of every leaf at ss / sf / fs, 1.60 V, -40 C and 100 C: why the skewed and cold corners sit where they do (`reports/corner_choice.md`) |
+| `make corner-choice` | the nominal resolve time of every leaf at ss / sf / fs, 1.60 V, -40 C and 100 C: why the skewed and cold corners sit where they do (`build/reports/corner_choice.md`) |
 | `make mc-skew` | 1000 mismatch runs per leaf at sf and fs (`reports/mc_1000_sf_fs.md`) |
 | `make adder-corners` | the adder macro's CI subset (632 vectors on the R+C extraction against the Verilog model and a + b) at every corner |
 | `make adder` | the 8-bit dual-rail adder macro `nt_dcv__adder8`: tiles by abutment, Magic drc(full) + KLayout deck, netgen LVS vs `macro/adder8/nt_dcv__adder8.cdl`, R+C extraction, LEF/Verilog compared with `macro/adder8/` (CI runs it in `tests/test_adder.py`, with a 632-vector subset at tt and ss and one re-simulated Liberty deck) |
