@@ -53,7 +53,7 @@ def gds_path(name):
 
 
 def has_devices(name):
-    return library.cell(name)["cls"] in ("CORE", "TIE", "DECAP")
+    return library.cell(name)["cls"] in ("CORE", "TIE", "DECAP", "CML", "CMLBIAS")
 
 
 # ------------------------------------------------------------------ steps

@@ -85,6 +85,23 @@ class Cell:
             if npc:
                 self.rect("npc.drawing", 0, R("npc", "y0"), W, R("npc", "y1"))
 
+    def bias_track(self, net="BIAS"):
+        """CML cells: the bias met1 strip over the whole cell width (rules bias.*), published
+        as the pin `net` like a rail, so abutting CML cells join into one conductor."""
+        y0 = R("bias", "m1_y0")
+        y1 = y0 + R("bias", "m1_width")
+        self.rect("met1.drawing", 0, y0, self.W, y1)
+        pin = self.rect("met1.pin", 0, y0, self.W, y1)
+        self.text("met1.label", net, R("track", "x0"), (y0 + y1) // 2)
+        self.pins.append((net, "met1", pin))
+        return pin
+
+    def bias_tap(self, x):
+        """mcon from a row-1 li pad at x up into the bias strip (rules bias.mcon_y0)."""
+        hc = half(R("mcon", "size"))
+        y0 = R("bias", "mcon_y0")
+        return self.rect("mcon.drawing", x - hc, y0, x + hc, y0 + R("mcon", "size"))
+
     # ------------------------------------------------------------ devices
     def diff(self, kind, x0, x1, w):
         """Diffusion of a strip from x0 to x1 (nm), width w; kind 'n' or 'p'."""

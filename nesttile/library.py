@@ -15,15 +15,17 @@ class UnknownCell(KeyError):
     pass
 
 
-def _c(function, drive, cls, inputs=(), outputs=(), functions=None, pairs=(), sites=None):
+def _c(function, drive, cls, inputs=(), outputs=(), functions=None, pairs=(), sites=None, bias=None):
     name = f"{LIB}__{function}_{drive}"
     return name, dict(name=name, function=function, drive=drive, cls=cls,
                       inputs=list(inputs), outputs=list(outputs),
                       functions=dict(functions or {}), pairs=[tuple(p) for p in pairs],
-                      sites=sites)
+                      sites=sites, bias=bias)
 
 
-# cls: CORE (logic), WELLTAP, SPACER (fill), TIE, DECAP
+# cls: CORE (logic), WELLTAP, SPACER (fill), TIE, DECAP; CML (current-mode logic, phase 2:
+# reduced-swing differential outputs read at the pair's crossing, a tail on the bias track) and
+# CMLBIAS (the bias generator that drives a CML row's track).  bias: the bias-track pin.
 # pairs: complementary pin pairs (true rail, complement rail)
 CELLS = dict([
     # physical-only cells
@@ -65,13 +67,28 @@ CELLS = dict([
     _c("mux2", 1, "CORE", ["S", "S_N", "D0", "D0_N", "D1", "D1_N"], ["Y", "Y_N"],
        {"Y": "(S & D1) | (S_N & D0)", "Y_N": "(S & D1_N) | (S_N & D0_N)"},
        pairs=[("S", "S_N"), ("D0", "D0_N"), ("D1", "D1_N"), ("Y", "Y_N")]),
+    # phase 2, current-mode logic: own rows, the tail bias on the bias track (docs/template.md)
+    _c("cmlbias", 1, "CMLBIAS", [], ["BIAS"], {}, bias="BIAS"),
+    _c("cmlbuf", 1, "CML", ["A", "A_N"], ["Y", "Y_N"], {"Y": "A", "Y_N": "A_N"},
+       pairs=[("A", "A_N"), ("Y", "Y_N")], bias="BIAS"),
+    _c("cmlxor2", 1, "CML", ["A", "A_N", "B", "B_N"], ["Y", "Y_N"],
+       {"Y": "(A & B_N) | (A_N & B)", "Y_N": "(A & B) | (A_N & B_N)"},
+       pairs=[("A", "A_N"), ("B", "B_N"), ("Y", "Y_N")], bias="BIAS"),
+    # CML in, full-swing dual rail out (to the DCVSL cells)
+    _c("cml2d", 1, "CML", ["A", "A_N"], ["Y", "Y_N"], {"Y": "A", "Y_N": "A_N"},
+       pairs=[("A", "A_N"), ("Y", "Y_N")], bias="BIAS"),
 ])
+
+CML_CLASSES = ("CML", "CMLBIAS")
 
 # cells whose layout exists (all of them now); names() lists only these, so a
 # cell can be registered before it is drawn.
 BUILT = {"tapvpwrvgnd_1", "fill_1", "fill_2", "fill_4", "decap_3", "decap_6", "tiehi_1", "tielo_1",
          "inv_1", "inv_2", "inv_4", "buf_1", "buf_2", "buf_4", "s2d_1", "d2s_1",
          "xor2_1", "xor3_1", "maj3_1", "and2_1", "ao21_1", "mux2_1"}
+
+# phase-2 CML cells drawn so far (they sit in their own rows: names() leaves them out, cml_names() lists them)
+BUILT_CML = {"cmlbuf_1"}
 
 POWER_PINS = ["VPWR", "VGND", "VPB", "VNB"]
 
@@ -92,10 +109,19 @@ def cell_dir(name):
 
 
 def names(cls=None, planned=False):
-    """Cell names in registry order; only built cells unless planned=True."""
+    """Cell names of the DCVSL/static library in registry order; only built cells unless
+    planned=True.  The CML cells (own rows, checked at the differential crossing) are not
+    in this list: see cml_names()."""
     return [n for n, c in CELLS.items()
-            if (cls is None or c["cls"] == cls)
+            if (cls is None or c["cls"] == cls) and c["cls"] not in CML_CLASSES
             and (planned or n.split("__", 1)[1] in BUILT)]
+
+
+def cml_names(planned=False):
+    """The current-mode cells (cls CML and CMLBIAS) in registry order; only drawn ones
+    unless planned=True."""
+    return [n for n, c in CELLS.items() if c["cls"] in CML_CLASSES
+            and (planned or n.split("__", 1)[1] in BUILT_CML)]
 
 
 def legal_vectors(name):

@@ -120,6 +120,14 @@ TEMPLATE = {
     ("tapcell", "nsdm_y1"):       (380,  "tmpl.tapcell: bottom nsdm strip = nsdm.2 width"),
     ("tapcell", "psdm_y0"):       (1925, "tmpl.tapcell: top psdm strip, >= psdm.2 wide up to the row edge"),
     ("tapcell", "ntap_y0"):       (1380, "tmpl.tapcell: nwell y0 + difftap.10"),
+    # ---- phase 2: the CML bias track (current-mode cells only; they sit in their own rows).
+    # A met1 strip through the whole width of every CML cell, abutting like the rails, at the
+    # template's met1 channel M1, so the tail gates' row-1 li pads reach it by one mcon.
+    ("bias", "m1_y0"):            (750,  "tmpl.bias: bottom of the bias met1 = m1ch.M1 - met1.4 (the M1 channel's mcon pad)"),
+    ("bias", "m1_width"):         (230,  "tmpl.bias: mcon (ct.1) + 2 x met1.4: the tail-gate mcon lies inside the track, no pad sticks out"),
+    ("bias", "mcon_y0"):          (780,  "tmpl.bias: tail-gate mcon bottom = m1ch.M1, inside the row-1 li pad (pc.row1_y0 - li.5 .. + licon.1 + li.5)"),
+    ("bias", "m1_space"):         (140,  "met1.2: nearest other met1 of a CML cell (M0 channel below, a router wire on y-track 3 above)"),
+    ("bias", "track"):            (2,    "tmpl.bias: the hd y-track the bias strip takes (y 0.85; strip 0.75-0.98) -- a count, not a length"),
 }
 
 # ------------------------------------------------------- design choices
@@ -231,7 +239,7 @@ def check():
     if H != 7 * R("track", "pitch_y"):
         errs.append("row height is not 7 y-tracks")
     for k, (v, _) in TABLE.items():
-        if k[1] in ("min_area",) or k[0] in ("nsdm", "m1track", "pstack"):
+        if k[1] in ("min_area",) or k[0] in ("nsdm", "m1track", "pstack") or k == ("bias", "track"):
             continue
         if v % R("grid", "mfg"):
             errs.append(f"{k} = {v} is off the {R('grid','mfg')} nm grid")
@@ -303,6 +311,27 @@ def check():
     for (layer, what), (v, tag) in DESIGN.items():
         if layer == "pstack" and (not isinstance(v, int) or v < 2 or ("pload", what) not in DESIGN):
             errs.append(f"pstack {what} = {v}: a stack needs an integer >= 2 and a pload entry")
+    # the CML bias track
+    b0, b1 = R("bias", "m1_y0"), R("bias", "m1_y0") + R("bias", "m1_width")
+    bm0, bm1 = R("bias", "mcon_y0"), R("bias", "mcon_y0") + R("mcon", "size")
+    if bm0 - b0 < R("m1", "mcon_enc") or b1 - bm1 < R("m1", "mcon_enc"):
+        errs.append("bias mcon not enclosed by the bias met1 (met1.4)")
+    li1_0 = R("pc", "row1_y0") - R("li", "licon_enc_dir")
+    li1_1 = R("pc", "row1_y0") + R("licon", "size") + R("li", "licon_enc_dir")
+    if bm0 < li1_0 or bm1 > li1_1:
+        errs.append("bias mcon not inside the row-1 li pad (ct.4)")
+    m0_top = R("m1ch", "M0") + R("mcon", "size") + R("m1", "mcon_enc")
+    if b0 - m0_top < R("bias", "m1_space") or b0 - R("rail", "m1_width") // 2 < R("bias", "m1_space"):
+        errs.append("bias met1 closer than met1.2 to the M0 channel pads or the VGND rail")
+    ty = R("track", "y0") + R("bias", "track") * R("track", "pitch_y")
+    if not b0 < ty < b1:
+        errs.append("bias met1 does not cover its y-track")
+    hw = R("m1", "width") // 2
+    if (ty + R("track", "pitch_y") - hw) - b1 < R("bias", "m1_space") or \
+            b0 - (ty - R("track", "pitch_y") + hw) < R("bias", "m1_space"):
+        errs.append("a router met1 wire on the y-tracks next to the bias track would be closer than met1.2")
+    if R("bias", "m1_space") < R("m1", "space"):
+        errs.append("bias spacing below met1.2")
     pad2_top = R("pc", "row2_y0") + R("licon", "size") + R("licon", "poly_enc")
     if R("pdiff", "y0") - R("poly", "endcap") < pad2_top:
         errs.append("long pmos gate (pdiff band + poly.8) reaches into the row-2 pads")

@@ -21,6 +21,8 @@ def bands():
         ("n contact licon", R("ncon", "y0"), R("ncon", "y0") + R("licon", "size"), "ncon.y0"),
         ("met1 channel M0 (mcon)", R("m1ch", "M0"), R("m1ch", "M0") + R("mcon", "size"), "m1ch.M0"),
         ("met1 channel M1 (mcon)", R("m1ch", "M1"), R("m1ch", "M1") + R("mcon", "size"), "m1ch.M1"),
+        ("CML bias track, met1 (CML cells only)", R("bias", "m1_y0"), R("bias", "m1_y0") + R("bias", "m1_width"),
+         "bias.m1_y0/m1_width"),
         ("npc", R("npc", "y0"), R("npc", "y1"), "npc.y0/y1"),
         ("gate contacts row 1 (nmos)", R("pc", "row1_y0"), R("pc", "row1_y0") + R("licon", "size"), "pc.row1_y0"),
         ("nwell (to row edge + ext)", R("nwell", "y0"), H + R("nwell", "top_ext"), "nwell.y0/top_ext"),
@@ -41,7 +43,7 @@ def drawing():
     top, bot = H + R("nwell", "top_ext"), -R("rail", "m1_width") // 2
     step = STEP
     bs = bands()
-    cols = [("rails m1", ("VGND met1 rail", "VPWR met1 rail")),
+    cols = [("rails m1", ("VGND met1 rail", "VPWR met1 rail")), ("bias", ("CML bias track, met1 (CML cells only)",)),
             ("nsdm", ("nsdm",)), ("ndiff", ("ndiff (nfet, W <= wmax)",)),
             ("pc1", ("gate contacts row 1 (nmos)",)), ("npc", ("npc",)),
             ("pc2", ("gate contacts row 2 (pmos)",)), ("nwell", ("nwell (to row edge + ext)",)),
@@ -73,12 +75,34 @@ def markdown():
          "| band | y0 um | y1 um | rule table entry |", "|---|---|---|---|"]
     for n, a, z, k in bands():
         L.append(f"| {n} | {a / 1000:.3f} | {z / 1000:.3f} | `{k}` |")
+    L += ["", *bias_section()]
     L += ["", "Drawing of one row (to scale in y; columns are layers):", "", "```", drawing(), "```", "",
           "## Every entry of the rule table", "", "| key | value um | rule / derivation |", "|---|---|---|"]
     for (a, b), (v, tag) in TABLE.items():
-        val = f"{v / 1e6:.4f} um2" if b == "min_area" else f"{v} (count)" if a == "pstack" else f"{v / 1000:.3f}"
+        val = f"{v / 1e6:.4f} um2" if b == "min_area" else f"{v} (count)" if a == "pstack" or (a, b) == ("bias", "track") else f"{v / 1000:.3f}"
         L.append(f"| {a}.{b} | {val} | {tag} |")
     return "\n".join(L) + "\n"
+
+
+def bias_section():
+    """How the CML bias track sits in the template (phase 2)."""
+    b0, w = R("bias", "m1_y0"), R("bias", "m1_width")
+    ty = R("track", "y0") + R("bias", "track") * R("track", "pitch_y")
+    return [
+        "## The CML bias track (phase 2)", "",
+        f"Every current-mode (CML) cell carries one met1 strip, y {b0 / 1000:.3f}-{(b0 + w) / 1000:.3f} um "
+        f"(`bias.m1_y0`, `bias.m1_width`), over its whole width like the rails, so the cells of a row abut into "
+        f"one conductor: the tail bias `BIAS`, driven by one bias cell per row. It covers hd y-track "
+        f"{R('bias', 'track')} (y {ty / 1000:.2f}) and sits on the template's met1 channel M1: the tail-gate "
+        f"row-1 li pads reach it by one mcon at y {R('bias', 'mcon_y0') / 1000:.3f} (`bias.mcon_y0`). It keeps "
+        f"met1.2 ({R('bias', 'm1_space') / 1000:.2f} um) from the M0 channel pads below and from a router wire on "
+        "y-tracks 1 and 3, so a CML row gives up one of the five free met1 signal tracks (2) and keeps "
+        "tracks 1, 3, 4, 5 for the router, less the internal met1 a cell declares as OBS.",
+        "CML cells sit in their own rows, never beside DCVSL or static cells: the DCVSL cells use the M1 "
+        "channel for internal wires that would short to the strip, and a strip ending at a cell edge next to "
+        "their met1 (drawn met1.2/2 from the edge) would break met1.2. The standard tap and fill cells carry "
+        "no strip; in a CML row the bias net is joined across them by the router (LEF pin `BIAS`, one net).",
+    ]
 
 
 def main(argv=None):

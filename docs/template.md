@@ -13,6 +13,7 @@ Implants stop at the row edge (nsdm at the bottom, psdm at the top, in every cel
 | n contact licon | 0.335 | 0.505 | `ncon.y0` |
 | met1 channel M0 (mcon) | 0.410 | 0.580 | `m1ch.M0` |
 | met1 channel M1 (mcon) | 0.780 | 0.950 | `m1ch.M1` |
+| CML bias track, met1 (CML cells only) | 0.750 | 0.980 | `bias.m1_y0/m1_width` |
 | npc | 0.800 | 1.570 | `npc.y0/y1` |
 | gate contacts row 1 (nmos) | 0.845 | 1.015 | `pc.row1_y0` |
 | nwell (to row edge + ext) | 1.200 | 2.570 | `nwell.y0/top_ext` |
@@ -25,57 +26,62 @@ Implants stop at the row edge (nsdm at the bottom, psdm at the top, in every cel
 | VPWR li1 rail | 2.295 | 2.465 | `rail.li_width` |
 | VPWR met1 rail | 2.140 | 2.620 | `rail.m1_width` |
 
+## The CML bias track (phase 2)
+
+Every current-mode (CML) cell carries one met1 strip, y 0.750-0.980 um (`bias.m1_y0`, `bias.m1_width`), over its whole width like the rails, so the cells of a row abut into one conductor: the tail bias `BIAS`, driven by one bias cell per row. It covers hd y-track 2 (y 0.85) and sits on the template's met1 channel M1: the tail-gate row-1 li pads reach it by one mcon at y 0.780 (`bias.mcon_y0`). It keeps met1.2 (0.14 um) from the M0 channel pads below and from a router wire on y-tracks 1 and 3, so a CML row gives up one of the five free met1 signal tracks (2) and keeps tracks 1, 3, 4, 5 for the router, less the internal met1 a cell declares as OBS.
+CML cells sit in their own rows, never beside DCVSL or static cells: the DCVSL cells use the M1 channel for internal wires that would short to the strip, and a strip ending at a cell edge next to their met1 (drawn met1.2/2 from the edge) would break met1.2. The standard tap and fill cells carry no strip; in a CML row the bias net is joined across them by the router (LEF pin `BIAS`, one net).
+
 Drawing of one row (to scale in y; columns are layers):
 
 ```
-   y um | rails m1  nsdm  ndiff   pc1    npc    pc2   nwell   hvtp   psdm  pdiff 
-  2.570 | ######                                                                
-  2.510 | ######                                    ###### ######               
-  2.450 | ######                                    ###### ######               
-  2.390 | ######                                    ###### ######               -- row edge
-  2.330 | ######                                    ###### ###### ######        
-  2.270 | ######                                    ###### ###### ######        
-  2.210 | ######                                    ###### ###### ######        
-  2.150 | ######                                    ###### ###### ######        
-  2.090 |                                           ###### ###### ###### ###### 
-  2.030 |                                           ###### ###### ###### ###### 
-  1.970 |                                           ###### ###### ###### ###### 
-  1.910 |                                           ###### ###### ###### ###### 
-  1.850 |                                           ###### ###### ###### ###### 
-  1.790 |                                           ###### ###### ###### ###### 
-  1.730 |                                           ###### ###### ###### ###### 
-  1.670 |                                           ###### ###### ######        
-  1.610 |                                           ###### ###### ######        
-  1.550 |                             ######        ###### ######               
-  1.490 |                             ###### ###### ###### ######               
-  1.430 |                             ###### ###### ###### ######               
-  1.370 |                             ###### ###### ###### ######               
-  1.310 |                             ######        ###### ######               
-  1.250 |                             ######        ###### ######               
-  1.190 |                             ######                                    
-  1.130 |                             ######                                    
-  1.070 |                             ######                                    
-  1.010 |                      ###### ######                                    
-  0.950 |                      ###### ######                                    
-  0.890 |                      ###### ######                                    
-  0.830 |                             ######                                    
-  0.770 |        ######                                                         
-  0.710 |        ######                                                         
-  0.650 |        ###### ######                                                  
-  0.590 |        ###### ######                                                  
-  0.530 |        ###### ######                                                  
-  0.470 |        ###### ######                                                  
-  0.410 |        ###### ######                                                  
-  0.350 |        ###### ######                                                  
-  0.290 |        ###### ######                                                  
-  0.230 | ###### ######                                                         
-  0.170 | ###### ######                                                         
-  0.110 | ###### ######                                                         
-  0.050 | ###### ######                                                         
- -0.010 | ######                                                                -- row edge
- -0.070 | ######                                                                
- -0.130 | ######                                                                
- -0.190 | ######                                                                
+   y um | rails m1  bias   nsdm  ndiff   pc1    npc    pc2   nwell   hvtp   psdm  pdiff 
+  2.570 | ######                                                                       
+  2.510 | ######                                           ###### ######               
+  2.450 | ######                                           ###### ######               
+  2.390 | ######                                           ###### ######               -- row edge
+  2.330 | ######                                           ###### ###### ######        
+  2.270 | ######                                           ###### ###### ######        
+  2.210 | ######                                           ###### ###### ######        
+  2.150 | ######                                           ###### ###### ######        
+  2.090 |                                                  ###### ###### ###### ###### 
+  2.030 |                                                  ###### ###### ###### ###### 
+  1.970 |                                                  ###### ###### ###### ###### 
+  1.910 |                                                  ###### ###### ###### ###### 
+  1.850 |                                                  ###### ###### ###### ###### 
+  1.790 |                                                  ###### ###### ###### ###### 
+  1.730 |                                                  ###### ###### ###### ###### 
+  1.670 |                                                  ###### ###### ######        
+  1.610 |                                                  ###### ###### ######        
+  1.550 |                                    ######        ###### ######               
+  1.490 |                                    ###### ###### ###### ######               
+  1.430 |                                    ###### ###### ###### ######               
+  1.370 |                                    ###### ###### ###### ######               
+  1.310 |                                    ######        ###### ######               
+  1.250 |                                    ######        ###### ######               
+  1.190 |                                    ######                                    
+  1.130 |                                    ######                                    
+  1.070 |                                    ######                                    
+  1.010 |                             ###### ######                                    
+  0.950 |        ######               ###### ######                                    
+  0.890 |        ######               ###### ######                                    
+  0.830 |        ######                      ######                                    
+  0.770 |        ###### ######                                                         
+  0.710 |               ######                                                         
+  0.650 |               ###### ######                                                  
+  0.590 |               ###### ######                                                  
+  0.530 |               ###### ######                                                  
+  0.470 |               ###### ######                                                  
+  0.410 |               ###### ######                                                  
+  0.350 |               ###### ######                                                  
+  0.290 |               ###### ######                                                  
+  0.230 | ######        ######                                                         
+  0.170 | ######        ######                                                         
+  0.110 | ######        ######                                                         
+  0.050 | ######        ######                                                         
+ -0.010 | ######                                                                       -- row edge
+ -0.070 | ######                                                                       
+ -0.130 | ######                                                                       
+ -0.190 | ######                                                                       
 ```
 
 ## Every entry of the rule table
@@ -167,6 +173,11 @@ Drawing of one row (to scale in y; columns are layers):
 | tapcell.nsdm_y1 | 0.380 | tmpl.tapcell: bottom nsdm strip = nsdm.2 width |
 | tapcell.psdm_y0 | 1.925 | tmpl.tapcell: top psdm strip, >= psdm.2 wide up to the row edge |
 | tapcell.ntap_y0 | 1.380 | tmpl.tapcell: nwell y0 + difftap.10 |
+| bias.m1_y0 | 0.750 | tmpl.bias: bottom of the bias met1 = m1ch.M1 - met1.4 (the M1 channel's mcon pad) |
+| bias.m1_width | 0.230 | tmpl.bias: mcon (ct.1) + 2 x met1.4: the tail-gate mcon lies inside the track, no pad sticks out |
+| bias.mcon_y0 | 0.780 | tmpl.bias: tail-gate mcon bottom = m1ch.M1, inside the row-1 li pad (pc.row1_y0 - li.5 .. + licon.1 + li.5) |
+| bias.m1_space | 0.140 | met1.2: nearest other met1 of a CML cell (M0 channel below, a router wire on y-track 3 above) |
+| bias.track | 2 (count) | tmpl.bias: the hd y-track the bias strip takes (y 0.85; strip 0.75-0.98) -- a count, not a length |
 | pload.xor3_1.Y | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18) |
 | pload.xor3_1.Y_N | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18) |
 | pload.maj3_1.Y | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18) |
