@@ -10,6 +10,8 @@ R       := build/res
 SRC     := $(wildcard nesttile/*.py nesttile/*/*.py nesttile/*/tcl/*.tcl cells/*/*.py)
 
 CELLS   = $(shell $(PY) -c "from nesttile import library; print(' '.join(library.names()))")
+# phase 2: current-mode cells (own rows; func = stated swing + function at the differential crossing)
+CML_CELLS = $(shell $(PY) -c "from nesttile import library; print(' '.join(library.cml_names()))")
 
 .PHONY: adder adder-exhaustive adder-trials adder-compare adder-liberty density viastack mc block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean
 .DELETE_ON_ERROR:
@@ -44,6 +46,10 @@ $(R)/models/check.json: cells/*/*.cdl nesttile/char/modelcheck.py nesttile/char/
 	$(PY) -m nesttile.char.modelcheck --out $@
 $(R)/array/abutment_array.json: $(SRC)
 	$(PY) -m nesttile.flow array
+$(R)/cmlarray/cml_array.json: $(SRC)
+	$(PY) -m nesttile.flow cmlarray
+# a CML cell's check runs the bias cell and CML buffers (drivers, fan-out) beside it
+$(foreach c,$(CML_CELLS),$(R)/func/$(c).json): $(R)/pex/nt_dcv__cmlbias_1.json $(R)/pex/nt_dcv__cmlbuf_1.json
 build/views/%.lef: $(SRC)
 	$(PY) -m nesttile.views.write $* build/views >/dev/null
 build/pnr_smoke/result.txt: $(SRC)
@@ -51,7 +57,9 @@ build/pnr_smoke/result.txt: $(SRC)
 	$(PY) -m nesttile.pnr.smoke build/pnr_smoke > $@.tmp && mv $@.tmp $@
 
 STEPS   = gds drc pins lvs pex func char arc
-RESULTS = $(R)/models/check.json $(foreach s,$(STEPS),$(foreach c,$(CELLS),$(R)/$(s)/$(c).json)) $(R)/array/abutment_array.json
+CML_STEPS = gds drc pins lvs pex func
+RESULTS = $(R)/models/check.json $(foreach s,$(STEPS),$(foreach c,$(CELLS),$(R)/$(s)/$(c).json)) $(R)/array/abutment_array.json \
+	$(foreach s,$(CML_STEPS),$(foreach c,$(CML_CELLS),$(R)/$(s)/$(c).json)) $(R)/cmlarray/cml_array.json
 
 cells: setup
 	@$(MAKE) --no-print-directory $(RESULTS)

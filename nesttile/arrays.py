@@ -27,20 +27,22 @@ class Assembly:
             self.cells[name] = (ci, src.W)
         return self.cells[name]
 
-    def place(self, name, x, row):
+    def place(self, name, x, row, my=False):
+        """my=True: mirrored about the y axis as well (the cell keeps its box [x, x + w])."""
         ci, w = self.cell(name)
         H = R("row", "height")
         if row % 2 == 0:
-            t = db.Trans(0, False, x, row * H)
+            t = db.Trans(0, False, x, row * H) if not my else db.Trans(2, True, x + w, row * H)
         else:
-            t = db.Trans(0, True, x, (row + 1) * H)     # MX: mirror about the x axis, then shift up
+            # MX: mirror about the x axis, then shift up; with my: rotate 180 (MX + MY)
+            t = db.Trans(0, True, x, (row + 1) * H) if not my else db.Trans(2, False, x + w, (row + 1) * H)
         self.top.insert(db.CellInstArray(ci.cell_index(), t))
         return w
 
-    def row(self, names, row):
+    def row(self, names, row, my=False):
         x = 0
         for n in names:
-            x += self.place(n, x, row)
+            x += self.place(n, x, row, my)
         return x
 
     def write(self, path):
@@ -82,4 +84,25 @@ def abutment(path, names=None):
     r1 = _with_taps(list(reversed(seq)), widths)
     a.row(r0, 0)
     a.row(r1, 1)
+    return a.write(path), a.top.name
+
+
+def cml_abutment(path, names=None):
+    """The CML cells (own rows): every CML cell next to itself and every other, tapped, in four
+    rows: as drawn, flipped in Y (MX), mirrored in X (MY), and both (R180); the bias tracks of
+    neighbours abut like the rails."""
+    names = names or library.cml_names()
+    a = Assembly("cml_array")
+    widths = {n: a.cell(n)[1] for n in names + [TAP]}
+    seq = []
+    for x in names:
+        seq += [x, x]
+        for y in names:
+            if y != x:
+                seq += [x, y]
+    r = _with_taps(seq, widths)
+    a.row(r, 0)
+    a.row(list(reversed(r)), 1)
+    a.row(r, 2, my=True)
+    a.row(list(reversed(r)), 3, my=True)
     return a.write(path), a.top.name

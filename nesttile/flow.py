@@ -82,6 +82,20 @@ def step_array(_=None):
                 magic=m["count"], magic_rules=m["rules"], klayout=k["count"], klayout_rules=k["rules"])
 
 
+def step_cmlarray(_=None):
+    from .signoff import magic, kdrc
+    w = work("drc", "cml_array")
+    p, top = arrays.cml_abutment(os.path.join(w, "cml_array.gds"))
+    m = magic.drc(p, top, w)
+    k = kdrc.drc(p, top, w)
+    return dict(ok=m["count"] == 0 and k["count"] == 0, cells=library.cml_names(),
+                rows="as drawn, MX, MY, MX+MY", magic=m["count"], magic_rules=m["rules"],
+                klayout=k["count"], klayout_rules=k["rules"])
+
+
+CML_CORNERS = ("tt", "ss")      # CI; more via `python -m nesttile.sim.cml CELL CORNER`
+
+
 def step_pins(name):
     from .signoff.pins import check_pins
     probs = check_pins(gds_path(name), name)
@@ -127,6 +141,17 @@ def step_func(name):
     if not pex:
         raise StepFailed(f"{name}: run the pex step first")
     out = dict(ok=True)
+    if library.cell(name)["cls"] in library.CML_CLASSES:
+        # reduced swing: stated minimum swing and function at the differential crossing
+        from .sim import cml
+        for corner in CML_CORNERS:
+            try:
+                r = cml.check(name, corner, work("func", name) + "/" + corner)
+            except cml.CmlCheckError as e:
+                raise StepFailed(str(e)) from None
+            out[corner] = r
+            out["ok"] = out["ok"] and r["ok"]
+        return out
     if library.cell(name)["cls"] in ("TIE", "DECAP"):
         # no logic to toggle: stated DC / small-signal test (nesttile/sim/dc.py)
         from .sim import dc
@@ -150,6 +175,9 @@ def step_char(name):
     g = load("gds", name)
     c = library.cell(name)
     out = dict(ok=True, width=g["width_um"])
+    if c["cls"] in library.CML_CLASSES:
+        out["kind"] = "CML: delay at the differential crossing and static current from the func step (nesttile.sim.cml)"
+        return out
     if not (c["inputs"] and c["outputs"]):
         return out
     from .char.char import characterize
@@ -190,6 +218,8 @@ def arc_check(name, lib_text, workdir):
 
 def step_arc(name):
     c = library.cell(name)
+    if c["cls"] in library.CML_CLASSES:
+        return dict(ok=True, kind="CML: no Liberty entry yet (FIGURES.md)")
     if not (c["inputs"] and c["outputs"]):
         return dict(ok=True, kind="no arcs")
     from .views.liberty import lib_name
@@ -204,7 +234,8 @@ STEPS = dict(gds=step_gds, drc=step_drc, pins=step_pins, lvs=step_lvs, pex=step_
 
 def run_step(step, name):
     t = time.time()
-    data = (STEPS[step](name) if step != "array" else step_array())
+    data = (STEPS[step](name) if step not in ("array", "cmlarray") else
+            step_array() if step == "array" else step_cmlarray())
     data["seconds"] = round(time.time() - t, 2)
     save(step, name, data)
     return data
@@ -255,6 +286,10 @@ def main(argv=None):
                 print(f"FAILED: {', '.join(bad)}")
                 return 1
             return 0
+        if argv == ["cmlarray"]:
+            d = run_step("cmlarray", "cml_array")
+            print(f"cmlarray: magic {d['magic']} klayout {d['klayout']}")
+            return 0 if d["ok"] else 1
         if argv == ["array"]:
             d = run_step("array", "abutment_array")
             print(f"array: magic {d['magic']} klayout {d['klayout']}")

@@ -1,0 +1,93 @@
+"""Phase 2 current-mode cells: the bias track rules, the swing check on the R+C netlists
+and its planted fault (tail half as wide), the four-orientation abutment array."""
+import os
+
+import pytest
+
+from nesttile import flow, library, rules
+from nesttile.sim import cml
+
+
+def _need_pex(*names):
+    for n in names:
+        if not flow.load("pex", n):
+            pytest.fail(f"{n}: no R+C netlist in build/ (run `make cells` first: the CML checks need it)")
+
+
+def test_bias_track_rules_checked(monkeypatch):
+    monkeypatch.setitem(rules.TABLE, ("bias", "m1_y0"), (700, "tmpl.bias"))
+    with pytest.raises(rules.RuleError, match="bias"):
+        rules.check()
+
+
+def test_bias_mcon_inside_track(monkeypatch):
+    monkeypatch.setitem(rules.TABLE, ("bias", "mcon_y0"), (760, "tmpl.bias"))
+    with pytest.raises(rules.RuleError, match="met1.4"):
+        rules.check()
+
+
+def test_cml_cells_listed_apart():
+    assert set(library.cml_names()) >= {"nt_dcv__cmlbuf_1", "nt_dcv__cmlbias_1"}
+    assert not set(library.cml_names()) & set(library.names())
+    for n in library.cml_names():
+        assert library.cell(n)["bias"] == "BIAS"
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_cml_swing_and_function(corner, tmp_path):
+    for name in library.cml_names():
+        if library.cell(name)["cls"] != "CML":
+            continue
+        _need_pex(name, cml.BIAS_CELL, cml.DRIVER)
+        r = cml.check(name, corner, str(tmp_path / name))
+        assert r["ok"], r["problems"]
+        f = r["figures"]
+        assert f["max_delay_ns"] and f["max_delay_ns"] > 0
+        if f["stated_swing"] is not None:
+            assert f["min_swing"] >= f["stated_swing"]
+        # full-swing rails straight into a CML input (the drivers) resolve the pair too
+        assert f["driver_min_swing"] >= cml.STATED[cml.DRIVER]["swing"][corner]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_planted_half_tail_fails_swing(corner, tmp_path):
+    for name in library.cml_names():
+        c = library.cell(name)
+        if c["cls"] != "CML" or not cml.STATED[name].get("swing"):
+            continue
+        _need_pex(name, cml.BIAS_CELL, cml.DRIVER)
+        bad, n = cml.plant_half_tail(flow.load("pex", name)["spice"], str(tmp_path / f"{name}.spice"))
+        assert n >= 1
+        r = cml.check(name, corner, str(tmp_path / name), dut_netlist=bad)
+        assert not r["ok"]
+        assert any("below the stated minimum swing" in p for p in r["problems"]), r["problems"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_bias_cell_window(corner, tmp_path):
+    _need_pex(cml.BIAS_CELL)
+    r = cml.check(cml.BIAS_CELL, corner, str(tmp_path))
+    assert r["ok"], r["problems"]
+    assert r["figures"]["supply_ua"] > 0
+
+
+def test_corner_without_stated_figures_is_an_error(tmp_path, monkeypatch):
+    _need_pex(cml.BIAS_CELL, cml.DRIVER)
+    monkeypatch.setitem(cml.STATED, cml.DRIVER, dict(swing={"tt": 0.75}))
+    with pytest.raises(cml.CmlCheckError, match="no stated minimum swing for corner 'ss'"):
+        cml.check(cml.DRIVER, "ss", str(tmp_path))
+    with pytest.raises(cml.CmlCheckError, match="unknown corner 'xx'"):
+        cml.corner_params("xx")
+
+
+def test_cml_array_has_four_orientations():
+    import klayout.db as db
+    a = flow.load("cmlarray", "cml_array")
+    if not a:
+        pytest.fail("no CML abutment array result (run `make cells`)")
+    assert a["ok"] and a["magic"] == 0 and a["klayout"] == 0
+    ly = db.Layout()
+    ly.read(os.path.join(flow.BUILD, "drc", "cml_array", "cml_array.gds"))
+    top = ly.cell("cml_array")
+    kinds = {(i.trans.angle, i.trans.is_mirror()) for i in top.each_inst()}
+    assert {(0, False), (0, True), (180, True), (180, False)} <= kinds
