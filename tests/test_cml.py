@@ -89,5 +89,5 @@ def test_cml_array_has_four_orientations():
     ly = db.Layout()
     ly.read(os.path.join(flow.BUILD, "drc", "cml_array", "cml_array.gds"))
     top = ly.cell("cml_array")
-    kinds = {(i.trans.angle, i.trans.is_mirror()) for i in top.each_inst()}
-    assert {(0, False), (0, True), (180, True), (180, False)} <= kinds
+    kinds = {i.trans.rot for i in top.each_inst()}     # KLayout codes: 0 R0, 2 R180, 4 M0 (MX), 6 M90 (MY)
+    assert {0, 2, 4, 6} <= kinds
