@@ -144,7 +144,7 @@ def deck(name, corner, workdir, dut_netlist=None, full_rail_inputs=False):
     c = library.cell(name)
     vdd, temp, inc = corner_params(corner)
     nets = {BIAS_CELL: pex_netlist(BIAS_CELL), DRIVER: pex_netlist(DRIVER)}
-    dut_nl = dut_netlist or pex_netlist(name)
+    dut_nl = os.path.abspath(dut_netlist or pex_netlist(name))
     pw = dict(VPWR="vdd", VPB="vdd", VGND="0", VNB="0")
     L = [f"* nest-tile CML check: {name} {corner} (VDD {vdd} V, {temp} C)",
          f'.include "{inc}"']
@@ -225,6 +225,7 @@ def deck(name, corner, workdir, dut_netlist=None, full_rail_inputs=False):
 
 
 def run(name, corner, workdir, dut_netlist=None, full_rail_inputs=False):
+    workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
     text, out, save, vecs, groups, opairs, vdd = deck(name, corner, workdir, dut_netlist, full_rail_inputs)
     path = os.path.join(workdir, f"cml_{corner}.sp")
@@ -352,6 +353,7 @@ def check_bias(name, corner, workdir, netlist=None):
     if corner not in st:
         raise CmlCheckError(f"{name}: no stated BIAS window for corner '{corner}' (nesttile.sim.cml.STATED)")
     vdd, temp, inc = corner_params(corner)
+    workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
     nl = netlist or pex_netlist(name)
     sb, pb = ports(nl, name)
