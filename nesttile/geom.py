@@ -242,6 +242,25 @@ class Cell:
             return self.rect("met1.drawing", x - hc - ed, y0 - e, x + hc + ed, y0 + c + e)
         return self.rect("met1.drawing", x - hc - e, y0 - ed, x + hc + e, y0 + c + ed)
 
+    def mcon_via(self, x, y0):
+        """li1 -> met2 at x: mcon with bottom y0, a via centred on it, one met1 pad enclosing
+        both (met1.4/met1.5, via.4a/via.5a along x) and a met2 pad (met2.4/met2.5 along x).
+        Returns (met1 pad, met2 pad)."""
+        c, hc = R("mcon", "size"), half(R("mcon", "size"))
+        v, hv = R("via", "size"), half(R("via", "size"))
+        self.rect("mcon.drawing", x - hc, y0, x + hc, y0 + c)
+        yc = y0 + hc
+        self.rect("via.drawing", x - hv, yc - hv, x + hv, yc + hv)
+        ex = max(hc + R("m1", "mcon_enc_dir"), hv + R("via", "m1_enc_dir"))
+        ey = max(hc + R("m1", "mcon_enc"), hv + R("via", "m1_enc"))
+        m1 = self.rect("met1.drawing", x - ex, yc - ey, x + ex, yc + ey)
+        ex2, ey2 = hv + R("m2", "via_enc_dir"), hv + R("m2", "via_enc")
+        m2 = self.rect("met2.drawing", x - ex2, yc - ey2, x + ex2, yc + ey2)
+        return m1, m2
+
+    def m2_h(self, yc, x0, x1, hw):
+        return self.rect("met2.drawing", x0, yc - hw, x1, yc + hw)
+
     def m1_pin(self, net, boxes):
         """Internal met1 of a signal net, published as part of its pin so the
         router may land on it (otherwise it would be an obstruction over the

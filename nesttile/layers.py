@@ -9,6 +9,7 @@ GDS = {
     "li1.drawing": (67, 20), "li1.pin": (67, 16), "li1.label": (67, 5),
     "mcon.drawing": (67, 44),
     "met1.drawing": (68, 20), "met1.pin": (68, 16), "met1.label": (68, 5),
+    "via.drawing": (68, 44), "met2.drawing": (69, 20),
     "areaid.sc": (81, 4), "outline": (236, 0), "text.drawing": (83, 44),
 }
 

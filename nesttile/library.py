@@ -88,7 +88,7 @@ BUILT = {"tapvpwrvgnd_1", "fill_1", "fill_2", "fill_4", "decap_3", "decap_6", "t
          "xor2_1", "xor3_1", "maj3_1", "and2_1", "ao21_1", "mux2_1"}
 
 # phase-2 CML cells drawn so far (they sit in their own rows: names() leaves them out, cml_names() lists them)
-BUILT_CML = {"cmlbuf_1", "cmlbias_1", "cml2d_1"}
+BUILT_CML = {"cmlbuf_1", "cmlbias_1", "cml2d_1", "cmlxor2_1"}
 
 POWER_PINS = ["VPWR", "VGND", "VPB", "VNB"]
 

@@ -54,6 +54,15 @@ KIT = {
     ("m1", "mcon_enc"):           (30,  "met1.4"),
     ("m1", "mcon_enc_dir"):       (60,  "met1.5"),
     ("m1", "min_area"):           (83000, "met1.6"),     # nm^2 (0.083 um^2)
+    # via / met2 (only the CML xor2 uses them: one output strap, see cells/cmlxor2)
+    ("via", "size"):              (150, "via.1a"),
+    ("via", "space"):             (170, "via.2"),
+    ("via", "m1_enc"):            (55,  "via.4a"),
+    ("via", "m1_enc_dir"):        (85,  "via.5a"),
+    ("m2", "width"):              (140, "met2.1"),
+    ("m2", "space"):              (140, "met2.2"),
+    ("m2", "via_enc"):            (55,  "met2.4"),
+    ("m2", "via_enc_dir"):        (85,  "met2.5"),
     # wells and implants
     ("nwell", "width"):           (840, "nwell.1"),
     ("nwell", "space"):           (1270, "nwell.2a"),
