@@ -57,7 +57,7 @@ build/pnr_smoke/result.txt: $(SRC)
 	$(PY) -m nesttile.pnr.smoke build/pnr_smoke > $@.tmp && mv $@.tmp $@
 
 STEPS   = gds drc pins lvs pex func char arc
-CML_STEPS = gds drc pins lvs pex func
+CML_STEPS = gds drc pins lvs pex func char
 RESULTS = $(R)/models/check.json $(foreach s,$(STEPS),$(foreach c,$(CELLS),$(R)/$(s)/$(c).json)) $(R)/array/abutment_array.json \
 	$(foreach s,$(CML_STEPS),$(foreach c,$(CML_CELLS),$(R)/$(s)/$(c).json)) $(R)/cmlarray/cml_array.json
 
@@ -65,20 +65,24 @@ cells: setup
 	@$(MAKE) --no-print-directory $(RESULTS)
 
 views: setup
-	@$(MAKE) --no-print-directory $(foreach c,$(CELLS),build/views/$(c).lef)
+	@$(MAKE) --no-print-directory $(foreach c,$(CELLS) $(CML_CELLS),build/views/$(c).lef)
 
 build/lib/.stamp: $(foreach c,$(CELLS),$(R)/char/$(c).json)
 	$(PY) -m nesttile.views.libgen build/lib >/dev/null && touch $@
+build/cmllib/.stamp: $(foreach c,$(CML_CELLS),$(R)/char/$(c).json)
+	$(PY) -m nesttile.views.cmllib build/cmllib >/dev/null && touch $@
 
 liberty: cells
-	@$(MAKE) --no-print-directory build/lib/.stamp
+	@$(MAKE) --no-print-directory build/lib/.stamp build/cmllib/.stamp
 
 check-views: views liberty
 	$(PY) -m nesttile.views.write --check build/views
 	$(PY) -m nesttile.views.libgen --check build/lib
+	$(PY) -m nesttile.views.cmllib --check build/cmllib
 
 update-views: views liberty
 	$(PY) -m nesttile.views.libgen --update build/lib
+	$(PY) -m nesttile.views.cmllib --update build/cmllib
 	@$(MAKE) --no-print-directory views
 	$(PY) -m nesttile.views.write --update build/views
 	@$(MAKE) --no-print-directory update-reports
@@ -106,6 +110,7 @@ summary: cells views liberty
 	@$(MAKE) --no-print-directory build/pnr_smoke/result.txt
 	$(PY) -m nesttile.views.write --check build/views
 	$(PY) -m nesttile.views.libgen --check build/lib
+	$(PY) -m nesttile.views.cmllib --check build/cmllib
 	@$(MAKE) --no-print-directory check-reports
 	LIBDIR=lib sta -no_init -exit scripts/sta_read.tcl > build/sta_read.log 2>&1; \
 	  if grep -qiE "warning|error" build/sta_read.log || ! grep -q STA_READ_OK build/sta_read.log; then \

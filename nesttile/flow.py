@@ -175,8 +175,18 @@ def step_char(name):
     g = load("gds", name)
     c = library.cell(name)
     out = dict(ok=True, width=g["width_um"])
-    if c["cls"] in library.CML_CLASSES:
-        out["kind"] = "CML: delay at the differential crossing and static current from the func step (nesttile.sim.cml)"
+    if c["cls"] == "CML":
+        # NLDM at the differential crossing, static tail power as leakage (nesttile.char.cml)
+        from .char import cml as charcml
+        for corner in CML_CORNERS:
+            out[corner] = charcml.characterize(name, corner, work("char", name) + "/" + corner)
+        return out
+    if c["cls"] == "CMLBIAS":
+        from .sim import cml
+        for corner in CML_CORNERS:
+            r = cml.check_bias(name, corner, work("char", name) + "/" + corner)
+            out[corner] = dict(r["figures"])
+            out["ok"] = out["ok"] and r["ok"]
         return out
     if not (c["inputs"] and c["outputs"]):
         return out

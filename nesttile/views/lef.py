@@ -25,13 +25,17 @@ from nesttile.rules import R
 
 SITE_NAME = f"{library.LIB}_site"
 CLASS = {"CORE": "CORE", "WELLTAP": "CORE WELLTAP", "SPACER": "CORE SPACER",
-         "DECAP": "CORE SPACER", "TIE": "CORE"}   # as sky130_fd_sc_hd: decap SPACER, conb CORE
+         "DECAP": "CORE SPACER", "TIE": "CORE",   # as sky130_fd_sc_hd: decap SPACER, conb CORE
+         "CML": "CORE", "CMLBIAS": "CORE"}         # phase 2: CML cells and their bias generator
 POWER = {  # pin -> (DIRECTION, USE)
     "VPWR": ("INOUT", "POWER"), "VGND": ("INOUT", "GROUND"),
     "VPB": ("INOUT", "POWER"), "VNB": ("INOUT", "GROUND"),
 }
 WELL_PIN = {"VPB": ("nwell", "nwell.pin"), "VNB": ("pwell", "pwell.pin")}
-OBS_LAYERS = ("li1", "met1")
+OBS_LAYERS = ("li1", "met1", "met2")
+# The CML bias pin: USE SIGNAL (not ANALOG) so that OpenROAD's router joins the track across the
+# tap cells of a CML row like any net; it carries no timing arc (Liberty: no timing groups).
+BIAS_USE = "SIGNAL"
 
 
 class LefError(ValueError):
@@ -91,6 +95,8 @@ def macro_data(name):
         raise LefError(str(e)) from None
     sig = {p: ("INPUT", "SIGNAL") for p in reg["inputs"]}
     sig.update({p: ("OUTPUT", "SIGNAL") for p in reg["outputs"]})
+    if reg.get("bias"):
+        sig[reg["bias"]] = ("OUTPUT" if reg["cls"] == "CMLBIAS" else "INPUT", BIAS_USE)
     pins = {}
     pin_regions = {lay: db.Region() for lay in OBS_LAYERS}
     for pname, layer, box in c.pins:
@@ -102,7 +108,7 @@ def macro_data(name):
             raise LefError(f"{cname}: layout has a pin '{pname}' that the registry does not list "
                            f"(inputs {reg['inputs']}, outputs {reg['outputs']}, power {library.POWER_PINS})")
         if layer not in OBS_LAYERS:
-            raise LefError(f"{cname}: pin {pname} on layer {layer!r}; only li1/met1 pins are supported")
+            raise LefError(f"{cname}: pin {pname} on layer {layer!r}; only {'/'.join(OBS_LAYERS)} pins are supported")
         if box.empty() or box.width() <= 0 or box.height() <= 0:
             raise LefError(f"{cname}: pin {pname} has an empty shape {box}")
         p = pins.setdefault(pname, dict(direction=d, use=u, layers={}))
@@ -130,6 +136,8 @@ def macro_data(name):
 
 def _pin_order(reg, pins):
     sigs = [p for p in reg["inputs"] + reg["outputs"] if p in pins]
+    if reg.get("bias") and reg["bias"] in pins and reg["bias"] not in sigs:
+        sigs.append(reg["bias"])
     return sigs + [p for p in library.POWER_PINS if p in pins]
 
 

@@ -128,6 +128,26 @@ def _cell(out, c, r, corner, axes):
     area = _area(cname, r)
     out.append(f'    cell ("{cname}") {{')
     outputs = c["outputs"]
+    if c["cls"] == "CMLBIAS":
+        # the CML bias generator: no logic; its supply current is static power
+        out.append("        " + _comment(f"bias generator: V(BIAS) {r['vbias']} V with {r['row_tails']} tails, "
+                                         f"supply {r['supply_ua']} uA (static power below)"))
+        out.append("        leakage_power () {")
+        out.append(f"            value : {_num(r['supply_ua'] * r['vdd'] * 1e3, cname + ' leakage')};")
+        out.append("        }")
+        out.append(f"        area : {_num(area, cname + ' area')};")
+        out.append(f"        cell_footprint : \"{library.LIB}__{c['function']}\";")
+        out.append(f"        cell_leakage_power : {_num(r['supply_ua'] * r['vdd'] * 1e3, cname + ' leakage')};")
+        out.append("        dont_touch : true;")
+        _pg_pins(out)
+        out.append(f'        pin ("{c["bias"]}") {{')
+        out.append("            direction : output;")
+        out.append("            " + _comment("analog bias level for the tails of a CML row: no function, no arcs"))
+        out.append('            related_power_pin : "VPWR";')
+        out.append('            related_ground_pin : "VGND";')
+        out.append("        }")
+        out.append("    }")
+        return
     if outputs and not c["inputs"]:
         # tie cell: a constant output, no arcs (its DC test is nesttile/sim/dc.py)
         out.append(f"        area : {_num(area, cname + ' area')};")
@@ -199,6 +219,14 @@ def _cell(out, c, r, corner, axes):
         out.append('            related_ground_pin : "VGND";')
         out.append('            related_power_pin : "VPWR";')
         out.append(f"            rise_capacitance : {_num(pr['rise_capacitance'], f'{cname}/{p}')};")
+        out.append("        }")
+    if c.get("bias"):
+        out.append(f'        pin ("{c["bias"]}") {{')
+        out.append('            direction : "input";')
+        out.append("            " + _comment("CML tail bias from the row's bias track (nt_dcv__cmlbias_1): a DC level, "
+                                             "no timing arcs"))
+        out.append('            related_ground_pin : "VGND";')
+        out.append('            related_power_pin : "VPWR";')
         out.append("        }")
     for o in outputs:
         orr = r["outputs"].get(o)

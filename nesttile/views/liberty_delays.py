@@ -13,7 +13,10 @@ def delays_for(name):
     c = library.cell(name)
     if not (c["inputs"] and c["outputs"]):
         return None
-    path = os.path.join(library.ROOT, "lib", f"{lib_name('tt')}.lib")
+    lname = lib_name("tt")
+    if c["cls"] in library.CML_CLASSES:       # the CML cells' own library (nesttile.views.cmllib)
+        lname = lname.replace(f"{library.LIB}_", f"{library.LIB}_cml_", 1)
+    path = os.path.join(library.ROOT, "lib", f"{lname}.lib")
     if not os.path.exists(path):
         return None
     text = open(path).read()

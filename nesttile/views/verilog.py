@@ -93,6 +93,8 @@ def write_verilog(name, delays=None):
     """
     c = library.cell(name)
     cname, inputs, outputs = c["name"], c["inputs"], c["outputs"]
+    bias = c.get("bias")
+    outputs = [o for o in outputs if o != bias]      # the bias generator's BIAS is no logic output
     power = library.POWER_PINS
     for o in outputs:
         if o not in c["functions"]:
@@ -100,7 +102,7 @@ def write_verilog(name, delays=None):
         _check_function(cname, o, c["functions"][o], inputs)
     d = _delays(cname, inputs, outputs, delays) if (outputs and inputs) else {}
 
-    logic = inputs + outputs
+    logic = inputs + outputs + ([bias] if bias else [])
     L = ["`timescale 1ns / 1ps",
          "`default_nettype none",
          "",
@@ -126,6 +128,10 @@ def write_verilog(name, delays=None):
                      f"/* verilator lint_on UNUSEDSIGNAL */  // complementary rail, not in the function")
     for o in outputs:
         L.append(f"    output wire {o};")
+    if bias:
+        # the CML tail bias: an analog level on the row's bias track, no logic value
+        L.append(f"    /* verilator lint_off UNUSEDSIGNAL */ inout  wire {bias}; "
+                 f"/* verilator lint_on UNUSEDSIGNAL */  // CML tail bias (analog), no logic")
     L.append("    /* verilator lint_off UNUSEDSIGNAL */   // power pins carry no logic here")
     L.append("`ifdef USE_POWER_PINS")
     for p in power:
