@@ -91,6 +91,7 @@ update-views: views liberty
 build/reports/.stamp: lib/*.lib $(SRC)
 	mkdir -p build/reports
 	$(PY) -m nesttile.reports.libtable build/reports/library.md build/reports/datasheets
+	$(PY) -m nesttile.reports.cmlsheet build/reports/datasheets
 	$(PY) -m nesttile.signoff.kitxor build/reports/kit_xor.md > /dev/null
 	touch $@
 

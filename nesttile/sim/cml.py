@@ -140,7 +140,9 @@ def _inst(tag, sub, ports_, conn, model_name):
     return f"X{tag} {' '.join(up[p.upper()] for p in ports_)} {sub}"
 
 
-def deck(name, corner, workdir, dut_netlist=None, full_rail_inputs=False):
+def deck(name, corner, workdir, dut_netlist=None, full_rail_inputs=False, hold=None, c_wire=None):
+    HOLD = hold or globals()["HOLD"]
+    C_WIRE = globals()["C_WIRE"] if c_wire is None else c_wire
     c = library.cell(name)
     vdd, temp, inc = corner_params(corner)
     nets = {BIAS_CELL: pex_netlist(BIAS_CELL), DRIVER: pex_netlist(DRIVER)}
@@ -224,10 +226,11 @@ def deck(name, corner, workdir, dut_netlist=None, full_rail_inputs=False):
     return "\n".join(L) + "\n", out, save, vecs, groups, opairs, vdd
 
 
-def run(name, corner, workdir, dut_netlist=None, full_rail_inputs=False):
+def run(name, corner, workdir, dut_netlist=None, full_rail_inputs=False, hold=None, c_wire=None):
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
-    text, out, save, vecs, groups, opairs, vdd = deck(name, corner, workdir, dut_netlist, full_rail_inputs)
+    text, out, save, vecs, groups, opairs, vdd = deck(name, corner, workdir, dut_netlist, full_rail_inputs,
+                                                      hold, c_wire)
     path = os.path.join(workdir, f"cml_{corner}.sp")
     with open(path, "w") as f:
         f.write(text)
@@ -402,3 +405,18 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def swing_at_speed(name, corner, workdir, loads, hold):
+    """Smallest |V(Y) - V(Y_N)| at the step ends of the Gray walk toggled every `hold` ns,
+    per wire load (pF on each output rail, besides the FANOUT buffer inputs): the datasheet's
+    swing-vs-load curve at a given toggle rate."""
+    out = []
+    for cw in loads:
+        ts, w, vecs, groups, opairs, vdd = run(name, corner, os.path.join(workdir, f"c{cw:g}"),
+                                               hold=hold, c_wire=cw)
+        a, b = opairs[0]
+        sw = min(abs(_at(ts, w[f"o_{a.lower()}"], ((k + 1) * hold - 0.005) * 1e-9)
+                     - _at(ts, w[f"o_{b.lower()}"], ((k + 1) * hold - 0.005) * 1e-9)) for k in range(1, len(vecs)))
+        out.append((cw, sw))
+    return out
