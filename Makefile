@@ -13,7 +13,7 @@ CELLS   = $(shell $(PY) -c "from nesttile import library; print(' '.join(library
 # phase 2: current-mode cells (own rows; func = stated swing + function at the differential crossing)
 CML_CELLS = $(shell $(PY) -c "from nesttile import library; print(' '.join(library.cml_names()))")
 
-.PHONY: adder adder-exhaustive adder-trials adder-compare adder-liberty density viastack mc block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean
+.PHONY: cml-compare adder adder-exhaustive adder-trials adder-compare adder-liberty density viastack mc block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean
 .DELETE_ON_ERROR:
 
 all: setup
@@ -170,6 +170,13 @@ adder-liberty: adder
 	$(PY) -m nesttile.macro.char --corner ss
 	$(PY) -m nesttile.macro.char liberty build/adder8/lib
 	$(PY) -m nesttile.macro.char check build/adder8/lib
+
+# phase 2: the CML xor2 beside the DCVSL xor2 and the kit's xor2_1, one ngspice run (reports/cml.md)
+cml-compare: setup
+	@$(MAKE) --no-print-directory $(foreach c,nt_dcv__xor2_1 $(CML_CELLS),$(R)/pex/$(c).json)
+	mkdir -p build/reports
+	$(PY) -m nesttile.reports.cmlcompare build/reports/cml.md
+	diff -u reports/cml.md build/reports/cml.md
 
 # issue 6: density beside the kit, and the via-stack R/C study (plot drawn into build/viastack/)
 density: setup
