@@ -340,6 +340,14 @@ def check_pmos_length(l):
         raise ValueError(f"pmos gate length {l}: l/2 off the {R('grid', 'mfg')} nm grid")
 
 
+def pin_top():
+    """Top of an input pin's li1 pulled up from a row-1 pad in the CML cells: the li bar band
+    above the row-1 pads (li.3 over them, li.1 tall).  The bias track covers the pads, and a
+    router via on y-track 3 would sit too close to it (its met1 pad is taller than a wire), so
+    the pin reaches up to where a via clears the track by met1.2."""
+    return R("pc", "row1_y0") + R("licon", "size") + R("li", "licon_enc_dir") + R("li", "space") + R("li", "width")
+
+
 def diff_end():
     """Diffusion beyond the centre of an end contact (licon.1/2 + licon.5c)."""
     return half(R("licon", "size")) + R("licon", "diff_enc_dir")

@@ -91,3 +91,49 @@ def test_cml_array_has_four_orientations():
     top = ly.cell("cml_array")
     kinds = {i.trans.rot for i in top.each_inst()}     # KLayout codes: 0 R0, 2 R180, 4 M0 (MX), 6 M90 (MY)
     assert {0, 2, 4, 6} <= kinds
+
+
+@pytest.fixture(scope="module")
+def routed_chain(tmp_path_factory):
+    from nesttile.pnr import cmlchain
+    for n in library.cml_names():
+        if not os.path.isfile(os.path.join(library.cell_dir(n), f"{n}.lef")):
+            pytest.fail(f"{n}: LEF not committed")
+    d = tmp_path_factory.mktemp("cml_chain")
+    return cmlchain.run(str(d), os.path.join(library.ROOT, "tests", "cases", "cml_chain_buf.v"), "cml_chain_buf")
+
+
+def test_cml_chain_routed_with_bias(routed_chain):
+    """The CML buffer chain (bias cell, four CML buffers, the converter) placed and routed by
+    OpenROAD with the bias net connected, signed off: 0 DRVs, Magic / KLayout 0, LVS match.
+    (The chain with the xor2, tests/cases/cml_chain.v, is a FIGURES.md row.)"""
+    r = routed_chain
+    assert r["bias_routed"]
+    assert r["drvs"] == 0 and not r["placement_problems"] and r["taps"]["ok"]
+    assert r["drc"]["magic"] == 0 and r["drc"]["klayout"] == 0, r["drc"]
+    assert r["lvs"]["match"], r["lvs"]["reasons"]
+    assert r["ok"]
+
+
+def test_cml_chain_lvs_catches_a_cut_bias(routed_chain, tmp_path):
+    """A reference with one buffer's BIAS on a net of its own must not match the routed
+    layout: the chain's LVS can fail."""
+    from nesttile.pnr import cmlchain
+    from nesttile.signoff import lvs
+    src = open(os.path.join(library.ROOT, "tests", "cases", "cml_chain_buf.v")).read()
+    bad = src.replace(".Y(c3), .Y_N(c3_n), .BIAS(bias)", ".Y(c3), .Y_N(c3_n), .BIAS(bias_cut)")
+    assert bad != src
+    badv = tmp_path / "bad.v"
+    badv.write_text(bad.replace("wire bias;", "wire bias, bias_cut;"))
+    ref = cmlchain.reference(str(badv), "cml_chain_buf", str(tmp_path / "bad_ref.spice"))
+    out = lvs.lvs(routed_chain["layout_spice"], "cml_chain_buf", ref, "cml_chain_buf", str(tmp_path / "lvs"))
+    assert not out["match"]
+
+
+def test_dcvsl_drives_cml_and_back(tmp_path):
+    """DCVSL outputs drive CML inputs directly and the converter drives a DCVSL cell: R+C
+    netlists of nt_dcv__xor2_1 -> cmlbuf -> cml2d -> nt_dcv__xor2_1 at tt and ss."""
+    for corner in ("tt", "ss"):
+        r = cml.mixed_chain(corner, str(tmp_path / corner))
+        assert r["ok"], r["problems"]
+        assert r["figures"]["cml_min_swing"] >= cml.STATED[cml.DRIVER]["swing"][corner]

@@ -14,7 +14,7 @@ MACRO nt_dcv__cml2d_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.445 0.765 2.615 1.275 ;
+        RECT 2.445 0.765 2.615 1.435 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO nt_dcv__cml2d_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.065 0.765 1.235 1.275 ;
+        RECT 1.065 0.765 1.235 1.435 ;
     END
   END A_N
   PIN Y

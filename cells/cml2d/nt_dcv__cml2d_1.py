@@ -10,7 +10,7 @@ then two inverters give Y = ~d2 and Y_N = ~Y.
 d2 reaches the first inverter gate by a row-1 pad on its column and a poly run; Y reaches the
 second by a li1 bar in the band above the row-1 pads.  Pins on y-track 3.
 """
-from nesttile.geom import Cell, half, track_x, track_y, diff_end, contact_gate
+from nesttile.geom import Cell, half, track_x, track_y, diff_end, contact_gate, pin_top
 from nesttile.rules import R
 
 WN = 420
@@ -118,8 +118,8 @@ def build(name="nt_dcv__cml2d_1"):
     colYN = c.li(cyn - hl, ny0, cyn + hl, py1)
     # ---------------------------------------------------------------- pins
     py = track_y(PIN_Y)
-    a_li = c.li(pA[0], pA[1], pA[2], py + hl)
-    an_li = c.li(pAN[0], pAN[1], pAN[2], py + hl)
+    a_li = c.li(pA[0], pA[1], pA[2], pin_top())
+    an_li = c.li(pAN[0], pAN[1], pAN[2], pin_top())
     y_li = c.li(min(cy, ty) - hl, py - hl, max(cy, ty) + hl, py + hl)
     yn_li = c.li(min(cyn, tyn) - hl, py - hl, max(cyn, tyn) + hl, py + hl)
     c.track_pin("A", (a_li.left, a_li.bottom, a_li.right, a_li.top), gA, py)

@@ -10,7 +10,7 @@ gate at VGND (resistive, triode on the low side), one p island each above its dr
 their gates are joined by a poly bar in the row-2 band and tied to VGND by a li1 column at
 the left cell edge.  Outputs are the straight li1 drain columns; pins on y-track 3 (1.19).
 """
-from nesttile.geom import Cell, half, track_x, track_y, diff_end, contact_gate
+from nesttile.geom import Cell, half, track_x, track_y, diff_end, contact_gate, pin_top
 from nesttile.rules import R
 
 WN = 420          # pair and tail nfet_01v8 width (tail: 2 fingers)
@@ -88,8 +88,8 @@ def build(name="nt_dcv__cmlbuf_1"):
     colYN = c.li(c0 - hl, nli0, c0 + hl, pli1)
     colY = c.li(c4 - hl, nli0, c4 + hl, pli1)
     py = track_y(PIN_Y)
-    a_li = c.li(pA[0], pA[1], pA[2], py + hl)
-    an_li = c.li(pAN[0], pAN[1], pAN[2], py + hl)
+    a_li = c.li(pA[0], pA[1], pA[2], pin_top())
+    an_li = c.li(pAN[0], pAN[1], pAN[2], pin_top())
     yn_li = c.li(tyn - hl, py - hl, c0 + hl, py + hl)
     y_li = c.li(c4 - hl, py - hl, ty + hl, py + hl)
     c.track_pin("A", (a_li.left, a_li.bottom, a_li.right, a_li.top), gA, py)

@@ -14,7 +14,7 @@ MACRO nt_dcv__cmlxor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.525 0.765 1.695 1.275 ;
+        RECT 1.525 0.765 1.695 1.435 ;
     END
   END A
   PIN A_N
@@ -23,6 +23,7 @@ MACRO nt_dcv__cmlxor2_1
     PORT
       LAYER li1 ;
         RECT 1.985 1.105 2.175 1.275 ;
+        RECT 2.005 0.765 2.175 1.890 ;
     END
   END A_N
   PIN B
@@ -30,7 +31,7 @@ MACRO nt_dcv__cmlxor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.745 0.765 4.915 1.275 ;
+        RECT 4.745 0.765 4.915 1.435 ;
     END
   END B
   PIN B_N
@@ -38,7 +39,7 @@ MACRO nt_dcv__cmlxor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.365 0.765 3.535 1.275 ;
+        RECT 3.365 0.765 3.535 1.435 ;
     END
   END B_N
   PIN Y
@@ -46,11 +47,11 @@ MACRO nt_dcv__cmlxor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.345 0.255 2.515 1.435 ;
-        RECT 2.345 1.105 2.615 1.275 ;
+        RECT 2.430 0.255 2.600 1.435 ;
+        RECT 2.430 1.105 2.615 1.275 ;
         RECT 5.535 0.255 5.705 1.435 ;
       LAYER met1 ;
-        RECT 2.270 1.220 2.590 1.480 ;
+        RECT 2.355 1.220 2.675 1.480 ;
         RECT 5.460 1.220 5.780 1.480 ;
         RECT 6.830 1.220 7.150 1.480 ;
     END
@@ -119,9 +120,7 @@ MACRO nt_dcv__cmlxor2_1
         RECT 0.185 0.085 0.355 1.355 ;
         RECT 0.725 1.720 0.895 2.295 ;
         RECT 1.765 0.255 1.935 0.585 ;
-        RECT 2.005 0.765 2.175 1.105 ;
-        RECT 2.005 1.275 2.175 1.720 ;
-        RECT 2.005 1.720 6.225 1.890 ;
+        RECT 2.175 1.720 6.225 1.890 ;
         RECT 3.135 0.255 3.305 0.585 ;
         RECT 3.595 0.255 3.765 0.585 ;
         RECT 4.055 0.085 4.225 0.585 ;
@@ -148,7 +147,7 @@ MACRO nt_dcv__cmlxor2_1
         RECT 4.915 0.565 5.205 0.610 ;
         RECT 5.935 0.380 6.225 0.610 ;
       LAYER met2 ;
-        RECT 2.270 1.220 7.150 1.480 ;
+        RECT 2.355 1.220 7.150 1.480 ;
   END
 END nt_dcv__cmlxor2_1
 

@@ -14,7 +14,7 @@ Wiring channels (y from the rule table):
     met2           Y: U1 and U2 Y contacts -> the right load drain (li1 -> mcon -> met1 -> via)
 Every other met1 track over the lower pair stays free for the router to reach B and B_N.
 """
-from nesttile.geom import Cell, half, track_x, track_y, diff_end, contact_gate
+from nesttile.geom import Cell, half, track_x, track_y, diff_end, contact_gate, pin_top
 from nesttile.rules import R
 
 WN = 420
@@ -55,7 +55,11 @@ def build(name="nt_dcv__cmlxor2_1"):
     u2 = u1 + half(padpitch) + R("grid", "mfg") * (half(padpitch) % 2 and 0)
     u2 = max(u1 + step, u1 + half(padpitch))
     u3 = u2 + (u2 - u1)
-    u4 = u3 + li_clear
+    # Y (u4) carries a met1 via pad at the li-bar height: keep it met1.2 clear of a router via pad
+    # (mcon + met1.5) on the A_N pin track, so the router can reach A_N
+    ex_pad = max(hc + R("m1", "mcon_enc_dir"), half(R("via", "size")) + R("via", "m1_enc_dir"))
+    router_pad = half(R("mcon", "size")) + R("m1", "mcon_enc_dir")
+    u4 = max(u3 + li_clear, _track_near(u3) + router_pad + R("m1", "space") + ex_pad)
     l1 = _track_at_least(u4 + gap + step)
     l0 = l1 - step
     l2, l3, l4, l5, l6, l7, l8 = (l1 + k * step for k in range(1, 8))
@@ -125,7 +129,7 @@ def build(name="nt_dcv__cmlxor2_1"):
     # ---------------------------------------------------------------- A_N: li at the p-contact height
     lb2_0 = R("pcon", "y0") - e
     lb2_1 = lb2_0 + R("li", "width")
-    c.li(pAN[0], pAN[1], pAN[2], lb2_1)
+    an_stub = c.li(pAN[0], pAN[1], pAN[2], lb2_1)
     c.li(pAN2[0], pAN2[1], pAN2[2], lb2_1)
     c.li(u3 - hl, lb2_0, v3 + hl, lb2_1)
     # ---------------------------------------------------------------- Y: met2
@@ -141,10 +145,10 @@ def build(name="nt_dcv__cmlxor2_1"):
     c.m2_h((m2s[0].bottom + m2s[0].top) // 2, m2s[0].left, m2s[-1].right, (m2s[0].top - m2s[0].bottom) // 2)
     # ---------------------------------------------------------------- pins
     tA, tAN = _track_near(u1), _track_near(u3)
-    a_li = c.li(min(pA[0], tA - hl), pA[1], max(pA[2], tA + hl), py + hl)
+    a_li = c.li(min(pA[0], tA - hl), pA[1], max(pA[2], tA + hl), pin_top())
     an_li = c.li(min(pAN[0], tAN - hl), py - hl, max(pAN[2], tAN + hl), py + hl)
-    bn_li = c.li(pBN[0], pBN[1], pBN[2], py + hl)
-    b_li = c.li(pB[0], pB[1], pB[2], py + hl)
+    bn_li = c.li(pBN[0], pBN[1], pBN[2], pin_top())
+    b_li = c.li(pB[0], pB[1], pB[2], pin_top())
     tYN, tY = _track_near(u0), _track_near(u4)
     yn_li = c.li(min(u0, tYN) - hl, py - hl, max(u0, tYN) + hl, py + hl)
     y_li = c.li(min(u4, tY) - hl, py - hl, max(u4, tY) + hl, py + hl)
@@ -154,6 +158,7 @@ def build(name="nt_dcv__cmlxor2_1"):
     c.track_pin("B", (b_li.left, b_li.bottom, b_li.right, b_li.top), l7, py)
     c.track_pin("Y_N", (yn_li.left, yn_li.bottom, yn_li.right, yn_li.top), tYN, py)
     c.track_pin("Y", (y_li.left, y_li.bottom, y_li.right, y_li.top), tY, py)
+    c.pin("A_N", (an_stub.left, an_stub.bottom, an_stub.right, an_stub.top))
     for b in (colYN, colYN2):
         c.pin("Y_N", (b.left, b.bottom, b.right, b.top))
     for b in stY:

@@ -248,7 +248,7 @@ def read_verilog(path, top=None):
                                f"of the {library.LIB} library nor a hard macro "
                                f"({', '.join(sorted(ms)) or 'none'})") from None
         buses = c.get("buses", {})
-        pins = set(c["inputs"] + c["outputs"]) | set(buses)
+        pins = set(c["inputs"] + c["outputs"]) | set(buses) | ({c["bias"]} if c.get("bias") else set())
         bad = sorted(set(i["conn"]) - pins)
         if bad:
             raise NetlistError(f"{path}: instance {i['name']} ({i['cell']}) has no pin(s) {bad} "

@@ -420,3 +420,69 @@ def swing_at_speed(name, corner, workdir, loads, hold):
                      - _at(ts, w[f"o_{b.lower()}"], ((k + 1) * hold - 0.005) * 1e-9)) for k in range(1, len(vecs)))
         out.append((cw, sw))
     return out
+
+
+DCVSL = f"{library.LIB}__xor2_1"
+
+
+def mixed_chain(corner, workdir, hold=4.0):
+    """DCVSL -> CML -> DCVSL on R+C netlists: nt_dcv__xor2_1 (B = 0, A toggling full swing) drives
+    a CML buffer's input pair directly, the buffer drives the converter, the converter drives a
+    second nt_dcv__xor2_1 (B = 0), each step held `hold` ns (the two DCVSL xor2s and the converter
+    in series take 2.5 ns at ss).  At every step end: the CML pair at the CML buffer's stated
+    swing or more with the right sign, the last xor2's rails within LEVEL x VDD of A / A_N."""
+    vdd, temp, inc = corner_params(corner)
+    workdir = os.path.abspath(workdir)
+    os.makedirs(workdir, exist_ok=True)
+    conv = f"{library.LIB}__cml2d_1"
+    nets = {n: pex_netlist(n) for n in (BIAS_CELL, DRIVER, conv, DCVSL)}
+    subs = {n: ports(p, n) for n, p in nets.items()}
+    pw = dict(VPWR="vdd", VPB="vdd", VGND="0", VNB="0")
+    L = [f"* DCVSL -> CML -> DCVSL {corner}", f'.include "{inc}"'] + [f'.include "{p}"' for p in sorted(set(nets.values()))]
+    L += [f".temp {temp:g}", ".option num_threads=1 method=gear", f"Vdd vdd 0 {vdd:g}"]
+    n = 6
+    pts_a = [(0.0, 0)]
+    for k in range(1, n):
+        pts_a += [(k * hold, (k - 1) % 2), (k * hold + EDGE, k % 2)]
+    L.append("Va a 0 PWL(" + " ".join(f"{t:g}n {b * vdd:g}" for t, b in pts_a) + ")")
+    L.append("Van an 0 PWL(" + " ".join(f"{t:g}n {(1 - b) * vdd:g}" for t, b in pts_a) + ")")
+
+    def inst(tag, cell, **conn):
+        sx, px = subs[cell]
+        return _inst(tag, sx, px, dict(pw, **conn), cell)
+    L += [inst("bias", BIAS_CELL, BIAS="bias"),
+          inst("x1", DCVSL, A="a", A_N="an", B="0", B_N="vdd", Y="d", Y_N="dn"),
+          inst("c1", DRIVER, A="d", A_N="dn", Y="c", Y_N="cn", BIAS="bias"),
+          inst("v1", conv, A="c", A_N="cn", Y="e", Y_N="en", BIAS="bias"),
+          inst("x2", DCVSL, A="e", A_N="en", B="0", B_N="vdd", Y="y", Y_N="yn"),
+          f"Cy y 0 {C_FULL:g}p", f"Cyn yn 0 {C_FULL:g}p"]
+    out = os.path.join(workdir, "mixed.txt")
+    save = ["d", "dn", "c", "cn", "e", "en", "y", "yn"]
+    L += [f".tran 0.005n {n * hold:g}n", ".control", "run",
+          f"wrdata {out} " + " ".join(f"v({x})" for x in save), "echo NT_DONE", "quit", ".endc", ".end"]
+    path = os.path.join(workdir, f"mixed_{corner}.sp")
+    with open(path, "w") as f:
+        f.write("\n".join(L) + "\n")
+    with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    r = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=workdir, capture_output=True, text=True,
+                       timeout=SPICE_TIMEOUT, env=dict(os.environ, OMP_WAIT_POLICY="PASSIVE"))
+    if r.returncode != 0 or "NT_DONE" not in r.stdout:
+        raise CmlCheckError(f"ngspice failed on {path}: " + " | ".join(r.stderr.strip().splitlines()[-3:]))
+    from nesttile.macro.sim import read_wrdata
+    ts, cols = read_wrdata(out, len(save))
+    w = dict(zip(save, cols))
+    probs, sw = [], []
+    smin = STATED[DRIVER]["swing"][corner]
+    for k in range(n):
+        a = k % 2 if k else 0
+        t = ((k + 1) * hold - 0.01) * 1e-9
+        dc = _at(ts, w["c"], t) - _at(ts, w["cn"], t)
+        sw.append(abs(dc))
+        if (dc > 0) != bool(a) or abs(dc) < smin:
+            probs.append(f"{corner} step {k} (A={a}): CML pair {dc:+.3f} V (stated minimum {smin:.2f} V)")
+        for node, want in (("y", a), ("yn", 1 - a), ("e", a), ("en", 1 - a)):
+            v = _at(ts, w[node], t)
+            if abs(v - want * vdd) > LEVEL * vdd:
+                probs.append(f"{corner} step {k} (A={a}): {node} = {v:.3f} V, expected logic {want}")
+    return dict(ok=not probs, problems=probs, figures=dict(cml_min_swing=round(min(sw), 4), steps=n))

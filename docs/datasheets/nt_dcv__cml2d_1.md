@@ -17,6 +17,6 @@ Layout picture: `build/datasheets/nt_dcv__cml2d_1.png`; plots: `build/datasheets
 | output levels | within 10 % of the rails | within 10 % of the rails |
 | tail (static) current uA | 29.9 | 18.6 |
 | static power uW (Liberty leakage) | 53.8 | 29.8 |
-| worst delay ns @0.1 ns, 5 fF, at the crossing | 0.278 | 0.491 |
+| worst delay ns @0.1 ns, 5 fF, at the crossing | 0.278 | 0.492 |
 
 Swing check: on the R+C netlist at every corner CI runs (tt, ss; ff, sf, fs through `python -m nesttile.sim.cml CELL CORNER`), every step of a Gray walk over the input pairs must end with the pair at the stated swing or more, the right sign, and exactly one output crossing per change (nesttile.sim.cml); a copy with the tail half as wide fails it.

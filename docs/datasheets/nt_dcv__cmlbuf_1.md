@@ -17,6 +17,6 @@ Layout picture: `build/datasheets/nt_dcv__cmlbuf_1.png`; plots: `build/datasheet
 | stated minimum differential swing V (fan-out 4 CML inputs + 5 fF per rail, settled: 2 ns steps) | 0.75 | 0.50 |
 | tail (static) current uA | 42.7 | 22.4 |
 | static power uW (Liberty leakage) | 76.8 | 35.9 |
-| worst delay ns @0.1 ns, 5 fF, at the crossing | 0.087 | 0.119 |
+| worst delay ns @0.1 ns, 5 fF, at the crossing | 0.086 | 0.118 |
 
 Swing check: on the R+C netlist at every corner CI runs (tt, ss; ff, sf, fs through `python -m nesttile.sim.cml CELL CORNER`), every step of a Gray walk over the input pairs must end with the pair at the stated swing or more, the right sign, and exactly one output crossing per change (nesttile.sim.cml); a copy with the tail half as wide fails it.
