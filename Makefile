@@ -40,7 +40,7 @@ $(R)/func/%.json: $(R)/pex/%.json
 	$(PY) -m nesttile.flow func $*
 $(R)/char/%.json: $(R)/pex/%.json $(R)/func/%.json
 	$(PY) -m nesttile.flow char $*
-$(R)/arc/%.json: $(R)/pex/%.json lib/nt_dcv_tt_025C_1v80.lib
+$(R)/arc/%.json: $(R)/pex/%.json lib/nt_dcv_tt_025C_1v80.lib lib/nt_dcv_cml_tt_025C_1v80.lib
 	$(PY) -m nesttile.flow arc $*
 $(R)/models/check.json: cells/*/*.cdl nesttile/char/modelcheck.py nesttile/char/models.py
 	$(PY) -m nesttile.char.modelcheck --out $@

@@ -228,8 +228,16 @@ def arc_check(name, lib_text, workdir):
 
 def step_arc(name):
     c = library.cell(name)
-    if c["cls"] in library.CML_CLASSES:
-        return dict(ok=True, kind="CML: no Liberty entry yet (FIGURES.md)")
+    if c["cls"] == "CMLBIAS":
+        return dict(ok=True, kind="no arcs (bias generator)")
+    if c["cls"] == "CML":
+        # re-simulated in the swing-check bench (real CML driver, fan-out load), read from the
+        # CML Liberty at the measured input transition and load (nesttile.sim.cml.arc_recheck)
+        from .sim import cml
+        from .views import cmllib
+        text = open(os.path.join(library.ROOT, "lib", f"{cmllib.name('tt')}.lib")).read()
+        ok, det = cml.arc_recheck(name, "tt", work("arc", name), text)
+        return dict(ok=ok, **det)
     if not (c["inputs"] and c["outputs"]):
         return dict(ok=True, kind="no arcs")
     from .views.liberty import lib_name

@@ -137,3 +137,36 @@ def test_dcvsl_drives_cml_and_back(tmp_path):
         r = cml.mixed_chain(corner, str(tmp_path / corner))
         assert r["ok"], r["problems"]
         assert r["figures"]["cml_min_swing"] >= cml.STATED[cml.DRIVER]["swing"][corner]
+
+
+def _cml_lib():
+    from nesttile.views import cmllib
+    return open(os.path.join(library.ROOT, "lib", f"{cmllib.name('tt')}.lib")).read()
+
+
+@pytest.mark.parametrize("name", ["nt_dcv__cmlbuf_1", "nt_dcv__cmlxor2_1"])
+def test_cml_arc_recheck(name, tmp_path):
+    """One arc re-simulated in the swing-check bench (real CML driver, fan-out load) and read
+    from the committed CML Liberty at the measured transition and load: within 10 %.
+    (nt_dcv__cml2d_1 is not yet: FIGURES.md cml-arc-recheck.)"""
+    _need_pex(name, cml.BIAS_CELL, cml.DRIVER)
+    ok, det = cml.arc_recheck(name, "tt", str(tmp_path), _cml_lib())
+    assert ok, det
+
+
+def test_cml_arc_recheck_catches_a_wrong_table(tmp_path):
+    """The same re-check against a Liberty whose cmlbuf delays are 1.5 x must fail."""
+    import re
+    _need_pex(cml.DRIVER, cml.BIAS_CELL)
+    text = _cml_lib()
+    i = text.index('cell ("nt_dcv__cmlbuf_1")')
+    j = text.index('cell ("', i + 10)
+
+    def scale(m):
+        nums = ", ".join(f"{float(x) * 1.5:.6f}" for x in m.group(2).split(","))
+        return f'{m.group(1)}"{nums}"'
+    body = re.sub(r'(values \(|\\\n\s*)"([-0-9., e]+)"', scale, text[i:j])
+    bad = text[:i] + body + text[j:]
+    assert bad != text
+    ok, det = cml.arc_recheck(cml.DRIVER, "tt", str(tmp_path), bad)
+    assert not ok, det

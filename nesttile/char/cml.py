@@ -6,8 +6,10 @@
 Method (one ngspice run per cell and corner, all R+C netlists, one bias cell for every copy):
 * every input pair is one stimulus: the true rail ramps from VDD - Sd to VDD while its
   complement ramps the other way (CML levels: Sd = the CML buffer's stated minimum swing at
-  the corner, the smallest swing a CML input is promised); the index value is the 20-80 %
-  time of that ramp; side inputs sit at the CML levels of every sensitising state;
+  the corner, the smallest swing a CML input is promised; with the swing a buffer actually
+  drives, nesttile.sim.cml.driver_swing, the converter's tables came out 15 % faster than a
+  real driver's waveform gives, with the stated minimum 10 %); the index value is the
+  20-80 % time of that ramp; side inputs sit at the CML levels of every sensitising state;
 * delay: from the input pair's crossing (V(p) = V(p_N)) to the output pair's crossing
   (V(Y) = V(Y_N)), for full-swing outputs (the converter) to the rail's 50 % crossing;
   the same number is both rails' arc (they cross together);
@@ -130,7 +132,7 @@ def characterize(name, corner, workdir, slews=SLEWS, loads=LOADS, progress=True)
             raise _char.CharError(f"{c['name']} ({corner}): measurement {key} missing (log {log})")
         return v
 
-    res = dict(cell=c["name"], corner=corner, vdd=vdd, temp=temp, slews=list(slews), loads=list(loads),
+    res = dict(cell=c["name"], corner=corner, vdd=vdd, temp=temp, slews=list(slews), loads=list(loads), input_swing=sd,
                pins={}, outputs={}, leakage=[], resolve={}, resolve_time=None,
                comment="CML: delays at the differential crossing (nesttile.char.cml)")
     ev = {}

@@ -486,3 +486,92 @@ def mixed_chain(corner, workdir, hold=4.0):
             if abs(v - want * vdd) > LEVEL * vdd:
                 probs.append(f"{corner} step {k} (A={a}): {node} = {v:.3f} V, expected logic {want}")
     return dict(ok=not probs, problems=probs, figures=dict(cml_min_swing=round(min(sw), 4), steps=n))
+
+
+ARC_TOL = 0.10
+
+
+def arc_recheck(name, corner, workdir, lib_text):
+    """One arc re-simulated without the characteriser's choices: the check bench (a CML buffer
+    as driver, FANOUT CML-buffer inputs + C_WIRE as load, the Gray walk) gives the delay of the
+    first input pair's first switching steps; the Liberty table of that arc is read at the
+    driver's measured 20-80 % transition and at the load FANOUT x the buffer's input
+    capacitance (from the same Liberty) + C_WIRE.  Returns (ok, details)."""
+    from nesttile.reports.libtable import _interp, _templates
+    from nesttile.views.liberty import parse_liberty
+    c = library.cell(name)
+    ts, w, vecs, groups, opairs, vdd = run(name, corner, workdir)
+    g = groups[0]
+    gn = dict(c["pairs"])[g]
+    o = opairs[0][0]
+    lib = parse_liberty(lib_text)
+    tmpl = _templates(lib)
+
+    def cellg(n):
+        for x in lib.groups:
+            if x.name == "cell" and x.args and x.args[0] == n:
+                return x
+        raise CmlCheckError(f"{n}: not in the CML Liberty")
+    drv = cellg(DRIVER)
+    cin = [float(p.attrs["capacitance"]) for p in drv.groups if p.name == "pin" and p.args[0] == "A"][0]
+    full = name.split("__")[1].startswith("cml2d")
+    load = C_FULL if full else FANOUT * cin + C_WIRE
+    det, ok = {}, True
+    for k in range(1, len(vecs)):
+        if vecs[k][g] == vecs[k - 1][g]:
+            continue
+        t0, t1 = k * HOLD * 1e-9, (k + 1) * HOLD * 1e-9
+        rise_in = bool(vecs[k][g])
+        vin = w[f"i_{g.lower()}"]
+        lo = _at(ts, vin, t0 - 0.02e-9) if rise_in else _at(ts, vin, t1 - 0.02e-9)
+        hi = _at(ts, vin, t1 - 0.02e-9) if rise_in else _at(ts, vin, t0 - 0.02e-9)
+        a, b = lo + 0.2 * (hi - lo), lo + 0.8 * (hi - lo)
+        ta = _crossings(ts, vin, t0, t1, a)
+        tb = _crossings(ts, vin, t0, t1, b)
+        din = [x - y for x, y in zip(vin, w[f"i_{gn.lower()}"])]
+        tin = _crossings(ts, din, t0, t1)
+        dout = (w[f"o_{o.lower()}"] if full else
+                [x - y for x, y in zip(w[f"o_{o.lower()}"], w[f"o_{opairs[0][1].lower()}"])])
+        tout = _crossings(ts, dout, t0, t1, vdd / 2 if full else 0.0)
+        if not (ta and tb and tin and tout):
+            raise CmlCheckError(f"{name} {corner}: step {k} gives no crossing to measure")
+        slew = abs(tb[0] - ta[0]) * 1e9
+        sim = (tout[0] - tin[0]) * 1e9
+        after = library.evaluate(name, vecs[k])[o]
+        table = "cell_rise" if after else "cell_fall"
+        cg = cellg(name)
+        pin = [p for p in cg.groups if p.name == "pin" and p.args[0] == o][0]
+        tim = [t for t in pin.groups if t.name == "timing" and t.attrs.get("related_pin", "").strip('"') == g][0]
+        tab = [t for t in tim.groups if t.name == table][0]
+        libv = _interp(tab, tmpl, (slew, load))
+        rel = abs(sim - libv) / libv
+        det[f"step{k}_{table}"] = dict(simulated=round(sim, 4), liberty=round(libv, 4), slew=round(slew, 4),
+                                       load=round(load, 5), rel=round(rel, 4))
+        ok = ok and rel <= ARC_TOL
+        if len(det) == 2:
+            break
+    return ok, dict(arc=f"{g}->{o}", tolerance=ARC_TOL, **det)
+
+
+def driver_swing(corner, workdir):
+    """|V(Y) - V(Y_N)| a CML buffer (R+C) drives on the bias cell's BIAS with full-swing inputs and
+    no load: the CML input level the characterisation applies (rounded to the mV)."""
+    vdd, temp, inc = corner_params(corner)
+    workdir = os.path.abspath(workdir)
+    os.makedirs(workdir, exist_ok=True)
+    nb, nd = pex_netlist(BIAS_CELL), pex_netlist(DRIVER)
+    sb, pb = ports(nb, BIAS_CELL)
+    sd, pd = ports(nd, DRIVER)
+    pw = dict(VPWR="vdd", VPB="vdd", VGND="0", VNB="0")
+    L = [f"* CML level {corner}", f'.include "{inc}"', f'.include "{nb}"', f'.include "{nd}"', f".temp {temp:g}",
+         f"Vdd vdd 0 {vdd:g}", _inst("b", sb, pb, dict(pw, BIAS="bias"), BIAS_CELL),
+         _inst("d", sd, pd, dict(pw, A="vdd", A_N="0", Y="y", Y_N="yn", BIAS="bias"), DRIVER),
+         ".control", "op", "print v(y) v(yn)", "quit", ".endc", ".end"]
+    path = os.path.join(workdir, f"level_{corner}.sp")
+    with open(path, "w") as f:
+        f.write("\n".join(L) + "\n")
+    r = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True, timeout=120)
+    vals = dict(re.findall(r"^(\S+) = ([-+0-9.eE]+)", r.stdout, re.M))
+    if "v(y)" not in vals or "v(yn)" not in vals:
+        raise CmlCheckError(f"no operating point from {path}: " + r.stderr.strip()[-300:])
+    return round(abs(float(vals["v(y)"]) - float(vals["v(yn)"])), 3)

@@ -35,7 +35,7 @@ def generate(outdir):
     os.makedirs(outdir, exist_ok=True)
     paths = []
     for corner in CORNERS:
-        res = {}
+        res, sds = {}, set()
         for n in library.cml_names():
             r = load("char", n)
             if r is None or corner not in r:
@@ -43,11 +43,13 @@ def generate(outdir):
             d = dict(r[corner])
             d["width"] = r["width"]
             res[n] = d
+            if "input_swing" in d:
+                sds.add(d["input_swing"])
         txt = write_liberty(res, corner)
         txt = txt.replace(f'library ("{lib_name(corner)}")', f'library ("{name(corner)}")', 1)
         lines = txt.split("\n")
         lines[1] = "    /* " + HEADER.format(lib=library.LIB, corner=corner,
-                                             sd=STATED[DRIVER]["swing"][corner]) + " */"
+                                             sd="/".join(f"{x:g}" for x in sorted(sds))) + " */"
         p = os.path.join(outdir, f"{name(corner)}.lib")
         with open(p, "w") as f:
             f.write("\n".join(lines))

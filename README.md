@@ -96,4 +96,30 @@ After a deliberate change: `make update-views update-reports` rewrites the commi
 | `make adder-compare` | the macro beside an 8-bit ripple of the kit's `sky130_fd_sc_hd__fa_1` in one ngspice run per corner (`reports/adder_vs_fa1.md`) |
 | `make adder-liberty` | the macro's Liberty (`macro/adder8/nt_dcv__adder8_{tt_025C_1v80,ss_100C_1v60}.lib`) from ngspice, compared with the committed files (2 %) |
 
+## Phase 2: current-mode logic (CML)
+
+| cell | what |
+|---|---|
+| `nt_dcv__cmlbias_1` | bias generator: 2 pfet_01v8_hvt (gate at VGND, the CML load device) into 3 diode nfet_01v8; drives `BIAS`, one per CML row |
+| `nt_dcv__cmlbuf_1` | CML buffer: nfet_01v8 pair, tail 2 x nfet_01v8 on `BIAS`, pfet_01v8_hvt loads with the gate at VGND |
+| `nt_dcv__cmlxor2_1` | CML xor2, stacked pairs (lower B pair on the tail, two cross-wired A pairs) |
+| `nt_dcv__cml2d_1` | CML in, full-swing dual rail out (pair + pfet mirror load + two inverters) for the DCVSL cells |
+
+- **Bias track**: a met1 strip y 0.750-0.980 um through every CML cell, abutting like the rails (rules `bias.*`,
+  `docs/template.md`). CML cells sit in rows of their own (the DCVSL cells use that met1 channel inside);
+  the LEF pin `BIAS` is USE SIGNAL, so the router joins the track across taps and fills.
+- **Checks** (`make` runs them for every CML cell: `nesttile.flow` steps gds drc pins lvs pex func char, and
+  the CML abutment array in four orientations): `func` is `nesttile.sim.cml`: on the R+C netlists, the bias
+  cell, CML drivers fed by full-swing rails (DCVSL levels into CML), fan-out 4 + 5 fF, a Gray walk of the
+  input pairs; every step must end at the stated minimum swing (`nesttile.sim.cml.STATED`) with the right
+  sign and exactly one output crossing per change. Corners: tt and ss in CI; any corner of
+  `nesttile.char.models.CORNERS` by `python -m nesttile.sim.cml CELL CORNER` (ff/sf/fs plug in there);
+  `--plant-half-tail` runs the check on a copy with the tail half as wide (it fails).
+- **Views**: LEF/Verilog in `cells/cml*/`; Liberty `lib/nt_dcv_cml_{tt_025C_1v80,ss_100C_1v60}.lib`
+  (`nesttile.char.cml`: delays at the differential crossing, static tail power as leakage; header says so);
+  datasheets `docs/datasheets/nt_dcv__cml*.md` (pictures and swing/delay-vs-load plots in `build/datasheets/`).
+- `make cml-compare`: `reports/cml.md`, the CML xor2 beside the DCVSL xor2 and sky130_fd_sc_hd__xor2_1
+  (one ngspice run). `python -m nesttile.pnr.cmlchain [WORKDIR]`: the CML chain of `tests/cases/cml_chain.v`
+  placed, routed and signed off (CI runs `tests/cases/cml_chain_buf.v`, see FIGURES.md).
+
 Work in progress: see `wip/README.md` (the issue-5 sizing study behind the load lengths).
