@@ -123,6 +123,14 @@ Drawing of one row (to scale in y; columns are layers):
 | m1.mcon_enc | 0.030 | met1.4 |
 | m1.mcon_enc_dir | 0.060 | met1.5 |
 | m1.min_area | 0.0830 um2 | met1.6 |
+| via.size | 0.150 | via.1a |
+| via.space | 0.170 | via.2 |
+| via.m1_enc | 0.055 | via.4a |
+| via.m1_enc_dir | 0.085 | via.5a |
+| m2.width | 0.140 | met2.1 |
+| m2.space | 0.140 | met2.2 |
+| m2.via_enc | 0.055 | met2.4 |
+| m2.via_enc_dir | 0.085 | met2.5 |
 | nwell.width | 0.840 | nwell.1 |
 | nwell.space | 1.270 | nwell.2a |
 | hvtp.width | 0.380 | hvtp.1 |
