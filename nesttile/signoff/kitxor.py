@@ -58,7 +58,7 @@ def compare_all(names=None):
     kit = _kit()
     kcells = kit_by_width(kit)
     out = []
-    for n in names or library.names():
+    for n in names or (library.names() + library.cml_names()):
         ours = build(n)
         w = ours.W
         same = kcells.get(w, [])
