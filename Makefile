@@ -13,7 +13,7 @@ CELLS   = $(shell $(PY) -c "from nesttile import library; print(' '.join(library
 # phase 2: current-mode cells (own rows; func = stated swing + function at the differential crossing)
 CML_CELLS = $(shell $(PY) -c "from nesttile import library; print(' '.join(library.cml_names()))")
 
-.PHONY: cml-compare adder adder-exhaustive adder-trials adder-compare adder-liberty density viastack mc block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean
+.PHONY: cml-compare cml-corners adder adder-exhaustive adder-trials adder-compare adder-liberty density viastack mc block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean
 .DELETE_ON_ERROR:
 
 all: setup
@@ -177,6 +177,14 @@ cml-compare: setup
 	mkdir -p build/reports
 	$(PY) -m nesttile.reports.cmlcompare build/reports/cml.md
 	diff -u reports/cml.md build/reports/cml.md
+
+# the CML checks (swing, function at the crossing, bias window) at every corner of
+# nesttile.char.models.CORNERS: ff, sf and fs plug in when the corner machinery lists them
+cml-corners: setup
+	@$(MAKE) --no-print-directory $(foreach c,$(CML_CELLS),$(R)/pex/$(c).json)
+	@for k in $$($(PY) -c "from nesttile.char.models import CORNERS; print(' '.join(CORNERS))"); do \
+	  for c in $(CML_CELLS); do $(PY) -m nesttile.sim.cml $$c $$k > build/cml_$${c}_$$k.json || exit 1; \
+	  echo "$$c $$k: pass"; done; done
 
 # issue 6: density beside the kit, and the via-stack R/C study (plot drawn into build/viastack/)
 density: setup

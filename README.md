@@ -114,7 +114,8 @@ After a deliberate change: `make update-views update-reports` rewrites the commi
   input pairs; every step must end at the stated minimum swing (`nesttile.sim.cml.STATED`) with the right
   sign and exactly one output crossing per change. Corners: tt and ss in CI; any corner of
   `nesttile.char.models.CORNERS` by `python -m nesttile.sim.cml CELL CORNER` (ff/sf/fs plug in there);
-  `--plant-half-tail` runs the check on a copy with the tail half as wide (it fails).
+  `--plant-half-tail` runs the check on a copy with the tail half as wide (it fails). `make cml-corners` runs
+  every CML check at every corner the corner machinery lists.
 - **Views**: LEF/Verilog in `cells/cml*/`; Liberty `lib/nt_dcv_cml_{tt_025C_1v80,ss_100C_1v60}.lib`
   (`nesttile.char.cml`: delays at the differential crossing, static tail power as leakage; header says so);
   datasheets `docs/datasheets/nt_dcv__cml*.md` (pictures and swing/delay-vs-load plots in `build/datasheets/`).
