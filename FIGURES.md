@@ -20,6 +20,6 @@ measured, issue.
 | delay-and2_1 | nt_dcv__and2_1 worst delay at 0.1 ns / 5 fF vs hd and2_1, tt | <= 1.5 x | 2.45 x (0.456 / 0.186 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
 | delay-ao21_1 | nt_dcv__ao21_1 worst delay at 0.1 ns / 5 fF vs hd a21o_1, tt | <= 1.5 x | 3.01 x (0.614 / 0.204 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
 | delay-mux2_1 | nt_dcv__mux2_1 worst delay at 0.1 ns / 5 fF vs hd mux2_1, tt | <= 1.5 x | 1.82 x (0.622 / 0.341 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
-| cml-chain-xor2 | CML chain with the xor2 (tests/cases/cml_chain.v: bias + 5 cmlbuf + cmlxor2 + cml2d) routed by OpenROAD and signed off | 0 DRVs, Magic 0 / KLayout 0, LVS match | 9 DRVs after 55 router iterations (default density); 5 DRVs at utilisation 0.25 / density 0.35: met2 shorts where the router reaches the xor2's B/B_N pins under its Y met2 strap, one A/A_N met1 short; LVS no match. The buffer chain without the xor2 (tests/cases/cml_chain_buf.v) meets it in CI | `python -m nesttile.pnr.cmlchain` | 2026-12-16 | 17 |
+| cml-chain-xor2 | CML chain with the xor2 (tests/cases/cml_chain.v: bias + 5 cmlbuf + cmlxor2 + cml2d) routed by OpenROAD and signed off | 0 DRVs, Magic 0 / KLayout 0, LVS match | 9 DRVs after 55 router iterations (default density); 5 DRVs at utilisation 0.25 / density 0.35: met2 shorts where the router reaches the xor2's B/B_N pins under its Y met2 strap, one A/A_N met1 short; LVS no match (a 21-site variant with B/B_N reachable from y-track 1 also stopped at 5 after 21 iterations). The buffer chain without the xor2 (tests/cases/cml_chain_buf.v) meets it in CI | `python -m nesttile.pnr.cmlchain` | 2026-12-16 | 17 |
 | cml-corners-ci | CML swing / function / bias checks at ff, sf, fs in CI (`make corners`) | run in CI at every corner | not in CI: this branch's nesttile.char.models.CORNERS has tt, ss only (i15 adds the others); a trial with ff 1.95 V -40 C, sf/fs 1.8 V 25 C entries passes every CML cell (min swing cmlbuf ff/sf/fs 1.025/1.130/0.612 V vs stated 0.85/0.90/0.50, cmlxor2 0.843/0.945/0.499 V vs 0.70/0.75/0.40; tail current cmlbuf 63.3/35.2/44.5 uA; V(BIAS) 1.013/0.864/1.147 V, bias supply 115.5/63.4/87.2 uA) | `python -m nesttile.sim.cml CELL CORNER` | 2026-12-16 | 17, 15 |
 | cml-arc-recheck | CML arc re-simulated independently of the characteriser (swing-check bench: real CML driver, fan-out load) within 10 % of lib/nt_dcv_cml_tt_025C_1v80.lib, every CML cell | <= 10 % | nt_dcv__cml2d_1 A->Y rise 10.2 % (0.3105 ns simulated vs 0.2818 ns Liberty), fall 8.1 %; cmlbuf 3.1 / 2.4 % and cmlxor2 5.7 / 3.2 % meet it (asserted in tests/test_cml.py). The converter's tables come from linear CML-level ramps; a real driver's slower tail delays it more | `python -m nesttile.flow arc cml2d_1` | 2026-12-16 | 17 |
