@@ -10,8 +10,10 @@ R       := build/res
 SRC     := $(wildcard nesttile/*.py nesttile/*/*.py nesttile/*/tcl/*.tcl cells/*/*.py)
 
 CELLS   = $(shell $(PY) -c "from nesttile import library; print(' '.join(library.names()))")
+# phase 2: current-mode cells (own rows; func = stated swing + function at the differential crossing)
+CML_CELLS = $(shell $(PY) -c "from nesttile import library; print(' '.join(library.cml_names()))")
 
-.PHONY: release adder adder-exhaustive adder-trials adder-compare adder-liberty density viastack mc block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean corners corner-choice mc-skew adder-corners
+.PHONY: release adder adder-exhaustive adder-trials adder-compare adder-liberty density viastack mc block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean corners corner-choice mc-skew adder-corners cml-compare cml-corners
 .DELETE_ON_ERROR:
 
 all: setup
@@ -44,6 +46,10 @@ $(R)/models/check.json: cells/*/*.cdl nesttile/char/modelcheck.py nesttile/char/
 	$(PY) -m nesttile.char.modelcheck --out $@
 $(R)/array/abutment_array.json: $(SRC)
 	$(PY) -m nesttile.flow array
+$(R)/cmlarray/cml_array.json: $(SRC)
+	$(PY) -m nesttile.flow cmlarray
+# a CML cell's check runs the bias cell and CML buffers (drivers, fan-out) beside it
+$(foreach c,$(CML_CELLS),$(R)/func/$(c).json): $(R)/pex/nt_dcv__cmlbias_1.json $(R)/pex/nt_dcv__cmlbuf_1.json
 build/views/%.lef: $(SRC)
 	$(PY) -m nesttile.views.write $* build/views >/dev/null
 build/pnr_smoke/result.txt: $(SRC)
@@ -51,28 +57,34 @@ build/pnr_smoke/result.txt: $(SRC)
 	$(PY) -m nesttile.pnr.smoke build/pnr_smoke > $@.tmp && mv $@.tmp $@
 
 STEPS   = gds drc pins lvs pex func char recheck
-RESULTS = $(R)/models/check.json $(foreach s,$(STEPS),$(foreach c,$(CELLS),$(R)/$(s)/$(c).json)) $(R)/array/abutment_array.json
+CML_STEPS = gds drc pins lvs pex func char
+RESULTS = $(R)/models/check.json $(foreach s,$(STEPS),$(foreach c,$(CELLS),$(R)/$(s)/$(c).json)) $(R)/array/abutment_array.json \
+	$(foreach s,$(CML_STEPS),$(foreach c,$(CML_CELLS),$(R)/$(s)/$(c).json)) $(R)/cmlarray/cml_array.json
 
 cells: setup
 	@$(MAKE) --no-print-directory $(RESULTS)
 
 views: setup
-	@$(MAKE) --no-print-directory $(foreach c,$(CELLS),build/views/$(c).lef)
+	@$(MAKE) --no-print-directory $(foreach c,$(CELLS) $(CML_CELLS),build/views/$(c).lef)
 
 build/lib/.stamp: $(foreach c,$(CELLS),$(R)/char/$(c).json)
 	$(PY) -m nesttile.views.libgen build/lib >/dev/null && touch $@
+build/cmllib/.stamp: $(foreach c,$(CML_CELLS),$(R)/char/$(c).json)
+	$(PY) -m nesttile.views.cmllib build/cmllib >/dev/null && touch $@
 
 # the Liberty files need only the characterisation (not the re-check of the committed files,
 # which a deliberate change must be able to update: make update-views, then make)
 liberty: setup
-	@$(MAKE) --no-print-directory build/lib/.stamp
+	@$(MAKE) --no-print-directory build/lib/.stamp build/cmllib/.stamp
 
 check-views: views liberty
 	$(PY) -m nesttile.views.write --check build/views
 	$(PY) -m nesttile.views.libgen --check build/lib
+	$(PY) -m nesttile.views.cmllib --check build/cmllib
 
 update-views: views liberty
 	$(PY) -m nesttile.views.libgen --update build/lib
+	$(PY) -m nesttile.views.cmllib --update build/cmllib
 	@$(MAKE) --no-print-directory views
 	$(PY) -m nesttile.views.write --update build/views
 	@$(MAKE) --no-print-directory update-reports
@@ -81,6 +93,7 @@ update-views: views liberty
 build/reports/.stamp: lib/*.lib $(SRC)
 	mkdir -p build/reports
 	$(PY) -m nesttile.reports.libtable build/reports/library.md build/reports/datasheets
+	$(PY) -m nesttile.reports.cmlsheet build/reports/datasheets
 	$(PY) -m nesttile.signoff.kitxor build/reports/kit_xor.md > /dev/null
 	touch $@
 
@@ -100,6 +113,7 @@ summary: cells views liberty
 	@$(MAKE) --no-print-directory build/pnr_smoke/result.txt
 	$(PY) -m nesttile.views.write --check build/views
 	$(PY) -m nesttile.views.libgen --check build/lib
+	$(PY) -m nesttile.views.cmllib --check build/cmllib
 	@$(MAKE) --no-print-directory check-reports
 	LIBDIR=lib sta -no_init -exit scripts/sta_read.tcl > build/sta_read.log 2>&1; \
 	  if grep -qiE "warning|error" build/sta_read.log || ! grep -q STA_READ_OK build/sta_read.log; then \
@@ -193,6 +207,21 @@ adder-liberty: adder
 	$(PY) -m nesttile.macro.char --corner ss
 	$(PY) -m nesttile.macro.char liberty build/adder8/lib
 	$(PY) -m nesttile.macro.char check build/adder8/lib
+
+# phase 2: the CML xor2 beside the DCVSL xor2 and the kit's xor2_1, one ngspice run (reports/cml.md)
+cml-compare: setup
+	@$(MAKE) --no-print-directory $(foreach c,nt_dcv__xor2_1 $(CML_CELLS),$(R)/pex/$(c).json)
+	mkdir -p build/reports
+	$(PY) -m nesttile.reports.cmlcompare build/reports/cml.md
+	diff -u reports/cml.md build/reports/cml.md
+
+# the CML checks (swing, function at the crossing, bias window) at every corner of
+# nesttile.char.models.CORNERS: ff, sf and fs plug in when the corner machinery lists them
+cml-corners: setup
+	@$(MAKE) --no-print-directory $(foreach c,$(CML_CELLS),$(R)/pex/$(c).json)
+	@for k in $$($(PY) -c "from nesttile.char.models import CORNERS; print(' '.join(CORNERS))"); do \
+	  for c in $(CML_CELLS); do $(PY) -m nesttile.sim.cml $$c $$k > build/cml_$${c}_$$k.json || exit 1; \
+	  echo "$$c $$k: pass"; done; done
 
 # issue 6: density beside the kit, and the via-stack R/C study (plot drawn into build/viastack/)
 density: setup

@@ -54,7 +54,7 @@ def gds_path(name):
 
 
 def has_devices(name):
-    return library.cell(name)["cls"] in ("CORE", "TIE", "DECAP")
+    return library.cell(name)["cls"] in ("CORE", "TIE", "DECAP", "CML", "CMLBIAS")
 
 
 # ------------------------------------------------------------------ steps
@@ -81,6 +81,20 @@ def step_array(_=None):
     k = kdrc.drc(p, top, w)
     return dict(ok=m["count"] == 0 and k["count"] == 0, cells=library.names(),
                 magic=m["count"], magic_rules=m["rules"], klayout=k["count"], klayout_rules=k["rules"])
+
+
+def step_cmlarray(_=None):
+    from .signoff import magic, kdrc
+    w = work("drc", "cml_array")
+    p, top = arrays.cml_abutment(os.path.join(w, "cml_array.gds"))
+    m = magic.drc(p, top, w)
+    k = kdrc.drc(p, top, w)
+    return dict(ok=m["count"] == 0 and k["count"] == 0, cells=library.cml_names(),
+                rows="as drawn, MX, MY, MX+MY", magic=m["count"], magic_rules=m["rules"],
+                klayout=k["count"], klayout_rules=k["rules"])
+
+
+CML_CORNERS = ("tt", "ss")      # CI; more via `python -m nesttile.sim.cml CELL CORNER`
 
 
 def step_pins(name):
@@ -128,6 +142,17 @@ def step_func(name):
     if not pex:
         raise StepFailed(f"{name}: run the pex step first")
     out = dict(ok=True)
+    if library.cell(name)["cls"] in library.CML_CLASSES:
+        # reduced swing: stated minimum swing and function at the differential crossing
+        from .sim import cml
+        for corner in CML_CORNERS:
+            try:
+                r = cml.check(name, corner, work("func", name) + "/" + corner)
+            except cml.CmlCheckError as e:
+                raise StepFailed(str(e)) from None
+            out[corner] = r
+            out["ok"] = out["ok"] and r["ok"]
+        return out
     if library.cell(name)["cls"] in ("TIE", "DECAP"):
         # no logic to toggle: stated DC / small-signal test (nesttile/sim/dc.py)
         from .sim import dc
@@ -152,6 +177,19 @@ def step_char(name):
     g = load("gds", name)
     c = library.cell(name)
     out = dict(ok=True, width=g["width_um"])
+    if c["cls"] == "CML":
+        # NLDM at the differential crossing, static tail power as leakage (nesttile.char.cml)
+        from .char import cml as charcml
+        for corner in CML_CORNERS:
+            out[corner] = charcml.characterize(name, corner, work("char", name) + "/" + corner)
+        return out
+    if c["cls"] == "CMLBIAS":
+        from .sim import cml
+        for corner in CML_CORNERS:
+            r = cml.check_bias(name, corner, work("char", name) + "/" + corner)
+            out[corner] = dict(r["figures"])
+            out["ok"] = out["ok"] and r["ok"]
+        return out
     if not (c["inputs"] and c["outputs"]):
         return out
     from .char.char import characterize
@@ -168,6 +206,16 @@ def step_recheck(name, corners=None):
     from .char.models import CI_RECHECK
     from .recheck import bench
     c = library.cell(name)
+    if c["cls"] == "CMLBIAS":
+        return dict(ok=True, kind="no arcs (bias generator)")
+    if c["cls"] == "CML":
+        # re-simulated in the swing-check bench (real CML driver, fan-out load), read from the
+        # CML Liberty at the measured input transition and load (nesttile.sim.cml.arc_recheck)
+        from .sim import cml
+        from .views import cmllib
+        text = open(os.path.join(library.ROOT, "lib", f"{cmllib.name('tt')}.lib")).read()
+        ok, det = cml.arc_recheck(name, "tt", work("arc", name), text)
+        return dict(ok=ok, **det)
     if not (c["inputs"] and c["outputs"]):
         return dict(ok=True, kind="no arcs")
     out = dict(ok=True)
@@ -188,7 +236,8 @@ STEPS = dict(gds=step_gds, drc=step_drc, pins=step_pins, lvs=step_lvs, pex=step_
 
 def run_step(step, name):
     t = time.time()
-    data = (STEPS[step](name) if step != "array" else step_array())
+    data = (STEPS[step](name) if step not in ("array", "cmlarray") else
+            step_array() if step == "array" else step_cmlarray())
     data["seconds"] = round(time.time() - t, 2)
     save(step, name, data)
     return data
@@ -240,6 +289,10 @@ def main(argv=None):
                 print(f"FAILED: {', '.join(bad)}")
                 return 1
             return 0
+        if argv == ["cmlarray"]:
+            d = run_step("cmlarray", "cml_array")
+            print(f"cmlarray: magic {d['magic']} klayout {d['klayout']}")
+            return 0 if d["ok"] else 1
         if argv == ["array"]:
             d = run_step("array", "abutment_array")
             print(f"array: magic {d['magic']} klayout {d['klayout']}")

@@ -85,6 +85,23 @@ class Cell:
             if npc:
                 self.rect("npc.drawing", 0, R("npc", "y0"), W, R("npc", "y1"))
 
+    def bias_track(self, net="BIAS"):
+        """CML cells: the bias met1 strip over the whole cell width (rules bias.*), published
+        as the pin `net` like a rail, so abutting CML cells join into one conductor."""
+        y0 = R("bias", "m1_y0")
+        y1 = y0 + R("bias", "m1_width")
+        self.rect("met1.drawing", 0, y0, self.W, y1)
+        pin = self.rect("met1.pin", 0, y0, self.W, y1)
+        self.text("met1.label", net, R("track", "x0"), (y0 + y1) // 2)
+        self.pins.append((net, "met1", pin))
+        return pin
+
+    def bias_tap(self, x):
+        """mcon from a row-1 li pad at x up into the bias strip (rules bias.mcon_y0)."""
+        hc = half(R("mcon", "size"))
+        y0 = R("bias", "mcon_y0")
+        return self.rect("mcon.drawing", x - hc, y0, x + hc, y0 + R("mcon", "size"))
+
     # ------------------------------------------------------------ devices
     def diff(self, kind, x0, x1, w):
         """Diffusion of a strip from x0 to x1 (nm), width w; kind 'n' or 'p'."""
@@ -225,6 +242,25 @@ class Cell:
             return self.rect("met1.drawing", x - hc - ed, y0 - e, x + hc + ed, y0 + c + e)
         return self.rect("met1.drawing", x - hc - e, y0 - ed, x + hc + e, y0 + c + ed)
 
+    def mcon_via(self, x, y0):
+        """li1 -> met2 at x: mcon with bottom y0, a via centred on it, one met1 pad enclosing
+        both (met1.4/met1.5, via.4a/via.5a along x) and a met2 pad (met2.4/met2.5 along x).
+        Returns (met1 pad, met2 pad)."""
+        c, hc = R("mcon", "size"), half(R("mcon", "size"))
+        v, hv = R("via", "size"), half(R("via", "size"))
+        self.rect("mcon.drawing", x - hc, y0, x + hc, y0 + c)
+        yc = y0 + hc
+        self.rect("via.drawing", x - hv, yc - hv, x + hv, yc + hv)
+        ex = max(hc + R("m1", "mcon_enc_dir"), hv + R("via", "m1_enc_dir"))
+        ey = max(hc + R("m1", "mcon_enc"), hv + R("via", "m1_enc"))
+        m1 = self.rect("met1.drawing", x - ex, yc - ey, x + ex, yc + ey)
+        ex2, ey2 = hv + R("m2", "via_enc_dir"), hv + R("m2", "via_enc")
+        m2 = self.rect("met2.drawing", x - ex2, yc - ey2, x + ex2, yc + ey2)
+        return m1, m2
+
+    def m2_h(self, yc, x0, x1, hw):
+        return self.rect("met2.drawing", x0, yc - hw, x1, yc + hw)
+
     def m1_pin(self, net, boxes):
         """Internal met1 of a signal net, published as part of its pin so the
         router may land on it (otherwise it would be an obstruction over the
@@ -302,6 +338,14 @@ def check_pmos_length(l):
         raise ValueError(f"pmos gate length {l} < poly.1a")
     if half(l) % R("grid", "mfg") or l % 2:
         raise ValueError(f"pmos gate length {l}: l/2 off the {R('grid', 'mfg')} nm grid")
+
+
+def pin_top():
+    """Top of an input pin's li1 pulled up from a row-1 pad in the CML cells: the li bar band
+    above the row-1 pads (li.3 over them, li.1 tall).  The bias track covers the pads, and a
+    router via on y-track 3 would sit too close to it (its met1 pad is taller than a wire), so
+    the pin reaches up to where a via clears the track by met1.2."""
+    return R("pc", "row1_y0") + R("licon", "size") + R("li", "licon_enc_dir") + R("li", "space") + R("li", "width")
 
 
 def diff_end():

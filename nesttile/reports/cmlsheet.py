@@ -1,0 +1,212 @@
+"""Datasheets of the CML cells (phase 2): stated minimum swing and tail current, delay at
+the differential crossing, static power, devices, the bias track, a layout picture and
+swing / delay vs load plots.
+
+    python -m nesttile.reports.cmlsheet OUTDIR        (markdown into OUTDIR, pictures and
+                                                        plots into build/datasheets/)
+The markdown holds only figures from committed files (lib/nt_dcv_cml_*.lib, the stated
+figures in nesttile.sim.cml, the layout); the plots are drawn from ngspice at build time
+and are not committed.
+"""
+import os
+import sys
+
+from nesttile import library
+from nesttile.reports.libtable import _interp, _templates, SLEW, LOAD
+from nesttile.sim import cml as _cml
+from nesttile.views import cmllib
+from nesttile.views.liberty import parse_liberty
+
+CORNERS = ("tt", "ss")
+H = 2.38
+DEVICES = {
+    "nt_dcv__cmlbuf_1": "pair 2 x nfet_01v8 0.42/0.15; tail 2 x nfet_01v8 0.42/0.15 (gate BIAS); "
+                        "loads 2 x pfet_01v8_hvt 0.42/0.15, gate at VGND (resistive, triode on the low side)",
+    "nt_dcv__cmlxor2_1": "lower pair 2 x nfet_01v8 0.42/0.15 (B, B_N); upper pairs 4 x nfet_01v8 0.42/0.15 "
+                         "(A, A_N); tail 2 x nfet_01v8 0.42/0.15 (gate BIAS); loads 2 x pfet_01v8_hvt "
+                         "0.42/0.15, gate at VGND; one met2 strap (output Y) inside the cell",
+    "nt_dcv__cml2d_1": "pair 2 x nfet_01v8 0.42/0.15 and tail 2 x nfet_01v8 0.42/0.15 (gate BIAS); "
+                       "pfet_01v8_hvt 0.42/0.15 current-mirror load; two inverters (nfet_01v8 / "
+                       "pfet_01v8_hvt 0.42/0.15) to full swing",
+    "nt_dcv__cmlbias_1": "2 x pfet_01v8_hvt 0.42/0.15 (gate at VGND: the CML load device) into 3 "
+                         "diode-connected nfet_01v8 0.42/0.15; each tail (2 fingers) mirrors 2/3 of "
+                         "the reference current at the same gate-source voltage",
+}
+
+
+def _lib(corner):
+    p = os.path.join(library.ROOT, "lib", f"{cmllib.name(corner)}.lib")
+    lib = parse_liberty(open(p).read())
+    return lib, _templates(lib)
+
+
+def _cellgroup(lib, cname):
+    for g in lib.groups:
+        if g.name == "cell" and g.args and g.args[0] == cname:
+            return g
+    raise KeyError(cname)
+
+
+def _figures(lib, tmpl, cname):
+    g = _cellgroup(lib, cname)
+    f = dict(area=float(g.attrs["area"]), leak=float(g.attrs.get("cell_leakage_power", "0")))
+    worst = 0.0
+    for p in g.groups:
+        if p.name != "pin":
+            continue
+        for t in p.groups:
+            if t.name != "timing":
+                continue
+            for tab in t.groups:
+                if tab.name in ("cell_rise", "cell_fall"):
+                    worst = max(worst, _interp(tab, tmpl, (SLEW, LOAD)))
+    f["delay"] = worst or None
+    return f
+
+
+def _delay_vs_load(lib, tmpl, cname, slew=SLEW):
+    from nesttile.char.cml import LOADS
+    g = _cellgroup(lib, cname)
+    out = []
+    for load in LOADS:
+        w = 0.0
+        for p in g.groups:
+            for t in (t for t in p.groups if t.name == "timing"):
+                for tab in t.groups:
+                    if tab.name in ("cell_rise", "cell_fall"):
+                        w = max(w, _interp(tab, tmpl, (slew, load)))
+        out.append((load * 1000, w * 1000))
+    return out
+
+
+def datasheet(name, figs, vdd):
+    c = library.cell(name)
+    st = _cml.STATED.get(name, {})
+    w = figs["tt"]["area"] / H
+    pic = os.path.join("build", "datasheets", f"{name}.png")
+    L = [f"# {name}", ""]
+    if c["cls"] == "CMLBIAS":
+        L += ["Function: CML bias generator: drives `BIAS`, the bias track of a CML row (one per row).", ""]
+    else:
+        L += ["Function: " + "; ".join(f"`{o} = {c['functions'][o]}`" for o in c["outputs"])
+              + f" (class {c['cls']}, current-mode logic"
+              + (": CML inputs, full-swing dual-rail outputs for the DCVSL cells)." if name.endswith("cml2d_1")
+                 else ": reduced-swing differential outputs, read at the pair's crossing).")]
+        L += ["", f"Pins: inputs {', '.join(c['inputs'])}; outputs {', '.join(c['outputs'])}; bias "
+              f"`BIAS`; power VPWR, VGND, VPB, VNB. Complementary pairs: "
+              + ", ".join(a + "/" + b for a, b in c["pairs"]) + "."]
+    L += ["", f"Devices: {DEVICES[name]}.", "",
+          f"Bias track: `BIAS` is the met1 strip y 0.750-0.980 um over the whole cell (rules `bias.*`, "
+          "docs/template.md); LEF pin USE SIGNAL (the router joins it across tap cells like a net), "
+          "no timing arcs. CML cells sit in their own rows.", "",
+          f"Size: {w:.2f} x {H:.2f} um = {figs['tt']['area']:.3f} um2 ({int(round(w / 0.46))} sites).", "",
+          f"Layout picture: `{pic}`" + ("" if c["cls"] == "CMLBIAS" else
+                                         f"; plots: `build/datasheets/{name}_load.png`")
+          + " (generated by the build, not committed).", ""]
+    if c["cls"] == "CMLBIAS":
+        # every corner the corner machinery knows and STATED has a window for, simulated here
+        from nesttile.char.models import CORNERS as C
+        cs = [k for k in C if k in st.get("vbias", {})]
+        figs_b = {k: _cml.check_bias(name, k, os.path.join(library.ROOT, "build", "datasheets", "sim", name, k))
+                  for k in cs}
+        L += ["| figure | " + " | ".join(cs) + " |", "|---|" + "---|" * len(cs),
+              "| stated V(BIAS) window V | " + " | ".join(f"{st['vbias'][k][0]:.2f}-{st['vbias'][k][1]:.2f}"
+                                                          for k in cs) + " |",
+              f"| V(BIAS) V, {_cml.ROW_TAILS} tails (R+C) | " + " | ".join(f"{figs_b[k]['figures']['vbias']:.3f}"
+                                                                        for k in cs) + " |",
+              "| supply current uA (static) | " + " | ".join(f"{figs_b[k]['figures']['supply_ua']:.1f}" for k in cs)
+              + " |",
+              "| static power uW | " + " | ".join(f"{figs_b[k]['figures']['supply_ua'] * C[k][1]:.1f}" for k in cs)
+              + " |", "",
+              "Every corner of nesttile.char.models.CORNERS with a stated window (nesttile.sim.cml.STATED) is "
+              "simulated when the datasheet is generated; the ff, sf and fs windows are stated already and "
+              "appear here once the corner machinery lists those corners."]
+        return "\n".join(L) + "\n"
+    rows = ["| figure | tt | ss |", "|---|---|---|"]
+    if st.get("swing"):
+        rows.append(f"| stated minimum differential swing V (fan-out {_cml.FANOUT} CML inputs + "
+                    f"{_cml.C_WIRE * 1000:g} fF per rail, settled: {_cml.HOLD:g} ns steps) | "
+                    f"{st['swing']['tt']:.2f} | {st['swing']['ss']:.2f} |")
+    else:
+        rows.append("| output levels | within 10 % of the rails | within 10 % of the rails |")
+    rows += [f"| tail (static) current uA | {figs['tt']['leak'] / vdd['tt'] / 1e3:.1f} | "
+             f"{figs['ss']['leak'] / vdd['ss'] / 1e3:.1f} |",
+             f"| static power uW (Liberty leakage) | {figs['tt']['leak'] / 1e3:.1f} | {figs['ss']['leak'] / 1e3:.1f} |",
+             f"| worst delay ns @{SLEW} ns, {LOAD * 1000:g} fF, at the crossing | {figs['tt']['delay']:.3f} | "
+             f"{figs['ss']['delay']:.3f} |"]
+    L += rows + ["", "Swing check: on the R+C netlist at every corner CI runs (tt, ss; ff, sf, fs through "
+                 "`python -m nesttile.sim.cml CELL CORNER`), every step of a Gray walk over the input pairs "
+                 "must end with the pair at the stated swing or more, the right sign, and exactly one output "
+                 "crossing per change (nesttile.sim.cml); a copy with the tail half as wide fails it."]
+    return "\n".join(L) + "\n"
+
+
+def plots(name, picdir):
+    from nesttile.reports.pngplot import chart
+    c = library.cell(name)
+    if c["cls"] != "CML":
+        return
+    cols = {"tt": (30, 90, 200), "ss": (200, 60, 40)}
+    delay = []
+    for corner in CORNERS:
+        lib, tmpl = _lib(corner)
+        delay.append(dict(points=_delay_vs_load(lib, tmpl, name), colour=cols[corner], label=corner))
+    panels = [dict(title="delay at the crossing (0.1 ns input)", xlabel="load per rail fF", ylabel="ps",
+                   series=delay, logx=True)]
+    if _cml.STATED[name].get("swing"):
+        sw = []
+        for corner in CORNERS:
+            pts = _cml.swing_at_speed(name, corner, os.path.join(library.ROOT, "build", "datasheets", "sim", name,
+                                                                 corner), [0.002, 0.005, 0.012, 0.03], hold=0.5)
+            sw.append(dict(points=[(x * 1000, y) for x, y in pts], colour=cols[corner], label=corner))
+        panels.append(dict(title="min swing, 1 GHz toggle (0.5 ns steps)", xlabel="wire load per rail fF",
+                           ylabel="V", series=sw, logx=True))
+    chart(os.path.join(picdir, f"{name}_load.png"), panels, title=name,
+          legend=[("tt", cols["tt"], 2), ("ss", cols["ss"], 2)])
+
+
+def pictures(picdir):
+    import klayout.lay as lay
+    from nesttile.build import build_gds
+    from nesttile.signoff.tools import kit_file
+    os.makedirs(picdir, exist_ok=True)
+    for n in library.cml_names():
+        p, _ = build_gds(n, os.path.join(library.ROOT, "build", "gds"))
+        lv = lay.LayoutView()
+        lv.load_layout(p)
+        lv.load_layer_props(kit_file("libs.tech", "klayout", "tech", "sky130A.lyp"))
+        lv.max_hier()
+        lv.set_config("background-color", "#ffffff")
+        lv.zoom_fit()
+        lv.save_image(os.path.join(picdir, f"{n}.png"), 1200, 400)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print(__doc__, file=sys.stderr)
+        return 2
+    from nesttile.char.models import CORNERS as C
+    os.makedirs(argv[0], exist_ok=True)
+    figs = {n: {} for n in library.cml_names()}
+    for corner in CORNERS:
+        lib, tmpl = _lib(corner)
+        for n in figs:
+            figs[n][corner] = _figures(lib, tmpl, n)
+    vdd = {k: C[k][1] for k in CORNERS}
+    for n in figs:
+        with open(os.path.join(argv[0], f"{n}.md"), "w") as f:
+            f.write(datasheet(n, figs[n], vdd))
+    picdir = os.path.join(library.ROOT, "build", "datasheets")
+    try:
+        pictures(picdir)
+        for n in figs:
+            plots(n, picdir)
+    except Exception as e:
+        print(f"error: CML datasheet pictures/plots not drawn ({e})", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
