@@ -192,6 +192,14 @@ EARLIER_RUNS = {   # corner: the full run of commit f86657a (PWL inputs, 1 copy,
     "ss": dict(vdd=1.6, temp=100, period_ns=19.0, settle_bound_ns=9.4, spice_min=84.6, verilog_s=1, total_min=84.7,
                iterations=5056029, timepoints=1251737, rejected=662, load_s=3148, factor_s=910, solve_s=325),
 }
+# Full runs with PULSE inputs (this method, 2 OpenMP threads) stopped unfinished for the team's
+# deadline on the shared machine (2026-12-16, `run --corner tt|ss --threads 2`, progress from the
+# run's log, CPU from ps): corner: (vectors simulated, wall min, ngspice CPU min, machine load range)
+STOPPED_RUNS = {
+    "tt": (36859, 66.3, 39.2, "15-21"),
+    "ss": (17068, 30.1, 18.3, "18-21"),
+}
+EARLIER_1THREAD = (9250, 25.1, "13-16")   # the same tt run with 1 thread, stopped (vectors, wall min, load)
 EARLIER_RATIOS = {   # trial variant / baseline, ngspice wall (1000 vectors from k = 30000, tt, side by side)
     "gray-low": 1.16, "random": 1.76, "extracted": 1.84, "accurate": 1.24, "nobypass": 1.24, "threads4": 0.96,
 }
@@ -349,7 +357,15 @@ def cmd_report(a):
     absent = [c for c in PERIOD if not ex[c]]
     if absent:
         L += [f"No full run with this method (PULSE inputs) has finished for: {', '.join(absent)}; the trials "
-              "below give its rate.", ""]
+              "below give its rate.  Runs stopped unfinished (2 threads, the machine shared with other jobs):", ""]
+        L += [f"- {c}: {STOPPED_RUNS[c][0]:,} of 65,536 vectors in {STOPPED_RUNS[c][1]} min wall, "
+              f"{STOPPED_RUNS[c][2]} min ngspice CPU (load {STOPPED_RUNS[c][3]}): at that CPU rate "
+              f"{STOPPED_RUNS[c][2] / STOPPED_RUNS[c][0] * 65536:.0f} CPU min for the order"
+              for c in absent if c in STOPPED_RUNS]
+        L += [f"- tt with 1 thread, started 32 min earlier (load {EARLIER_1THREAD[2]}): {EARLIER_1THREAD[0]:,} "
+              f"vectors in {EARLIER_1THREAD[1]} min wall (the 2-thread run: {STOPPED_RUNS['tt'][0] * 25.1 / STOPPED_RUNS['tt'][1]:,.0f} "
+              "per 25.1 min on average): with the 2-thread trial (wall 0.67x) the reason `make adder-exhaustive` "
+              "now runs 2 threads", ""]
     if slow:
         L += [f"**Not within the {TARGET_MIN}-minute target** at {', '.join(slow)} (see 'What limits it').", ""]
     L += [f"'settled by' = latest of the {PHASES} samples per period after which every vector's outputs "

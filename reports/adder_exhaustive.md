@@ -26,7 +26,11 @@ ngspice options: `method=trap reltol=1e-3 trtol=20 abstol=1e-9 vntol=1e-4` (agai
 | tt | f86657a (PWL) | 4737597 | 1190789 (2812) | 72.3 | 3014 / 862 / 305 | 0.636 |
 | ss | f86657a (PWL) | 5056029 | 1251737 (662) | 77.1 | 3148 / 910 / 325 | 0.623 |
 
-No full run with this method (PULSE inputs) has finished for: tt, ss; the trials below give its rate.
+No full run with this method (PULSE inputs) has finished for: tt, ss; the trials below give its rate.  Runs stopped unfinished (2 threads, the machine shared with other jobs):
+
+- tt: 36,859 of 65,536 vectors in 66.3 min wall, 39.2 min ngspice CPU (load 15-21): at that CPU rate 70 CPU min for the order
+- ss: 17,068 of 65,536 vectors in 30.1 min wall, 18.3 min ngspice CPU (load 18-21): at that CPU rate 70 CPU min for the order
+- tt with 1 thread, started 32 min earlier (load 13-16): 9,250 vectors in 25.1 min wall (the 2-thread run: 13,954 per 25.1 min on average): with the 2-thread trial (wall 0.67x) the reason `make adder-exhaustive` now runs 2 threads
 
 **Not within the 30-minute target** at tt, ss (see 'What limits it').
 
