@@ -16,6 +16,7 @@ reports the latest phase at which any vector was still unsettled.
 import argparse
 import os
 import random
+import re
 import sys
 import time
 
@@ -120,6 +121,7 @@ def _tag(a):
         return a.corner + ("_lumped" if a.rails == "lumped" else "")
     return (f"trial_{a.corner}_{a.order}_{a.rails}_{'fast' if not a.accurate else 'accurate'}"
             f"{'_nobypass' if a.no_bypass else ''}{f'_x{a.copies}' if a.copies > 1 else ''}{'_pwl' if a.pwl else ''}{'_hist' if a.history else ''}{f'_tmax{a.tmax:g}' if a.tmax else ''}_t{a.threads}"
+            f"{'_' + re.sub(r'[^A-Za-z0-9]+', '-', a.note) if a.note else ''}"
             f"_{a.start}+{a.limit}")
 
 
@@ -141,6 +143,8 @@ def cmd_run(a):
                 opts=opts, copies=a.copies, pulse=not a.pwl, tmax=a.tmax, timeout=a.timeout * 60,
                 history=sim.exhaustive(a.order)[:a.start] if a.history else ())
     res["history"] = bool(a.history)
+    if a.note:
+        res["note"] = a.note
     res["order"] = sim.ORDERS[a.order][0]
     res["order_name"] = a.order
     res["activity"] = round(sim.activity(vecs), 3)
@@ -262,6 +266,18 @@ def _x(r, b, key="spice_cpu_seconds"):
     return f"{r[key] / b[key]:.2f}x" if r and b and b.get(key) else "(not measured)"
 
 
+def _vs(r, b, key, tr):
+    """'vs base' cell: against the base trial of the batch, or of the trial's own group
+    (same note: run side by side); '-' where the group has no base."""
+    if r.get("note"):
+        b = next((x for x in tr if x.get("note") == r["note"] and _is_base(x)), None)
+        if b is None:
+            return "-"
+    if r is b:
+        return "base"
+    return _x(r, b, key)
+
+
 def cmd_report(a):
     tags = {c: f"{c}_lumped" for c in PERIOD}
     ex = {c: load(f"exhaustive_{tags[c]}") for c in PERIOD}
@@ -374,9 +390,10 @@ def cmd_report(a):
           ""]
     tr = _trials()
     if tr:
-        L += ["## Timing trials (1000 vectors of the Gray order from vector k = 30000, tt, one after the other)",
+        L += ["## Timing trials (1000 vectors of the Gray order from vector k = 30000, tt)",
               "",
-              "Each trial is one ngspice session on the same 1000 vectors (with copies: copy c simulates "
+              "`make adder-trials` runs the batch one after the other; the rows marked 'side by side' "
+              "ran at the same time (`--note`).  Each trial is one ngspice session on the same 1000 vectors (with copies: copy c simulates "
               "vectors 30000 + c x 1000/N onward, all copies on the same edge times) and passes the same "
               "checks as the full run (result column).  'CPU' is the ngspice process's CPU time (all "
               "threads), the steadier measure on a loaded machine (other helpers' jobs still share the "
@@ -394,7 +411,7 @@ def cmd_report(a):
             note = f" ({r['note']})" if r.get("note") else ""
             L.append(f"| {_method(r)}{note} | {'PASS' if r['ok'] else 'FAIL'} | {r['spice_seconds']:.0f} | "
                      f"{r.get('spice_cpu_seconds', 0):.0f} | "
-                     f"{'base' if r is b else '-' if note else _x(r, b, key)} | "
+                     f"{_vs(r, b, key, tr)} | "
                      f"{st.get('iterations', 0) / r['vectors']:.1f} | {st.get('timepoints', 0) / r['vectors']:.1f} | "
                      f"{1000 * st.get('load_s', 0) / max(1, st.get('iterations', 1)):.3f} | {_load(r)} | "
                      f"{r.get('spice_cpu_seconds', 0) / r['vectors'] * 65536 / 60:.0f} |")
@@ -418,6 +435,18 @@ def cmd_report(a):
                   + ".  (3) Copies: CPU " + ", ".join(f"{_x(r, b)} with {r['copies']} copies x {r['threads']} thr"
                                                     for r in cop)
                   + " of one copy for the same vectors.", ""]
+        groups = sorted({r["note"] for r in tr if r.get("note") and "side by side" in r["note"]})
+        for g in groups:
+            grp = [r for r in tr if r.get("note") == g]
+            gb = next((r for r in grp if _is_base(r)), None)
+            gp = next((r for r in grp if r.get("sources") == "pwl" and not r.get("history")), None)
+            gh = next((r for r in grp if r.get("history")), None)
+            gt = next((r for r in grp if r.get("threads", 1) > 1), None)
+            if gb and gp and gh and gt:
+                L += [f"Four trials at the same time (started {g.split(', ')[-1]}, so under the same machine load): PWL with the "
+                      f"{gh['start']:,}-vector history {_x(gh, gp)} the CPU of PWL without it, PULSE "
+                      f"{_x(gb, gp)} of PWL, 2 threads {_x(gt, gb, 'spice_seconds')} the wall of 1 thread "
+                      f"({_x(gt, gb)} the CPU).", ""]
     L += ["## What limits it",
           "",
           "One ngspice session integrates the vectors in sequence: about 18 time points per vector (each "
@@ -515,6 +544,7 @@ def main(argv=None):
             p.add_argument("--order", choices=sorted(sim.ORDERS), default="gray")
             p.add_argument("--no-bypass", action="store_true", help="ngspice device bypass off (timing trials)")
             p.add_argument("--timeout", type=float, default=360, help="minutes before ngspice is stopped")
+            p.add_argument("--note", default="", help="label of a trial (kept in its result and file name)")
             p.add_argument("--history", action="store_true",
                            help="with --pwl: the PWL sources also hold vectors 0..start-1 (before t = 0), "
                                 "as the full run's sources do when it reaches --start")

@@ -36,9 +36,9 @@ No full run with this method (PULSE inputs) has finished for: tt, ss; the trials
 
 'settled by' = latest of the 4 samples per period after which every vector's outputs were already final and correct, minus the edge start (an upper bound at a resolution of period/4).
 
-## Timing trials (1000 vectors of the Gray order from vector k = 30000, tt, one after the other)
+## Timing trials (1000 vectors of the Gray order from vector k = 30000, tt)
 
-Each trial is one ngspice session on the same 1000 vectors (with copies: copy c simulates vectors 30000 + c x 1000/N onward, all copies on the same edge times) and passes the same checks as the full run (result column).  'CPU' is the ngspice process's CPU time (all threads), the steadier measure on a loaded machine (other helpers' jobs still share the caches: repeated trials differ by up to a third); 'vs base' = CPU over the base trial (PULSE, 1 copy, 1 thread) for 1-thread trials, wall over base wall for threaded ones; 'load ms / iteration' is ngspice's own (wall-clock) load time per Newton iteration.  The last column is what the whole order would cost in CPU at the trial's rate (not a measurement of the full run).
+`make adder-trials` runs the batch one after the other; the rows marked 'side by side' ran at the same time (`--note`).  Each trial is one ngspice session on the same 1000 vectors (with copies: copy c simulates vectors 30000 + c x 1000/N onward, all copies on the same edge times) and passes the same checks as the full run (result column).  'CPU' is the ngspice process's CPU time (all threads), the steadier measure on a loaded machine (other helpers' jobs still share the caches: repeated trials differ by up to a third); 'vs base' = CPU over the base trial (PULSE, 1 copy, 1 thread) for 1-thread trials, wall over base wall for threaded ones; 'load ms / iteration' is ngspice's own (wall-clock) load time per Newton iteration.  The last column is what the whole order would cost in CPU at the trial's rate (not a measurement of the full run).
 
 | method | result | wall s | CPU s | vs base | iterations / vector | time points / vector | load ms / iteration | load (max) | 65,536 x CPU / vector = min |
 |---|---|---|---|---|---|---|---|---|---|
@@ -56,8 +56,14 @@ Each trial is one ngspice session on the same 1000 vectors (with copies: copy c 
 | PWL, 1 copy, 1 thr | PASS | 148 | 74 | 1.31x | 72.3 | 18.2 | 1.129 | 17.6 (18) | 80 |
 | PWL + history of 30000 vectors, 1 copy, 1 thr | PASS | 224 | 98 | 1.75x | 72.3 | 18.2 | 1.884 | 17.4 (18) | 107 |
 | PULSE where square, 1 copy, 1 thr, tmax 11 ns | PASS | 162 | 72 | 1.28x | 70.0 | 17.0 | 1.268 | 18.2 (19) | 79 |
+| PULSE where square, 1 copy, 2 thr (side by side, 18:24) | PASS | 171 | 71 | 0.63x | 71.3 | 17.6 | 1.531 | 18.6 (19) | 78 |
+| PWL, 1 copy, 1 thr (side by side, 18:24) | PASS | 263 | 78 | 1.01x | 72.3 | 18.2 | 1.933 | 18.3 (19) | 85 |
+| PULSE where square, 1 copy, 1 thr (side by side, 18:24) | PASS | 269 | 77 | base | 71.3 | 17.6 | 1.971 | 18.3 (19) | 84 |
+| PWL + history of 30000 vectors, 1 copy, 1 thr (side by side, 18:24) | PASS | 303 | 99 | 1.29x | 72.3 | 18.2 | 2.385 | 18.1 (19) | 108 |
 
-Findings.  (1) The PWL inputs of the earlier full runs, carrying the 30,000 vectors before the trial as the full run's did when it got there, took 1.34x the CPU of the same PWL trial without them (the middle of the order, so about the full run's average): that look-up is what PULSE sources remove (the short trial's own lists are short: PULSE 56 CPU s at load 14.9, PWL 74 at load 17.6; CPU time grows with the load too, the caches being shared).  (2) OpenMP threads on one copy: wall 0.67x with 2, 1.09x with 4, 0.93x with 8 of the 1-thread trial at a similar machine load (load column), CPU 1.10x, 1.25x, 1.18x.  (3) Copies: CPU 1.72x with 2 copies x 1 thr, 1.26x with 2 copies x 2 thr, 2.15x with 4 copies x 4 thr, 3.01x with 8 copies x 1 thr, 3.14x with 8 copies x 8 thr of one copy for the same vectors.
+Findings.  (1) The PWL inputs of the earlier full runs, carrying the 30,000 vectors before the trial as the full run's did when it got there, took 1.34x the CPU of the same PWL trial without them (the middle of the order, so about the full run's average): that look-up is what PULSE sources remove (the short trial's own lists are short: PULSE 56 CPU s at load 14.9, PWL 74 at load 17.6; CPU time grows with the load too, the caches being shared).  (2) OpenMP threads on one copy: wall 0.67x with 2, 1.09x with 4, 0.93x with 8, 1.47x with 2 of the 1-thread trial at a similar machine load (load column), CPU 1.10x, 1.25x, 1.18x, 1.26x.  (3) Copies: CPU 1.72x with 2 copies x 1 thr, 1.26x with 2 copies x 2 thr, 2.15x with 4 copies x 4 thr, 3.01x with 8 copies x 1 thr, 3.14x with 8 copies x 8 thr of one copy for the same vectors.
+
+Four trials at the same time (started 18:24, so under the same machine load): PWL with the 30,000-vector history 1.28x the CPU of PWL without it, PULSE 0.99x of PWL, 2 threads 0.63x the wall of 1 thread (0.93x the CPU).
 
 ## What limits it
 
