@@ -443,7 +443,7 @@ def cmd_report(a):
             gh = next((r for r in grp if r.get("history")), None)
             gt = next((r for r in grp if r.get("threads", 1) > 1), None)
             if gb and gp and gh and gt:
-                L += [f"Four trials at the same time (started {g.split(', ')[-1]}, so under the same machine load): PWL with the "
+                L += [f"Four trials at the same time ('{g}', so under the same machine load): PWL with the "
                       f"{gh['start']:,}-vector history {_x(gh, gp)} the CPU of PWL without it, PULSE "
                       f"{_x(gb, gp)} of PWL, 2 threads {_x(gt, gb, 'spice_seconds')} the wall of 1 thread "
                       f"({_x(gt, gb)} the CPU).", ""]
