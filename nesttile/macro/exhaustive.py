@@ -419,6 +419,7 @@ def cmd_report(a):
         pwl = _find(sources="pwl", history=False, copies=1, threads=1, note=None, tmax_ns=None)
         hist = _find(sources="pwl", history=True)
         thr = [r for r in tr if r.get("copies", 1) == 1 and r.get("sources") == "pulse" and not r.get("tmax_ns")
+               and not r.get("note")
                and r.get("threads", 1) > 1]
         cop = [r for r in tr if r.get("copies", 1) > 1 and not r.get("note")]
         if pwl and hist and b:

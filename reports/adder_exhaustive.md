@@ -61,7 +61,7 @@ No full run with this method (PULSE inputs) has finished for: tt, ss; the trials
 | PULSE where square, 1 copy, 1 thr (side by side, 18:24) | PASS | 269 | 77 | base | 71.3 | 17.6 | 1.971 | 18.3 (19) | 84 |
 | PWL + history of 30000 vectors, 1 copy, 1 thr (side by side, 18:24) | PASS | 303 | 99 | 1.29x | 72.3 | 18.2 | 2.385 | 18.1 (19) | 108 |
 
-Findings.  (1) The PWL inputs of the earlier full runs, carrying the 30,000 vectors before the trial as the full run's did when it got there, took 1.34x the CPU of the same PWL trial without them (the middle of the order, so about the full run's average): that look-up is what PULSE sources remove (the short trial's own lists are short: PULSE 56 CPU s at load 14.9, PWL 74 at load 17.6; CPU time grows with the load too, the caches being shared).  (2) OpenMP threads on one copy: wall 0.67x with 2, 1.09x with 4, 0.93x with 8, 1.47x with 2 of the 1-thread trial at a similar machine load (load column), CPU 1.10x, 1.25x, 1.18x, 1.26x.  (3) Copies: CPU 1.72x with 2 copies x 1 thr, 1.26x with 2 copies x 2 thr, 2.15x with 4 copies x 4 thr, 3.01x with 8 copies x 1 thr, 3.14x with 8 copies x 8 thr of one copy for the same vectors.
+Findings.  (1) The PWL inputs of the earlier full runs, carrying the 30,000 vectors before the trial as the full run's did when it got there, took 1.34x the CPU of the same PWL trial without them (the middle of the order, so about the full run's average): that look-up is what PULSE sources remove (the short trial's own lists are short: PULSE 56 CPU s at load 14.9, PWL 74 at load 17.6; CPU time grows with the load too, the caches being shared).  (2) OpenMP threads on one copy: wall 0.67x with 2, 1.09x with 4, 0.93x with 8 of the 1-thread trial at a similar machine load (load column), CPU 1.10x, 1.25x, 1.18x.  (3) Copies: CPU 1.72x with 2 copies x 1 thr, 1.26x with 2 copies x 2 thr, 2.15x with 4 copies x 4 thr, 3.01x with 8 copies x 1 thr, 3.14x with 8 copies x 8 thr of one copy for the same vectors.
 
 Four trials at the same time ('side by side, 18:24', so under the same machine load): PWL with the 30,000-vector history 1.28x the CPU of PWL without it, PULSE 0.99x of PWL, 2 threads 0.63x the wall of 1 thread (0.93x the CPU).
 
