@@ -16,6 +16,7 @@ reports the latest phase at which any vector was still unsettled.
 import argparse
 import os
 import random
+import re
 import sys
 import time
 
@@ -123,6 +124,7 @@ def _tag(a):
         return a.corner + ("_lumped" if a.rails == "lumped" else "")
     return (f"trial_{a.corner}_{a.order}_{a.rails}_{'fast' if not a.accurate else 'accurate'}"
             f"{'_nobypass' if a.no_bypass else ''}{f'_x{a.copies}' if a.copies > 1 else ''}{'_pwl' if a.pwl else ''}{'_hist' if a.history else ''}{f'_tmax{a.tmax:g}' if a.tmax else ''}_t{a.threads}"
+            f"{'_' + re.sub(r'[^A-Za-z0-9]+', '-', a.note) if a.note else ''}"
             f"_{a.start}+{a.limit}")
 
 
@@ -144,6 +146,8 @@ def cmd_run(a):
                 opts=opts, copies=a.copies, pulse=not a.pwl, tmax=a.tmax, timeout=a.timeout * 60,
                 history=sim.exhaustive(a.order)[:a.start] if a.history else ())
     res["history"] = bool(a.history)
+    if a.note:
+        res["note"] = a.note
     res["order"] = sim.ORDERS[a.order][0]
     res["order_name"] = a.order
     res["activity"] = round(sim.activity(vecs), 3)
@@ -195,6 +199,14 @@ EARLIER_RUNS = {   # corner: the full run of commit f86657a (PWL inputs, 1 copy,
     "ss": dict(vdd=1.6, temp=100, period_ns=19.0, settle_bound_ns=9.4, spice_min=84.6, verilog_s=1, total_min=84.7,
                iterations=5056029, timepoints=1251737, rejected=662, load_s=3148, factor_s=910, solve_s=325),
 }
+# Full runs with PULSE inputs (this method, 2 OpenMP threads) stopped unfinished for the team's
+# deadline on the shared machine (2026-12-16, `run --corner tt|ss --threads 2`, progress from the
+# run's log, CPU from ps): corner: (vectors simulated, wall min, ngspice CPU min, machine load range)
+STOPPED_RUNS = {
+    "tt": (36859, 66.3, 39.2, "15-21"),
+    "ss": (17068, 30.1, 18.3, "18-21"),
+}
+EARLIER_1THREAD = (9250, 25.1, "13-16")   # the same tt run with 1 thread, stopped (vectors, wall min, load)
 EARLIER_RATIOS = {   # trial variant / baseline, ngspice wall (1000 vectors from k = 30000, tt, side by side)
     "gray-low": 1.16, "random": 1.76, "extracted": 1.84, "accurate": 1.24, "nobypass": 1.24, "threads4": 0.96,
 }
@@ -255,6 +267,18 @@ def _find(**want):
 
 def _x(r, b, key="spice_cpu_seconds"):
     return f"{r[key] / b[key]:.2f}x" if r and b and b.get(key) else "(not measured)"
+
+
+def _vs(r, b, key, tr):
+    """'vs base' cell: against the base trial of the batch, or of the trial's own group
+    (same note: run side by side); '-' where the group has no base."""
+    if r.get("note"):
+        b = next((x for x in tr if x.get("note") == r["note"] and _is_base(x)), None)
+        if b is None:
+            return "-"
+    if r is b:
+        return "base"
+    return _x(r, b, key)
 
 
 def cmd_report(a):
@@ -352,7 +376,15 @@ def cmd_report(a):
     absent = [c for c in PERIOD if not ex[c]]
     if absent:
         L += [f"No full run with this method (PULSE inputs) has finished for: {', '.join(absent)}; the trials "
-              "below give its rate.", ""]
+              "below give its rate.  Runs stopped unfinished (2 threads, the machine shared with other jobs):", ""]
+        L += [f"- {c}: {STOPPED_RUNS[c][0]:,} of 65,536 vectors in {STOPPED_RUNS[c][1]} min wall, "
+              f"{STOPPED_RUNS[c][2]} min ngspice CPU (load {STOPPED_RUNS[c][3]}): at that CPU rate "
+              f"{STOPPED_RUNS[c][2] / STOPPED_RUNS[c][0] * 65536:.0f} CPU min for the order"
+              for c in absent if c in STOPPED_RUNS]
+        L += [f"- tt with 1 thread, started 32 min earlier (load {EARLIER_1THREAD[2]}): {EARLIER_1THREAD[0]:,} "
+              f"vectors in {EARLIER_1THREAD[1]} min wall (the 2-thread run: {STOPPED_RUNS['tt'][0] * 25.1 / STOPPED_RUNS['tt'][1]:,.0f} "
+              "per 25.1 min on average): with the 2-thread trial (wall 0.67x) the reason `make adder-exhaustive` "
+              "now runs 2 threads", ""]
     if slow:
         L += [f"**Not within the {TARGET_MIN}-minute target** at {', '.join(slow)} (see 'What limits it').", ""]
     L += [f"'settled by' = latest of the {PHASES} samples per period after which every vector's outputs "
@@ -361,9 +393,10 @@ def cmd_report(a):
           ""]
     tr = _trials()
     if tr:
-        L += ["## Timing trials (1000 vectors of the Gray order from vector k = 30000, tt, one after the other)",
+        L += ["## Timing trials (1000 vectors of the Gray order from vector k = 30000, tt)",
               "",
-              "Each trial is one ngspice session on the same 1000 vectors (with copies: copy c simulates "
+              "`make adder-trials` runs the batch one after the other; the rows marked 'side by side' "
+              "ran at the same time (`--note`).  Each trial is one ngspice session on the same 1000 vectors (with copies: copy c simulates "
               "vectors 30000 + c x 1000/N onward, all copies on the same edge times) and passes the same "
               "checks as the full run (result column).  'CPU' is the ngspice process's CPU time (all "
               "threads), the steadier measure on a loaded machine (other helpers' jobs still share the "
@@ -381,7 +414,7 @@ def cmd_report(a):
             note = f" ({r['note']})" if r.get("note") else ""
             L.append(f"| {_method(r)}{note} | {'PASS' if r['ok'] else 'FAIL'} | {r['spice_seconds']:.0f} | "
                      f"{r.get('spice_cpu_seconds', 0):.0f} | "
-                     f"{'base' if r is b else '-' if note else _x(r, b, key)} | "
+                     f"{_vs(r, b, key, tr)} | "
                      f"{st.get('iterations', 0) / r['vectors']:.1f} | {st.get('timepoints', 0) / r['vectors']:.1f} | "
                      f"{1000 * st.get('load_s', 0) / max(1, st.get('iterations', 1)):.3f} | {_load(r)} | "
                      f"{r.get('spice_cpu_seconds', 0) / r['vectors'] * 65536 / 60:.0f} |")
@@ -389,6 +422,7 @@ def cmd_report(a):
         pwl = _find(sources="pwl", history=False, copies=1, threads=1, note=None, tmax_ns=None)
         hist = _find(sources="pwl", history=True)
         thr = [r for r in tr if r.get("copies", 1) == 1 and r.get("sources") == "pulse" and not r.get("tmax_ns")
+               and not r.get("note")
                and r.get("threads", 1) > 1]
         cop = [r for r in tr if r.get("copies", 1) > 1 and not r.get("note")]
         if pwl and hist and b:
@@ -405,6 +439,18 @@ def cmd_report(a):
                   + ".  (3) Copies: CPU " + ", ".join(f"{_x(r, b)} with {r['copies']} copies x {r['threads']} thr"
                                                     for r in cop)
                   + " of one copy for the same vectors.", ""]
+        groups = sorted({r["note"] for r in tr if r.get("note") and "side by side" in r["note"]})
+        for g in groups:
+            grp = [r for r in tr if r.get("note") == g]
+            gb = next((r for r in grp if _is_base(r)), None)
+            gp = next((r for r in grp if r.get("sources") == "pwl" and not r.get("history")), None)
+            gh = next((r for r in grp if r.get("history")), None)
+            gt = next((r for r in grp if r.get("threads", 1) > 1), None)
+            if gb and gp and gh and gt:
+                L += [f"Four trials at the same time ('{g}', so under the same machine load): PWL with the "
+                      f"{gh['start']:,}-vector history {_x(gh, gp)} the CPU of PWL without it, PULSE "
+                      f"{_x(gb, gp)} of PWL, 2 threads {_x(gt, gb, 'spice_seconds')} the wall of 1 thread "
+                      f"({_x(gt, gb)} the CPU).", ""]
     L += ["## What limits it",
           "",
           "One ngspice session integrates the vectors in sequence: about 18 time points per vector (each "
@@ -503,6 +549,7 @@ def main(argv=None):
             p.add_argument("--order", choices=sorted(sim.ORDERS), default="gray")
             p.add_argument("--no-bypass", action="store_true", help="ngspice device bypass off (timing trials)")
             p.add_argument("--timeout", type=float, default=360, help="minutes before ngspice is stopped")
+            p.add_argument("--note", default="", help="label of a trial (kept in its result and file name)")
             p.add_argument("--history", action="store_true",
                            help="with --pwl: the PWL sources also hold vectors 0..start-1 (before t = 0), "
                                 "as the full run's sources do when it reaches --start")
