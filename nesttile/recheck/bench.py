@@ -5,7 +5,7 @@
 
 It shares no deck or measurement code with the characteriser (nesttile.char):
 its own enumeration of the arcs from the registry function, its own deck
-writer (nesttile.recheck.deck: the kit's full model library section, a 10 ps
+writer (nesttile.recheck.deck: the kit's full model library section, a 2-10 ps
 largest step, waveforms written out) and its own measurement (crossings
 interpolated in Python on the written waveforms, the LAST 50 % crossing of an
 output in each half period).
@@ -208,7 +208,7 @@ def plan(c, larcs, cell_index):
     return classes, points, copies, slews, loads
 
 
-def simulate(c, netlist, cs, copies, workdir, expect=0.0):
+def simulate(c, netlist, cs, copies, workdir, expect=0.0, fastest=None):
     """expect: the longest output settle the Liberty promises (ns): the window starts at
     HALF_K x that (at least HALF0) after the slowest ramp and doubles while an output has
     not settled at the end of a half period (so an optimistic Liberty cannot shorten it)."""
@@ -218,7 +218,8 @@ def simulate(c, netlist, cs, copies, workdir, expect=0.0):
     half = max(HALF0, HALF_K * expect) + max(cp["slew"] for cp in copies) / _deck.RAMP
     for attempt in range(3):
         path = os.path.join(workdir, f"recheck_{cs['name']}.spice")
-        vecs = _deck.write(c, netlist, cs, copies, half, path)
+        tmax = _deck.TMAX if not fastest else min(_deck.TMAX, max(_deck.TMIN_MAX, fastest / 15))
+        vecs = _deck.write(c, netlist, cs, copies, half, path, tmax)
         out = os.path.splitext(path)[0] + ".txt"
         if os.path.exists(out):
             os.remove(out)
@@ -284,15 +285,17 @@ def check_cell(name, corner, lib_text, workdir, cell_index=None, cache=None):
     if cache is not None and key in cache:
         ts, w, half, k_end = cache[key]
     else:
-        expect = 0.0
+        expect, fastest = 0.0, None
         for (g, o, od), (i, j) in points.items():
             for q in (x for x in g if x):
                 tabs = larcs.get((q, o), {}).get("tables", {})
                 try:
                     expect = max(expect, tabs[f"cell_{od}"][2][i][j] + tabs[f"{od}_transition"][2][i][j])
+                    tr = tabs[f"{od}_transition"][2][i][j]
+                    fastest = tr if fastest is None else min(fastest, tr)
                 except (KeyError, IndexError):
                     pass
-        ts, w, half, k_end = simulate(c, netlist_of(name), cs, list(copies.values()), workdir, expect)
+        ts, w, half, k_end = simulate(c, netlist_of(name), cs, list(copies.values()), workdir, expect, fastest)
         if cache is not None:
             cache[key] = (ts, w, half, k_end)
     k_mid = max(k for k, t in enumerate(ts) if t <= _deck.T_EDGE + half)

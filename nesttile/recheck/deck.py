@@ -11,13 +11,16 @@ with a linear ramp of slew / 0.6 (so 20-80 % equals the Liberty index); the
 complement rail ramps the other way at the same instants; side inputs are
 tied to the supply or ground; every output rail carries the table load.  The
 waveforms are written with `wrdata` at the simulator's own time points (the
-largest step TMAX = 10 ps) and measured in Python (nesttile.recheck.bench).
+largest step 2-10 ps: 1/15 of the fastest output transition the Liberty
+states at the simulated points) and measured in Python (nesttile.recheck.bench).
 """
 import os
 import re
 
 T_EDGE = 0.2          # ns, first edge
-TMAX = 0.01           # ns, largest time step (crossings are interpolated on the simulator's own points)
+TMAX = 0.01           # ns, largest time step (crossings are interpolated on the simulator's own points) ...
+TMIN_MAX = 0.002      # ns ... down to this for fast outputs (bench: 1/15 of the fastest transition expected):
+                      # at 10 ps a 28 ps inv_4 transition measured 1.4 ps (5 %) slow, at 2 ps within 0.3 %
 RAMP = 0.6            # 20-80 % of a linear ramp
 
 
@@ -50,7 +53,7 @@ def node(tag, pin):
     return f"c{tag}_{pin.lower()}"
 
 
-def write(cell, netlist, corner, copies, half, path):
+def write(cell, netlist, corner, copies, half, path, tmax=TMAX):
     """cell: dict(name, inputs, outputs); corner: dict(section, vdd, temp);
     copies: [dict(tag, rail, comp (or None), side {pin: 0/1}, slew ns, load pF)].
     Writes the deck to `path`; returns the vector names in wrdata order."""
@@ -95,7 +98,7 @@ def write(cell, netlist, corner, copies, half, path):
     tstop = T_EDGE + 2 * half
     out = os.path.splitext(os.path.basename(path))[0] + ".txt"
     L += [".control", "set wr_singlescale", "set wr_vecnames",
-          f"tran {TMAX:g}n {tstop:.6g}n 0 {TMAX:g}n",
+          f"tran {tmax:g}n {tstop:.6g}n 0 {tmax:g}n",
           f"wrdata {out} " + " ".join(f"v({v})" for v in vecs),
           "quit", ".endc", ".end"]
     with open(path, "w") as f:
