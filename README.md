@@ -93,7 +93,7 @@ After a deliberate change: `make update-views update-reports` rewrites the commi
 
 | `make corners` | every corner: function on the R+C netlist, characterisation, `lib/nt_dcv_<corner>.lib` rewritten, the independent re-check of every arc of every cell, Monte Carlo of the DCVSL leaves (`CORNER_MC_N`, default 100 runs per leaf and corner, the 1.5 x criterion), `reports/corners.md` compared |
 | `make corner-choice` | the nominal resolve time of every leaf at ss / sf / fs, 1.60 V, -40 C and 100 C: why the skewed and cold corners sit where they do (`build/reports/corner_choice.md`) |
-| `make mc-skew` | 1000 mismatch runs per leaf at sf and fs (`reports/mc_1000_sf_fs.md`) |
+| `make mc-skew` | 1000 mismatch runs per leaf at sf and fs (`reports/mc_1000_sf_fs.md`: sf passes, fs fails in every leaf, FIGURES.md mc-fs) |
 | `make adder-corners` | the adder macro's CI subset (632 vectors on the R+C extraction against the Verilog model and a + b) at every corner |
 | `make adder` | the 8-bit dual-rail adder macro `nt_dcv__adder8`: tiles by abutment, Magic drc(full) + KLayout deck, netgen LVS vs `macro/adder8/nt_dcv__adder8.cdl`, R+C extraction, LEF/Verilog compared with `macro/adder8/` (CI runs it in `tests/test_adder.py`, with a 632-vector subset at tt and ss and one re-simulated Liberty deck) |
 | `make adder-exhaustive` | all 65,536 operand pairs at tt and ss, one ngspice session per corner, against the Verilog model and a + b (`reports/adder_exhaustive.md`; wall time per corner in the report, both corners side by side) |
