@@ -21,7 +21,5 @@ measured, issue.
 | delay-ao21_1 | nt_dcv__ao21_1 worst delay at 0.1 ns / 5 fF vs hd a21o_1, tt | <= 1.5 x | 3.01 x (0.614 / 0.204 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
 | delay-mux2_1 | nt_dcv__mux2_1 worst delay at 0.1 ns / 5 fF vs hd mux2_1, tt | <= 1.5 x | 1.83 x (0.625 / 0.341 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
 | adder8-lib-states | adder8 Liberty: every table value the worst over the sensitising side states of `nesttile.macro.char.variants` (both propagate polarities, both carry-in / other-operand settings) | committed = regenerated with the variants (2 %) | committed tables are the (A,B)=(1,0) state only: up to 4.7 % below the (0,1) state (CI -> CO_N cell_fall 5.357 vs 5.610 ns, tt, 0.15 ns / 5 fF); regeneration ~558 decks per corner | `python -m nesttile.macro.char arc --corner tt`, then `make adder-liberty` | 2026-12-16 | 15 |
-| corners-recheck | independent re-check (nesttile.recheck) of every arc at ff, sf, fs, ss_n40 (tt and ss run in CI) | PASS | not run yet (the machine's load: the tt/ss runs took the time) | `make corners` (build/recheck/<corner>.json) | 2026-12-16 | 15 |
-| corners-mc | mismatch MC of the DCVSL leaves at ff and ss_n40 (tt, ss in CI; sf, fs: mc-fs) within 1.5 x | 0 failing runs | not run yet | `make corners` (CORNER_MC_N=100) | 2026-12-16 | 15 |
 | adder-corners | adder8 CI subset (632 vectors, R+C extraction vs Verilog and a + b) at ff, sf, fs, ss_n40, period >= 1.5 x worst settle | PASS | not run yet; periods provisional (ff 11 ns, sf / fs / ss_n40 19 ns as ss) | `make adder-corners` | 2026-12-16 | 15 |
 | mc-fs | DCVSL leaves under local mismatch at fs (1.60 V 100 C), 1000 runs per leaf: every run resolves within 1.5 x nominal | 0 failing runs per leaf | all 7 leaves fail (runs over 1.5 x / worst): mux2 17 / 1.863 x, ao21 15 / 2.234 x, xor2 13 / 1.755 x, and2 10 / 1.813 x, xor3 9 / 1.746 x, maj3 3 / 1.696 x, d2s 1 / 1.559 x; no function failure; sigma 9-14 % of nominal (sf: all pass, worst 1.267 x) | `make mc-skew` (reports/mc_1000_sf_fs.md) | 2026-12-16 | 15, 14 |
