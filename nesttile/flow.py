@@ -14,6 +14,7 @@ import time
 
 from . import arrays, library
 from .build import build_gds, BuildError
+from .sim.seqfunc import SeqCheckError
 
 BUILD = os.path.join(library.ROOT, "build")
 
@@ -53,7 +54,7 @@ def gds_path(name):
 
 
 def has_devices(name):
-    return library.cell(name)["cls"] in ("CORE", "TIE", "DECAP")
+    return library.cell(name)["cls"] in ("CORE", "SEQ", "TIE", "DECAP")
 
 
 # ------------------------------------------------------------------ steps
@@ -133,6 +134,15 @@ def step_func(name):
         for corner in ("tt", "ss"):
             r = dc.check(name, pex["spice"], corner, work("func", name) + "/" + corner)
             out[corner] = dict(ok=r["ok"], problems=r["problems"], figures=r.get("figures", {}))
+            out["ok"] = out["ok"] and r["ok"]
+        return out
+    if library.cell(name)["cls"] == "SEQ":
+        # sequential: clocked stimulus on the R+C netlist and the Verilog model (nesttile/sim/seqfunc.py)
+        from .sim import seqfunc
+        for corner in ("tt", "ss"):
+            r = seqfunc.check_seq(name, pex["spice"], corner, work("func", name) + "/" + corner)
+            out[corner] = dict(ok=r["ok"], problems=r["problems"][:20], samples=len(r["rows"]),
+                               spice_seconds=r["spice_seconds"])
             out["ok"] = out["ok"] and r["ok"]
         return out
     from .sim import func
@@ -268,7 +278,7 @@ def main(argv=None):
         if not d["ok"]:
             print(json.dumps(d, indent=1)[:3000], file=sys.stderr)
         return 0 if d["ok"] else 1
-    except (library.UnknownCell, BuildError, StepFailed) as e:
+    except (library.UnknownCell, BuildError, StepFailed, SeqCheckError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
 

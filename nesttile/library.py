@@ -15,15 +15,15 @@ class UnknownCell(KeyError):
     pass
 
 
-def _c(function, drive, cls, inputs=(), outputs=(), functions=None, pairs=(), sites=None):
+def _c(function, drive, cls, inputs=(), outputs=(), functions=None, pairs=(), sites=None, seq=None):
     name = f"{LIB}__{function}_{drive}"
     return name, dict(name=name, function=function, drive=drive, cls=cls,
                       inputs=list(inputs), outputs=list(outputs),
                       functions=dict(functions or {}), pairs=[tuple(p) for p in pairs],
-                      sites=sites)
+                      sites=sites, seq=seq)
 
 
-# cls: CORE (logic), WELLTAP, SPACER (fill), TIE, DECAP
+# cls: CORE (logic), SEQ (flip-flop), WELLTAP, SPACER (fill), TIE, DECAP
 # pairs: complementary pin pairs (true rail, complement rail)
 CELLS = dict([
     # physical-only cells
@@ -65,13 +65,19 @@ CELLS = dict([
     _c("mux2", 1, "CORE", ["S", "S_N", "D0", "D0_N", "D1", "D1_N"], ["Y", "Y_N"],
        {"Y": "(S & D1) | (S_N & D0)", "Y_N": "(S & D1_N) | (S_N & D0_N)"},
        pairs=[("S", "S_N"), ("D0", "D0_N"), ("D1", "D1_N"), ("Y", "Y_N")]),
+    # sequential: dual-rail positive-edge D flip-flop (issue 16). functions: the output
+    # of each rail in terms of the internal state (IQ = the bit stored, sampled from D at
+    # the rising edge of `clock`); seq: clock pin and next state per state variable
+    _c("dff", 1, "SEQ", ["CLK", "D", "D_N"], ["Q", "Q_N"], {"Q": "IQ", "Q_N": "IQ_N"},
+       pairs=[("D", "D_N"), ("Q", "Q_N")],
+       seq=dict(clock="CLK", edge="rising", state=("IQ", "IQ_N"), next_state="D", q="Q", qn="Q_N")),
 ])
 
 # cells whose layout exists (all of them now); names() lists only these, so a
 # cell can be registered before it is drawn.
 BUILT = {"tapvpwrvgnd_1", "fill_1", "fill_2", "fill_4", "decap_3", "decap_6", "tiehi_1", "tielo_1",
          "inv_1", "inv_2", "inv_4", "buf_1", "buf_2", "buf_4", "s2d_1", "d2s_1",
-         "xor2_1", "xor3_1", "maj3_1", "and2_1", "ao21_1", "mux2_1"}
+         "xor2_1", "xor3_1", "maj3_1", "and2_1", "ao21_1", "mux2_1", "dff_1"}
 
 POWER_PINS = ["VPWR", "VGND", "VPB", "VNB"]
 
@@ -112,9 +118,16 @@ def legal_vectors(name):
         yield v
 
 
+def is_seq(name):
+    return cell(name)["cls"] == "SEQ"
+
+
 def evaluate(name, vec):
-    """Evaluate the cell's output functions on an input vector (dict)."""
+    """Evaluate the cell's output functions on an input vector (dict).  A sequential cell
+    has no combinational function: its outputs after a clock edge are next_state()."""
     c = cell(name)
+    if c["cls"] == "SEQ":
+        raise ValueError(f"{c['name']} is sequential: use next_state(), not evaluate()")
     env = {k: bool(v) for k, v in vec.items()}
     out = {}
     for o, f in c["functions"].items():
@@ -124,3 +137,11 @@ def evaluate(name, vec):
         py = f.replace("~", " not ").replace("&", " and ").replace("|", " or ")
         out[o] = int(eval(py, {"__builtins__": {}}, env))
     return out
+
+
+def next_state(name, vec):
+    """Outputs of a sequential cell after its active clock edge with data vector vec."""
+    c = cell(name)
+    s = c["seq"]
+    v = int(bool(vec[s["next_state"]]))
+    return {s["q"]: v, s["qn"]: 1 - v}

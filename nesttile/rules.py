@@ -93,6 +93,8 @@ TEMPLATE = {
     # gate contact rows (poly licon bottoms)
     ("pc", "row1_y0"):            (845,  "tmpl.pc: ndiff top max + licon.14 (nmos gates, pads licon.8a in y)"),
     ("pc", "row2_y0"):            (1355, "tmpl.pc: row-1 poly pad top + poly.2 + licon.8 (pmos gates, pads licon.8a in x)"),
+    ("pc", "row2u_y0"):           (1310, "tmpl.pc: row-2 pad under a pmos island (dff): pdiff y0 - (licon.9 + psdm.5a) - licon.1; "
+                                         "poly.2 to a row-1 pad only by x distance"),
     # pmos band
     ("pdiff", "y0"):              (1715, "tmpl.pdiff: pc row 2 top + licon.14"),
     ("pdiff", "wmax"):            (420,  "tmpl.pdiff: gate endcap (poly.8) <= row edge - poly.2/2 (flipped neighbour)"),
@@ -162,6 +164,12 @@ DESIGN = {
     ("pload", "mux2_1.Y_N"):      (250, f"design: {_STUDY} {_FAULT}; {_B46}"),
     ("pload", "xor2_1.Y"):        (250, f"design: {_STUDY} {_FAULT}; {_B46}"),
     ("pload", "xor2_1.Y_N"):      (250, f"design: {_STUDY} {_FAULT}; {_B46}"),
+    # dual-rail D flip-flop (issue 16): the cross-coupled pfet_01v8_hvt of each latch fights a
+    # write stack of two nfets, like the DCVSL loads above; same length and bin
+    ("pload", "dff_1.M"):         (250, f"design: master latch pull-up on M, against the D_N-CKN stack, as mux2/xor2 loads; {_B46}"),
+    ("pload", "dff_1.M_N"):       (250, f"design: master latch pull-up on M_N, against the D-CKN stack, as mux2/xor2 loads; {_B46}"),
+    ("pload", "dff_1.S"):         (250, f"design: slave latch pull-up on S, against the M_N-CLK stack, as mux2/xor2 loads; {_B46}"),
+    ("pload", "dff_1.S_N"):       (250, f"design: slave latch pull-up on S_N, against the M-CLK stack, as mux2/xor2 loads; {_B46}"),
     # number of series gates (one gate net, shared pdiff, no contact between) per load; a count,
     # not a length (no pstack entry: one gate)
     ("pstack", "xor3_1.Y"):       (2, f"design: {_STACK}"),
@@ -303,6 +311,10 @@ def check():
     for (layer, what), (v, tag) in DESIGN.items():
         if layer == "pstack" and (not isinstance(v, int) or v < 2 or ("pload", what) not in DESIGN):
             errs.append(f"pstack {what} = {v}: a stack needs an integer >= 2 and a pload entry")
+    if R("pdiff", "y0") - (R("pc", "row2u_y0") + R("licon", "size")) < R("licon", "pc_pdiff_space"):
+        errs.append("lowered row-2 pads closer than licon.9 + psdm.5a to pdiff")
+    if R("pc", "row2u_y0") - (R("pc", "row1_y0") + R("licon", "size") + R("li", "licon_enc_dir")) < R("li", "space"):
+        errs.append("lowered row-2 li pads closer than li.3 to row-1 li pads")
     pad2_top = R("pc", "row2_y0") + R("licon", "size") + R("licon", "poly_enc")
     if R("pdiff", "y0") - R("poly", "endcap") < pad2_top:
         errs.append("long pmos gate (pdiff band + poly.8) reaches into the row-2 pads")

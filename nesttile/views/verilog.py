@@ -92,6 +92,8 @@ def write_verilog(name, delays=None):
     for placeholders (0.1 ns rise, 0.05 ns fall).
     """
     c = library.cell(name)
+    if c["cls"] == "SEQ":
+        return write_verilog_seq(c, delays)
     cname, inputs, outputs = c["name"], c["inputs"], c["outputs"]
     power = library.POWER_PINS
     for o in outputs:
@@ -154,6 +156,69 @@ def write_verilog(name, delays=None):
     L.append("endmodule")
     L.append("`endcelldefine")
     L.append("`default_nettype wire")
+    return "\n".join(L) + "\n"
+
+
+def write_verilog_seq(c, delays=None):
+    """Behavioural model of a dual-rail flip-flop (cls SEQ): the state is sampled from the
+    data pair at the active clock edge; a non-complementary pair (D == D_N) stores x.
+    Specify: clock-to-output paths of both rails, and $setuphold / $width checks on the
+    data rails and the clock (limits from the committed tt Liberty when given).
+    delays: {"clk_q": {out: (rise, fall)}, "setup": ns, "hold": ns, "width_hi": ns,
+    "width_lo": ns} or None (placeholders)."""
+    cname, s = c["name"], c["seq"]
+    clk, d = s["clock"], s["next_state"]
+    dn = dict(c["pairs"])[d]
+    q, qn = s["q"], s["qn"]
+    if set(c["inputs"]) != {clk, d, dn} or set(c["outputs"]) != {q, qn}:
+        raise VerilogViewError(f"{cname}: sequential model needs inputs {clk} {d} {dn} and outputs {q} {qn}")
+    dl = delays or {}
+    cq = dl.get("clk_q", {})
+    power = library.POWER_PINS
+    edge = "posedge" if s["edge"] == "rising" else "negedge"
+    L = ["`timescale 1ns / 1ps",
+         "`default_nettype none",
+         "",
+         f"// {cname}: {c['cls']} cell of the {library.LIB} library (behavioural model, generated)",
+         "`celldefine",
+         f"module {cname} (",
+         "    " + ", ".join(c["inputs"] + c["outputs"]),
+         "`ifdef USE_POWER_PINS",
+         "    , " + ", ".join(power),
+         "`endif",
+         ");"]
+    for i in c["inputs"]:
+        L.append(f"    input  wire {i};")
+    for o in c["outputs"]:
+        L.append(f"    output wire {o};")
+    L.append("    /* verilator lint_off UNUSEDSIGNAL */   // power pins carry no logic here")
+    L.append("`ifdef USE_POWER_PINS")
+    for p in power:
+        L.append(f"    inout  wire {p};")
+    L.append("`else")
+    for p in power:
+        L.append(f"    {'supply0' if p in ('VGND', 'VNB') else 'supply1'} {p};")
+    L.append("`endif")
+    L.append("    /* verilator lint_on UNUSEDSIGNAL */")
+    L.append(f"    reg {s['state'][0]};")
+    L.append(f"    always @({edge} {clk})")
+    L.append(f"        {s['state'][0]} <= ({d} === 1'b1 && {dn} === 1'b0) ? 1'b1 :")
+    L.append(f"              ({d} === 1'b0 && {dn} === 1'b1) ? 1'b0 : 1'bx;")
+    L.append(f"    assign {q} = {s['state'][0]};")
+    L.append(f"    assign {qn} = ~{s['state'][0]};")
+    L.append("")
+    L.append("    /* verilator lint_off SPECIFYIGN */   // timing paths and checks: for event simulators only")
+    L.append("    specify")
+    for o in (q, qn):
+        r, f = cq.get(o, (DEFAULT_RISE, DEFAULT_FALL))
+        L.append(f"        ({edge} {clk} => ({o} +: {d})) = ({_fmt(r)}, {_fmt(f)});")
+    for x in (d, dn):
+        L.append(f"        $setuphold({edge} {clk}, {x}, {_fmt(dl.get('setup', 0.0))}, {_fmt(dl.get('hold', 0.0))});")
+    L.append(f"        $width(posedge {clk}, {_fmt(dl.get('width_hi', 0.0))});")
+    L.append(f"        $width(negedge {clk}, {_fmt(dl.get('width_lo', 0.0))});")
+    L.append("    endspecify")
+    L.append("    /* verilator lint_on SPECIFYIGN */")
+    L += ["endmodule", "`endcelldefine", "`default_nettype wire"]
     return "\n".join(L) + "\n"
 
 
