@@ -15,6 +15,7 @@ import time
 from . import arrays, library
 from .build import build_gds, BuildError
 from .sim.seqfunc import SeqCheckError
+from .char.seqchar import SeqCharError
 
 BUILD = os.path.join(library.ROOT, "build")
 
@@ -162,8 +163,13 @@ def step_char(name):
     out = dict(ok=True, width=g["width_um"])
     if not (c["inputs"] and c["outputs"]):
         return out
-    from .char.char import characterize
     pex = load("pex", name)
+    if c["cls"] == "SEQ":
+        from .char.seqchar import characterize_seq
+        for corner in ("tt", "ss"):
+            out[corner] = characterize_seq(name, pex["spice"], corner, work("char", name) + "/" + corner)
+        return out
+    from .char.char import characterize
     for corner in ("tt", "ss"):
         out[corner] = characterize(name, pex["spice"], corner, work("char", name) + "/" + corner)
     return out
@@ -198,12 +204,44 @@ def arc_check(name, lib_text, workdir):
     return ok, dict(arc=f"{q}->{o}", slew=SLEWS[i], load=LOADS[j], tolerance=ARC_TOL, **det)
 
 
+def seq_arc_check(name, lib_text, workdir):
+    """Flip-flop: clock-to-output of both rails, both edges, re-simulated at the middle CLK
+    slew and load on a bench of its own (clock period 4 ns and first edge at 0.7 ns, not the
+    characteriser's 6 ns / 1 ns) and compared with the Liberty tables (ARC_TOL)."""
+    from .char.seqchar import Bench, clk_q_bench, _resolve
+    from .char.char import SLEWS, LOADS
+    from .views.liberty import read_liberty_value
+    c = library.cell(name)
+    pex = load("pex", c["name"])
+    if not pex:
+        raise StepFailed(f"{name}: no extracted netlist (run the pex step first)")
+    i, j = len(SLEWS) // 2, len(LOADS) // 2
+    sub, ports = _resolve(c, pex["spice"])
+    B = Bench(c, sub, ports, pex["spice"], "tt")
+    k, names, tend = clk_q_bench(B, SLEWS[i], LOADS[j], t0=0.7, period=4.0)
+    vals = B.run(workdir, "arc", tend)
+    det, ok = {}, True
+    clk = c["seq"]["clock"]
+    for (o, odir), (md, mt, e) in names.items():
+        if md not in vals:
+            return False, dict(error=f"{o} did not {odir}")
+        sim = vals[md] * 1e9 - e
+        lib = read_liberty_value(lib_text, c["name"], o, clk, f"cell_{odir}", i, j)
+        rel = abs(sim - lib) / lib
+        det[f"{clk}->{o} {odir}"] = dict(simulated=round(sim, 5), liberty=lib, rel=round(rel, 4))
+        ok = ok and rel <= ARC_TOL
+    return ok, dict(arc=f"{clk}->Q/Q_N", slew=SLEWS[i], load=LOADS[j], tolerance=ARC_TOL, **det)
+
+
 def step_arc(name):
     c = library.cell(name)
     if not (c["inputs"] and c["outputs"]):
         return dict(ok=True, kind="no arcs")
     from .views.liberty import lib_name
     text = open(os.path.join(library.ROOT, "lib", f"{lib_name('tt')}.lib")).read()
+    if c["cls"] == "SEQ":
+        ok, det = seq_arc_check(name, text, work("arc", name))
+        return dict(ok=ok, **det)
     ok, det = arc_check(name, text, work("arc", name))
     return dict(ok=ok, **det)
 
@@ -278,7 +316,7 @@ def main(argv=None):
         if not d["ok"]:
             print(json.dumps(d, indent=1)[:3000], file=sys.stderr)
         return 0 if d["ok"] else 1
-    except (library.UnknownCell, BuildError, StepFailed, SeqCheckError) as e:
+    except (library.UnknownCell, BuildError, StepFailed, SeqCheckError, SeqCharError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
 

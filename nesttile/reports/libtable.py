@@ -21,7 +21,7 @@ NEAREST = {
     "tapvpwrvgnd": "tapvpwrvgnd_1", "fill": "fill_{d}", "decap": "decap_{d}", "tiehi": "conb_1",
     "tielo": "conb_1", "inv": "inv_{d}", "buf": "buf_{d}", "s2d": "buf_1", "d2s": "buf_1",
     "xor2": "xor2_1", "xor3": "xor3_1", "maj3": "maj3_1", "and2": "and2_1", "ao21": "a21o_1",
-    "mux2": "mux2_1",
+    "mux2": "mux2_1", "dff": "dfxbp_{d}",
 }
 
 
@@ -216,10 +216,68 @@ def datasheet(r, picdir):
          f"| internal energy pJ / transition | {_f(tt.get('energy'), 1, 5)} | {_f(ss.get('energy'), 1, 5)} | {_f(ktt.get('energy'), 1, 5)} | {_f(kss.get('energy'), 1, 5)} |",
          f"| leakage nW | {_f(tt.get('leakage'), 1, 4)} | {_f(ss.get('leakage'), 1, 4)} | {_f(ktt.get('leakage'), 1, 4)} | {_f(kss.get('leakage'), 1, 4)} |",
          ""]
-    if c["pairs"] and c["outputs"] and len(c["outputs"]) == 2:
+    if c["cls"] == "SEQ":
+        L += seq_datasheet(r)
+    elif c["pairs"] and c["outputs"] and len(c["outputs"]) == 2:
         L.append("Dual rail: both output rails are characterised arcs; every input pair is driven "
                  "complementarily during characterisation; the kit cell gives one polarity only.")
     return "\n".join(L) + "\n"
+
+
+SEQ_TEXT = [
+    "Circuit (our choice): a master-slave pair of clocked DCVSL latches, not a sense-amplifier "
+    "flip-flop. Each latch is a pair of cross-coupled static inverters (pfet_01v8_hvt L 0.25, as the "
+    "DCVSL loads that fight a stack of two) written through two nfet stacks: the master by D/D_N "
+    "with CKN = ~CLK (transparent while CLK is low), the slave by M/M_N with CLK. A clock inverter "
+    "makes CKN; static output inverters per rail give Q = ~S_N and Q_N = ~S. Why: every node is "
+    "static (a sense-amplifier flop precharges two nodes each cycle and holds its result in an "
+    "extra SR latch; with the clock stopped at ss 100 C its dynamic nodes would leak), each latch "
+    "holds both rails so no SR stage is needed, and every stage is the pull-down-stack-against-"
+    "cross-coupled-pfet structure our leaves are drawn and characterised with. Cost: 22 devices, "
+    "26 sites.",
+    "",
+    "Timing method (nesttile.char.seqchar, ngspice on the R+C extraction at tt and ss): clock-to-"
+    "output of BOTH rails on the 5 x 5 grid of CLK transition x load; setup and hold by bisection "
+    "to 0.01 ns on the data pair's 50 % crossing relative to CLK's, a pass being the right value "
+    "with clock-to-output at most 10 % above its settled-data value; minimum high and low CLK "
+    "pulse widths (50 %-50 %) by bisection; constraints at CLK 0.15 ns, data 0.04 ns, 5 fF "
+    "(scalar Liberty constraints). Function check: nesttile.sim.seqfunc (every transition, data "
+    "flipped during both clock phases, on the R+C netlist against the Verilog model).",
+    "",
+]
+
+
+def seq_datasheet(r):
+    from nesttile.views.liberty import parse_liberty, lib_name
+    L = list(SEQ_TEXT)
+    L += ["| constraint ns | tt | ss |", "|---|---|---|"]
+    vals = {}
+    for corner in ("tt", "ss"):
+        lib = parse_liberty(open(os.path.join(library.ROOT, "lib", f"{lib_name(corner)}.lib")).read())
+        cg = lib.find("cell", r["cell"])[0]
+        for p in cg.groups:
+            if p.name != "pin":
+                continue
+            for t in p.groups:
+                if t.name != "timing":
+                    continue
+                tt = t.attrs.get("timing_type")
+                for tn in ("rise_constraint", "fall_constraint"):
+                    for tab in t.find(tn):
+                        v = float(tab.complex["values"][0][0].split(",")[0])
+                        vals[(p.args[0], tt, tn, corner)] = v
+    c = r["c"]
+    d = c["seq"]["next_state"]
+    clk = c["seq"]["clock"]
+    for label, key in ((f"setup, {d} rising", (d, "setup_rising", "rise_constraint")),
+                       (f"setup, {d} falling", (d, "setup_rising", "fall_constraint")),
+                       (f"hold, {d} rising", (d, "hold_rising", "rise_constraint")),
+                       (f"hold, {d} falling", (d, "hold_rising", "fall_constraint")),
+                       (f"minimum {clk} high pulse", (clk, "min_pulse_width", "rise_constraint")),
+                       (f"minimum {clk} low pulse", (clk, "min_pulse_width", "fall_constraint"))):
+        L.append(f"| {label} | {_f(vals.get(key + ('tt',)))} | {_f(vals.get(key + ('ss',)))} |")
+    L.append("")
+    return L
 
 
 def pictures(picdir):

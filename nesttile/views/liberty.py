@@ -125,6 +125,9 @@ def _pg_pins(out):
 
 def _cell(out, c, r, corner, axes):
     cname = c["name"]
+    if c["cls"] == "SEQ":
+        from nesttile.views.liberty_seq import seq_cell
+        return seq_cell(out, c, r, corner, axes)
     area = _area(cname, r)
     out.append(f'    cell ("{cname}") {{')
     outputs = c["outputs"]

@@ -1,0 +1,89 @@
+"""Synthesis path (nesttile.synth): yosys -> single-rail gate set -> dual-rail nt_dcv netlist,
+with the formal equivalence check against the RTL on every synthesis.  Nothing mocked: real
+yosys, real ABC (on the miter AIG only)."""
+import os
+import re
+
+import pytest
+
+from nesttile import library
+from nesttile.synth.__main__ import main, plant_swap, run
+from nesttile.synth.convert import ConvertError, convert
+from nesttile.synth.equiv import EquivError, check
+from nesttile.synth.mapping import SynthError, synthesize
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "synth")
+GCD = os.path.join(os.environ.get("FLOW_HOME", "/FLOW_HOME-not-set"), "designs", "src", "gcd", "gcd.v")
+
+
+def test_gcd_synthesises_and_is_equivalent(tmp_path):
+    assert os.path.isfile(GCD), f"ORFS gcd RTL not found at {GCD} (FLOW_HOME)"
+    r = run([GCD], "gcd", str(tmp_path / "gcd.v"), str(tmp_path))
+    assert r["equiv"]["ok"], r
+    cells = r["cells"]
+    assert cells["nt_dcv__dff_1"] == 34                 # every RTL register bit, one flop each
+    assert cells["nt_dcv__s2d_1"] == 35 and cells["nt_dcv__d2s_1"] == 18     # 35 data inputs, 18 outputs
+    text = open(tmp_path / "gcd.v").read()
+    used = set(re.findall(r"^\s*(nt_dcv__\w+) ", text, re.M))
+    assert used <= set(library.names())
+    # the clock reaches the flops single-rail, never through an s2d
+    assert ".CLK(clk)" in text and ".A(clk)" not in text
+
+
+def test_planted_rail_swap_fails_equivalence(tmp_path):
+    """Swap the rails of one internal pair at its driver (a free inversion in the wrong place):
+    the structural dual-rail rules still hold, the formal check must fail."""
+    r = run([GCD], "gcd", str(tmp_path / "gcd.v"), str(tmp_path))
+    assert r["equiv"]["ok"]
+    text = open(tmp_path / "gcd.v").read()
+    m = re.search(r"nt_dcv__and2_1 \w+ \(.*\.Y\((\w+)\), \.Y_N\(\1_N\)\);", text)
+    assert m, "no and2 output pair found"
+    bad = tmp_path / "gcd_swapped.v"
+    bad.write_text(plant_swap(text, m.group(1)))
+    e = check([GCD], str(bad), "gcd", str(tmp_path / "eq_bad"))
+    assert not e["ok"] and e["verdict"] == "NOT equivalent"
+    # the CLI refuses it too (exit 1)
+    assert main([GCD, "gcd", "--workdir", str(tmp_path / "cli"), "--plant-swap", m.group(1)]) == 1
+
+
+def test_small_design_enable_reset_constant(tmp_path):
+    r = run([os.path.join(CASES, "counter.v")], "counter4", str(tmp_path / "c.v"), str(tmp_path))
+    assert r["equiv"]["ok"], r
+    assert r["cells"]["nt_dcv__dff_1"] == 4
+    text = open(tmp_path / "c.v").read()
+    assert "nt_dcv__tiehi_1" in text and "nt_dcv__tielo_1" in text
+
+
+@pytest.mark.parametrize("case,top,words", [
+    ("latch.v", "latchy", "latch"),
+    ("async.v", "asyncr", "asynchronous"),
+    ("negedge.v", "negff", "negative-edge"),
+])
+def test_unsupported_constructs_clear_error(case, top, words, tmp_path):
+    with pytest.raises(SynthError, match=words):
+        synthesize([os.path.join(CASES, case)], top, str(tmp_path))
+    assert main([os.path.join(CASES, case), top, "--workdir", str(tmp_path / "cli")]) == 1
+
+
+def test_missing_rtl_and_unknown_top(tmp_path):
+    with pytest.raises(SynthError, match="not found"):
+        synthesize([str(tmp_path / "nope.v")], "x", str(tmp_path))
+    with pytest.raises(SynthError, match="could not synthesise"):
+        synthesize([os.path.join(CASES, "counter.v")], "no_such_top", str(tmp_path))
+
+
+def test_unknown_cell_in_netlist(tmp_path):
+    bad = tmp_path / "bad.v"
+    bad.write_text("module counter4 (clk, rst, en, q, one, par);\ninput clk, rst, en; output [3:0] q; "
+                   "output one, par;\n nt_dcv__nand9_1 u0 (.A(clk));\nendmodule\n")
+    with pytest.raises(EquivError, match="unknown cell"):
+        check([os.path.join(CASES, "counter.v")], str(bad), "counter4", str(tmp_path / "eq"))
+
+
+def test_converter_rejects_foreign_cell():
+    js = {"modules": {"t": {"ports": {"a": {"direction": "input", "bits": [2]},
+                                      "y": {"direction": "output", "bits": [3]}},
+                            "cells": {"c": {"type": "$_AOI4_", "connections": {"A": [2], "Y": [3]}}},
+                            "netnames": {}}}}
+    with pytest.raises(ConvertError, match=r"\$_AOI4_"):
+        convert(js, "t")
