@@ -11,7 +11,7 @@ SRC     := $(wildcard nesttile/*.py nesttile/*/*.py nesttile/*/tcl/*.tcl cells/*
 
 CELLS   = $(shell $(PY) -c "from nesttile import library; print(' '.join(library.names()))")
 
-.PHONY: adder adder-exhaustive adder-trials adder-compare adder-liberty density viastack mc block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean
+.PHONY: synth gcd gcd-compare adder adder-exhaustive adder-trials adder-compare adder-liberty density viastack mc block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean
 .DELETE_ON_ERROR:
 
 all: setup
@@ -182,6 +182,24 @@ block: setup
 # the same block through OpenROAD-flow-scripts with platform/nt_dcv (nothing written into $$FLOW_HOME)
 orfs-block: setup
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/platform/nt_dcv/block/config.mk WORK_HOME=$(CURDIR)/build/orfs route
+
+# issue 16: RTL -> dual-rail netlist (yosys + our converter + the formal check vs the RTL)
+RTL ?= $(FLOW_HOME)/designs/src/gcd/gcd.v
+TOP ?= gcd
+synth: setup
+	$(PY) -m nesttile.synth $(RTL) $(TOP)
+
+# gcd from RTL to a signed-off routed block (plain OpenROAD, CTS), gate-level simulation vs the RTL
+GCD_PERIOD ?= 12
+gcd: setup
+	mkdir -p build/gcd
+	$(PY) -m nesttile.pnr.gcd build/gcd --period $(GCD_PERIOD) --report build/gcd/gcd.md
+
+# gcd through OpenROAD-flow-scripts on sky130hd and on nt_dcv, one run, reports/gcd.md
+gcd-compare: setup
+	mkdir -p build/reports
+	$(PY) -m nesttile.reports.gcd_compare build/reports/gcd.md
+	@echo "compare with (and commit as) reports/gcd.md"
 
 clean:
 	rm -rf build

@@ -28,6 +28,9 @@ def test_gcd_synthesises_and_is_equivalent(tmp_path):
     assert used <= set(library.names())
     # the clock reaches the flops single-rail, never through an s2d
     assert ".CLK(clk)" in text and ".A(clk)" not in text
+    # scalar ports for place and route (req_msg_0 ...), the RTL's vector ports in the wrapper
+    assert "input req_msg_31;" in text
+    assert "input wire [31:0] req_msg;" in open(r["wrapper"]).read()
 
 
 def test_planted_rail_swap_fails_equivalence(tmp_path):
@@ -40,7 +43,7 @@ def test_planted_rail_swap_fails_equivalence(tmp_path):
     assert m, "no and2 output pair found"
     bad = tmp_path / "gcd_swapped.v"
     bad.write_text(plant_swap(text, m.group(1)))
-    e = check([GCD], str(bad), "gcd", str(tmp_path / "eq_bad"))
+    e = check([GCD], str(bad), "gcd", str(tmp_path / "eq_bad"), wrapper=r["wrapper"])
     assert not e["ok"] and e["verdict"] == "NOT equivalent"
     # the CLI refuses it too (exit 1)
     assert main([GCD, "gcd", "--workdir", str(tmp_path / "cli"), "--plant-swap", m.group(1)]) == 1

@@ -552,7 +552,11 @@ def build_cells(gdsdir):
     return out
 
 
-def pnr(workdir, netlist, top, macro=None, threads=None):
+CTS_BUFS = ("nt_dcv__buf_2", "nt_dcv__buf_4")     # the existing static buffers are the clock buffers
+CTS_ROOT = "nt_dcv__buf_4"
+
+
+def pnr(workdir, netlist, top, macro=None, threads=None, clock=None, period=None):
     nl = dualrail.read_verilog(netlist, top)
     sizes = macro_sizes()
     die, core = floorplan(nl, sizes, macro)
@@ -568,6 +572,11 @@ def pnr(workdir, netlist, top, macro=None, threads=None):
                NT_OUT_DEF=os.path.join(workdir, f"{nl['top']}.def"),
                NT_OUT_SPEF=os.path.join(workdir, f"{nl['top']}.spef"),
                NT_DRC_RPT=os.path.join(workdir, "route_drc.rpt"))
+    if clock is not None:
+        if clock not in nl["inputs"]:
+            raise BlockError(f"--clock {clock}: not an input port of {nl['top']} (inputs: {', '.join(nl['inputs'][:12])} ...)")
+        env.update(NT_CLOCK_PORT=clock, NT_CLOCK_PERIOD=str(period), NT_CTS_BUFS=" ".join(CTS_BUFS),
+                   NT_CTS_ROOT=CTS_ROOT, NT_OUT_V=os.path.join(workdir, f"{nl['top']}_routed.v"))
     if macro is not None:
         # HOOK: the macro must be instantiated in the netlist under the name NT_MACRO_INST
         inst = [i["name"] for i in nl["instances"] if i["cell"] == macro["name"]]
@@ -602,14 +611,47 @@ def pnr(workdir, netlist, top, macro=None, threads=None):
     res.update(die=die, core=core, seconds=round(time.time() - t0, 2),
                def_path=env["NT_OUT_DEF"], spef=env["NT_OUT_SPEF"], lefs=lefs,
                tech_lef=env["NT_TECH_LEF"], tap_distance=TAP_DISTANCE)
+    if clock is not None:
+        res["routed_netlist"] = physical_free(env["NT_OUT_V"], nl["top"])
+        m = re.search(r"^CTS_BUFFERS: (\d+)$", log, re.M)
+        res["cts_buffers"] = int(m.group(1)) if m else None
     for k in ("def_path", "spef"):
         if not os.path.isfile(res[k]):
             raise BlockError(f"OpenROAD did not write {res[k]}")
     return res
 
 
-def run_block(workdir=WORKDIR, netlist=NETLIST, top=TOP, signoff=True, threads=None):
-    """The whole block flow; returns the figures (also written to workdir/result.json)."""
+PHYSICAL = ("WELLTAP", "SPACER", "DECAP")
+
+
+def physical_free(path, top):
+    """OpenROAD's routed netlist without the instances of physical-only cells (taps,
+    fillers, decaps: no logic, no CDL devices that netgen would pair), written beside it as
+    <name>_logic.v; every other line (clock buffers included) as OpenROAD wrote it."""
+    text = open(path).read()
+    phys = set(n for n in library.names() if library.cell(n)["cls"] in PHYSICAL)
+    out, skip = [], False
+    for line in text.splitlines():
+        tok = line.split()
+        if not skip and tok and tok[0] in phys:
+            skip = not line.rstrip().endswith(";")
+            continue
+        if skip:
+            skip = not line.rstrip().endswith(";")
+            continue
+        out.append(line)
+    p = os.path.splitext(path)[0] + "_logic.v"
+    with open(p, "w") as f:
+        f.write("\n".join(out) + "\n")
+    return p
+
+
+def run_block(workdir=WORKDIR, netlist=NETLIST, top=TOP, signoff=True, threads=None, clock=None, period=None):
+    """The whole block flow; returns the figures (also written to workdir/result.json).
+    clock: the clock port of a clocked design (clock-tree synthesis with CTS_BUFS; STA,
+    the dual-rail check and LVS then use OpenROAD's routed netlist, clock buffers
+    included).  period: the timing verdict's clock period (ns; default dualrail.PERIOD_NS):
+    the block fails with a negative worst slack at tt or ss."""
     from nesttile.signoff import kdrc, lvs, magic
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
@@ -630,8 +672,14 @@ def run_block(workdir=WORKDIR, netlist=NETLIST, top=TOP, signoff=True, threads=N
     times["cell_gds"] = time.time() - t
 
     t = time.time()
-    r = pnr(workdir, netlist, top, macro, threads)
+    period = float(period) if period is not None else dualrail.PERIOD_NS
+    if clock is not None and macro is not None:
+        raise BlockError("a clocked design with the adder hard macro is not supported yet")
+    r = pnr(workdir, netlist, top, macro, threads, clock, period)
     times["openroad"] = time.time() - t
+    r["design"] = dict(top=top, netlist=os.path.abspath(netlist), clock=clock)
+    if clock is not None:
+        netlist = r["routed_netlist"]       # what is routed: the clock tree is in it
     if macro is not None:
         inst = [c for c in read_def(r["def_path"])["comps"] if c[1] == macro["name"]]
         if len(inst) != 1:
@@ -658,9 +706,9 @@ def run_block(workdir=WORKDIR, netlist=NETLIST, top=TOP, signoff=True, threads=N
     times["tap_check"] = time.time() - t
 
     t = time.time()
-    r["period_ns"] = dualrail.PERIOD_NS
+    r["period_ns"] = period
     try:
-        dr = dualrail.check(netlist, top, os.path.join(workdir, "sta"), spef=r["spef"])
+        dr = dualrail.check(netlist, top, os.path.join(workdir, "sta"), spef=r["spef"], period=period, clock=clock)
         r["sta_error"] = None
     except dualrail.DualRailError as e:
         # e.g. a macro Liberty file missing: no timing, the structural check still runs,
@@ -692,7 +740,8 @@ def run_block(workdir=WORKDIR, netlist=NETLIST, top=TOP, signoff=True, threads=N
         r["lvs"] = lvs_block(gds, top, netlist, os.path.join(workdir, "lvs"))
         times["lvs"] = time.time() - t
     r["times_s"] = {k: round(v, 2) for k, v in times.items()}
-    r["ok"] = (r["drvs"] == 0 and not r["sta_error"] and not r["placement_problems"] and r["taps"]["ok"] and r["dualrail"]["ok"]
+    r["timing_ok"] = bool(r["slack_ns"]) and all(v >= 0 for v in r["slack_ns"].values())
+    r["ok"] = (r["drvs"] == 0 and r["timing_ok"] and not r["sta_error"] and not r["placement_problems"] and r["taps"]["ok"] and r["dualrail"]["ok"]
                and (not signoff or (r["drc"]["magic"] == 0 and r["drc"]["klayout"] == 0
                                     and r["lvs"]["match"])))
     with open(os.path.join(workdir, "result.json"), "w") as f:
@@ -729,8 +778,10 @@ def _slack(r, scene):
 
 
 def report_md(r):
-    L = ["# Routed block: nt_block (tests/cases/block.v)", "",
-         "Generated by `python -m nesttile.pnr.block --report reports/block.md` "
+    d = r.get("design") or dict(top=TOP, netlist=NETLIST, clock=None)
+    nlp = os.path.relpath(d["netlist"], ROOT) if d["netlist"].startswith(ROOT) else d["netlist"]
+    L = [f"# Routed block: {d['top']} ({nlp})", "",
+         "Generated by `python -m nesttile.pnr.block` "
          "(plain OpenROAD, nesttile/pnr/block.tcl with platform/nt_dcv/*.tcl).", "",
          "| figure | value |", "|---|---|"]
     L += [f"| die / core (um) | {' '.join(f'{v:g}' for v in r['die'])} / {' '.join(f'{v:g}' for v in r['core'])} |",
@@ -745,6 +796,7 @@ def report_md(r):
           f"| tap distance (LU.2/LU.3 < {r['taps']['limit_um']} um) | worst {r['taps']['worst_um']} um "
           f"(own-row taps only: {r['taps']['worst_own_row_um'] if r['taps']['worst_own_row_um'] is not None else 'a row without taps'} um), "
           f"tapcell -distance {r['tap_distance']} |",
+          f"| timing verdict at {r['period_ns']:g} ns | {'met' if r.get('timing_ok') else 'NOT MET'} |",
           f"| worst slack tt (1.80 V 25 C) | {_slack(r, 'tt')} |",
           f"| worst slack ss (1.60 V 100 C) | {_slack(r, 'ss')} |",
           f"| dual-rail check | {'pass' if r['dualrail']['ok'] else 'FAIL'}, {len(r['dualrail']['pairs'])} pairs |"]
@@ -756,7 +808,10 @@ def report_md(r):
     L += [f"| adder macro | {r['macro']} |", "",
           f"STA: OpenSTA, scenes tt and ss from lib/*.lib"
           f"{' and the macro Liberty files (macro/adder8/*.lib)' if r.get('macro_placed') else ''}, parasitics from OpenRCX (kit nom rules), "
-          f"virtual clock {r['period_ns']} ns, input/output delay 0, input slew {dualrail.INPUT_SLEW_NS} ns, "
+          + (f"clock {d['clock']} {r['period_ns']} ns (propagated after CTS, {r.get('cts_buffers')} clock buffers), "
+             f"input/output delay {dualrail.IO_PCT:g} x period, " if d.get("clock") else
+             f"virtual clock {r['period_ns']} ns, input/output delay 0, ")
+          + f"input slew {dualrail.INPUT_SLEW_NS} ns, "
           f"output load {dualrail.OUTPUT_LOAD_PF * 1000:g} fF.", "",
           "Cells used:", "", "| cell | count |", "|---|---|"]
     L += [f"| {n} | {c} |" for n, c in r["masters"].items()]
@@ -781,6 +836,8 @@ def main(argv=None):
     ap.add_argument("--top", default=TOP)
     ap.add_argument("--report")
     ap.add_argument("--no-signoff", action="store_true")
+    ap.add_argument("--clock", help="clock port of a clocked design (clock-tree synthesis)")
+    ap.add_argument("--period", type=float, help=f"clock period of the timing verdict, ns (default {dualrail.PERIOD_NS})")
     ap.add_argument("--update-lef", action="store_true",
                     help=f"write {os.path.relpath(PLATFORM_LEF, ROOT)} and stop")
     a = ap.parse_args(argv)
@@ -796,7 +853,7 @@ def main(argv=None):
         return 0
     t0 = time.time()
     try:
-        r = run_block(a.workdir, a.netlist, a.top, signoff=not a.no_signoff)
+        r = run_block(a.workdir, a.netlist, a.top, signoff=not a.no_signoff, clock=a.clock, period=a.period)
     except (BlockError, dualrail.NetlistError, dualrail.DualRailError, merge.MergeError,
             tools.SignoffError, lef.LefError, library.UnknownCell) as e:
         print(f"error: {e}", file=sys.stderr)
@@ -815,6 +872,7 @@ def main(argv=None):
         print(f"error: {r['sta_error']}", file=sys.stderr)
     if "lvs" in r:
         print(f"lvs: {'match' if r['lvs']['match'] else 'MISMATCH ' + str(r['lvs']['reasons'])}")
+    print(f"timing at {r['period_ns']:g} ns: {'met' if r['timing_ok'] else 'NOT met'} (worst slack {r['slack_ns']})")
     print(f"seconds: {time.time() - t0:.1f} {r['times_s']}")
     print(f"block: {'pass' if r['ok'] else 'FAIL'}")
     return 0 if r["ok"] else 1

@@ -13,6 +13,9 @@
 #   NT_MACRO_INST NT_MACRO_XY NT_MACRO_ORIENT NT_MACRO_HALO_X  (optional) a one-row hard
 #                          macro instance, its fixed origin (um), orientation, row cut halo
 #   NT_MACRO_OBS           Tcl file of the macro's cut-layer obstructions (block coordinates)
+#   NT_CLOCK_PORT NT_CLOCK_PERIOD NT_CTS_BUFS NT_CTS_ROOT  (optional) a clocked design: the
+#                          clock on that port, clock-tree synthesis with those buffers
+#   NT_OUT_V               (with a clock) the routed netlist, clock buffers included
 #   NT_DENSITY NT_THREADS NT_RCX_RULES
 #   NT_OUT_DEF NT_OUT_SPEF NT_DRC_RPT  outputs
 proc env {k} { return $::env($k) }
@@ -83,6 +86,11 @@ foreach f [env NT_LEFS] { read_lef $f }
 foreach f [env_or NT_LIBS {}] { read_liberty $f }
 read_verilog [env NT_VERILOG]
 link_design [env NT_TOP]
+set clk_port [env_or NT_CLOCK_PORT ""]
+if {$clk_port ne ""} {
+  create_clock -name core_clock -period [env NT_CLOCK_PERIOD] [get_ports $clk_port]
+  source [env NT_PLATFORM]/setRC.tcl
+}
 
 initialize_floorplan -site [env NT_SITE] -die_area [env NT_DIE] -core_area [env NT_CORE]
 source [env NT_PLATFORM]/make_tracks.tcl
@@ -109,6 +117,15 @@ if {$macro_inst ne ""} { macro_rail_followpins $macro_inst [env NT_MACRO_HALO_X]
 global_placement -density [env NT_DENSITY] -skip_initial_place
 detailed_placement
 check_placement -verbose
+if {$clk_port ne ""} {
+  # clock tree of our static buffers (single-rail clock; the flops' CLK is single-rail)
+  estimate_parasitics -placement
+  clock_tree_synthesis -buf_list [env NT_CTS_BUFS] -root_buf [env NT_CTS_ROOT] -sink_clustering_enable
+  set_propagated_clock [all_clocks]
+  detailed_placement
+  check_placement -verbose
+  puts "CTS_BUFFERS: [llength [get_cells -quiet clkbuf_*]]"
+}
 filler_placement [env NT_FILLS]
 check_placement -verbose
 
@@ -138,6 +155,7 @@ set die [$block getDieArea]
 set die_area [expr {double([$die dx]) * [$die dy] / $dbu / $dbu}]
 
 write_def [env NT_OUT_DEF]
+if {$clk_port ne ""} { write_verilog [env NT_OUT_V] }
 
 # parasitics of the routed wires for OpenSTA (kit OpenRCX rules, read in place)
 define_process_corner -ext_model_index 0 nom

@@ -358,13 +358,27 @@ def tie_value(nl, net):
 
 
 # ---------------------------------------------------------------- OpenSTA
-def sdc(period=PERIOD_NS):
+IO_PCT = 0.2        # clocked designs: input / output delay as a fraction of the period (as ORFS gcd)
+
+
+def sdc(period=PERIOD_NS, clock=None, propagated=False):
+    """Constraints: a virtual clock (combinational blocks) or, with `clock`, the clock on that
+    port with IO_PCT of the period as input and output delay (the clock tree propagated
+    after CTS)."""
+    if clock is None:
+        return "\n".join([
+            f"create_clock -name vclk -period {period}",
+            "set_input_delay 0 -clock vclk [all_inputs]",
+            "set_output_delay 0 -clock vclk [all_outputs]",
+            f"set_input_transition {INPUT_SLEW_NS} [all_inputs]",
+            f"set_load {OUTPUT_LOAD_PF} [all_outputs]", ""])
+    io = round(period * IO_PCT, 4)
     return "\n".join([
-        f"create_clock -name vclk -period {period}",
-        "set_input_delay 0 -clock vclk [all_inputs]",
-        "set_output_delay 0 -clock vclk [all_outputs]",
+        f"create_clock -name core_clock -period {period} [get_ports {{{clock}}}]",
+        f"set_input_delay {io} -clock core_clock [all_inputs -no_clocks]",
+        f"set_output_delay {io} -clock core_clock [all_outputs]",
         f"set_input_transition {INPUT_SLEW_NS} [all_inputs]",
-        f"set_load {OUTPUT_LOAD_PF} [all_outputs]", ""])
+        f"set_load {OUTPUT_LOAD_PF} [all_outputs]"] + (["set_propagated_clock [all_clocks]"] if propagated else []) + [""])
 
 
 def scene_libs(nl):
@@ -379,14 +393,15 @@ def scene_libs(nl):
     return out
 
 
-def sta_script(netlist, top, pins, spef=None, period=PERIOD_NS, libs=None):
+def sta_script(netlist, top, pins, spef=None, period=PERIOD_NS, libs=None, clock=None):
     """libs: {scene: [Liberty paths]} (default: the library's corner files only)."""
     libs = libs or {s: [os.path.join(LIBDIR, lib + ".lib")] for s, lib in SCENES.items()}
     L = []
     for s in SCENES:
         for p in libs[s]:
             L.append(f"read_liberty {{{os.path.abspath(p)}}}")
-    L += [f"read_verilog {{{os.path.abspath(netlist)}}}", f"link_design {top}", sdc(period)]
+    L += [f"read_verilog {{{os.path.abspath(netlist)}}}", f"link_design {top}",
+          sdc(period, clock, propagated=bool(spef and clock))]
     for scene in SCENES:
         names = " ".join(liberty_name(p) for p in libs[scene])
         L.append(f"define_scene {scene} -liberty {{{names}}}")
@@ -414,7 +429,7 @@ def sta_script(netlist, top, pins, spef=None, period=PERIOD_NS, libs=None):
 _ARR = re.compile(r"^\(\S+ \S\) r (-?[\d.]+):(-?[\d.]+) f (-?[\d.]+):(-?[\d.]+)\s*$")
 
 
-def run_sta(netlist, top, pins, workdir, spef=None, period=PERIOD_NS, timeout=300, libs=None):
+def run_sta(netlist, top, pins, workdir, spef=None, period=PERIOD_NS, timeout=300, libs=None, clock=None):
     """OpenSTA on netlist with both corner Liberty files as scenes.
 
     Returns dict(arrivals={scene: {pin: max arrival ns}}, slack={scene: ns},
@@ -423,7 +438,7 @@ def run_sta(netlist, top, pins, workdir, spef=None, period=PERIOD_NS, timeout=30
     os.makedirs(workdir, exist_ok=True)
     tcl = os.path.join(workdir, "sta.tcl")
     with open(tcl, "w") as f:
-        f.write(sta_script(netlist, top, pins, spef, period, libs))
+        f.write(sta_script(netlist, top, pins, spef, period, libs, clock))
     try:
         log = tools.run(["sta", "-no_init", "-no_splash", "-exit", tcl], cwd=workdir,
                         timeout=timeout, name="sta")
@@ -472,12 +487,12 @@ def run_sta(netlist, top, pins, workdir, spef=None, period=PERIOD_NS, timeout=30
 
 
 # ---------------------------------------------------------------- check
-def check(netlist, top, workdir, spef=None, period=PERIOD_NS):
+def check(netlist, top, workdir, spef=None, period=PERIOD_NS, clock=None):
     nl = read_verilog(netlist, top)
     pairs, errors = structure(nl)
     drv = drivers(nl)
     pins = sorted({drv[n][0] for pr in pairs for n in pr if len(drv.get(n, [])) == 1})
-    sta = run_sta(netlist, nl["top"], pins, workdir, spef, period, libs=scene_libs(nl))
+    sta = run_sta(netlist, nl["top"], pins, workdir, spef, period, libs=scene_libs(nl), clock=clock)
     rows = []
     for (na, nb), where in sorted(pairs.items()):
         row = dict(true=na, comp=nb, used_by=where, arrival={})
@@ -516,10 +531,11 @@ def main(argv=None):
     ap.add_argument("top")
     ap.add_argument("--spef")
     ap.add_argument("--period", type=float, default=PERIOD_NS)
+    ap.add_argument("--clock", help="clock port (default: none, a virtual clock)")
     ap.add_argument("--workdir", default=os.path.join(library.ROOT, "build", "block", "dualrail"))
     a = ap.parse_args(argv)
     try:
-        r = check(a.netlist, a.top, a.workdir, a.spef, a.period)
+        r = check(a.netlist, a.top, a.workdir, a.spef, a.period, a.clock)
     except (NetlistError, DualRailError, tools.SignoffError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

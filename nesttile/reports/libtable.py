@@ -172,7 +172,8 @@ def table(rows):
           "its spread), so the balance is chosen for robust resolution, not for equal edges.", "",
           "| cell | load L um (Y / Y_N) | worst rise ns | worst fall ns | rise/fall |", "|---|---|---|---|---|"]
     for r in rows:
-        if any(a in r["c"]["inputs"] for a, _ in r["c"]["pairs"]) and len(r["c"]["outputs"]) == 2 and r["tt"]:
+        if (any(a in r["c"]["inputs"] for a, _ in r["c"]["pairs"]) and len(r["c"]["outputs"]) == 2 and r["tt"]
+                and r["c"]["cls"] != "SEQ"):
             t = r["tt"]
             L.append(f"| {r['cell']} | {_load_l(r['cell'])} | {_f(t['rise'])} | {_f(t['fall'])} | "
                      f"{t['rise'] / t['fall']:.2f} |")

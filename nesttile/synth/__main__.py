@@ -17,7 +17,7 @@ import sys
 import time
 
 from nesttile import library
-from nesttile.synth.convert import ConvertError, convert, write_verilog
+from nesttile.synth.convert import ConvertError, convert, write_verilog, write_wrapper
 from nesttile.synth.equiv import EquivError, check
 from nesttile.synth.mapping import SynthError, synthesize
 
@@ -41,8 +41,11 @@ def run(rtl, top, out, workdir, plant=None):
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     with open(out, "w") as f:
         f.write(text)
-    eq = check(rtl, out, top, os.path.join(workdir, "equiv"))
-    res = dict(top=top, rtl=rtl, netlist=out, cells=dict(sorted(N.count.items())),
+    wrapper = os.path.splitext(out)[0] + "_bus.v"
+    with open(wrapper, "w") as f:
+        f.write(write_wrapper(N, ports))
+    eq = check(rtl, out, top, os.path.join(workdir, "equiv"), wrapper=wrapper)
+    res = dict(top=top, rtl=rtl, netlist=out, wrapper=wrapper, cells=dict(sorted(N.count.items())),
                instances=sum(N.count.values()), equiv=dict(ok=eq["ok"], verdict=eq["verdict"], method=eq["method"]),
                planted_swap=plant, seconds=round(time.time() - t0, 1))
     with open(os.path.join(workdir, "synth.json"), "w") as f:

@@ -31,7 +31,9 @@ def cell_models(netlist_text):
     return used, "\n".join(write_verilog(u) for u in used)
 
 
-def check(rtl_files, netlist, top, workdir):
+def check(rtl_files, netlist, top, workdir, wrapper=None):
+    """wrapper: Verilog of module <top>_bus giving the netlist the RTL's (vector) ports
+    (nesttile.synth.convert.write_wrapper); without it the netlist's own ports are compared."""
     for t in ("yosys", "yosys-abc"):
         if shutil.which(t) is None:
             raise EquivError(f"{t} not found on PATH")
@@ -55,11 +57,12 @@ rename {top} gold
 design -stash gold
 read_verilog {os.path.abspath(mp)}
 read_verilog {os.path.abspath(netlist)}
-hierarchy -check -top {top}
+{f"read_verilog {os.path.abspath(wrapper)}" if wrapper else ""}
+hierarchy -check -top {top + "_bus" if wrapper else top}
 proc
 flatten
 opt_clean
-rename {top} gate
+rename {top + "_bus" if wrapper else top} gate
 design -stash gate
 design -copy-from gold -as gold gold
 design -copy-from gate -as gate gate

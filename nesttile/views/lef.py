@@ -24,7 +24,7 @@ from nesttile.layers import gds
 from nesttile.rules import R
 
 SITE_NAME = f"{library.LIB}_site"
-CLASS = {"CORE": "CORE", "WELLTAP": "CORE WELLTAP", "SPACER": "CORE SPACER",
+CLASS = {"CORE": "CORE", "SEQ": "CORE", "WELLTAP": "CORE WELLTAP", "SPACER": "CORE SPACER",
          "DECAP": "CORE SPACER", "TIE": "CORE"}   # as sky130_fd_sc_hd: decap SPACER, conb CORE
 POWER = {  # pin -> (DIRECTION, USE)
     "VPWR": ("INOUT", "POWER"), "VGND": ("INOUT", "GROUND"),

@@ -17,6 +17,8 @@ def delays_for(name):
     if not os.path.exists(path):
         return None
     text = open(path).read()
+    if c["cls"] == "SEQ":
+        return seq_delays(c, text)
     out = {}
     try:
         for o in c["outputs"]:
@@ -27,3 +29,35 @@ def delays_for(name):
     except LibertyError:
         return None          # cell not characterised yet: placeholders
     return out
+
+
+def seq_delays(c, text):
+    """Flip-flop: clock-to-output of both rails at REF, and the scalar setup / hold / pulse
+    width limits (worst of the data edges) for the $setuphold / $width checks."""
+    from nesttile.views.liberty import parse_liberty
+    clk, d = c["seq"]["clock"], c["seq"]["next_state"]
+    try:
+        cq = {o: (round(read_liberty_value(text, c["name"], o, clk, "cell_rise", *REF), 3),
+                  round(read_liberty_value(text, c["name"], o, clk, "cell_fall", *REF), 3))
+              for o in c["outputs"]}
+    except LibertyError:
+        return None
+    cg = parse_liberty(text).find("cell", c["name"])[0]
+    lim = {}
+    for pin in cg.groups:
+        if pin.name != "pin" or pin.args[0] not in (clk, d):
+            continue
+        for t in pin.find("timing"):
+            tt = t.attrs.get("timing_type", "").strip('"')
+            vals = {}
+            for tn in ("rise_constraint", "fall_constraint"):
+                for tab in t.find(tn):
+                    vals[tn] = float(tab.complex["values"][0][0].split(",")[0])
+            if tt == "setup_rising":
+                lim["setup"] = round(max(vals.values()), 3)
+            elif tt == "hold_rising":
+                lim["hold"] = round(max(vals.values()), 3)
+            elif tt == "min_pulse_width":
+                lim["width_hi"] = round(vals["rise_constraint"], 3)
+                lim["width_lo"] = round(vals["fall_constraint"], 3)
+    return dict(clk_q=cq, **lim)

@@ -209,9 +209,9 @@ def write_verilog_seq(c, delays=None):
     L.append("")
     L.append("    /* verilator lint_off SPECIFYIGN */   // timing paths and checks: for event simulators only")
     L.append("    specify")
-    for o in (q, qn):
+    for o, pol in ((q, "+:"), (qn, "-:")):
         r, f = cq.get(o, (DEFAULT_RISE, DEFAULT_FALL))
-        L.append(f"        ({edge} {clk} => ({o} +: {d})) = ({_fmt(r)}, {_fmt(f)});")
+        L.append(f"        ({edge} {clk} => ({o} {pol} {d})) = ({_fmt(r)}, {_fmt(f)});")
     for x in (d, dn):
         L.append(f"        $setuphold({edge} {clk}, {x}, {_fmt(dl.get('setup', 0.0))}, {_fmt(dl.get('hold', 0.0))});")
     L.append(f"        $width(posedge {clk}, {_fmt(dl.get('width_hi', 0.0))});")

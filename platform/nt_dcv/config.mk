@@ -20,9 +20,18 @@ export LIB_FILES = $(NT_ROOT)/lib/nt_dcv_ss_100C_1v60.lib $(ADDITIONAL_LIBS)
 else
 export LIB_FILES = $(NT_ROOT)/lib/nt_dcv_tt_025C_1v80.lib $(ADDITIONAL_LIBS)
 endif
-# cell GDS are built from source (make cells -> build/gds); GDS merging of the
-# routed DEF is done by `python -m nesttile.pnr.merge` (ORFS `finish` is not set up)
+# cell GDS are built from source (make cells -> build/gds); ORFS `finish` streams the
+# routed design with them, through a KLayout tech file generated at run time from the
+# kit's sky130A.lyt (klayout_tech.py, written under build/, never committed)
 export GDS_FILES = $(wildcard $(NT_ROOT)/build/gds/nt_dcv__*.gds) $(ADDITIONAL_GDS)
+export KLAYOUT_TECH_FILE = $(NT_ROOT)/build/platform/nt_dcv.lyt
+_NT_LYT := $(shell python3 $(PLATFORM_DIR)/klayout_tech.py $(KLAYOUT_TECH_FILE) 2>&1)
+ifneq ($(_NT_LYT),)
+$(error nt_dcv: cannot write the KLayout tech file: $(_NT_LYT))
+endif
+# clock-tree synthesis with our static buffers (two drives)
+export CTS_BUF_CELL ?= nt_dcv__buf_4
+export CTS_BUF_LIST ?= nt_dcv__buf_2 nt_dcv__buf_4
 
 # global_place.tcl reads this variable even when empty
 export DONT_USE_CELLS ?=

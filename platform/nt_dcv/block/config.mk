@@ -6,12 +6,18 @@
 # (run from the repository root). Dual-rail logic has no yosys/abc mapping, so the
 # hand-written gate-level netlist is handed in directly (SYNTH_NETLIST_FILES).
 _NT_BLOCK_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+# NT_ROOT: the nest-tile checkout.  Default: where this file lies in the repository; a
+# copy of this file elsewhere needs NT_ROOT=<checkout> on the make line (or in the copy).
+NT_ROOT ?= $(abspath $(_NT_BLOCK_DIR)/../../..)
+ifeq ($(wildcard $(NT_ROOT)/platform/nt_dcv/config.mk),)
+$(error NT_ROOT=$(NT_ROOT) is not a nest-tile checkout (this config was copied out of it?): set NT_ROOT=<path to nest-tile>)
+endif
 export PLATFORM      = nt_dcv
-export PLATFORM_DIR  = $(abspath $(_NT_BLOCK_DIR)/..)
+export PLATFORM_DIR  = $(NT_ROOT)/platform/nt_dcv
 export DESIGN_NAME   = nt_block
 export DESIGN_NICKNAME = nt_block
-export SYNTH_NETLIST_FILES = $(abspath $(_NT_BLOCK_DIR)/../../../tests/cases/block_cells.v)
-export SDC_FILE      = $(_NT_BLOCK_DIR)constraint.sdc
+export SYNTH_NETLIST_FILES ?= $(NT_ROOT)/tests/cases/block_cells.v
+export SDC_FILE      ?= $(NT_ROOT)/platform/nt_dcv/block/constraint.sdc
 # same floorplan as nesttile/pnr/block.py (die/core in um, core on the 0.46 x 2.38 grid)
 export DIE_AREA      = 0 0 28.06 28.56
 export CORE_AREA     = 2.76 2.38 25.3 26.18

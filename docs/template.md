@@ -146,6 +146,7 @@ Drawing of one row (to scale in y; columns are layers):
 | ncon.mcon_y0 | 0.410 | tmpl.ncon: mcon bottom, met1 pad >= met1.2 from VGND rail |
 | pc.row1_y0 | 0.845 | tmpl.pc: ndiff top max + licon.14 (nmos gates, pads licon.8a in y) |
 | pc.row2_y0 | 1.355 | tmpl.pc: row-1 poly pad top + poly.2 + licon.8 (pmos gates, pads licon.8a in x) |
+| pc.row2u_y0 | 1.310 | tmpl.pc: row-2 pad under a pmos island (dff): pdiff y0 - (licon.9 + psdm.5a) - licon.1; poly.2 to a row-1 pad only by x distance |
 | pdiff.y0 | 1.715 | tmpl.pdiff: pc row 2 top + licon.14 |
 | pdiff.wmax | 0.420 | tmpl.pdiff: gate endcap (poly.8) <= row edge - poly.2/2 (flipped neighbour) |
 | pdiff.wmin | 0.360 | diff/tap.2: transistor width in a standard cell |
@@ -179,6 +180,10 @@ Drawing of one row (to scale in y; columns are layers):
 | pload.mux2_1.Y_N | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
 | pload.xor2_1.Y | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
 | pload.xor2_1.Y_N | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
+| pload.dff_1.M | 0.250 | design: master latch pull-up on M, against the D_N-CKN stack, as mux2/xor2 loads; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
+| pload.dff_1.M_N | 0.250 | design: master latch pull-up on M_N, against the D-CKN stack, as mux2/xor2 loads; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
+| pload.dff_1.S | 0.250 | design: slave latch pull-up on S, against the M_N-CLK stack, as mux2/xor2 loads; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
+| pload.dff_1.S_N | 0.250 | design: slave latch pull-up on S_N, against the M-CLK stack, as mux2/xor2 loads; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
 | pstack.xor3_1.Y | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion |
 | pstack.xor3_1.Y_N | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion |
 | pstack.maj3_1.Y | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion |

@@ -22,3 +22,4 @@
 | nt_dcv__and2_1 | 2.76 | 26 | sky130_fd_sc_hd__lpflow_bleeder_1 | 9.238 | no |
 | nt_dcv__ao21_1 | 4.14 | 35 | sky130_fd_sc_hd__mux2_1 | 13.486 | no |
 | nt_dcv__mux2_1 | 5.06 | 12 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | 19.131 | no |
+| nt_dcv__dff_1 | 11.96 | 6 | sky130_fd_sc_hd__edfxbp_1 | 46.866 | no |
