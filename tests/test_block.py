@@ -37,8 +37,10 @@ def run(tmp_path_factory):
 
 # ---------------------------------------------------------------- the block
 def test_block_uses_every_leaf_cell(run):
+    """Every combinational / physical cell; the flip-flop needs a clocked design (the routed
+    gcd of tests/test_gcd.py and `make gcd`)."""
     used = set(run["masters"])
-    missing = [n for n in library.names() if n not in used]
+    missing = [n for n in library.names() if n not in used and library.cell(n)["cls"] != "SEQ"]
     assert not missing, f"library cells not in the routed block: {missing}"
 
 
@@ -458,3 +460,30 @@ def test_dualrail_macro_operand_tied_one_rail(tmp_path):
     assert not r["ok"]
     assert "pair mb6_t/pol_t: one rail is a tie constant, the other a signal" in r["errors"], r["errors"]
     assert any("net pol_t is paired with mb6_t here but with pol_f elsewhere" in e for e in r["errors"]), r["errors"]
+
+
+def test_block_verdict_includes_timing(run):
+    """At the default 5 ns the block has negative slack (FIGURES.md block-clock-*): the verdict
+    must be FAIL although DRC, LVS, taps and the dual-rail check pass."""
+    assert run["period_ns"] == dualrail.PERIOD_NS
+    assert min(run["slack_ns"].values()) < 0
+    assert run["timing_ok"] is False and run["ok"] is False
+    assert run["drvs"] == 0 and run["lvs"]["match"] and run["dualrail"]["ok"]
+
+
+def test_block_report_names_the_design(run):
+    text = block.report_md(run)
+    assert text.startswith("# Routed block: nt_block (tests/cases/block.v)")
+    other = dict(run, design=dict(top="my_top", netlist="/somewhere/my.v", clock=None))
+    assert block.report_md(other).startswith("# Routed block: my_top (/somewhere/my.v)")
+    assert "timing verdict at 5 ns | NOT MET" in text
+
+
+def test_signoff_cli_bad_input(tmp_path, capsys):
+    from nesttile.signoff.__main__ import main
+    assert main([str(tmp_path / "none.def"), "--netlist", NETLIST]) == 1
+    assert "not found" in capsys.readouterr().err
+    bad = tmp_path / "x.txt"
+    bad.write_text("x")
+    assert main([str(bad), "--netlist", NETLIST]) == 1
+    assert ".def or a .gds" in capsys.readouterr().err

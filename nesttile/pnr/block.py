@@ -221,7 +221,7 @@ def strap_pitch():
     return float(m.group(1))
 
 
-def floorplan(nl, sizes, macro=None):
+def floorplan(nl, sizes, macro=None, utilisation=None):
     """(die, core) in um: core on the site/row grid, sized for UTILISATION incl. taps;
     a macro gets a row of its own (see below)."""
     site, row = R("row", "site") / 1000, R("row", "height") / 1000
@@ -233,12 +233,13 @@ def floorplan(nl, sizes, macro=None):
             raise BlockError(f"instance {i['name']}: no LEF for {i['cell']}")
         w, h = sizes[i["cell"]]
         area += w * h / 1e6
-    side = math.sqrt(area / UTILISATION)
+    util = utilisation or UTILISATION
+    side = math.sqrt(area / util)
     w = max(MIN_CORE_W_UM, side)
     # taps: one per 2*TAP_DISTANCE per row, add their area and re-size once
     nrows = math.ceil(side / row)
     tap_area = nrows * (math.ceil(w / (2 * TAP_DISTANCE)) + 1) * site * row
-    side = math.sqrt((area + tap_area) / UTILISATION)
+    side = math.sqrt((area + tap_area) / util)
     nsites = math.ceil(max(MIN_CORE_W_UM, side) / site)
     nrows = math.ceil(side / row)
     if macro is not None:
@@ -556,10 +557,10 @@ CTS_BUFS = ("nt_dcv__buf_2", "nt_dcv__buf_4")     # the existing static buffers 
 CTS_ROOT = "nt_dcv__buf_4"
 
 
-def pnr(workdir, netlist, top, macro=None, threads=None, clock=None, period=None):
+def pnr(workdir, netlist, top, macro=None, threads=None, clock=None, period=None, utilisation=None, density=None):
     nl = dualrail.read_verilog(netlist, top)
     sizes = macro_sizes()
-    die, core = floorplan(nl, sizes, macro)
+    die, core = floorplan(nl, sizes, macro, utilisation)
     fills = sorted(library.names("SPACER"), key=lambda n: -sizes[n][0])
     lefs = [check_platform_lef()] + ([macro["lef"]] if macro else [])
     env = dict(NT_TECH_LEF=tools.kit_file(*TECH_LEF), NT_LEFS=" ".join(lefs),
@@ -567,7 +568,7 @@ def pnr(workdir, netlist, top, macro=None, threads=None, clock=None, period=None
                NT_SITE=lef.SITE_NAME, NT_DIE=_box(die), NT_CORE=_box(core),
                NT_PLATFORM=PLATFORM, TAP_CELL_NAME=library.names("WELLTAP")[0],
                NT_TAP_DISTANCE=str(TAP_DISTANCE), NT_FILLS=" ".join(fills),
-               NT_DENSITY=str(DENSITY), NT_THREADS=str(threads or min(2, os.cpu_count() or 1)),
+               NT_DENSITY=str(density or DENSITY), NT_THREADS=str(threads or min(2, os.cpu_count() or 1)),
                NT_RCX_RULES=tools.kit_file(*RCX_RULES),
                NT_OUT_DEF=os.path.join(workdir, f"{nl['top']}.def"),
                NT_OUT_SPEF=os.path.join(workdir, f"{nl['top']}.spef"),
@@ -629,6 +630,13 @@ def physical_free(path, top):
     fillers, decaps: no logic, no CDL devices that netgen would pair), written beside it as
     <name>_logic.v; every other line (clock buffers included) as OpenROAD wrote it."""
     text = open(path).read()
+    # the supply nets pdngen made are ports in OpenROAD's netlist: the logic netlist keeps
+    # them as the global nets the LVS reference and STA use (not as ports)
+    m = re.search(r"\bmodule\s+(\S+)\s*\((.*?)\);", text, re.S)
+    if m:
+        ports = [p.strip() for p in m.group(2).split(",") if p.strip() not in ("VGND", "VPWR", "")]
+        text = text[:m.start()] + f"module {m.group(1)} ({', '.join(ports)});" + text[m.end():]
+    text = re.sub(r"^\s*inout\s+(VGND|VPWR)\s*;\s*\n", "", text, flags=re.M)
     phys = set(n for n in library.names() if library.cell(n)["cls"] in PHYSICAL)
     out, skip = [], False
     for line in text.splitlines():
@@ -646,7 +654,8 @@ def physical_free(path, top):
     return p
 
 
-def run_block(workdir=WORKDIR, netlist=NETLIST, top=TOP, signoff=True, threads=None, clock=None, period=None):
+def run_block(workdir=WORKDIR, netlist=NETLIST, top=TOP, signoff=True, threads=None, clock=None, period=None,
+              utilisation=None, density=None):
     """The whole block flow; returns the figures (also written to workdir/result.json).
     clock: the clock port of a clocked design (clock-tree synthesis with CTS_BUFS; STA,
     the dual-rail check and LVS then use OpenROAD's routed netlist, clock buffers
@@ -675,7 +684,7 @@ def run_block(workdir=WORKDIR, netlist=NETLIST, top=TOP, signoff=True, threads=N
     period = float(period) if period is not None else dualrail.PERIOD_NS
     if clock is not None and macro is not None:
         raise BlockError("a clocked design with the adder hard macro is not supported yet")
-    r = pnr(workdir, netlist, top, macro, threads, clock, period)
+    r = pnr(workdir, netlist, top, macro, threads, clock, period, utilisation, density)
     times["openroad"] = time.time() - t
     r["design"] = dict(top=top, netlist=os.path.abspath(netlist), clock=clock)
     if clock is not None:

@@ -131,7 +131,12 @@ check_placement -verbose
 
 set_routing_layers -signal met1-met5
 global_route -verbose
-detailed_route -output_drc [env NT_DRC_RPT] -verbose 1
+set drt_iters [env_or NT_DRT_END_ITER ""]
+if {$drt_iters ne ""} {
+  detailed_route -output_drc [env NT_DRC_RPT] -verbose 1 -droute_end_iter $drt_iters
+} else {
+  detailed_route -output_drc [env NT_DRC_RPT] -verbose 1
+}
 
 # ---- figures
 set block [ord::get_db_block]

@@ -25,6 +25,8 @@ from nesttile import library
 PERIOD_NS = 12.0          # the verdict's clock period (met at tt and ss: reports/gcd.md)
 CYCLES = 250000           # gate-level simulation length (gives > 1000 transactions, seed 1)
 MIN_TRANSACTIONS = 1000
+UTILISATION = 0.30        # (cells + taps) / core: at the library's 0.45 the router kept 18 violations
+DENSITY = 0.50
 WORKDIR = os.path.join(library.ROOT, "build", "gcd")
 
 
@@ -52,7 +54,7 @@ def run(workdir=WORKDIR, period=PERIOD_NS, cycles=CYCLES, signoff=True):
         return res
     t = time.time()
     b = block.run_block(os.path.join(workdir, "pnr"), s["netlist"], "gcd", signoff=signoff, clock="clk",
-                        period=period)
+                        period=period, utilisation=UTILISATION, density=DENSITY)
     res["times_s"]["pnr_signoff"] = round(time.time() - t, 1)
     res["block"] = {k: b[k] for k in ("ok", "drvs", "instances", "logic_instances", "cell_area_um2", "core_area_um2",
                                       "die_area_um2", "utilisation", "wirelength_um", "slack_ns", "timing_ok",

@@ -120,7 +120,9 @@ def synth_area_hd(work):
     rep = glob.glob(os.path.join(work, "reports", "sky130hd", "gcd", "*", "synth_stat.txt"))
     if not rep:
         raise CompareError(f"no synth_stat.txt under {work}/reports")
-    m = re.search(r"Chip area for (?:top )?module '\\?gcd': ([\d.]+)", open(rep[0]).read())
+    text = open(rep[0]).read()
+    m = (re.search(r"Chip area for top module '\\?gcd': ([\d.]+)", text)
+         or re.search(r"Chip area for module '\\?gcd': ([\d.]+)", text))
     if not m:
         raise CompareError(f"{rep[0]}: no chip area line")
     return float(m.group(1))

@@ -209,7 +209,7 @@ def write_verilog_seq(c, delays=None):
     L.append("")
     L.append("    /* verilator lint_off SPECIFYIGN */   // timing paths and checks: for event simulators only")
     L.append("    specify")
-    for o, pol in ((q, "+:"), (qn, "-:")):
+    for o, pol in ((q, "+:"), (qn, "+:")):     # "-:" for Q_N would be exact; yosys cannot parse it
         r, f = cq.get(o, (DEFAULT_RISE, DEFAULT_FALL))
         L.append(f"        ({edge} {clk} => ({o} {pol} {d})) = ({_fmt(r)}, {_fmt(f)});")
     for x in (d, dn):

@@ -30,6 +30,8 @@ openroad, sta) and the kit at `$PDK_ROOT/$PDK` (`$PDK_ROOT` must be set; `$PDK` 
 | `nesttile/arrays.py` | sign-off contexts: tap\|cell\|tap, and the two-row abutment array (second row flipped) |
 | `nesttile/signoff/` | Magic drc(full) + extraction, the kit KLayout deck (all flags), netgen LVS from its JSON, our pin check |
 | `nesttile/sim/func.py` | ngspice on the Magic R+C netlist at tt and ss against the Verilog model in Icarus |
+| `nesttile/sim/seqfunc.py`, `nesttile/char/seqchar.py` | the flip-flop's clocked function check and its characterisation (clock-to-Q of both rails, setup, hold, minimum pulse widths) |
+| `nesttile/synth/` | RTL -> dual-rail netlist (yosys mapping, rail-pair converter, formal equivalence vs the RTL, gate-level simulation vs the RTL) |
 | `nesttile/views/` | LEF, Verilog (with specify), Liberty writers; `libgen` builds the corner libraries |
 | `nesttile/char/` | ngspice characterisation (trimmed kit models generated at run time under `build/models`) |
 | `lib/` | the two corner Liberty files (generated, committed) |
@@ -54,36 +56,64 @@ openroad, sta) and the kit at `$PDK_ROOT/$PDK` (`$PDK_ROOT` must be set; `$PDK` 
 
 After a deliberate change: `make update-views update-reports` rewrites the committed views and reports.
 
+## Which Python
+
+Every `python -m nesttile...` command below means the project's interpreter,
+`.venv/bin/python` (created by `make setup` with klayout and pytest), run from the
+repository root; or any interpreter after `pip install -e .` (pyproject.toml; with an
+old setuptools and no network, `pip install --no-build-isolation -e .` needs the
+`wheel` package; `python setup.py develop` works without it). The tools (yosys,
+openroad, sta, magic, netgen, klayout, ngspice, iverilog) come from PATH, the kit from
+`$PDK_ROOT/$PDK`, OpenROAD-flow-scripts from `$FLOW_HOME`.
+
 ## Putting your own design on the library
 
-1. Write a gate-level netlist (structural Verilog, named connections, scalar nets)
-   in nt_dcv cells. DCVSL cells take both rails of every input (A and A_N, ...)
-   and drive both output rails (Y, Y_N). Convert single-rail signals with
-   nt_dcv__s2d_1 and back with nt_dcv__d2s_1. Swapping the rails of a pair is a
-   free inversion. Tie a constant pair with nt_dcv__tielo_1 on one rail and
-   nt_dcv__tiehi_1 on the other. yosys/abc cannot map dual-rail cells: write or
-   generate the netlist yourself (see tests/cases/block.v).
+1. From RTL (one clock, positive-edge flops, synchronous reset; no latches):
+       python -m nesttile.synth my.v my_top           # or: make synth RTL=my.v TOP=my_top
+   yosys maps the RTL to a single-rail gate set whose every gate is one of our DCVSL
+   functions with free inversions (`abc -g AND,NAND,OR,NOR,XOR,XNOR,ANDNOT,ORNOT,MUX,NMUX,AOI3,OAI3`:
+   ABC sees only this gate list, never our dual-rail Liberty); `nesttile.synth.convert`
+   makes every net a rail pair (an inverter is a rail swap, constants one tiehi/tielo pair,
+   each input bit an nt_dcv__s2d_1, each output bit an nt_dcv__d2s_1, each register bit an
+   nt_dcv__dff_1 on the single-rail clock). Ports are scalar (`req_msg_3` for bit 3 of
+   `req_msg`); `<top>_bus.v` beside the netlist gives it the RTL's vector ports.
+   Every synthesis runs the formal equivalence check of the dual-rail netlist (cells'
+   Verilog models) against the RTL: yosys miter, ABC `dprove` (sequential, flops from 0).
+   A latch, an asynchronous reset, a negative-edge flop or an unknown cell is refused
+   with a message naming it. Out: `build/synth/<top>/<top>.v`.
+   Or write a gate-level netlist yourself (structural Verilog, named connections, scalar
+   nets) in nt_dcv cells: DCVSL cells take both rails of every input (A and A_N, ...) and
+   drive both output rails (Y, Y_N); swapping the rails of a pair is a free inversion.
 2. Check the dual-rail structure and timing (both corners):
-       python -m nesttile.pnr.dualrail my.v my_top
-3. Place, route and sign off with plain OpenROAD (`make block` does this for tests/cases/block.v):
-       python -m nesttile.pnr.block build/mine --netlist my.v --top my_top --report build/mine/report.md
-   This writes the routed DEF and SPEF, the merged GDS (our cells' layouts), and
-   Magic / KLayout DRC, netgen LVS, tap-distance, STA (tt, ss) and dual-rail
-   results to build/mine/result.json.
-4. Or with OpenROAD-flow-scripts, using the platform in platform/nt_dcv (nothing
-   is written into $FLOW_HOME; `make orfs-block`): copy platform/nt_dcv/block/config.mk, set
-   DESIGN_NAME, SYNTH_NETLIST_FILES (your netlist; yosys is skipped), SDC_FILE,
-   DIE_AREA and CORE_AREA (core origin and size on the 0.46 x 2.38 um site/row
-   grid), then
-       make -C $FLOW_HOME DESIGN_CONFIG=$PWD/my/config.mk WORK_HOME=$PWD/build/orfs route
-   Keep DONT_BUFFER_PORTS=1 if you want LVS against your own netlist. Write the
-   DEF from results/.../5_route.odb (openroad: read_db; write_def) and stream it
-   with python -m nesttile.pnr.merge, then sign off with nesttile.signoff.
+       python -m nesttile.pnr.dualrail my.v my_top [--clock clk --period 10]
+3. Place, (clock-tree synthesise,) route and sign off with plain OpenROAD:
+       python -m nesttile.pnr.block build/mine --netlist my.v --top my_top [--clock clk] --period 10 --report build/mine/report.md
+   This writes the routed DEF, SPEF and (with a clock) the routed netlist, the merged GDS,
+   Magic / KLayout DRC, netgen LVS, tap-distance, STA (tt, ss) and dual-rail results to
+   build/mine/result.json. The verdict includes timing: negative worst slack at tt or ss
+   at `--period` fails the block. `make gcd` runs the whole path on the ORFS gcd,
+   with a gate-level simulation of the routed netlist against the RTL
+   (`python -m nesttile.synth.gatesim`).
+4. Sign a routed design off in one command (DEF or GDS):
+       python -m nesttile.signoff build/mine/my_top.def --netlist ROUTED_NETLIST.v --top my_top
+5. Or with OpenROAD-flow-scripts, using the platform in platform/nt_dcv (nothing is
+   written into $FLOW_HOME; `make orfs-block`): copy platform/nt_dcv/gcd/config.mk (or
+   block/config.mk) anywhere, set DESIGN_NAME, SYNTH_NETLIST_FILES (your netlist; ORFS
+   yosys is skipped), SDC_FILE and CORE_UTILIZATION or DIE_AREA/CORE_AREA, and run with
+   NT_ROOT pointing at this checkout:
+       make -C $FLOW_HOME DESIGN_CONFIG=$PWD/my/config.mk NT_ROOT=<nest-tile> WORK_HOME=$PWD/build/orfs finish
+   `finish` writes the GDS through a KLayout tech file generated at run time from the
+   kit's sky130A.lyt (platform/nt_dcv/klayout_tech.py, under build/platform/). ORFS's
+   resizer may buffer single rails of a pair (logically correct, but the dual-rail check
+   then reports the pair); the plain flow does not buffer.
 
 ## Other make targets
 
 | target | what |
 |---|---|
+| `make synth` | `RTL=... TOP=...` (default: the ORFS gcd) through nesttile.synth, with the equivalence check |
+| `make gcd` | the ORFS gcd from RTL: synthesis + equivalence, place, CTS, route, DRC/LVS, STA at tt/ss at `GCD_PERIOD`, dual-rail check, gate-level simulation of the routed netlist vs the RTL (`build/gcd/gcd.md`) |
+| `make gcd-compare` | gcd through ORFS on sky130hd and on nt_dcv in one run (`reports/gcd.md`) |
 | `make block` | the integration block (tests/cases/block.v): every leaf cell and the adder8 hard macro placed and routed by OpenROAD, merged GDS through Magic, the KLayout deck and netgen, STA at tt and ss with the dual-rail check; `reports/block.md` |
 | `make orfs-block` | the leaf-cell part of the block (tests/cases/block_cells.v) through OpenROAD-flow-scripts with `platform/nt_dcv` (the macro is not yet placed there) |
 | `make density` | pin density and area beside sky130_fd_sc_hd (`reports/density.md`) |
