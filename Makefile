@@ -11,7 +11,7 @@ SRC     := $(wildcard nesttile/*.py nesttile/*/*.py nesttile/*/tcl/*.tcl cells/*
 
 CELLS   = $(shell $(PY) -c "from nesttile import library; print(' '.join(library.names()))")
 
-.PHONY: synth gcd gcd-compare adder adder-exhaustive adder-trials adder-compare adder-liberty density viastack mc block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean
+.PHONY: synth gcd gcd-test gcd-compare adder adder-exhaustive adder-trials adder-compare adder-liberty density viastack mc block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean
 .DELETE_ON_ERROR:
 
 all: setup
@@ -190,10 +190,15 @@ synth: setup
 	$(PY) -m nesttile.synth $(RTL) $(TOP)
 
 # gcd from RTL to a signed-off routed block (plain OpenROAD, CTS), gate-level simulation vs the RTL
-GCD_PERIOD ?= 12
+GCD_PERIOD ?= 30
 gcd: setup
 	mkdir -p build/gcd
 	$(PY) -m nesttile.pnr.gcd build/gcd --period $(GCD_PERIOD) --report build/gcd/gcd.md
+
+# the same as pytest (fixtures, the damaged routed netlist caught by the gate-level simulation);
+# not in `make test`: it does not fit the CI budget (FIGURES.md gcd-routed-ci)
+gcd-test: setup
+	$(PY) -m pytest -q longtests/test_gcd.py
 
 # gcd through OpenROAD-flow-scripts on sky130hd and on nt_dcv, one run, reports/gcd.md
 gcd-compare: setup

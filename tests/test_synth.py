@@ -90,3 +90,28 @@ def test_converter_rejects_foreign_cell():
                             "netnames": {}}}}
     with pytest.raises(ConvertError, match=r"\$_AOI4_"):
         convert(js, "t")
+
+
+def test_gate_level_sim_of_the_synthesised_gcd(tmp_path):
+    """The unrouted dual-rail gcd in Icarus (-gspecify, the cells' committed views) against the
+    RTL, cycle by cycle; the routed netlist gets the same check with >= 1000 transactions in
+    `make gcd` (longtests/test_gcd.py).  A pair swapped at its driver must show mismatches."""
+    from nesttile.synth import gatesim
+    r = run([GCD], "gcd", str(tmp_path / "gcd.v"), str(tmp_path))
+    g = gatesim.run([GCD], "gcd", r["netlist"], str(tmp_path / "sim"), "clk", "reset", cycles=20000,
+                    period=30.0, count=("resp_val", "resp_rdy"), wrapper=r["wrapper"])
+    assert g["ok"] and not g["mismatches"], g["mismatches"]
+    assert g["transactions"] > 50
+    text = open(r["netlist"]).read()
+    m = re.search(r"nt_dcv__xor2_1 \w+ \(.*\.Y\((\w+)\), \.Y_N\(\1_N\)\);", text)
+    bad = tmp_path / "bad.v"
+    bad.write_text(plant_swap(text, m.group(1)))
+    g = gatesim.run([GCD], "gcd", str(bad), str(tmp_path / "sim_bad"), "clk", "reset", cycles=3000,
+                    period=30.0, wrapper=r["wrapper"])
+    assert not g["ok"] and g["mismatches"]
+
+
+def test_gatesim_bad_ports(tmp_path):
+    from nesttile.synth import gatesim
+    with pytest.raises(gatesim.GateSimError, match="no port"):
+        gatesim.run([GCD], "gcd", str(tmp_path / "x.v"), str(tmp_path), "clock", "reset")

@@ -130,6 +130,13 @@ filler_placement [env NT_FILLS]
 check_placement -verbose
 
 set_routing_layers -signal met1-met5
+if {$clk_port ne ""} {
+  # clocked designs (gcd): as the ORFS platform (fastroute.tcl, MIN_CLK_ROUTING_LAYER):
+  # 20 % of every layer's capacity held back for detailed routing, the clock on met3 and up
+  # (without it the router kept 14-18 violations on gcd)
+  set_global_routing_layer_adjustment met1-met5 0.2
+  set_routing_layers -signal met1-met5 -clock met3-met5
+}
 global_route -verbose
 set drt_iters [env_or NT_DRT_END_ITER ""]
 if {$drt_iters ne ""} {

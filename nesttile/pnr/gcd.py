@@ -22,11 +22,11 @@ import time
 
 from nesttile import library
 
-PERIOD_NS = 12.0          # the verdict's clock period (met at tt and ss: reports/gcd.md)
+PERIOD_NS = 30.0          # the verdict's clock period: ORFS on nt_dcv met 26.2 ns at ss (reports/gcd.md)
 CYCLES = 250000           # gate-level simulation length (gives > 1000 transactions, seed 1)
 MIN_TRANSACTIONS = 1000
-UTILISATION = 0.30        # (cells + taps) / core: at the library's 0.45 the router kept 18 violations
-DENSITY = 0.50
+UTILISATION = 0.40        # (cells + taps) / core, as ORFS gcd's CORE_UTILIZATION
+DENSITY = 0.60
 WORKDIR = os.path.join(library.ROOT, "build", "gcd")
 
 

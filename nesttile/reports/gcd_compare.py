@@ -30,8 +30,8 @@ from nesttile import library
 from nesttile.signoff import tools
 
 ROOT = library.ROOT
-NT_PERIOD_NS = 12.0
-COMMON_PERIOD_NS = 20.0
+NT_PERIOD_NS = 30.0
+COMMON_PERIOD_NS = 30.0
 HD_LIB = {"tt": "sky130_fd_sc_hd__tt_025C_1v80.lib", "ss": "sky130_fd_sc_hd__ss_100C_1v60.lib"}
 NT_LIB = {"tt": "nt_dcv_tt_025C_1v80.lib", "ss": "nt_dcv_ss_100C_1v60.lib"}
 
@@ -101,6 +101,7 @@ def sta(netlist, spef, libs, workdir, tag, common):
 
 
 def odb_areas(odb, workdir, tag):
+    os.makedirs(workdir, exist_ok=True)
     tcl = os.path.join(workdir, f"{tag}_area.tcl")
     with open(tcl, "w") as f:
         f.write(f"read_db {{{odb}}}\nset b [ord::get_db_block]\nset u [$b getDbUnitsPerMicron]\n"
@@ -108,7 +109,7 @@ def odb_areas(odb, workdir, tag):
                 "puts [format \"CORE %.3f\" [expr {double([$c dx]) * [$c dy] / $u / $u}]]\n"
                 "puts [format \"DIE %.3f\" [expr {double([$d dx]) * [$d dy] / $u / $u}]]\n"
                 "set a 0.0\nforeach i [$b getInsts] { set m [$i getMaster]\n"
-                "  if {[$m getType] eq \"CORE\" || [$m getType] eq \"BLOCK\" || [string match *TIE* [$m getType]]} {\n"
+                "  if {![regexp {fill|decap|tap} [$m getName]] && [$m getType] ne \"CORE_SPACER\" && [$m getType] ne \"CORE_WELLTAP\"} {\n"
                 "    set a [expr {$a + double([$m getWidth]) * [$m getHeight] / $u / $u}] } }\n"
                 "puts [format \"LOGIC %.3f\" $a]\n")
     log = tools.run(["openroad", "-exit", "-no_init", "-no_splash", tcl], cwd=workdir, timeout=300, name=f"odb_{tag}")
@@ -185,7 +186,7 @@ def _f(v, nd=2, scale=1.0):
 def report(r):
     hd, nt = r["sky130hd"], r["nt_dcv"]
     rows = [("cell area after synthesis (um2)", "synth_cell_um2", 1, 1.0),
-            ("placed logic cell area, final (um2; no taps/fill)", "placed_logic_um2", 1, 1.0),
+            ("cell area after place and route (um2; no taps, fill, decaps)", "placed_logic_um2", 1, 1.0),
             ("core area (um2)", "core_um2", 1, 1.0),
             ("die area (um2)", "die_um2", 1, 1.0),
             ("minimum clock period met, tt (ns)", "min_period_tt", 3, 1.0),

@@ -8,7 +8,7 @@ import re
 
 import pytest
 
-from nesttile.pnr import gcd
+from nesttile.pnr import gcd  # run by `make gcd-test` (not in CI: see FIGURES.md gcd-routed-ci)
 from nesttile.synth import gatesim
 
 

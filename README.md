@@ -113,6 +113,7 @@ openroad, sta, magic, netgen, klayout, ngspice, iverilog) come from PATH, the ki
 |---|---|
 | `make synth` | `RTL=... TOP=...` (default: the ORFS gcd) through nesttile.synth, with the equivalence check |
 | `make gcd` | the ORFS gcd from RTL: synthesis + equivalence, place, CTS, route, DRC/LVS, STA at tt/ss at `GCD_PERIOD`, dual-rail check, gate-level simulation of the routed netlist vs the RTL (`build/gcd/gcd.md`) |
+| `make gcd-test` | `longtests/test_gcd.py`: the routed gcd's checks as pytest, and a pair swapped in the routed netlist caught by the gate-level simulation (not in `make test`: FIGURES.md gcd-routed-ci) |
 | `make gcd-compare` | gcd through ORFS on sky130hd and on nt_dcv in one run (`reports/gcd.md`) |
 | `make block` | the integration block (tests/cases/block.v): every leaf cell and the adder8 hard macro placed and routed by OpenROAD, merged GDS through Magic, the KLayout deck and netgen, STA at tt and ss with the dual-rail check; `reports/block.md` |
 | `make orfs-block` | the leaf-cell part of the block (tests/cases/block_cells.v) through OpenROAD-flow-scripts with `platform/nt_dcv` (the macro is not yet placed there) |
