@@ -33,6 +33,25 @@ def test_gcd_synthesises_and_is_equivalent(tmp_path):
     assert "input wire [31:0] req_msg;" in open(r["wrapper"]).read()
 
 
+def test_fanout_buffered_as_pairs(tmp_path):
+    """No pair drives more than MAXFAN loads; each buffer pair is one nt_dcv__buf_4 per rail
+    from the two rails of one pair; the dual-rail structure check passes."""
+    from nesttile.pnr import dualrail
+    from nesttile.synth.convert import MAXFAN
+    r = run([GCD], "gcd", str(tmp_path / "gcd.v"), str(tmp_path))
+    assert r["equiv"]["ok"] and r["cells"]["nt_dcv__buf_4"] > 0 and r["cells"]["nt_dcv__buf_4"] % 2 == 0
+    nl = dualrail.read_verilog(r["netlist"], "gcd")
+    _, errors = dualrail.structure(nl)
+    assert errors == []
+    fan = {}
+    for i in nl["instances"]:
+        for p, n in i["conn"].items():
+            if p in library.cell(i["cell"])["inputs"]:
+                fan[n] = fan.get(n, 0) + 1
+    worst = max(v for n, v in fan.items() if n not in ("clk",))
+    assert worst <= MAXFAN, worst
+
+
 def test_planted_rail_swap_fails_equivalence(tmp_path):
     """Swap the rails of one internal pair at its driver (a free inversion in the wrong place):
     the structural dual-rail rules still hold, the formal check must fail."""

@@ -11,6 +11,10 @@ structural Verilog in nt_dcv cells.
 * primary outputs: one nt_dcv__d2s_1 per bit;
 * flops ($_DFF_P_): nt_dcv__dff_1 (CLK single-rail, D/D_N, Q/Q_N).
 
+* fanout: a pair with more than MAXFAN loads is split into a tree of buffer PAIRS (one
+  nt_dcv__buf_4 on each rail, the same tree for both rails, so every load still sees the
+  two rails of one pair), at most MAXFAN loads per driver (buffer_fanout).
+
 Anything else in the JSON (another cell type, a gated or inverted clock, an undriven
 bit) is a ConvertError naming it.
 """
@@ -20,12 +24,17 @@ from nesttile import library
 from nesttile.synth.mapping import CELLMAP, FLOP, PASS
 
 
+MAXFAN = 6          # loads per pair driver; one DCVSL output into 16 mux selects was 7 ns at ss
+FANOUT_BUF = "buf_4"
+
+
 class ConvertError(RuntimeError):
     pass
 
 
 def cellname(function):
-    return library.cell(f"{function}_1")["name"]
+    """'and2' -> nt_dcv__and2_1; a name with its drive ('buf_4') as it is."""
+    return library.cell(function if re.search(r"_\d+$", function) else f"{function}_1")["name"]
 
 
 def _ident(s):
@@ -54,6 +63,7 @@ class Netlist:
     def pair(self, base):
         n = self.name(base)
         self.wires += [n, n + "_N"]
+        self.pairs = getattr(self, "pairs", set()) | {n}
         return n
 
     def inst(self, function, conns, base="u"):
@@ -189,7 +199,6 @@ def convert(js, top):
             N.inst("dff", [("CLK", port_ref(p, i, w)), ("D", tr), ("D_N", cr), ("Q", pr), ("Q_N", pr + "_N")],
                    "ff_" + _ident(names.get(ob, "q")))
     # primary outputs
-    extra_ports = []
     for p, d in ports.items():
         if d["direction"] != "output":
             continue
@@ -197,7 +206,55 @@ def convert(js, top):
             tr, cr = rails(resolve(b))
             ref = port_ref(p, i, len(d["bits"]))
             N.inst("d2s", [("A", tr), ("A_N", cr), ("X", ref)], f"out_{p}_{i}")
+    buffer_fanout(N)
     return N, ports
+
+
+def buffer_fanout(N, maxfan=MAXFAN):
+    """Split every pair with more than maxfan loads into a tree of buffer pairs."""
+    pairs = getattr(N, "pairs", set())
+    loads = {}
+    for k, (cn, iname, conns) in enumerate(N.insts):
+        c = library.cell(cn)
+        cd = dict(conns)
+        for a, b in c["pairs"]:
+            if a in c["inputs"] and a in cd and b in cd:
+                ta, tb = cd[a], cd[b]
+                if ta in pairs and tb == ta + "_N":
+                    loads.setdefault(ta, []).append((k, a, b, False))
+                elif tb in pairs and ta == tb + "_N":
+                    loads.setdefault(tb, []).append((k, a, b, True))
+    nbuf = 0
+
+    def attach(p, ls):
+        for k, a, b, swapped in ls:
+            cn, iname, conns = N.insts[k]
+            new = dict(conns)
+            new[a], new[b] = ((p + "_N", p) if swapped else (p, p + "_N"))
+            N.insts[k] = (cn, iname, [(q, new[q]) for q, _ in conns])
+
+    def distribute(p, ls):
+        nonlocal nbuf
+        if len(ls) <= maxfan:
+            attach(p, ls)
+            return
+        m = min(maxfan, -(-len(ls) // maxfan))
+        size = -(-len(ls) // m)
+        for j in range(m):
+            part = ls[j * size:(j + 1) * size]
+            if not part:
+                continue
+            q = N.pair(f"{p}_fo{j}")
+            N.inst(FANOUT_BUF, [("A", p), ("X", q)], f"fo_{p}_{j}")
+            N.inst(FANOUT_BUF, [("A", p + "_N"), ("X", q + "_N")], f"fo_{p}_{j}_N")
+            nbuf += 2
+            distribute(q, part)
+
+    for p, ls in sorted(loads.items()):
+        if len(ls) > maxfan:
+            distribute(p, ls)
+    N.fanout_buffers = nbuf
+    return nbuf
 
 
 def port_bit(p, i, w):
