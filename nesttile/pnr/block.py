@@ -726,6 +726,7 @@ def run_block(workdir=WORKDIR, netlist=NETLIST, top=TOP, signoff=True, threads=N
         dr = dict(ok=False, errors=errs + [f"STA: {e}"], pairs=[], slack={}, paths={})
         r["sta_error"] = str(e)
     r["slack_ns"] = dr["slack"]
+    r["hold_slack_ns"] = dr.get("hold_slack", {})
     r["sta_paths"] = dr["paths"]
     r["dualrail"] = dict(ok=dr["ok"], errors=dr["errors"], pairs=dr["pairs"])
     times["sta_dualrail"] = time.time() - t
@@ -749,7 +750,8 @@ def run_block(workdir=WORKDIR, netlist=NETLIST, top=TOP, signoff=True, threads=N
         r["lvs"] = lvs_block(gds, top, netlist, os.path.join(workdir, "lvs"))
         times["lvs"] = time.time() - t
     r["times_s"] = {k: round(v, 2) for k, v in times.items()}
-    r["timing_ok"] = bool(r["slack_ns"]) and all(v >= 0 for v in r["slack_ns"].values())
+    r["timing_ok"] = (bool(r["slack_ns"]) and all(v >= 0 for v in r["slack_ns"].values())
+                      and all(v >= 0 for v in r.get("hold_slack_ns", {}).values()))
     r["ok"] = (r["drvs"] == 0 and r["timing_ok"] and not r["sta_error"] and not r["placement_problems"] and r["taps"]["ok"] and r["dualrail"]["ok"]
                and (not signoff or (r["drc"]["magic"] == 0 and r["drc"]["klayout"] == 0
                                     and r["lvs"]["match"])))

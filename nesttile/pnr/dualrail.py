@@ -410,11 +410,16 @@ def sta_script(netlist, top, pins, spef=None, period=PERIOD_NS, libs=None, clock
         # existing file) and a plain read_spef gave the ss scene a different wire cap
         for scene in SCENES:
             L.append(f"read_spef -corner {scene} {{{os.path.abspath(spef)}}}")
-        L.append("report_parasitic_annotation")
+        L.append("report_parasitic_annotation -report_unannotated")
     for scene in SCENES:
         L.append(f'puts "SCENE_CHECKS {scene}"')
         L.append(f"report_checks -scenes {scene} -path_delay max -fields {{slew cap}} -digits 3")
         L.append(f'puts "END_CHECKS"')
+    if clock:
+        for scene in SCENES:
+            L.append(f'puts "SCENE_HOLD {scene}"')
+            L.append(f"report_checks -scenes {scene} -path_delay min -digits 3")
+            L.append(f'puts "END_CHECKS"')
     for scene in SCENES:
         for p in pins:
             L.append(f'puts "ARRIVAL {scene} {p}"')
@@ -454,11 +459,14 @@ def run_sta(netlist, top, pins, workdir, spef=None, period=PERIOD_NS, timeout=30
         m2 = re.search(r"^Found (\d+) partially unannotated drivers", log, re.M)
         if not m or not m2:
             raise DualRailError(f"OpenSTA gave no parasitic annotation report (see {workdir}/sta.stdout)")
-        if int(m.group(1)) or int(m2.group(1)):
-            raise DualRailError(f"{spef}: {m.group(1)} drivers unannotated, {m2.group(1)} partially "
-                                f"(the SPEF does not match the netlist; see {workdir}/sta.stdout)")
+        listed = re.search(r"^Found \d+ unannotated drivers\.\n(.*?)^Found \d+ partially", log, re.M | re.S)
+        pins = [l.strip() for l in (listed.group(1) if listed else "").splitlines() if l.strip()]
+        bad = [p for p in pins if not _dangling(netlist, top, p)]
+        if bad or int(m2.group(1)) or (int(m.group(1)) and not listed):
+            raise DualRailError(f"{spef}: {m.group(1)} drivers unannotated ({', '.join(bad[:5]) or 'not listed'}), "
+                                f"{m2.group(1)} partially (the SPEF does not match the netlist; see {workdir}/sta.stdout)")
     arrivals = {s: {} for s in SCENES}
-    slack, paths = {}, {}
+    slack, paths, hold = {}, {}, {}
     lines = log.splitlines()
     i = 0
     while i < len(lines):
@@ -474,6 +482,14 @@ def run_sta(netlist, top, pins, workdir, spef=None, period=PERIOD_NS, timeout=30
             slack[s] = float(m[0][0])
             i = j + 1
             continue
+        if l.startswith("SCENE_HOLD "):
+            s = l.split()[1]
+            j = lines.index("END_CHECKS", i)
+            m = re.findall(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", "\n".join(lines[i + 1:j]), re.M)
+            if m:
+                hold[s] = float(m[0][0])
+            i = j + 1
+            continue
         if l.startswith("ARRIVAL "):
             _, s, p = l.split(" ", 2)
             if i + 1 < len(lines):
@@ -483,7 +499,22 @@ def run_sta(netlist, top, pins, workdir, spef=None, period=PERIOD_NS, timeout=30
                     i += 2
                     continue
         i += 1
-    return dict(arrivals=arrivals, slack=slack, paths=paths, log=os.path.join(workdir, "sta.stdout"))
+    return dict(arrivals=arrivals, slack=slack, paths=paths, hold=hold, log=os.path.join(workdir, "sta.stdout"))
+
+
+def _dangling(netlist, top, pin):
+    """inst/PIN drives nothing (no net, or a net no other pin or port uses): e.g. the dummy
+    load cells clock-tree synthesis adds; such a driver has no routing and no SPEF entry."""
+    inst, _, p = pin.rpartition("/")
+    nl = read_verilog(netlist, top)
+    hit = [i for i in nl["instances"] if i["name"] == inst]
+    if not hit:
+        return False
+    net = hit[0]["conn"].get(p)
+    if not net:
+        return True
+    uses = sum(1 for i in nl["instances"] for q, n in i["conn"].items() if n == net and not (i["name"] == inst and q == p))
+    return uses == 0 and net not in nl["outputs"]
 
 
 # ---------------------------------------------------------------- check
@@ -520,7 +551,7 @@ def check(netlist, top, workdir, spef=None, period=PERIOD_NS, clock=None):
             late = max(arr, key=lambda n: arr[n])
             row["arrival"][s] = dict(pair=arr[late], rails=arr, later_rail=late)
         rows.append(row)
-    return dict(ok=not errors, errors=errors, pairs=rows, slack=sta["slack"],
+    return dict(ok=not errors, errors=errors, pairs=rows, slack=sta["slack"], hold_slack=sta["hold"],
                 paths=sta["paths"], sta_log=sta["log"])
 
 
@@ -547,6 +578,8 @@ def main(argv=None):
         print(f"{row['true']}/{row['comp']}: {arr}")
     for s, v in r["slack"].items():
         print(f"worst slack {s}: {v:.3f} ns")
+    for s, v in r["hold_slack"].items():
+        print(f"worst hold slack {s}: {v:.3f} ns")
     for e in r["errors"]:
         print(f"ERROR: {e}")
     print(f"dual-rail check: {'pass' if r['ok'] else 'FAIL'} ({len(r['pairs'])} pairs, {len(r['errors'])} errors)")

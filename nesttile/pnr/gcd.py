@@ -57,7 +57,7 @@ def run(workdir=WORKDIR, period=PERIOD_NS, cycles=CYCLES, signoff=True):
                         period=period, utilisation=UTILISATION, density=DENSITY)
     res["times_s"]["pnr_signoff"] = round(time.time() - t, 1)
     res["block"] = {k: b[k] for k in ("ok", "drvs", "instances", "logic_instances", "cell_area_um2", "core_area_um2",
-                                      "die_area_um2", "utilisation", "wirelength_um", "slack_ns", "timing_ok",
+                                      "die_area_um2", "utilisation", "wirelength_um", "slack_ns", "hold_slack_ns", "timing_ok",
                                       "masters", "cts_buffers", "routed_netlist", "def_path", "spef", "times_s",
                                       "placement_problems")}
     res["block"]["dualrail"] = dict(ok=b["dualrail"]["ok"], errors=b["dualrail"]["errors"][:10],
@@ -91,7 +91,9 @@ def report(r):
          f"{b['drvs']} router DRVs, wirelength {b['wirelength_um']:.0f} um |",
          f"| cell area / core area | {b['cell_area_um2']:.1f} / {b['core_area_um2']:.1f} um2 ({100 * b['utilisation']:.1f} %) |",
          f"| worst setup slack at {r['period_ns']:g} ns, tt / ss | {b['slack_ns'].get('tt', float('nan')):.3f} / "
-         f"{b['slack_ns'].get('ss', float('nan')):.3f} ns: {'met' if b['timing_ok'] else 'NOT met'} |",
+         f"{b['slack_ns'].get('ss', float('nan')):.3f} ns; worst hold slack tt / ss "
+         f"{b['hold_slack_ns'].get('tt', float('nan')):.3f} / {b['hold_slack_ns'].get('ss', float('nan')):.3f} ns: "
+         f"{'met' if b['timing_ok'] else 'NOT met'} |",
          f"| dual-rail check | {'pass' if b['dualrail']['ok'] else 'FAIL'} ({b['dualrail']['pairs']} pairs) |"]
     if "drc" in b:
         L += [f"| Magic drc(full) / KLayout deck (merged GDS) | {b['drc']['magic']} / {b['drc']['klayout']} |",
@@ -122,6 +124,9 @@ def main(argv=None):
     except (FileNotFoundError, block.BlockError, dualrail.NetlistError, dualrail.DualRailError, merge.MergeError,
             tools.SignoffError, SynthError, ConvertError, EquivError, GateSimError) as e:
         print(f"error: {e}", file=sys.stderr)
+        return 1
+    if "block" not in r:
+        print(f"gcd: synthesis not equivalent to the RTL: {r['synth']['equiv']}", file=sys.stderr)
         return 1
     text = report(r)
     print(text)
