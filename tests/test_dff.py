@@ -88,3 +88,22 @@ def test_registry_and_liberty_group():
         assert kinds["Q"] == {"rising_edge"} and kinds["Q_N"] == {"rising_edge"}
         assert kinds["D"] == {"setup_rising", "hold_rising"} == kinds["D_N"]
         assert kinds["CLK"] == {"min_pulse_width"}
+
+
+def test_liberty_clk_to_q_halved_is_caught(tmp_path):
+    """The sequential arc re-check (its own bench: 4 ns clock, first edge at 0.7 ns) against a
+    Liberty whose CLK->Q cell_rise of Q is halved: must fail; against the committed one: pass."""
+    from nesttile import flow
+    from nesttile.views.liberty import lib_name
+    text = open(os.path.join(library.ROOT, "lib", f"{lib_name('tt')}.lib")).read()
+    ok, det = flow.seq_arc_check(DFF, text, str(tmp_path / "good"))
+    assert ok, det
+    i = text.index('cell ("nt_dcv__dff_1")')
+    j = text.index('pin ("Q")', i)
+    k = text.index("cell_rise", j)
+    vals = text.index('values ("', k) + len('values ("')
+    rows = text[vals:text.index(")", vals)]
+    halved = re.sub(r"\d+\.\d+", lambda m: f"{float(m.group(0)) / 2:.10f}", rows)
+    bad = text[:vals] + halved + text[vals + len(rows):]
+    ok, det = flow.seq_arc_check(DFF, bad, str(tmp_path / "bad"))
+    assert not ok and det["CLK->Q rise"]["rel"] > 0.4
