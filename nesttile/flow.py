@@ -78,8 +78,10 @@ def step_array(_=None):
     from .signoff import magic, kdrc
     w = work("drc", "abutment_array")
     p, top = arrays.abutment(os.path.join(w, "abutment_array.gds"))
-    m = magic.drc(p, top, w)
-    k = kdrc.drc(p, top, w)
+    # the array grows as the square of the cell count (23 cells with the 26-site dff): Magic
+    # needed more than 300 s on a loaded machine
+    m = magic.drc(p, top, w, timeout=1200)
+    k = kdrc.drc(p, top, w, timeout=1200)
     return dict(ok=m["count"] == 0 and k["count"] == 0, cells=library.names(),
                 magic=m["count"], magic_rules=m["rules"], klayout=k["count"], klayout_rules=k["rules"])
 

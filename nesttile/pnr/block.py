@@ -602,7 +602,7 @@ def pnr(workdir, netlist, top, macro=None, threads=None, clock=None, period=None
     t0 = time.time()
     try:
         log = tools.run(["openroad", "-exit", "-no_init", "-no_splash", TCL], cwd=workdir,
-                        timeout=900, env=env, name="openroad")
+                        timeout=900 if clock is None else 3600, env=env, name="openroad")
     except tools.SignoffError as e:
         raise BlockError(f"OpenROAD failed: {e}\n(logs in {workdir})") from None
     if re.search(r"^\[ERROR ", log, re.M):
