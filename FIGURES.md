@@ -27,3 +27,5 @@ measured, issue.
 | dff-power | nt_dcv__dff_1 internal energy in the Liberty (clock and data arcs) | characterised like the leaves | absent: leakage only, so OpenSTA power of a clocked design misses the flops' internal energy | `make liberty` (lib/*.lib) | 2026-12-16 | 16 |
 | dff-constraint-tables | dff setup / hold / min pulse width versus CLK and data transition | NLDM tables over the slew grid | scalar, at CLK 0.15 ns / data 0.04 ns / 5 fF | `python -m nesttile.flow char dff_1` | 2026-12-16 | 16 |
 | synth-dual-ports | nesttile.synth option: dual-rail primary ports instead of s2d / d2s | offered | not implemented | `python -m nesttile.synth --help` | 2026-12-16 | 16 |
+| gcd-compare-one-run | reports/gcd.md from one `make gcd-compare` run (both ORFS runs, buffered netlist, 30 ns) | one run, committed | two hand-started ORFS runs + `--skip-orfs` (reports/gcd.md header); the one-run target was still routing nt_dcv (1 violation) at the deadline | `make gcd-compare` | 2026-12-16 | 16 |
+| gcd-power-common | gcd power at a common clock met by both libraries at ss | one figure at a clock both meet (30 ns) | 20 ns figure only (not met by ours at ss; flops' internal energy missing) | `make gcd-compare` | 2026-12-16 | 16 |
