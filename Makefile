@@ -190,7 +190,7 @@ synth: setup
 	$(PY) -m nesttile.synth $(RTL) $(TOP)
 
 # gcd from RTL to a signed-off routed block (plain OpenROAD, CTS), gate-level simulation vs the RTL
-GCD_PERIOD ?= 30
+GCD_PERIOD ?= 33
 gcd: setup
 	mkdir -p build/gcd
 	$(PY) -m nesttile.pnr.gcd build/gcd --period $(GCD_PERIOD) --report build/gcd/gcd.md

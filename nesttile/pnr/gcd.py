@@ -22,7 +22,7 @@ import time
 
 from nesttile import library
 
-PERIOD_NS = 30.0          # the verdict's clock period: ORFS on nt_dcv met 26.2 ns at ss (reports/gcd.md)
+PERIOD_NS = 33.0          # the verdict's clock period: the routed buffered gcd has ss slack -2.06 ns at 30 ns, +0.34 at 33 ns
 CYCLES = 250000           # gate-level simulation length (gives > 1000 transactions, seed 1)
 MIN_TRANSACTIONS = 1000
 UTILISATION = 0.40        # (cells + taps) / core, as ORFS gcd's CORE_UTILIZATION

@@ -29,3 +29,4 @@ measured, issue.
 | synth-dual-ports | nesttile.synth option: dual-rail primary ports instead of s2d / d2s | offered | not implemented | `python -m nesttile.synth --help` | 2026-12-16 | 16 |
 | gcd-compare-one-run | reports/gcd.md from one `make gcd-compare` run (both ORFS runs, buffered netlist, 30 ns) | one run, committed | two hand-started ORFS runs + `--skip-orfs` (reports/gcd.md header); the one-run target was still routing nt_dcv (1 violation) at the deadline | `make gcd-compare` | 2026-12-16 | 16 |
 | gcd-power-common | gcd power at a common clock met by both libraries at ss | one figure at a clock both meet (30 ns) | 20 ns figure only (not met by ours at ss; flops' internal energy missing) | `make gcd-compare` | 2026-12-16 | 16 |
+| gcd-33ns-run | `make gcd` end to end at its default 33 ns (verdict pass) | pass in one run | routed run at 30 ns: DRC 0/0, LVS match, gate-level sim 1533 transactions 0 mismatches, ss slack -2.063 ns (FAIL); the same design meets 33 ns (ss +0.337 ns) by STA alone | `make gcd` (reports/gcd_block.md) | 2026-12-16 | 16 |
