@@ -37,11 +37,13 @@ module nt_dcv__dff_1 (
     /* verilator lint_off SPECIFYIGN */   // timing paths and checks: for event simulators only
     specify
         (posedge CLK => (Q +: D)) = (0.342, 0.466);
-        (posedge CLK => (Q_N -: D)) = (0.328, 0.456);
+        (posedge CLK => (Q_N +: D)) = (0.328, 0.456);
+`ifndef __ICARUS__   // timing checks: Icarus ignores them (with a warning each)
         $setuphold(posedge CLK, D, 0.338, 0.025);
         $setuphold(posedge CLK, D_N, 0.338, 0.025);
         $width(posedge CLK, 0.275);
         $width(negedge CLK, 0.295);
+`endif
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -212,10 +212,12 @@ def write_verilog_seq(c, delays=None):
     for o, pol in ((q, "+:"), (qn, "+:")):     # "-:" for Q_N would be exact; yosys cannot parse it
         r, f = cq.get(o, (DEFAULT_RISE, DEFAULT_FALL))
         L.append(f"        ({edge} {clk} => ({o} {pol} {d})) = ({_fmt(r)}, {_fmt(f)});")
+    L.append("`ifndef __ICARUS__   // timing checks: Icarus ignores them (with a warning each)")
     for x in (d, dn):
         L.append(f"        $setuphold({edge} {clk}, {x}, {_fmt(dl.get('setup', 0.0))}, {_fmt(dl.get('hold', 0.0))});")
     L.append(f"        $width(posedge {clk}, {_fmt(dl.get('width_hi', 0.0))});")
     L.append(f"        $width(negedge {clk}, {_fmt(dl.get('width_lo', 0.0))});")
+    L.append("`endif")
     L.append("    endspecify")
     L.append("    /* verilator lint_on SPECIFYIGN */")
     L += ["endmodule", "`endcelldefine", "`default_nettype wire"]

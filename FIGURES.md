@@ -23,7 +23,7 @@ measured, issue.
 | gcd-period-tt | gcd minimum clock period met at tt, ORFS on nt_dcv vs on sky130hd (one run) | <= 1.5 x | 4.71 x (14.807 / 3.143 ns) | `make gcd-compare` (reports/gcd.md) | 2026-12-16 | 16 |
 | gcd-period-ss | gcd minimum clock period met at ss, ORFS on nt_dcv vs on sky130hd (one run) | <= 1.5 x | 4.33 x (26.150 / 6.036 ns) | `make gcd-compare` (reports/gcd.md) | 2026-12-16 | 16 |
 | gcd-core-area | gcd core area, ORFS on nt_dcv vs on sky130hd (one run) | <= 1.0 x | 1.37 x (7606.7 / 5540.3 um2) | `make gcd-compare` (reports/gcd.md) | 2026-12-16 | 16 |
-| gcd-routed-ci | the routed, signed-off, gate-level-simulated gcd in CI (`make test`) | within the 60-min CI budget on 2 cores | not in CI: runs by `make gcd` / `make gcd-test` (about 20 min wall on the loaded 8-core machine) | `make gcd-test` | 2026-12-16 | 16 |
+| gcd-routed-ci | the routed, signed-off, gate-level-simulated gcd in CI (`make test`) | within the 60-min CI budget on 2 cores | not in CI: runs by `make gcd` / `make gcd-test` (one `make gcd`-equivalent run: 1092.8 s wall on the loaded 8-core machine, 2 OpenROAD threads) | `make gcd-test` | 2026-12-16 | 16 |
 | dff-power | nt_dcv__dff_1 internal energy in the Liberty (clock and data arcs) | characterised like the leaves | absent: leakage only, so OpenSTA power of a clocked design misses the flops' internal energy | `make liberty` (lib/*.lib) | 2026-12-16 | 16 |
 | dff-constraint-tables | dff setup / hold / min pulse width versus CLK and data transition | NLDM tables over the slew grid | scalar, at CLK 0.15 ns / data 0.04 ns / 5 fF | `python -m nesttile.flow char dff_1` | 2026-12-16 | 16 |
 | synth-dual-ports | nesttile.synth option: dual-rail primary ports instead of s2d / d2s | offered | not implemented | `python -m nesttile.synth --help` | 2026-12-16 | 16 |
