@@ -13,7 +13,7 @@ CELLS   = $(shell $(PY) -c "from nesttile import library; print(' '.join(library
 # phase 2: current-mode cells (own rows; func = stated swing + function at the differential crossing)
 CML_CELLS = $(shell $(PY) -c "from nesttile import library; print(' '.join(library.cml_names()))")
 
-.PHONY: release adder adder-exhaustive adder-trials adder-compare adder-liberty density viastack mc block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean corners corner-choice mc-skew adder-corners cml-compare cml-corners
+.PHONY: release adder adder-exhaustive adder-trials adder-compare adder-liberty density viastack mc block orfs-block all setup cells views liberty reports check-reports update-reports check-views update-views summary test clean corners corner-choice mc-skew adder-corners cml-compare cml-corners synth gcd gcd-test gcd-compare
 .DELETE_ON_ERROR:
 
 all: setup
@@ -255,6 +255,29 @@ release: setup
 	$(PY) -m nesttile.ledger release-check $(LEDGER)
 	@$(MAKE) --no-print-directory summary
 	$(PY) -m nesttile.release build/release --ledger $(LEDGER)
+
+# issue 16: RTL -> dual-rail netlist (yosys + our converter + the formal check vs the RTL)
+RTL ?= $(FLOW_HOME)/designs/src/gcd/gcd.v
+TOP ?= gcd
+synth: setup
+	$(PY) -m nesttile.synth $(RTL) $(TOP)
+
+# gcd from RTL to a signed-off routed block (plain OpenROAD, CTS), gate-level simulation vs the RTL
+GCD_PERIOD ?= 33
+gcd: setup
+	mkdir -p build/gcd
+	$(PY) -m nesttile.pnr.gcd build/gcd --period $(GCD_PERIOD) --report build/gcd/gcd.md
+
+# the same as pytest (fixtures, the damaged routed netlist caught by the gate-level simulation);
+# not in `make test`: it does not fit the CI budget (FIGURES.md gcd-routed-ci)
+gcd-test: setup
+	$(PY) -m pytest -q longtests/test_gcd.py
+
+# gcd through OpenROAD-flow-scripts on sky130hd and on nt_dcv, one run, reports/gcd.md
+gcd-compare: setup
+	mkdir -p build/reports
+	$(PY) -m nesttile.reports.gcd_compare build/reports/gcd.md
+	@echo "compare with (and commit as) reports/gcd.md"
 
 clean:
 	rm -rf build

@@ -15,6 +15,8 @@ import time
 from . import arrays, library
 from .build import build_gds, BuildError
 from .char.models import CORNERS
+from .sim.seqfunc import SeqCheckError
+from .char.seqchar import SeqCharError
 
 BUILD = os.path.join(library.ROOT, "build")
 
@@ -54,7 +56,7 @@ def gds_path(name):
 
 
 def has_devices(name):
-    return library.cell(name)["cls"] in ("CORE", "TIE", "DECAP", "CML", "CMLBIAS")
+    return library.cell(name)["cls"] in ("CORE", "SEQ", "TIE", "DECAP", "CML", "CMLBIAS")
 
 
 # ------------------------------------------------------------------ steps
@@ -77,8 +79,10 @@ def step_array(_=None):
     from .signoff import magic, kdrc
     w = work("drc", "abutment_array")
     p, top = arrays.abutment(os.path.join(w, "abutment_array.gds"))
-    m = magic.drc(p, top, w)
-    k = kdrc.drc(p, top, w)
+    # the array grows as the square of the cell count (23 cells with the 26-site dff): Magic
+    # needed more than 300 s on a loaded machine
+    m = magic.drc(p, top, w, timeout=1200)
+    k = kdrc.drc(p, top, w, timeout=1200)
     return dict(ok=m["count"] == 0 and k["count"] == 0, cells=library.names(),
                 magic=m["count"], magic_rules=m["rules"], klayout=k["count"], klayout_rules=k["rules"])
 
@@ -161,6 +165,15 @@ def step_func(name):
             out[corner] = dict(ok=r["ok"], problems=r["problems"], figures=r.get("figures", {}))
             out["ok"] = out["ok"] and r["ok"]
         return out
+    if library.cell(name)["cls"] == "SEQ":
+        # sequential: clocked stimulus on the R+C netlist and the Verilog model (nesttile/sim/seqfunc.py)
+        from .sim import seqfunc
+        for corner in CORNERS:
+            r = seqfunc.check_seq(name, pex["spice"], corner, work("func", name) + "/" + corner)
+            out[corner] = dict(ok=r["ok"], problems=r["problems"][:20], samples=len(r["rows"]),
+                               spice_seconds=r["spice_seconds"])
+            out["ok"] = out["ok"] and r["ok"]
+        return out
     from .sim import func
     for corner in CORNERS:
         r = func.check_function(name, pex["spice"], None, corner, work("func", name) + "/" + corner)
@@ -192,11 +205,48 @@ def step_char(name):
         return out
     if not (c["inputs"] and c["outputs"]):
         return out
-    from .char.char import characterize
     pex = load("pex", name)
+    if c["cls"] == "SEQ":
+        from .char.seqchar import characterize_seq
+        for corner in CORNERS:
+            out[corner] = characterize_seq(name, pex["spice"], corner, work("char", name) + "/" + corner)
+        return out
+    from .char.char import characterize
     for corner in CORNERS:
         out[corner] = characterize(name, pex["spice"], corner, work("char", name) + "/" + corner)
     return out
+
+
+ARC_TOL = 0.10
+
+
+def seq_arc_check(name, lib_text, workdir):
+    """Flip-flop: clock-to-output of both rails, both edges, re-simulated at the middle CLK
+    slew and load on a bench of its own (clock period 4 ns and first edge at 0.7 ns, not the
+    characteriser's 6 ns / 1 ns) and compared with the Liberty tables (ARC_TOL)."""
+    from .char.seqchar import Bench, clk_q_bench, _resolve
+    from .char.char import SLEWS, LOADS
+    from .views.liberty import read_liberty_value
+    c = library.cell(name)
+    pex = load("pex", c["name"])
+    if not pex:
+        raise StepFailed(f"{name}: no extracted netlist (run the pex step first)")
+    i, j = len(SLEWS) // 2, len(LOADS) // 2
+    sub, ports = _resolve(c, pex["spice"])
+    B = Bench(c, sub, ports, pex["spice"], "tt")
+    k, names, tend = clk_q_bench(B, SLEWS[i], LOADS[j], t0=0.7, period=4.0)
+    vals = B.run(workdir, "arc", tend)
+    det, ok = {}, True
+    clk = c["seq"]["clock"]
+    for (o, odir), (md, mt, e) in names.items():
+        if md not in vals:
+            return False, dict(error=f"{o} did not {odir}")
+        sim = vals[md] * 1e9 - e
+        lib = read_liberty_value(lib_text, c["name"], o, clk, f"cell_{odir}", i, j)
+        rel = abs(sim - lib) / lib
+        det[f"{clk}->{o} {odir}"] = dict(simulated=round(sim, 5), liberty=lib, rel=round(rel, 4))
+        ok = ok and rel <= ARC_TOL
+    return ok, dict(arc=f"{clk}->Q/Q_N", slew=SLEWS[i], load=LOADS[j], tolerance=ARC_TOL, **det)
 
 
 def step_recheck(name, corners=None):
@@ -218,6 +268,13 @@ def step_recheck(name, corners=None):
         return dict(ok=ok, **det)
     if not (c["inputs"] and c["outputs"]):
         return dict(ok=True, kind="no arcs")
+    if c["cls"] == "SEQ":
+        # flip-flop: clock-to-Q of both rails on its own clock bench (FIGURES.md recheck-seq:
+        # the bench still shares seqchar's device model; setup/hold are not re-checked yet)
+        from .views.liberty import lib_name
+        text = open(os.path.join(library.ROOT, "lib", f"{lib_name('tt')}.lib")).read()
+        ok, det = seq_arc_check(name, text, work("recheck", name))
+        return dict(ok=ok, **det)
     out = dict(ok=True)
     for corner in corners or CI_RECHECK:
         try:
@@ -306,7 +363,7 @@ def main(argv=None):
         if not d["ok"]:
             print(json.dumps(d, indent=1)[:3000], file=sys.stderr)
         return 0 if d["ok"] else 1
-    except (library.UnknownCell, BuildError, StepFailed) as e:
+    except (library.UnknownCell, BuildError, StepFailed, SeqCheckError, SeqCharError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
 

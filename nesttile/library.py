@@ -15,15 +15,15 @@ class UnknownCell(KeyError):
     pass
 
 
-def _c(function, drive, cls, inputs=(), outputs=(), functions=None, pairs=(), sites=None, bias=None):
+def _c(function, drive, cls, inputs=(), outputs=(), functions=None, pairs=(), sites=None, bias=None, seq=None):
     name = f"{LIB}__{function}_{drive}"
     return name, dict(name=name, function=function, drive=drive, cls=cls,
                       inputs=list(inputs), outputs=list(outputs),
                       functions=dict(functions or {}), pairs=[tuple(p) for p in pairs],
-                      sites=sites, bias=bias)
+                      sites=sites, bias=bias, seq=seq)
 
 
-# cls: CORE (logic), WELLTAP, SPACER (fill), TIE, DECAP; CML (current-mode logic, phase 2:
+# cls: CORE (logic), SEQ (flip-flop), WELLTAP, SPACER (fill), TIE, DECAP; CML (current-mode logic, phase 2:
 # reduced-swing differential outputs read at the pair's crossing, a tail on the bias track) and
 # CMLBIAS (the bias generator that drives a CML row's track).  bias: the bias-track pin.
 # pairs: complementary pin pairs (true rail, complement rail)
@@ -77,6 +77,12 @@ CELLS = dict([
     # CML in, full-swing dual rail out (to the DCVSL cells)
     _c("cml2d", 1, "CML", ["A", "A_N"], ["Y", "Y_N"], {"Y": "A", "Y_N": "A_N"},
        pairs=[("A", "A_N"), ("Y", "Y_N")], bias="BIAS"),
+    # sequential: dual-rail positive-edge D flip-flop (issue 16). functions: the output
+    # of each rail in terms of the internal state (IQ = the bit stored, sampled from D at
+    # the rising edge of `clock`); seq: clock pin and next state per state variable
+    _c("dff", 1, "SEQ", ["CLK", "D", "D_N"], ["Q", "Q_N"], {"Q": "IQ", "Q_N": "IQ_N"},
+       pairs=[("D", "D_N"), ("Q", "Q_N")],
+       seq=dict(clock="CLK", edge="rising", state=("IQ", "IQ_N"), next_state="D", q="Q", qn="Q_N")),
 ])
 
 CML_CLASSES = ("CML", "CMLBIAS")
@@ -85,7 +91,7 @@ CML_CLASSES = ("CML", "CMLBIAS")
 # cell can be registered before it is drawn.
 BUILT = {"tapvpwrvgnd_1", "fill_1", "fill_2", "fill_4", "decap_3", "decap_6", "tiehi_1", "tielo_1",
          "inv_1", "inv_2", "inv_4", "buf_1", "buf_2", "buf_4", "s2d_1", "d2s_1",
-         "xor2_1", "xor3_1", "maj3_1", "and2_1", "ao21_1", "mux2_1"}
+         "xor2_1", "xor3_1", "maj3_1", "and2_1", "ao21_1", "mux2_1", "dff_1"}
 
 # phase-2 CML cells drawn so far (they sit in their own rows: names() leaves them out, cml_names() lists them)
 BUILT_CML = {"cmlbuf_1", "cmlbias_1", "cml2d_1", "cmlxor2_1"}
@@ -138,9 +144,16 @@ def legal_vectors(name):
         yield v
 
 
+def is_seq(name):
+    return cell(name)["cls"] == "SEQ"
+
+
 def evaluate(name, vec):
-    """Evaluate the cell's output functions on an input vector (dict)."""
+    """Evaluate the cell's output functions on an input vector (dict).  A sequential cell
+    has no combinational function: its outputs after a clock edge are next_state()."""
     c = cell(name)
+    if c["cls"] == "SEQ":
+        raise ValueError(f"{c['name']} is sequential: use next_state(), not evaluate()")
     env = {k: bool(v) for k, v in vec.items()}
     out = {}
     for o, f in c["functions"].items():
@@ -150,3 +163,11 @@ def evaluate(name, vec):
         py = f.replace("~", " not ").replace("&", " and ").replace("|", " or ")
         out[o] = int(eval(py, {"__builtins__": {}}, env))
     return out
+
+
+def next_state(name, vec):
+    """Outputs of a sequential cell after its active clock edge with data vector vec."""
+    c = cell(name)
+    s = c["seq"]
+    v = int(bool(vec[s["next_state"]]))
+    return {s["q"]: v, s["qn"]: 1 - v}

@@ -358,13 +358,27 @@ def tie_value(nl, net):
 
 
 # ---------------------------------------------------------------- OpenSTA
-def sdc(period=PERIOD_NS):
+IO_PCT = 0.2        # clocked designs: input / output delay as a fraction of the period (as ORFS gcd)
+
+
+def sdc(period=PERIOD_NS, clock=None, propagated=False):
+    """Constraints: a virtual clock (combinational blocks) or, with `clock`, the clock on that
+    port with IO_PCT of the period as input and output delay (the clock tree propagated
+    after CTS)."""
+    if clock is None:
+        return "\n".join([
+            f"create_clock -name vclk -period {period}",
+            "set_input_delay 0 -clock vclk [all_inputs]",
+            "set_output_delay 0 -clock vclk [all_outputs]",
+            f"set_input_transition {INPUT_SLEW_NS} [all_inputs]",
+            f"set_load {OUTPUT_LOAD_PF} [all_outputs]", ""])
+    io = round(period * IO_PCT, 4)
     return "\n".join([
-        f"create_clock -name vclk -period {period}",
-        "set_input_delay 0 -clock vclk [all_inputs]",
-        "set_output_delay 0 -clock vclk [all_outputs]",
+        f"create_clock -name core_clock -period {period} [get_ports {{{clock}}}]",
+        f"set_input_delay {io} -clock core_clock [all_inputs -no_clocks]",
+        f"set_output_delay {io} -clock core_clock [all_outputs]",
         f"set_input_transition {INPUT_SLEW_NS} [all_inputs]",
-        f"set_load {OUTPUT_LOAD_PF} [all_outputs]", ""])
+        f"set_load {OUTPUT_LOAD_PF} [all_outputs]"] + (["set_propagated_clock [all_clocks]"] if propagated else []) + [""])
 
 
 def scene_libs(nl):
@@ -379,14 +393,15 @@ def scene_libs(nl):
     return out
 
 
-def sta_script(netlist, top, pins, spef=None, period=PERIOD_NS, libs=None):
+def sta_script(netlist, top, pins, spef=None, period=PERIOD_NS, libs=None, clock=None):
     """libs: {scene: [Liberty paths]} (default: the library's corner files only)."""
     libs = libs or {s: [os.path.join(LIBDIR, lib + ".lib")] for s, lib in SCENES.items()}
     L = []
     for s in SCENES:
         for p in libs[s]:
             L.append(f"read_liberty {{{os.path.abspath(p)}}}")
-    L += [f"read_verilog {{{os.path.abspath(netlist)}}}", f"link_design {top}", sdc(period)]
+    L += [f"read_verilog {{{os.path.abspath(netlist)}}}", f"link_design {top}",
+          sdc(period, clock, propagated=bool(spef and clock))]
     for scene in SCENES:
         names = " ".join(liberty_name(p) for p in libs[scene])
         L.append(f"define_scene {scene} -liberty {{{names}}}")
@@ -395,11 +410,16 @@ def sta_script(netlist, top, pins, spef=None, period=PERIOD_NS, libs=None):
         # existing file) and a plain read_spef gave the ss scene a different wire cap
         for scene in SCENES:
             L.append(f"read_spef -corner {scene} {{{os.path.abspath(spef)}}}")
-        L.append("report_parasitic_annotation")
+        L.append("report_parasitic_annotation -report_unannotated")
     for scene in SCENES:
         L.append(f'puts "SCENE_CHECKS {scene}"')
         L.append(f"report_checks -scenes {scene} -path_delay max -fields {{slew cap}} -digits 3")
         L.append(f'puts "END_CHECKS"')
+    if clock:
+        for scene in SCENES:
+            L.append(f'puts "SCENE_HOLD {scene}"')
+            L.append(f"report_checks -scenes {scene} -path_delay min -digits 3")
+            L.append(f'puts "END_CHECKS"')
     for scene in SCENES:
         for p in pins:
             L.append(f'puts "ARRIVAL {scene} {p}"')
@@ -414,7 +434,7 @@ def sta_script(netlist, top, pins, spef=None, period=PERIOD_NS, libs=None):
 _ARR = re.compile(r"^\(\S+ \S\) r (-?[\d.]+):(-?[\d.]+) f (-?[\d.]+):(-?[\d.]+)\s*$")
 
 
-def run_sta(netlist, top, pins, workdir, spef=None, period=PERIOD_NS, timeout=300, libs=None):
+def run_sta(netlist, top, pins, workdir, spef=None, period=PERIOD_NS, timeout=300, libs=None, clock=None):
     """OpenSTA on netlist with both corner Liberty files as scenes.
 
     Returns dict(arrivals={scene: {pin: max arrival ns}}, slack={scene: ns},
@@ -423,7 +443,7 @@ def run_sta(netlist, top, pins, workdir, spef=None, period=PERIOD_NS, timeout=30
     os.makedirs(workdir, exist_ok=True)
     tcl = os.path.join(workdir, "sta.tcl")
     with open(tcl, "w") as f:
-        f.write(sta_script(netlist, top, pins, spef, period, libs))
+        f.write(sta_script(netlist, top, pins, spef, period, libs, clock))
     try:
         log = tools.run(["sta", "-no_init", "-no_splash", "-exit", tcl], cwd=workdir,
                         timeout=timeout, name="sta")
@@ -439,11 +459,14 @@ def run_sta(netlist, top, pins, workdir, spef=None, period=PERIOD_NS, timeout=30
         m2 = re.search(r"^Found (\d+) partially unannotated drivers", log, re.M)
         if not m or not m2:
             raise DualRailError(f"OpenSTA gave no parasitic annotation report (see {workdir}/sta.stdout)")
-        if int(m.group(1)) or int(m2.group(1)):
-            raise DualRailError(f"{spef}: {m.group(1)} drivers unannotated, {m2.group(1)} partially "
-                                f"(the SPEF does not match the netlist; see {workdir}/sta.stdout)")
+        listed = re.search(r"^Found \d+ unannotated drivers\.\n(.*?)^Found \d+ partially", log, re.M | re.S)
+        pins = [l.strip() for l in (listed.group(1) if listed else "").splitlines() if l.strip()]
+        bad = [p for p in pins if not _dangling(netlist, top, p)]
+        if bad or int(m2.group(1)) or (int(m.group(1)) and not listed):
+            raise DualRailError(f"{spef}: {m.group(1)} drivers unannotated ({', '.join(bad[:5]) or 'not listed'}), "
+                                f"{m2.group(1)} partially (the SPEF does not match the netlist; see {workdir}/sta.stdout)")
     arrivals = {s: {} for s in SCENES}
-    slack, paths = {}, {}
+    slack, paths, hold = {}, {}, {}
     lines = log.splitlines()
     i = 0
     while i < len(lines):
@@ -459,6 +482,14 @@ def run_sta(netlist, top, pins, workdir, spef=None, period=PERIOD_NS, timeout=30
             slack[s] = float(m[0][0])
             i = j + 1
             continue
+        if l.startswith("SCENE_HOLD "):
+            s = l.split()[1]
+            j = lines.index("END_CHECKS", i)
+            m = re.findall(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", "\n".join(lines[i + 1:j]), re.M)
+            if m:
+                hold[s] = float(m[0][0])
+            i = j + 1
+            continue
         if l.startswith("ARRIVAL "):
             _, s, p = l.split(" ", 2)
             if i + 1 < len(lines):
@@ -468,16 +499,31 @@ def run_sta(netlist, top, pins, workdir, spef=None, period=PERIOD_NS, timeout=30
                     i += 2
                     continue
         i += 1
-    return dict(arrivals=arrivals, slack=slack, paths=paths, log=os.path.join(workdir, "sta.stdout"))
+    return dict(arrivals=arrivals, slack=slack, paths=paths, hold=hold, log=os.path.join(workdir, "sta.stdout"))
+
+
+def _dangling(netlist, top, pin):
+    """inst/PIN drives nothing (no net, or a net no other pin or port uses): e.g. the dummy
+    load cells clock-tree synthesis adds; such a driver has no routing and no SPEF entry."""
+    inst, _, p = pin.rpartition("/")
+    nl = read_verilog(netlist, top)
+    hit = [i for i in nl["instances"] if i["name"] == inst]
+    if not hit:
+        return False
+    net = hit[0]["conn"].get(p)
+    if not net:
+        return True
+    uses = sum(1 for i in nl["instances"] for q, n in i["conn"].items() if n == net and not (i["name"] == inst and q == p))
+    return uses == 0 and net not in nl["outputs"]
 
 
 # ---------------------------------------------------------------- check
-def check(netlist, top, workdir, spef=None, period=PERIOD_NS):
+def check(netlist, top, workdir, spef=None, period=PERIOD_NS, clock=None):
     nl = read_verilog(netlist, top)
     pairs, errors = structure(nl)
     drv = drivers(nl)
     pins = sorted({drv[n][0] for pr in pairs for n in pr if len(drv.get(n, [])) == 1})
-    sta = run_sta(netlist, nl["top"], pins, workdir, spef, period, libs=scene_libs(nl))
+    sta = run_sta(netlist, nl["top"], pins, workdir, spef, period, libs=scene_libs(nl), clock=clock)
     rows = []
     for (na, nb), where in sorted(pairs.items()):
         row = dict(true=na, comp=nb, used_by=where, arrival={})
@@ -505,7 +551,7 @@ def check(netlist, top, workdir, spef=None, period=PERIOD_NS):
             late = max(arr, key=lambda n: arr[n])
             row["arrival"][s] = dict(pair=arr[late], rails=arr, later_rail=late)
         rows.append(row)
-    return dict(ok=not errors, errors=errors, pairs=rows, slack=sta["slack"],
+    return dict(ok=not errors, errors=errors, pairs=rows, slack=sta["slack"], hold_slack=sta["hold"],
                 paths=sta["paths"], sta_log=sta["log"])
 
 
@@ -516,10 +562,11 @@ def main(argv=None):
     ap.add_argument("top")
     ap.add_argument("--spef")
     ap.add_argument("--period", type=float, default=PERIOD_NS)
+    ap.add_argument("--clock", help="clock port (default: none, a virtual clock)")
     ap.add_argument("--workdir", default=os.path.join(library.ROOT, "build", "block", "dualrail"))
     a = ap.parse_args(argv)
     try:
-        r = check(a.netlist, a.top, a.workdir, a.spef, a.period)
+        r = check(a.netlist, a.top, a.workdir, a.spef, a.period, a.clock)
     except (NetlistError, DualRailError, tools.SignoffError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
@@ -531,6 +578,8 @@ def main(argv=None):
         print(f"{row['true']}/{row['comp']}: {arr}")
     for s, v in r["slack"].items():
         print(f"worst slack {s}: {v:.3f} ns")
+    for s, v in r["hold_slack"].items():
+        print(f"worst hold slack {s}: {v:.3f} ns")
     for e in r["errors"]:
         print(f"ERROR: {e}")
     print(f"dual-rail check: {'pass' if r['ok'] else 'FAIL'} ({len(r['pairs'])} pairs, {len(r['errors'])} errors)")
