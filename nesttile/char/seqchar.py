@@ -246,14 +246,18 @@ def _trial(c, sub, ports, netlist, corner, workdir, tag, kind, xs, limit):
             for new, nm, judged in jobs}
 
 
-def _search(c, sub, ports, netlist, corner, workdir, kind, lo, hi, limit):
+def _search(c, sub, ports, netlist, corner, workdir, kind, lo, hi, limit, lo_is_floor=False):
     """Bisection per sense between lo (must fail) and hi (must pass) down to STEP_FINE;
-    both senses (each at its own midpoint) share each deck.  Returns {new: smallest passing x}."""
+    both senses (each at its own midpoint) share each deck.  Returns {new: smallest passing x}.
+    lo_is_floor: lo is the smallest stimulus the bench can draw (a pulse of two ramps); a pass
+    there returns lo itself, a conservative bound (the cell may work with less)."""
     r = _trial(c, sub, ports, netlist, corner, workdir, f"{kind}_hi", kind, {1: hi, 0: hi}, limit)
     if not all(r.values()):
         raise SeqCharError(f"{c['name']} {corner} {kind}: fails even at {hi} ns ({r})")
     r = _trial(c, sub, ports, netlist, corner, workdir, f"{kind}_lo", kind, {1: lo, 0: lo}, limit)
     if any(r.values()):
+        if lo_is_floor and all(r.values()):
+            return {1: lo, 0: lo}
         raise SeqCharError(f"{c['name']} {corner} {kind}: passes already at {lo} ns ({r}): widen the search")
     a, b = {1: lo, 0: lo}, {1: hi, 0: hi}
     n = 0
@@ -347,8 +351,8 @@ def characterize_seq(name, netlist, corner, workdir, slews=SLEWS, loads=LOADS, c
         su = _search(c, sub, ports, netlist, corner, workdir, "setup", -0.3, 1.3, limit)
         ho = _search(c, sub, ports, netlist, corner, workdir, "hold", -0.8, 0.8, limit)
         w0 = round(_ramp(REF_SLEW) + STEP_FINE, 3)       # the narrowest pulse two ramps can draw
-        wh = _search(c, sub, ports, netlist, corner, workdir, "width_hi", w0, w0 + 1.28, None)
-        wl = _search(c, sub, ports, netlist, corner, workdir, "width_lo", w0, w0 + 1.28, None)
+        wh = _search(c, sub, ports, netlist, corner, workdir, "width_hi", w0, w0 + 1.28, None, lo_is_floor=True)
+        wl = _search(c, sub, ports, netlist, corner, workdir, "width_lo", w0, w0 + 1.28, None, lo_is_floor=True)
         res["setup"] = dict(rise=su[1], fall=su[0])          # D rising / falling
         # hold sweep: new=1 means the data pair went to 1 after the edge, the old value 0 judged
         res["hold"] = dict(rise=ho[1], fall=ho[0])

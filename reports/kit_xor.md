@@ -23,3 +23,7 @@
 | nt_dcv__ao21_1 | 4.14 | 35 | sky130_fd_sc_hd__mux2_1 | 13.486 | no |
 | nt_dcv__mux2_1 | 5.06 | 12 | sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | 19.131 | no |
 | nt_dcv__dff_1 | 11.96 | 6 | sky130_fd_sc_hd__edfxbp_1 | 46.866 | no |
+| nt_dcv__cmlbias_1 | 2.30 | 21 | sky130_fd_sc_hd__nor2b_1 | 7.346 | no |
+| nt_dcv__cmlbuf_1 | 3.22 | 46 | sky130_fd_sc_hd__a2111oi_0 | 11.548 | no |
+| nt_dcv__cmlxor2_1 | 8.28 | 10 | sky130_fd_sc_hd__mux4_2 | 33.894 | no |
+| nt_dcv__cml2d_1 | 5.06 | 12 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | 19.451 | no |

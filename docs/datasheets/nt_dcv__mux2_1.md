@@ -16,6 +16,6 @@ Corners: tt: 1.80 V 25 C, ss: 1.60 V 100 C, ff: 1.95 V -40 C, sf: 1.60 V -40 C, 
 | worst delay ns @0.1 ns, 5 fF | 0.625 | 1.084 | 0.437 | 0.890 | 0.956 | 1.006 | 0.341 | 0.740 | 0.211 | 0.835 |
 | resolve time ns | 0.643 | 1.102 | 0.453 | 0.905 | 0.973 | 1.026 | - | - | - | - |
 | internal energy pJ / transition | 0.02066 | 0.01747 | 0.02250 | 0.01179 | 0.02262 | 0.01471 | 0.01741 | 0.01442 | 0.02064 | 0.01404 |
-| leakage nW | 0.0155 | 0.0173 | 0.0221 | 0.0102 | 0.0203 | 0.0100 | 0.0040 | 6.1278 | 0.0033 | 0.0004 |
+| leakage nW | 0.0155 | 0.0173 | 0.0221 | 0.0102 | 0.0202 | 0.0100 | 0.0040 | 6.1278 | 0.0033 | 0.0004 |
 
 Dual rail: both output rails are characterised arcs, each timed from both rails of every input pair it depends on; every input pair is driven complementarily during characterisation; every table value is the worst over all sensitising side states (no `when` arcs), re-checked by an independent bench (nesttile.recheck); the kit cell gives one polarity only.
