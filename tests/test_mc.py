@@ -203,7 +203,7 @@ def test_leaves_are_the_dcvsl_cells():
     (("nand9_1", "tt"), "unknown cell"),
     (("inv_1", "tt"), "not a DCVSL leaf"),
     (("s2d_1", "tt"), "not a DCVSL leaf"),
-    (("xor2_1", "ff"), "unknown corner"),
+    (("xor2_1", "zz"), "unknown corner"),
 ])
 def test_bad_arguments_raise(args, msg):
     with pytest.raises(mc.MCError, match=msg):

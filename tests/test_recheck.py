@@ -23,8 +23,10 @@ from nesttile.recheck import bench
 from nesttile.views.liberty import write_liberty
 
 RECHECK_DIR = os.path.join(library.ROOT, "nesttile", "recheck")
+# combinational dual-rail leaves; the flip-flop (cls SEQ) has its own clock-to-Q re-check
+# (nesttile.flow.seq_arc_check; FIGURES.md recheck-seq)
 LEAVES = [n for n in library.names() if library.cell(n)["pairs"] and len(library.cell(n)["inputs"]) >= 2
-          and library.cell(n)["outputs"]]
+          and library.cell(n)["outputs"] and library.cell(n)["cls"] != "SEQ"]
 
 
 def need_tools():
@@ -87,7 +89,7 @@ def test_table_points_cover_the_grid():
     seen = set()
     for k, n in enumerate(library.names()):
         c = library.cell(n)
-        if c["inputs"] and c["outputs"]:
+        if c["inputs"] and c["outputs"] and c["cls"] != "SEQ":
             seen |= set(bench.plan(c, fake, k)[1].values())
     assert {i for i, _ in seen} == set(range(len(SLEWS))) and {j for _, j in seen} == set(range(len(LOADS)))
 
@@ -194,6 +196,9 @@ def test_recheck_results_of_the_build():
         assert r is not None, f"no recheck result for {n}: run make"
         if not (c["inputs"] and c["outputs"]):
             continue
+        if c["cls"] == "SEQ":        # clock-to-Q of both rails, both edges, on its own clock bench
+            assert r["ok"] and r["arc"] == f"{c['seq']['clock']}->Q/Q_N" and len(r) > 4, (n, r)
+            continue
         for corner in CI_RECHECK:
             assert corner in CORNERS and r[corner]["ok"], (n, corner, r[corner]["problems"][:5])
             arcs = {row["arc"] for row in r[corner]["arcs"]}
@@ -209,7 +214,8 @@ def test_lib_holds_every_corner_and_check_catches_a_damaged_one(tmp_path):
     from nesttile.views import libgen
     from nesttile.views.liberty import lib_name
     names = sorted(f"{lib_name(c)}.lib" for c in CORNERS)
-    assert sorted(f for f in os.listdir(libgen.LIBDIR) if f.endswith(".lib")) == names
+    # (the CML cells' own files, lib/<library>_cml_<corner>.lib, are checked by tests/test_cml.py)
+    assert sorted(f for f in os.listdir(libgen.LIBDIR) if f.endswith(".lib") and "_cml_" not in f) == names
     assert set(libgen.CORNERS) == set(CORNERS)
     built = os.path.join(library.ROOT, "build", "lib")
     if not all(os.path.isfile(os.path.join(built, n)) for n in names):

@@ -376,7 +376,8 @@ def main(argv=None):
     ap.add_argument("--quiet", action="store_true")
     a = ap.parse_args(argv)
     try:
-        names = [n for n in library.names() if library.cell(n)["inputs"] and library.cell(n)["outputs"]] \
+        names = [n for n in library.names() if library.cell(n)["inputs"] and library.cell(n)["outputs"]
+                 and library.cell(n)["cls"] != "SEQ"] \
             if a.cells == ["all"] else [library.cell(n)["name"] for n in a.cells]
         res = check(names, a.corner, a.lib)
     except (RecheckError, _deck.DeckError, library.UnknownCell) as e:
