@@ -72,11 +72,15 @@ def step_drc(name):
                 magic=m["count"], magic_rules=m["rules"], klayout=k["count"], klayout_rules=k["rules"])
 
 
+ARRAY_DRC_TIMEOUT = 2400      # s for Magic on the abutment array (300 s is the per-cell default)
+
+
 def step_array(_=None):
     from .signoff import magic, kdrc
     w = work("drc", "abutment_array")
     p, top = arrays.abutment(os.path.join(w, "abutment_array.gds"))
-    m = magic.drc(p, top, w)
+    # every cell beside every other: n^2 instances (36 cells: ~5000), flattened for drc(full)
+    m = magic.drc(p, top, w, timeout=ARRAY_DRC_TIMEOUT)
     k = kdrc.drc(p, top, w)
     return dict(ok=m["count"] == 0 and k["count"] == 0, cells=library.names(),
                 magic=m["count"], magic_rules=m["rules"], klayout=k["count"], klayout_rules=k["rules"])

@@ -165,6 +165,25 @@ class Cell:
             self.rect("poly.drawing", nx - hp, to, nx + hp, ybar)
         return (xs[0] - hg, ybar, xs[-1] + hg, y1)
 
+    def cmos_gate(self, x, wn, wp):
+        """One poly.1a gate line at x from the nmos endcap to the pmos endcap
+        (the gate of a static CMOS pair: inverters, output stages)."""
+        hp = half(R("poly", "width"))
+        return self.rect("poly.drawing", x - hp, R("ndiff", "y0") - R("poly", "endcap"),
+                         x + hp, R("pdiff", "y0") + wp + R("poly", "endcap"))
+
+    def drain_column(self, xd, xcol):
+        """Output column of a static CMOS pair: li1 straps from the n and p drain
+        contacts at xd (contact bands) to a li1 column at xcol, which runs from
+        the n strap bottom to the p strap top.  Returns the column box."""
+        hl, e = half(R("li", "width")), R("li", "licon_enc_dir")
+        ny0, ny1 = R("ncon", "y0") - e, R("ncon", "y0") + R("licon", "size") + e
+        py0, py1 = R("pcon", "y0") - e, R("pcon", "y0") + R("licon", "size") + e
+        a, b = min(xd, xcol), max(xd, xcol)
+        self.li(a - hl, ny0, b + hl, ny1)
+        self.li(a - hl, py0, b + hl, py1)
+        return self.li(xcol - hl, ny0, xcol + hl, py1)
+
     def dcon(self, kind, x, w, rail=False):
         """Diffusion contact at x with its li strap; rail=True ties it to the rail."""
         c, e = R("licon", "size"), R("li", "licon_enc_dir")

@@ -150,29 +150,49 @@ _B46 = "bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only,
 DESIGN = {
     # cross-coupled pfet_01v8_hvt load gate length (W stays 0.42) per cell and drain net;
     # with a pstack entry: the length of each gate of the series stack
-    ("pload", "xor3_1.Y"):        (150, f"design: {_STACK} {_FAULT}; bin phighvt_model.48 (L 0.15-0.18)"),
-    ("pload", "xor3_1.Y_N"):      (150, f"design: {_STACK} {_FAULT}; bin phighvt_model.48 (L 0.15-0.18)"),
-    ("pload", "maj3_1.Y"):        (150, f"design: {_STACK} {_FAULT}; bin phighvt_model.48 (L 0.15-0.18)"),
-    ("pload", "maj3_1.Y_N"):      (150, f"design: {_STACK} {_FAULT}; bin phighvt_model.48 (L 0.15-0.18)"),
-    ("pload", "and2_1.Y_N"):      (250, f"design: the load that fights the A-B series stack; {_STUDY} {_FAULT}; {_B46}"),
-    ("pload", "and2_1.Y"):        (150, "design: stays poly.1a; lengthening it too drops the 2x-load fault slowdown below 1.5 (study); bin phighvt_model.48 (L 0.15-0.18)"),
-    ("pload", "ao21_1.Y"):        (250, f"design: {_STUDY} {_FAULT}; {_B46}"),
-    ("pload", "ao21_1.Y_N"):      (250, f"design: {_STUDY} {_FAULT}; {_B46}"),
-    ("pload", "mux2_1.Y"):        (250, f"design: {_STUDY} {_FAULT}; {_B46}"),
-    ("pload", "mux2_1.Y_N"):      (250, f"design: {_STUDY} {_FAULT}; {_B46}"),
-    ("pload", "xor2_1.Y"):        (250, f"design: {_STUDY} {_FAULT}; {_B46}"),
-    ("pload", "xor2_1.Y_N"):      (250, f"design: {_STUDY} {_FAULT}; {_B46}"),
+    ("pload", "xor3u_1.Y"):        (150, f"design: {_STACK} {_FAULT}; bin phighvt_model.48 (L 0.15-0.18)"),
+    ("pload", "xor3u_1.Y_N"):      (150, f"design: {_STACK} {_FAULT}; bin phighvt_model.48 (L 0.15-0.18)"),
+    ("pload", "maj3u_1.Y"):        (150, f"design: {_STACK} {_FAULT}; bin phighvt_model.48 (L 0.15-0.18)"),
+    ("pload", "maj3u_1.Y_N"):      (150, f"design: {_STACK} {_FAULT}; bin phighvt_model.48 (L 0.15-0.18)"),
+    # buffered xor3_1 / maj3_1: the same loads on the internal rails q (= Y) and q_n (= Y_N)
+    # (issue-14 speed study: two series L 0.15 gates stay the best choice with an output stage)
+    ("pload", "xor3_1.q"):        (150, f"design: {_STACK} {_FAULT}; bin phighvt_model.48 (L 0.15-0.18)"),
+    ("pload", "xor3_1.q_n"):      (150, f"design: {_STACK} {_FAULT}; bin phighvt_model.48 (L 0.15-0.18)"),
+    ("pload", "maj3_1.q"):        (150, f"design: {_STACK} {_FAULT}; bin phighvt_model.48 (L 0.15-0.18)"),
+    ("pload", "maj3_1.q_n"):      (150, f"design: {_STACK} {_FAULT}; bin phighvt_model.48 (L 0.15-0.18)"),
+    # issue 14: xor2/and2/ao21/mux2 are buffered too; their loads (issue-5 lengths, chosen on the
+    # unbuffered cells and re-checked by the Monte Carlo on the buffered ones) sit on q / q_n
+    ("pload", "and2_1.q_n"):      (250, f"design: the load that fights the A-B series stack; {_STUDY} {_FAULT}; {_B46}"),
+    ("pload", "and2_1.q"):        (150, "design: stays poly.1a; lengthening it too drops the 2x-load fault slowdown below 1.5 (study); bin phighvt_model.48 (L 0.15-0.18)"),
+    ("pload", "ao21_1.q"):        (250, f"design: {_STUDY} {_FAULT}; {_B46}"),
+    ("pload", "ao21_1.q_n"):      (250, f"design: {_STUDY} {_FAULT}; {_B46}"),
+    ("pload", "mux2_1.q"):        (250, f"design: {_STUDY} {_FAULT}; {_B46}"),
+    ("pload", "mux2_1.q_n"):      (250, f"design: {_STUDY} {_FAULT}; {_B46}"),
+    ("pload", "xor2_1.q"):        (250, f"design: {_STUDY} {_FAULT}; {_B46}"),
+    ("pload", "xor2_1.q_n"):      (250, f"design: {_STUDY} {_FAULT}; {_B46}"),
     # number of series gates (one gate net, shared pdiff, no contact between) per load; a count,
     # not a length (no pstack entry: one gate)
-    ("pstack", "xor3_1.Y"):       (2, f"design: {_STACK}"),
-    ("pstack", "xor3_1.Y_N"):     (2, f"design: {_STACK}"),
-    ("pstack", "maj3_1.Y"):       (2, f"design: {_STACK}"),
-    ("pstack", "maj3_1.Y_N"):     (2, f"design: {_STACK}"),
+    ("pstack", "xor3u_1.Y"):       (2, f"design: {_STACK}"),
+    ("pstack", "xor3u_1.Y_N"):     (2, f"design: {_STACK}"),
+    ("pstack", "maj3u_1.Y"):       (2, f"design: {_STACK}"),
+    ("pstack", "maj3u_1.Y_N"):     (2, f"design: {_STACK}"),
+    ("pstack", "xor3_1.q"):       (2, f"design: {_STACK}"),
+    ("pstack", "xor3_1.q_n"):     (2, f"design: {_STACK}"),
+    ("pstack", "maj3_1.q"):       (2, f"design: {_STACK}"),
+    ("pstack", "maj3_1.q_n"):     (2, f"design: {_STACK}"),
     # decap pfet_01v8_hvt gate length where the one drawn from the contact spacing has no valid
     # model: decap_3's 0.54 um is Fatal at ss (bin .45, Pclm <= 0; nesttile.char.modelcheck)
     ("pdecap", "decap_3"):        (250, f"design: pmos gate of decap_3, the longest in {_B46}; "
                                         "centred between its contacts"),
 }
+
+# drives 2 and 4 of the buffered DCVSL cells: the same core and loads as drive 1 (only the
+# output stage grows, nesttile.outstage fingers), so the same entries
+for (_layer, _what), _v in list(DESIGN.items()):
+    _cell, _, _net = _what.partition(".")
+    if _layer in ("pload", "pstack") and _cell.endswith("_1") and _net in ("q", "q_n"):
+        for _d in (2, 4):
+            DESIGN[(_layer, f"{_cell[:-2]}_{_d}.{_net}")] = (_v[0], f"{_v[1]}; drive {_d}: as drive 1")
 
 TABLE = {}
 TABLE.update(KIT)

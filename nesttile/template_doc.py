@@ -73,12 +73,55 @@ def markdown():
          "| band | y0 um | y1 um | rule table entry |", "|---|---|---|---|"]
     for n, a, z, k in bands():
         L.append(f"| {n} | {a / 1000:.3f} | {z / 1000:.3f} | `{k}` |")
-    L += ["", "Drawing of one row (to scale in y; columns are layers):", "", "```", drawing(), "```", "",
+    L += ["", "Drawing of one row (to scale in y; columns are layers):", "", "```", drawing(), "```", ""]
+    L += speed()
+    L += ["",
           "## Every entry of the rule table", "", "| key | value um | rule / derivation |", "|---|---|---|"]
     for (a, b), (v, tag) in TABLE.items():
         val = f"{v / 1e6:.4f} um2" if b == "min_area" else f"{v} (count)" if a == "pstack" else f"{v / 1000:.3f}"
         L.append(f"| {a}.{b} | {val} | {tag} |")
     return "\n".join(L) + "\n"
+
+
+def speed():
+    """Issue 14: can the nfets grow in this row?  Every number from the rule table."""
+    H = R("row", "height")
+    ny0, wmax = R("ndiff", "y0"), R("ndiff", "wmax")
+    c14, c9 = R("licon", "pc_diff_space"), R("licon", "pc_pdiff_space")
+    lic, pe, pd, ps = R("licon", "size"), R("licon", "poly_enc"), R("licon", "poly_enc_dir"), R("poly", "space")
+    ec = R("poly", "endcap")
+    L = ["## Speed: the ndiff band and the space beside the loads (issue 14)", ""]
+    rows = []
+    for w in (wmax, 650):
+        top = ny0 + w
+        pc1 = top + c14                                   # row-1 poly contacts above the nfets
+        pad1_top = pc1 + lic + pd
+        pc2 = pad1_top + ps + pe                          # row-2 contacts (pmos gates)
+        pdy0 = pc2 + lic + c14
+        ptop = pdy0 + R("pdiff", "wmax") + ec             # pmos gate endcap
+        lim = H - ps // 2
+        nw = max(top + R("diff", "nwell_space"), 0)
+        rows.append(f"| {w / 1000:.2f} | {top / 1000:.3f} | {pc1 / 1000:.3f} | {pc2 / 1000:.3f} | "
+                    f"{pdy0 / 1000:.3f} | {ptop / 1000:.3f} | {lim / 1000:.3f} | "
+                    f"{'fits' if ptop <= lim and nw <= pdy0 - R('nwell', 'enc_pdiff') else 'does not fit'} |")
+    L += ["The template stacks, bottom to top: ndiff (y0 = ndiff.y0), licon.14 to the row-1 gate contacts "
+          "(nfet gates), poly.2 to the row-2 gate contacts (pfet gates), licon.14 to the pdiff, a 0.42 um "
+          "pfet_01v8_hvt and its poly.8 endcap, which must stay poly.2/2 inside the row edge (flipped row "
+          "above).  With both contact rows, the nfet width this row holds is:", "",
+          "| nfet W um | ndiff top | row-1 contact | row-2 contact | pdiff y0 | pmos endcap top | "
+          "limit (row edge - poly.2/2) | |", "|---|---|---|---|---|---|---|---|"] + rows + [
+          "",
+          f"So ndiff.wmax stays {wmax / 1000:.2f} um in the 2.38 um row (the template numbers are unchanged; "
+          "every cell keeps its sign-off).  Two diffusion strips do not fit either (each needs its own "
+          "contact band and the difftap.3 space between them).  Drive therefore grows in x: the "
+          "issue-14 cells put a static output stage (nesttile.outstage: one inverter per rail, 1, 2 or 4 "
+          "fingers of 0.42/0.42 um = the drive) beside the core, in the same bands -- its gate contacts "
+          "in row 1 (a row-2 contact would lie under its own pdiff: licon.9 + psdm.5a = "
+          f"{c9 / 1000:.3f} um), its inputs arriving on met1 channel M1 and at the row-2 contact level "
+          "(the space beside and under the small loads, where the cores already run their cross-couple), "
+          "its outputs as li1 columns on hd x-tracks.  Pull-down fingers (parallel nfets in x) would "
+          "strengthen the ratio further; the drive-2/4 cells keep drive 1's core and loads.", ""]
+    return L
 
 
 def main(argv=None):

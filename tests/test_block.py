@@ -365,14 +365,14 @@ def test_merge_refuses_differing_leaf_in_macro_gds(run, tmp_path):
     m = block.adder_macro()
     ly = db.Layout()
     ly.read(block.macro_gds(m))
-    ly.cell("nt_dcv__xor3_1").shapes(ly.layer(69, 20)).insert(db.Box(3000, 1000, 3200, 1200))
+    ly.cell("nt_dcv__xor3u_1").shapes(ly.layer(69, 20)).insert(db.Box(3000, 1000, 3200, 1200))
     p = str(tmp_path / "bad_adder8.gds")
     ly.write(p)
     gds = [os.path.join(os.path.dirname(run["def_path"]), "gds", f"{n}.gds") for n in library.names()]
-    with pytest.raises(merge.MergeError, match="nt_dcv__xor3_1 .* differs"):
+    with pytest.raises(merge.MergeError, match="nt_dcv__xor3u_1 .* differs"):
         merge.load_cells(gds + [p])
     lib = merge.load_cells(gds + [block.macro_gds(m)])         # the real one: taken once
-    assert lib.cell(MACRO) is not None and len([c for c in lib.each_cell() if c.name == "nt_dcv__xor3_1"]) == 1
+    assert lib.cell(MACRO) is not None and len([c for c in lib.each_cell() if c.name == "nt_dcv__xor3u_1"]) == 1
 
 
 def test_legal_check_finds_cell_on_macro(run, tmp_path):

@@ -64,8 +64,10 @@ def test_inner_node_cut_fails_function(tmp_path):
     top = ly.cell(name)
     diff = ly.layer(*gds("diff.drawing"))
     poly = ly.layer(*gds("poly.drawing"))
-    nd = [s for s in top.shapes(diff).each() if s.bbox().bottom == R("ndiff", "y0")]
-    assert len(nd) == 1
+    # the core's n strip (the output stage has its own, right of it)
+    nd = sorted((s for s in top.shapes(diff).each() if s.bbox().bottom == R("ndiff", "y0")),
+                key=lambda s: s.bbox().left)
+    assert len(nd) == 2
     # gates over the n diffusion, left to right
     gates = sorted({s.bbox().center().x for s in top.shapes(poly).each()
                     if s.bbox().width() == R("poly", "width") and s.bbox().bottom < R("ndiff", "y0")})

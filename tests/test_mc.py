@@ -45,7 +45,11 @@ def _pex_ready():
 needs_pex = pytest.mark.skipif(not _pex_ready(), reason="extracted netlists missing: run `make` first")
 
 LEAVES = mc.leaves()
-CUTTABLE = [c for c in LEAVES if mc._kind(library.cell(c)) == "pair"]   # d2s: single-device pull-downs
+# planted faults: on every drive-1 leaf (and the unbuffered u cells); drives 2 and 4 are the
+# same core drawing and loads with a larger output stage (issue 14), so a fault in their
+# core is the drive-1 fault (their own mismatch runs are in test_leaf_meets_resolve_criterion)
+FAULT_LEAVES = [c for c in LEAVES if library.cell(c)["drive"] == 1]
+CUTTABLE = [c for c in FAULT_LEAVES if mc._kind(library.cell(c)) == "pair"]   # d2s: single-device pull-downs
 
 
 def _ci_job(args):
@@ -132,7 +136,7 @@ def test_same_seed_same_numbers(tmp_path):
 
 @needs_spice
 @needs_pex
-@pytest.mark.parametrize("cell", LEAVES)
+@pytest.mark.parametrize("cell", FAULT_LEAVES)
 def test_wide_load_fails_resolve(ci_results, cell, tmp_path):
     """One cross-coupled load made 2x wide (copy of the extracted netlist):
     the tree no longer overpowers it in time.  For EACH of the two loads the
@@ -175,7 +179,7 @@ def test_cut_inner_node_fails_function(ci_results, cell, tmp_path):
     c = library.cell(cell)
     st = mc._structure(c, mc.pex_netlist(cell))
     e0 = mc.Event.from_dict(good["reference"]["events"][0], c)
-    falling = st.rail_names[1] if st.expect(e0.post) == 1 else st.rail_names[0]
+    falling = st.tree_rails[1] if st.expect(e0.post) == 1 else st.tree_rails[0]
     text, node = nl.cut_inner_node(nl.read(mc.pex_netlist(cell)), falling, e0.post)
     p = tmp_path / "cut.spice"
     p.write_text(text)
@@ -192,7 +196,8 @@ def test_cut_inner_node_fails_function(ci_results, cell, tmp_path):
 
 def test_leaves_are_the_dcvsl_cells():
     short = [n.split("__")[1] for n in LEAVES]
-    assert set(short) == {"xor2_1", "xor3_1", "maj3_1", "and2_1", "ao21_1", "mux2_1", "d2s_1"}
+    assert set(short) == {f"{f}_{d}" for f in ("xor2", "xor3", "maj3", "and2", "ao21", "mux2")
+                          for d in (1, 2, 4)} - {"xor3_4"} | {"d2s_1", "xor3u_1", "maj3u_1"}
 
 
 @pytest.mark.parametrize("args,msg", [
@@ -250,6 +255,41 @@ def test_stacked_load_is_found_and_widened(tmp_path):
     # a contact (third terminal) on the inner node breaks the stack: no pair
     p.write_text(p.read_text().replace(".ends", "X7 a_2 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends"))
     with pytest.raises(mc.MCError, match="cross-coupled"):
+        mc._structure(library.cell("xor2_1"), str(p))
+
+
+BUFFERED = """.subckt nt_dcv__xor2_1 A A_N B B_N Y Y_N VPWR VGND VPB VNB
+X1 q A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X2 q_n A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X3 q.t1 q_n.t0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X4 VPWR q.t2 q_n.t1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X5 Y q_n.t3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X6 Y q_n.t4 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X7 Y_N.t0 q.t3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X8 VPWR q.t4 Y_N.t1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends
+"""
+
+
+def test_buffered_cell_senses_the_internal_rails(tmp_path):
+    """With an output stage the cross-coupled rails are internal nets: the pins
+    are the rails of the function check, the internal rails (Y = ~q_n, so q
+    carries Y) are sensed as a second resolve point and checked at every
+    sample; the cut-node fault targets the internal rails."""
+    p = tmp_path / "b.spice"
+    p.write_text(BUFFERED)
+    st = mc._structure(library.cell("xor2_1"), str(p))
+    assert st.rails == ("p_y", "p_y_n")
+    assert st.nodes == ("xdut.q.t1", "xdut.q_n.t1")
+    assert st.tree_rails == ("q", "q_n")
+    assert [n for n, _ in st.checks] == ["xdut.q.t1", "xdut.q_n.t1"]
+    assert len(st.senses) == 2
+    ev = mc.all_events(st.c, st)
+    text = mc.deck(st, "tt", ev[:1], 2.0, 0, 1)[0]
+    assert "e0t1 WHEN v(xdut.q.t1)" in text and "e0c1 WHEN v(xdut.q_n.t1)" in text
+    # damaged copy: Y_N's stage gated by an input, not by a rail -> refused
+    p.write_text(BUFFERED.replace("Y_N.t0 q.t3", "Y_N.t0 A").replace("VPWR q.t4", "VPWR A"))
+    with pytest.raises(mc.MCError, match="not driven by a stage gated"):
         mc._structure(library.cell("xor2_1"), str(p))
 
 

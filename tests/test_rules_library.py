@@ -79,13 +79,14 @@ def test_load_length_model_valid(monkeypatch):
     monkeypatch.setitem(rules.DESIGN, ("pstack", "xor2_1.Y"), (1, "design: x"))
     with pytest.raises(rules.RuleError, match="pstack"):
         rules.check()
-    monkeypatch.setitem(rules.DESIGN, ("pstack", "and2_1.Y_N"), (2, "design: x"))
+    monkeypatch.setitem(rules.DESIGN, ("pstack", "and2_1.q_n"), (2, "design: x"))
     monkeypatch.setitem(rules.DESIGN, ("pstack", "xor2_1.Y"), (2, "design: x"))
     rules.check()
     monkeypatch.setitem(rules.DESIGN, ("pstack", "inv_1.Y"), (2, "design: x"))
     with pytest.raises(rules.RuleError, match="pload entry"):
         rules.check()
-    assert rules.pstack("xor3_1", "Y") == 2 and rules.pstack("xor2_1", "Y_N") == 1
+    assert rules.pstack("xor3u_1", "Y") == 2 and rules.pstack("xor3_1", "q_n") == 2
+    assert rules.pstack("maj3_4", "q") == 2 and rules.pstack("xor2_1", "q_n") == 1
 
 
 def test_gate_stack_geometry():

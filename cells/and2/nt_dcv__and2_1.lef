@@ -6,7 +6,7 @@ MACRO nt_dcv__and2_1
   CLASS CORE ;
   FOREIGN nt_dcv__and2_1 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 2.760 BY 2.380 ;
+  SIZE 4.600 BY 2.380 ;
   SYMMETRY X Y ;
   SITE nt_dcv_site ;
   PIN A
@@ -46,7 +46,7 @@ MACRO nt_dcv__and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.985 1.355 2.155 1.615 ;
+        RECT 4.285 0.255 4.455 2.050 ;
     END
   END Y
   PIN Y_N
@@ -54,11 +54,7 @@ MACRO nt_dcv__and2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.145 0.255 0.365 2.050 ;
-      LAYER met1 ;
-        RECT 0.135 1.770 0.425 2.000 ;
-        RECT 0.280 1.815 1.705 1.955 ;
-        RECT 1.560 1.770 1.850 2.000 ;
+        RECT 2.905 0.255 3.075 2.050 ;
     END
   END Y_N
   PIN VPWR
@@ -67,7 +63,7 @@ MACRO nt_dcv__and2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.140 2.760 2.620 ;
+        RECT 0.000 2.140 4.600 2.620 ;
     END
   END VPWR
   PIN VGND
@@ -76,7 +72,7 @@ MACRO nt_dcv__and2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 2.760 0.240 ;
+        RECT 0.000 -0.240 4.600 0.240 ;
     END
   END VGND
   PIN VPB
@@ -84,7 +80,7 @@ MACRO nt_dcv__and2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.200 2.760 2.380 ;
+        RECT 0.000 1.200 4.600 2.380 ;
     END
   END VPB
   PIN VNB
@@ -92,23 +88,43 @@ MACRO nt_dcv__and2_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 2.760 0.780 ;
+        RECT 0.000 0.000 4.600 0.780 ;
     END
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 2.760 0.085 ;
-        RECT 0.000 2.295 2.760 2.465 ;
-        RECT 0.115 1.355 0.145 1.525 ;
-        RECT 0.365 1.355 0.445 1.525 ;
+        RECT 0.000 -0.085 4.600 0.085 ;
+        RECT 0.000 2.295 4.600 2.465 ;
+        RECT 0.115 1.355 0.445 1.525 ;
+        RECT 0.145 0.255 0.365 1.355 ;
+        RECT 0.145 1.525 0.365 2.050 ;
         RECT 0.660 1.355 0.830 2.050 ;
-        RECT 0.830 1.355 1.985 1.525 ;
+        RECT 0.830 1.355 2.335 1.525 ;
         RECT 1.090 1.720 1.260 2.295 ;
         RECT 1.285 0.085 1.455 0.585 ;
         RECT 1.620 1.720 1.790 2.050 ;
         RECT 1.865 0.255 2.035 1.355 ;
-        RECT 2.155 1.355 2.335 1.525 ;
         RECT 2.295 0.085 2.465 0.585 ;
+        RECT 3.075 0.255 3.200 0.585 ;
+        RECT 3.075 1.720 3.200 2.050 ;
+        RECT 3.245 0.765 3.415 1.095 ;
+        RECT 3.595 0.085 3.765 0.585 ;
+        RECT 3.595 1.720 3.765 2.295 ;
+        RECT 3.945 0.765 4.115 1.525 ;
+        RECT 4.160 0.255 4.285 0.585 ;
+        RECT 4.160 1.720 4.285 2.050 ;
+      LAYER met1 ;
+        RECT 0.135 1.770 0.425 1.815 ;
+        RECT 0.135 1.815 3.960 1.955 ;
+        RECT 0.135 1.955 0.425 2.000 ;
+        RECT 1.560 1.770 1.850 1.815 ;
+        RECT 1.560 1.955 1.850 2.000 ;
+        RECT 1.805 0.750 2.095 0.795 ;
+        RECT 1.805 0.795 3.185 0.935 ;
+        RECT 1.805 0.935 2.095 0.980 ;
+        RECT 3.185 0.750 3.475 0.980 ;
+        RECT 3.885 1.325 4.175 1.555 ;
+        RECT 3.960 1.555 4.100 1.955 ;
   END
 END nt_dcv__and2_1
 

@@ -16,7 +16,14 @@ Y_N column; P_YN (drain Y_N, gate Y) has its pad right of the island, on the
 Y column. P_YN, the load that fights the A-B series stack, is drawn with the
 longer gate rules.pload("and2_1", "Y_N"); P_Y keeps poly.1a (issue 5). Y reaches its p drain by a li1 run in the row-2 band (under the
 island, over the P_Y/P_YN poly runs); Y_N reaches its p drain on met1 M4.
+
+Issue 14: the ratioed rails are internal nets q (= Y) and q_n (= Y_N); the
+static output stage of nesttile.outstage (fingers = the drive) sits right of
+the core (q on M1 from the Y column, q_n on M4 extended and dropped to the
+row-2 level) and drives the pins: Y = inverted q_n, Y_N = inverted q.  Drives 2
+and 4 are this drawing with a 2- / 4-finger stage (same core and loads).
 """
+from nesttile import library, outstage
 from nesttile.geom import Cell, half, SITE, contact_gate, diff_end, track_x, track_y
 from nesttile.rules import R, pload
 
@@ -26,6 +33,8 @@ WP = 420          # pfet_01v8_hvt load width (below 0.42 Magic extracts special_
 
 
 def build(name="nt_dcv__and2_1"):
+    short = name.split("__", 1)[1]
+    fingers = library.cell(name)["drive"]
     cg = contact_gate()
     de = diff_end()
     hl = half(R("li", "width"))
@@ -52,9 +61,8 @@ def build(name="nt_dcv__and2_1"):
     right = vss2 + de + R("cell", "diff_margin")
     sites = -(-right // SITE)
 
-    c = Cell(name, sites)
+    c = Cell(name, sites + outstage.sites(fingers))
     c.frame()
-    W = c.W
     # ---------------------------------------------------------------- nmos
     c.diff("n", c0 - de, vss2 + de, WN)
     top1 = Cell.pad_top(1)
@@ -67,7 +75,7 @@ def build(name="nt_dcv__and2_1"):
     pads = {g: c.pad(g, 1) for g in (gA, gB, gAN)}
     pads[gBN] = c.pad(pBN, 1)
     # ---------------------------------------------------------------- pmos
-    lY, lYN = pload("and2_1", "Y"), pload("and2_1", "Y_N")     # load gate lengths
+    lY, lYN = pload(short, "q"), pload(short, "q_n")           # load gate lengths (q = Y rail)
     cgY, cgYN = contact_gate(lY), contact_gate(lYN)
     pA = c0                                                     # P_Y gate pad, on the Y_N column
     xa = pA + pc_off + de                                       # Y drain
@@ -104,11 +112,6 @@ def build(name="nt_dcv__and2_1"):
     colY = c.li(xy - hl, nli0, xy + hl, row2_1)
     c.li(xa - hl, row2_0, ppB[2], row2_1)
     c.li(xa - hl, row2_0, xa + hl, pli0)
-    # Y pin: pad B li widened up over the track point (track 4, y-track 4)
-    tyY = track_y(4)
-    tY = track_x(4)
-    yPin = (tY - hl, row2_0, tY + hl, tyY + hl)
-    c.li(*yPin)
     # input pads widened over their tracks (y-track 2 inside the row-1 pads)
     ty = track_y(2)
     pins_in = {}
@@ -124,16 +127,20 @@ def build(name="nt_dcv__and2_1"):
     for a, b in zip(order, order[1:]):
         if b[0] - a[2] < R("li", "space"):
             raise ValueError(f"li.3 between {a} and {b}")
-    if W - pins_in["B_N"][0][2] < R("cell", "li_margin"):
+    if sites * SITE - pins_in["B_N"][0][2] < R("cell", "li_margin"):
         raise ValueError("B_N pin li too close to the cell edge")
     # ---------------------------------------------------------------- met1
     m4 = R("m1ch", "M4")
     msz = R("mcon", "size")
-    YN = [c.mcon(c0, m4), c.mcon(xb, m4), c.m1_h(m4 + half(msz), c0, xb)]
+    # output stage right of the core: q (Y column) on M1 -> Y_N; q_n on M4, extended
+    # and dropped to the row-2 level at the stage -> Y
+    st = outstage.draw(c, sites * SITE, "right", out_m="Y_N", out_t="Y", fingers=fingers)
+    hw = half(R("m1", "width"))
+    c.mcon(c0, m4), c.mcon(xb, m4), c.m1_h(m4 + half(msz), c0, st["g_t"] + hw)
+    c.m1_v(st["g_t"], st["y_t"] + half(msz), m4 + half(msz) + hw)
+    c.mcon(xy, st["y_m"])
+    c.m1_h(st["y_m"] + half(msz), xy, st["g_m"])
     # ---------------------------------------------------------------- pins
     for nm, (box, t) in pins_in.items():
         c.track_pin(nm, box, t, ty)
-    c.track_pin("Y_N", colYN, t0, ty)
-    c.track_pin("Y", yPin, tY, tyY)
-    c.m1_pin("Y_N", YN)
     return c

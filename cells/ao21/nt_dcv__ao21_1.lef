@@ -6,7 +6,7 @@ MACRO nt_dcv__ao21_1
   CLASS CORE ;
   FOREIGN nt_dcv__ao21_1 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 4.140 BY 2.380 ;
+  SIZE 5.980 BY 2.380 ;
   SYMMETRY X Y ;
   SITE nt_dcv_site ;
   PIN A1
@@ -62,7 +62,7 @@ MACRO nt_dcv__ao21_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.825 0.255 3.075 1.525 ;
+        RECT 5.665 0.255 5.835 2.050 ;
     END
   END Y
   PIN Y_N
@@ -70,11 +70,7 @@ MACRO nt_dcv__ao21_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.065 1.355 1.235 1.615 ;
-      LAYER met1 ;
-        RECT 1.110 1.770 1.400 2.000 ;
-        RECT 1.255 1.815 2.695 1.955 ;
-        RECT 2.550 1.770 2.840 2.000 ;
+        RECT 4.285 0.255 4.455 2.050 ;
     END
   END Y_N
   PIN VPWR
@@ -83,7 +79,7 @@ MACRO nt_dcv__ao21_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.140 4.140 2.620 ;
+        RECT 0.000 2.140 5.980 2.620 ;
     END
   END VPWR
   PIN VGND
@@ -92,7 +88,7 @@ MACRO nt_dcv__ao21_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 4.140 0.240 ;
+        RECT 0.000 -0.240 5.980 0.240 ;
     END
   END VGND
   PIN VPB
@@ -100,7 +96,7 @@ MACRO nt_dcv__ao21_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.200 4.140 2.380 ;
+        RECT 0.000 1.200 5.980 2.380 ;
     END
   END VPB
   PIN VNB
@@ -108,25 +104,43 @@ MACRO nt_dcv__ao21_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 4.140 0.780 ;
+        RECT 0.000 0.000 5.980 0.780 ;
     END
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 4.140 0.085 ;
-        RECT 0.000 2.295 4.140 2.465 ;
+        RECT 0.000 -0.085 5.980 0.085 ;
+        RECT 0.000 2.295 5.980 2.465 ;
         RECT 0.195 0.085 0.365 0.585 ;
-        RECT 1.005 1.355 1.065 1.525 ;
-        RECT 1.170 0.255 1.340 1.355 ;
-        RECT 1.170 1.615 1.235 2.050 ;
-        RECT 1.235 1.355 1.340 2.050 ;
+        RECT 1.005 1.355 1.170 1.525 ;
+        RECT 1.170 0.255 1.340 2.050 ;
         RECT 1.550 1.355 1.720 2.050 ;
-        RECT 1.720 1.355 2.825 1.525 ;
+        RECT 1.720 1.355 3.325 1.525 ;
         RECT 1.765 0.085 1.935 0.585 ;
         RECT 2.080 1.720 2.250 2.295 ;
         RECT 2.610 1.720 2.780 2.050 ;
-        RECT 3.075 1.355 3.325 1.525 ;
+        RECT 2.825 0.255 3.075 1.355 ;
         RECT 3.675 0.085 3.845 0.585 ;
+        RECT 4.455 0.255 4.580 0.585 ;
+        RECT 4.455 1.720 4.580 2.050 ;
+        RECT 4.625 0.765 4.795 1.095 ;
+        RECT 4.975 0.085 5.145 0.585 ;
+        RECT 4.975 1.720 5.145 2.295 ;
+        RECT 5.325 0.765 5.495 1.525 ;
+        RECT 5.540 0.255 5.665 0.585 ;
+        RECT 5.540 1.720 5.665 2.050 ;
+      LAYER met1 ;
+        RECT 1.110 1.770 1.400 1.815 ;
+        RECT 1.110 1.815 5.340 1.955 ;
+        RECT 1.110 1.955 1.400 2.000 ;
+        RECT 2.550 1.770 2.840 1.815 ;
+        RECT 2.550 1.955 2.840 2.000 ;
+        RECT 2.765 0.750 3.055 0.795 ;
+        RECT 2.765 0.795 4.565 0.935 ;
+        RECT 2.765 0.935 3.055 0.980 ;
+        RECT 4.565 0.750 4.855 0.980 ;
+        RECT 5.265 1.325 5.555 1.555 ;
+        RECT 5.340 1.555 5.480 1.955 ;
   END
 END nt_dcv__ao21_1
 

@@ -16,7 +16,14 @@ Loads (2 pfet_01v8_hvt) share one p diffusion, as in and2:
 padA (gate of P_Y = Y_N) sits on the Y_N column, padB (gate of P_YN = Y) on
 the Y column (with the long load gates of rules.pload the island moves left
 until pad B's li meets the Y column); Y reaches its p drain by li1 in the row-2 band, Y_N by met1 M4.
+
+Issue 14: the ratioed rails are internal nets q (= Y) and q_n (= Y_N); the
+static output stage of nesttile.outstage (fingers = the drive) sits right of
+the core (q on M1 from the Y column, q_n on M4 extended and dropped to the
+row-2 level) and drives the pins: Y = inverted q_n, Y_N = inverted q.  Drives 2
+and 4 are this drawing with a 2- / 4-finger stage (same core and loads).
 """
+from nesttile import library, outstage
 from nesttile.geom import Cell, half, SITE, contact_gate, diff_end, track_x, track_y
 from nesttile.rules import R, pload
 
@@ -26,6 +33,8 @@ WP = 420          # pfet_01v8_hvt load width (below 0.42 Magic extracts special_
 
 
 def build(name="nt_dcv__ao21_1"):
+    short = name.split("__", 1)[1]
+    fingers = library.cell(name)["drive"]
     cg = contact_gate()
     de = diff_end()
     hl = half(R("li", "width"))
@@ -60,9 +69,8 @@ def build(name="nt_dcv__ao21_1"):
     right = v2 + de + R("cell", "diff_margin")
     sites = -(-right // SITE)
 
-    c = Cell(name, sites)
+    c = Cell(name, sites + outstage.sites(fingers))
     c.frame()
-    W = c.W
     # ---------------------------------------------------------------- nmos
     c.diff("n", v0 - de, v2 + de, WN)
     top1, bot1 = Cell.pad_top(1), Cell.pad_bottom(1)
@@ -77,7 +85,7 @@ def build(name="nt_dcv__ao21_1"):
     c.rect("poly.drawing", pA2, bot1, gA2 + hp, top1)           # A2 jog to its pad
     c.rect("poly.drawing", pB1N, bot1, gBN2 + hp, top1)         # B1_N bar
     # ---------------------------------------------------------------- pmos
-    lY, lYN = pload("ao21_1", "Y"), pload("ao21_1", "Y_N")     # load gate lengths
+    lY, lYN = pload(short, "q"), pload(short, "q_n")           # load gate lengths (q = Y rail)
     cgY, cgYN = contact_gate(lY), contact_gate(lYN)
     # island span from pad A (gate Y_N) to pad B (gate Y)
     span = pc_off + de + 2 * cgY + 2 * cgYN + de + pc_off
@@ -118,11 +126,7 @@ def build(name="nt_dcv__ao21_1"):
     ty = track_y(2)                                             # y-track inside the row-1 pads
     # Y_N column: n contact -> row-2 pad A -> M4 mcon
     colYN = c.li(xYN - hl, nli0, xYN + hl, pli1)
-    # Y_N pin: pad A li widened left/up over track 2, y-track 4
-    tYN, tyYN = track_x(2), track_y(4)
-    ynPin = (tYN - hl, row2_0, max(tYN + hl, ppA[0]), tyYN + hl)
-    c.li(*ynPin)
-    # Y column: n contact -> row-2 band, widened right over track 6 (pin)
+    # Y column: n contact -> row-2 band, widened right over track 6
     tY = track_x(6)
     colY = (xY - hl, nli0, max(xY + hl, tY + hl), row2_1)
     c.li(*colY)
@@ -144,16 +148,20 @@ def build(name="nt_dcv__ao21_1"):
     for a, b in zip(order, order[1:]):
         if b[0] - a[2] < R("li", "space"):
             raise ValueError(f"li.3 between {a} and {b}")
-    if W - pins_in["A2_N"][0][2] < R("cell", "li_margin"):
+    if sites * SITE - pins_in["A2_N"][0][2] < R("cell", "li_margin"):
         raise ValueError("A2_N pin li too close to the cell edge")
     # ---------------------------------------------------------------- met1
     m4 = R("m1ch", "M4")
     msz = R("mcon", "size")
-    YN = [c.mcon(xYN, m4), c.mcon(xb, m4), c.m1_h(m4 + half(msz), xYN, xb)]
+    # output stage right of the core: q (Y column) on M1 -> Y_N; q_n on M4, extended
+    # and dropped to the row-2 level at the stage -> Y
+    st = outstage.draw(c, sites * SITE, "right", out_m="Y_N", out_t="Y", fingers=fingers)
+    hw = half(R("m1", "width"))
+    c.mcon(xYN, m4), c.mcon(xb, m4), c.m1_h(m4 + half(msz), xYN, st["g_t"] + hw)
+    c.m1_v(st["g_t"], st["y_t"] + half(msz), m4 + half(msz) + hw)
+    c.mcon(xY, st["y_m"])
+    c.m1_h(st["y_m"] + half(msz), xY, st["g_m"])
     # ---------------------------------------------------------------- pins
     for nm, (box, t) in pins_in.items():
         c.track_pin(nm, box, t, ty)
-    c.track_pin("Y_N", ynPin, tYN, tyYN)
-    c.track_pin("Y", colY, tY, ty)
-    c.m1_pin("Y_N", YN)
     return c

@@ -1,6 +1,6 @@
 """Static inverter, 3 sites. One poly line serves both devices; Y runs in li1
 on the x-track right of the devices, so the cell has no internal met1."""
-from nesttile.geom import Cell, half, H, track_x, track_y, contact_gate, diff_end
+from nesttile.geom import Cell, half, track_x, track_y, contact_gate, diff_end
 from nesttile.rules import R
 
 WN, WP = 420, 420
@@ -19,20 +19,11 @@ def build(name="nt_dcv__inv_1"):
         c.dcon(k, xs, w, rail=True)
         c.dcon(k, xd, w)
     # one poly line from the nmos endcap to the pmos endcap, contact in row 1
-    hp = half(R("poly", "width"))
-    c.rect("poly.drawing", xg - hp, R("ndiff", "y0") - R("poly", "endcap"),
-           xg + hp, R("pdiff", "y0") + WP + R("poly", "endcap"))
+    c.cmos_gate(xg, WN, WP)
     a = c.pad(xg, 1)
     c.track_pin("A", a, xg, track_y(2))
     # Y: n drain strap -> li1 column on track 2 -> p drain strap
-    hl = half(R("li", "width"))
     xy = track_x(2)
-    e = R("li", "licon_enc_dir")
-    ny0, ny1 = R("ncon", "y0") - e, R("ncon", "y0") + R("licon", "size") + e
-    py0, py1 = R("pcon", "y0") - e, R("pcon", "y0") + R("licon", "size") + e
-    c.li(xd - hl, ny0, xy + hl, ny1)
-    c.li(xd - hl, py0, xy + hl, py1)
-    col = (xy - hl, ny0, xy + hl, py1)
-    c.li(*col)
-    c.track_pin("Y", col, xy, track_y(3))
+    col = c.drain_column(xd, xy)
+    c.track_pin("Y", (col.left, col.bottom, col.right, col.top), xy, track_y(3))
     return c

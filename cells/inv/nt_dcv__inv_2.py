@@ -40,8 +40,7 @@ def build(name="nt_dcv__inv_2"):
         c.dcon(k, xd, w)
     # gate lines from nmos endcap to pmos endcap
     for g in (g1, g2):
-        c.rect("poly.drawing", g - hp, R("ndiff", "y0") - R("poly", "endcap"),
-               g + hp, R("pdiff", "y0") + WP + R("poly", "endcap"))
+        c.cmos_gate(g, WN, WP)
     # poly bar joining the gates in the row-1 band, contact on g1
     c.rect("poly.drawing", g1, Cell.pad_bottom(1), g2 + hp, Cell.pad_top(1))
     a = c.pad(g1, 1)

@@ -42,8 +42,7 @@ def build(name="nt_dcv__inv_4"):
         for x in xd:
             c.dcon(k, x, w)
     for g in gs:
-        c.rect("poly.drawing", g - hp, R("ndiff", "y0") - R("poly", "endcap"),
-               g + hp, R("pdiff", "y0") + WP + R("poly", "endcap"))
+        c.cmos_gate(g, WN, WP)
     c.rect("poly.drawing", gs[0] - hp, Cell.pad_bottom(1), gs[-1] + hp, Cell.pad_top(1))
     a = c.pad(xm, 1)
     c.track_pin("A", a, xm, track_y(2))

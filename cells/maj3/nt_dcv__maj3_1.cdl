@@ -1,24 +1,28 @@
-* nt_dcv__maj3_1: DCVSL majority-of-3 (full-adder carry), hand-written from the circuit (not extracted)
-* Y = AB | AC | BC, Y_N = ~Y. Each tree has the form (A|B) & (C | A&B):
-*   Y_N low: Y_N-C-m, m-(A||B)-VGND, Y_N-A-k-B-m
-*   Y   low: Y-C_N-mn, mn-(A_N||B_N)-VGND, Y-A_N-kn-B_N-mn
-* Two cross-coupled pfet_01v8_hvt loads (two series gates each) restore the high rail.
+* nt_dcv__maj3_1: DCVSL majority-of-3 (full-adder carry) with a static output stage,
+* hand-written from the circuit (not extracted).
+* Y = AB | AC | BC, Y_N = ~Y. Core = nt_dcv__maj3u_1 with its rails as internal nets:
+*   q (= Y) and q_n (= Y_N); the output stage inverts them: Y = ~q_n, Y_N = ~q.
 .subckt nt_dcv__maj3_1 A A_N B B_N C C_N Y Y_N VPWR VGND VPB VNB
-* Y_N pull-down
-XN1 Y_N C m VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* q_n pull-down
+XN1 q_n C m VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN2 m A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN3 m B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN4 Y_N A k VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN4 q_n A k VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN5 k B m VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* Y pull-down
-XN6 Y C_N mn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* q pull-down
+XN6 q C_N mn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN7 mn A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN8 mn B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN9 Y A_N kn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN9 q A_N kn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN10 kn B_N mn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * cross-coupled loads, each two series gates (rules pload/pstack; no contact at pyn, py)
-XP1A Y_N Y pyn VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XP1B pyn Y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XP2A Y Y_N py VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XP2B py Y_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP1A q_n q pyn VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP1B pyn q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP2A q q_n py VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP2B py q_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* output stage: one inverter per rail (nesttile.outstage)
+XNO1 Y q_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPO1 Y q_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XNO2 Y_N q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPO2 Y_N q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 .ends

@@ -6,7 +6,7 @@ MACRO nt_dcv__xor2_1
   CLASS CORE ;
   FOREIGN nt_dcv__xor2_1 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 5.060 BY 2.380 ;
+  SIZE 6.900 BY 2.380 ;
   SYMMETRY X Y ;
   SITE nt_dcv_site ;
   PIN A
@@ -56,11 +56,7 @@ MACRO nt_dcv__xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.145 0.255 0.365 2.050 ;
-      LAYER met1 ;
-        RECT 0.135 1.770 0.425 2.000 ;
-        RECT 0.280 1.815 4.700 1.955 ;
-        RECT 4.555 1.770 4.845 2.000 ;
+        RECT 6.585 0.255 6.755 2.050 ;
     END
   END Y
   PIN Y_N
@@ -68,7 +64,7 @@ MACRO nt_dcv__xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.445 0.255 2.615 2.050 ;
+        RECT 5.205 0.255 5.375 2.050 ;
     END
   END Y_N
   PIN VPWR
@@ -77,7 +73,7 @@ MACRO nt_dcv__xor2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.140 5.060 2.620 ;
+        RECT 0.000 2.140 6.900 2.620 ;
     END
   END VPWR
   PIN VGND
@@ -86,7 +82,7 @@ MACRO nt_dcv__xor2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 5.060 0.240 ;
+        RECT 0.000 -0.240 6.900 0.240 ;
     END
   END VGND
   PIN VPB
@@ -94,7 +90,7 @@ MACRO nt_dcv__xor2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.200 5.060 2.380 ;
+        RECT 0.000 1.200 6.900 2.380 ;
     END
   END VPB
   PIN VNB
@@ -102,23 +98,46 @@ MACRO nt_dcv__xor2_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 5.060 0.780 ;
+        RECT 0.000 0.000 6.900 0.780 ;
     END
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 5.060 0.085 ;
-        RECT 0.000 2.295 5.060 2.465 ;
+        RECT 0.000 -0.085 6.900 0.085 ;
+        RECT 0.000 2.295 6.900 2.465 ;
+        RECT 0.145 0.255 0.365 2.050 ;
         RECT 0.605 0.410 0.775 0.765 ;
         RECT 0.880 1.720 1.050 2.295 ;
         RECT 1.265 1.355 2.445 1.525 ;
         RECT 1.300 0.085 1.470 0.585 ;
+        RECT 2.445 0.255 2.615 2.050 ;
         RECT 2.785 0.410 2.955 1.095 ;
         RECT 3.130 1.720 3.300 2.295 ;
         RECT 3.515 1.355 4.615 1.525 ;
         RECT 3.580 0.085 3.750 0.585 ;
         RECT 4.275 0.410 4.445 1.095 ;
         RECT 4.615 0.255 4.785 2.050 ;
+        RECT 5.375 0.255 5.500 0.585 ;
+        RECT 5.375 1.720 5.500 2.050 ;
+        RECT 5.545 0.765 5.715 1.095 ;
+        RECT 5.895 0.085 6.065 0.585 ;
+        RECT 5.895 1.720 6.065 2.295 ;
+        RECT 6.245 0.765 6.415 1.525 ;
+        RECT 6.460 0.255 6.585 0.585 ;
+        RECT 6.460 1.720 6.585 2.050 ;
+      LAYER met1 ;
+        RECT 0.135 1.770 0.425 1.815 ;
+        RECT 0.135 1.815 4.555 1.955 ;
+        RECT 0.135 1.955 0.425 2.000 ;
+        RECT 2.385 1.325 2.675 1.370 ;
+        RECT 2.385 1.370 6.185 1.510 ;
+        RECT 2.385 1.510 2.675 1.555 ;
+        RECT 4.555 0.750 4.845 0.795 ;
+        RECT 4.555 0.795 5.485 0.935 ;
+        RECT 4.555 0.935 4.845 0.980 ;
+        RECT 4.555 1.770 4.845 2.000 ;
+        RECT 5.485 0.750 5.775 0.980 ;
+        RECT 6.185 1.325 6.475 1.555 ;
   END
 END nt_dcv__xor2_1
 

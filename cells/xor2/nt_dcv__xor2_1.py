@@ -8,8 +8,14 @@ own p diffusion beside its drain column, their gates tied by li1 in the row-2
 band to the opposite output column, so the cross-couple needs no metal.
 Spanning nets use met1 channels: B on M0, B_N on M1, Y on M4.
 Every x below is derived from rule-table distances; pins snap to hd tracks.
+
+Issue 14: the ratioed rails are internal nets q (= Y) and q_n (= Y_N); the
+static output stage of nesttile.outstage (fingers = the drive) sits right of
+the core and drives the pins: Y = inverted q_n, Y_N = inverted q.  Drives 2
+and 4 are this drawing with a 2- / 4-finger stage (same core and loads).
 """
-from nesttile.geom import Cell, half, H, SITE, contact_gate, diff_end
+from nesttile import library, outstage
+from nesttile.geom import Cell, half, SITE, contact_gate, diff_end
 from nesttile.rules import R, pload
 
 WN = 420          # nfet width (stack of two)
@@ -25,6 +31,8 @@ def on_track(x):
 
 
 def build(name="nt_dcv__xor2_1"):
+    short = name.split("__", 1)[1]
+    fingers = library.cell(name)["drive"]
     cg = contact_gate()
     hl = half(R("li", "width"))
     li_clear = 2 * hl + R("li", "space")                      # li column to gate li pad
@@ -49,7 +57,7 @@ def build(name="nt_dcv__xor2_1"):
     right = c8 + diff_end() + R("cell", "diff_margin")
     sites = -(-right // SITE)
 
-    c = Cell(name, sites)
+    c = Cell(name, sites + outstage.sites(fingers))
     c.frame()
     ny0 = R("ndiff", "y0")
     # ---------------------------------------------------------------- nmos
@@ -65,7 +73,7 @@ def build(name="nt_dcv__xor2_1"):
     c.rect("poly.drawing", g5 - hp, bot1, g6 + pad_h, top1)
     pads = {g: c.pad(g, 1) for g in (g0, g1, g3, g4, g6, g7)}
     # ---------------------------------------------------------------- pmos
-    lY, lYN = pload("xor2_1", "Y"), pload("xor2_1", "Y_N")     # load gate lengths
+    lY, lYN = pload(short, "q"), pload(short, "q_n")           # load gate lengths (q = Y rail)
     p1 = c0 + p_clear                     # load on Y, gate Y_N
     v1 = p1 + contact_gate(lY)
     p2 = c4 + p_clear                     # load on Y_N, gate Y
@@ -135,6 +143,14 @@ def build(name="nt_dcv__xor2_1"):
     # Y on M4 between the two Y columns
     Y = [c.mcon(x, m4) for x in (c0, c8)]
     Y.append(c.m1_h(m4 + half(msz), c0, c8))
+    # output stage right of the core: q (c8 column) on M1 -> Y_N; q_n (c4 column, its
+    # cross-couple li in the row-2 band) at the row-2 level -> Y
+    st = outstage.draw(c, sites * SITE, "right", out_m="Y_N", out_t="Y", fingers=fingers)
+    y2 = R("pc", "row2_y0")
+    c.mcon(c8, st["y_m"])
+    c.m1_h(st["y_m"] + half(msz), c8, st["g_m"])
+    c.mcon(c4, y2)
+    c.m1_h(y2 + half(msz), c4, st["g_t"])
     # ---------------------------------------------------------------- pins
     ty = R("track", "y0") + 2 * R("track", "pitch_y")            # y-track 0.85 inside row-1 pads
     c.track_pin("A", a_li, ta, ty)
@@ -144,10 +160,7 @@ def build(name="nt_dcv__xor2_1"):
     an_li = (min(pads[g6][0], tn - hl), pads[g6][1], max(pads[g6][2], tn + hl), pads[g6][3])
     c.li(*an_li)
     c.track_pin("A_N", an_li, tn, ty)
-    c.track_pin("Y", (colY.left, colY.bottom, colY.right, colY.top), t0, ty)
-    c.track_pin("Y_N", (colYN.left, colYN.bottom, colYN.right, colYN.top), c4, ty)
     c.m1_pin("B", B)
     c.m1_pin("B_N", BN)
-    c.m1_pin("Y", Y)
     return c
 

@@ -34,14 +34,14 @@ module nt_dcv__xor2_1 (
 
     /* verilator lint_off SPECIFYIGN */   // timing paths: for event simulators only
     specify
-        (A => Y) = (0.642, 0.18);
-        (A_N => Y) = (0.634, 0.177);
-        (B => Y) = (0.608, 0.176);
-        (B_N => Y) = (0.57, 0.175);
-        (A => Y_N) = (0.622, 0.156);
-        (A_N => Y_N) = (0.633, 0.157);
-        (B => Y_N) = (0.583, 0.153);
-        (B_N => Y_N) = (0.564, 0.157);
+        (A => Y) = (0.319, 0.469);
+        (A_N => Y) = (0.32, 0.47);
+        (B => Y) = (0.309, 0.405);
+        (B_N => Y) = (0.298, 0.433);
+        (A => Y_N) = (0.335, 0.48);
+        (A_N => Y_N) = (0.335, 0.478);
+        (B => Y_N) = (0.321, 0.418);
+        (B_N => Y_N) = (0.31, 0.445);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

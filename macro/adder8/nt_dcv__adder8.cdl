@@ -2,18 +2,18 @@
 * Hand-written reference netlist for LVS (not extracted). Hierarchical: it instantiates
 * the leaf subcircuits, whose hand-written netlists are included below (netgen flattens
 * where the hierarchies differ).
-*   S = A ^ B ^ CI (nt_dcv__xor3_1),  CO = maj(A, B, CI) (nt_dcv__maj3_1), both rails.
+*   S = A ^ B ^ CI (nt_dcv__xor3u_1),  CO = maj(A, B, CI) (nt_dcv__maj3u_1), both rails.
 * Each tile (bit) is tap | xor3 | maj3 in one row; the tap ties the n-well (VPB) to VPWR
 * and the substrate (VNB) to VGND, so the macro has only VPWR / VGND supply ports.
 .include ../../cells/tapvpwrvgnd/nt_dcv__tapvpwrvgnd_1.cdl
-.include ../../cells/xor3/nt_dcv__xor3_1.cdl
-.include ../../cells/maj3/nt_dcv__maj3_1.cdl
+.include ../../cells/xor3u/nt_dcv__xor3u_1.cdl
+.include ../../cells/maj3u/nt_dcv__maj3u_1.cdl
 
 * one bit: carry in CI/CI_N, carry out CO/CO_N
 .subckt nt_dcv__adder8_bit A A_N B B_N CI CI_N S S_N CO CO_N VPWR VGND
 XT VPWR VGND VPWR VGND nt_dcv__tapvpwrvgnd_1
-XS A A_N B B_N CI CI_N S S_N VPWR VGND VPWR VGND nt_dcv__xor3_1
-XC A A_N B B_N CI CI_N CO CO_N VPWR VGND VPWR VGND nt_dcv__maj3_1
+XS A A_N B B_N CI CI_N S S_N VPWR VGND VPWR VGND nt_dcv__xor3u_1
+XC A A_N B B_N CI CI_N CO CO_N VPWR VGND VPWR VGND nt_dcv__maj3u_1
 .ends
 
 * 8 bits abutted, carry rippling c1 .. c7, closing tap at the right end

@@ -52,7 +52,7 @@ def text():
     L = [f"# {MACRO}",
          "",
          "8-bit dual-rail ripple-carry adder, a hard macro (LEF CLASS BLOCK) assembled by abutment from "
-         "nt_dcv leaves: per bit nt_dcv__tapvpwrvgnd_1 + nt_dcv__xor3_1 (sum) + nt_dcv__maj3_1 (carry), "
+         "nt_dcv leaves: per bit nt_dcv__tapvpwrvgnd_1 + nt_dcv__xor3u_1 (sum) + nt_dcv__maj3u_1 (carry), "
          "operand and sum rails on met3, carry rails on met2.",
          "",
          "Function: `{CO, S} = A + B + CI`; `S_N = ~S`, `CO_N = ~CO` (every input and output is a "

@@ -1,7 +1,7 @@
 """Tile (one bit) and 8-bit array of the dual-rail ripple adder, by abutment.
 
 Tile `nt_dcv__adder8_bit`, one row, left to right:
-    nt_dcv__tapvpwrvgnd_1 | nt_dcv__xor3_1 (sum) | nt_dcv__maj3_1 (carry)
+    nt_dcv__tapvpwrvgnd_1 | nt_dcv__xor3u_1 (sum) | nt_dcv__maj3u_1 (carry)
 No transistor is drawn here: the tile is placements of the leaf cells plus
 their wiring above the cells:
   * via stacks onto the leaf pins: mcon + met1 pad + via1 on a pin's li1
@@ -30,7 +30,7 @@ from .geometry import Context, leaf, layer_gds, GeometryError
 from .rules_macro import R, via1_pad, via2_m2_pad, m3_tracks
 
 LIB = library.LIB
-TAP, XOR, MAJ = f"{LIB}__tapvpwrvgnd_1", f"{LIB}__xor3_1", f"{LIB}__maj3_1"
+TAP, XOR, MAJ = f"{LIB}__tapvpwrvgnd_1", f"{LIB}__xor3u_1", f"{LIB}__maj3u_1"
 TILE = f"{LIB}__adder8_bit"
 MACRO = f"{LIB}__adder8"
 NBITS = 8

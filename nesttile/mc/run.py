@@ -32,6 +32,12 @@ Method (one cell, one corner)
    event resolves within FRACTION x its nominal resolve time.
    The cell passes when every run passes.
 
+Buffered cells (a static output stage per rail, issue 14): the cross-coupled
+rails are internal nets; each event is then judged twice, at the output pins
+and at the internal rails (both past 50 %), each against its own nominal
+resolve time, and the internal rails must be full and correct at every
+sample too.  The 2x-load fault shows more strongly at the internal rails.
+
 DCVSL leaves: every cell whose inputs are all complementary pairs and whose
 outputs are a complementary pair (xor2, xor3, maj3, and2, ao21, mux2), plus
 the restoring stage of d2s_1 (inputs A/A_N, its internal cross-coupled rails
@@ -156,15 +162,33 @@ class Structure:
         vp = net.port("VPWR")
         drains = {pa.other(vp)[1]: pa.other(vp)[0], pb.other(vp)[1]: pb.other(vp)[0]}
         self.checks = []           # (probe node, output port) extra outputs checked at samples
+        self.nodes = None          # buffered: (true, complement) internal cross-coupled rails
         if self.kind == "pair":
             t, cn = [(a, b) for a, b in c["pairs"] if a in c["outputs"]][0]
             got = {x.upper() for x in drains}
-            if got != {t.upper(), cn.upper()}:
-                raise MCError(f"{net.path}: the cross-coupled loads drive {sorted(got)}, not the "
-                              f"output pair {t}/{cn}")
             self.rails = (_node(t), _node(cn))
             self.rail_names = (t, cn)
+            self.tree_rails = (t, cn)     # the nets the pull-down trees drive
             self.true_fn = c["functions"][t]
+            if got != {t.upper(), cn.upper()}:
+                # buffered: each output pin is driven by a static stage whose one gate
+                # net is one of the cross-coupled rails (Y = ~rail_n, Y_N = ~rail)
+                gate_of = {}
+                for o in (t, cn):
+                    on = net.port(o)
+                    gs = {d.net("g") for d in net.devices if on in (d.net("d"), d.net("s"))}
+                    rail = [n for n in drains if n in gs]
+                    if len(gs) != 1 or len(rail) != 1:
+                        raise MCError(f"{net.path}: the cross-coupled loads drive {sorted(got)}, not the "
+                                      f"output pair {t}/{cn}, and {o} is not driven by a stage gated by "
+                                      f"one of them (gates at {o}: {sorted(gs)})")
+                    gate_of[o] = rail[0]
+                qt, qc = gate_of[cn], gate_of[t]
+                if qt == qc:
+                    raise MCError(f"{net.path}: both outputs are driven from the same rail {qt}")
+                self.nodes = (f"xdut.{drains[qt]}".lower(), f"xdut.{drains[qc]}".lower())
+                self.tree_rails = (qt, qc)
+                self.checks += [(self.nodes[0], t), (self.nodes[1], cn)]
         else:
             out = c["outputs"][0]
             on = net.port(out)
@@ -179,6 +203,9 @@ class Structure:
             self.rail_names = (true, comp[0])
             self.true_fn = c["functions"][out]
             self.checks.append((_node(out), out))
+            self.tree_rails = self.rail_names
+        # where resolve times are measured: the rails, and the internal rails of a buffered cell
+        self.senses = [self.rails] + ([self.nodes] if self.nodes else [])
 
     def expect(self, vec):
         return _char._eval(self.true_fn, vec)
@@ -302,8 +329,10 @@ def deck(st, corner, events, H, n, seed):
             continue
         t_start = times[k + 1]
         up = st.expect(v) == 1
-        L.append(f".meas tran e{k}t WHEN v({rt})={half:g} {'RISE' if up else 'FALL'}=1 TD={t_start:g}n")
-        L.append(f".meas tran e{k}c WHEN v({rc})={half:g} {'FALL' if up else 'RISE'}=1 TD={t_start:g}n")
+        for j, (nt, nc) in enumerate(st.senses):
+            sfx = "" if j == 0 else str(j)
+            L.append(f".meas tran e{k}t{sfx} WHEN v({nt})={half:g} {'RISE' if up else 'FALL'}=1 TD={t_start:g}n")
+            L.append(f".meas tran e{k}c{sfx} WHEN v({nc})={half:g} {'FALL' if up else 'RISE'}=1 TD={t_start:g}n")
     dv = " ".join(f"@m.xdut.{d.name.lower()}.m{d.model.lower()}[delvto]" for d in net.devices)
     L += [".control",
           "alterparam MC_MM_SWITCH=0", "reset",
@@ -393,17 +422,19 @@ def evaluate(st, block, vecs, steps, times, H, vdd):
             exp = library.evaluate(st.c["name"], v)[out]
             if lx != exp:
                 bad.append(f"step {k}: {out}={lx}, expected {exp}")
-    resolve = []
+    resolve = []          # per event, per sense (pins first): flattened
     for k, (v, e) in enumerate(steps):
         if e is None:
             continue
         t_in = times[k + 1] + RAMP / 2
-        a, b = m.get(f"e{k}t"), m.get(f"e{k}c")
         end = (times[k + 1] + H) * 1e-9
-        if a is None or b is None or a > end or b > end:
-            resolve.append(math.inf)
-        else:
-            resolve.append(max(a, b) * 1e9 - t_in)
+        for j in range(len(st.senses)):
+            sfx = "" if j == 0 else str(j)
+            a, b = m.get(f"e{k}t{sfx}"), m.get(f"e{k}c{sfx}")
+            if a is None or b is None or a > end or b > end:
+                resolve.append(math.inf)
+            else:
+                resolve.append(max(a, b) * 1e9 - t_in)
     return dict(tag=block["tag"], func=bad, resolve=resolve, delvto=block["delvto"])
 
 
@@ -426,15 +457,18 @@ def probe(name, corner, netlist=None, workdir=None):
     nom = runs[0]
     if nom["func"] or not all(math.isfinite(x) for x in nom["resolve"]):
         problems.append(f"nominal probe fails: {nom['func'][:4]} resolve {nom['resolve']}")
-    table = [dict(e.as_dict(), resolve_ns=r) for e, r in zip(ev, nom["resolve"])]
+    S = len(st.senses)
+    per_ev = [nom["resolve"][i * S:(i + 1) * S] for i in range(len(ev))]     # [pins, (internal)]
+    table = [dict(e.as_dict(), resolve_ns=r[0], **({"internal_ns": r[1]} if S > 1 else {}))
+             for e, r in zip(ev, per_ev)]
     keep = []
-    for up_true in (1, 0):
-        cand = [(r, e) for e, r in zip(ev, nom["resolve"]) if st.expect(e.post) == up_true]
+    for up_true in (1, 0):     # picked by the resolve at the pins
+        cand = [(r[0], i) for i, (e, r) in enumerate(zip(ev, per_ev)) if st.expect(e.post) == up_true]
         keep.append(max(cand, key=lambda x: x[0])[1])
     worst = max(r for r in nom["resolve"])
     H = max(H_MIN, math.ceil(H_FACTOR * worst * 10) / 10) if math.isfinite(worst) else H_PROBE
-    return dict(cell=c["name"], corner=corner, events=[e.as_dict() for e in keep],
-                nominal_ns=[dict(zip([e.label for e in ev], nom["resolve"]))[e.label] for e in keep],
+    return dict(cell=c["name"], corner=corner, events=[ev[i].as_dict() for i in keep],
+                senses=S, nominal_ns=[x for i in keep for x in per_ev[i]],
                 H=H, table=table, problems=problems, seconds=round(secs, 2), log=log)
 
 
@@ -487,12 +521,17 @@ def run_mc(name, corner, n=50, seed=DEFAULT_SEED, netlist=None, reference=None, 
         raise MCError(f"{c['name']} {corner}: the MC session produced no nominal run ({'; '.join(problems)})")
     nom, mc = runs[0], runs[1:]
     limits = [fraction * r for r in ref["nominal_ns"]]
+    S = len(st.senses)
+    if len(limits) != S * len(events):
+        raise MCError(f"{c['name']} {corner}: the reference has {len(limits)} nominal times for "
+                      f"{len(events)} events sensed at {S} places")
     ev_out = []
-    for j, e in enumerate(events):
+    for j, (e, sense) in enumerate((e, k) for e in events for k in range(S)):
         xs = [r["resolve"][j] for r in mc]
         s = _stats(xs)
         worst_run = max(range(len(xs)), key=lambda i: xs[i]) if xs else None
-        ev_out.append(dict(label=e.label, true_rail_rises=st.expect(e.post) == 1,
+        ev_out.append(dict(label=e.label + (" @ internal rails" if sense else ""),
+                           sensed="internal" if sense else "rails", true_rail_rises=st.expect(e.post) == 1,
                            nominal_ns=nom["resolve"][j], reference_ns=ref["nominal_ns"][j],
                            limit_ns=limits[j], worst_run=worst_run,
                            over_limit=sum(1 for x in xs if not x <= limits[j]),
@@ -523,7 +562,7 @@ def run_mc(name, corner, n=50, seed=DEFAULT_SEED, netlist=None, reference=None, 
                worst_ratio=max(ratios) if ratios else None, ratio_stats=_stats(ratios), delvto=dv,
                runs_resolve_ns=[r["resolve"] for r in mc], runs_function_ok=[not r["func"] for r in mc],
                problems=problems, session_seconds=round(secs, 2),
-               reference={k: ref[k] for k in ("events", "nominal_ns", "H", "problems")},
+               reference={k: ref[k] for k in ("events", "nominal_ns", "H", "problems", "senses") if k in ref},
                seconds=round(time.monotonic() - t0, 2), log=log, probe_table=ref.get("table"))
     res["ok"] = not fails and not problems and len(mc) == n
     if png:
@@ -639,7 +678,10 @@ def write_report(path, results, argv, wall, jobs, wide):
          "Per run the cell's two worst-case transitions (the slowest nominal event with the true rail rising "
          "and the slowest with it falling, picked by a nominal probe of every sensitising single-pair "
          "transition) are applied; resolve time = input pair 50 % crossing to both rails past 50 %; at the "
-         "end of every step both rails must be full, complementary and correct.  A step lasts "
+         "end of every step both rails must be full, complementary and correct.  Buffered cells (a static "
+         "output stage per rail) are judged twice per event, at the output pins and at the internal "
+         "cross-coupled rails ('@ internal rails' rows), each against its own nominal; their internal rails "
+         "must be full and correct at every sample too.  A step lasts "
          f"{H_FACTOR:g} x the slowest nominal resolve time (>= {H_MIN:g} ns): a rail that has not crossed by "
          "then counts as not resolved.",
          "",

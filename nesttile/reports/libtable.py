@@ -20,8 +20,11 @@ KIT_LIB = {"tt": "sky130_fd_sc_hd__tt_025C_1v80.lib", "ss": "sky130_fd_sc_hd__ss
 NEAREST = {
     "tapvpwrvgnd": "tapvpwrvgnd_1", "fill": "fill_{d}", "decap": "decap_{d}", "tiehi": "conb_1",
     "tielo": "conb_1", "inv": "inv_{d}", "buf": "buf_{d}", "s2d": "buf_1", "d2s": "buf_1",
-    "xor2": "xor2_1", "xor3": "xor3_1", "maj3": "maj3_1", "and2": "and2_1", "ao21": "a21o_1",
-    "mux2": "mux2_1",
+    "xor2": "xor2_{d}", "xor3": "xor3_{d}", "maj3": "maj3_{d}", "and2": "and2_{d}", "ao21": "a21o_{d}",
+    "mux2": "mux2_{d}",
+    # unbuffered DCVSL variants (u): the same function at the same drive
+    "xor2u": "xor2_{d}", "xor3u": "xor3_{d}", "maj3u": "maj3_{d}", "and2u": "and2_{d}",
+    "ao21u": "a21o_{d}", "mux2u": "mux2_{d}",
 }
 
 
@@ -145,17 +148,20 @@ def table(rows):
          "pair's crossing until both output rails have crossed 50 % (worst arc, Liberty attribute "
          "`resolve_time`, at 0.15 ns / 5 fF). Energy: largest internal energy per output transition "
          "(pJ) at the reference point. Leakage: mean over states (nW). Pin density = signal pins / "
-         "area (reference paper, Table III). Kit figures from sky130_fd_sc_hd read at run time.", "",
+         "area (reference paper, Table III). Kit figures from sky130_fd_sc_hd read at run time. "
+         "Ratio tt / ss: our worst delay over the nearest kit cell's (same function, same drive) at the "
+         "same reference point and corner (issue-14 target: <= 1.5 at tt for every DCVSL logic cell).", "",
          "| cell | W um | area um2 | signal pins | pins/um2 | delay tt ns | delay ss ns | resolve tt ns | "
          "resolve ss ns | energy tt pJ | leakage tt nW | nearest kit cell | kit area um2 | kit pins/um2 | "
-         "kit delay tt ns |", "|" + "---|" * 15]
+         "kit delay tt ns | ratio tt | ratio ss |", "|" + "---|" * 17]
     for r in rows:
-        tt, ss, ktt = r["tt"] or {}, r["ss"] or {}, r["kit_tt"] or {}
+        tt, ss, ktt, kss = r["tt"] or {}, r["ss"] or {}, r["kit_tt"] or {}, r["kit_ss"] or {}
         kd = (r["kit_pins"] / r["kit_area"]) if r["kit_area"] else None
         L.append(f"| {r['cell']} | {r['w']:.2f} | {r['area']:.3f} | {r['pins']} | {r['density']:.3f} | "
                  f"{_f(tt.get('delay'))} | {_f(ss.get('delay'))} | {_f(tt.get('resolve'))} | "
                  f"{_f(ss.get('resolve'))} | {_f(tt.get('energy'), 1, 5)} | {_f(tt.get('leakage'), 1, 4)} | "
-                 f"{r['kit'].replace(KIT, '')} | {_f(r['kit_area'])} | {_f(kd)} | {_f(ktt.get('delay'))} |")
+                 f"{r['kit'].replace(KIT, '')} | {_f(r['kit_area'])} | {_f(kd)} | {_f(ktt.get('delay'))} | "
+                 f"{_f(ratio(tt, ktt), 1, 2)} | {_f(ratio(ss, kss), 1, 2)} |")
     L += ["", "## Sizing of the DCVSL cells: rise/fall balance", "",
           "Every DCVSL cell uses nfet_01v8 W = 0.42 um (the template's ndiff band maximum) in its "
           "pull-down stacks and pfet_01v8_hvt W = 0.42 um loads, L = 0.15 um unless the table below gives a "
@@ -179,13 +185,22 @@ def table(rows):
     return "\n".join(L) + "\n"
 
 
+def ratio(ours, kit):
+    """Our worst delay over the kit cell's at the reference point, or None."""
+    if ours.get("delay") is None or not kit or not kit.get("delay"):
+        return None
+    return ours["delay"] / kit["delay"]
+
+
 def _load_l(cell):
     """Cross-coupled load gate lengths of a DCVSL cell from the rule table, 'Y / Y_N' in um;
     a series-stacked load (rules pstack) as '<n> x <L>'."""
-    from nesttile.rules import R, RuleError, pload, pstack
+    from nesttile.rules import R, RuleError, TABLE, pload, pstack
     short = cell.replace(f"{library.LIB}__", "")
     out = []
-    for net in ("Y", "Y_N"):
+    # a buffered cell's loads sit on its internal rails q (= Y) / q_n (= Y_N)
+    nets = ("q", "q_n") if ("pload", f"{short}.q") in TABLE else ("Y", "Y_N")
+    for net in nets:
         try:
             v = pload(short, net)
         except RuleError:
@@ -219,6 +234,15 @@ def datasheet(r, picdir):
     if c["pairs"] and c["outputs"] and len(c["outputs"]) == 2:
         L.append("Dual rail: both output rails are characterised arcs; every input pair is driven "
                  "complementarily during characterisation; the kit cell gives one polarity only.")
+        from nesttile.rules import TABLE
+        short = r["cell"].replace(f"{library.LIB}__", "")
+        if ("pload", f"{short}.q") in TABLE:
+            L += ["", "Output stage: each pin is driven by a static inverter (nfet_01v8 + pfet_01v8_hvt) "
+                  "from the opposite internal cross-coupled rail (Y = ~q_n, Y_N = ~q), so no external "
+                  "load hangs on the ratioed nodes."]
+        elif c["function"].endswith("u"):
+            L += ["", "Unbuffered (u): the ratioed cross-coupled rails are the output pins (denser; "
+                  f"slower under load). Buffered variant: {library.LIB}__{c['function'][:-1]}_{c['drive']}."]
     return "\n".join(L) + "\n"
 
 

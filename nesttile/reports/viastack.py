@@ -32,7 +32,7 @@
    cut at the resistor between its driver tile and its receiver tile), carry
    ripple simulated without and with the R/C; when the macro has not been
    extracted the adder part is reported pending and a hand-made two-cell
-   chain xor3_1 -> maj3_1 (insert_tile_rc(): instance output -> instance
+   chain xor3u_1 -> maj3u_1 (insert_tile_rc(): instance output -> instance
    input of a netlist of cell instances) is simulated instead (--chain: always).
 
     python -m nesttile.reports.viastack reports/viastack.md [--png PATH] [--json PATH]
@@ -60,7 +60,7 @@ WORK = os.path.join(ROOT, "build", "viastack")
 LOADS_FF = (0.4, 0.8, 1.6, 3.2, 6.4, 12.8, 25.6)      # the paper's Table IV loads
 PAPER = dict(r_ohm=20.0, c_ff=0.123)                   # Sec. IV-B: Rvs, Cvs
 BUFFERS = ("buf_1", "buf_2", "buf_4", "d2s_1")
-CHAIN = ("xor3_1", "maj3_1")
+CHAIN = ("xor3u_1", "maj3u_1")
 SLEW = 0.15          # ns, 20-80 % input transition (the middle of the characterisation grid)
 RAMP = 0.6           # 20-80 % of a linear ramp is 0.6 of its 0-100 % time
 T1 = 0.2             # ns, first input edge
@@ -654,7 +654,7 @@ def simulate_cell(name, rc, loads=LOADS_FF, slew=SLEW, workdir=WORK):
 
 
 def chain_netlist(r_ohm=None, c_ff=None, cells=CHAIN):
-    """The hand-made two-cell chain: xor3_1 (sum rails S/S_N) -> maj3_1 input
+    """The hand-made two-cell chain: xor3u_1 (sum rails S/S_N) -> maj3u_1 input
     A/A_N; returns (subckt text, top name, netlists, ports, connections)."""
     a, b = (library.cell(n)["name"] for n in cells)
     nets, ports = [], {}
@@ -678,7 +678,7 @@ def chain_netlist(r_ohm=None, c_ff=None, cells=CHAIN):
 
 
 def simulate_chain(rc, loads=LOADS_FF, slew=SLEW, workdir=WORK):
-    """xor3_1 -> maj3_1 with B=1, C=0 on the xor (S = ~A) and MB=1, MC=0 on the
+    """xor3u_1 -> maj3u_1 with B=1, C=0 on the xor (S = ~A) and MB=1, MC=0 on the
     majority gate (CO = S): A toggles, delay A -> CO at each load on CO and
     CO_N, without and with the R/C sets of rc at both inter-tile connections."""
     include = model_include(CORNER)
@@ -695,7 +695,7 @@ def simulate_chain(rc, loads=LOADS_FF, slew=SLEW, workdir=WORK):
         inserted[key] = conns
     path = os.path.join(wd, "chain_variants.spice")
     with open(path, "w") as f:
-        f.write("* xor3_1 -> maj3_1 chain, without and with inserted R/C (nesttile.reports.viastack)\n"
+        f.write("* xor3u_1 -> maj3u_1 chain, without and with inserted R/C (nesttile.reports.viastack)\n"
                 + "".join(subs))
     body, meas, keys, reg = [], [], [], {}
     for j, load in enumerate(loads):
@@ -709,7 +709,7 @@ def simulate_chain(rc, loads=LOADS_FF, slew=SLEW, workdir=WORK):
                      f"CL{k} n{k}_co 0 {load:g}f", f"CLb{k} n{k}_con 0 {load:g}f"]
             meas += _copy_meas(reg, k, f"n{k}_a", f"n{k}_co", vdd, HALF_CHAIN)
     t0 = time.monotonic()
-    deck = _Deck("xor3_1 -> maj3_1 via-stack chain", body, meas, T1 + 2 * HALF_CHAIN + 0.01, include,
+    deck = _Deck("xor3u_1 -> maj3u_1 via-stack chain", body, meas, T1 + 2 * HALF_CHAIN + 0.01, include,
                  nets + [path], TMAX_CHAIN)
     vals, log = _run([deck], wd, "chain")
     rows = []
@@ -968,7 +968,7 @@ def render(d, png):
     if ch:
         n = len(ch["connections"].get("ours", []))
         L += [f"Test of `insert_tile_rc()` on a hand-made two-cell chain (`{os.path.relpath(ch['netlist'], ROOT)}`): "
-              f"xor3_1 (B=1, C=0, so S = ~A) drives maj3_1's A/A_N (B=1, C=0, so CO = S). "
+              f"xor3u_1 (B=1, C=0, so S = ~A) drives maj3u_1's A/A_N (B=1, C=0, so CO = S). "
               f"{n} inter-tile connections found and given the lumped R/C: "
               + ", ".join(f"{x['driver']} -> {x['receiver']}" for x in ch["connections"].get("ours", []))
               + ". Delay A -> CO, internal energy of the chain per transition, the load on both CO and CO_N.", ""]
@@ -986,7 +986,7 @@ def main(argv=None):
     ap.add_argument("--json", help="also write the figures as JSON")
     ap.add_argument("--slew", type=float, default=SLEW, help="input 20-80 %% slew, ns")
     ap.add_argument("--chain", action="store_true",
-                    help="also run the hand-made xor3_1 -> maj3_1 chain (always run when the adder cannot be)")
+                    help="also run the hand-made xor3u_1 -> maj3u_1 chain (always run when the adder cannot be)")
     args = ap.parse_args(sys.argv[1:] if argv is None else argv)
     if not (math.isfinite(args.slew) and args.slew > 0):
         print(f"error: --slew must be > 0, got {args.slew}", file=sys.stderr)

@@ -1,6 +1,7 @@
 // nt_block: a 2-bit dual-rail adder slice with an output select, and the 8-bit adder
 // hard macro beside it, written by hand
-// in nt_dcv cells (every leaf cell of the library is used; taps and fillers are
+// in nt_dcv cells (every leaf cell of the library is used, the drive variants beside
+// the slice with unused outputs; taps and fillers are
 // added by the flow, decaps are placed here as physical cells).
 //
 //   s2d   single-rail inputs -> dual rail (cin enters inverted: rails swapped)
@@ -115,6 +116,38 @@ module nt_block (a0, a1, b0, b1, cin, sel, y, y_n, s0o, s1o, c2o,
   nt_dcv__d2s_1  u_so6 (.A(ss6_t), .A_N(ss6_f), .X(so6));
   nt_dcv__d2s_1  u_so7 (.A(ss7_t), .A_N(ss7_f), .X(so7));
   nt_dcv__d2s_1  u_coo (.A(co_t), .A_N(co_f), .X(co8));
+
+  // issue 14: the drive-2/4 cells and the unbuffered (u) xor3/maj3, so every library
+  // cell is placed, routed and signed off here.  They tap dual-rail nets of the slice
+  // (one more load on each); their output pairs are left unused (the dual-rail check
+  // allows an unused output pair), so the slice's function is unchanged.
+  wire dv0_t, dv0_f, dv1_t, dv1_f, dv2_t, dv2_f, dv3_t, dv3_f, dv4_t, dv4_f, dv5_t, dv5_f;
+  wire dv6_t, dv6_f, dv7_t, dv7_f, dv8_t, dv8_f, dv9_t, dv9_f, dv10_t, dv10_f, dv11_t, dv11_f;
+  wire dv12_t, dv12_f, dv13_t, dv13_f;
+  nt_dcv__xor2_2 u_dv0 (.A(a1_t), .A_N(a1_f), .B(b1_t), .B_N(b1_f), .Y(dv0_t), .Y_N(dv0_f));
+  nt_dcv__xor2_4 u_dv1 (.A(p1_t), .A_N(p1_f), .B(c1_t), .B_N(c1_f), .Y(dv1_t), .Y_N(dv1_f));
+  nt_dcv__and2_2 u_dv2 (.A(a1_t), .A_N(a1_f), .B(b1_t), .B_N(b1_f), .Y(dv2_t), .Y_N(dv2_f));
+  nt_dcv__and2_4 u_dv3 (.A(a0_t), .A_N(a0_f), .B(b0_t), .B_N(b0_f), .Y(dv3_t), .Y_N(dv3_f));
+  nt_dcv__ao21_2 u_dv4 (.A1(p1_t), .A1_N(p1_f), .A2(c1_t), .A2_N(c1_f), .B1(g1_t), .B1_N(g1_f),
+                        .Y(dv4_t), .Y_N(dv4_f));
+  nt_dcv__ao21_4 u_dv5 (.A1(a0_t), .A1_N(a0_f), .A2(b0_t), .A2_N(b0_f), .B1(cin_t), .B1_N(cin_f),
+                        .Y(dv5_t), .Y_N(dv5_f));
+  nt_dcv__mux2_2 u_dv6 (.S(sel_t), .S_N(sel_f), .D0(s0_t), .D0_N(s0_f), .D1(s1_t), .D1_N(s1_f),
+                        .Y(dv6_t), .Y_N(dv6_f));
+  nt_dcv__mux2_4 u_dv7 (.S(sel_t), .S_N(sel_f), .D0(a0_t), .D0_N(a0_f), .D1(b0_t), .D1_N(b0_f),
+                        .Y(dv7_t), .Y_N(dv7_f));
+  nt_dcv__xor3_2 u_dv8 (.A(a1_t), .A_N(a1_f), .B(b1_t), .B_N(b1_f), .C(c1_t), .C_N(c1_f),
+                        .Y(dv8_t), .Y_N(dv8_f));
+  nt_dcv__xor3_2 u_dv9 (.A(a0_t), .A_N(a0_f), .B(b1_t), .B_N(b1_f), .C(sel_t), .C_N(sel_f),
+                        .Y(dv9_t), .Y_N(dv9_f));
+  nt_dcv__xor3u_1 u_dv10 (.A(a0_t), .A_N(a0_f), .B(b0_t), .B_N(b0_f), .C(cin_t), .C_N(cin_f),
+                          .Y(dv10_t), .Y_N(dv10_f));
+  nt_dcv__maj3_2 u_dv11 (.A(a1_t), .A_N(a1_f), .B(b1_t), .B_N(b1_f), .C(c1_t), .C_N(c1_f),
+                         .Y(dv11_t), .Y_N(dv11_f));
+  nt_dcv__maj3_4 u_dv12 (.A(a0_t), .A_N(a0_f), .B(b1_t), .B_N(b1_f), .C(sel_t), .C_N(sel_f),
+                         .Y(dv12_t), .Y_N(dv12_f));
+  nt_dcv__maj3u_1 u_dv13 (.A(a0_t), .A_N(a0_f), .B(b0_t), .B_N(b0_f), .C(cin_t), .C_N(cin_f),
+                          .Y(dv13_t), .Y_N(dv13_f));
 
   // physical: decoupling
   nt_dcv__decap_3 u_dcap3 ();

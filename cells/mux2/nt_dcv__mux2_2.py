@@ -1,0 +1,8 @@
+"""nt_dcv__mux2_2: drive 2 = nt_dcv__mux2_1's drawing with a 2-finger output stage
+(the drawing reads the drive from nesttile.library; same core and loads, rules
+'pload' 'mux2_2.q' / 'mux2_2.q_n' = drive 1's)."""
+from nesttile.build import load
+
+
+def build(name="nt_dcv__mux2_2"):
+    return load("mux2_1").build(name)

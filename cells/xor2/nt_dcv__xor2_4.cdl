@@ -1,0 +1,39 @@
+* nt_dcv__xor2_4: DCVSL xor2 / xnor2, hand-written from the circuit (not extracted)
+* Issue 14: the ratioed rails are internal nets q (= Y) / q_n (= Y_N); a static output
+* stage (one inverter of 4 fingers per rail, nesttile.outstage) drives the pins: Y = ~q_n, Y_N = ~q.
+* Y = A ^ B, Y_N = ~(A ^ B). Each output is pulled down by the stack for its
+* complement; two cross-coupled pfet_01v8_hvt loads restore the high rail.
+.subckt nt_dcv__xor2_4 A A_N B B_N Y Y_N VPWR VGND VPB VNB
+* q low when A & B
+XN1 q B m1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2 m1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* q low when A_N & B_N
+XN3 q B_N m2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN4 m2 A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* q_n low when A & B_N
+XN5 q_n B_N m3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN6 m3 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* q_n low when A_N & B
+XN7 q_n B m4 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN8 m4 A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* cross-coupled loads
+XP1 q q_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25
+XP2 q_n q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25
+* output stage: one inverter of 4 fingers per rail (nesttile.outstage)
+XNO1a Y q_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNO1b Y q_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNO1c Y q_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNO1d Y q_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPO1a Y q_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XPO1b Y q_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XPO1c Y q_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XPO1d Y q_n VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XNO2a Y_N q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNO2b Y_N q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNO2c Y_N q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNO2d Y_N q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPO2a Y_N q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XPO2b Y_N q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XPO2c Y_N q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XPO2d Y_N q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends

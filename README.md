@@ -5,6 +5,19 @@ SKY130 (`sky130A`), in our own row template **2.38 um tall** (7 x 0.34 um
 tracks, site `nt_dcv_site` 0.46 um) instead of sky130_fd_sc_hd's 2.72 um.
 Library prefix: `nt_dcv` (cells `nt_dcv__<function>_<drive>`).
 
+## The DCVSL cells (issue 14)
+
+Every DCVSL logic function (xor2, xor3, maj3, and2, ao21, mux2) drives its pins
+through a static output stage (`nesttile/outstage.py`: one nfet_01v8 +
+pfet_01v8_hvt inverter per rail), so no external load hangs on the ratioed
+cross-coupled node; the cross-coupled rails are internal nets `q` (= Y) and
+`q_n` (= Y_N) and the stage inverts them (Y = ~q_n, Y_N = ~q), so the pin
+functions are unchanged.  Drives 1, 2 and 4 (`_1`, `_2`, `_4`) differ only in
+the stage (1, 2 or 4 fingers per inverter); core and loads are drive 1's.
+`nt_dcv__xor3u_1` and `nt_dcv__maj3u_1` (u = unbuffered) keep the ratioed
+rails as the pins: denser, slower under load; the adder macro's dense tile
+uses them.
+
 ## Two commands
 
 ```
@@ -25,6 +38,7 @@ openroad, sta) and the kit at `$PDK_ROOT/$PDK` (`$PDK_ROOT` must be set; `$PDK` 
 | `nesttile/rules.py` | the rule table: every width, spacing, enclosure and template number, tagged with its kit rule (`poly.2`, `licon.14`, ...) or `tmpl.*` with its derivation; consistency checks run on import |
 | `nesttile/layers.py` | kit layer names -> GDS numbers, once |
 | `nesttile/geom.py` | drawing primitives on `klayout.db` (no PCells) |
+| `nesttile/outstage.py` | the one drawing of the DCVSL output stage (one inverter per rail, 1/2/4 fingers), placed beside a cell's core |
 | `nesttile/library.py` | the one list of cells, their pins, functions and dual-rail pairs |
 | `cells/<function>/` | per cell: layout script `.py`, hand-written `.cdl`, generated `.lef` and `.v` (committed, CI proves they equal the regenerated ones) |
 | `nesttile/arrays.py` | sign-off contexts: tap\|cell\|tap, and the two-row abutment array (second row flipped) |

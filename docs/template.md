@@ -78,6 +78,18 @@ Drawing of one row (to scale in y; columns are layers):
  -0.190 | ######                                                                
 ```
 
+## Speed: the ndiff band and the space beside the loads (issue 14)
+
+The template stacks, bottom to top: ndiff (y0 = ndiff.y0), licon.14 to the row-1 gate contacts (nfet gates), poly.2 to the row-2 gate contacts (pfet gates), licon.14 to the pdiff, a 0.42 um pfet_01v8_hvt and its poly.8 endcap, which must stay poly.2/2 inside the row edge (flipped row above).  With both contact rows, the nfet width this row holds is:
+
+| nfet W um | ndiff top | row-1 contact | row-2 contact | pdiff y0 | pmos endcap top | limit (row edge - poly.2/2) | |
+|---|---|---|---|---|---|---|---|
+| 0.42 | 0.655 | 0.845 | 1.355 | 1.715 | 2.265 | 2.275 | fits |
+| 0.65 | 0.885 | 1.075 | 1.585 | 1.945 | 2.495 | 2.275 | does not fit |
+
+So ndiff.wmax stays 0.42 um in the 2.38 um row (the template numbers are unchanged; every cell keeps its sign-off).  Two diffusion strips do not fit either (each needs its own contact band and the difftap.3 space between them).  Drive therefore grows in x: the issue-14 cells put a static output stage (nesttile.outstage: one inverter per rail, 1, 2 or 4 fingers of 0.42/0.42 um = the drive) beside the core, in the same bands -- its gate contacts in row 1 (a row-2 contact would lie under its own pdiff: licon.9 + psdm.5a = 0.235 um), its inputs arriving on met1 channel M1 and at the row-2 contact level (the space beside and under the small loads, where the cores already run their cross-couple), its outputs as li1 columns on hd x-tracks.  Pull-down fingers (parallel nfets in x) would strengthen the ratio further; the drive-2/4 cells keep drive 1's core and loads.
+
+
 ## Every entry of the rule table
 
 | key | value um | rule / derivation |
@@ -167,20 +179,60 @@ Drawing of one row (to scale in y; columns are layers):
 | tapcell.nsdm_y1 | 0.380 | tmpl.tapcell: bottom nsdm strip = nsdm.2 width |
 | tapcell.psdm_y0 | 1.925 | tmpl.tapcell: top psdm strip, >= psdm.2 wide up to the row edge |
 | tapcell.ntap_y0 | 1.380 | tmpl.tapcell: nwell y0 + difftap.10 |
-| pload.xor3_1.Y | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18) |
-| pload.xor3_1.Y_N | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18) |
-| pload.maj3_1.Y | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18) |
-| pload.maj3_1.Y_N | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18) |
-| pload.and2_1.Y_N | 0.250 | design: the load that fights the A-B series stack; issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
-| pload.and2_1.Y | 0.150 | design: stays poly.1a; lengthening it too drops the 2x-load fault slowdown below 1.5 (study); bin phighvt_model.48 (L 0.15-0.18) |
-| pload.ao21_1.Y | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
-| pload.ao21_1.Y_N | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
-| pload.mux2_1.Y | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
-| pload.mux2_1.Y_N | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
-| pload.xor2_1.Y | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
-| pload.xor2_1.Y_N | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
-| pstack.xor3_1.Y | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion |
-| pstack.xor3_1.Y_N | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion |
-| pstack.maj3_1.Y | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion |
-| pstack.maj3_1.Y_N | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion |
+| pload.xor3u_1.Y | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18) |
+| pload.xor3u_1.Y_N | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18) |
+| pload.maj3u_1.Y | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18) |
+| pload.maj3u_1.Y_N | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18) |
+| pload.xor3_1.q | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18) |
+| pload.xor3_1.q_n | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18) |
+| pload.maj3_1.q | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18) |
+| pload.maj3_1.q_n | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18) |
+| pload.and2_1.q_n | 0.250 | design: the load that fights the A-B series stack; issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
+| pload.and2_1.q | 0.150 | design: stays poly.1a; lengthening it too drops the 2x-load fault slowdown below 1.5 (study); bin phighvt_model.48 (L 0.15-0.18) |
+| pload.ao21_1.q | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
+| pload.ao21_1.q_n | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
+| pload.mux2_1.q | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
+| pload.mux2_1.q_n | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
+| pload.xor2_1.q | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
+| pload.xor2_1.q_n | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420) |
+| pstack.xor3u_1.Y | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion |
+| pstack.xor3u_1.Y_N | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion |
+| pstack.maj3u_1.Y | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion |
+| pstack.maj3u_1.Y_N | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion |
+| pstack.xor3_1.q | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion |
+| pstack.xor3_1.q_n | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion |
+| pstack.maj3_1.q | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion |
+| pstack.maj3_1.q_n | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion |
 | pdecap.decap_3 | 0.250 | design: pmos gate of decap_3, the longest in bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420); centred between its contacts |
+| pload.xor3_2.q | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18); drive 2: as drive 1 |
+| pload.xor3_4.q | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18); drive 4: as drive 1 |
+| pload.xor3_2.q_n | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18); drive 2: as drive 1 |
+| pload.xor3_4.q_n | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18); drive 4: as drive 1 |
+| pload.maj3_2.q | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18); drive 2: as drive 1 |
+| pload.maj3_4.q | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18); drive 4: as drive 1 |
+| pload.maj3_2.q_n | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18); drive 2: as drive 1 |
+| pload.maj3_4.q_n | 0.150 | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.48 (L 0.15-0.18); drive 4: as drive 1 |
+| pload.and2_2.q_n | 0.250 | design: the load that fights the A-B series stack; issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420); drive 2: as drive 1 |
+| pload.and2_4.q_n | 0.250 | design: the load that fights the A-B series stack; issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420); drive 4: as drive 1 |
+| pload.and2_2.q | 0.150 | design: stays poly.1a; lengthening it too drops the 2x-load fault slowdown below 1.5 (study); bin phighvt_model.48 (L 0.15-0.18); drive 2: as drive 1 |
+| pload.and2_4.q | 0.150 | design: stays poly.1a; lengthening it too drops the 2x-load fault slowdown below 1.5 (study); bin phighvt_model.48 (L 0.15-0.18); drive 4: as drive 1 |
+| pload.ao21_2.q | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420); drive 2: as drive 1 |
+| pload.ao21_4.q | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420); drive 4: as drive 1 |
+| pload.ao21_2.q_n | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420); drive 2: as drive 1 |
+| pload.ao21_4.q_n | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420); drive 4: as drive 1 |
+| pload.mux2_2.q | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420); drive 2: as drive 1 |
+| pload.mux2_4.q | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420); drive 4: as drive 1 |
+| pload.mux2_2.q_n | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420); drive 2: as drive 1 |
+| pload.mux2_4.q_n | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420); drive 4: as drive 1 |
+| pload.xor2_2.q | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420); drive 2: as drive 1 |
+| pload.xor2_4.q | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420); drive 4: as drive 1 |
+| pload.xor2_2.q_n | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420); drive 2: as drive 1 |
+| pload.xor2_4.q_n | 0.250 | design: issue-5 sizing study (wip/sizing_study/REPORT.md): passes 1000 mismatch runs at tt and ss at the 1.5x criterion while a 2x-wide load still fails; bin phighvt_model.46 (L 0.25-0.50; valid at tt and ss up to L 0.27 only, PFET_HVT_VALID_W420); drive 4: as drive 1 |
+| pstack.xor3_2.q | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion; drive 2: as drive 1 |
+| pstack.xor3_4.q | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion; drive 4: as drive 1 |
+| pstack.xor3_2.q_n | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion; drive 2: as drive 1 |
+| pstack.xor3_4.q_n | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion; drive 4: as drive 1 |
+| pstack.maj3_2.q | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion; drive 2: as drive 1 |
+| pstack.maj3_4.q | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion; drive 4: as drive 1 |
+| pstack.maj3_2.q_n | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion; drive 2: as drive 1 |
+| pstack.maj3_4.q_n | 2 (count) | design: issue-5 re-study with the model checks on (wip/sizing_study/REPORT.md): each load two series L 0.15 gates (rules pstack) instead of one L 0.50 gate, whose bin phighvt_model.45 is invalid at ss; passes 1000 mismatch runs at tt and at ss (seeds 1 and 2) at the 1.5x criterion; drive 4: as drive 1 |
