@@ -205,5 +205,5 @@ def _draw_fingers(c, x0, side, out_m, out_t, f):
         c.li(*box)
         c.track_pin(out, box, X(t), y)
         col = cols[d]
-        c.pin(out, (col.left, col.bottom, col.right, col.top), label=False)
+        c.pin(out, (col.left, col.bottom, col.right, col.top))     # labelled too (LEF pin boxes)
     return dict(g_m=X(p["pm"]), g_t=X(p["pt"]), outer=outer, y_m=R("m1ch", "M1"), y_t=y2)

@@ -180,7 +180,7 @@ def test_block_netlist_drives_every_input():
     from nesttile.pnr import smoke
     text, n, counts = smoke.block_netlist()
     assert set(counts) == set(library.names("CORE")) and all(c >= 2 for c in counts.values())
-    assert 20 <= n <= 40
+    assert n == max(2, smoke.TARGET_INSTANCES // len(counts)) * len(counts) and n >= 20
     for name in counts:
         c = library.cell(name)
         for line in text.splitlines():
