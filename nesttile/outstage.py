@@ -10,7 +10,10 @@ outward (both diffusions, one strip each):
     | col_m  d_m  g_m  VGND/VPWR  g_t  d_t  col_t |
 
 g_m: gate whose poly contact sits in row 1 (pc.row1_y0); its input arrives
-     on met1 channel M1 (mcon on the row-1 li pad at m1ch.M1).
+     on met1 channel M1 (mcon on the row-1 li pad at m1ch.M1), or with
+     m_in="row2" at the row-2 level like g_t (its li pad rises to the mcon):
+     then no stage met1 lies on channel M1, and a caller whose runs also stay
+     off M1 leaves every core input pin its access via on the 0.85 track.
 g_t: gate whose input arrives on met1 at the row-2 level: its poly contact
      sits in row 1 too (a row-2 contact would lie under the pdiff: licon.9),
      and its li1 pad rises to an mcon at pc.row2_y0.
@@ -38,7 +41,8 @@ row-1 poly bar carrying its one poly contact, which sits above a source:
 
 Every drain gets its own li1 column; the two drain columns of a 4-finger
 inverter are joined by a li1 bar above the row-1 pads (m) or on met1
-channel M0 (t, whose pad rises to the row-2 level through the bar's band).
+channel M0 (t, whose pad rises to the row-2 level through the bar's band;
+m too when m_in="row2").
 The output pin is a li1 flag from one drain column to the nearest x-track
 on the side away from the inverter's pad (y-track 3 for m; for 2 fingers
 y-track 2 for t, so the two flags never meet).
@@ -120,18 +124,24 @@ def sites(fingers=1):
 SITES = sites(1)
 
 
-def draw(c, x0, side, out_m, out_t, fingers=1):
+def draw(c, x0, side, out_m, out_t, fingers=1, m_in="M1"):
     """Draw the stage into Cell c; x0 = the core-side edge of the block (a
     multiple of the site).  out_m / out_t: the output pin driven by the gate
-    fed on M1 / at the row-2 level.  fingers: 1, 2 or 4 per inverter.
+    g_m (near the core) / g_t.  fingers: 1, 2 or 4 per inverter.
+    m_in: the level g_m's input arrives at: "M1" (met1 channel M1, mcon on
+    its row-1 pad) or "row2" (its li pad rises to an mcon at the row-2 level,
+    as g_t's does; no met1 of the stage then lies on channel M1, so an input
+    pin of the core keeps its access via on the 0.85 track).
     Returns dict with the absolute x of g_m, g_t (the callers' met1 runs end
     there), the block's outer edge, and the y of the two input levels."""
     if side not in ("right", "left"):
         raise ValueError(f"output stage side {side!r}: 'right' or 'left'")
     if x0 % SITE:
         raise ValueError(f"output stage edge {x0} is not on the site grid")
+    if m_in not in ("M1", "row2"):
+        raise ValueError(f"output stage input level {m_in!r}: 'M1' or 'row2'")
     if fingers != 1:
-        return _draw_fingers(c, x0, side, out_m, out_t, fingers)
+        return _draw_fingers(c, x0, side, out_m, out_t, fingers, m_in)
     p = _plan()
     sg = 1 if side == "right" else -1
     X = {k: x0 + sg * v for k, v in p.items() if k != "sites"}
@@ -147,19 +157,21 @@ def draw(c, x0, side, out_m, out_t, fingers=1):
         c.dcon(k, X["d_t"], w)
     for g in (X["g_m"], X["g_t"]):
         c.cmos_gate(g, WN, WP)
-    c.pad(X["g_m"], 1)
     y2 = R("pc", "row2_y0")
-    c.pad(X["g_t"], 1, li_ext=(Cell.pad_bottom(1), y2 + R("mcon", "size")))   # li up to the row-2 mcon
-    c.mcon(X["g_m"], R("m1ch", "M1"))
+    up = (Cell.pad_bottom(1), y2 + R("mcon", "size"))                         # li up to the row-2 mcon
+    y_m = R("m1ch", "M1") if m_in == "M1" else y2
+    c.pad(X["g_m"], 1, li_ext=None if m_in == "M1" else up)
+    c.pad(X["g_t"], 1, li_ext=up)
+    c.mcon(X["g_m"], y_m)
     c.mcon(X["g_t"], y2)
     ty = track_y(PIN_TRACK_Y)
     for out, d, col in ((out_m, X["d_m"], X["col_m"]), (out_t, X["d_t"], X["col_t"])):
         b = c.drain_column(d, col)
         c.track_pin(out, (b.left, b.bottom, b.right, b.top), col, ty)
-    return dict(g_m=X["g_m"], g_t=X["g_t"], outer=outer, y_m=R("m1ch", "M1"), y_t=R("pc", "row2_y0"))
+    return dict(g_m=X["g_m"], g_t=X["g_t"], outer=outer, y_m=y_m, y_t=y2)
 
 
-def _draw_fingers(c, x0, side, out_m, out_t, f):
+def _draw_fingers(c, x0, side, out_m, out_t, f, m_in="M1"):
     p = _fplan(f)
     sg = 1 if side == "right" else -1
 
@@ -183,21 +195,28 @@ def _draw_fingers(c, x0, side, out_m, out_t, f):
         xs = [X(g) for g in gs] + [X(pad)]
         c.rect("poly.drawing", min(xs) - hp, Cell.pad_bottom(1), max(xs) + hp, Cell.pad_top(1))
     y2 = R("pc", "row2_y0")
-    c.pad(X(p["pm"]), 1)
-    c.pad(X(p["pt"]), 1, li_ext=(Cell.pad_bottom(1), y2 + R("mcon", "size")))
-    c.mcon(X(p["pm"]), R("m1ch", "M1"))
+    up = (Cell.pad_bottom(1), y2 + R("mcon", "size"))
+    y_m = R("m1ch", "M1") if m_in == "M1" else y2
+    c.pad(X(p["pm"]), 1, li_ext=None if m_in == "M1" else up)
+    c.pad(X(p["pt"]), 1, li_ext=up)
+    c.mcon(X(p["pm"]), y_m)
     c.mcon(X(p["pt"]), y2)
     cols = {d: c.drain_column(X(d), X(d)) for d in p["dm"] + p["dt"]}
     if f == 4:
-        e = R("li", "licon_enc_dir")
-        by0 = R("pc", "row1_y0") + R("licon", "size") + e + R("li", "space")   # row-1 li pad top + li.3
-        a, b = sorted(X(d) for d in p["dm"])
-        c.li(a - hl, by0, b + hl, by0 + R("li", "width"))                         # m drains: li bar
         m0 = R("m1ch", "M0")
-        for d in p["dt"]:
-            c.mcon(X(d), m0)
-        a, b = sorted(X(d) for d in p["dt"])
-        c.m1_h(m0 + half(R("mcon", "size")), a, b)                                # t drains: M0
+        on_m0 = [p["dt"]]
+        if m_in == "M1":
+            e = R("li", "licon_enc_dir")
+            by0 = R("pc", "row1_y0") + R("licon", "size") + e + R("li", "space")   # row-1 li pad top + li.3
+            a, b = sorted(X(d) for d in p["dm"])
+            c.li(a - hl, by0, b + hl, by0 + R("li", "width"))                     # m drains: li bar
+        else:
+            on_m0.append(p["dm"])       # m's pad rises through the bar's band too: M0
+        for ds in on_m0:
+            for d in ds:
+                c.mcon(X(d), m0)
+            a, b = sorted(X(d) for d in ds)
+            c.m1_h(m0 + half(R("mcon", "size")), a, b)                            # drains: M0
     for out, (d, t, ty) in zip((out_m, out_t), p["flags"]):
         y = track_y(ty)
         a, b = sorted((X(d), X(t)))
@@ -206,4 +225,4 @@ def _draw_fingers(c, x0, side, out_m, out_t, f):
         c.track_pin(out, box, X(t), y)
         col = cols[d]
         c.pin(out, (col.left, col.bottom, col.right, col.top))     # labelled too (LEF pin boxes)
-    return dict(g_m=X(p["pm"]), g_t=X(p["pt"]), outer=outer, y_m=R("m1ch", "M1"), y_t=y2)
+    return dict(g_m=X(p["pm"]), g_t=X(p["pt"]), outer=outer, y_m=y_m, y_t=y2)

@@ -138,3 +138,26 @@ def test_decap_pmos_length_checked(monkeypatch):
     monkeypatch.setitem(rules.DESIGN, ("pdecap", "decap_3"), (540, "design: x; bin phighvt_model.45"))
     with pytest.raises(rules.RuleError, match="pdecap"):
         rules.check()
+
+
+def test_outstage_input_level():
+    """The output stage's near gate is fed on channel M1 or at the row-2 level; with
+    "row2" the stage has no met1 on channel M1 (the input pins' access-via band), any
+    other level is refused by name."""
+    from nesttile import outstage
+    from nesttile.geom import Cell
+    from nesttile.rules import R
+    band = (R("m1ch", "M1") - R("m1", "mcon_enc"),
+            R("m1ch", "M1") + R("mcon", "size") + R("m1", "mcon_enc"))
+
+    def in_band(m_in, f):
+        c = Cell("t", outstage.sites(f))
+        outstage.draw(c, 0, "right", "Y", "Y_N", fingers=f, m_in=m_in)
+        return [b for b in c.top.shapes(c.L("met1.drawing")).each()
+                if b.box.bottom < band[1] and b.box.top > band[0]]
+
+    for f in (1, 2, 4):
+        assert in_band("row2", f) == [], f"fingers {f}: stage met1 in the M1 channel band"
+        assert in_band("M1", f), f"fingers {f}: the band test sees no M1 input pad"
+    with pytest.raises(ValueError, match="input level 'M3'"):
+        outstage.draw(Cell("t", outstage.sites(1)), 0, "right", "Y", "Y_N", m_in="M3")

@@ -19,8 +19,10 @@ island, over the P_Y/P_YN poly runs); Y_N reaches its p drain on met1 M4.
 
 Issue 14: the ratioed rails are internal nets q (= Y) and q_n (= Y_N); the
 static output stage of nesttile.outstage (fingers = the drive) sits right of
-the core (q on M1 from the Y column, q_n on M4 extended and dropped to the
-row-2 level) and drives the pins: Y = inverted q_n, Y_N = inverted q.  Drives 2
+the core (q at the row-2 level from the Y column to the near gate, m_in="row2";
+q_n on M4 extended and dropped to the row-2 level) and drives the pins:
+Y = inverted q_n, Y_N = inverted q.  No internal met1 runs on channel M1 over the core: every input pin keeps its
+access via on the 0.85 track (OpenROAD pin access).  Drives 2
 and 4 are this drawing with a 2- / 4-finger stage (same core and loads).
 """
 from nesttile import library, outstage
@@ -132,12 +134,15 @@ def build(name="nt_dcv__and2_1"):
     # ---------------------------------------------------------------- met1
     m4 = R("m1ch", "M4")
     msz = R("mcon", "size")
-    # output stage right of the core: q (Y column) on M1 -> Y_N; q_n on M4, extended
-    # and dropped to the row-2 level at the stage -> Y
-    st = outstage.draw(c, sites * SITE, "right", out_m="Y_N", out_t="Y", fingers=fingers)
+    # output stage right of the core: q (Y column) at the row-2 level to the near gate
+    # (m_in="row2") -> Y_N; q_n on M4, extended and dropped to the row-2 level at the stage -> Y
+    st = outstage.draw(c, sites * SITE, "right", out_m="Y_N", out_t="Y", fingers=fingers,
+                       m_in="row2")
     hw = half(R("m1", "width"))
     c.mcon(c0, m4), c.mcon(xb, m4), c.m1_h(m4 + half(msz), c0, st["g_t"] + hw)
     c.m1_v(st["g_t"], st["y_t"] + half(msz), m4 + half(msz) + hw)
+    # q leaves its column at the row-2 level (clear of the input pins' access vias on
+    # the 0.85 track) to the stage's row-2 pad at g_m
     c.mcon(xy, st["y_m"])
     c.m1_h(st["y_m"] + half(msz), xy, st["g_m"])
     # ---------------------------------------------------------------- pins

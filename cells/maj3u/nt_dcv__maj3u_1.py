@@ -5,7 +5,9 @@ cross-coupled rails are the output pins; the adder macro's dense tile uses
 it) and, through draw(name, stage=True), the core of the buffered
 nt_dcv__maj3_1: the same drawing with the rails as internal nets q (= Y) /
 q_n (= Y_N) and the static output stage of nesttile.outstage on the right
-(Y = inverted q_n, Y_N = inverted q).
+(Y = inverted q_n, Y_N = inverted q; q_n reaches the stage's near gate on its
+run above the row-2 band, q its far gate on M4, so no met1 on channel M1
+crosses an input pin).
 
 Pull-down trees, 10 nfet_01v8 in ONE diffusion strip, each tree in the form
 (A|B) & (C | A&B), which lets two same-input gates sit side by side:
@@ -187,11 +189,15 @@ def draw(name, stage, fingers=1):
     run_top = m4 - R("m1", "mcon_enc") - R("m1", "space")
     YN = [a, b]
     if stage:
-        # output stage right of the core: q_n (this run, extended) feeds the gate
-        # contacted in row 2 (drives Y); q leaves its column on M1 for the other (Y_N)
-        st = outstage.draw(c, sites * SITE, "right", out_m="Y_N", out_t="Y", fingers=fingers)
-        YN.append(c.m1(c2, run_top - 2 * hw, st["g_t"], run_top))
-        Y += [c.mcon(c6, st["y_m"]), c.m1_h(st["y_m"] + half(msz), c6, st["g_m"])]
+        # output stage right of the core; no internal met1 on channel M1 over the core
+        # (every input pin keeps its access via: OpenROAD pin access): q_n (this run,
+        # extended) ends on the near gate g_m's row-2 pad (m_in="row2"; drives Y); q (the
+        # M4 run, extended) feeds the far gate g_t, dropped to its row-2 pad (drives Y_N)
+        st = outstage.draw(c, sites * SITE, "right", out_m="Y", out_t="Y_N", fingers=fingers,
+                           m_in="row2")
+        YN.append(c.m1(c2, run_top - 2 * hw, st["g_m"] + hw, run_top))
+        Y += [c.m1_h(m4 + half(msz), c6, st["g_t"] + hw),
+              c.m1_v(st["g_t"], st["y_t"] + half(msz), m4 + half(msz) + hw)]
     else:
         YN.append(c.m1(c2, run_top - 2 * hw, xpr, run_top))
     # ---------------------------------------------------------------- pins

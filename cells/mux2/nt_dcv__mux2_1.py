@@ -15,7 +15,9 @@ Every x is derived from rule-table distances; pins snap to hd tracks.
 
 Issue 14: the ratioed rails are internal nets q (= Y) and q_n (= Y_N); the
 static output stage of nesttile.outstage (fingers = the drive) sits right of
-the core and drives the pins: Y = inverted q_n, Y_N = inverted q.  Drives 2
+the core and drives the pins: Y = inverted q_n, Y_N = inverted q.  q reaches
+the stage on M4 (its far gate), q_n at the row-2 level (its near gate): no
+internal met1 on channel M1 crosses or crowds an input pin.  Drives 2
 and 4 are this drawing with a 2- / 4-finger stage (same core and loads).
 """
 from nesttile import library, outstage
@@ -139,16 +141,20 @@ def build(name="nt_dcv__mux2_1"):
     # ---------------------------------------------------------------- met1
     m4 = R("m1ch", "M4")
     msz = R("mcon", "size")
-    Y = [c.mcon(x, m4) for x in (c0, c8)]
-    Y.append(c.m1_h(m4 + half(msz), c0, c8))
-    # output stage right of the core: q (c8 column) on M1 -> Y_N; q_n (c4 column, its
-    # cross-couple li in the row-2 band) at the row-2 level -> Y
-    st = outstage.draw(c, sites * SITE, "right", out_m="Y_N", out_t="Y", fingers=fingers)
+    hw = half(R("m1", "width"))
+    # output stage right of the core; no internal met1 on channel M1 over the core, so
+    # every input pin keeps its access via on the 0.85 track (OpenROAD pin access):
+    # q (Y, joined c0-c8 on M4) runs on M4 to the far gate g_t and drops to its
+    # row-2 pad -> Y_N; q_n (c4 column, its cross-couple li in the row-2 band) runs at
+    # the row-2 level to the near gate g_m (m_in="row2") -> Y
+    st = outstage.draw(c, sites * SITE, "right", out_m="Y", out_t="Y_N", fingers=fingers,
+                       m_in="row2")
     y2 = R("pc", "row2_y0")
-    c.mcon(c8, st["y_m"])
-    c.m1_h(st["y_m"] + half(msz), c8, st["g_m"])
+    Y = [c.mcon(x, m4) for x in (c0, c8)]
+    Y.append(c.m1_h(m4 + half(msz), c0, st["g_t"] + hw))
+    c.m1_v(st["g_t"], st["y_t"] + half(msz), m4 + half(msz) + hw)
     c.mcon(c4, y2)
-    c.m1_h(y2 + half(msz), c4, st["g_t"])
+    c.m1_h(y2 + half(msz), c4, st["g_m"])
     # ---------------------------------------------------------------- pins
     ty = R("track", "y0") + 2 * R("track", "pitch_y")            # y-track 0.85 inside row-1 pads
     c.track_pin("S", s_li, ts, ty)
