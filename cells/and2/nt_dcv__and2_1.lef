@@ -107,7 +107,7 @@ MACRO nt_dcv__and2_1
         RECT 2.295 0.085 2.465 0.585 ;
         RECT 3.075 0.255 3.200 0.585 ;
         RECT 3.075 1.720 3.200 2.050 ;
-        RECT 3.245 0.765 3.415 1.095 ;
+        RECT 3.245 0.765 3.415 1.525 ;
         RECT 3.595 0.085 3.765 0.585 ;
         RECT 3.595 1.720 3.765 2.295 ;
         RECT 3.945 0.765 4.115 1.525 ;
@@ -119,10 +119,10 @@ MACRO nt_dcv__and2_1
         RECT 0.135 1.955 0.425 2.000 ;
         RECT 1.560 1.770 1.850 1.815 ;
         RECT 1.560 1.955 1.850 2.000 ;
-        RECT 1.805 0.750 2.095 0.795 ;
-        RECT 1.805 0.795 3.185 0.935 ;
-        RECT 1.805 0.935 2.095 0.980 ;
-        RECT 3.185 0.750 3.475 0.980 ;
+        RECT 1.805 1.325 2.095 1.370 ;
+        RECT 1.805 1.370 3.185 1.510 ;
+        RECT 1.805 1.510 2.095 1.555 ;
+        RECT 3.185 1.325 3.475 1.555 ;
         RECT 3.885 1.325 4.175 1.555 ;
         RECT 3.960 1.555 4.100 1.955 ;
   END

@@ -108,7 +108,7 @@ MACRO nt_dcv__and2_2
         RECT 1.865 0.255 2.035 1.355 ;
         RECT 2.295 0.085 2.465 0.585 ;
         RECT 2.955 0.085 3.125 0.585 ;
-        RECT 2.955 0.765 3.125 1.095 ;
+        RECT 2.955 0.765 3.125 1.525 ;
         RECT 2.955 1.720 3.125 2.295 ;
         RECT 3.815 0.085 3.985 0.585 ;
         RECT 3.815 1.720 3.985 2.295 ;
@@ -121,10 +121,10 @@ MACRO nt_dcv__and2_2
         RECT 0.135 1.955 0.425 2.000 ;
         RECT 1.560 1.770 1.850 1.815 ;
         RECT 1.560 1.955 1.850 2.000 ;
-        RECT 1.805 0.750 2.095 0.795 ;
-        RECT 1.805 0.795 2.895 0.935 ;
-        RECT 1.805 0.935 2.095 0.980 ;
-        RECT 2.895 0.750 3.185 0.980 ;
+        RECT 1.805 1.325 2.095 1.370 ;
+        RECT 1.805 1.370 2.895 1.510 ;
+        RECT 1.805 1.510 2.095 1.555 ;
+        RECT 2.895 1.325 3.185 1.555 ;
         RECT 4.615 1.325 4.905 1.555 ;
         RECT 4.690 1.555 4.830 1.955 ;
   END

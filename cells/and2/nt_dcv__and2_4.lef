@@ -109,9 +109,8 @@ MACRO nt_dcv__and2_4
         RECT 2.295 0.085 2.465 0.585 ;
         RECT 2.955 0.085 3.125 0.585 ;
         RECT 2.955 1.720 3.125 2.295 ;
-        RECT 3.555 1.265 4.245 1.435 ;
         RECT 3.815 0.085 3.985 0.585 ;
-        RECT 3.815 0.765 3.985 1.095 ;
+        RECT 3.815 0.765 3.985 1.525 ;
         RECT 3.815 1.720 3.985 2.295 ;
         RECT 4.245 0.255 4.415 2.050 ;
         RECT 4.675 0.085 4.845 0.585 ;
@@ -128,10 +127,14 @@ MACRO nt_dcv__and2_4
         RECT 0.135 1.955 0.425 2.000 ;
         RECT 1.560 1.770 1.850 1.815 ;
         RECT 1.560 1.955 1.850 2.000 ;
-        RECT 1.805 0.750 2.095 0.795 ;
-        RECT 1.805 0.795 3.755 0.935 ;
-        RECT 1.805 0.935 2.095 0.980 ;
-        RECT 3.755 0.750 4.045 0.980 ;
+        RECT 1.805 1.325 2.095 1.370 ;
+        RECT 1.805 1.370 3.755 1.510 ;
+        RECT 1.805 1.510 2.095 1.555 ;
+        RECT 3.325 0.380 3.615 0.425 ;
+        RECT 3.325 0.425 4.185 0.565 ;
+        RECT 3.325 0.565 3.615 0.610 ;
+        RECT 3.755 1.325 4.045 1.555 ;
+        RECT 4.185 0.380 4.475 0.610 ;
         RECT 5.045 0.380 5.335 0.425 ;
         RECT 5.045 0.425 5.905 0.565 ;
         RECT 5.045 0.565 5.335 0.610 ;

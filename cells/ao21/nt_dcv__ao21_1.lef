@@ -123,7 +123,7 @@ MACRO nt_dcv__ao21_1
         RECT 3.675 0.085 3.845 0.585 ;
         RECT 4.455 0.255 4.580 0.585 ;
         RECT 4.455 1.720 4.580 2.050 ;
-        RECT 4.625 0.765 4.795 1.095 ;
+        RECT 4.625 0.765 4.795 1.525 ;
         RECT 4.975 0.085 5.145 0.585 ;
         RECT 4.975 1.720 5.145 2.295 ;
         RECT 5.325 0.765 5.495 1.525 ;
@@ -135,10 +135,10 @@ MACRO nt_dcv__ao21_1
         RECT 1.110 1.955 1.400 2.000 ;
         RECT 2.550 1.770 2.840 1.815 ;
         RECT 2.550 1.955 2.840 2.000 ;
-        RECT 2.765 0.750 3.055 0.795 ;
-        RECT 2.765 0.795 4.565 0.935 ;
-        RECT 2.765 0.935 3.055 0.980 ;
-        RECT 4.565 0.750 4.855 0.980 ;
+        RECT 2.765 1.325 3.055 1.370 ;
+        RECT 2.765 1.370 4.565 1.510 ;
+        RECT 2.765 1.510 3.055 1.555 ;
+        RECT 4.565 1.325 4.855 1.555 ;
         RECT 5.265 1.325 5.555 1.555 ;
         RECT 5.340 1.555 5.480 1.955 ;
   END

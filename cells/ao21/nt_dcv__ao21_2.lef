@@ -124,7 +124,7 @@ MACRO nt_dcv__ao21_2
         RECT 2.825 0.255 3.075 1.355 ;
         RECT 3.675 0.085 3.845 0.585 ;
         RECT 4.335 0.085 4.505 0.585 ;
-        RECT 4.335 0.765 4.505 1.095 ;
+        RECT 4.335 0.765 4.505 1.525 ;
         RECT 4.335 1.720 4.505 2.295 ;
         RECT 5.195 0.085 5.365 0.585 ;
         RECT 5.195 1.720 5.365 2.295 ;
@@ -137,10 +137,10 @@ MACRO nt_dcv__ao21_2
         RECT 1.110 1.955 1.400 2.000 ;
         RECT 2.550 1.770 2.840 1.815 ;
         RECT 2.550 1.955 2.840 2.000 ;
-        RECT 2.765 0.750 3.055 0.795 ;
-        RECT 2.765 0.795 4.275 0.935 ;
-        RECT 2.765 0.935 3.055 0.980 ;
-        RECT 4.275 0.750 4.565 0.980 ;
+        RECT 2.765 1.325 3.055 1.370 ;
+        RECT 2.765 1.370 4.275 1.510 ;
+        RECT 2.765 1.510 3.055 1.555 ;
+        RECT 4.275 1.325 4.565 1.555 ;
         RECT 5.995 1.325 6.285 1.555 ;
         RECT 6.070 1.555 6.210 1.955 ;
   END

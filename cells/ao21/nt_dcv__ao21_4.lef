@@ -125,9 +125,8 @@ MACRO nt_dcv__ao21_4
         RECT 3.675 0.085 3.845 0.585 ;
         RECT 4.335 0.085 4.505 0.585 ;
         RECT 4.335 1.720 4.505 2.295 ;
-        RECT 4.935 1.265 5.625 1.435 ;
         RECT 5.195 0.085 5.365 0.585 ;
-        RECT 5.195 0.765 5.365 1.095 ;
+        RECT 5.195 0.765 5.365 1.525 ;
         RECT 5.195 1.720 5.365 2.295 ;
         RECT 5.625 0.255 5.795 2.050 ;
         RECT 6.055 0.085 6.225 0.585 ;
@@ -144,10 +143,14 @@ MACRO nt_dcv__ao21_4
         RECT 1.110 1.955 1.400 2.000 ;
         RECT 2.550 1.770 2.840 1.815 ;
         RECT 2.550 1.955 2.840 2.000 ;
-        RECT 2.765 0.750 3.055 0.795 ;
-        RECT 2.765 0.795 5.135 0.935 ;
-        RECT 2.765 0.935 3.055 0.980 ;
-        RECT 5.135 0.750 5.425 0.980 ;
+        RECT 2.765 1.325 3.055 1.370 ;
+        RECT 2.765 1.370 5.135 1.510 ;
+        RECT 2.765 1.510 3.055 1.555 ;
+        RECT 4.705 0.380 4.995 0.425 ;
+        RECT 4.705 0.425 5.565 0.565 ;
+        RECT 4.705 0.565 4.995 0.610 ;
+        RECT 5.135 1.325 5.425 1.555 ;
+        RECT 5.565 0.380 5.855 0.610 ;
         RECT 6.425 0.380 6.715 0.425 ;
         RECT 6.425 0.425 7.285 0.565 ;
         RECT 6.425 0.565 6.715 0.610 ;

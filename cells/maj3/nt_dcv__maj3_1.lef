@@ -62,7 +62,7 @@ MACRO nt_dcv__maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 7.965 0.255 8.135 2.050 ;
+        RECT 6.585 0.255 6.755 2.050 ;
     END
   END Y
   PIN Y_N
@@ -70,7 +70,7 @@ MACRO nt_dcv__maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.585 0.255 6.755 2.050 ;
+        RECT 7.965 0.255 8.135 2.050 ;
     END
   END Y_N
   PIN VPWR
@@ -129,7 +129,7 @@ MACRO nt_dcv__maj3_1
         RECT 6.005 1.355 6.335 1.525 ;
         RECT 6.755 0.255 6.880 0.585 ;
         RECT 6.755 1.720 6.880 2.050 ;
-        RECT 6.925 0.765 7.095 1.095 ;
+        RECT 6.925 0.765 7.095 1.525 ;
         RECT 7.275 0.085 7.445 0.585 ;
         RECT 7.275 1.720 7.445 2.295 ;
         RECT 7.625 0.765 7.795 1.525 ;
@@ -137,27 +137,26 @@ MACRO nt_dcv__maj3_1
         RECT 7.840 1.720 7.965 2.050 ;
       LAYER met1 ;
         RECT 0.125 1.770 0.415 1.815 ;
-        RECT 0.125 1.815 4.105 1.955 ;
+        RECT 0.125 1.815 7.640 1.955 ;
         RECT 0.125 1.955 0.415 2.000 ;
         RECT 0.565 0.380 0.855 0.425 ;
         RECT 0.565 0.425 2.295 0.565 ;
         RECT 0.565 0.565 0.855 0.610 ;
         RECT 1.740 1.325 2.030 1.490 ;
-        RECT 1.740 1.490 7.565 1.555 ;
-        RECT 1.885 1.555 7.565 1.630 ;
+        RECT 1.740 1.490 6.865 1.555 ;
+        RECT 1.885 1.555 6.865 1.630 ;
         RECT 2.295 0.380 2.585 0.610 ;
         RECT 3.420 0.380 3.710 0.425 ;
         RECT 3.420 0.425 4.895 0.565 ;
         RECT 3.420 0.565 3.710 0.610 ;
-        RECT 4.105 0.750 4.395 0.795 ;
-        RECT 4.105 0.795 6.865 0.935 ;
-        RECT 4.105 0.935 4.395 0.980 ;
-        RECT 4.105 1.770 4.395 2.000 ;
+        RECT 4.105 1.770 4.395 1.815 ;
+        RECT 4.105 1.955 4.395 2.000 ;
         RECT 4.895 0.380 5.185 0.610 ;
         RECT 6.025 1.325 6.315 1.490 ;
-        RECT 6.865 0.750 7.155 0.980 ;
-        RECT 7.565 1.325 7.710 1.630 ;
-        RECT 7.710 1.325 7.855 1.555 ;
+        RECT 6.865 1.325 7.080 1.630 ;
+        RECT 7.080 1.325 7.155 1.555 ;
+        RECT 7.565 1.325 7.855 1.555 ;
+        RECT 7.640 1.555 7.780 1.955 ;
   END
 END nt_dcv__maj3_1
 

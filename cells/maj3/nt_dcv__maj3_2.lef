@@ -62,8 +62,8 @@ MACRO nt_dcv__maj3_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 7.505 0.765 8.095 0.935 ;
-        RECT 7.925 0.255 8.095 2.050 ;
+        RECT 7.065 0.255 7.235 2.050 ;
+        RECT 7.065 1.105 7.675 1.275 ;
     END
   END Y
   PIN Y_N
@@ -71,8 +71,8 @@ MACRO nt_dcv__maj3_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 7.065 0.255 7.235 2.050 ;
-        RECT 7.065 1.105 7.675 1.275 ;
+        RECT 7.505 0.765 8.095 0.935 ;
+        RECT 7.925 0.255 8.095 2.050 ;
     END
   END Y_N
   PIN VPWR
@@ -130,7 +130,7 @@ MACRO nt_dcv__maj3_2
         RECT 5.620 1.720 5.790 2.295 ;
         RECT 6.005 1.355 6.335 1.525 ;
         RECT 6.635 0.085 6.805 0.585 ;
-        RECT 6.635 0.765 6.805 1.095 ;
+        RECT 6.635 0.765 6.805 1.525 ;
         RECT 6.635 1.720 6.805 2.295 ;
         RECT 7.495 0.085 7.665 0.585 ;
         RECT 7.495 1.720 7.665 2.295 ;
@@ -139,27 +139,26 @@ MACRO nt_dcv__maj3_2
         RECT 8.355 1.720 8.525 2.295 ;
       LAYER met1 ;
         RECT 0.125 1.770 0.415 1.815 ;
-        RECT 0.125 1.815 4.105 1.955 ;
+        RECT 0.125 1.815 8.370 1.955 ;
         RECT 0.125 1.955 0.415 2.000 ;
         RECT 0.565 0.380 0.855 0.425 ;
         RECT 0.565 0.425 2.295 0.565 ;
         RECT 0.565 0.565 0.855 0.610 ;
         RECT 1.740 1.325 2.030 1.490 ;
-        RECT 1.740 1.490 8.295 1.555 ;
-        RECT 1.885 1.555 8.295 1.630 ;
+        RECT 1.740 1.490 6.575 1.555 ;
+        RECT 1.885 1.555 6.575 1.630 ;
         RECT 2.295 0.380 2.585 0.610 ;
         RECT 3.420 0.380 3.710 0.425 ;
         RECT 3.420 0.425 4.895 0.565 ;
         RECT 3.420 0.565 3.710 0.610 ;
-        RECT 4.105 0.750 4.395 0.795 ;
-        RECT 4.105 0.795 6.575 0.935 ;
-        RECT 4.105 0.935 4.395 0.980 ;
-        RECT 4.105 1.770 4.395 2.000 ;
+        RECT 4.105 1.770 4.395 1.815 ;
+        RECT 4.105 1.955 4.395 2.000 ;
         RECT 4.895 0.380 5.185 0.610 ;
         RECT 6.025 1.325 6.315 1.490 ;
-        RECT 6.575 0.750 6.865 0.980 ;
-        RECT 8.295 1.325 8.440 1.630 ;
-        RECT 8.440 1.325 8.585 1.555 ;
+        RECT 6.575 1.325 6.790 1.630 ;
+        RECT 6.790 1.325 6.865 1.555 ;
+        RECT 8.295 1.325 8.585 1.555 ;
+        RECT 8.370 1.555 8.510 1.955 ;
   END
 END nt_dcv__maj3_2
 

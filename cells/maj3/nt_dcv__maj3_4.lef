@@ -62,8 +62,8 @@ MACRO nt_dcv__maj3_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 9.645 0.255 9.815 2.050 ;
-        RECT 9.645 1.105 9.975 1.275 ;
+        RECT 7.045 1.105 7.235 1.275 ;
+        RECT 7.065 0.255 7.235 2.050 ;
     END
   END Y
   PIN Y_N
@@ -71,8 +71,8 @@ MACRO nt_dcv__maj3_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 7.045 1.105 7.235 1.275 ;
-        RECT 7.065 0.255 7.235 2.050 ;
+        RECT 9.645 0.255 9.815 2.050 ;
+        RECT 9.645 1.105 9.975 1.275 ;
     END
   END Y_N
   PIN VPWR
@@ -131,9 +131,8 @@ MACRO nt_dcv__maj3_4
         RECT 6.005 1.355 6.335 1.525 ;
         RECT 6.635 0.085 6.805 0.585 ;
         RECT 6.635 1.720 6.805 2.295 ;
-        RECT 7.235 1.265 7.925 1.435 ;
         RECT 7.495 0.085 7.665 0.585 ;
-        RECT 7.495 0.765 7.665 1.095 ;
+        RECT 7.495 0.765 7.665 1.525 ;
         RECT 7.495 1.720 7.665 2.295 ;
         RECT 7.925 0.255 8.095 2.050 ;
         RECT 8.355 0.085 8.525 0.585 ;
@@ -146,30 +145,33 @@ MACRO nt_dcv__maj3_4
         RECT 10.075 1.720 10.245 2.295 ;
       LAYER met1 ;
         RECT 0.125 1.770 0.415 1.815 ;
-        RECT 0.125 1.815 4.105 1.955 ;
+        RECT 0.125 1.815 9.230 1.955 ;
         RECT 0.125 1.955 0.415 2.000 ;
         RECT 0.565 0.380 0.855 0.425 ;
         RECT 0.565 0.425 2.295 0.565 ;
         RECT 0.565 0.565 0.855 0.610 ;
         RECT 1.740 1.325 2.030 1.490 ;
-        RECT 1.740 1.490 9.155 1.555 ;
-        RECT 1.885 1.555 9.155 1.630 ;
+        RECT 1.740 1.490 7.435 1.555 ;
+        RECT 1.885 1.555 7.435 1.630 ;
         RECT 2.295 0.380 2.585 0.610 ;
         RECT 3.420 0.380 3.710 0.425 ;
         RECT 3.420 0.425 4.895 0.565 ;
         RECT 3.420 0.565 3.710 0.610 ;
-        RECT 4.105 0.750 4.395 0.795 ;
-        RECT 4.105 0.795 7.435 0.935 ;
-        RECT 4.105 0.935 4.395 0.980 ;
-        RECT 4.105 1.770 4.395 2.000 ;
+        RECT 4.105 1.770 4.395 1.815 ;
+        RECT 4.105 1.955 4.395 2.000 ;
         RECT 4.895 0.380 5.185 0.610 ;
         RECT 6.025 1.325 6.315 1.490 ;
-        RECT 7.435 0.750 7.725 0.980 ;
+        RECT 7.005 0.380 7.295 0.425 ;
+        RECT 7.005 0.425 7.865 0.565 ;
+        RECT 7.005 0.565 7.295 0.610 ;
+        RECT 7.435 1.325 7.650 1.630 ;
+        RECT 7.650 1.325 7.725 1.555 ;
+        RECT 7.865 0.380 8.155 0.610 ;
         RECT 8.725 0.380 9.015 0.425 ;
         RECT 8.725 0.425 9.585 0.565 ;
         RECT 8.725 0.565 9.015 0.610 ;
-        RECT 9.155 1.325 9.300 1.630 ;
-        RECT 9.300 1.325 9.445 1.555 ;
+        RECT 9.155 1.325 9.445 1.555 ;
+        RECT 9.230 1.555 9.370 1.955 ;
         RECT 9.585 0.380 9.875 0.610 ;
   END
 END nt_dcv__maj3_4

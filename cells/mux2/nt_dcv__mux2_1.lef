@@ -62,7 +62,7 @@ MACRO nt_dcv__mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.585 0.255 6.755 2.050 ;
+        RECT 5.205 0.255 5.375 2.050 ;
     END
   END Y
   PIN Y_N
@@ -70,7 +70,7 @@ MACRO nt_dcv__mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.205 0.255 5.375 2.050 ;
+        RECT 6.585 0.255 6.755 2.050 ;
     END
   END Y_N
   PIN VPWR
@@ -122,7 +122,7 @@ MACRO nt_dcv__mux2_1
         RECT 4.625 0.255 4.795 2.050 ;
         RECT 5.375 0.255 5.500 0.585 ;
         RECT 5.375 1.720 5.500 2.050 ;
-        RECT 5.545 0.765 5.715 1.095 ;
+        RECT 5.545 0.765 5.715 1.525 ;
         RECT 5.895 0.085 6.065 0.585 ;
         RECT 5.895 1.720 6.065 2.295 ;
         RECT 6.245 0.765 6.415 1.525 ;
@@ -130,17 +130,16 @@ MACRO nt_dcv__mux2_1
         RECT 6.460 1.720 6.585 2.050 ;
       LAYER met1 ;
         RECT 0.135 1.770 0.425 1.815 ;
-        RECT 0.135 1.815 4.565 1.955 ;
+        RECT 0.135 1.815 6.260 1.955 ;
         RECT 0.135 1.955 0.425 2.000 ;
         RECT 2.385 1.325 2.675 1.370 ;
-        RECT 2.385 1.370 6.185 1.510 ;
+        RECT 2.385 1.370 5.485 1.510 ;
         RECT 2.385 1.510 2.675 1.555 ;
-        RECT 4.565 0.750 4.855 0.795 ;
-        RECT 4.565 0.795 5.485 0.935 ;
-        RECT 4.565 0.935 4.855 0.980 ;
-        RECT 4.565 1.770 4.855 2.000 ;
-        RECT 5.485 0.750 5.775 0.980 ;
+        RECT 4.565 1.770 4.855 1.815 ;
+        RECT 4.565 1.955 4.855 2.000 ;
+        RECT 5.485 1.325 5.775 1.555 ;
         RECT 6.185 1.325 6.475 1.555 ;
+        RECT 6.260 1.555 6.400 1.955 ;
   END
 END nt_dcv__mux2_1
 

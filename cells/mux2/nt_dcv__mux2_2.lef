@@ -62,8 +62,8 @@ MACRO nt_dcv__mux2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.125 0.765 6.715 0.935 ;
-        RECT 6.545 0.255 6.715 2.050 ;
+        RECT 5.685 0.255 5.855 2.050 ;
+        RECT 5.685 1.105 6.295 1.275 ;
     END
   END Y
   PIN Y_N
@@ -71,8 +71,8 @@ MACRO nt_dcv__mux2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.685 0.255 5.855 2.050 ;
-        RECT 5.685 1.105 6.295 1.275 ;
+        RECT 6.125 0.765 6.715 0.935 ;
+        RECT 6.545 0.255 6.715 2.050 ;
     END
   END Y_N
   PIN VPWR
@@ -123,7 +123,7 @@ MACRO nt_dcv__mux2_2
         RECT 3.580 0.085 3.750 0.585 ;
         RECT 4.625 0.255 4.795 2.050 ;
         RECT 5.255 0.085 5.425 0.585 ;
-        RECT 5.255 0.765 5.425 1.095 ;
+        RECT 5.255 0.765 5.425 1.525 ;
         RECT 5.255 1.720 5.425 2.295 ;
         RECT 6.115 0.085 6.285 0.585 ;
         RECT 6.115 1.720 6.285 2.295 ;
@@ -132,17 +132,16 @@ MACRO nt_dcv__mux2_2
         RECT 6.975 1.720 7.145 2.295 ;
       LAYER met1 ;
         RECT 0.135 1.770 0.425 1.815 ;
-        RECT 0.135 1.815 4.565 1.955 ;
+        RECT 0.135 1.815 6.990 1.955 ;
         RECT 0.135 1.955 0.425 2.000 ;
         RECT 2.385 1.325 2.675 1.370 ;
-        RECT 2.385 1.370 6.915 1.510 ;
+        RECT 2.385 1.370 5.195 1.510 ;
         RECT 2.385 1.510 2.675 1.555 ;
-        RECT 4.565 0.750 4.855 0.795 ;
-        RECT 4.565 0.795 5.195 0.935 ;
-        RECT 4.565 0.935 4.855 0.980 ;
-        RECT 4.565 1.770 4.855 2.000 ;
-        RECT 5.195 0.750 5.485 0.980 ;
+        RECT 4.565 1.770 4.855 1.815 ;
+        RECT 4.565 1.955 4.855 2.000 ;
+        RECT 5.195 1.325 5.485 1.555 ;
         RECT 6.915 1.325 7.205 1.555 ;
+        RECT 6.990 1.555 7.130 1.955 ;
   END
 END nt_dcv__mux2_2
 

@@ -62,8 +62,8 @@ MACRO nt_dcv__mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 8.265 0.255 8.435 2.050 ;
-        RECT 8.265 1.105 8.595 1.275 ;
+        RECT 5.665 1.105 5.855 1.275 ;
+        RECT 5.685 0.255 5.855 2.050 ;
     END
   END Y
   PIN Y_N
@@ -71,8 +71,8 @@ MACRO nt_dcv__mux2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.665 1.105 5.855 1.275 ;
-        RECT 5.685 0.255 5.855 2.050 ;
+        RECT 8.265 0.255 8.435 2.050 ;
+        RECT 8.265 1.105 8.595 1.275 ;
     END
   END Y_N
   PIN VPWR
@@ -124,9 +124,8 @@ MACRO nt_dcv__mux2_4
         RECT 4.625 0.255 4.795 2.050 ;
         RECT 5.255 0.085 5.425 0.585 ;
         RECT 5.255 1.720 5.425 2.295 ;
-        RECT 5.855 1.265 6.545 1.435 ;
         RECT 6.115 0.085 6.285 0.585 ;
-        RECT 6.115 0.765 6.285 1.095 ;
+        RECT 6.115 0.765 6.285 1.525 ;
         RECT 6.115 1.720 6.285 2.295 ;
         RECT 6.545 0.255 6.715 2.050 ;
         RECT 6.975 0.085 7.145 0.585 ;
@@ -139,20 +138,23 @@ MACRO nt_dcv__mux2_4
         RECT 8.695 1.720 8.865 2.295 ;
       LAYER met1 ;
         RECT 0.135 1.770 0.425 1.815 ;
-        RECT 0.135 1.815 4.565 1.955 ;
+        RECT 0.135 1.815 7.850 1.955 ;
         RECT 0.135 1.955 0.425 2.000 ;
         RECT 2.385 1.325 2.675 1.370 ;
-        RECT 2.385 1.370 7.775 1.510 ;
+        RECT 2.385 1.370 6.055 1.510 ;
         RECT 2.385 1.510 2.675 1.555 ;
-        RECT 4.565 0.750 4.855 0.795 ;
-        RECT 4.565 0.795 6.055 0.935 ;
-        RECT 4.565 0.935 4.855 0.980 ;
-        RECT 4.565 1.770 4.855 2.000 ;
-        RECT 6.055 0.750 6.345 0.980 ;
+        RECT 4.565 1.770 4.855 1.815 ;
+        RECT 4.565 1.955 4.855 2.000 ;
+        RECT 5.625 0.380 5.915 0.425 ;
+        RECT 5.625 0.425 6.485 0.565 ;
+        RECT 5.625 0.565 5.915 0.610 ;
+        RECT 6.055 1.325 6.345 1.555 ;
+        RECT 6.485 0.380 6.775 0.610 ;
         RECT 7.345 0.380 7.635 0.425 ;
         RECT 7.345 0.425 8.205 0.565 ;
         RECT 7.345 0.565 7.635 0.610 ;
         RECT 7.775 1.325 8.065 1.555 ;
+        RECT 7.850 1.555 7.990 1.955 ;
         RECT 8.205 0.380 8.495 0.610 ;
   END
 END nt_dcv__mux2_4

@@ -19,16 +19,16 @@ measured, issue.
 | delay-xor2_4 | nt_dcv__xor2_4 worst delay at 0.1 ns / 5 fF vs hd xor2_4, tt | <= 1.5 x | 3.27 x (0.632 / 0.193 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
 | delay-xor3_1 | nt_dcv__xor3_1 worst delay at 0.1 ns / 5 fF vs hd xor3_1, tt | <= 1.5 x | 1.86 x (0.790 / 0.424 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
 | delay-xor3_2 | nt_dcv__xor3_2 worst delay at 0.1 ns / 5 fF vs hd xor3_2, tt | <= 1.5 x | 1.97 x (0.861 / 0.438 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
-| delay-maj3_1 | nt_dcv__maj3_1 worst delay at 0.1 ns / 5 fF vs hd maj3_1, tt | <= 1.5 x | 1.79 x (0.677 / 0.379 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
-| delay-maj3_2 | nt_dcv__maj3_2 worst delay at 0.1 ns / 5 fF vs hd maj3_2, tt | <= 1.5 x | 2.23 x (0.733 / 0.329 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
-| delay-maj3_4 | nt_dcv__maj3_4 worst delay at 0.1 ns / 5 fF vs hd maj3_4, tt | <= 1.5 x | 2.51 x (0.890 / 0.355 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
-| delay-and2_1 | nt_dcv__and2_1 worst delay at 0.1 ns / 5 fF vs hd and2_1, tt | <= 1.5 x | 1.84 x (0.343 / 0.186 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
-| delay-and2_2 | nt_dcv__and2_2 worst delay at 0.1 ns / 5 fF vs hd and2_2, tt | <= 1.5 x | 1.76 x (0.380 / 0.216 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
-| delay-and2_4 | nt_dcv__and2_4 worst delay at 0.1 ns / 5 fF vs hd and2_4, tt | <= 1.5 x | 2.69 x (0.479 / 0.178 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
-| delay-ao21_1 | nt_dcv__ao21_1 worst delay at 0.1 ns / 5 fF vs hd a21o_1, tt | <= 1.5 x | 2.19 x (0.447 / 0.204 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
-| delay-ao21_2 | nt_dcv__ao21_2 worst delay at 0.1 ns / 5 fF vs hd a21o_2, tt | <= 1.5 x | 2.13 x (0.496 / 0.233 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
-| delay-ao21_4 | nt_dcv__ao21_4 worst delay at 0.1 ns / 5 fF vs hd a21o_4, tt | <= 1.5 x | 2.71 x (0.624 / 0.231 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
-| delay-mux2_4 | nt_dcv__mux2_4 worst delay at 0.1 ns / 5 fF vs hd mux2_4, tt | <= 1.5 x | 1.99 x (0.630 / 0.317 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
+| delay-maj3_1 | nt_dcv__maj3_1 worst delay at 0.1 ns / 5 fF vs hd maj3_1, tt | <= 1.5 x | 1.82 x (0.689 / 0.379 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
+| delay-maj3_2 | nt_dcv__maj3_2 worst delay at 0.1 ns / 5 fF vs hd maj3_2, tt | <= 1.5 x | 2.26 x (0.745 / 0.329 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
+| delay-maj3_4 | nt_dcv__maj3_4 worst delay at 0.1 ns / 5 fF vs hd maj3_4, tt | <= 1.5 x | 2.56 x (0.907 / 0.355 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
+| delay-and2_1 | nt_dcv__and2_1 worst delay at 0.1 ns / 5 fF vs hd and2_1, tt | <= 1.5 x | 1.86 x (0.346 / 0.186 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
+| delay-and2_2 | nt_dcv__and2_2 worst delay at 0.1 ns / 5 fF vs hd and2_2, tt | <= 1.5 x | 1.77 x (0.382 / 0.216 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
+| delay-and2_4 | nt_dcv__and2_4 worst delay at 0.1 ns / 5 fF vs hd and2_4, tt | <= 1.5 x | 2.71 x (0.482 / 0.178 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
+| delay-ao21_1 | nt_dcv__ao21_1 worst delay at 0.1 ns / 5 fF vs hd a21o_1, tt | <= 1.5 x | 2.22 x (0.452 / 0.204 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
+| delay-ao21_2 | nt_dcv__ao21_2 worst delay at 0.1 ns / 5 fF vs hd a21o_2, tt | <= 1.5 x | 2.14 x (0.500 / 0.233 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
+| delay-ao21_4 | nt_dcv__ao21_4 worst delay at 0.1 ns / 5 fF vs hd a21o_4, tt | <= 1.5 x | 2.73 x (0.630 / 0.231 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
+| delay-mux2_4 | nt_dcv__mux2_4 worst delay at 0.1 ns / 5 fF vs hd mux2_4, tt | <= 1.5 x | 2.01 x (0.636 / 0.317 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
 | delay-xor3u_1 | nt_dcv__xor3u_1 worst delay at 0.1 ns / 5 fF vs hd xor3_1, tt | <= 1.5 x | 2.52 x (1.070 / 0.424 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
 | delay-maj3u_1 | nt_dcv__maj3u_1 worst delay at 0.1 ns / 5 fF vs hd maj3_1, tt | <= 1.5 x | 2.50 x (0.948 / 0.379 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
 | build-xor3_4 | nt_dcv__xor3_4 (drawn, CDL, Magic/KLayout DRC 0, LVS match, func pass) through char: ngspice timed out (900 s) at tt and at ss on the loaded machine, so the cell is registered but not built | in the library through the whole chain | char timeout: tt 776 s, then ss > 900 s; second try tt > 900 s | `python -m nesttile.flow char nt_dcv__xor3_4` | 2026-12-16 | 14 |
