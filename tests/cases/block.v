@@ -21,9 +21,15 @@
 //
 // Dual-rail nets are named <x>_t (true rail) and <x>_f (complement rail).
 module nt_block (a0, a1, b0, b1, cin, sel, y, y_n, s0o, s1o, c2o,
-                 so0, so1, so2, so3, so4, so5, so6, so7, co8);
+                 so0, so1, so2, so3, so4, so5, so6, so7, co8,
+                 dv0_t, dv0_f, dv1_t, dv1_f, dv2_t, dv2_f, dv3_t, dv3_f, dv4_t, dv4_f, dv5_t, dv5_f,
+                 dv6_t, dv6_f, dv7_t, dv7_f, dv8_t, dv8_f, dv9_t, dv9_f, dv10_t, dv10_f, dv11_t, dv11_f,
+                 dv12_t, dv12_f, dv13_t, dv13_f);
   input a0, a1, b0, b1, cin, sel;
   output y, y_n, s0o, s1o, c2o, so0, so1, so2, so3, so4, so5, so6, so7, co8;
+  output dv0_t, dv0_f, dv1_t, dv1_f, dv2_t, dv2_f, dv3_t, dv3_f, dv4_t, dv4_f, dv5_t, dv5_f,
+         dv6_t, dv6_f, dv7_t, dv7_f, dv8_t, dv8_f, dv9_t, dv9_f, dv10_t, dv10_f, dv11_t, dv11_f,
+         dv12_t, dv12_f, dv13_t, dv13_f;
   wire sel_b, cin_i;
   wire a0_t, a0_f, a1_t, a1_f, b0_t, b0_f, b1_t, b1_f, cin_t, cin_f, sel_t, sel_f;
   wire s0_t, s0_f, c1_t, c1_f, p1_t, p1_f, g1_t, g1_f, s1_t, s1_f, c2_t, c2_f;
@@ -119,11 +125,10 @@ module nt_block (a0, a1, b0, b1, cin, sel, y, y_n, s0o, s1o, c2o,
 
   // issue 14: the drive-2/4 cells and the unbuffered (u) xor3/maj3, so every library
   // cell is placed, routed and signed off here.  They tap dual-rail nets of the slice
-  // (one more load on each); their output pairs are left unused (the dual-rail check
-  // allows an unused output pair), so the slice's function is unchanged.
-  wire dv0_t, dv0_f, dv1_t, dv1_f, dv2_t, dv2_f, dv3_t, dv3_f, dv4_t, dv4_f, dv5_t, dv5_f;
-  wire dv6_t, dv6_f, dv7_t, dv7_f, dv8_t, dv8_f, dv9_t, dv9_f, dv10_t, dv10_f, dv11_t, dv11_f;
-  wire dv12_t, dv12_f, dv13_t, dv13_f;
+  // (one more load on each), so the slice's function is unchanged; each output pair
+  // leaves the block as a dual-rail port pair dv<i>_t / dv<i>_f, so every output is
+  // routed, extracted and timed (an output with no load has no wire, hence no
+  // parasitics for STA to annotate).
   nt_dcv__xor2_2 u_dv0 (.A(a1_t), .A_N(a1_f), .B(b1_t), .B_N(b1_f), .Y(dv0_t), .Y_N(dv0_f));
   nt_dcv__xor2_4 u_dv1 (.A(p1_t), .A_N(p1_f), .B(c1_t), .B_N(c1_f), .Y(dv1_t), .Y_N(dv1_f));
   nt_dcv__and2_2 u_dv2 (.A(a1_t), .A_N(a1_f), .B(b1_t), .B_N(b1_f), .Y(dv2_t), .Y_N(dv2_f));

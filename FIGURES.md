@@ -10,8 +10,8 @@ measured, issue.
 |---|---|---|---|---|---|---|
 | exhaustive-tt | adder8 exhaustive proof (65,536 pairs), one ngspice session, tt | <= 30 min on 8 cores | 80.9 min | `make adder-exhaustive` (reports/adder_exhaustive.md) | 2026-12-16 | 13 |
 | exhaustive-ss | adder8 exhaustive proof (65,536 pairs), one ngspice session, ss | <= 30 min on 8 cores | 84.7 min | `make adder-exhaustive` (reports/adder_exhaustive.md) | 2026-12-16 | 13 |
-| block-clock-tt | integration block meets its clock at tt | slack >= 0 at 5.0 ns | -2.303 ns | `make block` (reports/block.md) | 2026-12-16 | 13, 14 |
-| block-clock-ss | integration block meets its clock at ss | slack >= 0 at 5.0 ns | -7.829 ns | `make block` (reports/block.md) | 2026-12-16 | 13, 14 |
+| block-clock-tt | integration block meets its clock at tt | slack >= 0 at 5.0 ns | -2.595 ns | `make block` (reports/block.md) | 2026-12-16 | 13, 14 |
+| block-clock-ss | integration block meets its clock at ss | slack >= 0 at 5.0 ns | -8.309 ns | `make block` (reports/block.md) | 2026-12-16 | 13, 14 |
 | adder-carry-tt | adder8 worst carry delay vs 8 x sky130_fd_sc_hd__fa_1, same ngspice run, tt | <= 1.0 x | 3.20 x (6.211 / 1.939 ns) | `make adder-compare` (reports/adder_vs_fa1.md) | 2026-12-16 | 13, 14 |
 | adder-carry-ss | adder8 worst carry delay vs 8 x sky130_fd_sc_hd__fa_1, same ngspice run, ss | <= 1.0 x | 3.27 x (10.899 / 3.335 ns) | `make adder-compare` (reports/adder_vs_fa1.md) | 2026-12-16 | 13, 14 |
 | delay-xor2_1 | nt_dcv__xor2_1 worst delay at 0.1 ns / 5 fF vs hd xor2_1, tt | <= 1.5 x | 2.40 x (0.465 / 0.194 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
@@ -33,5 +33,4 @@ measured, issue.
 | delay-maj3u_1 | nt_dcv__maj3u_1 worst delay at 0.1 ns / 5 fF vs hd maj3_1, tt | <= 1.5 x | 2.50 x (0.948 / 0.379 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
 | build-xor3_4 | nt_dcv__xor3_4 (drawn, CDL, Magic/KLayout DRC 0, LVS match, func pass) through char: ngspice timed out (900 s) at tt and at ss on the loaded machine, so the cell is registered but not built | in the library through the whole chain | char timeout: tt 776 s, then ss > 900 s; second try tt > 900 s | `python -m nesttile.flow char nt_dcv__xor3_4` | 2026-12-16 | 14 |
 | mc-1000-issue14 | reports/mc_1000.md regenerated on the issue-14 cells (buffered leaves, drives 2/4, u cells; internal rails sensed) | 1000 runs per DCVSL leaf at tt and ss, 1.5 x | not run (about 1.6 s per run and session on the loaded machine: 40 sessions x 1000 runs did not fit the day); the committed report is of the pre-issue-14 cells (its xor3_1 / maj3_1 = today's xor3u_1 / maj3u_1); CI runs 50 per leaf and corner | `make mc N=1000` | 2026-12-16 | 14 |
-| pin-access-issue14 | every input pin of the buffered cells reachable by the router in the integration block (OpenROAD detailed route, no DRT-0073) | 0 pins without an access point | 12 pins without one: B_N of maj3_1/2/4, A2_N of ao21_1/2/4, A_N of and2_1/2/4, D0_N of mux2_1/2/4 (the met1 M1 run or mcon that carries q to the output stage crosses or crowds that pin's only access track); the P&R smoke of `make` (build/pnr_smoke), tests/test_lef_pnr.py::test_smoke_pnr and tests/test_block.py fail on it | `python -m nesttile.pnr.block build/blk --no-signoff` (build/blk/openroad.stdout) | 2026-12-16 | 14 |
 | array-drc-issue14 | abutment array (every cell beside every other, two rows) Magic drc(full) + KLayout deck on the issue-14 library (35 cells, 5000 instances) | 0 errors | not measured: Magic timed out after 2400 s on the loaded machine (about 30 % of one core) | `python -m nesttile.flow array` | 2026-12-16 | 14 |
