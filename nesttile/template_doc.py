@@ -118,7 +118,10 @@ def speed():
           "fingers of 0.42/0.42 um = the drive) beside the core, in the same bands -- its gate contacts "
           "in row 1 (a row-2 contact would lie under its own pdiff: licon.9 + psdm.5a = "
           f"{c9 / 1000:.3f} um), its inputs arriving on met1 channel M1 and at the row-2 contact level "
-          "(the space beside and under the small loads, where the cores already run their cross-couple), "
+          "(the space beside and under the small loads, where the cores already run their cross-couple; "
+          "and2, ao21, maj3 and mux2 bring both inputs in at the row-2 level or above, so no internal "
+          "met1 lies on channel M1 over their cores and every input pin keeps its router access via on "
+          "the 0.85 um track), "
           "its outputs as li1 columns on hd x-tracks.  Pull-down fingers (parallel nfets in x) would "
           "strengthen the ratio further; the drive-2/4 cells keep drive 1's core and loads.", ""]
     return L

@@ -87,7 +87,7 @@ The template stacks, bottom to top: ndiff (y0 = ndiff.y0), licon.14 to the row-1
 | 0.42 | 0.655 | 0.845 | 1.355 | 1.715 | 2.265 | 2.275 | fits |
 | 0.65 | 0.885 | 1.075 | 1.585 | 1.945 | 2.495 | 2.275 | does not fit |
 
-So ndiff.wmax stays 0.42 um in the 2.38 um row (the template numbers are unchanged; every cell keeps its sign-off).  Two diffusion strips do not fit either (each needs its own contact band and the difftap.3 space between them).  Drive therefore grows in x: the issue-14 cells put a static output stage (nesttile.outstage: one inverter per rail, 1, 2 or 4 fingers of 0.42/0.42 um = the drive) beside the core, in the same bands -- its gate contacts in row 1 (a row-2 contact would lie under its own pdiff: licon.9 + psdm.5a = 0.235 um), its inputs arriving on met1 channel M1 and at the row-2 contact level (the space beside and under the small loads, where the cores already run their cross-couple), its outputs as li1 columns on hd x-tracks.  Pull-down fingers (parallel nfets in x) would strengthen the ratio further; the drive-2/4 cells keep drive 1's core and loads.
+So ndiff.wmax stays 0.42 um in the 2.38 um row (the template numbers are unchanged; every cell keeps its sign-off).  Two diffusion strips do not fit either (each needs its own contact band and the difftap.3 space between them).  Drive therefore grows in x: the issue-14 cells put a static output stage (nesttile.outstage: one inverter per rail, 1, 2 or 4 fingers of 0.42/0.42 um = the drive) beside the core, in the same bands -- its gate contacts in row 1 (a row-2 contact would lie under its own pdiff: licon.9 + psdm.5a = 0.235 um), its inputs arriving on met1 channel M1 and at the row-2 contact level (the space beside and under the small loads, where the cores already run their cross-couple; and2, ao21, maj3 and mux2 bring both inputs in at the row-2 level or above, so no internal met1 lies on channel M1 over their cores and every input pin keeps its router access via on the 0.85 um track), its outputs as li1 columns on hd x-tracks.  Pull-down fingers (parallel nfets in x) would strengthen the ratio further; the drive-2/4 cells keep drive 1's core and loads.
 
 
 ## Every entry of the rule table
