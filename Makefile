@@ -117,32 +117,39 @@ test: setup
 	@$(STAGE) "pytest" $(PY) -m pytest -q tests
 	@cat build/stage_times.md
 
-# issue 4: the adder macro.  `adder` = layout, DRC, LVS, R+C extraction, views (CI runs it in pytest);
+# issue 4 / 14: the adder macro, in two variants a user picks like a drive strength:
+# d = nt_dcv__adder8d (dense), f = nt_dcv__adder8f (fast); same ports (nesttile/macro/variant.py).
+# `adder` = layout, DRC, LVS, R+C extraction, views of every variant (CI runs it in pytest);
 # the long proofs below are make targets of their own (see reports/adder_exhaustive.md for times).
+ADDER_VARIANTS ?= d f
+ADDER_VARIANT  ?= f
 ADDER_THREADS ?= 1
+ADDER_JOBS    ?= 2
+EXH     = $(PY) -m nesttile.macro.exhaustive
 adder: setup
-	$(PY) -m nesttile.macro.flow all
+	for v in $(ADDER_VARIANTS); do $(PY) -m nesttile.macro.flow all --variant $$v || exit 1; done
 
-# all 65,536 operand pairs at tt and ss, one ngspice session per corner, both corners side by side
+# all 65,536 operand pairs at tt and ss of one variant (ADDER_VARIANT), one ngspice session per corner,
+# both corners side by side
 adder-exhaustive: adder
-	$(PY) -m nesttile.macro.exhaustive subset --corner tt & \
-	  $(PY) -m nesttile.macro.exhaustive subset --corner ss; s=$$?; wait $$! && [ $$s = 0 ]
-	$(PY) -m nesttile.macro.exhaustive subset-lumped --corner tt & \
-	  $(PY) -m nesttile.macro.exhaustive subset-lumped --corner ss; s=$$?; wait $$! && [ $$s = 0 ]
-	$(PY) -m nesttile.macro.exhaustive run --corner tt --threads $(ADDER_THREADS) & \
-	  $(PY) -m nesttile.macro.exhaustive run --corner ss --threads $(ADDER_THREADS); s=$$?; wait $$! && [ $$s = 0 ]
+	$(EXH) subset --variant $(ADDER_VARIANT) --corner tt & \
+	  $(EXH) subset --variant $(ADDER_VARIANT) --corner ss; s=$$?; wait $$! && [ $$s = 0 ]
+	$(EXH) subset-lumped --variant $(ADDER_VARIANT) --corner tt & \
+	  $(EXH) subset-lumped --variant $(ADDER_VARIANT) --corner ss; s=$$?; wait $$! && [ $$s = 0 ]
+	$(EXH) run --variant $(ADDER_VARIANT) --corner tt --threads $(ADDER_THREADS) & \
+	  $(EXH) run --variant $(ADDER_VARIANT) --corner ss --threads $(ADDER_THREADS); s=$$?; wait $$! && [ $$s = 0 ]
 	mkdir -p build/reports
-	$(PY) -m nesttile.macro.exhaustive report --out build/reports/adder_exhaustive.md
+	$(EXH) report --variant $(ADDER_VARIANT) --out build/reports/adder_exhaustive.md
 	@echo "compare with (and commit as) reports/adder_exhaustive.md"
 
 # timing trials behind the exhaustive run's settings (report table): the same 1000 vectors per variant
-TRIAL   = $(PY) -m nesttile.macro.exhaustive run --corner tt --start 30000 --limit 1000
+TRIAL   = $(EXH) run --variant $(ADDER_VARIANT) --corner tt --start 30000 --limit 1000
 adder-trials: adder
 	$(TRIAL) & $(TRIAL) --order gray-low & $(TRIAL) --order random & wait
 	$(TRIAL) --rails extracted & $(TRIAL) --accurate & $(TRIAL) --no-bypass & wait
 	$(TRIAL) --threads 4
 
-# our macro beside an 8-bit ripple of the kit's sky130_fd_sc_hd__fa_1, one ngspice run per corner
+# every variant beside an 8-bit ripple of the kit's sky130_fd_sc_hd__fa_1, one ngspice run per corner
 adder-compare: adder
 	$(PY) -m nesttile.macro.compare --corner tt
 	$(PY) -m nesttile.macro.compare --corner ss
@@ -150,12 +157,14 @@ adder-compare: adder
 	$(PY) -m nesttile.macro.compare report --out build/reports/adder_vs_fa1.md
 	diff -u reports/adder_vs_fa1.md build/reports/adder_vs_fa1.md
 
-# macro Liberty (NLDM from ngspice on the extracted netlist), both corners, compared with the committed files
+# macro Liberty of every variant (NLDM from ngspice on the extracted netlist), both corners,
+# compared with the committed files
 adder-liberty: adder
-	$(PY) -m nesttile.macro.char --corner tt
-	$(PY) -m nesttile.macro.char --corner ss
-	$(PY) -m nesttile.macro.char liberty build/adder8/lib
-	$(PY) -m nesttile.macro.char check build/adder8/lib
+	for v in $(ADDER_VARIANTS); do \
+	  $(PY) -m nesttile.macro.char --variant $$v --corner tt --jobs $(ADDER_JOBS) && \
+	  $(PY) -m nesttile.macro.char --variant $$v --corner ss --jobs $(ADDER_JOBS) && \
+	  $(PY) -m nesttile.macro.char liberty build/adder8/lib --variant $$v && \
+	  $(PY) -m nesttile.macro.char check build/adder8/lib --variant $$v || exit 1; done
 
 # issue 6: density beside the kit, and the via-stack R/C study (plot drawn into build/viastack/)
 density: setup

@@ -1,4 +1,5 @@
-"""nt_dcv__adder8 macro: rule table, layout sign-off (DRC, LVS), committed views,
+"""The adder macro, every variant (nt_dcv__adder8d dense, nt_dcv__adder8f fast:
+nesttile.macro.variant): rule table, layout sign-off (DRC, LVS), committed views,
 the Verilog model over all 65,536 operand pairs, and the CI subset (>= 512
 vectors, every full-ripple case) on the extracted R+C netlist at tt and ss.
 
@@ -14,7 +15,7 @@ from nesttile import library
 from nesttile.macro.geometry import leaf
 from nesttile.rules import R
 from nesttile.macro import exhaustive, flow, sim, tile, views
-from nesttile.macro import rules_macro
+from nesttile.macro import rules_macro, variant
 
 _tools = all(shutil.which(t) for t in ("magic", "netgen", "klayout"))
 _pdk = os.environ.get("PDK_ROOT") and os.environ.get("PDK")
@@ -46,10 +47,39 @@ def test_unknown_rule_is_named():
         rules_macro.R("via9", "size")
 
 
+# ---------------------------------------------------------------- variants
+VARIANTS = [v.key for v in variant.all_variants()]
+
+
+@pytest.fixture(scope="module", params=VARIANTS)
+def v(request):
+    """Every test that takes `v` runs once per adder variant (the flow works on it)."""
+    return variant.use(request.param)
+
+
+@pytest.fixture(autouse=True)
+def _select_variant(request):
+    """The flow's current variant is the test's `v` (another test may have selected another)."""
+    if "v" in request.fixturenames:
+        variant.use(request.getfixturevalue("v"))
+
+
+def test_variant_errors_are_named():
+    with pytest.raises(variant.UnknownVariant, match="unknown adder variant 'q'.*nt_dcv__adder8d"):
+        variant.get("q")
+    assert flow.main(["gds", "--variant", "q"]) == 2
+
+
+def test_variant_check_catches_a_missing_stop(monkeypatch):
+    d = variant.get("d")
+    monkeypatch.setattr(d, "stops", d.stops[:-1])
+    assert any("differ from its connections" in e for e in variant.check())
+
+
 # ---------------------------------------------------------------- layout
 @pytest.fixture(scope="module")
-def built():
-    """gds + pex of the macro (a few seconds); the other steps use them."""
+def built(v):
+    """gds + pex of the variant's macro (a few seconds); the other steps use them."""
     if not (_tools and _pdk):
         pytest.skip("sign-off tools or PDK not available")
     for s in ("gds", "pex"):
@@ -58,52 +88,76 @@ def built():
     return flow.load("pex")
 
 
-def test_tile_plan():
-    p = tile.plan()
-    assert len(p["stacks"]) == len(tile.STOPS)
+def test_tile_plan(v):
+    p = tile.plan(v)
+    assert len(p["stacks"]) == len(v.stops)
     # every leaf pin the tile connects gets exactly one stack
-    assert sorted((s["inst"], s["pin"]) for s in p["stacks"]) == sorted((s[0], s[1]) for s in tile.STOPS)
+    assert sorted((s["inst"], s["pin"]) for s in p["stacks"]) == sorted((s[0], s[1]) for s in v.stops)
     # the tile is exactly its three leaves abutted (no gap, no overlap)
-    assert p["W"] == sum(leaf(n)["W"] for n in (tile.TAP, tile.XOR, tile.MAJ))
+    assert p["W"] == sum(leaf(n)["W"] for n in v.leaves())
     assert p["W"] % R("row", "site") == 0
     nets = {n for n, *_ in p["m3"]}
     assert nets == {"A", "A_N", "B", "B_N", "S", "S_N"}
+    # every carry-out stop lies right of the carry-in stops of its track (the track is cut between)
+    for trk in ("C", "CN"):
+        xin = [s["x"] for s in p["stacks"] if s["target"] == ("m2", trk) and s["net"].startswith("CI")]
+        xout = [s["x"] for s in p["stacks"] if s["target"] == ("m2", trk) and s["net"].startswith("CO")]
+        assert max(xin) < min(xout), (trk, xin, xout)
 
 
 @needs_signoff
-def test_drc_clean(built):
+def test_drc_clean(v, built):
     d = flow.run_step("drc")
-    for top in (tile.TILE, tile.MACRO):
+    for top in (v.tile, v.macro):
         assert d[top]["magic"] == 0 and d[top]["klayout"] == 0, d[top]
     assert d["ok"]
 
 
 @needs_signoff
-def test_lvs_clean(built):
+def test_lvs_clean(v, built):
     d = flow.run_step("lvs")
     assert d["ok"], d
 
 
 @needs_signoff
-def test_lvs_detects_swapped_carry(built, tmp_path):
+def test_lvs_detects_swapped_carry(v, built, tmp_path):
     """A reference with CI/CI_N of bit 3 crossed must NOT match."""
     from nesttile.signoff import lvs, magic
-    src = os.path.join(views.MACRO_DIR, f"{tile.MACRO}.cdl")
+    src = v.cdl
     text = open(src).read()
     bad = text.replace("XB3 A[3] A_N[3] B[3] B_N[3] c3 c3_n", "XB3 A[3] A_N[3] B[3] B_N[3] c3_n c3")
     assert bad != text
     p = tmp_path / "bad.cdl"
     p.write_text(bad.replace("../../cells/", os.path.join(library.ROOT, "cells") + "/"))
     ref = views.resolved_cdl(str(tmp_path / "ref.cdl"), src=str(p))
-    sp = magic.extract_lvs(flow.gds_path(), tile.MACRO, str(tmp_path / "x"))
-    r = lvs.lvs(sp, tile.MACRO, ref, tile.MACRO, str(tmp_path / "lvs"))
+    sp = magic.extract_lvs(flow.gds_path(), v.macro, str(tmp_path / "x"))
+    r = lvs.lvs(sp, v.macro, ref, v.macro, str(tmp_path / "lvs"))
     assert not r["match"] and r["reasons"]
 
 
 @needs_signoff
-def test_views_match_committed(built):
+def test_lvs_detects_the_other_variants_sum_wiring(v, built, tmp_path):
+    """The two variants wire the sum cell differently (carry on C vs on A): each
+    layout against the other's sum connection must NOT match."""
+    from nesttile.signoff import lvs, magic
+    text = open(v.cdl).read()
+    line = next(l for l in text.splitlines() if l.startswith("XS "))
+    other = ("XS A A_N B B_N CI CI_N S S_N" if v.key == "f" else "XS CI CI_N A A_N B B_N S S_N")
+    bad = text.replace(" ".join(line.split()[:9]), other)
+    assert bad != text
+    p = tmp_path / "bad.cdl"
+    p.write_text(bad.replace("../../cells/", os.path.join(library.ROOT, "cells") + "/"))
+    ref = views.resolved_cdl(str(tmp_path / "ref.cdl"), src=str(p))
+    sp = magic.extract_lvs(flow.gds_path(), v.macro, str(tmp_path / "x"))
+    r = lvs.lvs(sp, v.macro, ref, v.macro, str(tmp_path / "lvs"))
+    assert not r["match"] and r["reasons"]
+
+
+@needs_signoff
+def test_views_match_committed(v, built):
     d = flow.run_step("views")
-    assert d["ok"], f"regenerate with `python -m nesttile.macro.views macro/adder8`: {d['differ']}"
+    assert d["ok"], (f"regenerate with `python -m nesttile.macro.views macro/adder8 --variant {v.key}`: "
+                     f"{d['differ']}")
 
 
 def test_missing_cdl_is_named(tmp_path):
@@ -174,7 +228,7 @@ def test_unknown_corner_is_named(tmp_path):
 @needs_spice
 @needs_iverilog
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_ci_subset(built, corner, tmp_path):
+def test_ci_subset(v, built, corner, tmp_path):
     vecs = exhaustive.subset_vectors()
     r = exhaustive.prove(corner, vecs, 2, exhaustive.SUBSET_PHASES, str(tmp_path), progress=print)
     assert r["ok"], r["problems"][:10]
@@ -184,14 +238,14 @@ def test_ci_subset(built, corner, tmp_path):
 
 
 @needs_signoff
-def test_pins_on_drawing_and_labelled(built):
+def test_pins_on_drawing_and_labelled(v, built):
     """Every macro pin shape lies on its drawn metal and carries its label; the
     pins are exactly the ports of the hand-written netlist."""
     import klayout.db as db
     from nesttile.macro.geometry import layer_gds
     lay = db.Layout()
     lay.read(flow.gds_path())
-    top = lay.cell(tile.MACRO)
+    top = lay.cell(v.macro)
     names = set()
     for metal in ("met1", "met2", "met3"):
         pin = db.Region(top.shapes(lay.layer(*layer_gds(f"{metal}.pin"))))
@@ -208,15 +262,15 @@ def test_pins_on_drawing_and_labelled(built):
 # ---------------------------------------------------------------- macro Liberty (issue 4)
 from nesttile.macro import char  # noqa: E402
 
-_libs = [os.path.join(char.LIBDIR, char.lib_file(c)) for c in exhaustive.PERIOD]
+def _libs():
+    return [os.path.join(char.LIBDIR, char.lib_file(c)) for c in exhaustive.PERIOD]
 
 
-def test_macro_liberty_committed_and_dual_rail():
+def test_macro_liberty_committed_and_dual_rail(v):
     """Both corner files exist; every pin names its other rail as complementary_pin;
     every output rail has arcs from every input pair that reaches it, related to
     BOTH rails of the pair."""
-    import re
-    for p in _libs:
+    for p in _libs():
         text = open(p).read()
         pins = dict(re.findall(r'pin \("([^"]+)"\) \{\s*direction : "\w+";(?:\s*capacitance : [0-9.]+;)?'
                                r'\s*complementary_pin : "([^"]+)";', text))
@@ -232,9 +286,9 @@ def test_macro_liberty_committed_and_dual_rail():
 
 
 @pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA not available")
-def test_macro_liberty_read_by_opensta(tmp_path):
+def test_macro_liberty_read_by_opensta(v, tmp_path):
     tcl = tmp_path / "read.tcl"
-    tcl.write_text("".join(f"read_liberty {p}\n" for p in _libs) + 'puts "MACRO_LIB_OK"\nexit\n')
+    tcl.write_text("".join(f"read_liberty {p}\n" for p in _libs()) + 'puts "MACRO_LIB_OK"\nexit\n')
     import subprocess
     r = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
     out = r.stdout + r.stderr
@@ -242,14 +296,14 @@ def test_macro_liberty_read_by_opensta(tmp_path):
 
 
 @pytest.fixture(scope="module")
-def arc_res(built, tmp_path_factory):
+def arc_res(v, built, tmp_path_factory):
     if not (shutil.which("ngspice") and _pdk):
         pytest.skip("ngspice or PDK not available")
     return char.arc_simulate("tt", str(tmp_path_factory.mktemp("macro_arc")))
 
 
 @needs_spice
-def test_macro_arc_resimulated_matches_liberty(arc_res):
+def test_macro_arc_resimulated_matches_liberty(v, arc_res):
     """One characterisation deck (carry-in pair, middle slew and load: the full
     ripple to every output rail) re-simulated on the extracted netlist: every
     delay and transition within 10 % of the committed tt Liberty."""
@@ -258,7 +312,7 @@ def test_macro_arc_resimulated_matches_liberty(arc_res):
 
 
 @needs_spice
-def test_macro_arc_check_catches_halved_delay(arc_res, tmp_path):
+def test_macro_arc_check_catches_halved_delay(v, arc_res, tmp_path):
     """A copy of the committed Liberty with the CO cell_rise table from CI halved fails."""
     text = open(os.path.join(char.LIBDIR, char.lib_file("tt"))).read()
     i = text.index('pin ("CO")')
@@ -275,9 +329,19 @@ def test_macro_arc_check_catches_halved_delay(arc_res, tmp_path):
     assert any("CO cell_rise" in b for b in r["bad"]), r
 
 
-def test_macro_datasheet_equals_regenerated():
+def test_macro_datasheet_equals_regenerated(v):
     from nesttile.macro import datasheet
-    assert datasheet.main(["--check"]) == 0
+    assert datasheet.main(["--check", "--variant", v.key]) == 0
+    text = datasheet.text(v)
+    assert f"**{v.what}** variant" in text and v.sum_cell in text and v.carry_cell in text
+
+
+def test_macro_datasheet_check_catches_an_edit(v, monkeypatch, tmp_path):
+    from nesttile.macro import datasheet
+    doc = tmp_path / "d.md"
+    doc.write_text(datasheet.text(v).replace("| tt | ss |", "| tt | ss  |"))
+    monkeypatch.setattr(datasheet, "doc_path", lambda _v: str(doc))
+    assert datasheet.main(["--check", "--variant", v.key]) == 1
 
 
 def test_macro_datasheet_missing_view_is_named(monkeypatch, tmp_path):
@@ -287,7 +351,7 @@ def test_macro_datasheet_missing_view_is_named(monkeypatch, tmp_path):
         datasheet.text()
 
 
-def test_macro_liberty_check_finds_a_changed_entry(tmp_path):
+def test_macro_liberty_check_finds_a_changed_entry(v, tmp_path):
     """char.check (make adder-liberty) compares regenerated files with the committed
     ones: identical copies pass, one doubled input capacitance is named, a
     missing file is named."""

@@ -194,7 +194,7 @@ def test_block_drc_sees_planted_faults(run, tmp_path):
 
 
 # ---------------------------------------------------------------- the adder hard macro (issue 7)
-MACRO = "nt_dcv__adder8"
+MACRO = "nt_dcv__adder8d"          # the dense variant, as block.v names it
 OPERAND_A = "      .A   ({ma7_t, ma6_t, ma5_t, ma4_t, ma3_t, ma2_t, ma1_t, ma0_t}),\n" \
             "      .A_N ({ma7_f, ma6_f, ma5_f, ma4_f, ma3_f, ma2_f, ma1_f, ma0_f}),"
 
@@ -458,3 +458,20 @@ def test_dualrail_macro_operand_tied_one_rail(tmp_path):
     assert not r["ok"]
     assert "pair mb6_t/pol_t: one rail is a tie constant, the other a signal" in r["errors"], r["errors"]
     assert any("net pol_t is paired with mb6_t here but with pol_f elsewhere" in e for e in r["errors"]), r["errors"]
+
+
+# ---------------------------------------------------------------- adder variants (issue 14)
+def test_block_netlist_names_the_adder():
+    assert block.adder_macro()["name"] == MACRO
+    assert block.adder_macro()["lef"].endswith(f"macro/adder8/{MACRO}.lef")
+
+
+def test_swap_adder_variant(tmp_path):
+    p = block.swap_adder(NETLIST, "d", str(tmp_path))
+    assert f"{MACRO} u_add (" in open(p).read()
+    assert block.adder_macro(p)["name"] == MACRO
+    with pytest.raises(block.BlockError, match="unknown adder variant 'x'"):
+        block.swap_adder(NETLIST, "x", str(tmp_path))
+    plain = planted(tmp_path, "no_adder", f"{MACRO} u_add (", "nt_dcv__notanadder u_add (")
+    with pytest.raises(block.BlockError, match="instantiates no adder macro variant"):
+        block.swap_adder(plain, "d", str(tmp_path))

@@ -50,10 +50,11 @@ def test_bad_input_is_named():
 
 
 def test_the_real_macro_has_one_connection_per_carry_rail():
-    from nesttile.macro import flow
+    from nesttile.macro import flow, variant
+    v = variant.use("d")
     pex = flow.load("pex")
     if not pex or not os.path.isfile(pex.get("spice", "")):
         pytest.skip("macro not extracted (make adder)")
-    cs = B.connections(open(pex["spice"]).read(), "nt_dcv__adder8")
+    cs = B.connections(open(pex["spice"]).read(), v.macro)
     assert len(cs) == 14                         # 7 tile boundaries x 2 rails
     assert all(len(c["receivers"]) >= 2 for c in cs)

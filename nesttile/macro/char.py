@@ -1,5 +1,5 @@
-"""Macro-level NLDM characterisation of nt_dcv__adder8 on its extracted R+C
-netlist with ngspice, and the Liberty writer.
+"""Macro-level NLDM characterisation of an adder macro variant (nt_dcv__adder8d,
+nt_dcv__adder8f) on its extracted R+C netlist with ngspice, and the Liberty writer.
 
 Method
 ------
@@ -27,8 +27,8 @@ Method
   copies before the first edge x VDD, mean.
 * Grid: SLEWS x LOADS (3 x 3); corners tt and ss.
 
-    python -m nesttile.macro.char --corner tt      (build/adder8/res/char_<corner>.json)
-    python -m nesttile.macro.char liberty OUTDIR   (nt_dcv__adder8_<corner>.lib for every corner)
+    python -m nesttile.macro.char --corner tt --variant f     (build/adder8/f/res/char_<corner>.json)
+    python -m nesttile.macro.char liberty OUTDIR --variant f  (<macro>_<corner>.lib for every corner)
 """
 import argparse
 import os
@@ -43,7 +43,7 @@ from nesttile.rules import R
 from . import sim
 from .exhaustive import PERIOD, netlist, ProofError
 from .flow import load, path, save
-from .tile import MACRO
+from . import variant
 
 SLEWS = (0.04, 0.15, 0.5)          # ns, 20-80 %
 LOADS = (0.002, 0.005, 0.012)      # pF on every output rail
@@ -113,9 +113,10 @@ def side_state(g):
 def _deck(corner, si, lj, H, outfile, gs=None):
     _, vdd, temp, _ = MODEL_CORNERS[corner]
     net = netlist()
+    MACRO = variant.current().macro
     ports = sim.subckt_ports(net, MACRO)
     ramp = SLEWS[si] / RAMP
-    L = [f"* nt_dcv__adder8 characterisation, corner {corner}, slew {SLEWS[si]} ns, load {LOADS[lj]} pF",
+    L = [f"* {MACRO} characterisation, corner {corner}, slew {SLEWS[si]} ns, load {LOADS[lj]} pF",
          f'.include "{sim.model_include(corner)}"',
          f'.include "{os.path.abspath(net)}"',
          f".temp {temp:g}",
@@ -185,7 +186,7 @@ def run_corner(corner, workdir, progress=None, max_jobs=9, select=None):
     if corner not in PERIOD:
         raise CharError(f"unknown corner '{corner}'")
     _, vdd, temp, _ = MODEL_CORNERS[corner]
-    H = PERIOD[corner] + max(SLEWS) / RAMP
+    H = variant.current().period[corner] + max(SLEWS) / RAMP
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
     sim._spiceinit(workdir)
@@ -316,6 +317,7 @@ def liberty(corner, c=None):
     if not g:
         raise CharError("no macro layout result: run `python -m nesttile.macro.flow gds` first")
     area = round(g["macro_W"] / 1000 * R("row", "height") / 1000, 4)
+    MACRO = variant.current().macro
     L = [f'library ("{MACRO}_{lname}") {{',
          f"    /* {MACRO}: 8-bit dual-rail ripple adder macro, corner {corner} ({vdd} V, {c['temp']:g} C).",
          "       Characterised by nesttile.macro.char with ngspice on the Magic R+C extraction of the",
@@ -482,7 +484,7 @@ def arc_check(corner, workdir, lib_path=None):
 
 
 def lib_file(corner):
-    return f"{MACRO}_{MODEL_CORNERS[corner][3]}.lib"
+    return f"{variant.current().macro}_{MODEL_CORNERS[corner][3]}.lib"
 
 
 def check(outdir):
@@ -501,8 +503,11 @@ def main(argv=None):
     ap.add_argument("outdir", nargs="?")
     ap.add_argument("--corner", choices=sorted(PERIOD))
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2, help="ngspice processes at a time")
+    variant.add_argument(ap)
     a = ap.parse_args(argv)
     try:
+        if a.variant:
+            variant.use(a.variant)
         if a.what == "arc":
             r = arc_check(a.corner or "tt", path("arc", a.corner or "tt"))
             for b in r["bad"]:
@@ -531,7 +536,7 @@ def main(argv=None):
             ap.error("--corner is required")
         run_corner(a.corner, path("char", a.corner), max_jobs=a.jobs)
         return 0
-    except (CharError, ProofError, sim.SimError) as e:
+    except (CharError, ProofError, sim.SimError, variant.UnknownVariant) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
 

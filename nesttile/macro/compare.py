@@ -1,12 +1,13 @@
-"""Side by side, in ONE ngspice run per corner: the extracted nt_dcv__adder8
-macro against an 8-bit ripple of the kit's sky130_fd_sc_hd__fa_1.
+"""Side by side, in ONE ngspice run per corner: every extracted adder macro
+variant (nt_dcv__adder8d dense, nt_dcv__adder8f fast) against an 8-bit ripple of
+the kit's sky130_fd_sc_hd__fa_1.
 
 The kit's SPICE netlist ($PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/spice/
 sky130_fd_sc_hd.spice) is `.include`d at run time; nothing is copied.  Note
 the asymmetry: our macro is the Magic R+C extraction of its layout, the kit
 fa_1 is the kit's schematic-level netlist (no wiring parasitics).
 
-Both adders see the same vectors (the CI subset of nesttile.macro.exhaustive:
+All adders see the same vectors (the CI subset of nesttile.macro.exhaustive:
 every full-ripple case, the corner patterns, random ones), the same ideal input
 ramps, the same load on every output rail, separate supplies.  Measured:
   * worst carry delay: over all vectors, input-edge midpoint -> the LAST 50 %
@@ -22,10 +23,16 @@ ramps, the same load on every output rail, separate supplies.  Measured:
     two hd taps);
   * function: both adders' sums checked against a + b + ci at every strobe.
 
-    python -m nesttile.macro.compare --corner tt      (writes build/adder8/res/compare_<corner>.json)
+    python -m nesttile.macro.compare --corner tt      (writes build/adder8/compare_<corner>.json)
     python -m nesttile.macro.compare report           (reports/adder_vs_fa1.md)
+
+Needs `python -m nesttile.macro.flow all --variant d` and `... --variant f` (the
+extractions).  Targets (issue 14), per variant against the fa_1 ripple of the
+same run: worst carry delay <= 1.0 x at tt and at ss, energy per operation
+<= 6.0 x, area <= 3.0 x (TARGETS); the report says which are met.
 """
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -36,9 +43,8 @@ from nesttile import library
 from nesttile.rules import R
 from nesttile.signoff.tools import kit_file, PdkMissing
 from . import sim
-from .exhaustive import PERIOD, subset_vectors, netlist, ProofError
-from .flow import load, path, save
-from .tile import MACRO
+from .exhaustive import subset_vectors, netlist, ProofError
+from . import flow, variant
 
 FA = "sky130_fd_sc_hd__fa_1"
 SAMPLES = 100               # samples per period for the delay measurement
@@ -48,6 +54,10 @@ FA_W, FA_H = 7.36, 2.72     # um: read from the kit LEF at run time (see kit_fa_
 
 
 ROW_UM = R("row", "height") / 1000
+
+
+TARGETS = dict(carry=1.0, energy=6.0, area=3.0)      # x the fa_1 ripple (issue 14)
+PERIOD_CMP = {"tt": 11.0, "ss": 19.0}  # ns: one period for every adder of the run (the slowest variant's)
 
 
 def _taps(g):
@@ -85,29 +95,59 @@ def kit_size(cell):
     return float(m.group(1)), float(m.group(2))
 
 
-def deck(corner, vecs, period, outfile):
+def result_path(corner):
+    return os.path.join(flow.BUILD, f"compare_{corner}.json")
+
+
+def _variant_data(v):
+    """(netlist, gds result) of variant v, or a CompareError naming the missing step."""
+    variant.use(v)
+    try:
+        net = netlist()
+    except ProofError:
+        raise CompareError(f"{v.macro}: no extracted netlist (run `python -m nesttile.macro.flow all "
+                           f"--variant {v.key}`)") from None
+    g = flow.load("gds")
+    if not g:
+        raise CompareError(f"{v.macro}: no layout result (run `python -m nesttile.macro.flow gds --variant {v.key}`)")
+    return net, g
+
+
+def deck(corner, vecs, period, outfile, variants):
+    """One deck: every variant (own supply vdd_<key>, own input sources, nodes prefixed
+    o<key>_) and the fa_1 ripple (supply vddf)."""
     _, vdd, temp, _ = sim.MODEL_CORNERS[corner]
-    net = netlist()
-    ports = sim.subckt_ports(net, MACRO)
     fports = kit_ports(FA)
     need = {"A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"}
     if set(fports) != need:
         raise CompareError(f"{FA} ports {fports} are not the expected {sorted(need)}")
     rv = [sim.rails(*v) for v in vecs]
-    L = [f"* nt_dcv__adder8 vs 8 x {FA} ripple, corner {corner}",
-         f'.include "{sim.model_include(corner)}"',
-         f'.include "{os.path.abspath(net)}"',
-         f'.include "{kit_spice()}"',
-         f".temp {temp:g}",
-         ".option method=gear reltol=1e-3 interp num_threads=1 klu",
-         f"VDDO vddo 0 {vdd:g}",
-         f"VDDF vddf 0 {vdd:g}"]
-    # ours: dual-rail inputs
-    for p in sim.INS:
-        L.append(f"V{sim.node(p)} {sim.node(p)} 0 PWL({sim._pwl([r[p] for r in rv], vdd, period)})")
-    L.append(f"XOURS {' '.join({'VPWR': 'vddo', 'VGND': '0'}.get(p, sim.node(p)) for p in ports)} {MACRO}")
-    for o in sim.OUTS:
-        L.append(f"C{sim.node(o)} {sim.node(o)} 0 {sim.LOAD_FF:g}f")
+    L = [f"* {' + '.join(v.macro for v in variants)} vs 8 x {FA} ripple, corner {corner}",
+         f'.include "{sim.model_include(corner)}"']
+    nets = {v.key: _variant_data(v)[0] for v in variants}
+    for v in variants:
+        L.append(f'.include "{os.path.abspath(nets[v.key])}"')
+    L += [f'.include "{kit_spice()}"',
+          f".temp {temp:g}",
+          ".option method=gear reltol=1e-3 interp num_threads=1 klu",
+          f"VDDF vddf 0 {vdd:g}"]
+    outs, integ = [], []
+    for v in variants:
+        k = "o" + v.key                   # node / source prefix of variant v ("f..." is the kit's)
+        ports = sim.subckt_ports(nets[v.key], v.macro)
+        L.append(f"VDD{k} vdd_{k} 0 {vdd:g}")
+        for p in sim.INS:
+            n = f"{k}_{sim.node(p)}"
+            L.append(f"V{n} {n} 0 PWL({sim._pwl([r[p] for r in rv], vdd, period)})")
+        L.append(f"X{k} {' '.join({'VPWR': f'vdd_{k}', 'VGND': '0'}.get(p, f'{k}_{sim.node(p)}') for p in ports)} "
+                 f"{v.macro}")
+        for o in sim.OUTS:
+            L.append(f"C{k}_{sim.node(o)} {k}_{sim.node(o)} 0 {sim.LOAD_FF:g}f")
+        pin = " + ".join(f"max(-i(V{k}_{sim.node(p)}), 0)" for p in sim.INS)
+        L += [f"BQ{k} q_{k} 0 I={{i(VDD{k})}}", f"CQ{k} q_{k} 0 {CINT:g}",
+              f"BE{k} e_{k} 0 I={{-({pin})}}", f"CE{k} e_{k} 0 {CINT:g}"]
+        outs += [f"{k}_{sim.node(o)}" for o in sim.OUTS]
+        integ += [f"q_{k}", f"e_{k}"]
     # kit: single rail, the true rails of the same vectors
     fin = [f"A[{i}]" for i in range(8)] + [f"B[{i}]" for i in range(8)] + ["CI"]
     for p in fin:
@@ -121,19 +161,15 @@ def deck(corner, vecs, period, outfile):
         L.append(f"XFA{i} {' '.join(conn[p] for p in fports)} {FA}")
         L.append(f"CFS{i} fn_s{i} 0 {sim.LOAD_FF:g}f")
     L.append(f"CFCO fn_co 0 {sim.LOAD_FF:g}f")
-    # charge / energy integrators (exact: integrated on the simulator's own time points)
-    L += [f"BQO qo 0 I={{i(VDDO)}}", f"CQO qo 0 {CINT:g}",
-          f"BQF qf 0 I={{i(VDDF)}}", f"CQF qf 0 {CINT:g}"]
+    # charge / energy integrators (exact: integrated on the simulator's own time points);
     # input pins: the charge each ideal source pushes INTO its pin (what a CMOS driver
     # would draw from its supply); an ideal ramp source gets back on the falling edge
     # what it gave on the rising one, so its own net energy would be ~0
-    pin_o = " + ".join(f"max(-i(V{sim.node(p)}), 0)" for p in sim.INS)
     pin_f = " + ".join(f"max(-i(Vf{sim.node(p)}), 0)" for p in fin)
-    L += [f"BEO eo 0 I={{-({pin_o})}}", f"CEO eo 0 {CINT:g}",
+    L += ["BQF qf 0 I={i(VDDF)}", f"CQF qf 0 {CINT:g}",
           f"BEF ef 0 I={{-({pin_f})}}", f"CEF ef 0 {CINT:g}",
-          ".ic v(qo)=0 v(qf)=0 v(eo)=0 v(ef)=0"]           # integrators: no DC path, start at 0
-    outs = ([sim.node(o) for o in sim.OUTS] + [f"fn_s{i}" for i in range(8)] + ["fn_co"]
-            + ["qo", "qf", "eo", "ef"])
+          ".ic " + " ".join(f"v({n})=0" for n in integ + ["qf", "ef"])]   # integrators start at 0
+    outs += [f"fn_s{i}" for i in range(8)] + ["fn_co"] + integ + ["qf", "ef"]
     step = period / SAMPLES
     L += [".control", "save " + " ".join(outs),
           f"tran {step:g}n {len(vecs) * period:g}n",
@@ -152,23 +188,25 @@ def _cross_last(ts, vs, level):
     return t
 
 
-def measure(corner, workdir, vecs=None, progress=print):
-    if corner not in PERIOD:
+def measure(corner, workdir, vecs=None, progress=print, variants=None):
+    if corner not in PERIOD_CMP:
         raise CompareError(f"unknown corner '{corner}'")
+    variants = variants or variant.all_variants()
     vecs = vecs or subset_vectors()
-    period = PERIOD[corner]
+    period = PERIOD_CMP[corner]
     _, vdd, temp, _ = sim.MODEL_CORNERS[corner]
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
     sim._spiceinit(workdir)
     out = os.path.join(workdir, "cmp.txt")
-    text, outs = deck(corner, vecs, period, "cmp.txt")
+    text, outs = deck(corner, vecs, period, "cmp.txt", variants)
     dpath = os.path.join(workdir, "cmp.spice")
     with open(dpath, "w") as f:
         f.write(text)
     if os.path.exists(out):
         os.remove(out)
-    progress(f"[{corner}] one ngspice run: {len(vecs)} vectors, period {period} ns, both adders")
+    progress(f"[{corner}] one ngspice run: {len(vecs)} vectors, period {period} ns, "
+             f"{', '.join(v.macro for v in variants)} and 8 x {FA}")
     t0 = time.monotonic()
     env = dict(os.environ, OMP_WAIT_POLICY="PASSIVE")
     with open(os.path.join(workdir, "cmp.log"), "w") as log:
@@ -183,20 +221,24 @@ def measure(corner, workdir, vecs=None, progress=print):
     n = len(vecs)
     if len(ts) < n * SAMPLES + 1:
         raise CompareError(f"{out}: {len(ts)} samples, expected {n * SAMPLES + 1}")
+    who_all = [v.key for v in variants] + ["fa1"]
+    carry = {v.key: [f"o{v.key}_{sim.node('CO')}", f"o{v.key}_{sim.node('CO_N')}"] for v in variants}
+    carry["fa1"] = ["fn_co"]
     problems = []
-    worst = {"ours": (0.0, None), "fa1": (0.0, None)}
-    ripple = {"ours": [], "fa1": []}
+    worst = {w: (0.0, None) for w in who_all}
+    ripple = {w: [] for w in who_all}
     for k in range(n):
         a, b, ci = vecs[k]
         s_exp, co_exp = sim.expected(a, b, ci)
         end = (k + 1) * SAMPLES
         row = {m: cols[idx[m]][end] for m in outs}
-        so = sum((row[sim.node(f"S[{i}]")] > vdd / 2) << i for i in range(8))
+        for v in variants:
+            so = sum((row[f"o{v.key}_{sim.node(f'S[{i}]')}"] > vdd / 2) << i for i in range(8))
+            co = int(row[f"o{v.key}_{sim.node('CO')}"] > vdd / 2)
+            if (so, co) != (s_exp, co_exp):
+                problems.append(f"{v.key} k={k} {vecs[k]}: S={so} CO={co}, expected {s_exp} {co_exp}")
         sf = sum((row[f"fn_s{i}"] > vdd / 2) << i for i in range(8))
-        co = int(row[sim.node("CO")] > vdd / 2)
         cf = int(row["fn_co"] > vdd / 2)
-        if (so, co) != (s_exp, co_exp):
-            problems.append(f"ours k={k} {vecs[k]}: S={so} CO={co}, expected {s_exp} {co_exp}")
         if (sf, cf) != (s_exp, co_exp):
             problems.append(f"fa1 k={k} {vecs[k]}: S={sf} CO={cf}, expected {s_exp} {co_exp}")
         if k == 0:
@@ -204,8 +246,8 @@ def measure(corner, workdir, vecs=None, progress=print):
         t_in = k * period + sim.EDGE_AT + sim.EDGE / 2
         lo, hi = k * SAMPLES, end + 1
         tw = ts[lo:hi]
-        for who, nodes in (("ours", [sim.node("CO"), sim.node("CO_N")]), ("fa1", ["fn_co"])):
-            tc = [_cross_last(tw, cols[idx[m]][lo:hi], vdd / 2) for m in nodes]
+        for who in who_all:
+            tc = [_cross_last(tw, cols[idx[m]][lo:hi], vdd / 2) for m in carry[who]]
             tc = [t for t in tc if t is not None and t > t_in]
             if tc:
                 d = max(tc) - t_in
@@ -215,69 +257,114 @@ def measure(corner, workdir, vecs=None, progress=print):
                 if (a ^ b) == 0xFF and (pa, pb) == (a, b) and pc != ci:
                     ripple[who].append(d)
     ntrans = n - 1
+
     def energy(node):
         q = cols[idx[node]]
-        return (q[n * SAMPLES] - q[SAMPLES]) * CINT
-    e = dict(ours_supply=energy("qo") * vdd, fa1_supply=energy("qf") * vdd,
-             ours_inputs=energy("eo") * vdd, fa1_inputs=energy("ef") * vdd)
-    per_op = {k: v / ntrans * 1e15 for k, v in e.items()}          # fJ per operation
+        return (q[n * SAMPLES] - q[SAMPLES]) * CINT * vdd / ntrans * 1e15          # fJ per operation
+    e = {v.key: dict(supply=round(energy(f"q_o{v.key}"), 2), inputs=round(energy(f"e_o{v.key}"), 2))
+         for v in variants}
+    e["fa1"] = dict(supply=round(energy("qf"), 2), inputs=round(energy("ef"), 2))
     fw, fh = kit_size(FA)
     tw_, th_ = kit_size("sky130_fd_sc_hd__tapvpwrvgnd_1")
-    g = load("gds")
+    area = {}
+    for v in variants:
+        _, g = _variant_data(v)
+        area[v.key] = dict(macro=round(g["macro_W"] / 1000 * ROW_UM, 3),
+                           no_taps=round((g["macro_W"] - _taps(g) * R("row", "site")) / 1000 * ROW_UM, 3),
+                           taps=_taps(g))
+    area["fa1"] = dict(macro=round(8 * fw * fh, 3), with_2_taps=round((8 * fw + 2 * tw_) * fh, 3))
     res = dict(ok=not problems, corner=corner, vdd=vdd, temp=temp, vectors=n, period_ns=period,
                samples=SAMPLES, spice_seconds=round(secs, 1), problems=problems[:40],
+               variants={v.key: dict(macro=v.macro, what=v.what, leaves=v.leaves()) for v in variants},
                worst_carry_ns={k: round(v[0], 4) for k, v in worst.items()},
                worst_carry_vector={k: (vecs[v[1]] if v[1] is not None else None) for k, v in worst.items()},
                ripple_ci_co_ns={k: dict(n=len(v), worst=round(max(v), 4) if v else None,
                                         mean=round(sum(v) / len(v), 4) if v else None)
                                 for k, v in ripple.items()},
-               energy_fj_per_op={k: round(v, 2) for k, v in per_op.items()},
-               area_um2=dict(ours=round(g["macro_W"] / 1000 * ROW_UM, 3) if g else None,
-                             ours_no_taps=round((g["macro_W"] - _taps(g) * R("row", "site")) / 1000 * ROW_UM, 3)
-                             if g else None,
-                             fa1_x8=round(8 * fw * fh, 3), fa1_x8_with_2_taps=round((8 * fw + 2 * tw_) * fh, 3)),
-               fa1_cell=f"{fw} x {fh} um")
-    save(f"compare_{corner}", res)
-    progress(f"[{corner}] {secs:.0f} s: ours worst carry {res['worst_carry_ns']['ours']} ns, fa1 "
-             f"{res['worst_carry_ns']['fa1']} ns; energy/op {res['energy_fj_per_op']}; "
-             f"{'PASS' if res['ok'] else 'FAIL'}")
+               energy_fj_per_op=e, area_um2=area, fa1_cell=f"{fw} x {fh} um")
+    os.makedirs(os.path.dirname(result_path(corner)), exist_ok=True)
+    with open(result_path(corner), "w") as f:
+        json.dump(res, f, indent=1, sort_keys=True)
+    progress(f"[{corner}] {secs:.0f} s: worst carry " + ", ".join(f"{w} {res['worst_carry_ns'][w]} ns"
+                                                                 for w in who_all)
+             + f"; energy/op {e}; {'PASS' if res['ok'] else 'FAIL'}")
     return res
 
 
+def load_results():
+    rs = {}
+    for c in PERIOD_CMP:
+        p = result_path(c)
+        if not os.path.isfile(p):
+            raise CompareError("run `python -m nesttile.macro.compare --corner tt` and `--corner ss` first")
+        with open(p) as f:
+            rs[c] = json.load(f)
+    return rs
+
+
+def ratios(r, key):
+    """{carry, energy, area} of variant `key` over the fa_1 ripple in result r."""
+    return dict(carry=r["worst_carry_ns"][key] / r["worst_carry_ns"]["fa1"],
+                energy=r["energy_fj_per_op"][key]["supply"] / r["energy_fj_per_op"]["fa1"]["supply"],
+                area=r["area_um2"][key]["macro"] / r["area_um2"]["fa1"]["macro"])
+
+
 def report(out=REPORT):
-    rs = {c: load(f"compare_{c}") for c in PERIOD}
-    if not all(rs.values()):
-        raise CompareError("run `python -m nesttile.macro.compare --corner tt` and `--corner ss` first")
-    L = ["# nt_dcv__adder8 vs an 8-bit ripple of sky130_fd_sc_hd__fa_1",
+    rs = load_results()
+    keys = list(rs["tt"]["variants"])
+    vinfo = rs["tt"]["variants"]
+    L = ["# Adder macro variants vs an 8-bit ripple of sky130_fd_sc_hd__fa_1",
          "",
-         "Generated by `python -m nesttile.macro.compare report` from build/adder8/res/compare_*.json.",
-         "One ngspice run per corner holds both adders (separate supplies, same input vectors, "
-         f"same {sim.LOAD_FF:g} fF on every output rail, ideal {sim.EDGE * 1000:.0f} ps input ramps).",
-         "",
-         "- ours: Magic R+C (extresist) extraction of the flattened macro layout; dual rail "
-         "(34 input rails, 18 output rails).",
-         f"- kit: 8 x {FA} chained COUT -> CIN, the kit's own schematic netlist read at run time from "
-         "$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (no wiring parasitics: this "
-         "favours the kit); single rail (17 input rails, 9 output rails).",
-         f"- vectors: the fixed CI subset ({rs['tt']['vectors']} vectors: all 256 full-ripple cases B = ~A with CI "
-         "0 -> 1 -> next A, corner patterns, seeded random); both adders' S and CO checked at every strobe.",
-         "",
-         "| corner | adder | worst carry delay ns (vector) | full-ripple CI->CO ns worst / mean | "
-         "supply energy fJ/op | input-source energy fJ/op | area um2 | function |",
-         "|---|---|---|---|---|---|---|---|"]
-    for c in PERIOD:
+         "Generated by `python -m nesttile.macro.compare report` from build/adder8/compare_*.json.",
+         f"One ngspice run per corner holds {len(keys)} macro variants and the kit ripple (separate supplies, "
+         f"same input vectors, same {sim.LOAD_FF:g} fF on every output rail, ideal {sim.EDGE * 1000:.0f} ps "
+         "input ramps).",
+         ""]
+    for k in keys:
+        L.append(f"- `{vinfo[k]['macro']}` ({vinfo[k]['what']}): per bit {' | '.join(vinfo[k]['leaves'])}; "
+                 "Magic R+C (extresist) extraction of the flattened macro layout; dual rail "
+                 "(34 input rails, 18 output rails).")
+    L += [f"- kit: 8 x {FA} chained COUT -> CIN, the kit's own schematic netlist read at run time from "
+          "$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (no wiring parasitics: this "
+          "favours the kit); single rail (17 input rails, 9 output rails).",
+          f"- vectors: the fixed CI subset ({rs['tt']['vectors']} vectors: all 256 full-ripple cases B = ~A with CI "
+          "0 -> 1 -> next A, corner patterns, seeded random), period "
+          + " / ".join(f"{rs[c]['period_ns']:g} ns ({c})" for c in PERIOD_CMP)
+          + "; every adder's S and CO checked at every strobe.",
+          "",
+          "| corner | adder | worst carry delay ns (vector) | full-ripple CI->CO ns worst / mean | "
+          "supply energy fJ/op | input-source energy fJ/op | area um2 | function |",
+          "|---|---|---|---|---|---|---|---|"]
+    for c in PERIOD_CMP:
         r = rs[c]
-        for who, name, area in (("ours", "nt_dcv__adder8", f"{r['area_um2']['ours']} (incl. 9 taps; "
-                                 f"{r['area_um2']['ours_no_taps']} without)"),
-                                ("fa1", f"8 x fa_1", f"{r['area_um2']['fa1_x8']} (+2 taps: "
-                                 f"{r['area_um2']['fa1_x8_with_2_taps']})")):
+        for who in keys + ["fa1"]:
+            a = r["area_um2"][who]
+            if who == "fa1":
+                name, area = "8 x fa_1", f"{a['macro']} (+2 taps: {a['with_2_taps']})"
+            else:
+                name, area = vinfo[who]["macro"], f"{a['macro']} (incl. {a['taps']} taps; {a['no_taps']} without)"
             rp = r["ripple_ci_co_ns"][who]
-            bad = [p for p in r["problems"] if p.startswith(who)]
+            bad = [p for p in r["problems"] if p.startswith(who + " ")]
+            vec = r["worst_carry_vector"][who]
             L.append(f"| {c} ({r['vdd']} V, {r['temp']:g} C) | {name} | {r['worst_carry_ns'][who]} "
-                     f"({tuple(r['worst_carry_vector'][who]) if r['worst_carry_vector'][who] else '-'}) | "
+                     f"({tuple(vec) if vec else '-'}) | "
                      f"{rp['worst']} / {rp['mean']} (n={rp['n']}) | "
-                     f"{r['energy_fj_per_op'][who + '_supply']} | {r['energy_fj_per_op'][who + '_inputs']} | "
+                     f"{r['energy_fj_per_op'][who]['supply']} | {r['energy_fj_per_op'][who]['inputs']} | "
                      f"{area} | {'correct' if not bad else f'{len(bad)} wrong'} |")
+    L += ["",
+          "## Against the targets (issue 14: x the fa_1 ripple of the same run)",
+          "",
+          f"| adder | carry tt (<= {TARGETS['carry']:g} x) | carry ss (<= {TARGETS['carry']:g} x) | "
+          f"energy/op tt (<= {TARGETS['energy']:g} x) | energy/op ss | area (<= {TARGETS['area']:g} x) |",
+          "|---|---|---|---|---|---|"]
+
+    def mark(x, lim):
+        return f"{x:.2f} x {'met' if x <= lim else '**not met**'}"
+    for k in keys:
+        rt, rss = ratios(rs["tt"], k), ratios(rs["ss"], k)
+        L.append(f"| {vinfo[k]['macro']} ({vinfo[k]['what']}) | {mark(rt['carry'], TARGETS['carry'])} | "
+                 f"{mark(rss['carry'], TARGETS['carry'])} | {mark(rt['energy'], TARGETS['energy'])} | "
+                 f"{mark(rss['energy'], TARGETS['energy'])} | {mark(rt['area'], TARGETS['area'])} |")
     L += ["",
           "Delay: input-edge midpoint to the last 50 % crossing of the carry output within the period "
           f"(ours: the later of CO and CO_N), sampled every period/{SAMPLES} and interpolated.  "
@@ -288,6 +375,7 @@ def report(out=REPORT):
           f"Kit cell size from its LEF: {rs['tt']['fa1_cell']}.",
           "",
           "```",
+          "python -m nesttile.macro.flow all --variant d; python -m nesttile.macro.flow all --variant f",
           "python -m nesttile.macro.compare --corner tt",
           "python -m nesttile.macro.compare --corner ss",
           "python -m nesttile.macro.compare report",
@@ -301,7 +389,7 @@ def report(out=REPORT):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m nesttile.macro.compare")
     ap.add_argument("what", nargs="?", default="run", choices=["run", "report"])
-    ap.add_argument("--corner", choices=sorted(PERIOD))
+    ap.add_argument("--corner", choices=sorted(PERIOD_CMP))
     ap.add_argument("--out", default=REPORT, help="report path (with `report`)")
     a = ap.parse_args(argv)
     try:
@@ -310,7 +398,7 @@ def main(argv=None):
             return 0
         if not a.corner:
             ap.error("--corner is required")
-        r = measure(a.corner, path("compare", a.corner))
+        r = measure(a.corner, os.path.join(flow.BUILD, "compare", a.corner))
         return 0 if r["ok"] else 1
     except (CompareError, ProofError, sim.SimError, PdkMissing) as e:
         print(f"error: {e}", file=sys.stderr)

@@ -1,9 +1,11 @@
-"""Datasheet of the adder macro, generated from its committed views only
+"""Datasheet of an adder macro variant, generated from its committed views only
 (macro/adder8: LEF, Liberty per corner) so that CI can regenerate and compare it.
 
-    python -m nesttile.macro.datasheet OUT.md        write
-    python -m nesttile.macro.datasheet --check       regenerate and compare with macro/adder8/
+    python -m nesttile.macro.datasheet OUT.md --variant f    write
+    python -m nesttile.macro.datasheet --check [--variant f] regenerate and compare with macro/adder8/
+                                                             (every variant unless one is named)
 """
+import argparse
 import os
 import re
 import sys
@@ -12,10 +14,9 @@ from nesttile import library
 from nesttile.views import lef as leflib
 from . import char, sim
 from .exhaustive import PERIOD
-from .tile import MACRO
+from . import variant
 
-DOC = os.path.join(library.ROOT, "macro", "adder8", f"{MACRO}.md")      # beside the other views
-LEF = os.path.join(library.ROOT, "macro", "adder8", f"{MACRO}.lef")
+LEF = None            # a LEF path to read instead of the variant's (tests)
 REF = (1, 1)          # table point: middle slew, middle load (indices into char.SLEWS / char.LOADS)
 
 
@@ -37,10 +38,17 @@ def _worst(tabs, outs, related, kinds=("cell_rise", "cell_fall")):
     return max(v)
 
 
-def text():
-    macros = leflib.parse_lef(_read(LEF))
+def doc_path(v):
+    return os.path.join(variant.MACRO_DIR, f"{v.macro}.md")          # beside the other views
+
+
+def text(v=None):
+    v = variant.use(v) if v else variant.current()
+    MACRO = v.macro
+    lef_path = LEF or os.path.join(variant.MACRO_DIR, f"{MACRO}.lef")
+    macros = leflib.parse_lef(_read(lef_path))
     if MACRO not in macros:
-        raise DatasheetError(f"{LEF}: no MACRO {MACRO}")
+        raise DatasheetError(f"{lef_path}: no MACRO {MACRO}")
     w, h = (x / 1000 for x in macros[MACRO]["size"])
     libs = {c: _read(os.path.join(char.LIBDIR, char.lib_file(c))) for c in PERIOD}
     tabs = {c: char.committed_tables(t) for c, t in libs.items()}
@@ -49,10 +57,15 @@ def text():
     leak = {c: float(re.search(r"cell_leakage_power : ([0-9.]+);", t).group(1)) for c, t in libs.items()}
     nsig = len(sim.INS) + len(sim.OUTS)
     si, lj = REF
+    others = ", ".join(f"{o.macro} ({o.what})" for o in variant.all_variants() if o is not v)
+    alt = (f"; pin compatible with {others}: a user picks area or speed as one picks a drive strength"
+           if others else "")
     L = [f"# {MACRO}",
          "",
-         "8-bit dual-rail ripple-carry adder, a hard macro (LEF CLASS BLOCK) assembled by abutment from "
-         "nt_dcv leaves: per bit nt_dcv__tapvpwrvgnd_1 + nt_dcv__xor3_1 (sum) + nt_dcv__maj3_1 (carry), "
+         f"8-bit dual-rail ripple-carry adder, the **{v.what}** variant ({v.note}){alt}.",
+         "",
+         "A hard macro (LEF CLASS BLOCK) assembled by abutment from "
+         f"nt_dcv leaves: per bit {variant.TAP} | {v.sum_cell} (sum) | {v.carry_cell} (carry), "
          "operand and sum rails on met3, carry rails on met2.",
          "",
          "Function: `{CO, S} = A + B + CI`; `S_N = ~S`, `CO_N = ~CO` (every input and output is a "
@@ -84,26 +97,35 @@ def text():
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    ap = argparse.ArgumentParser(prog="python -m nesttile.macro.datasheet")
+    ap.add_argument("out", nargs="?")
+    ap.add_argument("--check", action="store_true")
+    variant.add_argument(ap)
+    a = ap.parse_args(argv)
     try:
-        t = text()
-    except DatasheetError as e:
+        vs = [variant.get(a.variant)] if a.variant else (variant.all_variants() if a.check else [variant.current()])
+        if a.check:
+            bad = 0
+            for v in vs:
+                t, doc = text(v), doc_path(v)
+                old = open(doc).read() if os.path.isfile(doc) else ""
+                if old != t:
+                    print(f"{doc} differs from the regenerated datasheet (run `python -m nesttile.macro.datasheet "
+                          f"{os.path.relpath(doc, library.ROOT)} --variant {v.key}`)", file=sys.stderr)
+                    bad += 1
+                else:
+                    print(f"{v.macro} datasheet: committed equals regenerated")
+            return 1 if bad else 0
+        if not a.out:
+            print(__doc__, file=sys.stderr)
+            return 2
+        t = text(vs[0])
+    except (DatasheetError, variant.UnknownVariant) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
-    if argv == ["--check"]:
-        old = open(DOC).read() if os.path.isfile(DOC) else ""
-        if old != t:
-            print(f"{DOC} differs from the regenerated datasheet (run `python -m nesttile.macro.datasheet "
-                  f"{os.path.relpath(DOC, library.ROOT)}`)", file=sys.stderr)
-            return 1
-        print("macro datasheet: committed equals regenerated")
-        return 0
-    if len(argv) != 1:
-        print(__doc__, file=sys.stderr)
-        return 2
-    with open(argv[0], "w") as f:
+    with open(a.out, "w") as f:
         f.write(t)
-    print(argv[0])
+    print(a.out)
     return 0
 
 

@@ -217,7 +217,7 @@ def deck(netlist, sub, ports, corner, vecs, period, phases, outfile, extra="", t
     except ModelError as e:
         raise SimError(str(e)) from None
     rv = [rails(*v) for v in vecs]
-    L = [f"* nt_dcv__adder8 vectors, corner {corner}: {len(vecs)} vectors, period {period} ns",
+    L = [f"* {sub} vectors, corner {corner}: {len(vecs)} vectors, period {period} ns",
          f'.include "{models}"',
          f'.include "{os.path.abspath(netlist)}"',
          f".temp {temp:g}",
@@ -454,8 +454,9 @@ def verilog_run(vecs, period, workdir):
     """Same vectors and strobe times on the macro's structural Verilog model
     (leaf models, -gspecify) in Icarus.  Returns {k: (S, S_N, CO, CO_N)} with
     None for a value containing x/z."""
-    from nesttile.macro import views
+    from nesttile.macro import views, variant
     import shutil
+    v = variant.current()
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise SimError(f"{tool} not found on PATH")
@@ -465,9 +466,9 @@ def verilog_run(vecs, period, workdir):
     with open(vfile, "w") as f:
         for a, b, ci in vecs:
             f.write(f"{(ci << 16) | (b << 8) | a:05x}\n")
-    model = os.path.join(workdir, "nt_dcv__adder8.v")
+    model = os.path.join(workdir, f"{v.macro}.v")
     with open(model, "w") as f:
-        f.write(views.verilog())
+        f.write(views.verilog(v))
     n = len(vecs)
     d0 = EDGE_AT + EDGE / 2
     tb = f"""`timescale 1ns / 1ps
@@ -478,8 +479,8 @@ module nt_adder_tb;
     wire CO, CO_N;
     reg [16:0] mem [0:{n - 1}];
     integer k, f;
-    nt_dcv__adder8 dut (.A(A), .A_N(~A), .B(B), .B_N(~B), .CI(CI), .CI_N(~CI),
-                        .S(S), .S_N(S_N), .CO(CO), .CO_N(CO_N));
+    {v.macro} dut (.A(A), .A_N(~A), .B(B), .B_N(~B), .CI(CI), .CI_N(~CI),
+        .S(S), .S_N(S_N), .CO(CO), .CO_N(CO_N));
     initial begin
         $readmemh("{vfile}", mem);
         f = $fopen("{os.path.join(workdir, 'verilog_out.txt')}");
@@ -503,7 +504,7 @@ endmodule
     with open(tbf, "w") as f:
         f.write(tb)
     exe = os.path.join(workdir, "tb.vvp")
-    r = subprocess.run(["iverilog", "-gspecify", "-o", exe] + views.leaf_models() + [model, tbf],
+    r = subprocess.run(["iverilog", "-gspecify", "-o", exe] + views.leaf_models(v) + [model, tbf],
                        cwd=workdir, capture_output=True, text=True, timeout=VERILOG_TIMEOUT)
     if r.returncode != 0:
         raise SimError(f"iverilog failed: {r.stderr.strip()[-800:]}")

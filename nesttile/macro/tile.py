@@ -1,7 +1,9 @@
-"""Tile (one bit) and 8-bit array of the dual-rail ripple adder, by abutment.
+"""Tile (one bit) and 8-bit array of the dual-rail ripple adder, by abutment,
+for every variant of nesttile.macro.variant (nt_dcv__adder8d dense,
+nt_dcv__adder8f fast).
 
-Tile `nt_dcv__adder8_bit`, one row, left to right:
-    nt_dcv__tapvpwrvgnd_1 | nt_dcv__xor3_1 (sum) | nt_dcv__maj3_1 (carry)
+Tile `<macro>_bit`, one row, left to right (variant.order):
+    nt_dcv__tapvpwrvgnd_1 | sum cell (xor3) | carry cell (maj3)
 No transistor is drawn here: the tile is placements of the leaf cells plus
 their wiring above the cells:
   * via stacks onto the leaf pins: mcon + met1 pad + via1 on a pin's li1
@@ -9,54 +11,31 @@ their wiring above the cells:
   * met2 drops from each stack to its wire;
   * 4 horizontal met3 tracks: A, A_N, B_N, and one shared by S, S_N and B;
   * 2 horizontal met2 carry tracks over the rails: C (over VPWR) and C_N
-    (over VGND); maj3 Y / Y_N of bit i run on them to the xor3 / maj3 C / C_N
-    of bit i+1, across the tile edge (abutment).
-Array `nt_dcv__adder8`: 8 tiles abutted, a closing tap, CI/CI_N at the left
+    (over VGND); the carry cell's Y / Y_N of bit i run on them to the carry
+    inputs of bit i+1's sum and carry cells, across the tile edge (abutment).
+Which leaf pin goes to which tile net (variant.conn) and onto which track
+(variant.tracks) is the variant's plan.
+Array `<macro>`: 8 tiles abutted, a closing tap, CI/CI_N at the left
 edge and CO/CO_N at the right edge on the met2 carry tracks.
 
 Every number comes from rules.py / rules_macro.py; the via-stack places are
 searched (geometry.Context) against the leaf geometry, then the result is
 signed off with Magic drc(full) and the kit KLayout deck.
 
-    python -m nesttile.macro.tile OUTDIR      (writes the GDS, prints the plan)
+    python -m nesttile.macro.tile OUTDIR [--variant d|f]   (writes the GDS, prints the plan)
 """
+import argparse
 import os
 import sys
 
 import klayout.db as db
 
-from nesttile import library
 from .geometry import Context, leaf, layer_gds, GeometryError
 from .rules_macro import R, via1_pad, via2_m2_pad, m3_tracks
+from . import variant as V
 
-LIB = library.LIB
-TAP, XOR, MAJ = f"{LIB}__tapvpwrvgnd_1", f"{LIB}__xor3_1", f"{LIB}__maj3_1"
-TILE = f"{LIB}__adder8_bit"
-MACRO = f"{LIB}__adder8"
-NBITS = 8
-
-# target of a stop: ("m3", track index) or ("m2", "C"/"CN")
-T_A, T_AN, T_SB, T_BN = 0, 1, 2, 3
-# (instance, leaf pin, tile net, kinds tried in order, target, preferred via centre on the
-#  pin's met1 in leaf coords; li stacks start from the li1 pin centre)
-STOPS = [
-    ("X", "A_N", "A_N", ("li",), ("m3", T_AN), None),
-    ("X", "Y", "S", ("li",), ("m3", T_SB), None),
-    ("X", "Y_N", "S_N", ("m1", "li"), ("m3", T_SB), (3060, 1860)),
-    ("X", "A", "A", ("m1", "li"), ("m3", T_A), (3400, 865)),
-    ("X", "C", "CI", ("li",), ("m2", "C"), None),
-    ("X", "B", "B", ("li",), ("m3", T_SB), None),
-    ("X", "C_N", "CI_N", ("li",), ("m2", "CN"), None),
-    ("X", "B_N", "B_N", ("m1", "li"), ("m3", T_BN), (6990, 1860)),
-    ("M", "B", "B", ("li",), ("m3", T_SB), None),
-    ("M", "C", "CI", ("li",), ("m2", "C"), None),
-    ("M", "A", "A", ("li",), ("m3", T_A), None),
-    ("M", "A_N", "A_N", ("li",), ("m3", T_AN), None),
-    ("M", "C_N", "CI_N", ("li",), ("m2", "CN"), None),
-    ("M", "Y", "CO", ("m1", "li"), ("m2", "C"), (3790, 1860)),
-    ("M", "Y_N", "CO_N", ("m1", "li"), ("m2", "CN"), (5250, 1440)),
-    ("M", "B_N", "B_N", ("li",), ("m3", T_BN), None),
-]
+NBITS = V.NBITS
+TAP = V.TAP
 TILE_PORTS = ["A", "A_N", "B", "B_N", "CI", "CI_N", "S", "S_N", "CO", "CO_N"]
 GRID_STEP = 20        # nm, candidate via-centre grid in the search (multiple of the 5 nm grid)
 MAX_CAND = 1500
@@ -66,26 +45,24 @@ class TileError(GeometryError):
     pass
 
 
-def placements():
-    """[(instance key, leaf name, x)] of one tile and the tile width (nm)."""
+def placements(v=None):
+    """[(instance key, leaf name, x)] of one tile of variant v (default: the current one)
+    and the tile width (nm)."""
+    v = V.get(v or V.current())
     out, x = [], 0
-    for key, name in (("T", TAP), ("X", XOR), ("M", MAJ)):
+    for key, name in v.order:
         out.append((key, name, x))
         x += leaf(name)["W"]
     return out, x
 
 
-def global_net(k, inst, pin):
+def global_net(v, k, inst, pin):
     """Net of leaf pin `pin` of instance `inst` in tile k (carry chained)."""
     if pin in ("VPWR", "VGND"):
         return pin
-    if inst == "M" and pin == "Y":
-        return f"CI@{k + 1}"
-    if inst == "M" and pin == "Y_N":
-        return f"CI_N@{k + 1}"
-    m = {"A": "A", "A_N": "A_N", "B": "B", "B_N": "B_N", "C": "CI", "C_N": "CI_N",
-         "Y": "S", "Y_N": "S_N"}
-    return f"{m[pin]}@{k}"
+    if (inst, pin) not in v.conn:
+        raise TileError(f"{v.macro}: leaf pin {inst}.{pin} has no tile net in the variant's plan")
+    return tile_net(k, v.conn[(inst, pin)])
 
 
 def tile_net(k, local):
@@ -101,16 +78,24 @@ def _box(cx, cy, w, h):
     return db.Box(cx - w // 2, cy - h // 2, cx + w // 2, cy + h // 2)
 
 
-def _context(tiles=(-1, 0, 1)):
+def leaf_trans(v, key, x, dx=0):
+    """Placement of leaf instance `key` at x (+ dx): as drawn (R0), or mirrored about
+    its vertical axis (MY, variant.flip) so that its pins come nearer their wires."""
+    if key in v.flip:
+        return db.Trans(db.Trans.M90, dx + x + leaf(dict(v.order)[key])["W"], 0)
+    return db.Trans(dx + x, 0)
+
+
+def _context(v, tiles=(-1, 0, 1)):
     """Leaf geometry of several tiles with global nets."""
     ctx = Context()
-    pl, W = placements()
+    pl, W = placements(v)
     for k in tiles:
         for key, name, x in pl:
             lf = leaf(name)
-            t = db.Trans(k * W + x, 0)
+            t = leaf_trans(v, key, x, k * W)
             for pin, regs in lf["nets"].items():
-                net = global_net(k, key, pin)
+                net = global_net(v, k, key, pin)
                 for layer, r in regs.items():
                     ctx.add(layer, net, r.transformed(t))
             for j, regs in enumerate(lf["internal"]):
@@ -189,12 +174,28 @@ def _stack(kind, x, y, target, o1, o2, o3):
     return s
 
 
-def _check_stack(ctx, net, s):
+def _check_stack(ctx, net, s, tracks=None):
+    """Rule problems of stack s (net) against ctx; `tracks` (a Context holding the
+    two met2 carry tracks over the whole tile row) is checked too for a stop that
+    does not land on a carry track: its met2 must keep met2.2 from them."""
     probs = []
     for layer in ("mcon", "met1", "via1", "met2", "via2"):
         for b in s.get(layer, []):
             probs += ctx.problems(layer, net, b)
+    if tracks is not None:
+        for b in s.get("met2", []):
+            probs += tracks.problems("met2", net, b)
     return probs
+
+
+def _track_context(W, tiles=(-1, 0, 1)):
+    """The met2 carry tracks (C over VPWR, C_N over VGND) over the full width of the
+    tiles, as foreign nets: the search keeps every other stop's met2 clear of them."""
+    tr = Context()
+    hw = R("m2trk", "width") // 2
+    for trk, y in (("C", R("m2trk", "c_y")), ("CN", R("m2trk", "cn_y"))):
+        tr.add("met2", f"__track_{trk}", db.Box(min(tiles) * W, y - hw, (max(tiles) + 1) * W, y + hw))
+    return tr
 
 
 def _add(ctx, net_of_k, s, W, tiles=(-1, 0, 1)):
@@ -205,19 +206,23 @@ def _add(ctx, net_of_k, s, W, tiles=(-1, 0, 1)):
                 ctx.add(layer, net_of_k(k), db.Region(b).transformed(t))
 
 
-def plan():
-    """Search the via stacks of one tile; returns dict(W, placements, stacks=[...],
-    m3=[(net, track, x0, x1)], m2=[(net, 'C'/'CN', x0, x1)])."""
-    ctx, pl, W = _context()
+def plan(v=None):
+    """Search the via stacks of one tile of variant v; returns dict(W, placements,
+    stacks=[...], m3=[(net, track, x0, x1)], m2=[(net, 'C'/'CN', x0, x1)])."""
+    v = V.get(v or V.current())
+    ctx, pl, W = _context(v)
+    tracks = _track_context(W)
     xoff = {k: x for k, _, x in pl}
     lname = {k: n for k, n, _ in pl}
     stacks = []
-    for inst, pin, local, kinds, target, pref in STOPS:
+    for inst, pin, kinds, pref in v.stops:
+        local = v.conn[(inst, pin)]
+        target = v.tracks[local]
         lf = leaf(lname[inst])
         if pin not in lf["nets"]:
             raise TileError(f"{lname[inst]} has no pin {pin}")
         regs = lf["nets"][pin]
-        t = db.Trans(xoff[inst], 0)
+        t = leaf_trans(v, inst, xoff[inst])
         net = tile_net(0, local)
         found = None
         tried = 0
@@ -230,18 +235,28 @@ def plan():
                 continue
             if pref is None or kind == "li":
                 pb = lf["cell"].pins
-                box = [b for n, l, b in pb if n == pin and l == "li1"][0]
-                p = ((box.left + box.right) // 2 + xoff[inst], (box.bottom + box.top) // 2)
+                box = [b for n, l, b in pb if n == pin and l == "li1"][0].transformed(t)
+                p = ((box.left + box.right) // 2, (box.bottom + box.top) // 2)
             else:
-                p = (pref[0] + xoff[inst], pref[1])
+                q = t * db.Point(*pref)
+                p = (q.x, q.y)
             ys = m3_tracks() if target[0] == "m3" else ()
+            # a carry-out stop lies right of every carry-in stop on its track, met2.2 apart:
+            # the track is cut between them (CI from the left edge, CO to the right edge)
+            xmin = None
+            if local in ("CO", "CO_N"):
+                xin = [st["x"] for st in stacks if st["target"] == target and st["net"] in ("CI", "CI_N")]
+                if xin:
+                    xmin = max(xin) + R("m2stub", "width") + R("m2", "space")
             for (x, y) in _candidates(region, cut, p, ys=ys):
+                if xmin is not None and x < xmin:
+                    continue
                 for o1 in ("y", "x"):
                     for o2 in ("y", "x"):
                         for o3 in (("x", "y") if target[0] == "m3" else ("x",)):
                             tried += 1
                             s = _stack(kind, x, y, target, o1, o2, o3)
-                            if not _check_stack(ctx, net, s):
+                            if not _check_stack(ctx, net, s, tracks if target[0] == "m3" else None):
                                 found = (kind, x, y, o1, o2, o3, s)
                                 break
                         if found:
@@ -300,7 +315,7 @@ def plan():
         if pr:
             raise TileError(f"met2 carry track {net}: {pr}")
         ctx.add("met2", tile_net(0, net), db.Region(b))
-    return dict(W=W, placements=pl, stacks=stacks, m3=m3, m2=m2)
+    return dict(W=W, placements=pl, stacks=stacks, m3=m3, m2=m2, variant=v.key)
 
 
 # ---------------------------------------------------------------- GDS writing
@@ -342,9 +357,9 @@ def _rail_pins(cell, layout, W):
         _pin(cell, layout, "met1", db.Box(0, y - hw, W, y + hw), net)
 
 
-def build_layout(p=None):
-    """klayout Layout with the leaf cells, the tile cell and the macro cell."""
-    p = p or plan()
+def build_layout(p):
+    """klayout Layout with the leaf cells, the tile cell and the macro cell of plan p."""
+    v = V.get(p["variant"])
     layout = db.Layout()
     layout.dbu = 0.001
     leafs = {}
@@ -354,9 +369,9 @@ def build_layout(p=None):
         ci.copy_tree(src.top)
         leafs[name] = ci
     W = p["W"]
-    tile = layout.create_cell(TILE)
+    tile = layout.create_cell(v.tile)
     for key, name, x in p["placements"]:
-        tile.insert(db.CellInstArray(leafs[name].cell_index(), db.Trans(x, 0)))
+        tile.insert(db.CellInstArray(leafs[name].cell_index(), leaf_trans(v, key, x)))
     for st in p["stacks"]:
         for layer, boxes in st["shapes"].items():
             lname = {"mcon": "mcon.drawing", "met1": "met1.drawing", "via1": "via1.drawing",
@@ -376,7 +391,7 @@ def build_layout(p=None):
     _rail_pins(tile, layout, W)
 
     # the 8-bit array: tiles abutted, closing tap, carry tracks to the right edge
-    top = layout.create_cell(MACRO)
+    top = layout.create_cell(v.macro)
     for k in range(NBITS):
         top.insert(db.CellInstArray(tile.cell_index(), db.Trans(k * W, 0)))
     xe = NBITS * W
@@ -389,7 +404,7 @@ def build_layout(p=None):
     for name, (layer, b) in macro_pins(p).items():
         _pin(top, layout, layer, b, name)
     _rail_pins(top, layout, Wm)
-    return layout, dict(tile=TILE, macro=MACRO, tile_W=W, macro_W=Wm)
+    return layout, dict(tile=v.tile, macro=v.macro, tile_W=W, macro_W=Wm, variant=v.key)
 
 
 def macro_pins(p):
@@ -411,7 +426,7 @@ def macro_pins(p):
     return out
 
 
-def write_gds(path, p=None):
+def write_gds(path, p):
     """One GDS holding the leaf cells, the tile and the macro (hierarchical)."""
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     layout, info = build_layout(p)
@@ -419,13 +434,13 @@ def write_gds(path, p=None):
     return path, info
 
 
-def write_flat_gds(path, top=MACRO, p=None):
+def write_flat_gds(path, p, top=None):
     """A flattened copy of `top` for R+C extraction: the subcells' texts are
     dropped before flattening (only the top's port labels remain), so every
     device and wire lands in one cell whose ports are the top's pins."""
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     layout, info = build_layout(p)
-    tc = layout.cell(top)
+    tc = layout.cell(top or info["macro"])
     for ci in tc.called_cells():
         c = layout.cell(ci)
         for li in layout.layer_indexes():
@@ -441,7 +456,7 @@ def write_flat_gds(path, top=MACRO, p=None):
 
 
 def describe(p):
-    lines = [f"tile width {p['W']} nm; placements " +
+    lines = [f"{V.get(p['variant']).macro}: tile width {p['W']} nm; placements " +
              ", ".join(f"{n}@{x}" for _, n, x in p["placements"])]
     for st in p["stacks"]:
         lines.append(f"  {st['inst']}.{st['pin']:4s} -> {st['net']:5s} {st['kind']:2s} via1 at "
@@ -454,16 +469,17 @@ def describe(p):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python -m nesttile.macro.tile OUTDIR", file=sys.stderr)
-        return 2
+    ap = argparse.ArgumentParser(prog="python -m nesttile.macro.tile")
+    ap.add_argument("outdir")
+    V.add_argument(ap)
+    a = ap.parse_args(argv)
     try:
-        p = plan()
+        v = V.use(a.variant) if a.variant else V.current()
+        p = plan(v)
         print(describe(p))
-        path, info = write_gds(os.path.join(argv[0], f"{MACRO}.gds"), p)
-        flat, _ = write_flat_gds(os.path.join(argv[0], f"{MACRO}_flat.gds"), MACRO, p)
-    except GeometryError as e:
+        path, info = write_gds(os.path.join(a.outdir, f"{v.macro}.gds"), p)
+        flat, _ = write_flat_gds(os.path.join(a.outdir, f"{v.macro}_flat.gds"), p)
+    except (GeometryError, V.UnknownVariant) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
     print(path, flat, info)

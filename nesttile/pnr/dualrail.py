@@ -4,7 +4,7 @@ STA times Y and Y_N of a DCVSL cell as two unrelated outputs; it never asks
 whether both rails of a pair exist. This check does, for every dual-rail net
 pair of the block. The pairs come from the library (`pairs` of each cell,
 e.g. (A, A_N), (Y, Y_N)) applied to the pins of every instance; for a hard
-macro (macro/*/*.lef, e.g. nt_dcv__adder8) from its LEF pins, bit by bit
+macro (macro/*/*.lef, e.g. nt_dcv__adder8f) from its LEF pins, bit by bit
 (A[i] / A_N[i], S[i] / S_N[i], CI / CI_N, CO / CO_N). Bus pins of a macro are
 connected in the netlist by concatenation, .A({a7, ..., a0}), MSB first. STA
 then also reads the macro's corner Liberty files, <lef dir>/<macro>_<corner>.lib
@@ -35,7 +35,7 @@ from nesttile.signoff import tools
 
 LIBDIR = os.path.join(library.ROOT, "lib")
 SCENES = {"tt": "nt_dcv_tt_025C_1v80", "ss": "nt_dcv_ss_100C_1v60"}
-# hard macros (CLASS BLOCK LEFs, e.g. macro/adder8/nt_dcv__adder8.lef) and their corner
+# hard macros (CLASS BLOCK LEFs, e.g. macro/adder8/nt_dcv__adder8f.lef) and their corner
 # Liberty files <dir>/<macro>_<corner>.lib, corner = the scene's library name without "nt_dcv_"
 MACRO_LEF_GLOB = os.path.join(library.ROOT, "macro", "*", "*.lef")
 PERIOD_NS = 5.0           # virtual clock of the block constraints

@@ -4,7 +4,7 @@ KLayout's LEF/DEF reader reads the tech LEF, our site/cell LEFs and the DEF
 (routing, special routing, vias, pins, labels); every placed cell is resolved
 to its GDS layout (built from source by nesttile.build, `macro_layouts`, LEF
 geometry never used), so the output holds the cells as drawn and signed off.
-A hard macro's GDS (e.g. build/adder8/gds/nt_dcv__adder8.gds) is one more of
+A hard macro's GDS (e.g. build/adder8/gds/nt_dcv__adder8f.gds) is one more of
 these files; the leaf cells it holds are checked equal to ours and taken once.
 
 Layer mapping: LEF/DEF layer names are the kit's, so `<layer>.drawing /.pin

@@ -175,7 +175,7 @@ def macro_tile():
         return None
     try:
         from nesttile.macro import tile as T
-        pl, w = T.placements()
+        pl, w = T.placements("d")          # the dense variant nt_dcv__adder8d (the area reference)
     except Exception as e:          # another helper's module: name the problem
         raise DensityError(f"nesttile.macro.tile.placements() failed: {type(e).__name__}: {e}") from None
     leaves = [n for _, n, _ in pl]

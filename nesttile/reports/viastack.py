@@ -727,9 +727,13 @@ ADDER_LOAD_FF = 2.0   # fF on every output rail, as nesttile.macro.sim
 HALF_ADDER = 8.0      # ns: the 8-bit carry ripple (about 4.5 ns) settles inside it (checked)
 
 
+ADDER_VARIANT = "d"    # the dense adder (unbuffered leaves: every carry rail is a DCVSL output)
+
+
 def simulate_adder_available():
     """None when the macro's flat extraction exists, else the reason it does not."""
-    from nesttile.macro import flow
+    from nesttile.macro import flow, variant
+    variant.use(ADDER_VARIANT)
     pex = flow.load("pex")
     return None if pex and os.path.isfile(pex.get("spice", "")) else "the macro's R+C extraction is missing (run `make adder`)"
 
@@ -743,8 +747,8 @@ def simulate_adder(rc, slew=SLEW, workdir=WORK, keys=None):
     the cut resistor of each carry rail).  keys: the variants to run ('none'
     and keys of rc; default all), one ngspice process per call.
     Returns (result, None), or (None, reason) when the macro has not been extracted."""
-    from nesttile.macro import boundary, flow, sim as msim
-    from nesttile.macro.tile import MACRO
+    from nesttile.macro import boundary, flow, sim as msim, variant
+    MACRO = variant.use(ADDER_VARIANT).macro
     pex = flow.load("pex")
     if not pex or not os.path.isfile(pex.get("spice", "")):
         return None, "the macro's R+C extraction is missing (run `make adder`)"
@@ -775,7 +779,7 @@ def simulate_adder(rc, slew=SLEW, workdir=WORK, keys=None):
         inserted[key] = conns
     path = os.path.join(wd, "adder_variants.spice")
     with open(path, "w") as f:
-        f.write("* nt_dcv__adder8 flat R+C extraction without and with the lumped R/C at every inter-tile "
+        f.write(f"* {MACRO} flat R+C extraction without and with the lumped R/C at every inter-tile "
                 "connection (nesttile.macro.boundary)\n" + "".join(subs))
     nb = msim.NBITS
     static = msim.rails(0xFF, 0x00, 0)

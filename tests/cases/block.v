@@ -10,7 +10,7 @@
 //   mux2  m = sel ? s1 : s0
 //   xor2  y = m ^ pol, pol tied to 0 (tielo on the true rail, tiehi on the complement)
 //   d2s + inv/buf   single-rail outputs s0o, s1o, c2o
-//   nt_dcv__adder8 (hard macro, macro/adder8): 8-bit dual-rail ripple adder on the
+//   nt_dcv__adder8d (hard macro, macro/adder8, the dense variant): 8-bit dual-rail ripple adder on the
 //         block inputs, each operand bit through its own s2d (some rail-swapped,
 //         i.e. inverted; B[7] tied to 1 by the polarity tie pair, rail-swapped;
 //         CI = the slice's cin pair); every sum rail pair and the carry out go
@@ -95,7 +95,7 @@ module nt_block (a0, a1, b0, b1, cin, sel, y, y_n, s0o, s1o, c2o,
   nt_dcv__s2d_1  u_mb4 (.A(b0), .Y(mb4_f), .Y_N(mb4_t));   // ~b0
   nt_dcv__s2d_1  u_mb5 (.A(b1), .Y(mb5_t), .Y_N(mb5_f));
   nt_dcv__s2d_1  u_mb6 (.A(a0), .Y(mb6_f), .Y_N(mb6_t));   // ~a0
-  nt_dcv__adder8 u_add (
+  nt_dcv__adder8d u_add (
       .A   ({ma7_t, ma6_t, ma5_t, ma4_t, ma3_t, ma2_t, ma1_t, ma0_t}),
       .A_N ({ma7_f, ma6_f, ma5_f, ma4_f, ma3_f, ma2_f, ma1_f, ma0_f}),
       .B   ({pol_f, mb6_t, mb5_t, mb4_t, mb3_t, mb2_t, mb1_t, mb0_t}),

@@ -2,9 +2,9 @@ VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
-MACRO nt_dcv__adder8
+MACRO nt_dcv__adder8d
   CLASS BLOCK ;
-  FOREIGN nt_dcv__adder8 0 0 ;
+  FOREIGN nt_dcv__adder8d 0 0 ;
   ORIGIN 0 0 ;
   SIZE 121.900 BY 2.380 ;
   SYMMETRY X ;
@@ -989,6 +989,6 @@ MACRO nt_dcv__adder8
         RECT 118.300 0.775 118.500 0.975 ;
         RECT 120.405 2.035 120.605 2.235 ;
   END
-END nt_dcv__adder8
+END nt_dcv__adder8d
 
 END LIBRARY

@@ -90,10 +90,10 @@ After a deliberate change: `make update-views update-reports` rewrites the commi
 | `make viastack` | lumped inter-cell R/C (our extraction and the reference paper's) on the buffers and the adder chain (`reports/viastack.md`, plot in `build/viastack/`) |
 | `make mc N=1000` | local-mismatch Monte Carlo of the DCVSL leaves at tt and ss (`reports/mc_1000.md`): every run must resolve within 1.5 x nominal; CI runs 50 runs per leaf and corner plus the planted faults (one load 2x wide, an inner node cut) in `tests/test_mc.py` |
 
-| `make adder` | the 8-bit dual-rail adder macro `nt_dcv__adder8`: tiles by abutment, Magic drc(full) + KLayout deck, netgen LVS vs `macro/adder8/nt_dcv__adder8.cdl`, R+C extraction, LEF/Verilog compared with `macro/adder8/` (CI runs it in `tests/test_adder.py`, with a 632-vector subset at tt and ss and one re-simulated Liberty deck) |
+| `make adder` | the 8-bit dual-rail adder macro `nt_dcv__adder8d` (the dense variant; `--variant d` on the macro tools): tiles by abutment, Magic drc(full) + KLayout deck, netgen LVS vs `macro/adder8/nt_dcv__adder8d.cdl`, R+C extraction, LEF/Verilog compared with `macro/adder8/` (CI runs it in `tests/test_adder.py`, with a 632-vector subset at tt and ss and one re-simulated Liberty deck) |
 | `make adder-exhaustive` | all 65,536 operand pairs at tt and ss, one ngspice session per corner, against the Verilog model and a + b (`reports/adder_exhaustive.md`; wall time per corner in the report, both corners side by side) |
 | `make adder-trials` | the 1000-vector timing trials behind the exhaustive run's order and ngspice options (table in the same report) |
 | `make adder-compare` | the macro beside an 8-bit ripple of the kit's `sky130_fd_sc_hd__fa_1` in one ngspice run per corner (`reports/adder_vs_fa1.md`) |
-| `make adder-liberty` | the macro's Liberty (`macro/adder8/nt_dcv__adder8_{tt_025C_1v80,ss_100C_1v60}.lib`) from ngspice, compared with the committed files (2 %) |
+| `make adder-liberty` | the macro's Liberty (`macro/adder8/nt_dcv__adder8d_{tt_025C_1v80,ss_100C_1v60}.lib`) from ngspice, compared with the committed files (2 %) |
 
 Work in progress: see `wip/README.md` (the issue-5 sizing study behind the load lengths).

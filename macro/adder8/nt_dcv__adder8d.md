@@ -1,12 +1,14 @@
-# nt_dcv__adder8
+# nt_dcv__adder8d
 
-8-bit dual-rail ripple-carry adder, a hard macro (LEF CLASS BLOCK) assembled by abutment from nt_dcv leaves: per bit nt_dcv__tapvpwrvgnd_1 + nt_dcv__xor3_1 (sum) + nt_dcv__maj3_1 (carry), operand and sum rails on met3, carry rails on met2.
+8-bit dual-rail ripple-carry adder, the **dense** variant (today's dense tile: the unbuffered DCVSL leaves, carry on met2 over the rails).
+
+A hard macro (LEF CLASS BLOCK) assembled by abutment from nt_dcv leaves: per bit nt_dcv__tapvpwrvgnd_1 | nt_dcv__xor3_1 (sum) | nt_dcv__maj3_1 (carry), operand and sum rails on met3, carry rails on met2.
 
 Function: `{CO, S} = A + B + CI`; `S_N = ~S`, `CO_N = ~CO` (every input and output is a complementary pair: A[i]/A_N[i], B[i]/B_N[i], CI/CI_N, S[i]/S_N[i], CO/CO_N).
 
 Size: 121.900 x 2.380 um = 290.122 um2 (one 2.38 um row), 52 signal pins (0.179 pins/um2); power VPWR / VGND on the met1 rails.
 
-Views: macro/adder8/nt_dcv__adder8.lef, .v (structural, leaf models), .cdl (hand-written), .lib per corner (ngspice on the Magic R+C extraction).
+Views: macro/adder8/nt_dcv__adder8d.lef, .v (structural, leaf models), .cdl (hand-written), .lib per corner (ngspice on the Magic R+C extraction).
 
 | figure (input slew 0.15 ns, load 5 fF per rail) | tt | ss |
 |---|---|---|
