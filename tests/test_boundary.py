@@ -7,6 +7,7 @@ import os
 import pytest
 
 from nesttile.macro import boundary as B
+from nesttile.macro import variant
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "boundary_two_tiles.spice")
 
@@ -22,6 +23,21 @@ def test_finds_the_carry_rails_and_cuts_between_tiles():
     assert c["drivers"] == ["c1.t0", "c1.t1"] and c["receivers"] == ["c1.t3", "c1.t4"]
     # R1 (driver side) and R3/R4 (one receiver each) cannot separate; R2 can
     assert c["cut"][1] == "R2" and c["a_side"] == "c1.n0"
+
+
+BUF = os.path.join(os.path.dirname(__file__), "cases", "boundary_two_tiles_buffered.spice")
+
+
+def test_buffered_carry_rails_are_the_inverter_outputs():
+    """With output stages the carry rails are the static inverters' outputs; the
+    cross-coupled nodes q / qn inside the cell are not inter-tile connections."""
+    cs = B.connections(open(BUF).read(), "twob")
+    assert [c["net"] for c in cs] == ["c1", "c1n"]
+    assert cs[0]["drivers"] == ["c1.t0", "c1.t1"] and cs[0]["cut"][1] == "R2"
+    assert cs[1]["cut"][1] == "R7"
+    # damaged copy: the nfet of c1's inverter on another gate -> no longer an inverter
+    bad = open(BUF).read().replace("XNO1 c1.t1 qn.t2 VGND", "XNO1 c1.t1 an VGND")
+    assert [c["net"] for c in B.connections(bad, "twob")] == ["c1n"]
 
 
 def test_insert_puts_r_and_c_at_the_cut():
@@ -49,12 +65,13 @@ def test_bad_input_is_named():
         B.insert(text(), "two", -1, 0.1)
 
 
-def test_the_real_macro_has_one_connection_per_carry_rail():
-    from nesttile.macro import flow, variant
-    v = variant.use("d")
+@pytest.mark.parametrize("key", [v.key for v in variant.all_variants()])
+def test_the_real_macro_has_one_connection_per_carry_rail(key):
+    """Every adder variant's own flat extraction (built by tests/test_adder.py / make adder)."""
+    from nesttile.macro import flow
+    v = variant.use(key)
     pex = flow.load("pex")
-    if not pex or not os.path.isfile(pex.get("spice", "")):
-        pytest.skip("macro not extracted (make adder)")
+    assert pex and os.path.isfile(pex.get("spice", "")), f"{v.macro} not extracted (make adder)"
     cs = B.connections(open(pex["spice"]).read(), v.macro)
     assert len(cs) == 14                         # 7 tile boundaries x 2 rails
     assert all(len(c["receivers"]) >= 2 for c in cs)

@@ -4,9 +4,12 @@ and the lumped R/C inserted at each of them (issue 6, the paper's via-stack Rvs/
 An inter-tile connection of the adder is a carry rail: the output of bit k's
 maj3 (driver tile) into the C/C_N inputs of bit k+1's xor3 and maj3 (receiver
 tile).  In the flat netlist it is found by structure, not by name:
-  * carry nets: nets that a pfet_01v8_hvt load drives (a DCVSL output: a load
-    drain/source that is also some transistor's gate; the inner node of a
-    series-stacked load touches no gate) and that are not a macro port
+  * carry nets: the outputs of static inverters (a pfet from VPWR and an nfet
+    from VGND with the same gate and drain: the output stage of a buffered carry
+    cell, nt_dcv__adder8f) that are not a macro port; in a macro without such
+    stages (nt_dcv__adder8d), the nets that a pfet_01v8_hvt load drives (a DCVSL
+    output: a load drain/source that is also some transistor's gate; the inner
+    node of a series-stacked load touches no gate) and that are not a macro port
     (S[i], S_N[i], CO, CO_N are);
   * driver terminals: every drain/source on the net and every pfet gate (the
     cross-coupled load of the same maj3); receiver terminals: every nfet gate;
@@ -70,8 +73,9 @@ def connections(text, sub):
     if not loads:
         raise BoundaryError(f".subckt {sub} has no pfet loads: not a DCVSL macro netlist")
     gates = {base(t[2]) for _, t in devs}
+    static = sorted(n for n in inverter_outputs(devs) if not PORT.match(n))
     nets = sorted(({base(n) for t in loads for n in (t[1], t[3])} & gates) - {"VPWR"})
-    carry = [n for n in nets if not PORT.match(n)]
+    carry = static or [n for n in nets if not PORT.match(n)]
     if not carry:
         raise BoundaryError(f".subckt {sub}: no internal DCVSL output nets (no inter-tile connections)")
     out = []
@@ -92,6 +96,22 @@ def connections(text, sub):
         cut = _cut(n, edges, drv, rcv)
         out.append(dict(net=n, drivers=sorted(drv), receivers=sorted(rcv), cut=cut[0], a_side=cut[1]))
     return out
+
+
+def inverter_outputs(devs):
+    """Nets driven by a static inverter: a pfet with one end on VPWR and an nfet with
+    one end on VGND, the same gate net, the other ends on the net."""
+    def ends(t):
+        return [base(t[1]), base(t[3])]
+    up, down = {}, {}
+    for _, t in devs:
+        d, g = ends(t), base(t[2])
+        for rail, book in (("VPWR", up), ("VGND", down)):
+            if rail in d and ("pfet" in t[5]) == (rail == "VPWR"):
+                other = d[1] if d[0] == rail else d[0]
+                if other != rail:
+                    book.setdefault(other, set()).add(g)
+    return {n for n in up if n in down and up[n] & down[n]}
 
 
 def _reach(start, edges, skip):
