@@ -78,7 +78,7 @@ _MAJ_CONN = {("M", "A"): "A", ("M", "A_N"): "A_N", ("M", "B"): "B", ("M", "B_N")
              ("M", "C"): "CI", ("M", "C_N"): "CI_N", ("M", "Y"): "CO", ("M", "Y_N"): "CO_N"}
 
 DENSE = Variant(
-    "d", "dense", "xor3_1", "maj3_1",
+    "d", "dense", "xor3u_1", "maj3u_1",
     conn={("X", "A"): "A", ("X", "A_N"): "A_N", ("X", "B"): "B", ("X", "B_N"): "B_N",
           ("X", "C"): "CI", ("X", "C_N"): "CI_N", ("X", "Y"): "S", ("X", "Y_N"): "S_N", **_MAJ_CONN},
     # (instance, leaf pin, kinds of via stack tried in order, preferred via centre on
