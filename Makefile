@@ -182,7 +182,8 @@ N ?= 1000
 mc: setup
 	$(PY) -m nesttile.mc.run all --n $(N) --corner all --report build/reports/mc_$(N).md
 
-# the integration block: every cell routed, merged GDS signed off (tests/test_block.py runs it in CI)
+# the integration block: every cell routed, merged GDS signed off (tests/test_block.py runs it in CI,
+# and the same block with the fast adder swapped in: `python -m nesttile.pnr.block --adder f`)
 block: setup
 	mkdir -p build/block
 	$(PY) -m nesttile.pnr.block build/block --report build/block/block.md

@@ -64,6 +64,24 @@ def _select_variant(request):
         variant.use(request.getfixturevalue("v"))
 
 
+def test_variants_named_apart_and_pin_compatible():
+    vs = variant.all_variants()
+    assert {x.key for x in vs} == {"d", "f"}
+    assert len({x.macro for x in vs}) == len(vs) and all(x.macro.startswith("nt_dcv__adder8") for x in vs)
+    assert variant.check() == []
+    assert {variant.get("dense").key, variant.get("nt_dcv__adder8f").key} == {"d", "f"}
+    # pin compatible: the same ports in the hand-written netlists and the committed LEFs
+    from nesttile.views import lef as leflib
+    pins, ports = {}, {}
+    for x in vs:
+        m = leflib.parse_lef(open(os.path.join(views.MACRO_DIR, f"{x.macro}.lef")).read())[x.macro]
+        pins[x.key] = sorted(m["pins"])
+        text = re.sub(r"\n\+", " ", open(x.cdl).read())
+        ports[x.key] = re.search(rf"^\.subckt {x.macro} (.*)$", text, re.M).group(1).split()
+    assert pins["d"] == pins["f"] and ports["d"] == ports["f"]
+    assert set(ports["d"]) == set(sim.INS + sim.OUTS + ["VPWR", "VGND"])
+
+
 def test_variant_errors_are_named():
     with pytest.raises(variant.UnknownVariant, match="unknown adder variant 'q'.*nt_dcv__adder8d"):
         variant.get("q")
@@ -71,8 +89,8 @@ def test_variant_errors_are_named():
 
 
 def test_variant_check_catches_a_missing_stop(monkeypatch):
-    d = variant.get("d")
-    monkeypatch.setattr(d, "stops", d.stops[:-1])
+    f = variant.get("f")
+    monkeypatch.setattr(f, "stops", f.stops[:-1])
     assert any("differ from its connections" in e for e in variant.check())
 
 
@@ -97,12 +115,45 @@ def test_tile_plan(v):
     assert p["W"] == sum(leaf(n)["W"] for n in v.leaves())
     assert p["W"] % R("row", "site") == 0
     nets = {n for n, *_ in p["m3"]}
-    assert nets == {"A", "A_N", "B", "B_N", "S", "S_N"}
+    assert nets == {"A", "A_N", "B", "B_N", "S", "S_N"} | set(v.local)
+    # segments on one met3 track never overlap (met3.2 apart)
+    for trk in range(4):
+        segs = sorted((x0, x1) for _, t, x0, x1 in p["m3"] if t == trk)
+        assert all(b[0] - a[1] >= rules_macro.R("m3", "space") for a, b in zip(segs, segs[1:])), (trk, segs)
     # every carry-out stop lies right of the carry-in stops of its track (the track is cut between)
     for trk in ("C", "CN"):
         xin = [s["x"] for s in p["stacks"] if s["target"] == ("m2", trk) and s["net"].startswith("CI")]
         xout = [s["x"] for s in p["stacks"] if s["target"] == ("m2", trk) and s["net"].startswith("CO")]
         assert max(xin) < min(xout), (trk, xin, xout)
+
+
+def test_m3_segments_kept_apart_in_the_search():
+    """tile._m3_free: a stop may not put its net's met3 segment over another net's
+    stops on the same track, nor land inside another net's segment (met3.2)."""
+    st = [dict(x=1000, target=("m3", 0), net="A"), dict(x=5000, target=("m3", 0), net="A"),
+          dict(x=9000, target=("m3", 1), net="cq")]
+    assert not tile._m3_free(st, "cq", ("m3", 0), 3000)              # inside A's segment
+    assert not tile._m3_free(st, "cq", ("m3", 0), 5500)              # closer than met3.2
+    assert tile._m3_free(st, "cq", ("m3", 0), 5700)                  # 5000 + 165 + 300 <= 5700 - 165
+    st.append(dict(x=5700, target=("m3", 0), net="cq"))
+    assert not tile._m3_free(st, "cq", ("m3", 0), 500)               # cq's segment would swallow A's
+    assert tile._m3_free(st, "A", ("m3", 1), 500)                    # another track
+    assert tile._m3_free(st, "CI", ("m2", "C"), 3000)                # carry tracks: not met3
+
+
+def test_fast_variant_carries_into_the_sum_top_pair():
+    """nt_dcv__adder8f: the carry enters the sum cell on A (its steering pair next to
+    the outputs) and the carry cell on C (its top device)."""
+    f = variant.get("f")
+    assert f.conn[("X", "A")] == "CI" and f.conn[("X", "A_N")] == "CI_N"
+    assert f.conn[("M", "C")] == "CI" and f.conn[("M", "C_N")] == "CI_N"
+    cdl = open(f.cdl).read()
+    assert re.search(r"^XS CI CI_N A A_N B B_N sq sq_n VPWR VGND VPWR VGND " + re.escape(f.sum_cell) + "$", cdl, re.M)
+    assert re.search(r"^XC A A_N B B_N CI CI_N cq cq_n VPWR VGND VPWR VGND " + re.escape(f.carry_cell) + "$", cdl, re.M)
+    # every rail leaving a tile comes out of a static inverter (no load on a ratioed node)
+    for rail in ("S", "S_N", "CO", "CO_N"):
+        drivers = [k for k, net in f.conn.items() if net == rail]
+        assert len(drivers) == 1 and drivers[0][1] == "Y" and dict(f.order)[drivers[0][0]].startswith("nt_dcv__inv_")
 
 
 @needs_signoff
@@ -142,8 +193,8 @@ def test_lvs_detects_the_other_variants_sum_wiring(v, built, tmp_path):
     from nesttile.signoff import lvs, magic
     text = open(v.cdl).read()
     line = next(l for l in text.splitlines() if l.startswith("XS "))
-    other = ("XS A A_N B B_N CI CI_N S S_N" if v.key == "f" else "XS CI CI_N A A_N B B_N S S_N")
-    bad = text.replace(" ".join(line.split()[:9]), other)
+    other = ("XS A A_N B B_N CI CI_N" if v.key == "f" else "XS CI CI_N A A_N B B_N")
+    bad = text.replace(" ".join(line.split()[:7]), other)
     assert bad != text
     p = tmp_path / "bad.cdl"
     p.write_text(bad.replace("../../cells/", os.path.join(library.ROOT, "cells") + "/"))
@@ -263,7 +314,20 @@ def test_pins_on_drawing_and_labelled(v, built):
 from nesttile.macro import char  # noqa: E402
 
 def _libs():
-    return [os.path.join(char.LIBDIR, char.lib_file(c)) for c in exhaustive.PERIOD]
+    return [os.path.join(char.LIBDIR, char.lib_file(c)) for c in variant.current().lib_corners]
+
+
+def test_macro_liberty_corners_committed_or_in_the_ledger(v):
+    """The variant's Liberty files are committed for exactly its lib_corners; every corner
+    not yet characterised is a row of FIGURES.md (liberty-<macro>-<corner>)."""
+    from nesttile import ledger
+    rows = {r["id"] for r in ledger.read()}
+    for c in exhaustive.PERIOD:
+        present = os.path.isfile(os.path.join(char.LIBDIR, char.lib_file(c)))
+        assert present == (c in v.lib_corners), (v.macro, c)
+        if c not in v.lib_corners:
+            rid = f"liberty-{v.macro.split('__')[1]}-{c}"
+            assert rid in rows, f"{v.macro}: no Liberty at {c} and no ledger row {rid}"
 
 
 def test_macro_liberty_committed_and_dual_rail(v):
@@ -355,10 +419,10 @@ def test_macro_liberty_check_finds_a_changed_entry(v, tmp_path):
     """char.check (make adder-liberty) compares regenerated files with the committed
     ones: identical copies pass, one doubled input capacitance is named, a
     missing file is named."""
-    for c in exhaustive.PERIOD:
+    for c in v.lib_corners:
         shutil.copy(os.path.join(char.LIBDIR, char.lib_file(c)), tmp_path)
     assert char.check(str(tmp_path)) == []
-    p = tmp_path / char.lib_file("ss")
+    p = tmp_path / char.lib_file(v.lib_corners[-1])
     text = p.read_text()
     m = re.search(r'pin \("CI"\) \{\s*direction : "input";\s*capacitance : ([0-9.]+);', text)
     p.write_text(text[:m.start(1)] + f"{2 * float(m.group(1)):.6f}" + text[m.end(1):])

@@ -195,6 +195,7 @@ def test_block_drc_sees_planted_faults(run, tmp_path):
 
 # ---------------------------------------------------------------- the adder hard macro (issue 7)
 MACRO = "nt_dcv__adder8d"          # the dense variant, as block.v names it
+FAST = "nt_dcv__adder8f"           # the fast variant: same ports, swapped in by --adder
 OPERAND_A = "      .A   ({ma7_t, ma6_t, ma5_t, ma4_t, ma3_t, ma2_t, ma1_t, ma0_t}),\n" \
             "      .A_N ({ma7_f, ma6_f, ma5_f, ma4_f, ma3_f, ma2_f, ma1_f, ma0_f}),"
 
@@ -460,18 +461,58 @@ def test_dualrail_macro_operand_tied_one_rail(tmp_path):
     assert any("net pol_t is paired with mb6_t here but with pol_f elsewhere" in e for e in r["errors"]), r["errors"]
 
 
-# ---------------------------------------------------------------- adder variants (issue 14)
-def test_block_netlist_names_the_adder():
+# ---------------------------------------------------------------- the other adder variant (issue 14)
+def test_block_netlist_names_the_dense_adder():
     assert block.adder_macro()["name"] == MACRO
     assert block.adder_macro()["lef"].endswith(f"macro/adder8/{MACRO}.lef")
 
 
 def test_swap_adder_variant(tmp_path):
-    p = block.swap_adder(NETLIST, "d", str(tmp_path))
-    assert f"{MACRO} u_add (" in open(p).read()
-    assert block.adder_macro(p)["name"] == MACRO
+    p = block.swap_adder(NETLIST, "f", str(tmp_path))
+    text = open(p).read()
+    assert f"{FAST} u_add (" in text and f"{MACRO} u_add (" not in text
+    assert block.adder_macro(p)["name"] == FAST
+    nl = dualrail.read_verilog(p, block.TOP)
+    pairs, errors = dualrail.structure(nl)
+    assert not errors, errors
     with pytest.raises(block.BlockError, match="unknown adder variant 'x'"):
         block.swap_adder(NETLIST, "x", str(tmp_path))
     plain = planted(tmp_path, "no_adder", f"{MACRO} u_add (", "nt_dcv__notanadder u_add (")
     with pytest.raises(block.BlockError, match="instantiates no adder macro variant"):
         block.swap_adder(plain, "d", str(tmp_path))
+
+
+def test_two_adder_macros_are_refused(tmp_path):
+    text = open(NETLIST).read()
+    i = text.index(f"  {MACRO} u_add (")
+    j = text.index(");", i) + 2
+    two = text[:j] + "\n" + text[i:j].replace(f"{MACRO} u_add", f"{FAST} u_add2") + text[j:]
+    p = tmp_path / "two.v"
+    p.write_text(two)
+    with pytest.raises(block.BlockError, match="instantiates 2 hard macros"):
+        block.adder_macro(str(p))
+
+
+@pytest.fixture(scope="module")
+def run_fast(tmp_path_factory):
+    """The same block with the fast adder swapped in (a user picking speed over area)."""
+    w = tmp_path_factory.mktemp("block_fast")
+    return block.run_block(str(w), block.swap_adder(NETLIST, "f", str(w)), threads=2)
+
+
+def test_block_with_fast_adder_signs_off(run_fast):
+    """The fast variant through the block chain: placed, routed, DRC 0 / 0, LVS match,
+    taps, dual-rail structure; STA in both scenes once its Liberty covers both corners,
+    until then a one-line error naming the missing file (FIGURES.md liberty-adder8f-ss)."""
+    from nesttile.macro import variant
+    r = run_fast
+    assert r["macro_placed"]["master"] == FAST and r["macro_pins"] == dict(routed=52, signal=52)
+    assert r["drvs"] == 0 and r["placement_problems"] == [] and r["taps"]["ok"]
+    assert r["drc"]["magic"] == 0 and r["drc"]["klayout"] == 0
+    assert r["lvs"]["match"], r["lvs"]["reasons"]
+    missing = [c for c in ("tt", "ss") if c not in variant.get(FAST).lib_corners]
+    if missing:
+        assert r["sta_error"] and all(f"{FAST}_{c}_" in r["sta_error"] for c in missing), r["sta_error"]
+    else:
+        assert r["dualrail"]["ok"], r["dualrail"]["errors"]
+        assert set(r["slack_ns"]) == {"tt", "ss"} and "u_add" in r["sta_paths"]["ss"]

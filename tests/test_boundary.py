@@ -40,6 +40,14 @@ def test_buffered_carry_rails_are_the_inverter_outputs():
     assert [c["net"] for c in B.connections(bad, "twob")] == ["c1n"]
 
 
+def test_net_capacitance_sums_every_node_of_a_net():
+    text = open(BUF).read().replace("C1 c1.n1 VGND 0.1f", "C1 c1.n1 VGND 0.1f\nC2 c1.t0 c1n.t1 0.25f\nC3 q.t0 VGND 1e-16")
+    caps = B.net_capacitance(text, "twob", ["c1", "c1n", "q"])
+    assert caps == pytest.approx({"c1": 0.35, "c1n": 0.25, "q": 0.1})
+    with pytest.raises(B.BoundaryError, match="not a number"):
+        B.net_capacitance(text.replace("0.25f", "lots"), "twob", ["c1"])
+
+
 def test_insert_puts_r_and_c_at_the_cut():
     new, cs = B.insert(text(), "two", 24.0, 0.4)
     assert "R2 c1.n0 c1__vs 50" in new

@@ -98,6 +98,28 @@ def connections(text, sub):
     return out
 
 
+_UNIT = {"f": 1.0, "p": 1e3, "a": 1e-3, "n": 1e6, "": 1e15}
+
+
+def net_capacitance(text, sub, nets):
+    """{net: fF} extracted capacitance touching each net (every node of it; a coupling
+    capacitor between two of the nets counts for both), from `.subckt sub`."""
+    lines, s, e, _, _ = parse(text, sub)
+    want = set(nets)
+    out = {n: 0.0 for n in nets}
+    for i in range(s + 1, e):
+        t = lines[i].split()
+        if len(t) < 4 or t[0][0] not in "Cc":
+            continue
+        m = re.match(r"^([0-9.eE+-]+)([fpan]?)F?$", t[3])
+        if not m:
+            raise BoundaryError(f"capacitor {t[0]}: value {t[3]!r} is not a number")
+        c = float(m.group(1)) * _UNIT[m.group(2)]
+        for n in {base(t[1]), base(t[2])} & want:
+            out[n] += c
+    return out
+
+
 def inverter_outputs(devs):
     """Nets driven by a static inverter: a pfet with one end on VPWR and an nfet with
     one end on VGND, the same gate net, the other ends on the net."""

@@ -178,7 +178,16 @@ def _crossings(ts, vs, level):
     return out
 
 
-def run_corner(corner, workdir, progress=None, max_jobs=9, select=None):
+def _deck_done(workdir, tag, out):
+    """A deck of an earlier run that ended: its output exists and its log says done."""
+    log = os.path.join(workdir, f"char_{tag}.log")
+    if not (os.path.isfile(os.path.join(workdir, out)) and os.path.isfile(log)):
+        return False
+    with open(log, errors="replace") as f:
+        return "done" in f.read()[-400:]
+
+
+def run_corner(corner, workdir, progress=None, max_jobs=9, select=None, resume=False):
     """Characterise every (slew, load, group) deck, or only those in `select`
     [(si, lj, group)], which returns the raw measurements {key: {(si, lj): value}}
     instead (the CI arc re-simulation)."""
@@ -204,16 +213,24 @@ def run_corner(corner, workdir, progress=None, max_jobs=9, select=None):
                 tag = f"{si}_{lj}_{g.lower()}"
                 out = f"char_{tag}.txt"
                 text, cols, copies = _deck(corner, si, lj, H, out, [g])
-                with open(os.path.join(workdir, f"char_{tag}.spice"), "w") as f:
+                deck = os.path.join(workdir, f"char_{tag}.spice")
+                if resume and _deck_done(workdir, tag, out) and open(deck).read() == text:
+                    jobs.append((si, tag, out, cols, copies, True))      # same deck, already run
+                    continue
+                with open(deck, "w") as f:
                     f.write(text)
                 if os.path.exists(os.path.join(workdir, out)):
                     os.remove(os.path.join(workdir, out))
-                jobs.append((si, tag, out, cols, copies))
-    progress(f"[{corner}] {len(jobs)} ngspice decks (one macro copy each), {max_jobs} at a time")
+                jobs.append((si, tag, out, cols, copies, False))
+    kept = sum(1 for j in jobs if j[5])
+    progress(f"[{corner}] {len(jobs)} ngspice decks (one macro copy each), {max_jobs} at a time"
+             + (f"; {kept} kept from the interrupted run (--resume)" if kept else ""))
     done = []
 
     def one(job):
-        si, tag, out, cols, copies = job
+        si, tag, out, cols, copies, ran = job
+        if ran:
+            return 0, os.path.join(workdir, f"char_{tag}.log")
         with open(os.path.join(workdir, f"char_{tag}.log"), "w") as log:
             rc = subprocess.call(["ngspice", "-b", f"char_{tag}.spice"], cwd=workdir, stdout=log,
                                  stderr=subprocess.STDOUT, env=env, stdin=subprocess.DEVNULL)
@@ -224,7 +241,7 @@ def run_corner(corner, workdir, progress=None, max_jobs=9, select=None):
     with ThreadPoolExecutor(max_workers=max(1, max_jobs)) as ex:
         rcs = list(ex.map(one, jobs))
     res = {}
-    for (si, tag, out, cols, copies), (rc, logname) in zip(jobs, rcs):
+    for (si, tag, out, cols, copies, _), (rc, logname) in zip(jobs, rcs):
         if rc != 0:
             raise CharError(f"ngspice char ({corner}, slew {SLEWS[si]}) failed; see {logname}")
         op = os.path.join(workdir, out)
@@ -492,7 +509,7 @@ def check(outdir):
     macro/adder8/: same entries, every number within LIB_TOL (ngspice numbers)."""
     from nesttile.views.liberty import compare_files
     bad = []
-    for corner in PERIOD:
+    for corner in variant.current().lib_corners:
         bad += compare_files(os.path.join(LIBDIR, lib_file(corner)), os.path.join(outdir, lib_file(corner)), LIB_TOL)
     return bad
 
@@ -503,6 +520,8 @@ def main(argv=None):
     ap.add_argument("outdir", nargs="?")
     ap.add_argument("--corner", choices=sorted(PERIOD))
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2, help="ngspice processes at a time")
+    ap.add_argument("--resume", action="store_true",
+                    help="keep the decks an interrupted run of the same netlist finished (same deck text, log done)")
     variant.add_argument(ap)
     a = ap.parse_args(argv)
     try:
@@ -526,15 +545,16 @@ def main(argv=None):
         if a.what == "liberty":
             outdir = a.outdir or LIBDIR
             os.makedirs(outdir, exist_ok=True)
-            for corner in PERIOD:
+            texts = {c: liberty(c) for c in variant.current().lib_corners}    # all or nothing written
+            for corner, text in texts.items():
                 p = os.path.join(outdir, lib_file(corner))
                 with open(p, "w") as f:
-                    f.write(liberty(corner))
+                    f.write(text)
                 print(p)
             return 0
         if not a.corner:
             ap.error("--corner is required")
-        run_corner(a.corner, path("char", a.corner), max_jobs=a.jobs)
+        run_corner(a.corner, path("char", a.corner), max_jobs=a.jobs, resume=a.resume)
         return 0
     except (CharError, ProofError, sim.SimError, variant.UnknownVariant) as e:
         print(f"error: {e}", file=sys.stderr)

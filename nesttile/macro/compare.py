@@ -44,7 +44,7 @@ from nesttile.rules import R
 from nesttile.signoff.tools import kit_file, PdkMissing
 from . import sim
 from .exhaustive import subset_vectors, netlist, ProofError
-from . import flow, variant
+from . import boundary, flow, variant
 
 FA = "sky130_fd_sc_hd__fa_1"
 SAMPLES = 100               # samples per period for the delay measurement
@@ -99,11 +99,34 @@ def result_path(corner):
     return os.path.join(flow.BUILD, f"compare_{corner}.json")
 
 
+def compare_vectors(seed=20240611, n_random=16):
+    """The vectors of the comparison (170): the full ripple (B = ~A, CI 0 -> 1) for A = 1
+    and every A divisible by 4, the CI subset's corner patterns, and seeded random vectors
+    (exhaustive.subset_vectors with 16 random): three adders in one transient at the CI
+    subset's 632 vectors were estimated at over two hours on the shared machine."""
+    full = subset_vectors(seed=seed, n_random=n_random)
+    out, k = [], 0
+    while k < len(full):
+        a, b, ci = full[k]
+        if k < 512:
+            if a % 4 == 0 or a == 1:
+                out += full[k:k + 2]
+            k += 2
+            continue
+        out.append(full[k])
+        k += 1
+    return out
+
+
 def _variant_data(v):
-    """(netlist, gds result) of variant v, or a CompareError naming the missing step."""
+    """(rail-lumped netlist, gds result) of variant v, or a CompareError naming the missing
+    step.  The supply nets' resistor mesh is lumped (sim.lump_rails: every device, signal
+    resistor and capacitor kept), as in the exhaustive run, whose report compares both
+    netlists on the CI subset; it made the run 1.84x faster."""
+    from .exhaustive import lumped_netlist
     variant.use(v)
     try:
-        net = netlist()
+        net, _, _ = lumped_netlist()
     except ProofError:
         raise CompareError(f"{v.macro}: no extracted netlist (run `python -m nesttile.macro.flow all "
                            f"--variant {v.key}`)") from None
@@ -192,7 +215,7 @@ def measure(corner, workdir, vecs=None, progress=print, variants=None):
     if corner not in PERIOD_CMP:
         raise CompareError(f"unknown corner '{corner}'")
     variants = variants or variant.all_variants()
-    vecs = vecs or subset_vectors()
+    vecs = vecs or compare_vectors()
     period = PERIOD_CMP[corner]
     _, vdd, temp, _ = sim.MODEL_CORNERS[corner]
     workdir = os.path.abspath(workdir)
@@ -291,6 +314,19 @@ def measure(corner, workdir, vecs=None, progress=print, variants=None):
     return res
 
 
+def carry_rail_c(v):
+    """Extracted C of the inter-tile carry rails of variant v's full R+C netlist:
+    dict(rails, mean_ff, max_ff) (boundary.connections / net_capacitance)."""
+    variant.use(v)
+    try:
+        text = open(netlist()).read()
+    except ProofError as e:
+        raise CompareError(str(e)) from None
+    cs = boundary.connections(text, v.macro)
+    caps = boundary.net_capacitance(text, v.macro, [c["net"] for c in cs])
+    return dict(rails=len(cs), mean_ff=round(sum(caps.values()) / len(caps), 3), max_ff=round(max(caps.values()), 3))
+
+
 def load_results():
     rs = {}
     for c in PERIOD_CMP:
@@ -321,14 +357,15 @@ def report(out=REPORT):
          "input ramps).",
          ""]
     for k in keys:
-        L.append(f"- `{vinfo[k]['macro']}` ({vinfo[k]['what']}): per bit {' | '.join(vinfo[k]['leaves'])}; "
-                 "Magic R+C (extresist) extraction of the flattened macro layout; dual rail "
-                 "(34 input rails, 18 output rails).")
+        L.append(f"- `{vinfo[k]['macro']}` ({vinfo[k]['what']}): per bit "
+                 f"{' | '.join(n.split('__')[1] for n in variant.get(k).leaves())}; "
+                 "Magic R+C (extresist) extraction of the flattened macro layout, supply nets' resistor "
+                 "mesh lumped (sim.lump_rails); dual rail (34 input rails, 18 output rails).")
     L += [f"- kit: 8 x {FA} chained COUT -> CIN, the kit's own schematic netlist read at run time from "
           "$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (no wiring parasitics: this "
           "favours the kit); single rail (17 input rails, 9 output rails).",
-          f"- vectors: the fixed CI subset ({rs['tt']['vectors']} vectors: all 256 full-ripple cases B = ~A with CI "
-          "0 -> 1 -> next A, corner patterns, seeded random), period "
+          f"- vectors: {rs['tt']['vectors']} (`compare.compare_vectors`: the full ripple B = ~A with CI "
+          "0 -> 1 for A = 1 and every A divisible by 4, the CI subset's corner patterns, 16 seeded random), period "
           + " / ".join(f"{rs[c]['period_ns']:g} ns ({c})" for c in PERIOD_CMP)
           + "; every adder's S and CO checked at every strobe.",
           "",
@@ -366,12 +403,23 @@ def report(out=REPORT):
                  f"{mark(rss['carry'], TARGETS['carry'])} | {mark(rt['energy'], TARGETS['energy'])} | "
                  f"{mark(rss['energy'], TARGETS['energy'])} | {mark(rt['area'], TARGETS['area'])} |")
     L += ["",
+          "Wiring: extracted capacitance of an inter-tile carry rail (`boundary.connections` finds the "
+          "14 rails of a macro by structure, `boundary.net_capacitance` sums the Magic capacitors on them, "
+          "gates not included):", "",
+          "| adder | carry rails | mean C fF | max C fF |", "|---|---|---|---|"]
+    for k in keys:
+        w = carry_rail_c(variant.get(k))
+        L.append(f"| {vinfo[k]['macro']} | {w['rails']} | {w['mean_ff']} | {w['max_ff']} |")
+    L += ["",
           "Delay: input-edge midpoint to the last 50 % crossing of the carry output within the period "
           f"(ours: the later of CO and CO_N), sampled every period/{SAMPLES} and interpolated.  "
           "Energy: charge from each adder's own supply integrated by the simulator (B-source integrator) "
           "times VDD, from the end of the first vector to the end of the last, divided by the number of "
           "vector changes; the input column is the charge the input sources pushed into the adder's input "
           "pins times VDD, i.e. what CMOS drivers of those pins would draw (dual rail drives twice the pins).",
+          "Lumped supply rails: on the full R+C extraction the dense macro's worst carry was 6.211 ns at tt and "
+          "10.899 ns at ss (the previous report, CI subset of 632 vectors, same vector (0, 255, 1)); lumped it is "
+          "3.9 % / 3.0 % faster here, so every ratio above is a few per cent in our favour.",
           f"Kit cell size from its LEF: {rs['tt']['fa1_cell']}.",
           "",
           "```",

@@ -50,7 +50,8 @@ def text(v=None):
     if MACRO not in macros:
         raise DatasheetError(f"{lef_path}: no MACRO {MACRO}")
     w, h = (x / 1000 for x in macros[MACRO]["size"])
-    libs = {c: _read(os.path.join(char.LIBDIR, char.lib_file(c))) for c in PERIOD}
+    corners = [c for c in PERIOD if c in v.lib_corners]
+    libs = {c: _read(os.path.join(char.LIBDIR, char.lib_file(c))) for c in corners}
     tabs = {c: char.committed_tables(t) for c, t in libs.items()}
     caps = {c: {p: float(v) for p, v in re.findall(r'pin \("([^"]+)"\) \{\s*direction : "input";\s*'
                                                      r'capacitance : ([0-9.]+);', t)} for c, t in libs.items()}
@@ -65,7 +66,7 @@ def text(v=None):
          f"8-bit dual-rail ripple-carry adder, the **{v.what}** variant ({v.note}){alt}.",
          "",
          "A hard macro (LEF CLASS BLOCK) assembled by abutment from "
-         f"nt_dcv leaves: per bit {variant.TAP} | {v.sum_cell} (sum) | {v.carry_cell} (carry), "
+         "nt_dcv leaves: per bit " + " | ".join(f"{n} ({variant.ROLE.get(k, k)})" for k, n in v.order) + ", "
          "operand and sum rails on met3, carry rails on met2.",
          "",
          "Function: `{CO, S} = A + B + CI`; `S_N = ~S`, `CO_N = ~CO` (every input and output is a "
@@ -77,17 +78,22 @@ def text(v=None):
          f"Views: macro/adder8/{MACRO}.lef, .v (structural, leaf models), .cdl (hand-written), "
          f".lib per corner (ngspice on the Magic R+C extraction).",
          "",
-         f"| figure (input slew {char.SLEWS[si]} ns, load {char.LOADS[lj] * 1000:g} fF per rail) | tt | ss |",
-         "|---|---|---|"]
+         f"| figure (input slew {char.SLEWS[si]} ns, load {char.LOADS[lj] * 1000:g} fF per rail) | "
+         + " | ".join(corners) + " |",
+         "|---|" + "---|" * len(corners)]
 
     def row(name, f, fmt="{:.3f}"):
-        L.append(f"| {name} | " + " | ".join(fmt.format(f(c)) for c in PERIOD) + " |")
+        L.append(f"| {name} | " + " | ".join(fmt.format(f(c)) for c in corners) + " |")
     row("CI -> CO / CO_N, worst ns (full ripple)", lambda c: _worst(tabs[c], ["CO", "CO_N"], "CI CI_N"))
     row("CI -> S[7] / S_N[7], worst ns", lambda c: _worst(tabs[c], ["S[7]", "S_N[7]"], "CI CI_N"))
     row("A[0] -> CO / CO_N, worst ns", lambda c: _worst(tabs[c], ["CO", "CO_N"], "A[0] A_N[0]"))
     row("A[7] -> S[7] / S_N[7], worst ns", lambda c: _worst(tabs[c], ["S[7]", "S_N[7]"], "A[7] A_N[7]"))
     row("input capacitance per rail, max fF", lambda c: max(caps[c].values()) * 1000, "{:.2f}")
     row("leakage nW", lambda c: leak[c], "{:.3f}")
+    missing = [c for c in PERIOD if c not in corners]
+    if missing:
+        L += ["", f"**Not yet characterised: {', '.join(missing)}** (FIGURES.md); no Liberty file for "
+                  f"{'this corner' if len(missing) == 1 else 'these corners'} yet."]
     L += ["",
           "Proofs and comparisons: reports/adder_exhaustive.md (all 65,536 operand pairs on the extracted "
           "netlist at tt and ss), reports/adder_vs_fa1.md (beside an 8-bit ripple of sky130_fd_sc_hd__fa_1), "

@@ -2,8 +2,9 @@
 for every variant of nesttile.macro.variant (nt_dcv__adder8d dense,
 nt_dcv__adder8f fast).
 
-Tile `<macro>_bit`, one row, left to right (variant.order):
-    nt_dcv__tapvpwrvgnd_1 | sum cell (xor3) | carry cell (maj3)
+Tile `<macro>_bit`, one row, left to right as variant.order says, e.g.
+    dense: nt_dcv__tapvpwrvgnd_1 | xor3u_1 (sum) | maj3u_1 (carry)
+    fast:  inv_1 inv_1 (sum rails) | xor3u_1 | tap | maj3u_1 | inv_1 inv_1 (carry rails)
 No transistor is drawn here: the tile is placements of the leaf cells plus
 their wiring above the cells:
   * via stacks onto the leaf pins: mcon + met1 pad + via1 on a pin's li1
@@ -11,8 +12,10 @@ their wiring above the cells:
   * met2 drops from each stack to its wire;
   * 4 horizontal met3 tracks: A, A_N, B_N, and one shared by S, S_N and B;
   * 2 horizontal met2 carry tracks over the rails: C (over VPWR) and C_N
-    (over VGND); the carry cell's Y / Y_N of bit i run on them to the carry
-    inputs of bit i+1's sum and carry cells, across the tile edge (abutment).
+    (over VGND); the carry-out rails of bit i run on them to the carry
+    inputs of bit i+1's sum and carry cells, across the tile edge (abutment);
+  * tile-local rails (fast: sum / carry cell -> its inverters) on free stretches
+    of the met3 tracks (LEF: obstructions, not pins).
 Which leaf pin goes to which tile net (variant.conn) and onto which track
 (variant.tracks) is the variant's plan.
 Array `<macro>`: 8 tiles abutted, a closing tap, CI/CI_N at the left
@@ -188,6 +191,25 @@ def _check_stack(ctx, net, s, tracks=None):
     return probs
 
 
+def _m3_free(stacks, net, target, x):
+    """A stop of `net` at x onto met3 track `target` keeps the track's segments apart:
+    the net's segment (its stops so far and x) holds no other net's stop, and x lies in
+    no other net's segment (each enlarged by the via2 enclosure and met3.2)."""
+    if target[0] != "m3":
+        return True
+    half, space = R("m3trk", "width") // 2, R("m3", "space")
+    mine = [st["x"] for st in stacks if st["target"] == target and st["net"] == net] + [x]
+    lo, hi = min(mine) - half, max(mine) + half
+    others = {}
+    for st in stacks:
+        if st["target"] == target and st["net"] != net:
+            others.setdefault(st["net"], []).append(st["x"])
+    for xs in others.values():
+        if max(xs) + half + space > lo and min(xs) - half - space < hi:
+            return False
+    return True
+
+
 def _track_context(W, tiles=(-1, 0, 1)):
     """The met2 carry tracks (C over VPWR, C_N over VGND) over the full width of the
     tiles, as foreign nets: the search keeps every other stop's met2 clear of them."""
@@ -233,7 +255,7 @@ def plan(v=None):
                 region, cut = regs["met1"].transformed(t), R("via1", "size")
             if region.is_empty():
                 continue
-            if pref is None or kind == "li":
+            if pref is None or (kind == "li" and kinds[0] != "li"):
                 pb = lf["cell"].pins
                 box = [b for n, l, b in pb if n == pin and l == "li1"][0].transformed(t)
                 p = ((box.left + box.right) // 2, (box.bottom + box.top) // 2)
@@ -250,6 +272,8 @@ def plan(v=None):
                     xmin = max(xin) + R("m2stub", "width") + R("m2", "space")
             for (x, y) in _candidates(region, cut, p, ys=ys):
                 if xmin is not None and x < xmin:
+                    continue
+                if v.strict_tracks and not _m3_free(stacks, local, target, x):
                     continue
                 for o1 in ("y", "x"):
                     for o2 in ("y", "x"):
@@ -333,11 +357,14 @@ def _pin(cell, layout, layer, box, text):
 
 
 def pin_boxes(p, names=None):
-    """Pin shapes of the tile (tile coordinates): {port: (layer, Box)}."""
+    """Pin shapes of the tile (tile coordinates): {port: (layer, Box)} (tile-local nets
+    on met3 are wires, not pins)."""
     names = names or {n: n for n in TILE_PORTS}
     out = {}
     tw = R("m3trk", "width")
     for net, trk, x0, x1 in p["m3"]:
+        if net not in TILE_PORTS:
+            continue
         y = m3_tracks()[trk]
         out[net] = ("met3", db.Box(x0, y - tw // 2, x1, y + tw // 2))
     hw = R("m2trk", "width") // 2

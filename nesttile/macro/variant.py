@@ -29,6 +29,11 @@ NBITS = 8
 MACRO_DIR = os.path.join(library.ROOT, "macro", "adder8")
 
 
+# what each instance key of a tile is (datasheets, Verilog comments)
+ROLE = {"T": "tap", "X": "sum", "M": "carry", "SN": "S_N inverter", "SP": "S inverter",
+        "CN": "CO_N inverter", "CP": "CO inverter"}
+
+
 class UnknownVariant(KeyError):
     def __str__(self):
         return self.args[0]
@@ -44,23 +49,38 @@ TRACKS = {"A": ("m3", T_A), "A_N": ("m3", T_AN), "B": ("m3", T_SB), "S": ("m3", 
 
 
 class Variant:
-    """One adder macro variant (see the module docstring)."""
+    """One adder macro variant (see the module docstring).
 
-    def __init__(self, key, what, sum_cell, carry_cell, conn, stops, period, note, flip=()):
+    order: [(instance key, leaf cell short name)] left to right after the tap;
+    conn: {(instance key, leaf pin): tile net}; stops: [(instance key, leaf pin, via-stack
+    kinds tried in order, preferred via1 centre or None)], searched in this order (greedy:
+    the tightest pins first); tracks: the wiring track of every tile net that is not a
+    standard one (TRACKS); flip: instance keys placed mirrored about their vertical axis."""
+
+    def __init__(self, key, what, order, conn, stops, period, note, sum_key="X", carry_key="M",
+                 tracks=None, flip=(), strict_tracks=True, lib_corners=("tt", "ss")):
         self.key = key
         self.what = what                              # "dense" / "fast"
         self.macro = f"{LIB}__adder8{key}"
         self.tile = f"{self.macro}_bit"
-        self.sum_cell = f"{LIB}__{sum_cell}"
-        self.carry_cell = f"{LIB}__{carry_cell}"
-        # (instance key, leaf name) left to right in the tile
-        self.order = [("T", TAP), ("X", self.sum_cell), ("M", self.carry_cell)]
-        self.flip = set(flip)                         # instance keys placed mirrored about their y axis
-        self.conn = conn                              # {(inst, leaf pin): tile net}
-        self.stops = stops                            # [(inst, leaf pin, stack kinds, preferred via1 centre)]
-        self.tracks = dict(TRACKS)                    # tile net -> wiring track
+        order = order if any(k == "T" for k, _ in order) else [("T", "tapvpwrvgnd_1")] + list(order)
+        self.order = [(k, f"{LIB}__{n}") for k, n in order]
+        self.sum_cell = dict(self.order)[sum_key]
+        self.carry_cell = dict(self.order)[carry_key]
+        self.conn = conn
+        self.stops = stops
+        self.tracks = dict(TRACKS)
+        self.tracks.update(tracks or {})
+        self.local = sorted(set(conn.values()) - set(TRACKS))   # nets inside one tile only
         self.period = period                          # ns per corner: simulation vector period
         self.note = note
+        self.flip = set(flip)
+        # the search keeps a stop off the met3 segments of other nets on its track (the
+        # dense tile was searched before this rule and keeps its geometry; it needs none)
+        self.strict_tracks = strict_tracks
+        # corners with a committed Liberty (macro/adder8/<macro>_<corner>.lib); a corner not
+        # yet characterised is a row of FIGURES.md (tests/test_adder.py checks both)
+        self.lib_corners = tuple(lib_corners)
 
     @property
     def cdl(self):
@@ -68,6 +88,10 @@ class Variant:
 
     def leaves(self):
         return [n for _, n in self.order]
+
+    def logic(self):
+        """[(instance key, leaf name)] of the instances with logic (not the tap)."""
+        return [(k, n) for k, n in self.order if k != "T"]
 
     def __repr__(self):
         return f"Variant({self.key}: {self.macro}, {self.what})"
@@ -78,7 +102,7 @@ _MAJ_CONN = {("M", "A"): "A", ("M", "A_N"): "A_N", ("M", "B"): "B", ("M", "B_N")
              ("M", "C"): "CI", ("M", "C_N"): "CI_N", ("M", "Y"): "CO", ("M", "Y_N"): "CO_N"}
 
 DENSE = Variant(
-    "d", "dense", "xor3u_1", "maj3u_1",
+    "d", "dense", [("X", "xor3u_1"), ("M", "maj3u_1")],
     conn={("X", "A"): "A", ("X", "A_N"): "A_N", ("X", "B"): "B", ("X", "B_N"): "B_N",
           ("X", "C"): "CI", ("X", "C_N"): "CI_N", ("X", "Y"): "S", ("X", "Y_N"): "S_N", **_MAJ_CONN},
     # (instance, leaf pin, kinds of via stack tried in order, preferred via centre on
@@ -102,38 +126,65 @@ DENSE = Variant(
         ("M", "B_N", ("li",), None),
     ],
     period={"tt": 11.0, "ss": 19.0},
+    strict_tracks=False,
     note="today's dense tile: the unbuffered DCVSL leaves, carry on met2 over the rails")
 
+# The fast tile: the carry cell's rails through a static inverter each (the chain runs on
+# the pull-down's falling edge, the inverters drive the wire between the tiles), the sum
+# rails too (no external load on a ratioed node); the carry enters the sum cell on A (the
+# steering pair next to its outputs: the sum follows the carry by one device, off the
+# carry path) and the carry cell on C (its top device, nearest the output).
+#   SN, SP inverters of the sum rails | X sum | T tap | M carry | CP, CN inverters of the carry rails
+# (the sum inverters left of the sum cell, next to its output nodes; the carry inverters
+# right of the carry cell: the carry wire of a tile runs from them to the next tile's
+# carry cell C, so only the carry cell's own width separates a carry input from its output;
+# the tap in the middle keeps every diffusion of a lone tile within LU.2 / LU.3 of it)
 FAST = Variant(
-    "f", "fast", "xor3_1", "maj3_1",
-    # the carry enters the sum cell on A (the steering pair next to the outputs): S
-    # follows the carry by one transistor, so the sum stays off the carry path
+    "f", "fast",
+    [("SN", "inv_1"), ("SP", "inv_1"), ("X", "xor3u_1"), ("T", "tapvpwrvgnd_1"), ("M", "maj3u_1"),
+     ("CP", "inv_1"), ("CN", "inv_1")],
     conn={("X", "A"): "CI", ("X", "A_N"): "CI_N", ("X", "B"): "A", ("X", "B_N"): "A_N",
-          ("X", "C"): "B", ("X", "C_N"): "B_N", ("X", "Y"): "S", ("X", "Y_N"): "S_N", **_MAJ_CONN},
-    stops=[
-        ("X", "B_N", ("li", "m1"), None),
-        ("X", "Y", ("li", "m1"), None),
-        ("X", "Y_N", ("m1", "li"), None),
-        ("X", "B", ("m1", "li"), None),
+          ("X", "C"): "B", ("X", "C_N"): "B_N", ("X", "Y"): "sq", ("X", "Y_N"): "sq_n",
+          ("SN", "A"): "sq", ("SN", "Y"): "S_N", ("SP", "A"): "sq_n", ("SP", "Y"): "S",
+          ("M", "A"): "A", ("M", "A_N"): "A_N", ("M", "B"): "B", ("M", "B_N"): "B_N",
+          ("M", "C"): "CI", ("M", "C_N"): "CI_N", ("M", "Y"): "cq", ("M", "Y_N"): "cq_n",
+          ("CN", "A"): "cq", ("CN", "Y"): "CO_N", ("CP", "A"): "cq_n", ("CP", "Y"): "CO"},
+    stops=[        # the carry stops first (the search is greedy, the carry pins are the
+                   # tightest), then the operands, then the tile-local rails between them
+        ("M", "C", ("li",), None),
+        ("M", "C_N", ("li",), None),
         ("X", "A", ("li", "m1"), None),
-        ("X", "C", ("li", "m1"), None),
         ("X", "A_N", ("li", "m1"), None),
+        ("CP", "Y", ("li",), (1150, 1190)),      # up to the C track, on the output tab beside the A stack
+        ("CN", "Y", ("li",), (1150, 1190)),      # down to the C_N track, on the output tab beside the A stack
+        ("X", "B_N", ("li", "m1"), None),
+        ("X", "B", ("m1", "li"), None),
+        ("X", "C", ("li", "m1"), None),
         ("X", "C_N", ("m1", "li"), None),
         ("M", "B", ("li",), None),
-        ("M", "C", ("li",), None),
         ("M", "A", ("li",), None),
         ("M", "A_N", ("li",), None),
-        ("M", "C_N", ("li",), None),
-        ("M", "Y", ("m1", "li"), None),
-        ("M", "Y_N", ("m1", "li"), None),
-        ("M", "B_N", ("li",), None),
+        ("M", "B_N", ("li",), (5255, 930)),      # left end: the carry rail cq_n follows on its track
+        ("M", "Y", ("m1", "li"), (4200, 1885)),
+        ("M", "Y_N", ("m1", "li"), (6100, 1480)),
+        ("CN", "A", ("li",), None),
+        ("CP", "A", ("li",), None),
+        ("X", "Y", ("li", "m1"), None),
+        ("X", "Y_N", ("li", "m1"), None),
+        ("SN", "A", ("li",), None),
+        ("SP", "A", ("li",), None),
+        ("SN", "Y", ("li",), None),
+        ("SP", "Y", ("li",), None),
     ],
-    period={"tt": 11.0, "ss": 19.0},
-    note="the fast tile: output-stage leaves, carry cell with pull-down fingers, carry into the sum's top pair")
+    # the tile-local rails (sum and carry cells to their inverters) on met3 tracks free
+    # over that part of the tile
+    tracks={"sq": ("m3", T_A), "sq_n": ("m3", T_AN), "cq": ("m3", T_A), "cq_n": ("m3", T_BN)},
+    period={"tt": 6.0, "ss": 10.0},         # worst settle on the CI subset x >= 1.5 (reports/adder_vs_fa1.md)
+    lib_corners=("tt",),                    # ss: characterisation not finished (FIGURES.md liberty-adder8f-ss)
+    note="output inverters on the sum and carry rails, carry into the sum cell's top pair")
 
-# FAST is registered once the output-stage leaves exist (issue 14); until then only DENSE
-VARIANTS = {v.key: v for v in (DENSE,)}
-DEFAULT = "d"
+VARIANTS = {v.key: v for v in (DENSE, FAST)}
+DEFAULT = "f"
 
 
 def get(key):
@@ -188,16 +239,27 @@ def check():
             errs.append(f"{v.macro}: a leaf pin has two stops")
         if sorted(keys) != sorted(v.conn):
             errs.append(f"{v.macro}: stops {sorted(set(keys) ^ set(v.conn))} differ from its connections")
-        nets = set(v.conn.values())
-        want = {"A", "A_N", "B", "B_N", "CI", "CI_N", "CO", "CO_N", "S", "S_N"}
+        nets = set(v.conn.values()) - set(v.local)
+        want = set(TRACKS)
         if nets != want:
             errs.append(f"{v.macro}: tile nets {sorted(nets ^ want)} wrong")
+        for n in v.local:
+            if n not in v.tracks or v.tracks[n][0] != "m3":
+                errs.append(f"{v.macro}: tile-local net {n} has no met3 track")
+        for (k, pin) in v.conn:
+            if k not in dict(v.order):
+                errs.append(f"{v.macro}: connection of unknown instance {k}")
+            else:
+                c = library.cell(dict(v.order)[k])
+                if pin not in c["inputs"] + c["outputs"]:
+                    errs.append(f"{v.macro}: {dict(v.order)[k]} has no pin {pin}")
     return errs
 
 
 def main(argv=None):
     for v in VARIANTS.values():
-        print(f"{v.key}  {v.macro:18s} {v.what:6s} " + " | ".join(n for _, n in v.order) + f"   ({v.note})")
+        print(f"{v.key}  {v.macro:18s} {v.what:6s} " + " | ".join(n.split("__")[1] for _, n in v.order)
+              + f"   ({v.note})")
     errs = check()
     for e in errs:
         print(f"error: {e}", file=sys.stderr)

@@ -11,7 +11,9 @@
 //   mux2  m = sel ? s1 : s0
 //   xor2  y = m ^ pol, pol tied to 0 (tielo on the true rail, tiehi on the complement)
 //   d2s + inv/buf   single-rail outputs s0o, s1o, c2o
-//   nt_dcv__adder8d (hard macro, macro/adder8, the dense variant): 8-bit dual-rail ripple adder on the
+//   nt_dcv__adder8d (hard macro, macro/adder8, the dense variant; the fast
+//         nt_dcv__adder8f has the same ports: `python -m nesttile.pnr.block
+//         --adder f` swaps it): 8-bit dual-rail ripple adder on the
 //         block inputs, each operand bit through its own s2d (some rail-swapped,
 //         i.e. inverted; B[7] tied to 1 by the polarity tie pair, rail-swapped;
 //         CI = the slice's cin pair); every sum rail pair and the carry out go

@@ -10,10 +10,12 @@ measured, issue.
 |---|---|---|---|---|---|---|
 | exhaustive-tt | adder8 exhaustive proof (65,536 pairs), one ngspice session, tt | <= 30 min on 8 cores | 80.9 min | `make adder-exhaustive` (reports/adder_exhaustive.md) | 2026-12-16 | 13 |
 | exhaustive-ss | adder8 exhaustive proof (65,536 pairs), one ngspice session, ss | <= 30 min on 8 cores | 84.7 min | `make adder-exhaustive` (reports/adder_exhaustive.md) | 2026-12-16 | 13 |
-| block-clock-tt | integration block meets its clock at tt | slack >= 0 at 5.0 ns | -2.303 ns | `make block` (reports/block.md) | 2026-12-16 | 13, 14 |
-| block-clock-ss | integration block meets its clock at ss | slack >= 0 at 5.0 ns | -7.829 ns | `make block` (reports/block.md) | 2026-12-16 | 13, 14 |
-| adder-carry-tt | adder8 worst carry delay vs 8 x sky130_fd_sc_hd__fa_1, same ngspice run, tt | <= 1.0 x | 3.20 x (6.211 / 1.939 ns) | `make adder-compare` (reports/adder_vs_fa1.md) | 2026-12-16 | 13, 14 |
-| adder-carry-ss | adder8 worst carry delay vs 8 x sky130_fd_sc_hd__fa_1, same ngspice run, ss | <= 1.0 x | 3.27 x (10.899 / 3.335 ns) | `make adder-compare` (reports/adder_vs_fa1.md) | 2026-12-16 | 13, 14 |
+| exhaustive-adder8f | nt_dcv__adder8f (fast variant) exhaustive proof, 65,536 pairs at tt and ss (the committed reports/adder_exhaustive.md is of the dense layout, unchanged as nt_dcv__adder8d) | PASS at tt and ss | not run (CI subset of 632 vectors passes at tt and ss) | `make adder-exhaustive ADDER_VARIANT=f` | 2026-12-16 | 14 |
+| block-clock-tt | integration block meets its clock at tt (block.v with the dense adder nt_dcv__adder8d; the fast nt_dcv__adder8f is not yet timed in the block: liberty-adder8f-ss) | slack >= 0 at 5.0 ns | -2.303 ns | `make block` (reports/block.md) | 2026-12-16 | 13, 14 |
+| block-clock-ss | integration block meets its clock at ss (block.v with the dense adder nt_dcv__adder8d; the fast nt_dcv__adder8f is not yet timed in the block: liberty-adder8f-ss) | slack >= 0 at 5.0 ns | -7.829 ns | `make block` (reports/block.md) | 2026-12-16 | 13, 14 |
+| adder-carry-tt | adder8 worst carry delay vs 8 x sky130_fd_sc_hd__fa_1, same ngspice run, tt (the fast variant nt_dcv__adder8f; the dense nt_dcv__adder8d in the same run: 3.08 x, 5.970 ns) | <= 1.0 x | 1.45 x (2.814 / 1.939 ns) | `make adder-compare` (reports/adder_vs_fa1.md) | 2026-12-16 | 13, 14 |
+| adder-carry-ss | adder8 worst carry delay vs 8 x sky130_fd_sc_hd__fa_1, same ngspice run, ss (the fast variant nt_dcv__adder8f; the dense nt_dcv__adder8d in the same run: 3.17 x, 10.576 ns) | <= 1.0 x | 1.51 x (5.038 / 3.335 ns) | `make adder-compare` (reports/adder_vs_fa1.md) | 2026-12-16 | 13, 14 |
+| liberty-adder8f-ss | nt_dcv__adder8f Liberty at ss (macro/adder8/nt_dcv__adder8f_ss_100C_1v60.lib; 153 ngspice decks; the block cannot time the fast adder without it) | committed, within 2 % of regenerated | not characterised: 17 of 153 decks in 15 min on the shared machine, stopped for the deadline | `python -m nesttile.macro.char --variant f --corner ss --resume` then `make adder-liberty` | 2026-12-16 | 14 |
 | delay-xor2_1 | nt_dcv__xor2_1 worst delay at 0.1 ns / 5 fF vs hd xor2_1, tt | <= 1.5 x | 2.40 x (0.465 / 0.194 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
 | delay-xor2_2 | nt_dcv__xor2_2 worst delay at 0.1 ns / 5 fF vs hd xor2_2, tt | <= 1.5 x | 2.68 x (0.508 / 0.190 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
 | delay-xor2_4 | nt_dcv__xor2_4 worst delay at 0.1 ns / 5 fF vs hd xor2_4, tt | <= 1.5 x | 3.27 x (0.632 / 0.193 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |

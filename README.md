@@ -98,16 +98,30 @@ After a deliberate change: `make update-views update-reports` rewrites the commi
 
 | target | what |
 |---|---|
-| `make block` | the integration block (tests/cases/block.v): every leaf cell and the adder8 hard macro placed and routed by OpenROAD, merged GDS through Magic, the KLayout deck and netgen, STA at tt and ss with the dual-rail check; `reports/block.md` |
+| `make block` | the integration block (tests/cases/block.v): every leaf cell and the adder hard macro `nt_dcv__adder8d` placed and routed by OpenROAD, merged GDS through Magic, the KLayout deck and netgen, STA at tt and ss with the dual-rail check; `reports/block.md`. `python -m nesttile.pnr.block --adder f` swaps in the fast `nt_dcv__adder8f` (CI routes and signs it off; its STA waits for its ss Liberty, FIGURES.md) |
 | `make orfs-block` | the leaf-cell part of the block (tests/cases/block_cells.v) through OpenROAD-flow-scripts with `platform/nt_dcv` (the macro is not yet placed there) |
 | `make density` | pin density and area beside sky130_fd_sc_hd (`reports/density.md`) |
 | `make viastack` | lumped inter-cell R/C (our extraction and the reference paper's) on the buffers and the adder chain (`reports/viastack.md`, plot in `build/viastack/`) |
 | `make mc N=1000` | local-mismatch Monte Carlo of the DCVSL leaves at tt and ss (`reports/mc_1000.md`): every run must resolve within 1.5 x nominal; CI runs 50 runs per leaf and corner plus the planted faults (one load 2x wide, an inner node cut) in `tests/test_mc.py` |
-
-| `make adder` | the 8-bit dual-rail adder macro `nt_dcv__adder8d` (the dense variant; `--variant d` on the macro tools): tiles by abutment, Magic drc(full) + KLayout deck, netgen LVS vs `macro/adder8/nt_dcv__adder8d.cdl`, R+C extraction, LEF/Verilog compared with `macro/adder8/` (CI runs it in `tests/test_adder.py`, with a 632-vector subset at tt and ss and one re-simulated Liberty deck) |
-| `make adder-exhaustive` | all 65,536 operand pairs at tt and ss, one ngspice session per corner, against the Verilog model and a + b (`reports/adder_exhaustive.md`; wall time per corner in the report, both corners side by side) |
+| `make adder` | the 8-bit dual-rail adder macro in both variants (below): tiles by abutment, Magic drc(full) + KLayout deck, netgen LVS vs `macro/adder8/<macro>.cdl`, R+C extraction, LEF/Verilog compared with `macro/adder8/` (CI runs it in `tests/test_adder.py` for both, with a 632-vector subset at tt and ss and one re-simulated Liberty deck) |
+| `make adder-exhaustive` | all 65,536 operand pairs at tt and ss of one variant (`ADDER_VARIANT=f` or `d`), one ngspice session per corner, against the Verilog model and a + b (`reports/adder_exhaustive.md`; wall time per corner in the report, both corners side by side) |
 | `make adder-trials` | the 1000-vector timing trials behind the exhaustive run's order and ngspice options (table in the same report) |
-| `make adder-compare` | the macro beside an 8-bit ripple of the kit's `sky130_fd_sc_hd__fa_1` in one ngspice run per corner (`reports/adder_vs_fa1.md`) |
-| `make adder-liberty` | the macro's Liberty (`macro/adder8/nt_dcv__adder8d_{tt_025C_1v80,ss_100C_1v60}.lib`) from ngspice, compared with the committed files (2 %) |
+| `make adder-compare` | both variants beside an 8-bit ripple of the kit's `sky130_fd_sc_hd__fa_1` in one ngspice run per corner (`reports/adder_vs_fa1.md`: carry delay, energy per operation, area, and the issue-14 targets met or not) |
+| `make adder-liberty` | each variant's Liberty (`macro/adder8/<macro>_{tt_025C_1v80,ss_100C_1v60}.lib`, the corners of `variant.lib_corners`: the fast variant's ss is not yet characterised, FIGURES.md) from ngspice, compared with the committed files (2 %); `python -m nesttile.macro.char --variant f --corner ss --resume` keeps the decks an interrupted run finished |
+
+### The adder macro: two variants, picked like a drive strength
+
+| macro | what | per bit | pick it for |
+|---|---|---|---|
+| `nt_dcv__adder8d` | dense | `tapvpwrvgnd_1` \| `xor3u_1` \| `maj3u_1`, the unbuffered DCVSL leaves; 290 um2, carry 5.97 / 10.58 ns tt / ss (3.1 / 3.2 x 8 x hd fa_1) | area |
+| `nt_dcv__adder8f` | fast | `inv_1` x 2 \| `xor3u_1` \| `tapvpwrvgnd_1` \| `maj3u_1` \| `inv_1` x 2 (395 um2, carry 2.81 / 5.04 ns tt / ss: 1.45 / 1.51 x fa_1, energy 3.9 x): the same DCVSL leaves with a static inverter on every rail that leaves the tile (the carry chain runs on the pull-down's falling edge and the inverters drive the wire to the next tile; no external load on a ratioed node); the carry enters the sum cell on its steering pair next to the outputs (A) and the carry cell on its top device (C) | speed |
+
+Both are 8-bit ripple adders by abutment with the same 52 signal pins (A, A_N, B, B_N bus pairs,
+CI/CI_N, S, S_N, CO/CO_N) and the same LEF pin places on met3 / met2, so swapping the cell name in a
+netlist swaps the variant (`python -m nesttile.pnr.block --adder d` does that for the block).
+The variants are plain data in `nesttile/macro/variant.py` (leaf cells, which leaf pin goes to which
+tile net, via-stack kinds); every macro tool takes `--variant d|f`; committed views of both lie side
+by side in `macro/adder8/` (`.cdl` hand-written, `.lef`, `.v`, `.md` datasheet, `.lib` per corner).
+Figures of both beside the kit: `reports/adder_vs_fa1.md`.
 
 Work in progress: see `wip/README.md` (the issue-5 sizing study behind the load lengths).

@@ -1,8 +1,8 @@
 # nt_dcv__adder8d
 
-8-bit dual-rail ripple-carry adder, the **dense** variant (today's dense tile: the unbuffered DCVSL leaves, carry on met2 over the rails).
+8-bit dual-rail ripple-carry adder, the **dense** variant (today's dense tile: the unbuffered DCVSL leaves, carry on met2 over the rails); pin compatible with nt_dcv__adder8f (fast): a user picks area or speed as one picks a drive strength.
 
-A hard macro (LEF CLASS BLOCK) assembled by abutment from nt_dcv leaves: per bit nt_dcv__tapvpwrvgnd_1 | nt_dcv__xor3_1 (sum) | nt_dcv__maj3_1 (carry), operand and sum rails on met3, carry rails on met2.
+A hard macro (LEF CLASS BLOCK) assembled by abutment from nt_dcv leaves: per bit nt_dcv__tapvpwrvgnd_1 (tap) | nt_dcv__xor3u_1 (sum) | nt_dcv__maj3u_1 (carry), operand and sum rails on met3, carry rails on met2.
 
 Function: `{CO, S} = A + B + CI`; `S_N = ~S`, `CO_N = ~CO` (every input and output is a complementary pair: A[i]/A_N[i], B[i]/B_N[i], CI/CI_N, S[i]/S_N[i], CO/CO_N).
 
