@@ -403,7 +403,7 @@ def test_macro_datasheet_equals_regenerated(v):
 def test_macro_datasheet_check_catches_an_edit(v, monkeypatch, tmp_path):
     from nesttile.macro import datasheet
     doc = tmp_path / "d.md"
-    doc.write_text(datasheet.text(v).replace("| tt | ss |", "| tt | ss  |"))
+    doc.write_text(datasheet.text(v).replace("Size: ", "Size:  "))
     monkeypatch.setattr(datasheet, "doc_path", lambda _v: str(doc))
     assert datasheet.main(["--check", "--variant", v.key]) == 1
 
