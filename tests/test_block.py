@@ -108,7 +108,8 @@ def test_dualrail_open_output_rail(tmp_path):
 
 
 def test_dualrail_open_input_rail(tmp_path):
-    bad = planted(tmp_path, "open_in", ".D0(s0_t), .D0_N(s0_f)", ".D0(s0_t), .D0_N()")
+    bad = planted(tmp_path, "open_in", "u_m  (.S(sel_t), .S_N(sel_f), .D0(s0_t), .D0_N(s0_f)",
+                  "u_m  (.S(sel_t), .S_N(sel_f), .D0(s0_t), .D0_N()")
     r = dualrail.check(bad, block.TOP, str(tmp_path / "sta"))
     assert not r["ok"]
     assert any("u_m" in e and "D0_N is open" in e for e in r["errors"]), r["errors"]
