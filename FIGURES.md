@@ -22,7 +22,7 @@ measured, issue.
 | delay-mux2_1 | nt_dcv__mux2_1 worst delay at 0.1 ns / 5 fF vs hd mux2_1, tt | <= 1.5 x | 1.82 x (0.622 / 0.341 ns) | `make reports` (reports/library.md) | 2026-12-16 | 14 |
 | adder8-lib-states | adder8 Liberty: every table value the worst over the sensitising side states of `nesttile.macro.char.variants` (both propagate polarities, both carry-in / other-operand settings) | committed = regenerated with the variants (2 %) | committed tables are the (A,B)=(1,0) state only: up to 4.7 % below the (0,1) state (CI -> CO_N cell_fall 5.357 vs 5.610 ns, tt, 0.15 ns / 5 fF); regeneration ~558 decks per corner | `python -m nesttile.macro.char arc --corner tt`, then `make adder-liberty` | 2026-12-16 | 15 |
 | cml-chain-xor2 | CML chain with the xor2 (tests/cases/cml_chain.v: bias + 5 cmlbuf + cmlxor2 + cml2d) routed by OpenROAD and signed off | 0 DRVs, Magic 0 / KLayout 0, LVS match | 9 DRVs after 55 router iterations (default density); 5 DRVs at utilisation 0.25 / density 0.35: met2 shorts where the router reaches the xor2's B/B_N pins under its Y met2 strap, one A/A_N met1 short; LVS no match (a 21-site variant with B/B_N reachable from y-track 1 also stopped at 5 after 21 iterations). The buffer chain without the xor2 (tests/cases/cml_chain_buf.v) meets it in CI | `python -m nesttile.pnr.cmlchain` | 2026-12-16 | 17 |
-| cml-corners-ci | CML swing / function / bias checks at ff, sf, fs in CI (`make corners`) | run in CI at every corner | not in CI: this branch's nesttile.char.models.CORNERS has tt, ss only (i15 adds the others); a trial with ff 1.95 V -40 C, sf/fs 1.8 V 25 C entries passes every CML cell (min swing cmlbuf ff/sf/fs 1.025/1.130/0.612 V vs stated 0.85/0.90/0.50, cmlxor2 0.843/0.945/0.499 V vs 0.70/0.75/0.40; tail current cmlbuf 63.3/35.2/44.5 uA; V(BIAS) 1.013/0.864/1.147 V, bias supply 115.5/63.4/87.2 uA) | `python -m nesttile.sim.cml CELL CORNER` | 2026-12-16 | 17, 15 |
+| cml-corners-ci | CML swing / function / bias checks at ff, sf, fs in CI (`make corners`) | run in CI at every corner | not in CI: the DCVSL corners (nesttile.char.models.CORNERS) now hold tt, ss, ff, sf, fs, ss_n40, but the CML checks in the build run at nesttile.flow.CML_CORNERS = tt, ss only; a trial with ff 1.95 V -40 C, sf/fs 1.8 V 25 C entries passes every CML cell (min swing cmlbuf ff/sf/fs 1.025/1.130/0.612 V vs stated 0.85/0.90/0.50, cmlxor2 0.843/0.945/0.499 V vs 0.70/0.75/0.40; tail current cmlbuf 63.3/35.2/44.5 uA; V(BIAS) 1.013/0.864/1.147 V, bias supply 115.5/63.4/87.2 uA) | `python -m nesttile.sim.cml CELL CORNER` | 2026-12-16 | 17, 15 |
 | cml-arc-recheck | CML arc re-simulated independently of the characteriser (swing-check bench: real CML driver, fan-out load) within 10 % of lib/nt_dcv_cml_tt_025C_1v80.lib, every CML cell | <= 10 % | nt_dcv__cml2d_1 A->Y rise 10.2 % (0.3105 ns simulated vs 0.2818 ns Liberty), fall 8.1 %; cmlbuf 3.1 / 2.4 % and cmlxor2 5.7 / 3.2 % meet it (asserted in tests/test_cml.py). The converter's tables come from linear CML-level ramps; a real driver's slower tail delays it more | `python -m nesttile.flow arc cml2d_1` | 2026-12-16 | 17 |
 | adder-corners | adder8 CI subset (632 vectors, R+C extraction vs Verilog and a + b) at ff, sf, fs, ss_n40, period >= 1.5 x worst settle | PASS | not run yet; periods provisional (ff 11 ns, sf / fs / ss_n40 19 ns as ss) | `make adder-corners` | 2026-12-16 | 15 |
 | mc-fs | DCVSL leaves under local mismatch at fs (1.60 V 100 C), 1000 runs per leaf: every run resolves within 1.5 x nominal | 0 failing runs per leaf | all 7 leaves fail (runs over 1.5 x / worst): mux2 17 / 1.863 x, ao21 15 / 2.234 x, xor2 13 / 1.755 x, and2 10 / 1.813 x, xor3 9 / 1.746 x, maj3 3 / 1.696 x, d2s 1 / 1.559 x; no function failure; sigma 9-14 % of nominal (sf: all pass, worst 1.267 x) | `make mc-skew` (reports/mc_1000_sf_fs.md) | 2026-12-16 | 15, 14 |
