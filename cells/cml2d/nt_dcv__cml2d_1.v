@@ -33,10 +33,10 @@ module nt_dcv__cml2d_1 (
 
     /* verilator lint_off SPECIFYIGN */   // timing paths: for event simulators only
     specify
-        (A => Y) = (0.1, 0.05);
-        (A_N => Y) = (0.1, 0.05);
-        (A => Y_N) = (0.1, 0.05);
-        (A_N => Y_N) = (0.1, 0.05);
+        (A => Y) = (0.282, 0.214);
+        (A_N => Y) = (0.282, 0.214);
+        (A => Y_N) = (0.214, 0.282);
+        (A_N => Y_N) = (0.214, 0.282);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -33,10 +33,10 @@ module nt_dcv__cmlbuf_1 (
 
     /* verilator lint_off SPECIFYIGN */   // timing paths: for event simulators only
     specify
-        (A => Y) = (0.1, 0.05);
-        (A_N => Y) = (0.1, 0.05);
-        (A => Y_N) = (0.1, 0.05);
-        (A_N => Y_N) = (0.1, 0.05);
+        (A => Y) = (0.087, 0.088);
+        (A_N => Y) = (0.087, 0.088);
+        (A => Y_N) = (0.088, 0.087);
+        (A_N => Y_N) = (0.088, 0.087);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

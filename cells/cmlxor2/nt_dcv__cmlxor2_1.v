@@ -35,12 +35,12 @@ module nt_dcv__cmlxor2_1 (
 
     /* verilator lint_off SPECIFYIGN */   // timing paths: for event simulators only
     specify
-        (A => Y) = (0.106, 0.107);
-        (A_N => Y) = (0.107, 0.109);
+        (A => Y) = (0.106, 0.109);
+        (A_N => Y) = (0.106, 0.109);
         (B => Y) = (0.137, 0.138);
         (B_N => Y) = (0.137, 0.138);
-        (A => Y_N) = (0.109, 0.107);
-        (A_N => Y_N) = (0.107, 0.106);
+        (A => Y_N) = (0.109, 0.106);
+        (A_N => Y_N) = (0.109, 0.106);
         (B => Y_N) = (0.138, 0.137);
         (B_N => Y_N) = (0.138, 0.137);
     endspecify
