@@ -8,8 +8,8 @@ measured, issue.
 
 | id | what | target | measured | command | date | issue |
 |---|---|---|---|---|---|---|
-| exhaustive-tt | adder8 exhaustive proof (65,536 pairs), one ngspice session, tt | <= 30 min on 8 cores | 80.9 min (f86657a, PWL inputs); PULSE inputs, 2 threads: run stopped for the deadline at 36,859 of 65,536 vectors after 66 min wall / 39 CPU min on the shared machine (load 15-21), i.e. about 70 CPU min for the order; 1000-vector trial, 1 thread: 56 CPU s = 61 CPU min | `make adder-exhaustive` (reports/adder_exhaustive.md); `make adder-trials` | 2026-12-16 | 13 |
-| exhaustive-ss | adder8 exhaustive proof (65,536 pairs), one ngspice session, ss | <= 30 min on 8 cores | 84.7 min (f86657a, PWL inputs); PULSE inputs, 2 threads: run stopped for the deadline at 17,068 of 65,536 vectors after 30 min wall / 18 CPU min on the shared machine (load 18-21), i.e. about 70 CPU min for the order | `make adder-exhaustive` (reports/adder_exhaustive.md) | 2026-12-16 | 13 |
+| exhaustive-tt | adder8 exhaustive proof (65,536 pairs), one ngspice session, tt | <= 30 min on 8 cores | 80.9 min (f86657a, PWL inputs); PULSE inputs, 2 threads: run stopped for the deadline at 36,859 of 65,536 vectors after 66 min wall / 39 CPU min on the shared machine (load 15-21), i.e. about 70 CPU min for the order; 1000-vector trial, 1 thread: 56 CPU s = 61 CPU min; again on a quiet machine (cores 2-7, load about 4, ss beside it): 19,975 vectors in 27.5 min, about 90 min for the order at that rate, stopped for the session end | `make adder-exhaustive` (reports/adder_exhaustive.md); `make adder-trials` | 2026-12-16 | 13 |
+| exhaustive-ss | adder8 exhaustive proof (65,536 pairs), one ngspice session, ss | <= 30 min on 8 cores | 84.7 min (f86657a, PWL inputs); PULSE inputs, 2 threads: run stopped for the deadline at 17,068 of 65,536 vectors after 30 min wall / 18 CPU min on the shared machine (load 18-21), i.e. about 70 CPU min for the order; again on a quiet machine (cores 2-7, load about 4, tt beside it): 18,740 vectors in 27.5 min, about 96 min for the order at that rate, stopped for the session end | `make adder-exhaustive` (reports/adder_exhaustive.md) | 2026-12-16 | 13 |
 | block-clock-tt | integration block meets its clock at tt | slack >= 0 at 5.0 ns | -2.303 ns | `make block` (reports/block.md) | 2026-12-16 | 13, 14 |
 | block-clock-ss | integration block meets its clock at ss | slack >= 0 at 5.0 ns | -7.829 ns | `make block` (reports/block.md) | 2026-12-16 | 13, 14 |
 | adder-carry-tt | adder8 worst carry delay vs 8 x sky130_fd_sc_hd__fa_1, same ngspice run, tt | <= 1.0 x | 3.20 x (6.211 / 1.939 ns) | `make adder-compare` (reports/adder_vs_fa1.md) | 2026-12-16 | 13, 14 |
