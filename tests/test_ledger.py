@@ -18,7 +18,7 @@ SKIP_RE = re.compile(r"\b(pytest\s*\.\s*(" + "|".join(_WORDS) + r")|mark\s*\.\s*
 
 
 def scan_skips(folder):
-    """(file, line number, text) of every skip / skipif / xfail / importorskip in folder/*.py."""
+    """(file, line number, text) of every skip marker (the words in _WORDS) in folder/*.py."""
     hits = []
     for f in sorted(os.listdir(folder)):
         if f.endswith(".py"):
