@@ -69,17 +69,23 @@ def _with_taps(seq, widths):
     return out
 
 
-def abutment(path, names=None):
-    """Every cell next to itself and every other cell, two rows, second flipped."""
-    names = names or library.names()
-    a = Assembly("abutment_array")
-    widths = {n: a.cell(n)[1] for n in names + [TAP]}
+def pair_sequence(names):
+    """Every cell beside itself and beside every other cell, each ordered pair once."""
     seq = []
     for x in names:
         seq += [x, x]
         for y in names:
             if y != x:
                 seq += [x, y]
+    return seq
+
+
+def abutment(path, names=None):
+    """Every cell next to itself and every other cell, two rows, second flipped."""
+    names = names or library.names()
+    a = Assembly("abutment_array")
+    widths = {n: a.cell(n)[1] for n in names + [TAP]}
+    seq = pair_sequence(names)
     r0 = _with_taps(seq, widths)
     r1 = _with_taps(list(reversed(seq)), widths)
     a.row(r0, 0)
@@ -94,12 +100,7 @@ def cml_abutment(path, names=None):
     names = names or library.cml_names()
     a = Assembly("cml_array")
     widths = {n: a.cell(n)[1] for n in names + [TAP]}
-    seq = []
-    for x in names:
-        seq += [x, x]
-        for y in names:
-            if y != x:
-                seq += [x, y]
+    seq = pair_sequence(names)
     r = _with_taps(seq, widths)
     a.row(r, 0)
     a.row(list(reversed(r)), 1)

@@ -214,7 +214,8 @@ def test_lib_holds_every_corner_and_check_catches_a_damaged_one(tmp_path):
     from nesttile.views import libgen
     from nesttile.views.liberty import lib_name
     names = sorted(f"{lib_name(c)}.lib" for c in CORNERS)
-    # (the CML cells' own files, lib/<library>_cml_<corner>.lib, are checked by tests/test_cml.py)
+    # (the CML cells' own files, lib/<library>_cml_<corner>.lib, are compared with the regenerated ones
+    # by `make` itself: nesttile.views.cmllib --check in the summary target)
     assert sorted(f for f in os.listdir(libgen.LIBDIR) if f.endswith(".lib") and "_cml_" not in f) == names
     assert set(libgen.CORNERS) == set(CORNERS)
     built = os.path.join(library.ROOT, "build", "lib")

@@ -31,7 +31,7 @@ measured, issue.
 | gcd-core-area | gcd core area, ORFS on nt_dcv vs on sky130hd (one run) | <= 1.0 x | 1.52 x (8445.3 / 5540.3 um2) | `make gcd-compare` (reports/gcd.md) | 2026-12-16 | 16 |
 | gcd-routed-ci | the routed, signed-off, gate-level-simulated gcd in CI (`make test`) | within the 60-min CI budget on 2 cores | not in CI: runs by `make gcd` / `make gcd-test` (one `make gcd`-equivalent run: 1092.8 s wall on the loaded 8-core machine, 2 OpenROAD threads) | `make gcd-test` | 2026-12-16 | 16 |
 | dff-power | nt_dcv__dff_1 internal energy in the Liberty (clock and data arcs) | characterised like the leaves | absent: leakage only, so OpenSTA power of a clocked design misses the flops' internal energy | `make liberty` (lib/*.lib) | 2026-12-16 | 16 |
-| dff-constraint-tables | dff setup / hold / min pulse width versus CLK and data transition | NLDM tables over the slew grid | scalar, at CLK 0.15 ns / data 0.04 ns / 5 fF | `python -m nesttile.flow char dff_1` | 2026-12-16 | 16 |
+| dff-constraint-tables | dff setup / hold / min pulse width versus CLK and data transition | NLDM tables over the slew grid | scalar, at CLK 0.15 ns / data 0.04 ns / 5 fF; at ff the minimum pulse width is the narrowest pulse the bench draws (two ramps, it already passes there): a conservative bound, not a measured minimum | `python -m nesttile.flow char dff_1`; `python -m nesttile.flow char dff_1` (ff) | 2026-12-16 | 16 |
 | synth-dual-ports | nesttile.synth option: dual-rail primary ports instead of s2d / d2s | offered | not implemented | `python -m nesttile.synth --help` | 2026-12-16 | 16 |
 | gcd-power-common | gcd power at a common clock met by both libraries at ss, flops' internal energy included | one figure | at 30 ns: 240.13 uW (nt_dcv, no flop internal energy; ss needs 31.3 ns) vs 334.47 uW | `make gcd-compare` (reports/gcd.md) | 2026-12-16 | 16 |
 | gcd-33ns-run | `make gcd` end to end at its default 33 ns (verdict pass) | pass in one run | routed run at 30 ns: DRC 0/0, LVS match, gate-level sim 1533 transactions 0 mismatches, ss slack -2.063 ns (FAIL); the same design meets 33 ns (ss +0.337 ns) by STA alone | `make gcd` (reports/gcd_block.md) | 2026-12-16 | 16 |
